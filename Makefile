@@ -1,0 +1,46 @@
+VERILATOR ?= verilator
+NGSPICE ?= ngspice
+JOBS ?= 2
+
+BUILD := build
+ROOT := $(CURDIR)
+
+RTL_SOURCES := $(wildcard rtl/*.sv)
+
+COSIM := loop_mash divider_seq
+COSIM_LIBS := $(COSIM:%=$(BUILD)/cosim/%.so)
+
+RTL_TEST := $(BUILD)/rtl/mash_tb
+RTL_TEST_SOURCES := tests/rtl/mash_tb.sv rtl/ilona_mash3.sv rtl/ilona_divword.sv
+RTL_TEST_MAIN := tests/rtl/mash_main.cpp
+
+.PHONY: all test-rtl clean
+
+all: $(RTL_TEST) $(COSIM_LIBS)
+
+# rtl testbench
+$(RTL_TEST): $(RTL_TEST_SOURCES) $(RTL_TEST_MAIN)
+	@mkdir -p $(dir $@)
+	$(VERILATOR) --cc --exe --build --timing -j $(JOBS) -O3 --top-module mash_tb \
+		-Mdir $(BUILD)/rtl -o mash_tb $(RTL_TEST_SOURCES) $(ROOT)/$(RTL_TEST_MAIN)
+
+test-rtl: $(RTL_TEST)
+	$(RTL_TEST)
+
+# d_cosim libraries
+# vlnggen names its library after a .v source only, so a .sv top comes out
+# as a bare ".so" in the work folder and is renamed here. The script exits 0
+# even when Verilator fails, so the library itself is the success test, and
+# it runs the verilator found on PATH whatever VERILATOR says.
+$(COSIM_LIBS): $(BUILD)/cosim/%.so: benches/%.sv $(RTL_SOURCES)
+	rm -rf $(BUILD)/cosim/$*.work $@
+	mkdir -p $(BUILD)/cosim/$*.work
+	cd $(BUILD)/cosim/$*.work && $(NGSPICE) vlnggen -- --timing -j $(JOBS) \
+		--timescale 1ps/1ps --top-module $* -y $(ROOT)/rtl +libext+.sv \
+		$(ROOT)/$< < /dev/null > vlnggen.log 2>&1
+	@test -f $(BUILD)/cosim/$*.work/.so || \
+		{ cat $(BUILD)/cosim/$*.work/vlnggen.log; echo "vlnggen made no library for $*"; exit 1; }
+	mv $(BUILD)/cosim/$*.work/.so $@
+
+clean:
+	rm -rf $(BUILD)

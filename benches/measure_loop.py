@@ -1,0 +1,116 @@
+"""Loop figures from recorded waveforms: phase error, settling, reference spur, correction sign."""
+
+import math
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def _checked(times, values):
+    times, values = np.asarray(times, float), np.asarray(values, float)
+    if times.ndim != 1 or times.shape != values.shape or len(times) < 2:
+        raise MeasureError("a waveform needs matching time and value columns of two rows or more")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(values))):
+        raise MeasureError("a waveform holds a value that is not a finite number")
+    if np.any(np.diff(times) < 0):
+        raise MeasureError("waveform times must never fall")
+    # ngspice writes a breakpoint twice; keep the later point
+    keep = np.r_[np.diff(times) > 0, True]
+    return times[keep], values[keep]
+
+
+def crossings(times, values, level, rising=True):
+    """Times at which the waveform crosses level upward (or downward), by linear interpolation."""
+    times, values = _checked(times, values)
+    above = values > level
+    hits = np.nonzero(~above[:-1] & above[1:] if rising else above[:-1] & ~above[1:])[0]
+    low, high = values[hits], values[hits + 1]
+    return times[hits] + (level - low) / (high - low) * (times[hits + 1] - times[hits])
+
+
+def phase_errors(reference, divided):
+    """For every reference edge with a divided edge within half a period, the divided edge's lateness in seconds.
+
+    Positive means the divided clock is late, so the detector must pump up."""
+    reference, divided = np.asarray(reference, float), np.asarray(divided, float)
+    if len(reference) < 3 or len(divided) < 3:
+        raise MeasureError("too few edges to pair the reference with the divided clock")
+    period = float(np.median(np.diff(reference)))
+    found = []
+    for edge in reference:
+        nearest = divided[np.argmin(np.abs(divided - edge))]
+        if abs(nearest - edge) < period / 2:
+            found.append((edge, nearest - edge))
+    if not found:
+        raise MeasureError("no divided edge lies within half a period of any reference edge")
+    return np.array(found)
+
+
+def settling(errors, window, tolerance):
+    """(settled, index of the first cycle from which every later window stays within tolerance, residual).
+
+    errors is the per-cycle phase error in seconds. The loop counts as settled where the last window
+    cycles lie within tolerance of their own mean and that mean has stopped moving; the residual is
+    the mean of the last window cycles."""
+    errors = np.asarray(errors, float)
+    if window < 4 or len(errors) < 2 * window:
+        raise MeasureError(f"settling needs at least {2 * window} cycles, got {len(errors)}")
+    if not np.all(np.isfinite(errors)):
+        raise MeasureError("a phase error is not a finite number")
+    last = errors[-window:]
+    residual = float(np.mean(last))
+    before = float(np.mean(errors[-2 * window:-window]))
+    settled = bool(np.all(np.abs(last - residual) <= tolerance) and abs(before - residual) <= tolerance)
+    inside = np.abs(errors - residual) <= tolerance
+    start = len(errors)
+    while start > 0 and inside[start - 1]:
+        start -= 1
+    return settled, start, residual
+
+
+def tone_amplitude(times, values, frequency, start, stop):
+    """Peak amplitude of the component at frequency over a whole number of its periods from start."""
+    times, values = _checked(times, values)
+    periods = math.floor((stop - start) * frequency + 1e-9)
+    if periods < 2 or start < times[0] or start + periods / frequency > times[-1] * (1 + 1e-12):
+        raise MeasureError("the window holds fewer than two periods of the tone, or lies outside the record")
+    points = 64 * periods
+    grid = start + np.arange(points) / (points * frequency / periods)
+    sampled = np.interp(grid, times, values)
+    phase = 2 * np.pi * frequency * (grid - start)
+    return 2 * abs(np.mean(sampled * np.exp(-1j * phase)))
+
+
+def spur_dbc(ripple_volts, gain_hz_per_volt, frequency):
+    """Sideband of narrow-band FM by a tone of this peak amplitude on the control line."""
+    if ripple_volts <= 0 or gain_hz_per_volt <= 0 or frequency <= 0:
+        raise MeasureError("spur needs a positive ripple, gain and frequency")
+    return 20 * math.log10(gain_hz_per_volt * ripple_volts / (2 * frequency))
+
+
+def wrong_corrections(errors, charges, threshold):
+    """Cycles whose net pumped charge has the wrong sign for their phase error (late divided edge wants charge in).
+
+    Cycles whose error is inside the threshold are not judged. Returns (judged, wrong)."""
+    errors, charges = np.asarray(errors, float), np.asarray(charges, float)
+    if errors.shape != charges.shape or len(errors) == 0:
+        raise MeasureError("every judged cycle needs one phase error and one charge")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(charges))):
+        raise MeasureError("a phase error or charge is not a finite number")
+    judged = np.abs(errors) > threshold
+    wrong = judged & (np.sign(errors) != np.sign(charges))
+    return int(np.sum(judged)), int(np.sum(wrong))
+
+
+def read_columns(path, columns):
+    """The numeric columns of a wrdata file (time and value pairs side by side)."""
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"can't read {path}: {error}") from None
+    if table.shape[1] != columns or len(table) < 2:
+        raise MeasureError(f"{path} has {table.shape[1]} columns and {len(table)} rows, not {columns} columns")
+    return table
