@@ -1,5 +1,7 @@
 VERILATOR ?= verilator
 NGSPICE ?= ngspice
+PYTHON ?= python3
+SIGNOFF ?= signoff
 JOBS ?= 2
 
 BUILD := build
@@ -14,7 +16,7 @@ RTL_TEST := $(BUILD)/rtl/mash_tb
 RTL_TEST_SOURCES := tests/rtl/mash_tb.sv rtl/ilona_mash3.sv rtl/ilona_divword.sv
 RTL_TEST_MAIN := tests/rtl/mash_main.cpp
 
-.PHONY: all test-rtl clean
+.PHONY: all test-rtl test-python check clean
 
 all: $(RTL_TEST) $(COSIM_LIBS)
 
@@ -41,6 +43,16 @@ $(COSIM_LIBS): $(BUILD)/cosim/%.so: benches/%.sv $(RTL_SOURCES)
 	@test -f $(BUILD)/cosim/$*.work/.so || \
 		{ cat $(BUILD)/cosim/$*.work/vlnggen.log; echo "vlnggen made no library for $*"; exit 1; }
 	mv $(BUILD)/cosim/$*.work/.so $@
+
+# measurement code
+test-python:
+	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
+
+# sign-off, then the open items
+check: all test-rtl test-python
+	$(SIGNOFF) run signoff/ilona.toml
+	@echo "open items in signoff/pending:"
+	@grep -v '^#' signoff/pending | sed '/^$$/d'
 
 clean:
 	rm -rf $(BUILD)

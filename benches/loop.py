@@ -26,12 +26,12 @@ PERIOD = 1 / FREF
 SETTLE_RATIO = 25
 FRACTIONAL_RATIO = 25.6
 LATE = 20e-12
-SETTLE_CYCLES = 500
+SETTLE_CYCLES = 300
 STEP_CYCLES = 100
 WINDOW = 50
 TOLERANCE = 1e-12
-FRACTIONAL_CYCLES = 12
-JUDGED_FROM = 2
+FRACTIONAL_CYCLES = 10
+JUDGED_FROM = 1
 SIGN_THRESHOLD = 5e-12
 ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|"
                     r"unable to open|too (few|many) parameters", re.I | re.M)
@@ -41,12 +41,34 @@ class BenchError(RuntimeError):
     pass
 
 
+KIT_CELLS = ("TIEHIx1_ASAP7_75t_R", "TIELOx1_ASAP7_75t_R")
+
+
+def kit_cells():
+    """The kit cells that the bench itself places and the cells do not, copied from the kit's netlist into the run folder."""
+    path = RUN / "kit_cells.spice"
+    if not path.exists():
+        held = NETLIST.read_text().lower()
+        kit = pathlib.Path(os.environ["PDK_ROOT"], "asap7", "netlist", "asap7sc7p5t_28_R.sp").read_text()
+        blocks = re.findall(r"(?ims)^\.subckt\s+(\S+).*?^\.ends.*?$", kit)
+        texts = re.findall(r"(?ims)^\.subckt\s+\S+.*?^\.ends.*?$", kit)
+        wanted = [cell for cell in KIT_CELLS if f".subckt {cell.lower()} " not in held]
+        chosen = [text for name, text in zip(blocks, texts) if any(name == cell or name.startswith(f"PM_{cell}%") for cell in wanted)]
+        if len(chosen) < len(wanted):
+            raise BenchError("the kit's netlist lacks a cell that the bench places")
+        # the kit writes FinFETs as M devices with a width, which the OSDI model takes as N devices without
+        text = re.sub(r"(?im)^(m\S*\s.*?\b[np]mos_\w+\b.*?)\s+w=\S+", r"N\1", "\n".join(chosen))
+        path.write_text(text + "\n")
+    return path
+
+
 def spice(name, body, stop_ns):
     """Run one deck in the run folder and return (log text, CPU seconds, simulated ns)."""
     deck = RUN / f"{name}.sp"
     params = " ".join(f"{key}={value:g}" for key, value in PARAMS.items())
     deck.write_text(f"* {name} at {CORNER}\n.include {HEADER}\n.include {NETLIST}\n"
-                    f".include {ROOT / 'cells' / 'ilona_top.spice'}\n.param vdd={VDD:g} {params}\n{body}\n.end\n")
+                    f".include {kit_cells()}\n.include {ROOT / 'cells' / 'ilona_top.spice'}\n.param vdd={VDD:g} {params}\n"
+                    f"{body}\n.end\n")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=RUN, capture_output=True, text=True)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -66,3 +88,395 @@ def values(log, names):
             raise BenchError(f"the run printed no {name}")
         found[name] = float(match[1])
     return found
+
+
+def edge_list(times, high, rise=25e-12):
+    """PWL points of a clock whose rising edges start at the given times, 50 % duty."""
+    points = [(0.0, 0.0)]
+    for start in times:
+        fall = start + PERIOD / 2
+        points += [(start, 0.0), (start + rise, high), (fall, high), (fall + rise, 0.0)]
+    return " ".join(f"{time * 1e12:.4f}p {level:g}" for time, level in points[1:] if time > 0)
+
+
+def pwl_source(name, node, times):
+    words = edge_list(times, VDD).split()
+    lines, line = [], f"{name} {node} 0 pwl(0 0"
+    for pair in zip(words[::2], words[1::2]):
+        if len(line) > 200:
+            lines.append(line)
+            line = "+"
+        line += f" {pair[0]} {pair[1]}"
+    return "\n".join(lines + [line + ")"])
+
+
+def static_code(band):
+    """Source lines for the band's thermometer code and the word, as static levels through kit tie cells."""
+    lines = []
+    for index in range(15):
+        tie = "TIEHIx1_ASAP7_75t_R" if index >= band else "TIELOx1_ASAP7_75t_R"
+        lines.append(f"xseg{index} 0 vdd seg{index} {tie}")
+    return "\n".join(lines)
+
+
+SEGMENTS = " ".join(f"seg{index}" for index in range(15))
+
+
+def oscillator_point(band, vctrl, cycles=16, skip=8):
+    """Frequency of the ring with its buffer and prescaler at one band and control voltage."""
+    floor = 2.8e9 * 1.05 ** band
+    stop = 0.5e-9 + (skip + cycles + 2) / floor
+    body = f"""
+vdd vdd 0 {{vdd}}
+vset vset 0 {vctrl:.5f}
+rset vset vctrl 1k
+ven en_src 0 pulse(0 {{vdd}} 50p 25p 25p 1 2)
+{buffer("en", "en_src", "en")}
+{static_code(band)}
+xtlo 0 vdd low TIELOx1_ASAP7_75t_R
+xthi 0 vdd high TIEHIx1_ASAP7_75t_R
+xv2i vctrl en vbn vbp vdd 0 v2i
+xring vbn vbp {SEGMENTS} en ring_out vdd 0 ring
+xbuf ring_out clk_out clk_pre vdd 0 outbuf
+{fo4_load()}
+xpre clk_pre low pre_out vdd 0 prescaler
+{counter_load()}
+{wires(["vctrl", "vbn", "vbp"], "1f")}
+{wires(["ring_out", "clk_out", "clk_pre"], "{1f*wire_ring}")}
+{wires(["pre_out"], "{1f*wire_div}")}
+.tran 2p {stop * 1e9:.4f}n 0 2p
+.meas tran tstart when v(clk_pre)={{vdd/2}} rise={skip}
+.meas tran tstop when v(clk_pre)={{vdd/2}} rise={skip + cycles}
+.meas tran freq param='{cycles}/(tstop-tstart)'
+"""
+    log, cpu, _ = spice(f"osc_b{band:02d}_v{vctrl:.3f}", body, stop * 1e9)
+    return values(log, ["freq"])["freq"], cpu
+
+
+def fo4_load():
+    """Four copies of outbuf's last stage on clk_out."""
+    lines = []
+    for index in range(1, 5):
+        lines += [f"Nfo{index}n fo{index} clk_out 0 0 nmos_lvt l=21n nfin=16",
+                  f"Nfo{index}p fo{index} clk_out vdd vdd pmos_lvt l=21n nfin=20",
+                  f"cfo{index} fo{index} 0 {{1f*wire_ring}}"]
+    return "\n".join(lines)
+
+
+def buffer(name, source, target):
+    """Two inverters of own transistors, about a kit BUFx2 in strength."""
+    return (f"N{name}1n {target}_m {source} 0 0 nmos_lvt l=21n nfin=2\n"
+            f"N{name}1p {target}_m {source} vdd vdd pmos_lvt l=21n nfin=3\n"
+            f"N{name}2n {target} {target}_m 0 0 nmos_lvt l=21n nfin=3\n"
+            f"N{name}2p {target} {target}_m vdd vdd pmos_lvt l=21n nfin=4\n"
+            f"cw_{target}_m {target}_m 0 0.15f")
+
+
+def wires(nets, value):
+    return "\n".join(f"cw_{net} {net} 0 {value}" for net in nets)
+
+
+def band_search(target, cache):
+    """The band that the controller's search picks: four decisions at vpre, then the nearer of it and the next band up."""
+    vpre = VDD / 2
+
+    def frequency(band, vctrl=vpre):
+        key = (band, round(vctrl, 5))
+        if key not in cache:
+            cache[key] = oscillator_point(band, vctrl)
+        return cache[key][0]
+
+    band = 0
+    for bit in (8, 4, 2, 1):
+        if frequency(band + bit) <= target:
+            band += bit
+    if band < 15 and abs(frequency(band + 1) - target) < abs(frequency(band) - target):
+        band += 1
+    return band
+
+
+def tuning_fit(band, cache):
+    """Quadratic f(vctrl) through the band's points at 0.25, vpre and 0.45 V."""
+    points = [0.25, VDD / 2, 0.45]
+    for vctrl in points:
+        key = (band, round(vctrl, 5))
+        if key not in cache:
+            cache[key] = oscillator_point(band, vctrl)
+    return np.polyfit(points, [cache[(band, round(vctrl, 5))][0] for vctrl in points], 2)
+
+
+def control_for(fit, target):
+    """The control voltage inside the window at which the fitted band gives the target, and the gain there."""
+    roots = [root.real for root in np.roots(fit - np.array([0, 0, target])) if abs(root.imag) < 1e-9]
+    inside = [root for root in roots if 0.2 <= root <= 0.5]
+    if not inside:
+        raise BenchError(f"the chosen band does not reach {target / 1e9:.4f} GHz between 0.2 and 0.5 V")
+    vctrl = min(inside, key=lambda root: abs(root - 0.35))
+    return vctrl, float(np.polyval(np.polyder(fit), vctrl))
+
+
+def reference_edges(first, count, step_at=None, step=0.0):
+    return [first + index * PERIOD + (step if step_at is not None and index >= step_at else 0.0) for index in range(count)]
+
+
+def settling_run(fit, vctrl):
+    """Transistor detector, pump, filter and bias around the oscillator and divider fitted at this corner."""
+    cycles = SETTLE_CYCLES + STEP_CYCLES
+    stop = (cycles + 0.5) * PERIOD
+    grid = np.linspace(0.0, VDD, 15)
+    controls = " ".join(f"{value:.4f}" for value in grid)
+    rates = " ".join(f"{max(np.polyval(fit, value), 1e8) / SETTLE_RATIO:.6e}" for value in grid)
+    held = " ".join(f"v({node if node in ('vcp', 'vctrl') else 'xlpf.' + node})={vctrl:.6f}" for node, _ in filter_capacitors()
+                    if node not in ("preset", "preset_b", "vpre"))
+    body = f"""
+vdd vdd 0 {{vdd}}
+{pwl_source("vref", "refsrc", reference_edges(PERIOD / 4 + LATE, cycles + 1, SETTLE_CYCLES, LATE))}
+rref refsrc ref_in 50
+xthi 0 vdd high TIEHIx1_ASAP7_75t_R
+xtlo 0 vdd low TIELOx1_ASAP7_75t_R
+xpfd ref_in tc up up_b dn dn_b vdd 0 pfd
+xcp up up_b dn dn_b high ibias vcp vdd 0 cp
+xlpf vcp vctrl low high vpre vdd 0 lpf
+xbias high ibias vpre vdd 0 bias
+{wires(["ref_in", "up", "up_b", "dn", "dn_b", "ibias", "vcp", "vctrl", "vpre"], "1f")}
+{wires(["tc"], "{1f*wire_div}")}
+
+* oscillator and divider fitted to this corner's ring runs: a controlled oscillator at the divided rate,
+* rising a quarter period after the start so that the detector starts from a defined state
+.model vco d_osc cntl_array=[{controls}] freq_array=[{rates}] duty_cycle=0.5 init_phase=90 rise_delay=1e-12 fall_delay=1e-12
+.model toana dac_bridge out_low=0 out_high={VDD:g} t_rise=20p t_fall=20p
+avco vctrl divd vco
+adiv [divd] [divsrc] toana
+Ndiv1n divmid divsrc 0 0 nmos_lvt l=21n nfin=2
+Ndiv1p divmid divsrc vdd vdd pmos_lvt l=21n nfin=3
+Ndiv2n tc divmid 0 0 nmos_lvt l=21n nfin=4
+Ndiv2p tc divmid vdd vdd pmos_lvt l=21n nfin=6
+cw_divmid divmid 0 0.15f
+
+.ic {held} v(xpfd.uy)={VDD:g} v(xpfd.dy)={VDD:g}
+.tran 1p {stop * 1e9:.3f}n 0 50p
+.control
+run
+wrdata settle.data v(ref_in) v(tc) v(vctrl)
+.endc
+"""
+    _, cpu, simulated = spice("settle", body, stop * 1e9)
+    table = measure.read_columns(RUN / "settle.data", 6)
+    return table, cpu, simulated
+
+
+def judge_settling(table, gain):
+    times, reference, divided, control = table[:, 0], table[:, 1], table[:, 3], table[:, 5]
+    pairs = measure.phase_errors(measure.crossings(times, reference, VDD / 2), measure.crossings(times, divided, VDD / 2))
+    step_time = PERIOD / 4 + LATE + SETTLE_CYCLES * PERIOD
+    before = pairs[pairs[:, 0] < step_time - PERIOD / 4]
+    after = pairs[pairs[:, 0] >= step_time - PERIOD / 4]
+    settled, start, residual = measure.settling(before[:, 1], WINDOW, TOLERANCE)
+    ripple = measure.tone_amplitude(times, control, FREF, step_time - 40 * PERIOD - PERIOD / 2, step_time - PERIOD / 2)
+    np.savetxt(RUN / "step_response.csv", after, delimiter=",", header="reference edge s,phase error s", comments="")
+    return {
+        "settled": settled,
+        "settle_ns": before[min(start, len(before) - 1), 0] * 1e9,
+        "residual_ps": residual * 1e12,
+        "start_error_ps": before[0, 1] * 1e12,
+        "ripple_uv": ripple * 1e6,
+        "ref_spur_dbc": measure.spur_dbc(ripple, gain, FREF),
+        "step_peak_ps": float(np.max(np.abs(after[:, 1] - residual))) * 1e12 if len(after) else float("nan"),
+    }
+
+
+UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def number(word, local=None):
+    """A SPICE value such as 30p, {30p*cscale} or {c1*cscale}, with the corner's scale factors and the cell's own .param."""
+    text = word.strip("{}'").lower()
+    for name, value in {**(local or {}), **PARAMS}.items():
+        text = re.sub(rf"\b{name}\b", repr(value), text)
+    text = re.sub(r"(\d+\.?\d*(?:e[-+]?\d+)?)(meg|[fpnumkg])\b", lambda match: f"({match[1]}*{UNITS[match[2]]!r})", text)
+    if not re.fullmatch(r"[\d.e()*+\-/ ]+", text):
+        raise BenchError(f"can't read the value {word}")
+    return float(eval(text))  # only digits and arithmetic remain
+
+
+def filter_capacitors():
+    """(node, farads) of every capacitor of the filter cell that goes to vss, wire loads included."""
+    text = NETLIST.read_text().replace("\n+", " ")
+    body = re.search(r"(?ims)^\.subckt\s+lpf\s.*?$(.*?)^\.ends", text)
+    if not body:
+        raise BenchError("the netlist holds no lpf")
+    found, local = [], {}
+    for line in body[1].split("\n"):
+        words = re.split(r"\s\$|;", line)[0].split()
+        if words and words[0].lower() == ".param":
+            for name, value in re.findall(r"(\w+)\s*=\s*(\S+)", " ".join(words[1:])):
+                local[name.lower()] = number(value, local)
+        if len(words) >= 4 and words[0][0].lower() == "c":
+            nodes = [node.lower() for node in words[1:3]]
+            if "vss" in nodes and nodes != ["vss", "vss"]:
+                found.append((nodes[0] if nodes[1] == "vss" else nodes[1], number(words[3], local)))
+    if not found:
+        raise BenchError("the lpf cell has no capacitor to vss")
+    return found
+
+
+LPF_PORTS = {"vcp": "xtop.vcp", "vctrl": "vctrl", "vpre": "xtop.vpre", "preset": "preset", "preset_b": "preset_b"}
+
+
+def filter_node(node):
+    return LPF_PORTS.get(node, f"xtop.xlpf.{node}")
+
+
+def fractional_deck(band, vctrl, reference, close_at, stop, pump):
+    """The whole loop on transistors with the modulator in ngspice, started at the fitted control voltage."""
+    library = ROOT / "build" / "cosim" / "loop_mash.so"
+    if not library.is_file():
+        raise BenchError(f"{library.relative_to(ROOT)} is missing; run make first")
+    lines = [f"vdd vdd 0 {{vdd}}"]
+    lines.append(pwl_source("vref", "refsrc", reference) if reference else "vref refsrc 0 0")
+    nodes = " ".join(f"v({filter_node(node)})=" + f"{vctrl:.6f}" for node, _ in filter_capacitors()
+                     if node not in ("preset", "preset_b", "vpre"))
+    pump_enable = (f"vcpen cpen_src 0 pulse(0 {{vdd}} {close_at * 1e12:.1f}p 25p 25p 1 2)\n"
+                   + buffer("cpen", "cpen_src", "en_cp")) if pump else "xcpen 0 vdd en_cp TIELOx1_ASAP7_75t_R"
+    caps = " ".join(f"v({filter_node(node)})" for node, _ in filter_capacitors())
+    body = f"""
+{lines[0]}
+{lines[1]}
+rref refsrc ref_in 50
+{static_code(band)}
+xtpre 0 vdd preset TIELOx1_ASAP7_75t_R
+xtpreb 0 vdd preset_b TIEHIx1_ASAP7_75t_R
+xten 0 vdd en TIEHIx1_ASAP7_75t_R
+ven en_src 0 pulse(0 {{vdd}} 50p 25p 25p 1 2)
+{buffer("en", "en_src", "en_osc")}
+{pump_enable}
+xtop ref_in clk_out tc a0 a1 a2 b0 b1 {SEGMENTS} en en_osc en_cp preset preset_b vctrl vdd 0 ilona_top
+{fo4_load()}
+{wires(["ref_in", "en", "en_osc", "en_cp"], "1f")}
+{wires(["a0", "a1", "a2", "b0", "b1"], "{1f*wire_div}")}
+{wires(["clk_out"], "{1f*wire_ring}")}
+
+* modulator, clocked on tc, into buffers that drive the counters; buffers of own transistors stand in for
+* the kit's BUFx2, whose extracted netlist stalls ngspice behind a dac_bridge
+.model todig adc_bridge in_low={{0.45*vdd}} in_high={{0.55*vdd}} rise_delay=1p fall_delay=1p
+.model toana dac_bridge out_low=0 out_high={{vdd}} t_rise=20p t_fall=20p
+.model mash d_cosim simulation="{library}" delay=1p
+vrst rst_src 0 pwl(0 0 100p 0 125p {{vdd}})
+abridge [tc rst_src] [tc_d rst_d] todig
+amash [tc_d rst_d] [a2_d a1_d a0_d b1_d b0_d] mash
+adac [a2_d a1_d a0_d b1_d b0_d] [a2_s a1_s a0_s b1_s b0_s] toana
+{buffer("ba2", "a2_s", "a2")}
+{buffer("ba1", "a1_s", "a1")}
+{buffer("ba0", "a0_s", "a0")}
+{buffer("bb1", "b1_s", "b1")}
+{buffer("bb0", "b0_s", "b0")}
+
+.ic {nodes} v(xtop.xpfd.uy)={VDD:g} v(xtop.xpfd.dy)={VDD:g}
+.tran 1p {stop * 1e9:.4f}n 0 1p
+.control
+run
+wrdata frac.data v(ref_in) v(tc) v(xtop.clk_pre) v(a2) v(a1) v(a0) v(b1) v(b0) {caps}
+.endc
+"""
+    return body
+
+
+def fractional_run(band, vctrl):
+    """A probe run with the pump off finds the divided edges; the main run closes the loop on the second of them."""
+    capacitors = filter_capacitors()
+    probe_stop = 10e-9
+    spice("probe", fractional_deck(band, vctrl, [], 0, probe_stop, pump=False), probe_stop * 1e9)
+    table = measure.read_columns(RUN / "frac.data", 2 * (8 + len(capacitors)))
+    edges = measure.crossings(table[:, 0], table[:, 3], VDD / 2)
+    if len(edges) < 2:
+        raise BenchError("the divider gave fewer than two edges in the probe run")
+    first = edges[1]
+    reference = reference_edges(first, FRACTIONAL_CYCLES + 1)
+    stop = first + (FRACTIONAL_CYCLES + 0.5) * PERIOD
+    _, cpu, simulated = spice("fractional", fractional_deck(band, vctrl, reference, first - 50e-12, stop, pump=True), stop * 1e9)
+    table = measure.read_columns(RUN / "frac.data", 2 * (8 + len(capacitors)))
+    return table, capacitors, cpu, simulated
+
+
+def counter_load():
+    """The three counters' clock inverters on the prescaler output, lumped; the counters themselves are left out to save time."""
+    return ("Nclp pre_y pre_out vdd vdd pmos_lvt l=21n nfin=7\n"
+            "Ncln pre_y pre_out 0 0 nmos_lvt l=21n nfin=4\n"
+            "cw_pre_y pre_y 0 {1f*wire_div}")
+
+
+def judge_fractional(table, capacitors):
+    """Every judged cycle must count the modulator's word, and every cycle's pumped charge must correct its phase error."""
+    import measure_counts as counts
+
+    times = table[:, 0]
+    column = {name: table[:, 2 * index + 1] for index, name in enumerate(["ref", "tc", "clk", "a2", "a1", "a0", "b1", "b0"])}
+    tc = measure.crossings(times, column["tc"], VDD / 2)
+    clock = measure.crossings(times, column["clk"], VDD / 2)
+    reference = measure.crossings(times, column["ref"], VDD / 2)
+    words = counts.sample_words(times, [column["a0"], column["a1"], column["a2"]], [column["b0"], column["b1"]], tc, VDD / 2)
+    cycles = counts.count_cycles(tc, clock, words, skip=JUDGED_FROM)
+
+    # charge into the filter over each reference period, centred on its edge
+    stored = sum(farads * table[:, 2 * (8 + index) + 1] for index, (_, farads) in enumerate(capacitors))
+    pairs = measure.phase_errors(reference, tc)
+    inner = pairs[(pairs[:, 0] - PERIOD / 2 > times[0]) & (pairs[:, 0] + PERIOD / 2 < times[-1])][1:]
+    charge = np.interp(inner[:, 0] + PERIOD / 2, times, stored) - np.interp(inner[:, 0] - PERIOD / 2, times, stored)
+    judged, wrong = measure.wrong_corrections(inner[:, 1], charge, SIGN_THRESHOLD)
+    return {
+        "frac_cycles": len(cycles.counts),
+        "frac_miscounts": cycles.miscounts,
+        "frac_mean_ratio": float(np.mean(cycles.expected)),
+        "sign_cycles": judged,
+        "sign_wrong": wrong,
+    }
+
+
+def main():
+    cache = {}
+    settle_target = SETTLE_RATIO * FREF
+    band = band_search(settle_target, cache)
+    fit = tuning_fit(band, cache)
+    vctrl, gain = control_for(fit, settle_target)
+    ring_cpu = sum(cpu for _, cpu in cache.values())
+    print(f"settle_band = {band}")
+    print(f"settle_vctrl = {vctrl:.4f}")
+    print(f"kvco_ghz_per_v = {gain / 1e9:.4f}")
+
+    table, settle_cpu, settle_ns = settling_run(fit, vctrl)
+    settled = judge_settling(table, gain)
+    for name, value in settled.items():
+        print(f"{name} = {float(value):.6g}")
+
+    frac_target = FRACTIONAL_RATIO * FREF
+    frac_band = band_search(frac_target, cache)
+    frac_fit = tuning_fit(frac_band, cache)
+    frac_vctrl, _ = control_for(frac_fit, frac_target)
+    print(f"frac_band = {frac_band}")
+    print(f"frac_vctrl = {frac_vctrl:.4f}")
+    table, capacitors, frac_cpu, frac_ns = fractional_run(frac_band, frac_vctrl)
+    fractional = judge_fractional(table, capacitors)
+    for name, value in fractional.items():
+        print(f"{name} = {value:.6g}")
+
+    deck = (RUN / "fractional.sp").read_text()
+    cells = NETLIST.read_text() + (RUN / "kit_cells.spice").read_text() + (ROOT / "cells" / "ilona_top.spice").read_text()
+    finfets = measure.finfet_count(f"{cells}\n.subckt fractional_deck\n{deck}\n.ends\n", "fractional_deck")
+    print(f"finfet_count = {finfets}")
+    print(f"cpu_s_per_ns = {frac_cpu / frac_ns:.4g}")
+    print(f"cpu_ring_s = {ring_cpu:.1f}")
+    print(f"cpu_settle_s = {settle_cpu:.1f}")
+    print(f"cpu_frac_s = {frac_cpu:.1f}")
+
+    locked = (settled["settled"] and fractional["frac_miscounts"] == 0 and fractional["frac_cycles"] >= FRACTIONAL_CYCLES - JUDGED_FROM - 1
+              and fractional["sign_wrong"] == 0 and fractional["sign_cycles"] > 0)
+    print(f"locked = {int(locked)}")
+    print(f"ref_spur_dbc = {settled['ref_spur_dbc']:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, measure.MeasureError, ValueError) as error:
+        print(f"loop bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

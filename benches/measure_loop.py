@@ -1,6 +1,7 @@
 """Loop figures from recorded waveforms: phase error, settling, reference spur, correction sign."""
 
 import math
+import re
 
 import numpy as np
 
@@ -114,3 +115,43 @@ def read_columns(path, columns):
     if table.shape[1] != columns or len(table) < 2:
         raise MeasureError(f"{path} has {table.shape[1]} columns and {len(table)} rows, not {columns} columns")
     return table
+
+
+FINFET = {"nmos_lvt", "pmos_lvt", "nmos_rvt", "pmos_rvt", "nmos_slvt", "pmos_slvt", "nmos_sram", "pmos_sram"}
+
+
+def finfet_count(text, top):
+    """FinFET instances under one subcircuit, counting every level of the hierarchy once per instance."""
+    lines = [re.split(r"\s\$|;", line)[0] for line in text.replace("\n+", " ").split("\n")]
+    parts, inside = {}, None
+    for line in lines:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        first = words[0].lower()
+        if first == ".subckt":
+            inside = words[1].lower()
+            parts[inside] = []
+        elif first.startswith(".ends"):
+            inside = None
+        elif inside is not None:
+            parts[inside].append([word for word in words if "=" not in word])
+    memo = {}
+
+    def count(name, above=()):
+        if name not in parts:
+            raise MeasureError(f"the netlist has no subcircuit {name}")
+        if name in above:
+            raise MeasureError(f"subcircuit {name} holds itself")
+        if name not in memo:
+            total = 0
+            for words in parts[name]:
+                letter, model = words[0][0].lower(), words[-1].lower()
+                if letter == "n" and model in FINFET:
+                    total += 1
+                elif letter == "x":
+                    total += count(model, (*above, name))
+            memo[name] = total
+        return memo[name]
+
+    return count(top.lower())

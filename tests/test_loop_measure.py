@@ -122,3 +122,27 @@ class Files(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class FinfetCount(unittest.TestCase):
+    netlist = """
+.subckt inv a y vdd vss
+Nn y a vss vss nmos_lvt l=21n nfin=2 $ reason
+Np y a vdd vdd pmos_lvt l=21n
++ nfin=3
+c1 y vss 1f
+.ends inv
+.subckt pair a y vdd vss
+x1 a m vdd vss inv
+x2 m y vdd vss inv
+Nx m a vss vss nmos_rvt l=21n nfin=1
+.ends
+"""
+
+    def test_counts_each_instance(self):
+        self.assertEqual(m.finfet_count(self.netlist, "inv"), 2)
+        self.assertEqual(m.finfet_count(self.netlist, "PAIR"), 5)
+
+    def test_missing_subcircuit(self):
+        with self.assertRaises(m.MeasureError):
+            m.finfet_count(self.netlist.replace(".subckt inv", ".subckt other"), "pair")

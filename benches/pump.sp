@@ -1,0 +1,146 @@
+pump bench: up and down currents over the control window, detector reset pulse
+.param rscale=1 cscale=1 wire_ring=1 wire_div=1
+
+* supplies, with ammeters on the pump and the bias
+vsup vdd 0 {vdd}
+vicp vdd vdd_cp 0
+vibias vdd vdd_bias 0
+
+* the detector supply is 0 V in the dc analyses and ramps up at the start of the transient,
+* so that its dynamic nodes start from a defined state
+vpfd vdd_pfd 0 pwl(0 0 100p {vdd})
+
+* enable and preset through kit gates
+ven en_s 0 0
+xen 0 vdd en_s en INVx2_ASAP7_75t_SL
+vprs preset_s 0 0
+xprb 0 vdd preset_s preset_b INVx1_ASAP7_75t_SL
+xprs 0 vdd preset_b preset INVx1_ASAP7_75t_SL
+
+* static switch drive, state low for up on and dn off, state high for the reverse
+vstate state_s 0 0
+xsu 0 vdd state_s up1 INVx2_ASAP7_75t_SL
+xsub 0 vdd up1 up1_b INVx2_ASAP7_75t_SL
+xsd1 0 vdd state_s state_n INVx1_ASAP7_75t_SL
+xsd 0 vdd state_n dn1 INVx2_ASAP7_75t_SL
+xsdb 0 vdd dn1 dn1_b INVx2_ASAP7_75t_SL
+
+* pump under dc test, its output held by the swept source
+xbias1 en ibias1 vpre1 vdd_bias 0 bias
+xcp1 up1 up1_b dn1 dn1_b en ibias1 vcp1 vdd_cp 0 cp
+xlpf1 vcp1 vctrl1 preset preset_b vpre1 vdd 0 lpf
+vhold vcp1 0 0.35
+
+* reference through 50 ohm, divider output from a kit buffer
+* the first edge pair sets the flops after power-up and the second one is measured
+vref ref_s 0 pwl(0 0 300p 0 325p {vdd} 800p {vdd} 825p 0 1300p 0 1325p {vdd} 1800p {vdd} 1825p 0)
+rref ref_s ref_in 50
+vdiv div_s 0 pwl(0 0 280p 0 305p {vdd} 780p {vdd} 805p 0 1280p 0 1305p {vdd} 1780p {vdd} 1805p 0)
+rdiv div_s div_r 50
+xdiv 0 vdd div_r div BUFx2_ASAP7_75t_SL
+
+* detector driving a second pump
+xpfd ref_in div up2 up2_b dn2 dn2_b vdd_pfd 0 pfd
+xbias2 en ibias2 vpre2 vdd 0 bias
+xcp2 up2 up2_b dn2 dn2_b en ibias2 vcp2 vdd 0 cp
+vhold2 vcp2 0 {vdd/2}
+
+* wire load between blocks
+cw_en en 0 1f
+cw_preset preset 0 1f
+cw_preset_b preset_b 0 1f
+cw_up1 up1 0 1f
+cw_up1_b up1_b 0 1f
+cw_dn1 dn1 0 1f
+cw_dn1_b dn1_b 0 1f
+cw_ibias1 ibias1 0 1f
+cw_vpre1 vpre1 0 1f
+cw_vcp1 vcp1 0 1f
+cw_vctrl1 vctrl1 0 1f
+cw_ref_in ref_in 0 1f
+cw_div div 0 1f
+cw_up2 up2 0 1f
+cw_up2_b up2_b 0 1f
+cw_dn2 dn2 0 1f
+cw_dn2_b dn2_b 0 1f
+cw_ibias2 ibias2 0 1f
+cw_vpre2 vpre2 0 1f
+cw_vcp2 vcp2 0 1f
+
+.control
+set num_threads=1
+
+* up current
+dc vhold 0.25 0.45 0.01
+let supply = v(vdd)[0]
+set supply_volts = $&supply
+let iup = i(vhold)
+let ibias_dc = i(vibias)
+
+* down current
+alter vstate dc = $supply_volts
+dc vhold 0.25 0.45 0.01
+let idn = -i(vhold)
+let icp_dn = i(vicp)
+
+* the sweep has 21 points, so index 10 is 0.35 V
+let error = 100 * (dc1.iup - idn) / ((dc1.iup + idn) / 2)
+let last = length(error) - 1
+let middle = last / 2
+let mismatch_pct = vecmax(abs(error))
+let mismatch_lo_pct = error[0]
+let mismatch_hi_pct = error[last]
+let i_up_ua = 1e6 * dc1.iup[middle]
+let i_dn_ua = 1e6 * idn[middle]
+let i_cp_ua = 1e6 * icp_dn[middle]
+let i_bias_ua = 1e6 * dc1.ibias_dc[middle]
+echo "mismatch_pct = $&mismatch_pct"
+echo "mismatch_lo_pct = $&mismatch_lo_pct"
+echo "mismatch_hi_pct = $&mismatch_hi_pct"
+echo "i_up_ua = $&i_up_ua"
+echo "i_dn_ua = $&i_dn_ua"
+echo "i_cp_ua = $&i_cp_ua"
+echo "i_bias_ua = $&i_bias_ua"
+
+* pump disabled, in both states
+alter ven dc = $supply_volts
+op
+let off_dn = abs(i(vhold))
+set off_dn_amps = $&off_dn
+alter vstate dc = 0
+op
+let off_up = abs(i(vhold))
+let off_dn = $off_dn_amps
+let i_off_na = 1e9 * off_dn
+if off_up > off_dn
+  let i_off_na = 1e9 * off_up
+end
+echo "i_off_na = $&i_off_na"
+alter ven dc = 0
+
+* reset pulse, the overlap of up and dn after the second edge pair
+tran 3p 2n
+let half = dc1.supply / 2
+meas tran up_rise when v(up2)=$&half rise=1 td=1.2n
+meas tran up_fall when v(up2)=$&half fall=1 td=1.2n
+meas tran dn_rise when v(dn2)=$&half rise=1 td=1.2n
+meas tran dn_fall when v(dn2)=$&half fall=1 td=1.2n
+meas tran qpfd integ i(vpfd) from=1.2n to=2n
+let late_rise = up_rise
+if dn_rise > up_rise
+  let late_rise = dn_rise
+end
+let early_fall = up_fall
+if dn_fall < up_fall
+  let early_fall = dn_fall
+end
+let reset_ps = 1e12 * (early_fall - late_rise)
+let up_ps = 1e12 * (up_fall - up_rise)
+let dn_ps = 1e12 * (dn_fall - dn_rise)
+let i_pfd_ua = -1e6 * qpfd / 4e-9
+echo "reset_ps = $&reset_ps"
+echo "up_ps = $&up_ps"
+echo "dn_ps = $&dn_ps"
+echo "i_pfd_ua = $&i_pfd_ua"
+.endc
+.end

@@ -1,0 +1,173 @@
+ring oscillator bench: 16 bands over the control window with outbuf, FO4 and the prescaler, then prescaler counts
+.param rscale=1 cscale=1 wire_ring=1 wire_div=1
+.param vc=0.35 band=0 mc_time=1
+
+* the prescaler's dynamic nodes need a current tolerance above the default 1 pA, or some of
+* them take twenty Newton iterations a time point
+.option abstol=1e-11
+
+* supplies
+vdd vdd 0 {vdd}
+vring vdd_ring 0 {vdd}
+vbuf vdd_buf 0 {vdd}
+
+* control voltage through a source impedance
+vctl vset 0 {vc}
+rctl vset vctrl 1k
+cw_vctrl vctrl 0 {1f*wire_ring}
+
+* enable rises through a kit inverter
+ven en_drive 0 pulse({vdd} 0 20p 25p 25p 1 2)
+ren en_drive en_in 1k
+xen 0 vdd en_in en INVx1_ASAP7_75t_R
+cw_en en 0 {1f*wire_ring}
+
+* band code as static levels through resistors
+vs0 sl0 0 {band <= 0 ? vdd : 0}
+vs1 sl1 0 {band <= 1 ? vdd : 0}
+vs2 sl2 0 {band <= 2 ? vdd : 0}
+vs3 sl3 0 {band <= 3 ? vdd : 0}
+vs4 sl4 0 {band <= 4 ? vdd : 0}
+vs5 sl5 0 {band <= 5 ? vdd : 0}
+vs6 sl6 0 {band <= 6 ? vdd : 0}
+vs7 sl7 0 {band <= 7 ? vdd : 0}
+vs8 sl8 0 {band <= 8 ? vdd : 0}
+vs9 sl9 0 {band <= 9 ? vdd : 0}
+vs10 sl10 0 {band <= 10 ? vdd : 0}
+vs11 sl11 0 {band <= 11 ? vdd : 0}
+vs12 sl12 0 {band <= 12 ? vdd : 0}
+vs13 sl13 0 {band <= 13 ? vdd : 0}
+vs14 sl14 0 {band <= 14 ? vdd : 0}
+rs0 sl0 seg0 1k
+rs1 sl1 seg1 1k
+rs2 sl2 seg2 1k
+rs3 sl3 seg3 1k
+rs4 sl4 seg4 1k
+rs5 sl5 seg5 1k
+rs6 sl6 seg6 1k
+rs7 sl7 seg7 1k
+rs8 sl8 seg8 1k
+rs9 sl9 seg9 1k
+rs10 sl10 seg10 1k
+rs11 sl11 seg11 1k
+rs12 sl12 seg12 1k
+rs13 sl13 seg13 1k
+rs14 sl14 seg14 1k
+
+* oscillator
+xv2i vctrl en vbn vbp vdd_ring 0 v2i
+xring vbn vbp seg0 seg1 seg2 seg3 seg4 seg5 seg6 seg7 seg8 seg9 seg10 seg11 seg12 seg13 seg14 en ring_out vdd_ring 0 ring
+xbuf ring_out clk_out clk_pre vdd_buf 0 outbuf
+
+* wires between blocks
+cw_vbn vbn 0 {1f*wire_ring}
+cw_vbp vbp 0 {1f*wire_ring}
+cw_ring ring_out 0 {1f*wire_ring}
+cw_out clk_out 0 {1f*wire_ring}
+cw_pre clk_pre 0 {1f*wire_ring}
+cw_s0 seg0 0 {1f*wire_ring}
+cw_s1 seg1 0 {1f*wire_ring}
+cw_s2 seg2 0 {1f*wire_ring}
+cw_s3 seg3 0 {1f*wire_ring}
+cw_s4 seg4 0 {1f*wire_ring}
+cw_s5 seg5 0 {1f*wire_ring}
+cw_s6 seg6 0 {1f*wire_ring}
+cw_s7 seg7 0 {1f*wire_ring}
+cw_s8 seg8 0 {1f*wire_ring}
+cw_s9 seg9 0 {1f*wire_ring}
+cw_s10 seg10 0 {1f*wire_ring}
+cw_s11 seg11 0 {1f*wire_ring}
+cw_s12 seg12 0 {1f*wire_ring}
+cw_s13 seg13 0 {1f*wire_ring}
+cw_s14 seg14 0 {1f*wire_ring}
+
+* fan-out-of-four load, four copies of the last outbuf stage
+Nl1n fo1 clk_out 0 0 nmos_lvt l=21n nfin=16
+Nl1p fo1 clk_out vdd vdd pmos_lvt l=21n nfin=20
+Nl2n fo2 clk_out 0 0 nmos_lvt l=21n nfin=16
+Nl2p fo2 clk_out vdd vdd pmos_lvt l=21n nfin=20
+Nl3n fo3 clk_out 0 0 nmos_lvt l=21n nfin=16
+Nl3p fo3 clk_out vdd vdd pmos_lvt l=21n nfin=20
+Nl4n fo4 clk_out 0 0 nmos_lvt l=21n nfin=16
+Nl4p fo4 clk_out vdd vdd pmos_lvt l=21n nfin=20
+cw_fo1 fo1 0 {1f*wire_ring}
+cw_fo2 fo2 0 {1f*wire_ring}
+cw_fo3 fo3 0 {1f*wire_ring}
+cw_fo4 fo4 0 {1f*wire_ring}
+
+* modulus control through a kit inverter, low until mc_time
+vmc mc_drive 0 pwl(0 {vdd} {mc_time} {vdd} {mc_time + 25p} 0)
+rmc mc_drive mc_in 1k
+xmc 0 vdd mc_in mc INVx1_ASAP7_75t_R
+cw_mc mc 0 {1f*wire_div}
+
+* prescaler and the clock inverters of the three counters that it drives
+xpre clk_pre mc pre_out vdd 0 prescaler
+cw_pre_out pre_out 0 {1f*wire_div}
+Nkan ck_a pre_out 0 0 nmos_lvt l=21n nfin=2
+Nkap ck_a pre_out vdd vdd pmos_lvt l=21n nfin=3
+Nkbn ck_b pre_out 0 0 nmos_lvt l=21n nfin=1
+Nkbp ck_b pre_out vdd vdd pmos_lvt l=21n nfin=2
+Nkmn ck_m pre_out 0 0 nmos_lvt l=21n nfin=1
+Nkmp ck_m pre_out vdd vdd pmos_lvt l=21n nfin=2
+cw_ck_a ck_a 0 {0.15f*wire_div}
+cw_ck_b ck_b 0 {0.15f*wire_div}
+cw_ck_m ck_m 0 {0.15f*wire_div}
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(clk_out) v(vdd) i(vring) i(vbuf) v(clk_pre) v(pre_out) v(mc)
+
+* every run lasts 1.3 ns of start-up and 22 periods at a lower bound on its frequency, which is the
+* previous band's, since bands are run from the slowest up; the first run assumes 1.4 GHz
+* the step is held to 2 ps at most, because steps of 5 ps and more let trap ring on the strongly
+* driven clock nets until the run aborts; above 6 GHz it gives 84 points a period
+set base = 1.4e9
+foreach point 0.25 0.35 0.45
+  set floor = $base
+  foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    alterparam band = $code
+    alterparam vc = $point
+    reset
+    let stop = 1.3e-9 + 22 / $floor
+    let step = 1 / ($floor * 84)
+    if step > 2e-12
+      let step = 2e-12
+    end
+    tran 1p $&stop 0 $&step
+    let half = v(vdd)[0] / 2
+    meas tran edge_a when v(clk_out)=$&half rise=3 td=1.2n
+    meas tran edge_b when v(clk_out)=$&half rise=13 td=1.2n
+    let found = 0.97 * 10 / (edge_b - edge_a)
+    set floor = "$&found"
+    if $code = 0
+      set base = "$&found"
+    end
+    wrdata ring_b{$code}_v{$point}.txt v(clk_out) v(vdd) i(vring) i(vbuf)
+  end
+end
+
+* band 15 at 0.45 V into the prescaler, mc low for about 22 of its cycles and then high for about 22
+set top = $floor
+let switch = 1.3e-9 + 88 / $top
+alterparam band = 15
+alterparam vc = 0.45
+alterparam mc_time = $&switch
+reset
+let stop = switch + 110 / $top
+let step = 1 / ($top * 84)
+tran 1p $&stop 0 $&step
+wrdata prescaler_count.txt v(clk_pre) v(pre_out) v(mc) v(vdd)
+
+* band 15 above the window, bounded by band 15 at 0.45 V
+alterparam mc_time = 1
+alterparam band = 15
+alterparam vc = 0.6
+reset
+let stop = 1.3e-9 + 22 / $top
+let step = 1 / ($top * 84)
+tran 1p $&stop 0 $&step
+wrdata ring_b15_v0.6.txt v(clk_out) v(vdd) i(vring) i(vbuf)
+.endc
+.end
