@@ -254,6 +254,7 @@ Ndiv2p tc divmid vdd vdd pmos_lvt l=21n nfin=6
 cw_divmid divmid 0 0.15f
 
 .ic {held} v(xpfd.uy)={VDD:g} v(xpfd.dy)={VDD:g}
+.options xtrtol=7
 .tran 1p {stop * 1e9:.3f}n 0 50p
 .control
 run
@@ -372,6 +373,7 @@ adac [a2_d a1_d a0_d b1_d b0_d] [a2_s a1_s a0_s b1_s b0_s] toana
 {buffer("bb0", "b0_s", "b0")}
 
 .ic {nodes} v(xtop.xpfd.uy)={VDD:g} v(xtop.xpfd.dy)={VDD:g}
+.options xtrtol=7
 .tran 1p {stop * 1e9:.4f}n 0 1p
 .control
 run

@@ -123,6 +123,8 @@ save v(clk_out) v(vdd) i(vring) i(vbuf) v(clk_pre) v(pre_out) v(mc)
 * previous band's, since bands are run from the slowest up; the first run assumes 1.4 GHz
 * the step is held to 2 ps at most, because steps of 5 ps and more let trap ring on the strongly
 * driven clock nets until the run aborts; above 6 GHz it gives 84 points a period
+* runs start from zero without an operating point, which the prescaler's dynamic nodes can leave
+* without a solution at ss
 set base = 1.4e9
 foreach point 0.25 0.35 0.45
   set floor = $base
@@ -135,7 +137,7 @@ foreach point 0.25 0.35 0.45
     if step > 2e-12
       let step = 2e-12
     end
-    tran 1p $&stop 0 $&step
+    tran 1p $&stop 0 $&step uic
     let half = v(vdd)[0] / 2
     meas tran edge_a when v(clk_out)=$&half rise=3 td=1.2n
     meas tran edge_b when v(clk_out)=$&half rise=13 td=1.2n
@@ -157,7 +159,7 @@ alterparam mc_time = $&switch
 reset
 let stop = switch + 110 / $top
 let step = 1 / ($top * 84)
-tran 1p $&stop 0 $&step
+tran 1p $&stop 0 $&step uic
 wrdata prescaler_count.txt v(clk_pre) v(pre_out) v(mc) v(vdd)
 
 * band 15 above the window, bounded by band 15 at 0.45 V
@@ -167,7 +169,7 @@ alterparam vc = 0.6
 reset
 let stop = 1.3e-9 + 22 / $top
 let step = 1 / ($top * 84)
-tran 1p $&stop 0 $&step
+tran 1p $&stop 0 $&step uic
 wrdata ring_b15_v0.6.txt v(clk_out) v(vdd) i(vring) i(vbuf)
 .endc
 .end

@@ -78,8 +78,8 @@ Ntcflop_keep_n2 tcflop_slave ckb tcflop_keep_dn vss nmos_lvt l=21n nfin=1 $ keep
 Ntcflop_keep_n1 tcflop_keep_dn tc vss vss nmos_lvt l=21n nfin=1 $ keeper, only holds the slave
 
 * complements
-Nc0_inv_p c0b c0 vdd vdd pmos_lvt l=21n nfin=1 $ minimum, three gate loads
-Nc0_inv_n c0b c0 vss vss nmos_lvt l=21n nfin=1 $ minimum, three gate loads
+Nc0_inv_p c0b c0 vdd vdd pmos_lvt l=21n nfin=1 $ minimum, three gates and a pass gate
+Nc0_inv_n c0b c0 vss vss nmos_lvt l=21n nfin=1 $ minimum, three gates and a pass gate
 Nc1_inv_p c1b c1 vdd vdd pmos_lvt l=21n nfin=1 $ minimum, one pass gate and a nand
 Nc1_inv_n c1b c1 vss vss nmos_lvt l=21n nfin=1 $ minimum, one pass gate and a nand
 Nc2_inv_p c2b c2 vdd vdd pmos_lvt l=21n nfin=1 $ minimum, one pass gate

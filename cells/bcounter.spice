@@ -42,10 +42,10 @@ Nbit1_keep_n2 bit1_slave ckb bit1_keep_dn vss nmos_lvt l=21n nfin=1 $ keeper, on
 Nbit1_keep_n1 bit1_keep_dn c1 vss vss nmos_lvt l=21n nfin=1 $ keeper, only holds the slave
 
 * complements
-Nc0_inv_p c0b c0 vdd vdd pmos_lvt l=21n nfin=1 $ minimum, two gate loads
-Nc0_inv_n c0b c0 vss vss nmos_lvt l=21n nfin=1 $ minimum, two gate loads
-Nc1_inv_p c1b c1 vdd vdd pmos_lvt l=21n nfin=1 $ minimum, two gate loads
-Nc1_inv_n c1b c1 vss vss nmos_lvt l=21n nfin=1 $ minimum, two gate loads
+Nc0_inv_p c0b c0 vdd vdd pmos_lvt l=21n nfin=1 $ minimum, two nor inputs
+Nc0_inv_n c0b c0 vss vss nmos_lvt l=21n nfin=1 $ minimum, two nor inputs
+Nc1_inv_p c1b c1 vdd vdd pmos_lvt l=21n nfin=1 $ minimum, two nor inputs
+Nc1_inv_n c1b c1 vss vss nmos_lvt l=21n nfin=1 $ minimum, two nor inputs
 
 * decrement, holding at zero
 Ndec0_pa dec0_up c1b vdd vdd pmos_lvt l=21n nfin=1 $ minimum, set for three to two and two to one
