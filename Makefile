@@ -16,7 +16,7 @@ RTL_TEST := $(BUILD)/rtl/mash_tb
 RTL_TEST_SOURCES := tests/rtl/mash_tb.sv rtl/ilona_mash3.sv rtl/ilona_divword.sv
 RTL_TEST_MAIN := tests/rtl/mash_main.cpp
 
-.PHONY: all test-rtl test-python check clean
+.PHONY: all test-rtl test-python check plots clean
 
 all: $(RTL_TEST) $(COSIM_LIBS)
 
@@ -53,6 +53,10 @@ check: all test-rtl test-python
 	$(SIGNOFF) run signoff/ilona.toml
 	@echo "open items in signoff/pending:"
 	@grep -v '^#' signoff/pending | sed '/^$$/d'
+
+# datasheet plots from the last sign-off run
+plots:
+	$(PYTHON) tools/plots.py $(BUILD)/signoff/ilona doc/plots
 
 clean:
 	rm -rf $(BUILD)

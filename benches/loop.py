@@ -254,7 +254,6 @@ Ndiv2p tc divmid vdd vdd pmos_lvt l=21n nfin=6
 cw_divmid divmid 0 0.15f
 
 .ic {held} v(xpfd.uy)={VDD:g} v(xpfd.dy)={VDD:g}
-.options xtrtol=7
 .tran 1p {stop * 1e9:.3f}n 0 50p
 .control
 run
@@ -334,11 +333,12 @@ def fractional_deck(band, vctrl, reference, close_at, stop, pump):
     if not library.is_file():
         raise BenchError(f"{library.relative_to(ROOT)} is missing; run make first")
     lines = [f"vdd vdd 0 {{vdd}}"]
-    lines.append(pwl_source("vref", "refsrc", reference) if reference else "vref refsrc 0 0")
+    lines.append(pwl_source("vref", "refsrc", reference) if reference else "vref refsrc 0 pwl(0 0 1 0)")
     nodes = " ".join(f"v({filter_node(node)})=" + f"{vctrl:.6f}" for node, _ in filter_capacitors()
                      if node not in ("preset", "preset_b", "vpre"))
-    pump_enable = (f"vcpen cpen_src 0 pulse(0 {{vdd}} {close_at * 1e12:.1f}p 25p 25p 1 2)\n"
-                   + buffer("cpen", "cpen_src", "en_cp")) if pump else "xcpen 0 vdd en_cp TIELOx1_ASAP7_75t_R"
+    # the probe differs from the main run only in when the pump turns on, so that both start from one operating point
+    pump_enable = (f"vcpen cpen_src 0 pulse(0 {{vdd}} {close_at * 1e12 if pump else 1e12:.1f}p 25p 25p 1 2)\n"
+                   + buffer("cpen", "cpen_src", "en_cp"))
     caps = " ".join(f"v({filter_node(node)})" for node, _ in filter_capacitors())
     body = f"""
 {lines[0]}
@@ -373,7 +373,6 @@ adac [a2_d a1_d a0_d b1_d b0_d] [a2_s a1_s a0_s b1_s b0_s] toana
 {buffer("bb0", "b0_s", "b0")}
 
 .ic {nodes} v(xtop.xpfd.uy)={VDD:g} v(xtop.xpfd.dy)={VDD:g}
-.options xtrtol=7
 .tran 1p {stop * 1e9:.4f}n 0 1p
 .control
 run
@@ -423,6 +422,10 @@ def judge_fractional(table, capacitors):
     stored = sum(farads * table[:, 2 * (8 + index) + 1] for index, (_, farads) in enumerate(capacitors))
     pairs = measure.phase_errors(reference, tc)
     inner = pairs[(pairs[:, 0] - PERIOD / 2 > times[0]) & (pairs[:, 0] + PERIOD / 2 < times[-1])][1:]
+    # an error near half a period pairs the edges ambiguously, so only cycles within a quarter period are judged
+    inner = inner[np.abs(inner[:, 1]) < PERIOD / 4]
+    if len(inner) == 0:
+        raise BenchError("no reference cycle of the transistor run lies within a quarter period of its divided edge")
     charge = np.interp(inner[:, 0] + PERIOD / 2, times, stored) - np.interp(inner[:, 0] - PERIOD / 2, times, stored)
     judged, wrong = measure.wrong_corrections(inner[:, 1], charge, SIGN_THRESHOLD)
     return {

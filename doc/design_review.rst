@@ -101,3 +101,28 @@ simulation that shows them. A part that is not built yet names the test that it 
      - Blocks lock at ff
      - The prescaler must divide correctly at band 15 and 0.45 V at every corner.
      - ``ring`` bench, ``prescaler_miscounts``, at every corner.
+   * - S1
+     - Locked at 5.0 GHz, a commit of 5.5 GHz leaves the band as it was and vctrl at its rail, about 3.6 % slow.
+       Each window counts 61 or 62, the loss-of-lock threshold of 4 is never crossed, and lock stays high. A target
+       1 % above band 15 counts 63 or 64 and raises lock where cal_fail belongs.
+     - Wrong frequency with lock asserted
+     - Lock detection also sums the signed count error since lock, and drops lock and searches again, or raises
+       cal_fail at band 0 or 15, once the sum passes 3.
+     - Logic-bench cases for a commit 10 % away while locked and a target just above band 15 (not built yet).
+   * - S2
+     - After enable is cleared and set again without a commit, or after a tc stall, the divided domain restarts
+       at its reset ratio of 24 while the registers hold 20, and the PLL locks at 6.0 GHz with lock high.
+     - Wrong frequency after a restart
+     - The reference domain keeps the last committed snapshot, resends it after every divided-domain reset, and
+       band search waits for its acknowledge.
+     - Logic-bench restart case that checks the output frequency (not built yet).
+   * - S3
+     - At ss the loop closes with the reference nearly a period ahead, up stays on for most of several cycles and
+       vctrl overshoots to about 0.55 V, so the ring at band 15 runs above 7 GHz, where the divider is not checked.
+       A divider that drops edges there keeps up on and latches the loop high.
+     - Can latch the loop at a rail
+     - The whole divider must count correctly on the ring at band 15 with vctrl at the pump's upper limit at every
+       corner. The prescaler alone reaches far above the ring's top, but the counters behind it are not yet run
+       at that rate.
+     - ``prescaler`` bench ``fmax_ghz`` and ``ring`` bench ``f_b15_top_ghz`` (band 15 at 0.6 V) are printed; a
+       bench of the whole divider on the ring at band 15 and the pump's upper limit is not built yet.

@@ -10,14 +10,12 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
 import measure_bands as m  # noqa: E402
 
 
-def square(frequency, stop, step=1e-12, delay=0.0, high=0.7):
-    """Clock of the given frequency with 10 ps edges, low until delay."""
+def square(frequency, stop, step=1e-12):
+    """0.7 V clock of the given frequency with 10 ps edges."""
     times = np.arange(0, stop, step)
-    phase = ((times - delay) * frequency) % 1
+    phase = (times * frequency) % 1
     edge = 10e-12 * frequency
-    wave = np.clip(np.minimum(phase, 0.5 - phase + edge) / edge, 0, 1) * high
-    wave[times < delay] = 0
-    return times, wave
+    return times, np.clip(np.minimum(phase, 0.5 - phase + edge) / edge, 0, 1) * 0.7
 
 
 def counted(moduli, period=100e-12):

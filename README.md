@@ -27,7 +27,39 @@ unless its row says otherwise, and was printed by `signoff run signoff/ilona.tom
 column. No figure comes from the loop model, which is not built yet. ngspice devices are silent in transient, so
 no row here is a random jitter.
 
-RESULTS_TABLE
+The block figures come from one whole `signoff run signoff/ilona.toml` in a clean clone. The loop figures come
+from `signoff sim signoff/ilona.toml loop --corner C` at each corner on the sources of this revision, whose loop
+bench differs from that clean-clone run in its probe run, its sign judgement and the trtol option (see the
+design failures). The settling run
+has a behavioural oscillator and divider fitted to the corner's ring runs and transistors everywhere else; the
+transistor run is the whole loop on transistors.
+
+| Row | Limit | tt | ss | ff | Bench |
+|---|---|---|---|---|---|
+| Lowest frequency, band 0 at 0.25 V | at most 4.97 GHz | 3.228 | 2.135 | 4.783 | ring |
+| Highest frequency, band 15 at 0.45 V | at least 6.4 GHz | 8.303 | 6.820 | 9.738 | ring |
+| Least band overlap, share of the step | at least 30 % | 200 | 152 | 271 | ring |
+| Largest band step | at most 7 % at ss | 5.88 % | 7.29 % | 4.48 % | ring |
+| Least tuning over the window | at least 12 % | 15.7 % | 16.0 % | 15.2 % | ring |
+| Prescaler miscounts at band 15, 0.45 V | 0 | 0 | 0 | 0 | ring |
+| Band 15 at vctrl 0.6 V | reported | 9.24 GHz | 7.47 GHz | 11.05 GHz | ring |
+| Divider miscounts, N stepped over 16 to 29 at 7.0 GHz | 0 | 0 | 0 | 0 | divider |
+| Modulus-control margin | reported | 219 ps | 195 ps | 235 ps | divider |
+| Systematic pump mismatch over 0.25 to 0.45 V | at most 3 % | 0.020 % | 0.209 % | 0.015 % | pump |
+| Pump error at 0.25 V and 0.45 V | reported | −0.020, −0.019 % | +0.133, −0.209 % | −0.015, −0.007 % | pump |
+| Detector reset pulse | 30 to 60 ps | 41.9 ps | 53.9 ps | 33.0 ps | pump |
+| Ring and converter current, band 15 at 0.45 V | reported | 2.09 mA | 1.40 mA | 3.24 mA | ring |
+| Loop settled from preset band and vctrl, reference 20 ps late | settled | yes, within 1 ps from 505 ns | yes | yes | loop (settling run) |
+| Residual phase error after settling | reported | −4.26 ps | −9.39 ps | −5.80 ps | loop (settling run) |
+| Reference spur, vctrl ripple and fitted gain | at most −35 dBc | −93.1 dBc | −70.1 dBc | −87.8 dBc | loop (settling run) |
+| Transistor run at N = 25.6: cycles that counted the modulator's word | every cycle | 10 of 10 | 10 of 10 | 10 of 10 | loop (transistor run) |
+| Transistor run: cycles that pumped the wrong way | 0 | 0 of 9 | 1 of 9 | 1 of 9 | loop (transistor run) |
+| locked | 1 | 1 | 0 | 0 | loop |
+| FinFET instances of the transistor run | reported | 592 | 592 | 592 | loop |
+| CPU seconds per simulated ns of the transistor run | reported | 13.0 | 11.5 | 14.4 | loop |
+
+The rows of the loop model, the controller logic and its flow, the random pump mismatch and the power have no
+figure yet, because those parts are not built. They stand in `signoff/pending`.
 
 The closed loop at tt is the `loop` bench. It settles from the preset band and control voltage with the reference
 20 ps late, and then runs ten reference cycles on transistors at N = 25.6 with the modulator in the loop.
@@ -54,7 +86,34 @@ make check    # the build, the unit tests, signoff run signoff/ilona.toml, then 
 
 ## Loop bench
 
-LOOP_FORM
+The loop bench takes the two-run form of the specification. A settling run of the whole deck on transistors was
+projected from the CPU time per simulated nanosecond of the transistor run: about 11 s/ns at tt on one core, so the
+1.6 us of a settling run with its 20 ps step would take about five hours, far over the 30 minutes a corner that the
+specification allows. The projection was meant to come from a 5 ns slice at ss, but the operating point of the
+whole deck does not converge at ss yet (it returns NaN), so the tt figure stands in and the ss case is listed as
+open.
+
+The bench runs these steps in its run folder, each an ngspice deck that includes the corner's header and netlist:
+
+1. Ring runs of the oscillator with its buffer, prescaler and counter load find the band that the controller's
+   search would pick at vpre (four decisions and a fifth for the nearer band) for 6.25 GHz and for 6.4 GHz, and fit
+   f(vctrl) at 0.25 V, vpre and 0.45 V in each band.
+2. The settling run holds the transistor detector, pump, filter and bias, with an XSPICE controlled oscillator at
+   the divided rate that follows the fitted curve divided by N = 25. It starts from the fitted control voltage with
+   the reference 20 ps late, runs 300 reference cycles, and then steps the reference 20 ps later for 100 more
+   cycles. The loop counts as settled where the last two windows of 50 cycles before the step stay within 1 ps of
+   their mean. The reference spur comes from the 250 MHz component of vctrl over the 40 cycles before the step and
+   the fitted gain.
+3. A probe run of the whole loop on transistors, with the pump off, finds the divided edges. The transistor run then
+   closes the loop on the second of them, with the reference edges aligned to it, at N = 25.6, and runs ten
+   reference cycles with the MASH modulator in ngspice through d_cosim (Verilator). Every divider cycle after the
+   first must count 4A + B of the word loaded at its start, and the charge that the pump puts into the filter over
+   each reference period must have the sign of the phase error wherever that error lies between 5 ps and a quarter
+   period.
+
+`locked` is 1 only when the settling run has settled, every judged cycle of the transistor run counted the
+modulator's word, and no judged cycle pumped the wrong way. The word lines are driven by buffers of own transistors,
+because the kit's BUFx2 behind a dac_bridge stalls ngspice's time step.
 
 ## Repository
 
