@@ -4,6 +4,34 @@ The controller logic runs on the divided clock tc, except for its register port 
 reference so that they work before the ring does. Only the modulator (`rtl/ilona_mash3.sv`) and the divider word
 (`rtl/ilona_divword.sv`) are written so far. The other modules are described here as they must be built.
 
+## Ports of ilona_ctrl
+
+| Port | Direction | Clock | Description |
+|---|---|---|---|
+| ref_clk | in | | 250 MHz reference |
+| rst_n | in | | asynchronous reset, active low |
+| tc | in | | divided clock from the A counter |
+| reg_we, reg_addr[2:0], reg_wdata[15:0] | in | ref_clk | register write port |
+| en_bias, en_osc, en_cp | out | ref_clk | bias, oscillator and pump enables |
+| preset, preset_b | out | ref_clk | filter preset to vpre |
+| hold | out | ref_clk | holds the detector in reset while the preset is asserted |
+| seg[14:0] | out | tc | band code, thermometer, segment i on when i is at least the band |
+| a[2:0], b[1:0] | out | tc | divider word, N = 4A + B |
+| band[3:0] | out | tc | band in use |
+| lock, loss_of_lock, cal_fail | out | tc | status flags |
+
+## Registers
+
+| Address | Register | Bits |
+|---|---|---|
+| 0 | CTRL | 0 enable, 1 spread enable, 2 band override, 3 commit |
+| 1 | NINT | integer word, 19 to 25 |
+| 2 | FRAC_LO | fraction, bits 15 to 0 |
+| 3 | FRAC_HI | fraction, bits 23 to 16 |
+| 4 | SPREAD_DEPTH | depth in ppm, 0 to 5000, larger values held at 5000 |
+| 5 | SPREAD_RATE | triangle half-period in divided cycles, 3788 to 4167 |
+| 6 | BAND | band override value |
+
 ## Modules
 
 | Module | Clock | Function |
