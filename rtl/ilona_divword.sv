@@ -20,14 +20,9 @@ module ilona_divword #(
 
     // Ratios outside 16 to 29 are clamped. Below 16 A can fall under B, where
     // the counters no longer count 4A + B, and above 31 the word would wrap.
-    always_comb begin
-        if (requested < 7'(MIN_RATIO))
-            ratio = 5'(MIN_RATIO);
-        else if (requested > 7'(MAX_RATIO))
-            ratio = 5'(MAX_RATIO);
-        else
-            ratio = requested[4:0];
-    end
+    assign ratio = requested < 7'(MIN_RATIO) ? 5'(MIN_RATIO)
+                 : requested > 7'(MAX_RATIO) ? 5'(MAX_RATIO)
+                 : requested[4:0];
 
     always_ff @(posedge tc or negedge reset_n) begin
         if (!reset_n) begin

@@ -15,7 +15,7 @@ module ilona_mash3 (
     // The input lsb is forced high so that an even word never settles into a
     // short periodic pattern. The mean moves by at most 2^-24.
     logic [23:0] word;
-    assign word = {frac[23:1], 1'b1};
+    assign word = frac | 24'd1;
 
     // Every stage adds the registered residue of the stage before it, so each
     // path holds one adder. The carries are realigned below and the word
