@@ -1,0 +1,111 @@
+module ilona_seq (
+    input  logic       tc,
+    input  logic       reset_n,
+    input  logic       update,
+    input  logic       mode_change,
+    input  logic       band_override,
+    input  logic       spread,
+    input  logic [3:0] band,
+    input  logic       done,
+    input  logic       search_done,
+    input  logic       lock,
+    input  logic       loss,
+    input  logic       drift,
+    output logic       search_start,
+    output logic       closed,
+    output logic       spread_run,
+    output logic       cal_fail,
+    output logic       lost
+);
+
+    localparam logic [3:0] ACQUIRE_LAST = 4'd15;
+
+    typedef enum logic [1:0] {WAIT, SEARCH, CLOSED, FAILED} state_t;
+
+    state_t     state;
+    logic       searched;
+    logic       acquired;
+    logic [3:0] windows;
+
+    logic extreme;
+    logic give_up;
+    logic timeout;
+
+    assign extreme = band == 4'd0 || band == 4'd15;
+    assign give_up = band_override || (searched && extreme);
+    assign timeout = !acquired && !lock && done && windows == ACQUIRE_LAST;
+
+    always_comb begin
+        case (state)
+            WAIT, SEARCH, FAILED:
+                search_start = update;
+            CLOSED:
+                search_start = mode_change || loss || ((drift || timeout) && !give_up);
+            default:
+                search_start = 1'b0;
+        endcase
+    end
+
+    assign spread_run = closed && lock && spread;
+
+    always_ff @(posedge tc or negedge reset_n) begin
+        if (!reset_n) begin
+            state    <= WAIT;
+            closed   <= 1'b0;
+            cal_fail <= 1'b0;
+            lost     <= 1'b0;
+            searched <= 1'b0;
+            acquired <= 1'b0;
+            windows  <= '0;
+        end else begin
+            case (state)
+                WAIT:
+                    if (update)
+                        state <= SEARCH;
+
+                SEARCH:
+                    if (search_done && !update) begin
+                        state    <= CLOSED;
+                        closed   <= 1'b1;
+                        searched <= !band_override;
+                        acquired <= 1'b0;
+                        windows  <= '0;
+                    end
+
+                CLOSED:
+                    if (search_start) begin
+                        state  <= SEARCH;
+                        closed <= 1'b0;
+                        if (loss || drift)
+                            lost <= 1'b1;
+                    end else if (drift || timeout) begin
+                        state    <= FAILED;
+                        closed   <= 1'b0;
+                        cal_fail <= 1'b1;
+                        if (drift)
+                            lost <= 1'b1;
+                    end else begin
+                        // a new word is tracked by the closed loop
+                        if (update)
+                            searched <= 1'b0;
+                        if (lock) begin
+                            acquired <= 1'b1;
+                            lost     <= 1'b0;
+                        end else if (done && !acquired) begin
+                            windows <= windows + 4'd1;
+                        end
+                    end
+
+                FAILED:
+                    if (update) begin
+                        state    <= SEARCH;
+                        cal_fail <= 1'b0;
+                    end
+
+                default:
+                    state <= WAIT;
+            endcase
+        end
+    end
+
+endmodule
