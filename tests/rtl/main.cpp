@@ -1,18 +1,20 @@
 #include <memory>
 
-#include "Vmash_tb.h"
+#include "Vtestbench.h"
 #include "verilated.h"
 
+// Every testbench is built with --prefix Vtestbench and has the outputs
+// failures and finished.
 int main(int argc, char** argv) {
     auto context = std::make_unique<VerilatedContext>();
     context->commandArgs(argc, argv);
-    auto top = std::make_unique<Vmash_tb>(context.get());
+    auto top = std::make_unique<Vtestbench>(context.get());
 
-    // The testbench drives its own clock and stops scheduling events once it
+    // The testbench drives its own clocks and stops scheduling events once it
     // has printed its summary, so an empty queue ends the run.
     while (!context->gotFinish()) {
         top->eval();
-        if (!top->eventsPending())
+        if (top->finished || !top->eventsPending())
             break;
         context->time(top->nextTimeSlot());
     }
