@@ -1,4 +1,7 @@
 VERILATOR ?= verilator
+YOSYS ?= yosys
+IVERILOG ?= iverilog
+VVP ?= vvp
 NGSPICE ?= ngspice
 PYTHON ?= python3
 SIGNOFF ?= signoff
@@ -8,26 +11,106 @@ BUILD := build
 ROOT := $(CURDIR)
 
 RTL_SOURCES := $(wildcard rtl/*.sv)
+RTL_MODULES := $(basename $(notdir $(RTL_SOURCES)))
 
 COSIM := loop_mash divider_seq
 COSIM_LIBS := $(COSIM:%=$(BUILD)/cosim/%.so)
 
-RTL_TEST := $(BUILD)/rtl/mash_tb
-RTL_TEST_SOURCES := tests/rtl/mash_tb.sv rtl/ilona_mash3.sv rtl/ilona_divword.sv
-RTL_TEST_MAIN := tests/rtl/mash_main.cpp
+RTL_TEST_NAMES := mash spread regs ctrl
+RTL_TESTS := $(RTL_TEST_NAMES:%=$(BUILD)/rtl/%_tb)
+RTL_TEST_MAIN := tests/rtl/main.cpp
+RESET_TEST := $(BUILD)/rtl/reset_tb.vvp
 
-.PHONY: all test-rtl test-python check plots clean
+# ASAP7 standard cells, RVT, typical corner
+LIBERTY_DIR ?= $(FLOW_HOME)/platforms/asap7/lib/NLDM
+LIBERTY_NAMES := asap7sc7p5t_AO_RVT_TT_nldm_211120 asap7sc7p5t_INVBUF_RVT_TT_nldm_220122 \
+	asap7sc7p5t_OA_RVT_TT_nldm_211120 asap7sc7p5t_SIMPLE_RVT_TT_nldm_211120 \
+	asap7sc7p5t_SEQ_RVT_TT_nldm_220123
+LIBERTY := $(LIBERTY_NAMES:%=$(BUILD)/lib/%.lib)
+LIBERTY_ARGS := $(LIBERTY:%=-liberty %)
+DONT_USE_ARGS := -dont_use *x1p*_ASAP7* -dont_use *xp*_ASAP7* -dont_use SDF* -dont_use ICG*
+SYNTH := $(BUILD)/synth
 
-all: $(RTL_TEST) $(COSIM_LIBS)
+.PHONY: all lint synth test-rtl reset-test test-python check plots clean
 
-# rtl testbench
-$(RTL_TEST): $(RTL_TEST_SOURCES) $(RTL_TEST_MAIN)
+all: $(RTL_TESTS) $(COSIM_LIBS) synth
+
+# rtl lint, every module as top
+lint:
+	@for module in $(RTL_MODULES); do \
+		$(VERILATOR) --lint-only --quiet -Wall --top-module $$module $(RTL_SOURCES) || exit 1; \
+	done
+	@echo "lint: $(words $(RTL_MODULES)) modules, no warnings"
+
+# rtl testbenches
+# --x-initial-edge lets a reset held from time zero act on the divided domain
+# before tc has moved, as it does in an event-driven simulator.
+$(BUILD)/rtl/%_tb: tests/rtl/%_tb.sv $(RTL_SOURCES) $(RTL_TEST_MAIN)
+	@mkdir -p $(BUILD)/rtl/$*
+	$(VERILATOR) --cc --exe --build --timing --x-initial-edge -j $(JOBS) -O3 -Wno-fatal \
+		--top-module $*_tb --prefix Vtestbench -Mdir $(BUILD)/rtl/$* -o $(ROOT)/$@ \
+		$< $(RTL_SOURCES) $(ROOT)/$(RTL_TEST_MAIN) > $(BUILD)/rtl/$*.build.log 2>&1 || \
+		{ cat $(BUILD)/rtl/$*.build.log; exit 1; }
+
+# A testbench that ends without its summary line counts as a failure.
+test-rtl: $(RTL_TESTS)
+	@passed=0; failed=0; status=0; \
+	for test in $(RTL_TESTS); do \
+		name=$$(basename $$test); \
+		$$test > $$test.log 2>&1; code=$$?; \
+		grep '^FAIL' $$test.log; \
+		line=$$(grep -E '^[0-9]+ passed, [0-9]+ failed$$' $$test.log | tail -n 1); \
+		if [ -z "$$line" ]; then \
+			echo "$$name: no summary, exit code $$code"; \
+			failed=$$((failed + 1)); status=1; continue; \
+		fi; \
+		echo "$$name: $$line"; \
+		count=$${line%% passed*}; passed=$$((passed + count)); \
+		count=$${line#*, }; count=$${count%% failed}; failed=$$((failed + count)); \
+		[ $$code -eq 0 ] || status=1; \
+	done; \
+	echo "rtl tests: $$passed passed, $$failed failed"; \
+	exit $$status
+
+# Icarus reset test with tc held still
+$(RESET_TEST): tests/rtl/reset_tb.sv $(RTL_SOURCES)
 	@mkdir -p $(dir $@)
-	$(VERILATOR) --cc --exe --build --timing -j $(JOBS) -O3 --top-module mash_tb \
-		-Mdir $(BUILD)/rtl -o mash_tb $(RTL_TEST_SOURCES) $(ROOT)/$(RTL_TEST_MAIN)
+	$(IVERILOG) -g2012 -o $@ -s reset_tb $^
 
-test-rtl: $(RTL_TEST)
-	$(RTL_TEST)
+reset-test: $(RESET_TEST)
+	$(VVP) -n $(RESET_TEST)
+
+# synthesis of ilona_ctrl
+$(BUILD)/lib/%.lib:
+	@mkdir -p $(dir $@)
+	@if [ -f $(LIBERTY_DIR)/$*.lib.gz ]; then gunzip -c $(LIBERTY_DIR)/$*.lib.gz > $@.part; \
+	elif [ -f $(LIBERTY_DIR)/$*.lib ]; then cp $(LIBERTY_DIR)/$*.lib $@.part; \
+	else echo "no Liberty file $*.lib in $(LIBERTY_DIR)"; exit 1; fi
+	@mv $@.part $@
+
+# abc keeps its scratch files under TMPDIR
+$(SYNTH)/ilona_ctrl_area.txt: $(RTL_SOURCES) $(LIBERTY)
+	@mkdir -p $(SYNTH) $(BUILD)/tmp
+	TMPDIR=$(abspath $(BUILD))/tmp $(YOSYS) -q -l $(SYNTH)/yosys.log -p " \
+		$(foreach lib,$(LIBERTY),read_liberty -lib $(lib);) \
+		read_slang $(RTL_SOURCES) --top ilona_ctrl; \
+		hierarchy -check -top ilona_ctrl; \
+		synth -flatten -top ilona_ctrl; \
+		dfflibmap $(DONT_USE_ARGS) -liberty $(BUILD)/lib/asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib; \
+		abc $(DONT_USE_ARGS) $(LIBERTY_ARGS); \
+		opt_clean -purge; \
+		hilomap -singleton -hicell TIEHIx1_ASAP7_75t_R H -locell TIELOx1_ASAP7_75t_R L; \
+		check -assert; \
+		select -assert-none t:DHL* t:DLL*; \
+		tee -q -o $(SYNTH)/ilona_ctrl_stat.txt stat $(LIBERTY_ARGS); \
+		write_verilog -noattr $(SYNTH)/ilona_ctrl.v"
+	@area=$$(sed -n "s/^ *Chip area for module '.ilona_ctrl': *\([0-9.]*\).*/\1/p" \
+		$(SYNTH)/ilona_ctrl_stat.txt); \
+	test -n "$$area" || { echo "no cell area in $(SYNTH)/ilona_ctrl_stat.txt"; exit 1; }; \
+	echo "cell_area_um2 = $$area" > $@
+
+synth: $(SYNTH)/ilona_ctrl_area.txt
+	@echo "ilona_ctrl, ASAP7 RVT cells at tt, Yosys: $$(cat $(SYNTH)/ilona_ctrl_area.txt)"
 
 # d_cosim libraries
 # vlnggen names its library after a .v source only, so a .sv top comes out
@@ -49,7 +132,7 @@ test-python:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
 
 # sign-off, then the open items
-check: all test-rtl test-python
+check: all lint test-rtl reset-test test-python
 	$(SIGNOFF) run signoff/ilona.toml
 	@echo "open items in signoff/pending:"
 	@grep -v '^#' signoff/pending | sed '/^$$/d'
