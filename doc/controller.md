@@ -1,8 +1,10 @@
 # Controller logic
 
-The controller logic runs on the divided clock tc, except for its register port and start-up, which run on the
-reference so that they work before the ring does. Only the modulator (`rtl/ilona_mash3.sv`) and the divider word
-(`rtl/ilona_divword.sv`) are written so far. The other modules are described here as they must be built.
+The controller `ilona_ctrl` runs on the divided clock tc, except for its register port and start-up, which run on
+the reference so that they work before the ring does. The reference domain enables the analog blocks, holds the
+preset, watches tc and keeps the committed register snapshot. The tc domain searches the band, closes the loop,
+detects lock, runs the spread and the modulator, and drives the divider word and the band code. Every module is
+one file in `rtl/`, and the whole is synthesisable SystemVerilog.
 
 ## Ports of ilona_ctrl
 
@@ -11,59 +13,182 @@ reference so that they work before the ring does. Only the modulator (`rtl/ilona
 | ref_clk | in | | 250 MHz reference |
 | rst_n | in | | asynchronous reset, active low |
 | tc | in | | divided clock from the A counter |
-| reg_we, reg_addr[2:0], reg_wdata[15:0] | in | ref_clk | register write port |
-| en_bias, en_osc, en_cp | out | ref_clk | bias, oscillator and pump enables |
-| preset, preset_b | out | ref_clk | filter preset to vpre |
-| hold | out | ref_clk | holds the detector in reset while the preset is asserted |
+| reg_we, reg_addr[2:0], reg_wdata[15:0] | in | ref_clk | register write port, taken on the rising edge of ref_clk while reg_we is high |
+| en_bias, en_osc, en_cp | out | ref_clk | bias, oscillator and pump enables, all equal to CTRL.enable one cycle after the write |
+| preset, preset_b | out | ref_clk | filter preset to vpre and its complement |
+| hold | out | ref_clk | holds the detector in reset, always equal to preset |
 | seg[14:0] | out | tc | band code, thermometer, segment i on when i is at least the band |
 | a[2:0], b[1:0] | out | tc | divider word, N = 4A + B |
 | band[3:0] | out | tc | band in use |
-| lock, loss_of_lock, cal_fail | out | tc | status flags |
+| lock, cal_fail | out | tc | status flags |
+| loss_of_lock | out | tc, ref_clk | status flag, from a tc flop or from the tc watchdog, and low whenever lock is high |
+
+All outputs come from flops except loss_of_lock, which is an OR of two flops masked by lock.
 
 ## Registers
 
-| Address | Register | Bits |
+A write lands in a shadow register. A write of CTRL with the commit bit set takes a snapshot of the shadow registers
+and carries it into tc. Only CTRL.enable acts on its own write.
+
+| Address | Register | Bits | Reset |
+|---|---|---|---|
+| 0 | CTRL | 0 enable, 1 spread enable, 2 band override, 3 commit (not stored) | 0 |
+| 1 | NINT | integer word, 19 to 25 | 24 |
+| 2 | FRAC_LO | fraction, bits 15 to 0 | 0 |
+| 3 | FRAC_HI | fraction, bits 23 to 16, in bits 7 to 0 | 0 |
+| 4 | SPREAD_DEPTH | depth in ppm of the whole word, 0 to 5000 | 0 |
+| 5 | SPREAD_RATE | triangle half-period in divided cycles, 3788 to 4167 (33.0 to 30.0 kHz in lock) | 4000 |
+| 6 | BAND | band used under band override | 8 |
+
+Values outside these ranges have the defined results below, so no register value can ask for a ratio outside
+16 to 29.
+
+| Write | Result |
+|---|---|
+| NINT below 19 or above 25, compared as 16 bits | held at 19 or 25 |
+| SPREAD_DEPTH above 5000, compared as 16 bits | held at 5000 |
+| SPREAD_RATE below 3788 or above 4167, compared as 16 bits | held at 3788 or 4167 |
+| CTRL bits 15 to 4, FRAC_HI bits 15 to 8, BAND bits 15 to 4 | ignored |
+| address 7 | ignored |
+| commit while a snapshot is being computed or transferred | held until the transfer is acknowledged, then the snapshot takes the shadow registers as they stand at that moment; several such commits give one snapshot |
+| a word whose spread would go below 19.0 (NINT 19 with a small fraction and a deep spread) | the spread word is held at 19.0, which flattens the bottom of the triangle |
+
+## Start-up
+
+After reset every enable is low, preset and hold are asserted, the tc domain is held in reset with band 8 and
+N = 24, and the reset snapshot (the reset values above) waits to be sent. Setting CTRL.enable raises en_bias, en_osc
+and en_cp on the next reference cycle. The pump's bias stays enabled from then on, because it needs over 100 ns to
+start.
+
+The reference domain samples bit 3 of a four-bit counter on tc, which changes every 8 tc cycles. After two changes
+of that heartbeat it releases the tc-domain reset. The reset is asserted asynchronously and released through two
+flops on tc. The last committed snapshot is then sent again, and band search starts only when it has been
+acknowledged, so a restart never runs at the reset ratio while the registers hold another word.
+
+If the heartbeat does not change for 128 reference cycles (two windows) while the tc domain runs, the reference
+domain asserts the tc-domain reset again. Lock falls at once, loss_of_lock rises, preset and hold are asserted,
+and band 8 and N = 24 return. The domain is released again after two heartbeat changes. Clearing CTRL.enable
+returns to the reset state without raising loss_of_lock.
+
+## Count windows
+
+The reference domain toggles a flop every 64 reference cycles. The tc domain synchronises the toggle with two flops
+and counts tc cycles between its changes, so a window count carries an uncertainty of one cycle. The window that
+ends first after a tc-domain reset is partial and is not reported. A locked loop counts 64 ± 1 in every window,
+spread or not.
+
+## Band search
+
+Band search runs the modulator at the programmed word with the spread off, with preset and hold asserted. It first
+waits for three window ends, which gives the preset at least 512 ns to bring vctrl to vpre. Each decision then
+counts tc over two windows (128 reference cycles, 0.8 % a count) and compares the count with 128.
+
+| Decision | Band counted | Result |
 |---|---|---|
-| 0 | CTRL | 0 enable, 1 spread enable, 2 band override, 3 commit |
-| 1 | NINT | integer word, 19 to 25 |
-| 2 | FRAC_LO | fraction, bits 15 to 0 |
-| 3 | FRAC_HI | fraction, bits 23 to 16 |
-| 4 | SPREAD_DEPTH | depth in ppm, 0 to 5000, larger values held at 5000 |
-| 5 | SPREAD_RATE | triangle half-period in divided cycles, 3788 to 4167 |
-| 6 | BAND | band override value |
+| 1 to 4 | the band found so far with the next lower bit set, starting at 8 | the bit is kept when the count is at most 128 |
+| 5 | the band above the result if the fourth bit was kept, otherwise the result itself | the nearer of the pair to 128 is kept, the lower on a tie |
+
+The fifth decision is skipped when the first four end at band 15. A search takes 10 to 13 windows, at most
+3.4 µs, and the loop is then closed. Preset and hold fall together within three reference cycles of the tc
+domain closing the loop.
+
+Under band override the search is skipped. The BAND value is applied, the same three window ends pass with the
+preset asserted, and the loop is closed.
+
+## Lock detection
+
+Lock rises after four consecutive windows that count 63, 64 or 65. A count within 64 ± 1 does not prove phase
+lock. With the band held and vctrl at a rail, a loop that runs a few percent slow still counts 61 or 62 a window,
+and a target just above the reach of band 15 counts 63 or 64. While locked, ilona_lockdet therefore also keeps the
+signed sum of the count errors (count − 64, clipped to ±8) from the window after lock rose. A phase-locked loop keeps
+that sum within the synchroniser's ±1.
+
+| Event while locked | Condition | Result |
+|---|---|---|
+| loss | a window off by more than 4 that follows another such window or takes the sum past ±3 | lock falls, loss_of_lock rises, search again |
+| drift | the sum passes ±3 in smaller steps | lock falls, loss_of_lock rises, search again or cal_fail |
+| timeout | 16 window ends after closing without lock | search again or cal_fail |
+
+A drift or a timeout raises cal_fail instead of a new search when band override is set, or when the band is 0 or 15
+and came from a search for the word in use. cal_fail opens the loop: preset and hold are asserted and the band is
+kept. The next commit clears cal_fail and searches again, and so does a tc-domain reset. loss_of_lock falls when
+lock rises again.
+
+## Commits during operation
+
+A snapshot that arrives during band search restarts the search with the new word. A snapshot that arrives while the
+loop is closed is applied at once without a search, and the band counts as not searched for that word. The loop then
+follows the word if the band covers it, and otherwise the lock detection catches it and a new search follows. A
+snapshot that sets or clears band override, or changes BAND under override, starts the sequence again.
+
+## Spread
+
+The spread runs while lock is high and CTRL.spread enable was committed. It starts at the top of its triangle when
+lock rises and returns to the top with every new snapshot. The reference domain works out the step of the
+triangle with each commit, serially in 35 reference cycles, before the snapshot is sent:
+
+step = ⌊W × D × 64 / (R × 15625)⌋
+
+in units of 2^−36 of the ratio, with W the word {NINT, FRAC} in units of 2^−24, D the depth in ppm and R the
+half-period. An offset grows by the step for R cycles and falls by it for R cycles, so the word sweeps from W down to
+W × (1 − D × 10^−6) and back. The spread word is W less the offset truncated to 2^−24, and it is split into integer
+and fraction every cycle. The subtraction is spread over two registers.
+
+The fraction goes to the modulator, whose input LSB is held at 1 in fractional mode. The modulator runs in integer
+mode, with its output held at 0, when FRAC is 0 and the spread is not running or has a depth of 0. The integer part
+passes three registers, so that it reaches the divider word with its own fraction. A spread word therefore reaches A
+and B four tc edges after it is registered. ilona_divword clamps N to 16 to 29 as a backstop that register values
+cannot reach.
 
 ## Modules
 
 | Module | Clock | Function |
 |---|---|---|
-| ilona_regs | ref | Write port, shadow registers, and the snapshot of a commit carried into tc by request and acknowledge |
-| ilona_start | ref | Analog enables and preset from reset, tc heartbeat watchdog, release of the divided-domain reset |
-| ilona_window | ref | Count window of 64 reference cycles, passed to tc as a toggle |
-| ilona_seq | tc | Band search, loop closing, lock, spread, search again after loss of lock |
-| ilona_bandcal | tc | Binary search over four bits and a fifth window that keeps the nearer band |
-| ilona_lockdet | tc | Lock after 4 windows of 64 ± 1 cycles, loss of lock after 2 windows off by more than 4 |
-| ilona_mash3 | tc | MASH 1-1-1 on the fraction, input LSB held at 1 in fractional mode, output −3 to +4, 0 in integer mode |
-| ilona_divword | tc | N = NINT + modulator output, clamped to 16 to 29, registered, A = N[4:2] and B = N[1:0] |
-| ilona_spread | tc | Triangular down-spread of 0 to 5000 ppm on the whole word {NINT, FRAC} |
-| ilona_ctrl | both | Top level, and the band code decoded into seg[14:0] |
+| ilona_regs | ref, tc | Write port, shadow registers, step of the spread, snapshot kept and carried into tc by request and acknowledge |
+| ilona_start | ref, tc | Analog enables, preset and hold, tc heartbeat and watchdog, release of the tc-domain reset |
+| ilona_window | ref, tc | Window of 64 reference cycles passed to tc as a toggle, tc count of each window |
+| ilona_seq | tc | Waits for the snapshot, runs the search, closes the loop, handles lock events, cal_fail and the spread enable |
+| ilona_bandcal | tc | Settling, four binary decisions and a fifth for the nearer band, or the override band |
+| ilona_lockdet | tc | Lock, loss and drift from the window counts |
+| ilona_spread | tc | Triangular down-spread on the whole word, and the delay of its integer part |
+| ilona_mash3 | tc | MASH 1-1-1 on the fraction, output −3 to +4 |
+| ilona_divword | tc | N = integer + modulator output, clamped to 16 to 29, registered, A = N[4:2] and B = N[1:0] |
+| ilona_ctrl | ref, tc | Top level, and the band code decoded into seg[14:0] |
 
-The modulator registers its carries in a pipeline, so a word reaches A and B two tc cycles after it is applied.
+## Clock-domain crossings
 
-## Lock detection
+| Signal | From | To | Crossing |
+|---|---|---|---|
+| window toggle | ref | tc | two flops |
+| request | ref | tc | two flops |
+| snapshot, 70 bits | ref | tc | held still from before request rises until after acknowledge, taken without synchronisers |
+| acknowledge | tc | ref | two flops |
+| heartbeat | tc | ref | two flops |
+| loop closed, lock | tc | ref | two flops |
+| tc-domain reset | ref | tc | asserted asynchronously, released through two flops on tc |
 
-A window count within 64 ± 1 does not prove phase lock. With the band held and vctrl at a rail, a loop that runs
-a few percent slow still counts 61 or 62 a window, which the loss-of-lock threshold of 4 does not catch, and a
-target just above the reach of band 15 counts 63 or 64 and would raise lock. ilona_lockdet therefore also keeps
-the signed sum of the count errors since lock. A phase-locked loop keeps that sum within the synchroniser's ±1, so
-when its magnitude exceeds 3 lock falls, loss of lock rises and ilona_seq searches again, or raises cal_fail when
-the search ends at band 0 or band 15 and the sum still grows. The logic bench must hold a case that commits a new
-word 10 % away while locked, and a case with a target 1 % above band 15, and both must end with lock low.
+Only the snapshot bus crosses without synchronisers, so its paths from ref to tc carry no timing requirement.
 
-## Restart
+## Simulation
 
-The reference domain keeps the last committed snapshot, NINT, FRAC and the spread settings. After every release
-of the divided-domain reset (enable cleared and set again, or a tc heartbeat that stopped for two windows) it sends
-that snapshot again, and band search starts only once the snapshot has been acknowledged. A restart must never
-fall back to the reset ratio of N = 24 while the registers hold another word. The logic bench must hold a restart
-case that commits N = 20, locks, clears and sets enable without a commit, and checks the output frequency against
-5.0 GHz after relock.
+A Verilator build of ilona_ctrl must use `--x-initial-edge`. Without it, a reset held low from time zero gives no
+edge on the derived tc-domain reset, and the tc-domain flops stay at zero instead of band 8 and N = 24 until tc
+first moves. An event-driven simulator sees the edge from the unknown initial value.
+
+## Verification
+
+The Verilator testbenches in `tests/rtl/` are run by `make test-rtl`, and the Icarus reset test by
+`make reset-test`, which prints `reset_unknowns` and fails when it is above 0.
+
+| Testbench | Contents |
+|---|---|
+| mash_tb | the modulator's noise shaping, mean, range and period, and the divider word |
+| spread_tb | step, triangle top and bottom, 16 ≤ N ≤ 29, the modulator identity on the whole word and the mean N of every window against the triangle, at 20.0, 25 + 1 LSB and 24.05 with 5000 ppm, at 25.99 and at 19.05 (held at 19.0) |
+| regs_tb | writes on consecutive cycles, commits during a transfer and on consecutive cycles, a burst of 6000 writes with random spacing from a fixed seed at two tc periods, the defined results of bad values, and the snapshot sent again after a tc-domain reset |
+| ctrl_tb | ilona_ctrl with a stand-in oscillator whose frequency follows the band, locked when the target lies within 6 % of the band: reset and enable with tc still, cold start, a commit 10 % away while locked, a commit inside the band, the spread's mean N, a tc stall, disable and enable without a commit, a commit during the search, a target 1 % and 5 % above band 15, a target below band 0, and band override |
+| reset_tb (Icarus) | every output over 520 reference cycles with tc held still, through reset, after its release and after enable |
+
+The logic bench around the loop model must hold a case that commits a word 10 % away while locked, which must drop
+lock, search again and relock at the new word, and a case with a target 1 % above the reach of band 15, which must
+end with lock low and cal_fail high. It must also hold a restart case that commits N = 20, locks, clears and sets
+enable without a commit, and checks the output frequency against 5.0 GHz after relock.
