@@ -16,9 +16,21 @@ RTL_TEST := $(BUILD)/rtl/mash_tb
 RTL_TEST_SOURCES := tests/rtl/mash_tb.sv rtl/ilona_mash3.sv rtl/ilona_divword.sv
 RTL_TEST_MAIN := tests/rtl/mash_main.cpp
 
-.PHONY: all test-rtl test-python check plots clean
+MODEL := $(BUILD)/model/ilona_model
+MODEL_TEST := $(BUILD)/model/test_model
+MODEL_ANALOG := $(BUILD)/model/libilona_analog.a
+MODEL_LOGIC := $(BUILD)/model/ilona_ctrl
+MODEL_ANALOG_SOURCES := model/params.cpp model/blocks.cpp model/noise.cpp model/linear.cpp model/loop.cpp
+MODEL_SOURCES := model/controller.cpp model/tasks.cpp model/main.cpp
+MODEL_HEADERS := $(wildcard model/*.hpp)
+MODEL_CASE := tests/cases/model_synthetic.json
+VERILATOR_ROOT_DIR = $(shell $(VERILATOR) --getenv VERILATOR_ROOT)
+MODEL_FLAGS := -std=c++17 -O2 -DNDEBUG -Wall -Wextra -I/usr/include/eigen3 -Imodel
+MODEL_LIBS := -lfftw3 -lm -lpthread
 
-all: $(RTL_TEST) $(COSIM_LIBS)
+.PHONY: all model test-rtl test-model test-python check plots clean
+
+all: $(RTL_TEST) $(COSIM_LIBS) $(MODEL)
 
 # rtl testbench
 $(RTL_TEST): $(RTL_TEST_SOURCES) $(RTL_TEST_MAIN)
@@ -28,6 +40,34 @@ $(RTL_TEST): $(RTL_TEST_SOURCES) $(RTL_TEST_MAIN)
 
 test-rtl: $(RTL_TEST)
 	$(RTL_TEST)
+
+# loop model: the analog blocks as a library, linked by the model and by any bench that drives ilona_ctrl
+model: $(MODEL)
+
+$(BUILD)/model/%.o: model/%.cpp $(MODEL_HEADERS)
+	@mkdir -p $(dir $@)
+	$(CXX) $(MODEL_FLAGS) -c $< -o $@
+
+$(MODEL_ANALOG): $(MODEL_ANALOG_SOURCES:model/%.cpp=$(BUILD)/model/%.o)
+	rm -f $@
+	$(AR) rcs $@ $^
+
+$(MODEL_LOGIC)/libVilona_ctrl.a: $(RTL_SOURCES)
+	rm -rf $(MODEL_LOGIC)
+	$(VERILATOR) --cc --build -j $(JOBS) -O3 --x-initial-edge --top-module ilona_ctrl -Mdir $(MODEL_LOGIC) $(RTL_SOURCES)
+
+$(BUILD)/model/controller.o: model/controller.cpp $(MODEL_HEADERS) $(MODEL_LOGIC)/libVilona_ctrl.a
+	$(CXX) $(MODEL_FLAGS) -I$(MODEL_LOGIC) -isystem $(VERILATOR_ROOT_DIR)/include -isystem $(VERILATOR_ROOT_DIR)/include/vltstd \
+		-c $< -o $@
+
+$(MODEL): $(MODEL_SOURCES:model/%.cpp=$(BUILD)/model/%.o) $(MODEL_ANALOG) $(MODEL_LOGIC)/libVilona_ctrl.a
+	$(CXX) -o $@ $(filter %.o,$^) $(MODEL_ANALOG) $(MODEL_LOGIC)/libVilona_ctrl.a $(MODEL_LOGIC)/libverilated.a $(MODEL_LIBS)
+
+$(MODEL_TEST): tests/model/test_model.cpp $(MODEL_ANALOG) $(MODEL_HEADERS)
+	$(CXX) $(MODEL_FLAGS) -o $@ $< $(MODEL_ANALOG) $(MODEL_LIBS)
+
+test-model: $(MODEL_TEST)
+	$(MODEL_TEST) $(MODEL_CASE)
 
 # d_cosim libraries
 # vlnggen names its library after a .v source only, so a .sv top comes out
@@ -49,7 +89,7 @@ test-python:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
 
 # sign-off, then the open items
-check: all test-rtl test-python
+check: all test-rtl test-model test-python
 	$(SIGNOFF) run signoff/ilona.toml
 	@echo "open items in signoff/pending:"
 	@grep -v '^#' signoff/pending | sed '/^$$/d'

@@ -1,0 +1,65 @@
+#pragma once
+
+#include <array>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+namespace ilona {
+
+class ParameterError : public std::runtime_error {
+public:
+    using std::runtime_error::runtime_error;
+};
+
+// y over a strictly rising grid, linear between points and held beyond the ends
+struct Table {
+    std::vector<double> x, y;
+
+    double operator()(double at) const;
+    double slope(double at, double span) const;
+};
+
+struct PumpSeed {
+    std::string name;
+    int seed = -1;
+    Table up, down;
+};
+
+struct Parameters {
+    std::string generator, corner;
+    double vdd = 0, temp = 0;
+    double reference_hz = 0;
+
+    double reset_s = 0;
+
+    struct {
+        PumpSeed nominal, worst, low, high;
+        double leak_a = 0, share_c = 0;
+        Table enable;
+    } pump;
+
+    struct {
+        double r1_ohm = 0, c1_f = 0, c2_f = 0, r3_ohm = 0, c3_f = 0;
+        double vpre_v = 0, preset_ohm = 0;
+    } filter;
+
+    struct {
+        std::array<Table, 16> bands;
+        double start_s = 0;
+    } oscillator;
+
+    double divider_delay_s = 0;
+
+    // one-sided spectra against offset: dBc/Hz, or A^2/Hz for the pump
+    struct {
+        Table ring, converter, pump, reference;
+    } noise;
+
+    const PumpSeed& seed(const std::string& name) const;
+};
+
+Parameters parse_parameters(const std::string& text);
+Parameters load_parameters(const std::string& path);
+
+}  // namespace ilona

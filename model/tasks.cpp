@@ -1,0 +1,583 @@
+#include "tasks.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <ctime>
+#include <fstream>
+#include <random>
+#include <stdexcept>
+#include <vector>
+
+#include "controller.hpp"
+#include "linear.hpp"
+#include "loop.hpp"
+#include "noise.hpp"
+
+namespace ilona {
+
+namespace {
+
+constexpr double window_low = 0.25, window_high = 0.45;
+constexpr double output_low = 4.975e9, output_high = 6.4e9;
+constexpr double lock_limit_s = 40e-6;
+constexpr std::uint32_t frac_one = 1u << 24;
+
+enum Register { ctrl = 0, nint_register = 1, frac_low = 2, frac_high = 3, spread_depth = 4, spread_rate = 5 };
+
+struct Word {
+    int nint = 25;
+    std::uint32_t frac = 0;
+
+    // the modulator holds its input lsb at 1 in fractional mode
+    double ratio() const { return nint + (frac ? (frac | 1u) : 0u) / double(frac_one); }
+
+    static Word of(double ratio) {
+        Word word;
+        word.nint = static_cast<int>(std::floor(ratio));
+        word.frac = static_cast<std::uint32_t>(std::llround((ratio - word.nint) * frac_one));
+        if (word.frac >= frac_one) {
+            ++word.nint;
+            word.frac = 0;
+        }
+        return word;
+    }
+};
+
+struct Spread {
+    bool on = false;
+    int depth_ppm = 0;
+    int rate = 3968;
+};
+
+void figure(const std::string& name, double value) { std::printf("%s = %.6g\n", name.c_str(), value); }
+void note(const std::string& text) { std::printf("# %s\n", text.c_str()); }
+
+void estimate_note() {
+    note("jitter figures are estimates: ngspice devices are silent in transient, so the noise tables come from "
+         ".noise and the impulse sensitivity, and the ASAP7 cards leave the flicker level at the device model's "
+         "uncalibrated default");
+}
+
+class Speed {
+public:
+    void add(long cycles) { cycles_ += cycles; }
+    void print() const {
+        double cpu = double(std::clock() - start_) / CLOCKS_PER_SEC;
+        figure("model_cycles_per_cpu_s", cpu > 0 ? cycles_ / cpu : 0.0);
+    }
+
+private:
+    std::clock_t start_ = std::clock();
+    long cycles_ = 0;
+};
+
+// the loop and the Verilated logic clocked by it
+class Bench {
+public:
+    Bench(const Parameters& p, const PumpSeed& seed) : loop(p, seed) {}
+
+    Loop loop;
+    Controller logic;
+    long cycles = 0;
+    double enabled_at = never, locked_at = never;
+
+    ClockEdge step() {
+        ClockEdge edge = loop.advance(logic.controls());
+        int written = logic.clock(edge);
+        if (edge.clock == Clock::reference_rise) {
+            ++cycles;
+            if (written == ctrl && !std::isfinite(enabled_at))
+                enabled_at = edge.time;
+        }
+        if (!std::isfinite(locked_at) && logic.lock())
+            locked_at = edge.time;
+        return edge;
+    }
+
+    void run_until(double time) {
+        while (loop.time() < time)
+            step();
+    }
+
+    void run_cycles(long count) {
+        long end = cycles + count;
+        while (cycles < end)
+            step();
+    }
+
+    void start(const Word& word, const Spread& spread = {}) {
+        logic.reset(true);
+        run_cycles(4);
+        logic.reset(false);
+        run_cycles(2);
+        logic.write(nint_register, word.nint);
+        logic.write(frac_low, word.frac & 0xffff);
+        logic.write(frac_high, word.frac >> 16);
+        logic.write(spread_depth, spread.depth_ppm);
+        logic.write(spread_rate, spread.rate);
+        logic.write(ctrl, 1 | (spread.on ? 2 : 0) | 8);
+    }
+
+    void lock(const std::string& name) {
+        while (!logic.lock()) {
+            if (logic.cal_fail())
+                throw std::runtime_error(name + ": the logic raised cal_fail");
+            if (std::isfinite(enabled_at) && loop.time() > enabled_at + lock_limit_s)
+                throw std::runtime_error(name + ": no lock within 40 us of enable");
+            step();
+        }
+    }
+};
+
+int nearest_band(const Parameters& p, double hz) {
+    int best = 0;
+    for (int band = 1; band < 16; ++band)
+        if (std::abs(p.oscillator.bands[band](p.filter.vpre_v) - hz) <
+            std::abs(p.oscillator.bands[best](p.filter.vpre_v) - hz))
+            best = band;
+    return best;
+}
+
+std::vector<int> bands_in_use(const Parameters& p) {
+    std::vector<int> bands;
+    for (int band = 0; band < 16; ++band) {
+        const Table& table = p.oscillator.bands[band];
+        if (table(window_high) >= output_low && table(window_low) <= output_high)
+            bands.push_back(band);
+    }
+    return bands;
+}
+
+std::string ratio_text(const Word& word) {
+    char text[64];
+    std::snprintf(text, sizeof text, "%d + %u/2^24 (%.6f)", word.nint, word.frac, word.ratio());
+    return text;
+}
+
+// margin
+
+LinearLoop linear_loop(const Parameters& p, const PumpSeed& seed, int band, double vctrl) {
+    LinearLoop loop;
+    loop.r1 = p.filter.r1_ohm;
+    loop.c1 = p.filter.c1_f;
+    loop.c2 = p.filter.c2_f;
+    loop.r3 = p.filter.r3_ohm;
+    loop.c3 = p.filter.c3_f;
+    // the detector samples once a period, which acts as half a period of delay
+    loop.delay_s = 0.5 / p.reference_hz + p.divider_delay_s;
+    loop.pump_a = (seed.up(vctrl) + seed.down(vctrl)) / 2;
+    loop.gain_hz_v = p.oscillator.bands[band].slope(vctrl, 0.01);
+    loop.ratio = p.oscillator.bands[band](vctrl) / p.reference_hz;
+    return loop;
+}
+
+int margin(const Parameters& p) {
+    Speed speed;
+    std::vector<int> bands = bands_in_use(p);
+    if (bands.empty())
+        throw std::runtime_error("no band reaches 4.975 to 6.4 GHz inside the control window");
+
+    double least = 1e9, least_vctrl = 0;
+    int least_band = -1;
+    std::string least_seed;
+    for (const PumpSeed* seed : {&p.pump.nominal, &p.pump.low, &p.pump.high})
+        for (int band : bands)
+            for (int step = 0; step <= 40; ++step) {
+                double vctrl = window_low + step * (window_high - window_low) / 40;
+                double margin = linear_loop(p, *seed, band, vctrl).phase_margin_deg();
+                if (margin < least) {
+                    least = margin;
+                    least_band = band;
+                    least_vctrl = vctrl;
+                    least_seed = seed->name;
+                }
+            }
+
+    int middle = nearest_band(p, std::sqrt(output_low * output_high));
+    LinearLoop centre = linear_loop(p, p.pump.nominal, middle, p.filter.vpre_v);
+    double low = 1e18, high = 0;
+    for (int band : bands) {
+        double crossover = linear_loop(p, p.pump.nominal, band, p.filter.vpre_v).crossover_hz();
+        low = std::min(low, crossover);
+        high = std::max(high, crossover);
+    }
+
+    note("bands in use: " + std::to_string(bands.front()) + " to " + std::to_string(bands.back()));
+    note("least margin in band " + std::to_string(least_band) + " at vctrl " + std::to_string(least_vctrl) +
+         " V with the " + least_seed + " pump");
+    note("crossover and bandwidth in band " + std::to_string(middle) + " at vpre with the nominal pump");
+    figure("phase_margin_deg", least);
+    figure("phase_margin_mid_deg", centre.phase_margin_deg());
+    figure("crossover_mhz", centre.crossover_hz() / 1e6);
+    figure("bandwidth_mhz", centre.bandwidth_hz() / 1e6);
+    figure("crossover_low_mhz", low / 1e6);
+    figure("crossover_high_mhz", high / 1e6);
+    note("margin is a linear analysis and simulates no reference cycle");
+    speed.print();
+    return 0;
+}
+
+// lock
+
+int lock(const Parameters& p) {
+    Speed speed;
+    double reference = p.reference_hz, vpre = p.filter.vpre_v;
+    int upper = std::min(nearest_band(p, 5.7e9), 14);
+    int lower = std::max(upper - 2, 0);
+    double top_third = p.oscillator.bands[upper](vpre) + 0.8 * (p.oscillator.bands[upper + 1](vpre) - p.oscillator.bands[upper](vpre));
+    double midway = (p.oscillator.bands[lower](vpre) + p.oscillator.bands[lower + 1](vpre)) / 2;
+
+    struct Case {
+        std::string name;
+        double hz;
+    };
+    std::vector<Case> cases = {{"low", output_low}, {"high", output_high}, {"top_third", top_third}, {"midway", midway}};
+
+    double worst = 0;
+    bool inside = true;
+    for (const Case& item : cases) {
+        Word word = Word::of(item.hz / reference);
+        Bench bench(p, p.pump.nominal);
+        bench.start(word);
+        bench.lock("lock " + item.name);
+        double locked = bench.locked_at;
+        bench.run_until(locked + 3e-6);
+        double sum = 0;
+        long count = 0;
+        while (bench.loop.time() < locked + 4e-6)
+            if (bench.step().clock == Clock::reference_rise) {
+                sum += bench.loop.vctrl();
+                ++count;
+            }
+        if (!bench.logic.lock())
+            throw std::runtime_error("lock " + item.name + ": lock fell within 4 us of rising");
+        double vctrl = sum / count, time = locked - bench.enabled_at;
+        speed.add(bench.cycles);
+
+        note(item.name + ": " + std::to_string(item.hz / 1e9) + " GHz, N = " + ratio_text(word));
+        figure("lock_" + item.name + "_us", time * 1e6);
+        figure("band_" + item.name, bench.logic.band());
+        figure("vctrl_" + item.name + "_v", vctrl);
+        worst = std::max(worst, time);
+        if (vctrl < window_low || vctrl > window_high)
+            inside = false;
+    }
+    figure("lock_time_us", worst * 1e6);
+    speed.print();
+    if (!inside) {
+        std::fprintf(stderr, "ilona_model: a settled vctrl lies outside 0.25 to 0.45 V\n");
+        return 1;
+    }
+    return 0;
+}
+
+// spur
+
+std::vector<Word> spur_words(std::uint64_t seed) {
+    const double fixed[] = {0.5, 0.25, 0.75, 0.125, 1.0 / 16, 5.0 / 16, 15.0 / 32, 17.0 / 32, 1.0 / 64, 3.0 / 64,
+                            1.0 / 3, 0.1, 0.2};
+    std::vector<Word> words;
+    for (double fraction : fixed)
+        words.push_back(Word::of(23 + fraction));
+
+    // near 0, 1/2 and 1, where the spur falls inside the loop bandwidth
+    for (std::uint32_t offset : {1u << 10, 1u << 12, 3u << 12, 1u << 14}) {
+        words.push_back({23, offset});
+        words.push_back({23, frac_one / 2 + offset});
+        words.push_back({23, frac_one / 2 - offset});
+        words.push_back({22, frac_one - offset});
+    }
+
+    std::mt19937_64 engine(seed * 104729 + 17);
+    while (words.size() < 64) {
+        int nint = 20 + static_cast<int>(engine() % 5);
+        words.push_back({nint, static_cast<std::uint32_t>(engine() % frac_one)});
+    }
+    return words;
+}
+
+struct Spur {
+    double dbc = -1e9, offset_hz = 0;
+};
+
+Spur worst_spur(const Parameters& p, const PumpSeed& seed, const Word& word, Speed& speed) {
+    Bench bench(p, seed);
+    bench.start(word);
+    bench.lock("spur at N = " + ratio_text(word));
+    bench.run_until(bench.locked_at + 3e-6);
+    double duration = (1 << 17) / bench.loop.sample_rate();
+    bench.loop.record_phase(duration);
+    bench.run_until(bench.loop.time() + duration + 2 / p.reference_hz);
+    speed.add(bench.cycles);
+
+    Spectrum measured = spectrum(bench.loop.phase_record(), bench.loop.sample_rate());
+    Spur spur;
+    const int guard = 8;
+    for (std::size_t k = guard; k < measured.amplitude.size(); ++k) {
+        double offset = k * measured.resolution;
+        double harmonic = std::round(offset / p.reference_hz) * p.reference_hz;
+        if (std::abs(offset - harmonic) < guard * measured.resolution)
+            continue;
+        // a phase tone of beta radians puts beta / 2 in each sideband
+        double dbc = 20 * std::log10(2 * M_PI * measured.amplitude[k] / 2 + 1e-300);
+        if (dbc > spur.dbc)
+            spur = {dbc, offset};
+    }
+    return spur;
+}
+
+int spur(const Parameters& p, std::uint64_t seed) {
+    Speed speed;
+    std::vector<Word> words = spur_words(seed);
+    PumpSeed mirrored = p.pump.worst;
+    std::swap(mirrored.up, mirrored.down);
+    mirrored.name = "worst, source and sink swapped";
+
+    Spur worst;
+    Word worst_word;
+    std::string worst_sign;
+    for (const PumpSeed* pump : {&p.pump.worst, static_cast<const PumpSeed*>(&mirrored)})
+        for (const Word& word : words) {
+            Spur found = worst_spur(p, *pump, word, speed);
+            if (found.dbc > worst.dbc) {
+                worst = found;
+                worst_word = word;
+                worst_sign = pump->name;
+            }
+        }
+
+    note(std::to_string(words.size()) + " words, each with the worst pump seed (" + std::to_string(p.pump.worst.seed) +
+         ") and with its source and sink swapped");
+    note("worst at N = " + ratio_text(worst_word) + " with the " + worst_sign + " pump");
+    note("the figure is the highest bin of the output phase spectrum at 7.6 kHz resolution outside the carrier and "
+         "the reference harmonics, so shaped modulator noise in one bin counts as a spur");
+    figure("frac_spur_dbc", worst.dbc);
+    figure("frac_spur_offset_mhz", worst.offset_hz / 1e6);
+    figure("frac_spur_words", words.size());
+    speed.print();
+    return 0;
+}
+
+// jitter
+
+double jitter_s(const Parameters& p, const Word& word, const NoiseSources& sources, Speed& speed) {
+    Bench bench(p, p.pump.nominal);
+    bench.start(word);
+    bench.lock("jitter at N = " + ratio_text(word));
+    bench.run_until(bench.locked_at + 3e-6);
+    double duration = (1 << 18) / bench.loop.sample_rate(), lead = 2e-6;
+    if (sources.any())
+        bench.loop.add_noise(sources, lead + duration + 1e-6);
+    bench.run_until(bench.loop.time() + lead);
+    bench.loop.record_phase(duration);
+    bench.run_until(bench.loop.time() + duration + 2 / p.reference_hz);
+    speed.add(bench.cycles);
+
+    Spectrum measured = spectrum(bench.loop.phase_record(), bench.loop.sample_rate());
+    return std::sqrt(integrate(measured, 1e4, 1e8)) / (word.ratio() * p.reference_hz);
+}
+
+int jitter(const Parameters& p, std::uint64_t seed) {
+    Speed speed;
+    struct Mode {
+        std::string name;
+        Word word;
+    };
+    for (const Mode& mode : {Mode{"int", Word{25, 0}}, Mode{"frac", Word::of(25.6)}}) {
+        NoiseSources all{true, true, true, true, seed};
+        double total = jitter_s(p, mode.word, all, speed);
+
+        struct Source {
+            std::string name;
+            NoiseSources sources;
+        };
+        std::vector<Source> sources = {{"ring", {true, false, false, false, seed}},
+                                       {"converter", {false, true, false, false, seed}},
+                                       {"pump", {false, false, true, false, seed}},
+                                       {"reference", {false, false, false, true, seed}}};
+
+        // the modulator runs in every fractional run, so each source is its excess over the modulator alone
+        double floor = 0;
+        if (mode.name == "frac") {
+            floor = jitter_s(p, mode.word, NoiseSources{false, false, false, false, seed}, speed);
+            sources.push_back({"modulator", {}});
+        }
+        std::vector<double> alone;
+        double sum = 0;
+        for (const Source& source : sources) {
+            double own = source.name == "modulator" ? floor : jitter_s(p, mode.word, source.sources, speed);
+            if (source.name != "modulator")
+                own = std::sqrt(std::max(0.0, own * own - floor * floor));
+            alone.push_back(own);
+            sum += own * own;
+        }
+        note(mode.name + " mode at N = " + ratio_text(mode.word) + ", 10 kHz to 100 MHz");
+        figure("jitter_" + mode.name + "_ps", total * 1e12);
+        for (std::size_t i = 0; i < sources.size(); ++i) {
+            figure("jitter_" + mode.name + "_" + sources[i].name + "_ps", alone[i] * 1e12);
+            figure("jitter_" + mode.name + "_" + sources[i].name + "_share_pct", 100 * alone[i] * alone[i] / sum);
+        }
+    }
+    estimate_note();
+    speed.print();
+    return 0;
+}
+
+// spread
+
+struct Profile {
+    double error_pct, depth_ppm;
+};
+
+double triangle_mean(double start, double length, double offset, double period) {
+    double sum = 0;
+    const int parts = 16;
+    for (int i = 0; i < parts; ++i) {
+        double phase = (start + (i + 0.5) * length / parts - offset) / period;
+        phase -= std::floor(phase);
+        sum += 1 - std::abs(2 * phase - 1);
+    }
+    return sum / parts;
+}
+
+Profile spread_profile(const Parameters& p, const Word& word, const Spread& spread, Speed& speed) {
+    Bench bench(p, p.pump.nominal);
+    bench.start(word, spread);
+    bench.lock("spread at N = " + ratio_text(word));
+    bench.run_until(bench.locked_at + 2e-6);
+
+    // mean ratio over windows of 64 reference cycles
+    const int window = 64;
+    double reference_period = 1 / p.reference_hz, period = 2.0 * spread.rate * reference_period;
+    std::vector<double> starts, ratios;
+    double last = -1, last_time = 0;
+    double stop = bench.loop.time() + 2.25 * period;
+    while (bench.loop.time() < stop) {
+        if (bench.step().clock != Clock::reference_rise || bench.cycles % window)
+            continue;
+        if (last >= 0) {
+            starts.push_back(last_time);
+            ratios.push_back((bench.loop.cycles() - last) / window);
+        }
+        last = bench.loop.cycles();
+        last_time = bench.loop.time();
+    }
+    speed.add(bench.cycles);
+
+    // judge the last two periods against the triangle, with its phase fitted
+    std::size_t first = ratios.size() - static_cast<std::size_t>(2 * period / (window * reference_period));
+    double nominal = word.ratio(), depth = spread.depth_ppm * 1e-6;
+    auto model = [&](std::size_t j, double offset) {
+        return nominal * (1 - depth * triangle_mean(starts[j], window * reference_period, offset, period));
+    };
+    auto misfit = [&](double offset) {
+        double sum = 0;
+        for (std::size_t j = first; j < ratios.size(); ++j)
+            sum += std::pow(ratios[j] - model(j, offset), 2);
+        return sum;
+    };
+    double best = 0, step = period / 2000;
+    for (int i = 0; i < 2000; ++i)
+        if (misfit(i * step) < misfit(best))
+            best = i * step;
+    for (int i = -100; i <= 100; ++i)
+        if (misfit(best + i * step / 100) < misfit(best))
+            best += i * step / 100;
+
+    double error = 0, high = -1e9, low = 1e9;
+    for (std::size_t j = first; j < ratios.size(); ++j) {
+        error = std::max(error, std::abs(ratios[j] - model(j, best)));
+        high = std::max(high, ratios[j]);
+        low = std::min(low, ratios[j]);
+    }
+    return {100 * error / (nominal * depth), 1e6 * (high - low) / nominal};
+}
+
+int spread(const Parameters& p) {
+    Speed speed;
+    Spread spread{true, 5000, 3968};
+    struct Case {
+        std::string name;
+        Word word;
+    };
+    std::vector<Case> cases = {{"w2", Word::of(24.05)}, {"r6", Word{20, 0}}, {"r6_lsb", Word{25, 1}}, {"mid", Word::of(22.37)}};
+    double worst = 0;
+    for (const Case& item : cases) {
+        Profile profile = spread_profile(p, item.word, spread, speed);
+        note(item.name + ": N = " + ratio_text(item.word) + ", 5000 ppm, half-period 3968 divided cycles");
+        figure("spread_" + item.name + "_error_pct", profile.error_pct);
+        figure("spread_" + item.name + "_depth_ppm", profile.depth_ppm);
+        worst = std::max(worst, profile.error_pct);
+    }
+    figure("spread_error_pct", worst);
+    speed.print();
+    return 0;
+}
+
+// step
+
+int step(const Parameters& p, const std::string& out) {
+    Speed speed;
+    Bench bench(p, p.pump.nominal);
+    std::vector<Comparison> before, after;
+    double stepped_at = never;
+    bench.loop.on_comparison = [&](const Comparison& comparison) {
+        (comparison.reference > stepped_at ? after : before).push_back(comparison);
+    };
+    bench.start(Word{25, 0});
+    bench.lock("step");
+    bench.run_until(bench.locked_at + 10e-6);
+    while (bench.step().clock != Clock::reference_rise)
+        ;
+    stepped_at = bench.loop.time();
+    bench.loop.delay_reference(20e-12);
+    while (after.size() < 100)
+        bench.step();
+    speed.add(bench.cycles);
+
+    double residual = 0;
+    for (std::size_t i = before.size() - 50; i < before.size(); ++i)
+        residual += before[i].error() / 50;
+    double peak = 0;
+    std::ofstream file(out);
+    if (!file)
+        throw std::runtime_error("can't write " + out);
+    file << "cycle,phase_error_s\n";
+    for (std::size_t i = 0; i < 100; ++i) {
+        char line[64];
+        std::snprintf(line, sizeof line, "%zu,%.6e\n", i, after[i].error());
+        file << line;
+        peak = std::max(peak, std::abs(after[i].error() - residual));
+    }
+    if (!file)
+        throw std::runtime_error("can't write " + out);
+
+    note("integer mode at N = 25, reference 20 ps later from cycle 0, phase error as divided minus reference");
+    figure("step_residual_ps", residual * 1e12);
+    figure("step_peak_ps", peak * 1e12);
+    figure("step_last_ps", (after[99].error() - residual) * 1e12);
+    speed.print();
+    return 0;
+}
+
+}  // namespace
+
+int run_task(const Parameters& p, const TaskOptions& options) {
+    note("parameters: " + p.generator + ", corner " + p.corner);
+    if (options.task == "margin")
+        return margin(p);
+    if (options.task == "lock")
+        return lock(p);
+    if (options.task == "spur")
+        return spur(p, options.seed);
+    if (options.task == "jitter")
+        return jitter(p, options.seed);
+    if (options.task == "spread")
+        return spread(p);
+    if (options.task == "step")
+        return step(p, options.out);
+    throw std::runtime_error("no task called " + options.task);
+}
+
+}  // namespace ilona

@@ -1,0 +1,19 @@
+#pragma once
+
+#include <cstdint>
+#include <string>
+
+#include "params.hpp"
+
+namespace ilona {
+
+struct TaskOptions {
+    std::string task;
+    std::uint64_t seed = 1;
+    std::string out = "model_step.csv";
+};
+
+// prints the task's figures as name = value lines; returns the exit code
+int run_task(const Parameters& parameters, const TaskOptions& options);
+
+}  // namespace ilona

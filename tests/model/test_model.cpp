@@ -1,0 +1,413 @@
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <functional>
+#include <sstream>
+#include <string>
+#include <vector>
+
+#include <Eigen/Dense>
+#include <unsupported/Eigen/MatrixFunctions>
+#include <nlohmann/json.hpp>
+
+#include "blocks.hpp"
+#include "linear.hpp"
+#include "loop.hpp"
+#include "noise.hpp"
+#include "params.hpp"
+
+using namespace ilona;
+
+namespace {
+
+int passed = 0, failed = 0;
+std::string current;
+
+void check(bool condition, const std::string& what) {
+    if (condition)
+        return;
+    ++failed;
+    std::printf("FAIL %s: %s\n", current.c_str(), what.c_str());
+}
+
+void close(double value, double expected, double tolerance, const std::string& what) {
+    bool inside = std::abs(value - expected) <= tolerance;
+    if (!inside) {
+        std::ostringstream text;
+        text << what << " is " << value << ", expected " << expected << " within " << tolerance;
+        check(false, text.str());
+    }
+}
+
+void run(const std::string& name, const std::function<void()>& test) {
+    current = name;
+    int before = failed;
+    try {
+        test();
+    } catch (const std::exception& error) {
+        check(false, std::string("threw ") + error.what());
+    }
+    if (failed == before) {
+        ++passed;
+        std::printf("ok   %s\n", name.c_str());
+    }
+}
+
+std::string case_path;
+
+std::string case_text() {
+    std::ifstream file(case_path);
+    std::stringstream text;
+    text << file.rdbuf();
+    return text.str();
+}
+
+bool refused(const std::function<void(nlohmann::json&)>& garble) {
+    nlohmann::json root = nlohmann::json::parse(case_text());
+    garble(root);
+    try {
+        parse_parameters(root.dump());
+    } catch (const ParameterError&) {
+        return true;
+    }
+    return false;
+}
+
+Controls closed(int ratio, int band) {
+    Controls controls;
+    controls.en_bias = controls.en_osc = controls.en_cp = true;
+    controls.band = band;
+    controls.a = ratio / 4;
+    controls.b = ratio % 4;
+    return controls;
+}
+
+// vctrl at which band runs at hz, by bisection over the table
+double control_for(const Parameters& p, int band, double hz) {
+    double low = 0, high = p.vdd;
+    for (int i = 0; i < 80; ++i) {
+        double middle = (low + high) / 2;
+        (p.oscillator.bands[band](middle) < hz ? low : high) = middle;
+    }
+    return (low + high) / 2;
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    case_path = argc > 1 ? argv[1] : "tests/cases/model_synthetic.json";
+    Parameters p = load_parameters(case_path);
+
+    // parameter file
+
+    run("parameters: the synthetic case loads", [&] {
+        check(p.generator.find("by hand") != std::string::npos, "generator names the file as hand-written");
+        close(p.filter.c1_f, 30e-12, 1e-18, "C1");
+        close(p.oscillator.bands[8](0.35), 5.9e9, 1e6, "band 8 at 0.35 V");
+        check(p.pump.worst.seed == 7, "worst seed number");
+    });
+
+    run("parameters: a missing key fails", [&] {
+        check(refused([](auto& root) { root["filter"].erase("c2_f"); }), "filter.c2_f removed");
+        check(refused([](auto& root) { root.erase("reference_hz"); }), "reference_hz removed");
+        check(refused([](auto& root) { root["pump"]["worst_seed"].erase("down_a"); }), "worst_seed.down_a removed");
+        check(refused([](auto& root) { root["noise"].erase("converter_dbc_hz"); }), "converter noise removed");
+    });
+
+    run("parameters: a garbled table fails", [&] {
+        check(refused([](auto& root) { root["pump"]["up_a"].erase(3); }), "pump table shorter than its grid");
+        check(refused([](auto& root) { root["oscillator"]["bands_hz"].erase(15); }), "15 band rows");
+        check(refused([](auto& root) { root["oscillator"]["bands_hz"][4][2] = "fast"; }), "a word in a band row");
+        check(refused([](auto& root) { std::swap(root["oscillator"]["vctrl_v"][3], root["oscillator"]["vctrl_v"][4]); }),
+              "falling grid");
+        check(refused([](auto& root) { root["filter"]["r1_ohm"] = -5500; }), "negative resistor");
+        check(refused([](auto& root) { root["noise"]["pump_a2_hz"][0] = 0; }), "zero pump noise in log-log");
+        bool threw = false;
+        try {
+            parse_parameters("{\"generator\": \"x\", \"corner\": ");
+        } catch (const ParameterError&) {
+            threw = true;
+        }
+        check(threw, "truncated JSON");
+        threw = false;
+        try {
+            load_parameters("no/such/file.json");
+        } catch (const ParameterError&) {
+            threw = true;
+        }
+        check(threw, "missing file");
+    });
+
+    // filter
+
+    run("filter: exact step against a one-pole case", [&] {
+        // R1 and R3 near zero merge the three nodes, so the preset sees one capacitor of C1 + C2 + C3
+        // through two preset resistors in parallel
+        Filter::Values values{1e-3, 10e-12, 2e-12, 1e-3, 1e-12, 3000};
+        Filter filter(values);
+        filter.preset = true;
+        filter.vpre = 0.35;
+        double tau = 3000.0 / 2 * 13e-12, current = 20e-6, final = 0.35 + current * 1500;
+        for (double h : {1e-12, 5e-9, 19.5e-9, 80e-9}) {
+            filter.x.setConstant(0.1);
+            filter.advance(h, current);
+            double expected = final + (0.1 - final) * std::exp(-h / tau);
+            close(filter.vctrl(), expected, 1e-6 * std::abs(final - 0.1), "vctrl after " + std::to_string(h * 1e9) + " ns in one step");
+        }
+        filter.x.setConstant(0.1);
+        for (int i = 0; i < 1000; ++i)
+            filter.advance(19.5e-12, current);
+        close(filter.vctrl(), final + (0.1 - final) * std::exp(-19.5e-9 / tau), 1e-6 * std::abs(final - 0.1),
+              "vctrl after 1000 steps");
+        // a factor of two in the time constant moves the result by far more than the tolerance
+        check(std::abs(final + (0.1 - final) * std::exp(-19.5e-9 / (2 * tau)) - filter.vctrl()) > 1e-3,
+              "the check can see a doubled time constant");
+    });
+
+    run("filter: modes match Eigen's matrix exponential", [&] {
+        Filter filter({p.filter.r1_ohm, p.filter.c1_f, p.filter.c2_f, p.filter.r3_ohm, p.filter.c3_f, p.filter.preset_ohm});
+        for (bool preset : {false, true}) {
+            filter.preset = preset;
+            filter.vpre = 0.35;
+            Eigen::Matrix3d inverse = filter.capacitance().inverse();
+            Eigen::Matrix<double, 5, 5> augmented = Eigen::Matrix<double, 5, 5>::Zero();
+            augmented.block<3, 3>(0, 0) = -inverse * filter.conductance(preset);
+            augmented.block<3, 1>(0, 3) = inverse * filter.pump_input();
+            augmented.block<3, 1>(0, 4) = inverse * filter.preset_input(preset);
+            for (double h : {3e-12, 400e-12, 4e-9, 200e-9}) {
+                Eigen::Vector3d start(0.31, 0.36, 0.38);
+                double current = 37e-6;
+                Eigen::Matrix<double, 5, 1> state;
+                state << start, current, 0.35;
+                Eigen::Matrix<double, 5, 5> grown = augmented * h;
+                Eigen::Matrix<double, 5, 1> expected = grown.exp() * state;
+                filter.x = start;
+                filter.advance(h, current);
+                for (int k = 0; k < 3; ++k)
+                    close(filter.x(k), expected(k), 1e-9, "node " + std::to_string(k) + " at " + std::to_string(h));
+            }
+        }
+    });
+
+    run("filter: a pulse leaves I times t of charge", [&] {
+        Filter filter({p.filter.r1_ohm, p.filter.c1_f, p.filter.c2_f, p.filter.r3_ohm, p.filter.c3_f, p.filter.preset_ohm});
+        filter.x.setConstant(0.3);
+        double before = (filter.capacitance() * filter.x).sum();
+        filter.advance(57e-12, 40e-6);
+        filter.advance(400e-9, 0.0);
+        double after = (filter.capacitance() * filter.x).sum();
+        close(after - before, 40e-6 * 57e-12, 1e-21, "charge on the three capacitors");
+        close(filter.vctrl() - 0.3, 40e-6 * 57e-12 / 31.2e-12, 2e-6, "vctrl settling toward Q / (C1 + C2 + C3)");
+    });
+
+    run("pump: current, leakage, enable and sharing", [&] {
+        Pump pump;
+        pump.seed = &p.pump.worst;
+        pump.leak_a = p.pump.leak_a;
+        pump.share_c = 8e-15;
+        pump.enable = p.pump.enable;
+        check(pump.current(true, false, 0.3, 0.0) == 0.0, "silent before enable");
+        pump.enabled_at = 0;
+        close(pump.current(true, false, 0.3, 30e-9), 0.0, 1e-15, "no current 30 ns after enable");
+        close(pump.current(true, false, 0.3, 90e-9), 0.525 * p.pump.worst.up(0.3), 1e-12, "half way up the transient");
+        close(pump.current(true, false, 0.3, 1e-6), p.pump.worst.up(0.3), 1e-12, "source settled");
+        close(pump.current(false, true, 0.3, 1e-6), -p.pump.worst.down(0.3), 1e-12, "sink settled");
+        close(pump.current(false, false, 0.3, 1e-6), 50e-12, 1e-18, "leakage with both off");
+        close(pump.switch_on_charge(1e-6), 4e-15, 1e-21, "half the pair's shared charge at one switch-on");
+    });
+
+    // detector
+
+    run("detector: a late divided edge pumps up, an early one down", [&] {
+        for (double late : {+15e-12, -15e-12}) {
+            Detector detector;
+            detector.reset_s = 42e-12;
+            double first = 0, second = std::abs(late);
+            if (late > 0) {
+                detector.reference_edge(first, false);
+                check(detector.up && !detector.down, "reference first raises up alone");
+                detector.divided_edge(second, false);
+            } else {
+                detector.divided_edge(first, false);
+                check(detector.down && !detector.up, "divided first raises down alone");
+                detector.reference_edge(second, false);
+            }
+            close(detector.reset_at, second + 42e-12, 1e-18, "reset delay after both are high");
+            double up = detector.reset_at - detector.up_since, down = detector.reset_at - detector.down_since;
+            if (late > 0)
+                close(up - down, 15e-12, 1e-18, "up longer than down by the lateness");
+            else
+                close(down - up, 15e-12, 1e-18, "down longer than up by the earliness");
+        }
+        Detector held;
+        held.reset_s = 42e-12;
+        held.reference_edge(0, true);
+        held.divided_edge(1e-12, true);
+        check(!held.up && !held.down, "hold keeps the detector in reset");
+    });
+
+    // oscillator
+
+    run("oscillator: cycles of a ramp inside one segment", [&] {
+        Oscillator oscillator;
+        oscillator.bands = &p.oscillator.bands;
+        oscillator.band = 8;
+        double h = 3e-9, v0 = 0.36, v1 = 0.38;
+        double area = (v0 + v1) / 2 * h;
+        double expected = (p.oscillator.bands[8](v0) + p.oscillator.bands[8](v1)) / 2 * h;
+        close(oscillator.cycles(h, v0, area, 0.0), expected, 1e-9, "cycles of a linear ramp");
+        close(oscillator.cycles(h, v0, v0 * h, 1e6), p.oscillator.bands[8](v0) * h + 1e6 * h, 1e-9, "cycles with extra");
+    });
+
+    // closed loop with a held word
+
+    run("loop: silent oscillator until enabled and started", [&] {
+        Loop loop(p, p.pump.nominal);
+        loop.charge_filter(0.35);
+        Controls off = closed(24, 8);
+        off.en_osc = false;
+        double enabled = 0;
+        for (;;) {
+            bool on = loop.time() >= 20e-9;
+            if (on && enabled == 0)
+                enabled = loop.time();
+            ClockEdge edge = loop.advance(on ? closed(24, 8) : off);
+            check(edge.clock != Clock::divided_rise || edge.time > 20e-9, "no divided edge while disabled");
+            if (edge.clock == Clock::divided_rise) {
+                double expected = enabled + p.oscillator.start_s + 24 / p.oscillator.bands[8](0.35) + p.divider_delay_s;
+                close(edge.time, expected, 1e-13, "first divided edge after start, 24 cycles and the delay");
+                break;
+            }
+            if (loop.time() > 1e-6) {
+                check(false, "no divided edge within 1 us");
+                break;
+            }
+        }
+    });
+
+    run("loop: locks with the static offset of the worst seed", [&] {
+        PumpSeed worst = p.pump.worst;
+        Loop loop(p, worst);
+        int band = 8, ratio = 24;
+        double v = control_for(p, band, ratio * p.reference_hz);
+        loop.charge_filter(v + 0.01);
+        std::vector<double> errors;
+        loop.on_comparison = [&](const Comparison& c) { errors.push_back(c.error()); };
+        while (loop.time() < 6e-6)
+            loop.advance(closed(ratio, band));
+        check(errors.size() > 1000, "compared every reference cycle");
+        double up = worst.up(loop.vcp()), down = worst.down(loop.vcp());
+        double leak = p.pump.leak_a / p.reference_hz;
+        // net charge zero a cycle: the longer sink makes up the source's surplus over the reset overlap
+        double expected = p.reset_s - (up * p.reset_s + leak) / down;
+        double mean = 0;
+        for (std::size_t i = errors.size() - 100; i < errors.size(); ++i)
+            mean += errors[i] / 100;
+        close(mean, expected, 0.02e-12, "static phase offset");
+        check(expected < -2e-12, "the worst seed gives an offset of picoseconds");
+        close(loop.vctrl(), v, 2e-4, "vctrl settled at the word's control voltage");
+    });
+
+    run("loop: shared charge moves the offset by Q / I", [&] {
+        Parameters shared = p;
+        shared.pump.share_c = 20e-15;
+        Loop loop(shared, shared.pump.nominal);
+        int band = 8, ratio = 24;
+        double v = control_for(p, band, ratio * p.reference_hz);
+        loop.charge_filter(v);
+        std::vector<double> errors;
+        loop.on_comparison = [&](const Comparison& c) { errors.push_back(c.error()); };
+        while (loop.time() < 4e-6)
+            loop.advance(closed(ratio, band));
+        double up = shared.pump.nominal.up(loop.vcp()), down = shared.pump.nominal.down(loop.vcp());
+        double charge = shared.pump.share_c + p.pump.leak_a / p.reference_hz;
+        double expected = p.reset_s - (up * p.reset_s + charge) / down;
+        double mean = 0;
+        for (std::size_t i = errors.size() - 100; i < errors.size(); ++i)
+            mean += errors[i] / 100;
+        close(mean, expected, 0.02e-12, "static phase offset with 20 fC shared");
+        check(expected < -0.4e-12, "20 fC against 40 uA is half a picosecond");
+    });
+
+    // linear loop
+
+    run("margin: textbook third-order loop against its closed form", [&] {
+        LinearLoop loop;
+        loop.r1 = 5.5e3;
+        loop.c1 = 30e-12;
+        loop.c2 = 1e-12;
+        loop.c3 = 0;
+        loop.ratio = 25;
+        loop.gain_hz_v = 5e9;
+        double zero = 1 / (loop.r1 * loop.c1), pole = (loop.c1 + loop.c2) / (loop.r1 * loop.c1 * loop.c2);
+        double best = std::sqrt(zero * pole), b = pole / zero;
+        // pump current that puts unity gain at the geometric mean of zero and pole
+        double unit = std::abs(LinearLoop{1.0, loop.gain_hz_v, loop.ratio, 0, loop.r1, loop.c1, loop.c2, 0, 0}
+                                   .open_loop(best / (2 * M_PI)));
+        loop.pump_a = 1 / unit;
+        double expected = std::atan((b - 1) / (2 * std::sqrt(b))) * 180 / M_PI;
+        close(loop.crossover_hz(), best / (2 * M_PI), best / (2 * M_PI) * 1e-6, "crossover at sqrt(wz wp)");
+        close(loop.phase_margin_deg(), expected, 1e-6, "phase margin atan((b - 1) / 2 sqrt(b))");
+        loop.delay_s = 2e-9;
+        close(loop.phase_margin_deg(), expected - 360 * best / (2 * M_PI) * 2e-9, 1e-6, "a delay subtracts w tau");
+        loop.delay_s = 0;
+        loop.pump_a *= 4;
+        double fast = loop.crossover_hz();
+        double phase = std::atan(2 * M_PI * fast / zero) - std::atan(2 * M_PI * fast / pole);
+        close(loop.phase_margin_deg(), phase * 180 / M_PI, 1e-6, "margin at a higher crossover");
+        check(fast > 2.5 * best / (2 * M_PI), "four times the current moves crossover up by more than 2.5");
+        check(loop.bandwidth_hz() > fast, "closed-loop bandwidth above crossover");
+    });
+
+    // noise
+
+    run("noise: white and sloped densities come back from their synthesis", [&] {
+        double rate = 1e9, level = 3e-20;
+        std::vector<double> white = synthesise([&](double) { return level; }, rate, 1 << 16, 5);
+        double power = 0;
+        for (double x : white)
+            power += x * x / white.size();
+        close(power / (level * rate / 2), 1.0, 0.03, "white variance S rate / 2");
+
+        auto sloped = [](double f) { return 1e-6 / (f * f); };
+        std::vector<double> walk = synthesise(sloped, rate, 1 << 18, 9);
+        Spectrum measured = spectrum(walk, rate);
+        for (double f : {1e6, 1e7, 1e8}) {
+            double sum = 0;
+            int count = 0;
+            for (std::size_t k = 0; k < measured.density.size(); ++k) {
+                double at = k * measured.resolution;
+                if (at > f / 1.2 && at < f * 1.2) {
+                    sum += measured.density[k] / sloped(at);
+                    ++count;
+                }
+            }
+            close(10 * std::log10(sum / count), 0.0, 0.5, "density at " + std::to_string(f) + " Hz in dB");
+        }
+        std::vector<double> again = synthesise(sloped, rate, 16, 9), other = synthesise(sloped, rate, 16, 10);
+        check(again[3] == synthesise(sloped, rate, 16, 9)[3], "a seed repeats");
+        check(again[3] != other[3], "another seed differs");
+    });
+
+    run("noise: a tone's amplitude and the dBc table", [&] {
+        double rate = 1e9;
+        std::size_t size = 1 << 14;
+        for (double f : {rate * 300 / size, rate * 300.5 / size}) {
+            std::vector<double> tone(size);
+            for (std::size_t n = 0; n < size; ++n)
+                tone[n] = 2e-3 * std::cos(2 * M_PI * f * n / rate + 0.3);
+            Spectrum measured = spectrum(tone, rate);
+            double peak = 0;
+            for (double a : measured.amplitude)
+                peak = std::max(peak, a);
+            close(20 * std::log10(peak / 2e-3), 0.0, 0.9, "tone amplitude in dB");
+        }
+        Table table{{1e4, 1e6}, {-60, -100}};
+        Density density = decibel_density(table);
+        close(10 * std::log10(density(1e5)), -80 + 10 * std::log10(2.0), 1e-9, "log-log midpoint, both sidebands");
+        close(10 * std::log10(density(1e7)), -120 + 10 * std::log10(2.0), 1e-9, "end slope carried on");
+    });
+
+    std::printf("%d passed, %d failed\n", passed, failed);
+    return failed == 0 ? 0 : 1;
+}
