@@ -306,7 +306,7 @@ Spur worst_spur(const Parameters& p, const PumpSeed& seed, const Word& word, Spe
     bench.start(word);
     bench.lock("spur at N = " + ratio_text(word));
     bench.run_until(bench.locked_at + 3e-6);
-    double duration = (1 << 17) / bench.loop.sample_rate();
+    double duration = (1 << 18) / bench.loop.sample_rate();
     bench.loop.record_phase(duration);
     bench.run_until(bench.loop.time() + duration + 2 / p.reference_hz);
     speed.add(bench.cycles);
@@ -350,7 +350,7 @@ int spur(const Parameters& p, std::uint64_t seed) {
     note(std::to_string(words.size()) + " words, each with the worst pump seed (" + std::to_string(p.pump.worst.seed) +
          ") and with its source and sink swapped");
     note("worst at N = " + ratio_text(worst_word) + " with the " + worst_sign + " pump");
-    note("the figure is the highest bin of the output phase spectrum at 7.6 kHz resolution outside the carrier and "
+    note("the figure is the highest bin of the output phase spectrum at 3.8 kHz resolution outside the carrier and "
          "the reference harmonics, so shaped modulator noise in one bin counts as a spur");
     figure("frac_spur_dbc", worst.dbc);
     figure("frac_spur_offset_mhz", worst.offset_hz / 1e6);

@@ -7,10 +7,33 @@ integrated exactly with its matrix exponential. The oscillator is silent while i
 measured start time after, and the pump delivers its measured enable transient. Every parameter comes from block
 runs at one corner, written to one parameter file by the `model` bench.
 
+## Blocks
+
+Each block is a small structure in `model/blocks.hpp`.
+
+| Block | Model |
+|---|---|
+| Detector | A reference edge raises up, a rising edge of tc raises down, and both fall `detector.reset_s` after both are high. While hold is asserted both stay low and edges are ignored. |
+| Pump | Source and sink currents are read from the tables at vcp at the start of every interval and held over it. With both switches off the pump delivers `pump.leak_a`. At every switch-on, half of `pump.share_c` is added to vcp. Currents, leakage and shared charge are zero while en_bias or en_cp is low, and follow `pump.enable_share` after en_cp rises. |
+| Filter | C dx/dt = −G x + b i + p vpre, with x the voltages on C1 (behind R1), C2 (vcp) and C3 (vctrl, behind R3). The preset ties the top plates of C1 and C2 to vpre, each through `filter.preset_ohm`. vpre is zero while en_bias is low. |
+| Oscillator | The phase advances at the band's table frequency at vctrl, linear between grid points and held beyond the grid. The band is decoded from seg[14:0], which must be a thermometer code. |
+| Divider | At the oscillator edge that ends a cycle the counters load A and B from the logic, and the next cycle counts N = 4A + B edges. tc rises `divider.delay_s` after that edge and falls about half a divided period later. |
+
+The filter is integrated in its modes. G is symmetric and C diagonal, so the generalised eigenvectors of (G, C)
+give real decay rates, and every interval with a constant pump current is exact, including the held charge of the
+zero mode without preset. The unit tests compare it with Eigen's matrix exponential of the augmented system. The
+oscillator's cycles over an interval follow from the integral of vctrl, which the modes give in closed form, and the
+edge that ends a divided cycle is found by Newton's method on that integral.
+
+The static phase offset is not a parameter. It follows from the pump's mismatch over the reset overlap, its leakage
+and its shared charge, which must balance to zero net charge in every locked cycle.
+
 ## Parameter file
 
-The parameter file is JSON. Every figure is in SI units. Tables against vctrl share the grid of their section.
-The model refuses a file with a missing key, a non-monotonic grid, or a table whose length does not match its grid.
+The parameter file is JSON. Every figure is in SI units. Tables against vctrl share the grid of their section, and
+the seed tables share the grid of the nominal pump. The model refuses a file with a missing key, a value that is not
+a finite number, a non-monotonic grid, a table whose length does not match its grid, a resistor or capacitor that
+is not positive, or a pump noise density that is not positive.
 
 | Key | Contents |
 |---|---|
@@ -37,20 +60,83 @@ The model refuses a file with a missing key, a non-monotonic grid, or a table wh
 | `noise.pump_a2_hz` | pump and bias output current noise at vpre, one-sided |
 | `noise.reference_dbc_hz` | the reference receiver, detector and divider, referred to the reference |
 
+## Noise
+
+Every noise source is synthesised in the time domain from its own fixed seed (`--seed N`, 1 by default). Bins of
+Gaussian numbers are shaped by the density and turned into a sequence by an inverse FFT (FFTW). The tables are
+interpolated straight in log-log and carried on beyond their ends with their end slopes.
+
+| Source | Enters as |
+|---|---|
+| ring, converter | frequency noise of density f² · 2 · 10^(L/10), held over every quarter reference period |
+| pump | a charge y · √(t_on · T) at the end of every detector cycle, with y sampled once a reference period from `noise.pump_a2_hz` and t_on the time that up and down were on, so that white noise has its gated variance S · t_on / 2 |
+| reference | jitter of every reference edge, of density 2 · 10^(L/10) / (2π f_ref)² |
+
+The output phase is sampled at four times the reference, and its spectrum is a Blackman-Harris periodogram with
+mean and slope removed.
+
 ## Tasks
 
-`ilona_model PARAMS --task NAME [--seed N]` runs one task and prints its figures as `name = value` lines. Every
-task prints `model_cycles_per_cpu_s`, its speed in reference cycles per CPU second. A failure exits non-zero.
+`ilona_model PARAMS --task NAME [--seed N] [--out FILE]` runs one task and prints its figures as `name = value`
+lines. Lines that begin with `#` are notes. Every task prints `model_cycles_per_cpu_s`, its speed in reference
+cycles per CPU second, which is 0 for `margin`. A failure exits non-zero with its reason on standard error.
+
+Every task but `margin` starts the loop cold through the logic: reset, the registers written one a reference cycle,
+and CTRL written last with enable and commit. The filter starts discharged and the oscillator silent.
 
 | Task | Figures |
 |---|---|
-| `margin` | `phase_margin_deg`, the least over the whole control window in every band in use and for the nominal, low and high pump seeds, with `crossover_mhz` at tt mid-window |
-| `lock` | `lock_time_us`, the worst cold start with band search of 4.975 GHz, 6.4 GHz, a word in the top third of a band step and a word midway between two bands, and each case's settled vctrl |
-| `spur` | `frac_spur_dbc`, the worst fractional spur over a fixed list of at least 64 words, with the worst pump seed |
-| `jitter` | `jitter_int_ps` and `jitter_frac_ps`, 10 kHz to 100 MHz, each source's share printed by itself |
-| `spread` | `spread_error_pct`, the largest departure of the mean frequency of each window from the triangle |
-| `step` | the phase error of every reference cycle after a 20 ps step of the reference, from the model's own settled state, written as CSV |
+| `margin` | `phase_margin_deg`, the least over the whole control window in every band in use and for the nominal, low and high pump seeds, with `crossover_mhz`, `bandwidth_mhz` (closed loop, −3 dB) and `phase_margin_mid_deg` at mid-window in the band nearest 5.64 GHz, and `crossover_low_mhz`, `crossover_high_mhz` over the bands in use at mid-window |
+| `lock` | `lock_time_us`, the worst cold start with band search of 4.975 GHz, 6.4 GHz, a word in the top third of a band step and a word midway between two bands, and each case's `lock_CASE_us`, `band_CASE` and settled `vctrl_CASE_v` |
+| `spur` | `frac_spur_dbc`, the worst fractional spur over a fixed list of at least 64 words, with the worst pump seed at both signs, with `frac_spur_offset_mhz` and `frac_spur_words` |
+| `jitter` | `jitter_int_ps` and `jitter_frac_ps`, 10 kHz to 100 MHz, each source's share printed by itself as `jitter_MODE_SOURCE_ps` and `jitter_MODE_SOURCE_share_pct` |
+| `spread` | `spread_error_pct`, the largest departure of the mean frequency of each window from the triangle, with `spread_CASE_error_pct` and `spread_CASE_depth_ppm` |
+| `step` | the phase error of every reference cycle after a 20 ps step of the reference, from the model's own settled state, written as CSV, with `step_residual_ps`, `step_peak_ps` and `step_last_ps` |
+
+The bands in use are those that reach some frequency of 4.975 to 6.4 GHz inside the control window of 0.25 to
+0.45 V. The linear loop is G(s) = Ip Kv Z(s) e^(−sτ) / (N s), with Ip the mean of source and sink at vctrl, Kv the
+slope of the band table over ±5 mV, N the band's frequency over the reference, Z the filter from pump current to
+vctrl, and τ half a reference period plus the divider delay.
+
+The lock cases are 4.975 GHz, 6.4 GHz, 80 % of the step above the band nearest 5.7 GHz at vpre, and midway between
+the two bands below it. Each case must raise lock within 40 µs of enable without cal_fail, keep it, and settle with
+vctrl inside 0.25 to 0.45 V, taken as the mean over the fourth microsecond after lock.
+
+The spur words are 23 plus 1/2, 1/4, 3/4, 1/8, 1/16, 5/16, 15/32, 17/32, 1/64, 3/64, 1/3, 1/10 and 1/5, offsets of
+2^−14, 2^−12, 3 · 2^−12 and 2^−10 above 0 and on both sides of 1/2, 22 plus 1 less those offsets, and seeded random
+words with integer parts 20 to 24. Each is recorded for 262 µs, from 3 µs after lock, with the pump of
+`pump.worst_seed` and again with its source and sink swapped. The figure is the highest bin of the output spectrum
+(3.8 kHz) relative to the carrier, outside 8 bins of the carrier and of the reference harmonics, so shaped modulator
+noise in one bin counts as a spur and the figure is an upper bound.
+
+Jitter runs in integer mode at N = 25 and in fractional mode at N = 25.6 with the nominal pump. Noise starts 3 µs
+after lock, and 262 µs are recorded 2 µs later. Each source also runs alone. In fractional mode the modulator runs
+alone too, and every other source is given as its excess over the modulator alone.
+
+The spread cases are 24.05 (design review W2), 20 with FRAC 0 and 25 with FRAC of one LSB (design review R6), and
+22.37, all at 5000 ppm and a half-period of 3968 divided cycles. The output is counted in windows of 64 reference
+cycles over the last two triangle periods of a record that starts 2 µs after lock. The triangle runs from the word
+down to the word less its depth, and only its phase is fitted. The error is the largest difference between a
+window's mean ratio and the triangle's mean over the same window, as a share of the depth.
+
+The step case locks at N = 25 in integer mode with the nominal pump and runs 10 µs more. The reference edges then
+move 20 ps later, and the phase error (divided edge minus reference edge, positive when the divided edge is late)
+of each of the next 100 detector cycles is written to FILE (`model_step.csv` by default) with the header
+`cycle,phase_error_s`, cycle 0 being the first moved reference edge. `step_residual_ps` is the mean error of the 50
+cycles before the step.
 
 ngspice devices are silent in transient, so the noise tables come from `.noise` and the impulse sensitivity, and
-every jitter figure of the model is an estimate. The ASAP7 model cards set no noise parameters, so the flicker
-noise is the device model's default and is not calibrated.
+every jitter figure of the model is an estimate, which the task's output states. The ASAP7 model cards set no
+noise parameters, so the flicker noise is the device model's default and is not calibrated.
+
+## Build and reuse
+
+`make model` builds `build/model/ilona_model`, and `make test-model` runs the unit tests on the hand-written case
+`tests/cases/model_synthetic.json`. The build needs Eigen 3, FFTW 3 and nlohmann-json (the Debian packages
+libeigen3-dev, libfftw3-dev and nlohmann-json3-dev) and Verilator, which builds ilona_ctrl with `--x-initial-edge`
+so that flops whose asynchronous reset starts low are reset at time zero.
+
+The analog blocks form the library `build/model/libilona_analog.a` with the headers in `model/`. A bench includes
+`loop.hpp`, calls `Loop::advance` with the logic's outputs, and clocks its own logic with the returned edge of
+ref_clk or tc. `controller.hpp` wraps the Verilated ilona_ctrl for that purpose, with its register port driven
+after a falling reference edge.
