@@ -10,16 +10,13 @@
 #include <vector>
 
 #include "controller.hpp"
-#include "linear.hpp"
 #include "loop.hpp"
-#include "noise.hpp"
+#include "measure.hpp"
 
 namespace ilona {
 
 namespace {
 
-constexpr double window_low = 0.25, window_high = 0.45;
-constexpr double output_low = 4.975e9, output_high = 6.4e9;
 constexpr double lock_limit_s = 40e-6;
 constexpr std::uint32_t frac_one = 1u << 24;
 
@@ -130,25 +127,6 @@ public:
     }
 };
 
-int nearest_band(const Parameters& p, double hz) {
-    int best = 0;
-    for (int band = 1; band < 16; ++band)
-        if (std::abs(p.oscillator.bands[band](p.filter.vpre_v) - hz) <
-            std::abs(p.oscillator.bands[best](p.filter.vpre_v) - hz))
-            best = band;
-    return best;
-}
-
-std::vector<int> bands_in_use(const Parameters& p) {
-    std::vector<int> bands;
-    for (int band = 0; band < 16; ++band) {
-        const Table& table = p.oscillator.bands[band];
-        if (table(window_high) >= output_low && table(window_low) <= output_high)
-            bands.push_back(band);
-    }
-    return bands;
-}
-
 std::string ratio_text(const Word& word) {
     char text[64];
     std::snprintf(text, sizeof text, "%d + %u/2^24 (%.6f)", word.nint, word.frac, word.ratio());
@@ -157,44 +135,12 @@ std::string ratio_text(const Word& word) {
 
 // margin
 
-LinearLoop linear_loop(const Parameters& p, const PumpSeed& seed, int band, double vctrl) {
-    LinearLoop loop;
-    loop.r1 = p.filter.r1_ohm;
-    loop.c1 = p.filter.c1_f;
-    loop.c2 = p.filter.c2_f;
-    loop.r3 = p.filter.r3_ohm;
-    loop.c3 = p.filter.c3_f;
-    // the detector samples once a period, which acts as half a period of delay
-    loop.delay_s = 0.5 / p.reference_hz + p.divider_delay_s;
-    loop.pump_a = (seed.up(vctrl) + seed.down(vctrl)) / 2;
-    loop.gain_hz_v = p.oscillator.bands[band].slope(vctrl, 0.01);
-    loop.ratio = p.oscillator.bands[band](vctrl) / p.reference_hz;
-    return loop;
-}
-
 int margin(const Parameters& p) {
     Speed speed;
     std::vector<int> bands = bands_in_use(p);
-    if (bands.empty())
-        throw std::runtime_error("no band reaches 4.975 to 6.4 GHz inside the control window");
+    Margin least = least_margin(p, {&p.pump.nominal, &p.pump.low, &p.pump.high});
 
-    double least = 1e9, least_vctrl = 0;
-    int least_band = -1;
-    std::string least_seed;
-    for (const PumpSeed* seed : {&p.pump.nominal, &p.pump.low, &p.pump.high})
-        for (int band : bands)
-            for (int step = 0; step <= 40; ++step) {
-                double vctrl = window_low + step * (window_high - window_low) / 40;
-                double margin = linear_loop(p, *seed, band, vctrl).phase_margin_deg();
-                if (margin < least) {
-                    least = margin;
-                    least_band = band;
-                    least_vctrl = vctrl;
-                    least_seed = seed->name;
-                }
-            }
-
-    int middle = nearest_band(p, std::sqrt(output_low * output_high));
+    int middle = nearest_band(p, std::sqrt(output_low_hz * output_high_hz));
     LinearLoop centre = linear_loop(p, p.pump.nominal, middle, p.filter.vpre_v);
     double low = 1e18, high = 0;
     for (int band : bands) {
@@ -204,10 +150,10 @@ int margin(const Parameters& p) {
     }
 
     note("bands in use: " + std::to_string(bands.front()) + " to " + std::to_string(bands.back()));
-    note("least margin in band " + std::to_string(least_band) + " at vctrl " + std::to_string(least_vctrl) +
-         " V with the " + least_seed + " pump");
+    note("least margin in band " + std::to_string(least.band) + " at vctrl " + std::to_string(least.vctrl) +
+         " V with the " + least.seed + " pump");
     note("crossover and bandwidth in band " + std::to_string(middle) + " at vpre with the nominal pump");
-    figure("phase_margin_deg", least);
+    figure("phase_margin_deg", least.degrees);
     figure("phase_margin_mid_deg", centre.phase_margin_deg());
     figure("crossover_mhz", centre.crossover_hz() / 1e6);
     figure("bandwidth_mhz", centre.bandwidth_hz() / 1e6);
@@ -232,7 +178,7 @@ int lock(const Parameters& p) {
         std::string name;
         double hz;
     };
-    std::vector<Case> cases = {{"low", output_low}, {"high", output_high}, {"top_third", top_third}, {"midway", midway}};
+    std::vector<Case> cases = {{"low", output_low_hz}, {"high", output_high_hz}, {"top_third", top_third}, {"midway", midway}};
 
     double worst = 0;
     bool inside = true;
@@ -260,7 +206,7 @@ int lock(const Parameters& p) {
         figure("band_" + item.name, bench.logic.band());
         figure("vctrl_" + item.name + "_v", vctrl);
         worst = std::max(worst, time);
-        if (vctrl < window_low || vctrl > window_high)
+        if (vctrl < window_low_v || vctrl > window_high_v)
             inside = false;
     }
     figure("lock_time_us", worst * 1e6);
@@ -297,11 +243,7 @@ std::vector<Word> spur_words(std::uint64_t seed) {
     return words;
 }
 
-struct Spur {
-    double dbc = -1e9, offset_hz = 0;
-};
-
-Spur worst_spur(const Parameters& p, const PumpSeed& seed, const Word& word, Speed& speed) {
+Line worst_spur(const Parameters& p, const PumpSeed& seed, const Word& word, Speed& speed) {
     Bench bench(p, seed);
     bench.start(word);
     bench.lock("spur at N = " + ratio_text(word));
@@ -310,21 +252,7 @@ Spur worst_spur(const Parameters& p, const PumpSeed& seed, const Word& word, Spe
     bench.loop.record_phase(duration);
     bench.run_until(bench.loop.time() + duration + 2 / p.reference_hz);
     speed.add(bench.cycles);
-
-    Spectrum measured = spectrum(bench.loop.phase_record(), bench.loop.sample_rate());
-    Spur spur;
-    const int guard = 8;
-    for (std::size_t k = guard; k < measured.amplitude.size(); ++k) {
-        double offset = k * measured.resolution;
-        double harmonic = std::round(offset / p.reference_hz) * p.reference_hz;
-        if (std::abs(offset - harmonic) < guard * measured.resolution)
-            continue;
-        // a phase tone of beta radians puts beta / 2 in each sideband
-        double dbc = 20 * std::log10(2 * M_PI * measured.amplitude[k] / 2 + 1e-300);
-        if (dbc > spur.dbc)
-            spur = {dbc, offset};
-    }
-    return spur;
+    return worst_line(bench.loop.phase_record(), bench.loop.sample_rate(), p.reference_hz, 8);
 }
 
 int spur(const Parameters& p, std::uint64_t seed) {
@@ -334,12 +262,12 @@ int spur(const Parameters& p, std::uint64_t seed) {
     std::swap(mirrored.up, mirrored.down);
     mirrored.name = "worst, source and sink swapped";
 
-    Spur worst;
+    Line worst;
     Word worst_word;
     std::string worst_sign;
     for (const PumpSeed* pump : {&p.pump.worst, static_cast<const PumpSeed*>(&mirrored)})
         for (const Word& word : words) {
-            Spur found = worst_spur(p, *pump, word, speed);
+            Line found = worst_spur(p, *pump, word, speed);
             if (found.dbc > worst.dbc) {
                 worst = found;
                 worst_word = word;
@@ -366,7 +294,7 @@ double jitter_s(const Parameters& p, const Word& word, const NoiseSources& sourc
     bench.start(word);
     bench.lock("jitter at N = " + ratio_text(word));
     bench.run_until(bench.locked_at + 3e-6);
-    double duration = (1 << 18) / bench.loop.sample_rate(), lead = 2e-6;
+    double duration = (1 << 19) / bench.loop.sample_rate(), lead = 2e-6;
     if (sources.any())
         bench.loop.add_noise(sources, lead + duration + 1e-6);
     bench.run_until(bench.loop.time() + lead);
@@ -374,8 +302,8 @@ double jitter_s(const Parameters& p, const Word& word, const NoiseSources& sourc
     bench.run_until(bench.loop.time() + duration + 2 / p.reference_hz);
     speed.add(bench.cycles);
 
-    Spectrum measured = spectrum(bench.loop.phase_record(), bench.loop.sample_rate());
-    return std::sqrt(integrate(measured, 1e4, 1e8)) / (word.ratio() * p.reference_hz);
+    return integrated_jitter_s(bench.loop.phase_record(), bench.loop.sample_rate(), word.ratio() * p.reference_hz, 1e4,
+                               1e8);
 }
 
 int jitter(const Parameters& p, std::uint64_t seed) {
@@ -426,21 +354,6 @@ int jitter(const Parameters& p, std::uint64_t seed) {
 
 // spread
 
-struct Profile {
-    double error_pct, depth_ppm;
-};
-
-double triangle_mean(double start, double length, double offset, double period) {
-    double sum = 0;
-    const int parts = 16;
-    for (int i = 0; i < parts; ++i) {
-        double phase = (start + (i + 0.5) * length / parts - offset) / period;
-        phase -= std::floor(phase);
-        sum += 1 - std::abs(2 * phase - 1);
-    }
-    return sum / parts;
-}
-
 Profile spread_profile(const Parameters& p, const Word& word, const Spread& spread, Speed& speed) {
     Bench bench(p, p.pump.nominal);
     bench.start(word, spread);
@@ -465,33 +378,11 @@ Profile spread_profile(const Parameters& p, const Word& word, const Spread& spre
     }
     speed.add(bench.cycles);
 
-    // judge the last two periods against the triangle, with its phase fitted
+    // judge the last two periods
     std::size_t first = ratios.size() - static_cast<std::size_t>(2 * period / (window * reference_period));
-    double nominal = word.ratio(), depth = spread.depth_ppm * 1e-6;
-    auto model = [&](std::size_t j, double offset) {
-        return nominal * (1 - depth * triangle_mean(starts[j], window * reference_period, offset, period));
-    };
-    auto misfit = [&](double offset) {
-        double sum = 0;
-        for (std::size_t j = first; j < ratios.size(); ++j)
-            sum += std::pow(ratios[j] - model(j, offset), 2);
-        return sum;
-    };
-    double best = 0, step = period / 2000;
-    for (int i = 0; i < 2000; ++i)
-        if (misfit(i * step) < misfit(best))
-            best = i * step;
-    for (int i = -100; i <= 100; ++i)
-        if (misfit(best + i * step / 100) < misfit(best))
-            best += i * step / 100;
-
-    double error = 0, high = -1e9, low = 1e9;
-    for (std::size_t j = first; j < ratios.size(); ++j) {
-        error = std::max(error, std::abs(ratios[j] - model(j, best)));
-        high = std::max(high, ratios[j]);
-        low = std::min(low, ratios[j]);
-    }
-    return {100 * error / (nominal * depth), 1e6 * (high - low) / nominal};
+    starts.erase(starts.begin(), starts.begin() + first);
+    ratios.erase(ratios.begin(), ratios.begin() + first);
+    return triangle_profile(starts, ratios, window * reference_period, period, word.ratio(), spread.depth_ppm * 1e-6);
 }
 
 int spread(const Parameters& p) {

@@ -13,6 +13,7 @@
 #include "blocks.hpp"
 #include "linear.hpp"
 #include "loop.hpp"
+#include "measure.hpp"
 #include "noise.hpp"
 #include "params.hpp"
 
@@ -406,6 +407,127 @@ int main(int argc, char** argv) {
         Density density = decibel_density(table);
         close(10 * std::log10(density(1e5)), -80 + 10 * std::log10(2.0), 1e-9, "log-log midpoint, both sidebands");
         close(10 * std::log10(density(1e7)), -120 + 10 * std::log10(2.0), 1e-9, "end slope carried on");
+    });
+
+
+    // measurements
+
+    auto tone_record = [](std::size_t size, double rate, std::vector<std::pair<double, double>> tones) {
+        // phase in cycles on a carrier of 1.5 cycles a sample, with tones of given radians and frequency
+        std::vector<double> cycles(size);
+        for (std::size_t n = 0; n < size; ++n) {
+            cycles[n] = 1.5 * n;
+            for (auto [radians, hz] : tones)
+                cycles[n] += radians / (2 * M_PI) * std::sin(2 * M_PI * hz * n / rate);
+        }
+        return cycles;
+    };
+
+    run("spur: a phase tone of beta gives 20 log(beta / 2)", [&] {
+        double rate = 1e9;
+        std::size_t size = 1 << 16;
+        double bin = rate / size;
+        Line line = worst_line(tone_record(size, rate, {{0.01, 131 * bin}}), rate, 250e6, 8);
+        close(line.dbc, 20 * std::log10(0.005), 0.05, "tone on a bin");
+        close(line.offset_hz, 131 * bin, 0.5, "its offset");
+        line = worst_line(tone_record(size, rate, {{0.01, 131.5 * bin}}), rate, 250e6, 8);
+        close(line.dbc, 20 * std::log10(0.005), 1.0, "tone between bins");
+    });
+
+    run("spur: the larger of two tones in both orders, harmonics left out", [&] {
+        double rate = 1e9;
+        std::size_t size = 1 << 16;
+        double bin = rate / size;
+        for (int order = 0; order < 2; ++order) {
+            double first = order ? 0.002 : 0.02, second = order ? 0.02 : 0.002;
+            Line line = worst_line(tone_record(size, rate, {{first, 200 * bin}, {second, 3000 * bin}}), rate, 250e6, 8);
+            close(line.dbc, 20 * std::log10(0.01), 0.05, "larger tone");
+            close(line.offset_hz, (order ? 3000 : 200) * bin, 0.5, "larger tone's offset");
+        }
+        Line line = worst_line(tone_record(size, rate, {{0.5, 250e6}, {0.002, 900 * bin}}), rate, 250e6, 8);
+        close(line.offset_hz, 900 * bin, 0.5, "a reference harmonic is no spur");
+        bool threw = false;
+        try {
+            worst_line(tone_record(16, rate, {}), rate, 250e6, 8);
+        } catch (const std::exception&) {
+            threw = true;
+        }
+        check(threw, "a record too short for any bin fails");
+    });
+
+    run("jitter: a tone and white noise integrate to their rms", [&] {
+        double rate = 1e9, carrier = 6e9;
+        std::size_t size = 1 << 19;
+        double bin = rate / size;
+        for (double radians : {0.01, 0.02}) {
+            double jitter = integrated_jitter_s(tone_record(size, rate, {{radians, 700 * bin}}), rate, carrier, 1e4, 1e8);
+            close(jitter, radians / std::sqrt(2.0) / (2 * M_PI * carrier), 0.01 * jitter, "tone of " + std::to_string(radians));
+        }
+        double outside = integrated_jitter_s(tone_record(size, rate, {{0.01, 200e6}}), rate, carrier, 1e4, 1e8);
+        check(outside < 1e-3 * 0.01 / (2 * M_PI * carrier), "a tone above the band is left out");
+        double level = 1e-14;
+        std::vector<double> noise = synthesise([&](double) { return level; }, rate, size, 3);
+        double jitter = integrated_jitter_s(noise, rate, carrier, 1e4, 1e8);
+        close(jitter, std::sqrt(level * (1e8 - 1e4)) / carrier, 0.03 * jitter, "white phase noise");
+        bool threw = false;
+        try {
+            integrated_jitter_s(std::vector<double>(1 << 12, 0.0), rate, carrier, 1e4, 1e8);
+        } catch (const std::exception&) {
+            threw = true;
+        }
+        check(threw, "a record that can't resolve 10 kHz fails");
+    });
+
+    run("spread: the triangle fit finds a known departure", [&] {
+        double period = 2 * 3968 / 250e6, window = 64 / 250e6, nominal = 24.05, depth = 5000e-6;
+        auto windows = [&](double scale, int bumped) {
+            std::vector<double> starts, ratios;
+            for (int j = 0; j * window < 2 * period; ++j) {
+                double start = 3e-6 + j * window, sum = 0;
+                for (int i = 0; i < 64; ++i) {
+                    double phase = (start + (i + 0.5) * window / 64 - 7.3e-6) / period;
+                    phase -= std::floor(phase);
+                    sum += 1 - std::abs(2 * phase - 1);
+                }
+                starts.push_back(start);
+                ratios.push_back(nominal * (1 - scale * depth * sum / 64) + (j == bumped ? 0.1 * nominal * depth : 0));
+            }
+            return std::make_pair(starts, ratios);
+        };
+        auto [starts, ratios] = windows(1.0, -1);
+        Profile exact = triangle_profile(starts, ratios, window, period, nominal, depth);
+        close(exact.error_pct, 0.0, 0.3, "error of the triangle itself");
+        // a window of 64 cycles on a half-period of 3968 rounds each corner by up to 1.6 % of the depth
+        close(exact.depth_ppm, 5000 * (1 - 0.008), 5000 * 0.008, "span of the window means");
+        auto [bump_starts, bump_ratios] = windows(1.0, 77);
+        close(triangle_profile(bump_starts, bump_ratios, window, period, nominal, depth).error_pct, 10, 0.5,
+              "one window off by a tenth of the depth");
+        auto [half_starts, half_ratios] = windows(0.5, -1);
+        check(triangle_profile(half_starts, half_ratios, window, period, nominal, depth).error_pct > 40,
+              "half the depth is far off");
+        bool threw = false;
+        try {
+            triangle_profile({0, window}, {nominal, nominal}, window, period, nominal, depth);
+        } catch (const std::exception&) {
+            threw = true;
+        }
+        check(threw, "less than one period fails");
+    });
+
+    run("margin: least over seeds in both orders", [&] {
+        Margin forward = least_margin(p, {&p.pump.nominal, &p.pump.low, &p.pump.high});
+        Margin backward = least_margin(p, {&p.pump.high, &p.pump.low, &p.pump.nominal});
+        check(forward.seed == "high" && backward.seed == "high", "the largest current leaves the least margin");
+        close(forward.degrees, backward.degrees, 1e-9, "same least margin");
+        Parameters swapped = p;
+        std::swap(swapped.pump.low.up, swapped.pump.high.up);
+        std::swap(swapped.pump.low.down, swapped.pump.high.down);
+        Margin moved = least_margin(swapped, {&swapped.pump.nominal, &swapped.pump.low, &swapped.pump.high});
+        check(moved.seed == "low", "the least follows the seed that holds the largest current");
+        close(moved.degrees, forward.degrees, 1e-9, "and has the same value");
+        double single = linear_loop(p, p.pump.high, moved.band, moved.vctrl).phase_margin_deg();
+        close(single, forward.degrees, 1e-9, "the least is the margin at its own operating point");
+        check(bands_in_use(p).size() >= 2, "several bands in use");
     });
 
     std::printf("%d passed, %d failed\n", passed, failed);

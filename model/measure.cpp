@@ -1,0 +1,139 @@
+#include "measure.hpp"
+
+#include <cmath>
+#include <stdexcept>
+
+#include "noise.hpp"
+
+namespace ilona {
+
+Line worst_line(const std::vector<double>& cycles, double rate, double reference_hz, int guard) {
+    Spectrum measured = spectrum(cycles, rate);
+    Line line;
+    for (std::size_t k = guard; k < measured.amplitude.size(); ++k) {
+        double offset = k * measured.resolution;
+        double harmonic = std::round(offset / reference_hz) * reference_hz;
+        if (std::abs(offset - harmonic) < guard * measured.resolution)
+            continue;
+        // a phase tone of beta radians puts beta / 2 in each sideband
+        double dbc = 20 * std::log10(M_PI * measured.amplitude[k] + 1e-300);
+        if (dbc > line.dbc)
+            line = {dbc, offset};
+    }
+    if (line.offset_hz == 0)
+        throw std::runtime_error("the phase record is too short for any bin outside the carrier");
+    return line;
+}
+
+double integrated_jitter_s(const std::vector<double>& cycles, double rate, double carrier_hz, double low, double high) {
+    Spectrum measured = spectrum(cycles, rate);
+    if (low < 4 * measured.resolution || high > rate / 2)
+        throw std::runtime_error("the phase record does not resolve the jitter band");
+    return std::sqrt(integrate(measured, low, high)) / carrier_hz;
+}
+
+namespace {
+
+double triangle_mean(double start, double length, double offset, double period) {
+    double sum = 0;
+    const int parts = 16;
+    for (int i = 0; i < parts; ++i) {
+        double phase = (start + (i + 0.5) * length / parts - offset) / period;
+        phase -= std::floor(phase);
+        sum += 1 - std::abs(2 * phase - 1);
+    }
+    return sum / parts;
+}
+
+}  // namespace
+
+Profile triangle_profile(const std::vector<double>& starts, const std::vector<double>& ratios, double window_s,
+                         double period_s, double nominal, double depth) {
+    if (starts.size() != ratios.size() || starts.size() * window_s < period_s)
+        throw std::runtime_error("the spread record holds less than one triangle period");
+
+    auto model = [&](std::size_t j, double offset) {
+        return nominal * (1 - depth * triangle_mean(starts[j], window_s, offset, period_s));
+    };
+    auto misfit = [&](double offset) {
+        double sum = 0;
+        for (std::size_t j = 0; j < ratios.size(); ++j)
+            sum += std::pow(ratios[j] - model(j, offset), 2);
+        return sum;
+    };
+
+    // coarse grid over one period, then a finer one around the best
+    const int steps = 2000;
+    double best = 0, step = period_s / steps, least = misfit(0);
+    for (int i = 1; i < steps; ++i)
+        if (double value = misfit(i * step); value < least) {
+            least = value;
+            best = i * step;
+        }
+    double centre = best;
+    for (int i = -100; i <= 100; ++i)
+        if (double value = misfit(centre + i * step / 100); value < least) {
+            least = value;
+            best = centre + i * step / 100;
+        }
+
+    double error = 0, high = -1e300, low = 1e300;
+    for (std::size_t j = 0; j < ratios.size(); ++j) {
+        error = std::max(error, std::abs(ratios[j] - model(j, best)));
+        high = std::max(high, ratios[j]);
+        low = std::min(low, ratios[j]);
+    }
+    return {100 * error / (nominal * depth), 1e6 * (high - low) / nominal};
+}
+
+LinearLoop linear_loop(const Parameters& p, const PumpSeed& seed, int band, double vctrl) {
+    LinearLoop loop;
+    loop.r1 = p.filter.r1_ohm;
+    loop.c1 = p.filter.c1_f;
+    loop.c2 = p.filter.c2_f;
+    loop.r3 = p.filter.r3_ohm;
+    loop.c3 = p.filter.c3_f;
+    // the detector samples once a period, which acts as half a period of delay
+    loop.delay_s = 0.5 / p.reference_hz + p.divider_delay_s;
+    loop.pump_a = (seed.up(vctrl) + seed.down(vctrl)) / 2;
+    loop.gain_hz_v = p.oscillator.bands[band].slope(vctrl, 0.01);
+    loop.ratio = p.oscillator.bands[band](vctrl) / p.reference_hz;
+    return loop;
+}
+
+std::vector<int> bands_in_use(const Parameters& p) {
+    std::vector<int> bands;
+    for (int band = 0; band < 16; ++band) {
+        const Table& table = p.oscillator.bands[band];
+        if (table(window_high_v) >= output_low_hz && table(window_low_v) <= output_high_hz)
+            bands.push_back(band);
+    }
+    return bands;
+}
+
+int nearest_band(const Parameters& p, double hz) {
+    int best = 0;
+    for (int band = 1; band < 16; ++band)
+        if (std::abs(p.oscillator.bands[band](p.filter.vpre_v) - hz) <
+            std::abs(p.oscillator.bands[best](p.filter.vpre_v) - hz))
+            best = band;
+    return best;
+}
+
+Margin least_margin(const Parameters& p, const std::vector<const PumpSeed*>& seeds) {
+    std::vector<int> bands = bands_in_use(p);
+    if (bands.empty())
+        throw std::runtime_error("no band reaches 4.975 to 6.4 GHz inside the control window");
+    Margin least;
+    for (const PumpSeed* seed : seeds)
+        for (int band : bands)
+            for (int step = 0; step <= 40; ++step) {
+                double vctrl = window_low_v + step * (window_high_v - window_low_v) / 40;
+                double degrees = linear_loop(p, *seed, band, vctrl).phase_margin_deg();
+                if (degrees < least.degrees)
+                    least = {degrees, vctrl, band, seed->name};
+            }
+    return least;
+}
+
+}  // namespace ilona

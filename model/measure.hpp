@@ -1,0 +1,42 @@
+#pragma once
+
+#include <string>
+#include <vector>
+
+#include "linear.hpp"
+#include "params.hpp"
+
+namespace ilona {
+
+constexpr double window_low_v = 0.25, window_high_v = 0.45;
+constexpr double output_low_hz = 4.975e9, output_high_hz = 6.4e9;
+
+// highest bin of the spectrum of an output phase record in cycles, relative to the carrier
+struct Line {
+    double dbc = -1e300, offset_hz = 0;
+};
+Line worst_line(const std::vector<double>& cycles, double rate, double reference_hz, int guard);
+
+// rms time error of an output phase record in cycles, from low to high
+double integrated_jitter_s(const std::vector<double>& cycles, double rate, double carrier_hz, double low, double high);
+
+// mean ratios of windows against a down-spread triangle of known depth and period, its phase fitted
+struct Profile {
+    double error_pct, depth_ppm;
+};
+Profile triangle_profile(const std::vector<double>& starts, const std::vector<double>& ratios, double window_s,
+                         double period_s, double nominal, double depth);
+
+// linear loop at one operating point, and its least margin over the window, the bands in use and the seeds
+LinearLoop linear_loop(const Parameters& p, const PumpSeed& seed, int band, double vctrl);
+std::vector<int> bands_in_use(const Parameters& p);
+int nearest_band(const Parameters& p, double hz);
+
+struct Margin {
+    double degrees = 1e300, vctrl = 0;
+    int band = -1;
+    std::string seed;
+};
+Margin least_margin(const Parameters& p, const std::vector<const PumpSeed*>& seeds);
+
+}  // namespace ilona

@@ -110,14 +110,15 @@ words with integer parts 20 to 24. Each is recorded for 262 µs, from 3 µs afte
 noise in one bin counts as a spur and the figure is an upper bound.
 
 Jitter runs in integer mode at N = 25 and in fractional mode at N = 25.6 with the nominal pump. Noise starts 3 µs
-after lock, and 262 µs are recorded 2 µs later. Each source also runs alone. In fractional mode the modulator runs
+after lock, and 524 µs are recorded 2 µs later. Each source also runs alone. In fractional mode the modulator runs
 alone too, and every other source is given as its excess over the modulator alone.
 
 The spread cases are 24.05 (design review W2), 20 with FRAC 0 and 25 with FRAC of one LSB (design review R6), and
 22.37, all at 5000 ppm and a half-period of 3968 divided cycles. The output is counted in windows of 64 reference
 cycles over the last two triangle periods of a record that starts 2 µs after lock. The triangle runs from the word
 down to the word less its depth, and only its phase is fitted. The error is the largest difference between a
-window's mean ratio and the triangle's mean over the same window, as a share of the depth.
+window's mean ratio and the triangle's mean over the same window, as a share of the depth. `spread_CASE_depth_ppm`
+is the span of the window means, which the windows make up to 1.6 % smaller than the depth at the corners.
 
 The step case locks at N = 25 in integer mode with the nominal pump and runs 10 µs more. The reference edges then
 move 20 ps later, and the phase error (divided edge minus reference edge, positive when the divided edge is late)
