@@ -410,6 +410,93 @@ int main(int argc, char** argv) {
     });
 
 
+    // noise through the loop
+
+    auto band_average = [](const Spectrum& measured, double low, double high, const std::function<double(double)>& expected) {
+        double sum = 0;
+        int count = 0;
+        for (std::size_t k = 1; k < measured.density.size(); ++k) {
+            double at = k * measured.resolution;
+            if (at >= low && at <= high) {
+                sum += measured.density[k] / expected(at);
+                ++count;
+            }
+        }
+        return 10 * std::log10(sum / count);
+    };
+
+    run("noise: the free-running oscillator follows its ring table", [&] {
+        Loop loop(p, p.pump.nominal);
+        loop.charge_filter(0.35);
+        Controls open = closed(24, 8);
+        open.en_cp = false;
+        while (loop.time() < 100e-9)
+            loop.advance(open);
+        NoiseSources ring;
+        ring.ring = true;
+        double duration = (1 << 17) / loop.sample_rate();
+        loop.add_noise(ring, duration + 10e-9);
+        loop.record_phase(duration);
+        while (loop.time() < 100e-9 + duration + 10e-9)
+            loop.advance(open);
+        Spectrum measured = spectrum(loop.phase_record(), loop.sample_rate());
+        Density table = decibel_density(p.noise.ring);
+        // the record is in cycles, the table in radians
+        auto expected = [&](double f) { return table(f) / (4 * M_PI * M_PI); };
+        close(band_average(measured, 0.5e6, 2e6, expected), 0.0, 0.7, "density near 1 MHz in dB");
+        close(band_average(measured, 5e6, 20e6, expected), 0.0, 0.5, "density near 10 MHz in dB");
+    });
+
+    auto locked_noise = [&](const NoiseSources& sources, int ratio, int band, std::vector<double>* edges) {
+        Loop loop(p, p.pump.nominal);
+        loop.charge_filter(control_for(p, band, ratio * p.reference_hz));
+        while (loop.time() < 4e-6)
+            loop.advance(closed(ratio, band));
+        double duration = (1 << 18) / loop.sample_rate();
+        loop.add_noise(sources, duration + 1e-6);
+        while (loop.time() < 4.5e-6)
+            loop.advance(closed(ratio, band));
+        loop.record_phase(duration);
+        while (loop.time() < 4.5e-6 + duration + 10e-9) {
+            ClockEdge edge = loop.advance(closed(ratio, band));
+            if (edges && edge.clock == Clock::reference_rise)
+                edges->push_back(edge.time);
+        }
+        return spectrum(loop.phase_record(), loop.sample_rate());
+    };
+
+    run("noise: the reference edges follow their table and appear N^2 times in band", [&] {
+        NoiseSources reference;
+        reference.reference = true;
+        std::vector<double> edges;
+        Spectrum measured = locked_noise(reference, 24, 8, &edges);
+        std::vector<double> late;
+        for (std::size_t k = 0; k < edges.size(); ++k)
+            late.push_back(edges[k] - edges[0] - k / p.reference_hz);
+        Spectrum input = spectrum(late, p.reference_hz);
+        Density table = decibel_density(p.noise.reference);
+        double radians_per_second = 2 * M_PI * p.reference_hz;
+        close(band_average(input, 0.2e6, 20e6, [&](double f) { return table(f) / std::pow(radians_per_second, 2); }),
+              0.0, 0.3, "edge jitter density in dB");
+        // the same realisation in and out, in cycles of the output against seconds of the reference
+        auto follows = [&](double f) {
+            std::size_t k = static_cast<std::size_t>(std::lround(f / input.resolution));
+            return 24.0 * 24.0 * p.reference_hz * p.reference_hz * input.density[k];
+        };
+        close(band_average(measured, 20e3, 200e3, follows), 0.0, 0.3, "output over N^2 times the input in band");
+    });
+
+    run("noise: the pump appears gated by its on-time in band", [&] {
+        NoiseSources pump;
+        pump.pump = true;
+        Spectrum measured = locked_noise(pump, 24, 8, nullptr);
+        Density table = power_density(p.noise.pump);
+        double current = p.pump.nominal.up(0.35), on = 2 * p.reset_s, period = 1 / p.reference_hz;
+        // in band the loop holds the mean pump current at zero, so the output phase is N / Ip of the noise charge
+        auto expected = [&](double f) { return 24.0 * 24.0 * table(f) * on / period / (current * current); };
+        close(band_average(measured, 30e3, 300e3, expected), 0.0, 1.0, "in-band density in dB");
+    });
+
     // measurements
 
     auto tone_record = [](std::size_t size, double rate, std::vector<std::pair<double, double>> tones) {
