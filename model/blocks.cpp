@@ -44,8 +44,8 @@ Filter::Filter(const Values& values) : values_(values) {
         modes.per_amp = modes.shapes.transpose() * pump_input();
         modes.per_volt = modes.shapes.transpose() * preset_input(state == 1);
 
-        // The filter without preset has no path to ground, so one rate is zero and is
-        // set so exactly, because its rounding residue would decay the held charge.
+        // the filter without preset has no path to ground, so one rate is zero and is
+        // set so exactly, because its rounding residue would decay the held charge
         double largest = modes.rates.cwiseAbs().maxCoeff();
         for (int k = 0; k < 3; ++k)
             if (std::abs(modes.rates(k)) < 1e-12 * largest)

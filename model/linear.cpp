@@ -34,7 +34,7 @@ complex LinearLoop::open_loop(double hz) const {
     return pump_a * gain_hz_v * impedance(hz) * std::exp(-s * delay_s) / (ratio * s);
 }
 
-// Summed from its factors, each within (-90, 0] degrees, so the phase never wraps.
+// summed from its factors, each within (-90, 0] degrees, so the phase never wraps
 double LinearLoop::open_loop_phase_deg(double hz) const {
     complex s(0, 2 * M_PI * hz);
     return std::arg(node_impedance(*this, s)) * degrees + std::arg(section(*this, s)) * degrees - 90 -

@@ -87,18 +87,17 @@ void Loop::add_noise(const NoiseSources& sources, double duration) {
 
     // ring and converter as frequency noise, S_f = f^2 S_phi, held over each knot
     extra_hz_.assign(count, 0.0);
-    int index = 0;
-    for (const Table* table : {&noise.ring, &noise.converter}) {
-        bool wanted = index == 0 ? sources.ring : sources.converter;
-        if (wanted) {
-            Density phase = decibel_density(*table);
-            auto frequency = [&phase](double f) { return f * f * phase(f); };
-            std::vector<double> drift = synthesise(frequency, knot_rate, count, sources.seed * 7919 + 1 + index);
-            for (std::size_t k = 0; k < count; ++k)
-                extra_hz_[k] += drift[k];
-        }
-        ++index;
-    }
+    auto add_drift = [&](const Table& table, std::uint64_t stream) {
+        Density phase = decibel_density(table);
+        auto frequency = [&phase](double f) { return f * f * phase(f); };
+        std::vector<double> drift = synthesise(frequency, knot_rate, count, sources.seed * 7919 + stream);
+        for (std::size_t k = 0; k < count; ++k)
+            extra_hz_[k] += drift[k];
+    };
+    if (sources.ring)
+        add_drift(noise.ring, 1);
+    if (sources.converter)
+        add_drift(noise.converter, 2);
 
     // reference as edge jitter in seconds
     reference_jitter_.assign(references, 0.0);
@@ -169,7 +168,7 @@ void Loop::end_divided_cycle() {
     divided_falls_.push_back(rise + 0.5 * ratio / oscillator_.frequency(filter_.vctrl()));
 }
 
-// Integrates to end, or stops at an oscillator edge that ends a divided cycle and returns true.
+// integrates to end, or stops at an oscillator edge that ends a divided cycle and returns true
 bool Loop::integrate_to(double end) {
     double h = end - time_;
     if (h <= 0)

@@ -311,7 +311,7 @@ int main(int argc, char** argv) {
 
     run("loop: shared charge moves the offset by Q / I", [&] {
         Parameters shared = p;
-        shared.pump.share_c = 20e-15;
+        shared.pump.share_c = 0.2e-15;
         Loop loop(shared, shared.pump.nominal);
         int band = 8, ratio = 24;
         double v = control_for(p, band, ratio * p.reference_hz);
@@ -326,8 +326,8 @@ int main(int argc, char** argv) {
         double mean = 0;
         for (std::size_t i = errors.size() - 100; i < errors.size(); ++i)
             mean += errors[i] / 100;
-        close(mean, expected, 0.02e-12, "static phase offset with 20 fC shared");
-        check(expected < -0.4e-12, "20 fC against 40 uA is half a picosecond");
+        close(mean, expected, 0.02e-12, "static phase offset with 0.2 fC shared");
+        check(expected < -4.5e-12 && expected > -5.5e-12, "0.2 fC against 40 uA is 5 ps");
     });
 
     // linear loop
