@@ -48,7 +48,7 @@ struct Pump {
 };
 
 // C dx/dt = -G x + b i + p vpre, x = (v1, vcp, vctrl): C1 behind R1 and C2 at vcp, C3 behind R3 at vctrl.
-// The preset ties the top plates of C1 and C2 to vpre, each through the preset source resistance.
+// the preset ties the top plates of C1 and C2 to vpre, each through the preset source resistance.
 class Filter {
 public:
     struct Values {

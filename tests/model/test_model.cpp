@@ -1,4 +1,5 @@
 #include <cmath>
+#include <complex>
 #include <cstdio>
 #include <fstream>
 #include <functional>
@@ -358,6 +359,47 @@ int main(int argc, char** argv) {
         close(loop.phase_margin_deg(), phase * 180 / M_PI, 1e-6, "margin at a higher crossover");
         check(fast > 2.5 * best / (2 * M_PI), "four times the current moves crossover up by more than 2.5");
         check(loop.bandwidth_hz() > fast, "closed-loop bandwidth above crossover");
+    });
+
+
+    run("margin: the event model's closed loop matches the linear loop", [&] {
+        int band = 8, ratio = 24;
+        double vctrl = control_for(p, band, ratio * p.reference_hz);
+        // the pump delivers its charge at the edges, so the event model shows no sampling delay beyond the
+        // divider's, and the half period that the margin task adds is a margin of its own
+        LinearLoop linear = linear_loop(p, p.pump.nominal, band, vctrl);
+        linear.delay_s = p.divider_delay_s;
+        LinearLoop halved = linear;
+        halved.delay_s += 0.5 / p.reference_hz;
+        double rate = 4 * p.reference_hz, duration = (1 << 15) / rate, amplitude = 2e-12;
+        for (double bins : {40.0, 200.0, 480.0}) {
+            double hz = bins / duration;
+            Loop loop(p, p.pump.nominal);
+            loop.charge_filter(vctrl);
+            while (loop.time() < 4e-6)
+                loop.advance(closed(ratio, band));
+            loop.record_phase(duration);
+            double start = loop.time(), moved = 0;
+            while (loop.time() < start + duration + 20e-9) {
+                ClockEdge edge = loop.advance(closed(ratio, band));
+                if (edge.clock == Clock::reference_rise) {
+                    double wanted = amplitude * std::sin(2 * M_PI * hz * (edge.time + 1 / p.reference_hz));
+                    loop.delay_reference(wanted - moved);
+                    moved = wanted;
+                }
+            }
+            Spectrum measured = spectrum(loop.phase_record(), rate);
+            std::size_t bin = static_cast<std::size_t>(std::lround(hz / measured.resolution));
+            double gain = measured.amplitude[bin] / (amplitude * ratio * p.reference_hz);
+            std::complex<double> open = linear.open_loop(hz);
+            double expected = std::abs(open / (1.0 + open));
+            close(20 * std::log10(gain / expected), 0.0, 0.2, "closed loop at " + std::to_string(hz / 1e6) + " MHz in dB");
+            if (bins == 200.0) {
+                std::complex<double> late = halved.open_loop(hz);
+                check(std::abs(late / (1.0 + late)) / gain > std::pow(10, 0.3 / 20),
+                      "half a period of delay peaks visibly more than the event model");
+            }
+        }
     });
 
     // noise

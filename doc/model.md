@@ -96,7 +96,10 @@ and CTRL written last with enable and commit. The filter starts discharged and t
 The bands in use are those that reach some frequency of 4.975 to 6.4 GHz inside the control window of 0.25 to
 0.45 V. The linear loop is G(s) = Ip Kv Z(s) e^(−sτ) / (N s), with Ip the mean of source and sink at vctrl, Kv the
 slope of the band table over ±5 mV, N the band's frequency over the reference, Z the filter from pump current to
-vctrl, and τ half a reference period plus the divider delay.
+vctrl, and τ half a reference period plus the divider delay. The half period is kept as a margin of its own. The
+event model's closed loop, measured in the unit tests with a small sinusoidal delay of the reference edges, matches
+the linear loop without it within 0.2 dB from 1 to 15 MHz, because the pump delivers its charge at the edges, and
+the half period takes 360 · f_c · T/2 degrees (about 5° at 6.6 MHz) from the margin.
 
 The lock cases are 4.975 GHz, 6.4 GHz, 80 % of the step above the band nearest 5.7 GHz at vpre, and midway between
 the two bands below it. Each case must raise lock within 40 µs of enable without cal_fail, keep it, and settle with
