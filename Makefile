@@ -21,6 +21,18 @@ RTL_TESTS := $(RTL_TEST_NAMES:%=$(BUILD)/rtl/%_tb)
 RTL_TEST_MAIN := tests/rtl/main.cpp
 RESET_TEST := $(BUILD)/rtl/reset_tb.vvp
 
+MODEL := $(BUILD)/model/ilona_model
+MODEL_TEST := $(BUILD)/model/test_model
+MODEL_ANALOG := $(BUILD)/model/libilona_analog.a
+MODEL_LOGIC := $(BUILD)/model/ilona_ctrl
+MODEL_ANALOG_SOURCES := model/params.cpp model/blocks.cpp model/noise.cpp model/linear.cpp model/loop.cpp model/measure.cpp
+MODEL_SOURCES := model/controller.cpp model/tasks.cpp model/main.cpp
+MODEL_HEADERS := $(wildcard model/*.hpp)
+MODEL_CASE := tests/cases/model_synthetic.json
+VERILATOR_ROOT_DIR = $(shell $(VERILATOR) --getenv VERILATOR_ROOT)
+MODEL_FLAGS := -std=c++17 -O2 -DNDEBUG -Wall -Wextra -I/usr/include/eigen3 -Imodel
+MODEL_LIBS := -lfftw3 -lm -lpthread
+
 # ASAP7 standard cells, RVT, typical corner
 LIBERTY_DIR ?= $(FLOW_HOME)/platforms/asap7/lib/NLDM
 LIBERTY_NAMES := asap7sc7p5t_AO_RVT_TT_nldm_211120 asap7sc7p5t_INVBUF_RVT_TT_nldm_220122 \
@@ -31,9 +43,9 @@ LIBERTY_ARGS := $(LIBERTY:%=-liberty %)
 DONT_USE_ARGS := -dont_use *x1p*_ASAP7* -dont_use *xp*_ASAP7* -dont_use SDF* -dont_use ICG*
 SYNTH := $(BUILD)/synth
 
-.PHONY: all lint synth test-rtl reset-test test-python check plots clean
+.PHONY: all lint synth model test-rtl reset-test test-model test-python check plots clean
 
-all: $(RTL_TESTS) $(COSIM_LIBS) synth
+all: $(RTL_TESTS) $(COSIM_LIBS) synth $(MODEL)
 
 # rtl lint, every module as top
 lint:
@@ -112,6 +124,34 @@ $(SYNTH)/ilona_ctrl_area.txt: $(RTL_SOURCES) $(LIBERTY)
 synth: $(SYNTH)/ilona_ctrl_area.txt
 	@echo "ilona_ctrl, ASAP7 RVT cells at tt, Yosys: $$(cat $(SYNTH)/ilona_ctrl_area.txt)"
 
+# loop model: the analog blocks as a library, linked by the model and by any bench that drives ilona_ctrl
+model: $(MODEL)
+
+$(BUILD)/model/%.o: model/%.cpp $(MODEL_HEADERS)
+	@mkdir -p $(dir $@)
+	$(CXX) $(MODEL_FLAGS) -c $< -o $@
+
+$(MODEL_ANALOG): $(MODEL_ANALOG_SOURCES:model/%.cpp=$(BUILD)/model/%.o)
+	rm -f $@
+	$(AR) rcs $@ $^
+
+$(MODEL_LOGIC)/libVilona_ctrl.a: $(RTL_SOURCES)
+	rm -rf $(MODEL_LOGIC)
+	$(VERILATOR) --cc --build -j $(JOBS) -O3 --x-initial-edge --top-module ilona_ctrl -Mdir $(MODEL_LOGIC) $(RTL_SOURCES)
+
+$(BUILD)/model/controller.o: model/controller.cpp $(MODEL_HEADERS) $(MODEL_LOGIC)/libVilona_ctrl.a
+	$(CXX) $(MODEL_FLAGS) -I$(MODEL_LOGIC) -isystem $(VERILATOR_ROOT_DIR)/include -isystem $(VERILATOR_ROOT_DIR)/include/vltstd \
+		-c $< -o $@
+
+$(MODEL): $(MODEL_SOURCES:model/%.cpp=$(BUILD)/model/%.o) $(MODEL_ANALOG) $(MODEL_LOGIC)/libVilona_ctrl.a
+	$(CXX) -o $@ $(filter %.o,$^) $(MODEL_ANALOG) $(MODEL_LOGIC)/libVilona_ctrl.a $(MODEL_LOGIC)/libverilated.a $(MODEL_LIBS)
+
+$(MODEL_TEST): tests/model/test_model.cpp $(MODEL_ANALOG) $(MODEL_HEADERS)
+	$(CXX) $(MODEL_FLAGS) -o $@ $< $(MODEL_ANALOG) $(MODEL_LIBS)
+
+test-model: $(MODEL_TEST)
+	$(MODEL_TEST) $(MODEL_CASE)
+
 # d_cosim libraries
 # vlnggen names its library after a .v source only, so a .sv top comes out
 # as a bare ".so" in the work folder and is renamed here. The script exits 0
@@ -132,7 +172,7 @@ test-python:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
 
 # sign-off, then the open items
-check: all lint test-rtl reset-test test-python
+check: all lint test-rtl reset-test test-model test-python
 	$(SIGNOFF) run signoff/ilona.toml
 	@echo "open items in signoff/pending:"
 	@grep -v '^#' signoff/pending | sed '/^$$/d'
