@@ -33,6 +33,11 @@ VERILATOR_ROOT_DIR = $(shell $(VERILATOR) --getenv VERILATOR_ROOT)
 MODEL_FLAGS := -std=c++17 -O2 -DNDEBUG -Wall -Wextra -I/usr/include/eigen3 -Imodel
 MODEL_LIBS := -lfftw3 -lm -lpthread
 
+LOGIC_BENCH := $(BUILD)/logic/logic_bench
+LOGIC_TOP := $(BUILD)/logic/bench_top
+LOGIC_SOURCES := benches/logic/main.cpp benches/logic/harness.cpp
+LOGIC_PARAMETERS := tests/cases/model_synthetic.json
+
 # ASAP7 standard cells, RVT, typical corner
 LIBERTY_DIR ?= $(FLOW_HOME)/platforms/asap7/lib/NLDM
 LIBERTY_NAMES := asap7sc7p5t_AO_RVT_TT_nldm_211120 asap7sc7p5t_INVBUF_RVT_TT_nldm_220122 \
@@ -43,9 +48,9 @@ LIBERTY_ARGS := $(LIBERTY:%=-liberty %)
 DONT_USE_ARGS := -dont_use *x1p*_ASAP7* -dont_use *xp*_ASAP7* -dont_use SDF* -dont_use ICG*
 SYNTH := $(BUILD)/synth
 
-.PHONY: all lint synth model test-rtl reset-test test-model test-python check plots clean
+.PHONY: all lint synth model test-rtl reset-test test-model test-python logic-build logic-bench test-logic check plots clean
 
-all: $(RTL_TESTS) $(COSIM_LIBS) synth $(MODEL)
+all: $(RTL_TESTS) $(COSIM_LIBS) synth $(MODEL) logic-build
 
 # rtl lint, every module as top
 lint:
@@ -152,6 +157,32 @@ $(MODEL_TEST): tests/model/test_model.cpp $(MODEL_ANALOG) $(MODEL_HEADERS)
 test-model: $(MODEL_TEST)
 	$(MODEL_TEST) $(MODEL_CASE)
 
+# logic bench: the Verilated controller closed around the model's analog blocks, and the reset test
+$(LOGIC_TOP)/libVbench_top.a: benches/logic/bench_top.sv $(RTL_SOURCES)
+	rm -rf $(LOGIC_TOP)
+	@mkdir -p $(BUILD)/logic
+	$(VERILATOR) --cc --build -j $(JOBS) -O3 --x-initial-edge --top-module bench_top -Mdir $(LOGIC_TOP) \
+		$< $(RTL_SOURCES) > $(BUILD)/logic/bench_top.log 2>&1 || { cat $(BUILD)/logic/bench_top.log; exit 1; }
+
+$(LOGIC_BENCH): $(LOGIC_SOURCES) benches/logic/harness.hpp $(MODEL_HEADERS) $(MODEL_ANALOG) $(LOGIC_TOP)/libVbench_top.a
+	$(CXX) $(MODEL_FLAGS) -I$(LOGIC_TOP) -isystem $(VERILATOR_ROOT_DIR)/include -isystem $(VERILATOR_ROOT_DIR)/include/vltstd \
+		-o $@ $(LOGIC_SOURCES) $(LOGIC_TOP)/libVbench_top.a $(LOGIC_TOP)/libverilated.a $(MODEL_ANALOG) $(MODEL_LIBS)
+
+logic-build: $(LOGIC_BENCH) $(RESET_TEST)
+
+logic-bench: logic-build
+	@VVP=$(VVP) sh benches/logic/run.sh $(LOGIC_BENCH) $(LOGIC_PARAMETERS) $(RESET_TEST)
+
+$(BUILD)/logic/test_harness: tests/logic/test_harness.cpp benches/logic/harness.cpp benches/logic/harness.hpp \
+		$(MODEL_HEADERS) $(MODEL_ANALOG) $(LOGIC_TOP)/libVbench_top.a
+	$(CXX) $(MODEL_FLAGS) -Ibenches/logic -I$(LOGIC_TOP) -isystem $(VERILATOR_ROOT_DIR)/include \
+		-isystem $(VERILATOR_ROOT_DIR)/include/vltstd -o $@ $< benches/logic/harness.cpp \
+		$(LOGIC_TOP)/libVbench_top.a $(LOGIC_TOP)/libverilated.a $(MODEL_ANALOG) $(MODEL_LIBS)
+
+test-logic: $(BUILD)/logic/test_harness logic-build
+	$(BUILD)/logic/test_harness $(MODEL_CASE)
+	@VVP=$(VVP) sh tests/logic/test_run.sh $(LOGIC_BENCH) $(MODEL_CASE) $(RESET_TEST)
+
 # d_cosim libraries
 # vlnggen names its library after a .v source only, so a .sv top comes out
 # as a bare ".so" in the work folder and is renamed here. The script exits 0
@@ -172,7 +203,7 @@ test-python:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
 
 # sign-off, then the open items
-check: all lint test-rtl reset-test test-model test-python
+check: all lint test-rtl reset-test test-model test-python test-logic
 	$(SIGNOFF) run signoff/ilona.toml
 	@echo "open items in signoff/pending:"
 	@grep -v '^#' signoff/pending | sed '/^$$/d'

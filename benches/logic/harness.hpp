@@ -1,0 +1,157 @@
+#pragma once
+
+#include <cstdint>
+#include <deque>
+#include <functional>
+#include <memory>
+#include <string>
+
+#include "loop.hpp"
+#include "params.hpp"
+
+namespace logic_bench {
+
+using ilona::Clock;
+using ilona::ClockEdge;
+using ilona::Controls;
+using ilona::Loop;
+using ilona::Parameters;
+
+enum Address {
+    ctrl_register = 0,
+    nint_register = 1,
+    frac_low_register = 2,
+    frac_high_register = 3,
+    depth_register = 4,
+    rate_register = 5,
+    band_register = 6
+};
+
+constexpr int enable_bit = 1, spread_bit = 2, override_bit = 4, commit_bit = 8;
+constexpr double reference_period = 4e-9;
+constexpr int window = 64;
+
+struct Word {
+    int nint = 24;
+    std::uint32_t frac = 0;
+
+    // the modulator holds its input lsb at 1 in fractional mode
+    double ratio() const;
+    std::string text() const;
+    static Word of(double ratio);
+};
+
+// the divided domain's copy of the registers
+struct Snapshot {
+    int nint = 24;
+    std::uint32_t frac = 0;
+    std::uint32_t step = 0;
+    int rate = 4000;
+    int band = 8;
+    bool override = false, spread = false;
+
+    int differences(const Snapshot& other) const;
+    std::string text() const;
+};
+
+// shadow registers with the defined results of values out of range
+struct Registers {
+    bool enable = false, spread = false, override = false;
+    int nint = 24;
+    std::uint32_t frac = 0;
+    int depth = 0, rate = 4000, band = 8;
+
+    void write(int address, int value);
+    Snapshot snapshot() const;
+};
+
+struct Outputs {
+    bool en_bias = false, en_osc = false, en_cp = false;
+    bool preset = true, preset_b = false, hold = true;
+    bool lock = false, loss_of_lock = false, cal_fail = false;
+    int band = 8, ratio = 24, requested = 24;
+    unsigned seg = 0;
+};
+
+// the Verilated bench_top
+class Logic {
+public:
+    Logic();
+    ~Logic();
+
+    void reset(bool asserted);
+    void clock(Clock clock);
+    void port(bool write, int address, int value);
+
+    Outputs outputs() const;
+    Snapshot word() const;
+
+private:
+    struct Model;
+    std::unique_ptr<Model> model_;
+};
+
+struct Access {
+    int address, value;
+};
+
+// the loop model closed around the logic, with the register port driven after every falling reference edge
+class Bench {
+public:
+    explicit Bench(const Parameters& parameters);
+
+    Loop loop;
+    Logic logic;
+    Registers registers;
+    Outputs out;
+
+    long reference_cycles = 0, divided_cycles = 0;
+    double enabled_at = ilona::never;
+
+    // holds the oscillator's enable low in the loop, as a ring that stops would
+    bool silence = false;
+
+    // every divided cycle's N before the clamp, and its range since the last clear
+    std::function<void(int)> on_divided;
+    int low_ratio = 99, high_ratio = 0;
+    long preset_mismatches = 0;
+    void clear_monitors();
+
+    ClockEdge step();
+    void write(int address, int value);
+    void pause(int cycles);
+    bool port_idle() const { return accesses_.empty() && !driving_; }
+
+    bool run_until(const std::function<bool()>& done, double seconds);
+    void run_for(double seconds);
+    void run_cycles(long cycles);
+
+    void start(const Word& word, int control = 0, int depth = 0, int rate = 4000, int band = 8);
+    void commit(const Word& word, int control = 0, int depth = 0, int rate = 4000, int band = 8);
+
+    // mean ratio of the oscillator over whole reference cycles, and whether lock held over them
+    struct Measure {
+        double ratio;
+        bool held;
+    };
+    Measure measure(long cycles);
+
+private:
+    Controls controls() const;
+
+    std::deque<Access> accesses_;
+    bool driving_ = false;
+    Access driven_{-1, 0};
+};
+
+// loop parameters with every band scaled, for rings that can't reach a word
+Parameters scaled_ring(const Parameters& parameters, double factor);
+
+// every band's tuning scaled about vpre, so that it reaches a share above its frequency there
+Parameters narrowed_ring(const Parameters& parameters, double reach);
+
+// band frequency at the pump's upper and lower limits of vctrl
+double band_top_hz(const Parameters& parameters, int band);
+double band_bottom_hz(const Parameters& parameters, int band);
+
+}  // namespace logic_bench

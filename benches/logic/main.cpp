@@ -1,0 +1,548 @@
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <ctime>
+#include <exception>
+#include <functional>
+#include <random>
+#include <string>
+#include <vector>
+
+#include "harness.hpp"
+#include "measure.hpp"
+
+using namespace logic_bench;
+
+namespace {
+
+constexpr double reference_hz = 1 / reference_period;
+constexpr double lock_limit_s = 10e-6;
+constexpr double relock_limit_s = 40e-6;
+constexpr double output_limit_ppm = 20;
+constexpr long output_cycles = 2048;
+constexpr double profile_limit_pct = 5;
+constexpr double preset_limit_v = 0.005;
+constexpr long stall_limit_cycles = 2 * window + 4;
+
+template <typename... Values>
+std::string format(const char* pattern, Values... values) {
+    char text[320];
+    std::snprintf(text, sizeof text, pattern, values...);
+    return text;
+}
+
+struct Verdict {
+    bool pass = true;
+    std::string figures, misses;
+
+    void figure(const std::string& text) { figures += (figures.empty() ? "" : ", ") + text; }
+    void judge(bool condition, const std::string& miss) {
+        if (condition)
+            return;
+        pass = false;
+        misses += (misses.empty() ? "" : "; ") + miss;
+    }
+};
+
+double microseconds(double seconds) { return seconds * 1e6; }
+
+bool wait_lock(Bench& bench, double limit, double& taken) {
+    double from = bench.loop.time();
+    bool locked = bench.run_until([&] { return bench.out.lock; }, limit);
+    taken = bench.loop.time() - from;
+    return locked;
+}
+
+// mean output ratio over 2048 reference cycles, from 2 us after lock
+void judge_output(Bench& bench, const Word& word, Verdict& verdict) {
+    bench.run_for(2e-6);
+    Bench::Measure measured = bench.measure(output_cycles);
+    double ppm = (measured.ratio / word.ratio() - 1) * 1e6;
+    verdict.figure(format("output %.6f GHz, %+.2f ppm off N = %s (limit %g)", measured.ratio * reference_hz / 1e9, ppm,
+                          word.text().c_str(), output_limit_ppm));
+    verdict.judge(std::abs(ppm) <= output_limit_ppm, "output off its word");
+    verdict.judge(measured.held, "lock fell while the output was measured");
+}
+
+bool start_state(const Outputs& out) {
+    return out.preset && out.hold && !out.preset_b && out.band == 8 && out.ratio == 24 && !out.lock;
+}
+
+// cases
+
+Verdict cold_start(const Parameters& p) {
+    Verdict verdict;
+    Bench bench(p);
+    Word word = Word::of(22.0);
+
+    // registers written without enable, so the ring must stay silent
+    bench.logic.reset(true);
+    bench.run_cycles(4);
+    bench.logic.reset(false);
+    bench.write(nint_register, word.nint);
+    bench.write(ctrl_register, commit_bit);
+    bench.run_for(1e-6);
+    const Outputs& out = bench.out;
+    verdict.judge(bench.loop.cycles() == 0 && bench.divided_cycles == 0, "the oscillator ran before enable");
+    verdict.judge(!out.en_bias && !out.en_osc && !out.en_cp && start_state(out) && !out.loss_of_lock && !out.cal_fail,
+                  "outputs before enable are not the start state");
+
+    bench.write(ctrl_register, enable_bit | commit_bit);
+    bench.run_until([&] { return std::isfinite(bench.enabled_at); }, 1e-6);
+    bench.run_cycles(1);
+    verdict.judge(out.en_bias && out.en_osc && out.en_cp && out.preset && out.hold,
+                  "enable did not raise the analog enables with preset and hold on the next cycle");
+
+    bool flagged = false;
+    bool locked = bench.run_until(
+        [&] {
+            flagged = flagged || out.cal_fail || out.loss_of_lock;
+            return out.lock;
+        },
+        lock_limit_s);
+    double time = bench.loop.time() - bench.enabled_at;
+    verdict.figure(format("lock %.2f us after enable (limit %g) at band %d", microseconds(time),
+                          microseconds(lock_limit_s), out.band));
+    verdict.judge(locked && time <= lock_limit_s, "no lock in time");
+    verdict.judge(!flagged, "cal_fail or loss_of_lock on the way");
+    if (locked)
+        judge_output(bench, word, verdict);
+    return verdict;
+}
+
+Verdict disable_enable(const Parameters& p) {
+    Verdict verdict;
+    Bench bench(p);
+    Word word = Word::of(23.5);
+    const Outputs& out = bench.out;
+    double taken = 0;
+    bench.start(word);
+    verdict.judge(wait_lock(bench, relock_limit_s, taken), "no first lock");
+    bench.run_for(2e-6);
+
+    bench.write(ctrl_register, 0);
+    bench.run_until([&] { return bench.port_idle(); }, 1e-6);
+    bench.run_cycles(3);
+    verdict.judge(!out.en_bias && !out.en_osc && !out.en_cp && start_state(out) && !out.loss_of_lock,
+                  "disable did not give the start state without loss_of_lock");
+    double cycles = bench.loop.cycles();
+    bench.run_for(1e-6);
+    verdict.judge(bench.loop.cycles() == cycles, "the oscillator ran while disabled");
+
+    bench.write(ctrl_register, enable_bit);
+    bench.run_until([&] { return bench.port_idle(); }, 1e-6);
+    bool locked = wait_lock(bench, relock_limit_s, taken);
+    verdict.figure(format("disabled with enables low and no loss_of_lock, relock %.2f us after enable (limit %g)",
+                          microseconds(taken), microseconds(relock_limit_s)));
+    verdict.judge(locked, "no relock");
+    if (locked)
+        judge_output(bench, word, verdict);
+    return verdict;
+}
+
+// the ring stopped at each of the 8 tc cycles of the heartbeat's period in turn
+Verdict tc_stall(const Parameters& p) {
+    Verdict verdict;
+    Bench bench(p);
+    Word word = Word::of(21.0);
+    const Outputs& out = bench.out;
+    double taken = 0, slowest = 0;
+    long latest = 0;
+    bool restored = true;
+    bench.start(word);
+    verdict.judge(wait_lock(bench, relock_limit_s, taken), "no first lock");
+
+    for (int phase = 0; phase < 8; ++phase) {
+        bench.run_for(1e-6);
+        while (bench.step().clock != Clock::divided_rise || bench.divided_cycles % 8 != phase)
+            ;
+        bench.silence = true;
+        long from = bench.reference_cycles;
+        bool lost = bench.run_until([&] { return out.loss_of_lock; }, 4e-6);
+        long cycles = bench.reference_cycles - from;
+        latest = std::max(latest, lost ? cycles : 1000000L);
+        verdict.judge(!out.lock, "lock still high with loss_of_lock");
+        bench.run_cycles(4);
+        restored = restored && start_state(out) && out.loss_of_lock;
+
+        bench.run_for(2e-6);
+        bench.silence = false;
+        bool locked = wait_lock(bench, relock_limit_s, taken);
+        slowest = std::max(slowest, locked ? taken : relock_limit_s);
+        verdict.judge(locked && !out.loss_of_lock, format("no relock, or loss_of_lock still high, after stop %d", phase));
+    }
+    verdict.figure(format("loss_of_lock at most %ld reference cycles after the ring stopped (limit %ld), relock at "
+                          "most %.2f us after it restarted, over 8 stops",
+                          latest, stall_limit_cycles, microseconds(slowest)));
+    verdict.judge(latest <= stall_limit_cycles, "loss_of_lock late");
+    verdict.judge(restored, "a stall did not restore the start state");
+    if (out.lock)
+        judge_output(bench, word, verdict);
+    return verdict;
+}
+
+// a ring too fast for 19.0 at band 0, so calibration can't succeed
+Verdict calibration_failure(const Parameters& p) {
+    Verdict verdict;
+    Word word{19, 0};
+    double factor = 1.03 * word.ratio() * reference_hz / band_bottom_hz(p, 0);
+    Parameters fast = scaled_ring(p, factor);
+    Bench bench(fast);
+    const Outputs& out = bench.out;
+    bench.start(word);
+
+    bool failed = bench.run_until([&] { return out.cal_fail; }, relock_limit_s);
+    double time = bench.loop.time() - bench.enabled_at;
+    verdict.judge(failed && !out.lock && out.band == 0, "no cal_fail at band 0");
+    bench.run_for(2e-6);
+    double vctrl = bench.loop.vctrl(), vpre = fast.filter.vpre_v;
+    bool relocked = bench.run_until([&] { return out.lock || !out.cal_fail || !out.preset; }, 10e-6);
+    verdict.figure(format("band 0 at its lowest %.3f GHz, cal_fail %.2f us after enable at band %d, vctrl %.4f V "
+                          "2 us later (vpre %.3f, limit %g mV)",
+                          factor * band_bottom_hz(p, 0) / 1e9, microseconds(time), out.band, vctrl, vpre,
+                          preset_limit_v * 1e3));
+    verdict.judge(std::abs(vctrl - vpre) <= preset_limit_v, "the preset does not hold vctrl");
+    verdict.judge(!relocked && out.hold, "the loop did not stay open with cal_fail for 10 us");
+    return verdict;
+}
+
+// a ring whose band 15 reaches 6.4 GHz at the pump's upper limit
+Verdict band_top(const Parameters& p, double share, bool reachable) {
+    Verdict verdict;
+    double reach = 6.4e9, factor = reach / band_top_hz(p, 15);
+    Parameters slow = scaled_ring(p, factor);
+    Word word = Word::of(reach * share / reference_hz);
+    Bench bench(slow);
+    const Outputs& out = bench.out;
+    bench.start(word);
+
+    if (reachable) {
+        double taken = 0;
+        bool locked = wait_lock(bench, relock_limit_s, taken);
+        verdict.figure(format("N = %s, %+.1f %% from the reach, lock %.2f us after enable at band %d",
+                              word.text().c_str(), (share - 1) * 100, microseconds(taken), out.band));
+        verdict.judge(locked && out.band == 15 && !out.cal_fail, "no lock at band 15");
+        if (locked)
+            judge_output(bench, word, verdict);
+        return verdict;
+    }
+
+    bool rose = false;
+    bool failed = bench.run_until(
+        [&] {
+            rose = rose || out.lock;
+            return out.cal_fail;
+        },
+        60e-6);
+    double time = bench.loop.time() - bench.enabled_at;
+    bench.run_for(5e-6);
+    verdict.figure(format("N = %s, %+.1f %% from the reach, cal_fail %.2f us after enable at band %d%s, lock %d "
+                          "and cal_fail %d 5 us later",
+                          word.text().c_str(), (share - 1) * 100, microseconds(time), out.band,
+                          rose ? " after lock had risen" : "", out.lock, out.cal_fail));
+    verdict.judge(failed && out.cal_fail && !out.lock && out.band == 15 && out.preset,
+                  "does not end with cal_fail at band 15 and lock low");
+    return verdict;
+}
+
+// Bursts of random writes to every address, each ended by a word on consecutive cycles and two commits on
+// consecutive cycles, the second changing the spread bit. The divided domain's word is compared with the
+// registers once the port has been quiet for 1 us.
+Verdict register_burst(const Parameters& p, bool locked) {
+    Verdict verdict;
+    Bench bench(p);
+    const Outputs& out = bench.out;
+    Word home = Word::of(22.0), last = locked ? Word::of(23.7) : Word::of(21.3);
+    std::mt19937 engine(locked ? 2 : 1);
+    const int bursts = 10, writes = 60;
+    int total = 0, commits = 0, mismatched = 0, unsettled = 0;
+    std::string first_miss;
+    double taken = 0;
+    bench.start(home);
+
+    for (int burst = 0; burst < bursts; ++burst) {
+        if (locked) {
+            if (burst > 0)
+                bench.commit(home);
+            if (!wait_lock(bench, relock_limit_s, taken))
+                ++unsettled;
+        } else {
+            if (burst > 0) {
+                bench.write(ctrl_register, 0);
+                bench.pause(4);
+                bench.commit(home);
+            }
+            bench.run_until([&] { return bench.port_idle(); }, 1e-6);
+            bench.run_for(2.5e-6);
+            if (!out.preset || out.lock)
+                ++unsettled;
+        }
+
+        for (int i = 0; i < writes; ++i) {
+            int address = engine() % 8, value = engine() & 0xffff;
+            if (address == ctrl_register) {
+                value |= enable_bit;
+                commits += (value & commit_bit) != 0;
+            }
+            bench.write(address, value);
+            bench.pause(engine() % 8);
+        }
+        bool final = burst == bursts - 1;
+        Word word = final ? last : Word{19 + static_cast<int>(engine() % 7), static_cast<std::uint32_t>(engine() & 0xffffff)};
+        int control = final ? 0 : static_cast<int>(engine() & (spread_bit | override_bit));
+        bench.write(nint_register, word.nint);
+        bench.write(frac_low_register, word.frac & 0xffff);
+        bench.write(frac_high_register, word.frac >> 16);
+        bench.write(ctrl_register, enable_bit | (control ^ spread_bit) | commit_bit);
+        bench.write(ctrl_register, enable_bit | control | commit_bit);
+        commits += 2;
+        total += writes + 5;
+        bench.run_until([&] { return bench.port_idle(); }, 20e-6);
+        bench.run_for(1e-6);
+
+        Snapshot expected = bench.registers.snapshot(), held = bench.logic.word();
+        if (expected.differences(held)) {
+            ++mismatched;
+            if (first_miss.empty())
+                first_miss = format("after burst %d the divided domain holds ", burst) + held.text() +
+                             ", the registers " + expected.text();
+        }
+    }
+    verdict.figure(format("%d bursts, %d writes with %d commits %s, the divided domain's word differs from the "
+                          "registers after %d",
+                          bursts, total, commits, locked ? "from lock" : "during search", mismatched));
+    verdict.judge(mismatched == 0, first_miss);
+    verdict.judge(unsettled == 0, format("%d bursts did not start %s", unsettled, locked ? "in lock" : "in search"));
+
+    bool relocked = wait_lock(bench, relock_limit_s, taken);
+    verdict.judge(relocked, "no lock at the final word");
+    if (relocked)
+        judge_output(bench, last, verdict);
+    return verdict;
+}
+
+// mean ratio of every window of 64 reference cycles against the triangle, over its last two periods
+Verdict spread(const Parameters& p, const Word& word) {
+    Verdict verdict;
+    Bench bench(p);
+    const Outputs& out = bench.out;
+    const int depth = 5000, rate = 3968;
+    double taken = 0;
+    bench.start(word, spread_bit, depth, rate);
+    bool locked = wait_lock(bench, relock_limit_s, taken);
+    verdict.judge(locked, "no lock");
+    if (!locked)
+        return verdict;
+    bench.run_for(2e-6);
+
+    double period = 2.0 * rate * reference_period;
+    std::vector<double> starts, ratios;
+    double last = -1, last_time = 0;
+    bool held = true;
+    double stop = bench.loop.time() + 2.25 * period;
+    while (bench.loop.time() < stop) {
+        if (bench.step().clock != Clock::reference_rise)
+            continue;
+        held = held && out.lock;
+        if (bench.reference_cycles % window)
+            continue;
+        if (last >= 0) {
+            starts.push_back(last_time);
+            ratios.push_back((bench.loop.cycles() - last) / window);
+        }
+        last = bench.loop.cycles();
+        last_time = bench.loop.time();
+    }
+    std::size_t first = ratios.size() - static_cast<std::size_t>(2 * period / (window * reference_period));
+    starts.erase(starts.begin(), starts.begin() + first);
+    ratios.erase(ratios.begin(), ratios.begin() + first);
+    ilona::Profile profile =
+        ilona::triangle_profile(starts, ratios, window * reference_period, period, word.ratio(), depth * 1e-6);
+
+    verdict.figure(format("window means off the triangle by %.2f %% of the depth (limit %g), span %.0f ppm, N before "
+                          "its clamp %d to %d",
+                          profile.error_pct, profile_limit_pct, profile.depth_ppm, bench.low_ratio, bench.high_ratio));
+    verdict.judge(profile.error_pct <= profile_limit_pct, "window means off the triangle");
+    verdict.judge(bench.low_ratio >= 16 && bench.high_ratio <= 29, "N outside 16 to 29");
+    verdict.judge(held, "lock fell under spread");
+    return verdict;
+}
+
+Verdict band_override(const Parameters& p) {
+    Verdict verdict;
+    Bench bench(p);
+    const Outputs& out = bench.out;
+    Word word = Word::of(22.0);
+    int band = ilona::nearest_band(p, word.ratio() * reference_hz);
+    long others = 0;
+    bench.on_divided = [&](int) { others += out.band != band && out.band != 8; };
+    bench.start(word, override_bit, 0, 4000, band);
+
+    double taken = 0;
+    bool locked = wait_lock(bench, relock_limit_s, taken);
+    double time = bench.loop.time() - bench.enabled_at;
+    verdict.figure(format("override band %d, lock %.2f us after enable at band %d, %ld divided cycles at another band",
+                          band, microseconds(time), out.band, others));
+    verdict.judge(locked && out.band == band && others == 0, "no lock at the override band alone");
+    if (locked)
+        judge_output(bench, word, verdict);
+    verdict.judge(others == 0, "a band other than the override was tried");
+    return verdict;
+}
+
+// the highest band that tops out 3 % short of the word
+Verdict band_override_out_of_reach(const Parameters& p) {
+    Verdict verdict;
+    Bench bench(p);
+    const Outputs& out = bench.out;
+    Word word = Word::of(22.0);
+    double target = word.ratio() * reference_hz;
+    int band = -1;
+    for (int trial = 0; trial < 16; ++trial)
+        if (band_top_hz(p, trial) < 0.97 * target)
+            band = trial;
+    verdict.judge(band >= 0, "no band tops out below the word");
+    if (band < 0)
+        return verdict;
+
+    bench.start(word, override_bit, 0, 4000, band);
+    bool failed = bench.run_until([&] { return out.cal_fail; }, relock_limit_s);
+    double time = bench.loop.time() - bench.enabled_at;
+    bench.run_for(2e-6);
+    verdict.figure(format("override band %d tops out at %.3f GHz, cal_fail %.2f us after enable at band %d, lock %d",
+                          band, band_top_hz(p, band) / 1e9, microseconds(time), out.band, out.lock));
+    verdict.judge(failed && out.cal_fail && !out.lock && out.band == band && out.preset,
+                  "does not end with cal_fail at the override band");
+    return verdict;
+}
+
+// locked at 20.0, a commit of 22.0 must drop lock, search again and relock
+Verdict commit_away(const Parameters& p) {
+    Verdict verdict;
+    Bench bench(p);
+    const Outputs& out = bench.out;
+    Word from = Word::of(20.0), to = Word::of(22.0);
+    double taken = 0;
+    bench.start(from);
+    verdict.judge(wait_lock(bench, relock_limit_s, taken), "no first lock");
+    bench.run_for(2e-6);
+    int band = out.band;
+
+    bench.commit(to);
+    bench.run_until([&] { return bench.port_idle(); }, 1e-6);
+    double committed = bench.loop.time();
+    bool dropped = bench.run_until([&] { return !out.lock; }, 10e-6);
+    if (!dropped) {
+        verdict.figure(format("lock held for 10 us after the commit at band %d with vctrl %.3f V", out.band,
+                              bench.loop.vctrl()));
+        verdict.judge(false, "lock did not drop");
+        return verdict;
+    }
+
+    double fell = bench.loop.time() - committed;
+    bool flagged = out.loss_of_lock;
+    bool searched = bench.run_until([&] { return out.preset; }, 10e-6);
+    bool locked = wait_lock(bench, relock_limit_s, taken);
+    double relock = bench.loop.time() - committed;
+    verdict.figure(format("lock fell %.2f us after the commit%s, %s, relock %.2f us after the commit at band %d "
+                          "(was %d)",
+                          microseconds(fell), flagged ? " with loss_of_lock" : " without loss_of_lock",
+                          searched ? "searched again" : "no new search", microseconds(relock), out.band, band));
+    verdict.judge(flagged, "no loss_of_lock");
+    verdict.judge(searched, "no new search");
+    verdict.judge(locked && !out.loss_of_lock && !out.cal_fail, "no relock");
+    if (locked)
+        judge_output(bench, to, verdict);
+    return verdict;
+}
+
+// the same with a ring whose band can't follow the commit
+Verdict commit_beyond_band(const Parameters& p) {
+    Parameters narrow = narrowed_ring(p, 0.06);
+    Verdict verdict = commit_away(narrow);
+    verdict.figures = "bands reach 6 % above vpre, " + verdict.figures;
+    return verdict;
+}
+
+// commit 20.0, lock, clear and set enable without a commit
+Verdict restart(const Parameters& p) {
+    Verdict verdict;
+    Bench bench(p);
+    Word word = Word::of(20.0);
+    double taken = 0;
+    bench.start(word);
+    verdict.judge(wait_lock(bench, relock_limit_s, taken), "no first lock");
+    bench.run_for(2e-6);
+
+    bench.write(ctrl_register, 0);
+    bench.run_for(2e-6);
+    bench.write(ctrl_register, enable_bit);
+    bench.run_until([&] { return bench.port_idle(); }, 1e-6);
+    bool locked = wait_lock(bench, relock_limit_s, taken);
+    verdict.figure(format("relock %.2f us after enable", microseconds(taken)));
+    verdict.judge(locked, "no relock");
+    if (locked)
+        judge_output(bench, word, verdict);
+    return verdict;
+}
+
+struct Case {
+    std::string name;
+    std::function<Verdict(const Parameters&)> run;
+};
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    if (argc != 2) {
+        std::fprintf(stderr, "usage: logic_bench PARAMS\n");
+        return 2;
+    }
+    Parameters parameters;
+    try {
+        parameters = ilona::load_parameters(argv[1]);
+    } catch (const std::exception& error) {
+        std::fprintf(stderr, "logic_bench: %s\n", error.what());
+        return 2;
+    }
+    std::printf("# parameters: %s, corner %s\n", parameters.generator.c_str(), parameters.corner.c_str());
+
+    std::vector<Case> cases = {
+        {"cold_start", cold_start},
+        {"disable_enable", disable_enable},
+        {"tc_stall", tc_stall},
+        {"calibration_failure", calibration_failure},
+        {"band15_inside", [](const Parameters& p) { return band_top(p, 0.995, true); }},
+        {"band15_above", [](const Parameters& p) { return band_top(p, 1.01, false); }},
+        {"burst_search", [](const Parameters& p) { return register_burst(p, false); }},
+        {"burst_locked", [](const Parameters& p) { return register_burst(p, true); }},
+        {"spread_20", [](const Parameters& p) { return spread(p, Word{20, 0}); }},
+        {"spread_25_lsb", [](const Parameters& p) { return spread(p, Word{25, 1}); }},
+        {"spread_24_05", [](const Parameters& p) { return spread(p, Word::of(24.05)); }},
+        {"band_override", band_override},
+        {"band_override_out_of_reach", band_override_out_of_reach},
+        {"commit_away", commit_away},
+        {"commit_beyond_band", commit_beyond_band},
+        {"restart", restart},
+    };
+
+    std::clock_t begin = std::clock();
+    int failures = 0;
+    for (const Case& item : cases) {
+        Verdict verdict;
+        try {
+            verdict = item.run(parameters);
+        } catch (const std::exception& error) {
+            verdict.judge(false, std::string("stopped: ") + error.what());
+        }
+        failures += !verdict.pass;
+        std::printf("%s  %s: %s\n", verdict.pass ? "pass" : "FAIL", item.name.c_str(), verdict.figures.c_str());
+        if (!verdict.pass)
+            std::printf("      missed: %s\n", verdict.misses.c_str());
+        std::fflush(stdout);
+    }
+    std::printf("# %.1f CPU seconds\n", double(std::clock() - begin) / CLOCKS_PER_SEC);
+    std::printf("cases = %zu\n", cases.size());
+    std::printf("failures = %d\n", failures);
+    return 0;
+}

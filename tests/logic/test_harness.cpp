@@ -1,0 +1,150 @@
+#include <cmath>
+#include <cstdio>
+#include <functional>
+#include <string>
+
+#include "harness.hpp"
+
+using namespace logic_bench;
+
+namespace {
+
+int passed = 0, failed = 0;
+std::string current;
+
+void check(bool condition, const std::string& what) {
+    if (condition)
+        return;
+    ++failed;
+    std::printf("FAIL %s: %s\n", current.c_str(), what.c_str());
+}
+
+void run(const std::string& name, const std::function<void()>& test) {
+    current = name;
+    int before = failed;
+    try {
+        test();
+    } catch (const std::exception& error) {
+        check(false, std::string("threw ") + error.what());
+    }
+    if (failed == before) {
+        ++passed;
+        std::printf("ok   %s\n", name.c_str());
+    }
+}
+
+Parameters parameters;
+constexpr double lsb = 1.0 / (1 << 24);
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    if (argc != 2) {
+        std::fprintf(stderr, "usage: test_harness PARAMS\n");
+        return 2;
+    }
+    parameters = ilona::load_parameters(argv[1]);
+
+    run("word: the fraction with its lsb held at 1, and integer mode", [] {
+        Word word = Word::of(24.05);
+        check(word.nint == 24 && word.frac == 838861, "24.05 splits into 24 and 838861");
+        check(Word{25, 1}.ratio() == 25 + lsb, "25 + 1 LSB");
+        check(Word{25, 2}.ratio() == 25 + 3 * lsb, "an even fraction counts with its lsb at 1");
+        check(Word{20, 0}.ratio() == 20, "integer mode has no lsb");
+    });
+
+    run("registers: defined results of values out of range", [] {
+        Registers registers;
+        registers.write(nint_register, 5);
+        check(registers.nint == 19, "NINT 5 held at 19");
+        registers.write(nint_register, 0x8019);
+        check(registers.nint == 25, "NINT is compared as 16 bits");
+        registers.write(depth_register, 9000);
+        check(registers.depth == 5000, "depth held at 5000");
+        registers.write(rate_register, 100);
+        check(registers.rate == 3788, "rate held at 3788");
+        registers.write(rate_register, 9999);
+        check(registers.rate == 4167, "rate held at 4167");
+        registers.write(frac_low_register, 0x1234);
+        registers.write(frac_high_register, 0xab56);
+        check(registers.frac == 0x561234, "FRAC halves, bits 15 to 8 of FRAC_HI ignored");
+        registers.write(band_register, 0x1f);
+        check(registers.band == 15, "band bits 15 to 4 ignored");
+        Snapshot before = registers.snapshot();
+        registers.write(7, 0xffff);
+        check(registers.snapshot().differences(before) == 0, "address 7 ignored");
+        registers.write(ctrl_register, 0xfff6);
+        check(!registers.enable && registers.spread && registers.override, "CTRL bits");
+    });
+
+    run("registers: step of the triangle against worked values", [] {
+        Registers registers;
+        registers.write(nint_register, 20);
+        registers.write(depth_register, 5000);
+        registers.write(rate_register, 4000);
+        check(registers.snapshot().step == 1717986, "20.0, 5000 ppm over 4000 cycles");
+        registers.write(nint_register, 25);
+        registers.write(frac_low_register, 0xffff);
+        registers.write(frac_high_register, 0xff);
+        registers.write(rate_register, 3788);
+        check(registers.snapshot().step == 2358376, "25.99, 5000 ppm over 3788 cycles");
+        registers.write(depth_register, 0);
+        check(registers.snapshot().step == 0, "no depth, no step");
+    });
+
+    run("rings: band reach at the pump's limits, scaled and narrowed", [] {
+        check(std::abs(band_top_hz(parameters, 15) - 11.1324e9) < 1e3, "band 15 where the source current ends");
+        check(std::abs(band_bottom_hz(parameters, 0) - 2.72637e9) < 1e3, "band 0 where the sink current ends");
+        Parameters open = parameters;
+        for (double& current : open.pump.nominal.up.y)
+            current = 4e-5;
+        check(band_top_hz(open, 15) == parameters.oscillator.bands[15](open.pump.nominal.up.x.back()),
+              "a source that never ends tops out at its grid end");
+        Parameters fast = scaled_ring(parameters, 1.5);
+        check(std::abs(band_top_hz(fast, 15) / band_top_hz(parameters, 15) - 1.5) < 1e-12, "scaled by 1.5");
+        Parameters narrow = narrowed_ring(parameters, 0.06);
+        double vpre = parameters.filter.vpre_v;
+        for (int band : {0, 8, 15}) {
+            double centre = parameters.oscillator.bands[band](vpre);
+            check(std::abs(narrow.oscillator.bands[band](vpre) / centre - 1) < 1e-9, "centre kept");
+            check(std::abs(band_top_hz(narrow, band) / centre - 1.06) < 1e-9, "reaches 6 % above vpre");
+        }
+    });
+
+    run("bench: a locked loop counts its word, and a silenced ring counts nothing", [] {
+        Bench bench(parameters);
+        bench.start(Word{20, 0});
+        check(bench.run_until([&] { return bench.out.lock; }, 20e-6), "no lock");
+        bench.run_for(2e-6);
+        Bench::Measure measured = bench.measure(2048);
+        check(measured.held, "lock fell");
+        check(std::abs(measured.ratio / 20 - 1) < 2e-5, "ratio " + std::to_string(measured.ratio) + " against 20");
+        check(std::abs((measured.ratio / 20.002 - 1) * 1e6 + 100) < 3, "100 ppm low against 20.002");
+        bench.silence = true;
+        bench.run_for(0.1e-6);
+        double cycles = bench.loop.cycles();
+        bench.run_for(1e-6);
+        check(bench.loop.cycles() == cycles, "the silenced ring ran");
+        check(bench.out.loss_of_lock && !bench.out.lock, "no loss_of_lock after 1.1 us of silence");
+    });
+
+    run("bench: register writes land one a reference cycle, after the pauses", [] {
+        Bench bench(parameters);
+        bench.logic.reset(true);
+        bench.run_cycles(4);
+        bench.logic.reset(false);
+        bench.write(nint_register, 21);
+        bench.pause(3);
+        bench.write(nint_register, 22);
+        long from = bench.reference_cycles;
+        bench.run_until([&] { return bench.registers.nint == 21; }, 1e-6);
+        long first = bench.reference_cycles - from;
+        bench.run_until([&] { return bench.registers.nint == 22; }, 1e-6);
+        check(first == 1 && bench.reference_cycles - from == 5, "writes at cycles " + std::to_string(first) + " and " +
+                                                                    std::to_string(bench.reference_cycles - from));
+        check(bench.port_idle(), "port still busy");
+    });
+
+    std::printf("%d passed, %d failed\n", passed, failed);
+    return failed == 0 ? 0 : 1;
+}
