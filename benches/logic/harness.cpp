@@ -178,11 +178,7 @@ Snapshot Logic::word() const {
 
 Bench::Bench(const Parameters& parameters) : loop(parameters, parameters.pump.nominal) { out = logic.outputs(); }
 
-void Bench::clear_monitors() {
-    low_ratio = 99;
-    high_ratio = 0;
-    preset_mismatches = 0;
-}
+long Bench::outside_ratios = 0, Bench::preset_mismatches = 0;
 
 // segment i is on for i at least the band
 Controls Bench::controls() const {
@@ -237,6 +233,8 @@ ClockEdge Bench::step() {
             low_ratio = out.requested;
         if (out.requested > high_ratio)
             high_ratio = out.requested;
+        if (out.requested < 16 || out.requested > 29)
+            ++outside_ratios;
         if (on_divided)
             on_divided(out.ratio);
         logic.clock(edge.clock);

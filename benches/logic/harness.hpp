@@ -111,11 +111,13 @@ public:
     // holds the oscillator's enable low in the loop, as a ring that stops would
     bool silence = false;
 
-    // every divided cycle's N before the clamp, and its range since the last clear
+    // every divided cycle's N, and the range of the next one before its clamp
     std::function<void(int)> on_divided;
     int low_ratio = 99, high_ratio = 0;
-    long preset_mismatches = 0;
-    void clear_monitors();
+
+    // over every bench of the run: tc edges with N before its clamp outside 16 to 29, and reference edges where
+    // hold differs from preset or preset_b is not its inverse
+    static long outside_ratios, preset_mismatches;
 
     ClockEdge step();
     void write(int address, int value);

@@ -93,16 +93,23 @@ Verdict cold_start(const Parameters& p) {
     verdict.judge(out.en_bias && out.en_osc && out.en_cp && out.preset && out.hold,
                   "enable did not raise the analog enables with preset and hold on the next cycle");
 
+    // the detector is held with the preset, so the search must leave vctrl at vpre once it has settled
     bool flagged = false;
+    double vpre = p.filter.vpre_v, drift = 0;
     bool locked = bench.run_until(
         [&] {
             flagged = flagged || out.cal_fail || out.loss_of_lock;
+            if (out.preset && bench.loop.time() > bench.enabled_at + 1e-6)
+                drift = std::max(drift, std::abs(bench.loop.vctrl() - vpre));
             return out.lock;
         },
         lock_limit_s);
     double time = bench.loop.time() - bench.enabled_at;
-    verdict.figure(format("lock %.2f us after enable (limit %g) at band %d", microseconds(time),
-                          microseconds(lock_limit_s), out.band));
+    verdict.figure(format("vctrl within %.2f mV of vpre through the search (limit %g), lock %.2f us after enable "
+                          "(limit %g) at band %d",
+                          drift * 1e3, preset_limit_v * 1e3, microseconds(time), microseconds(lock_limit_s),
+                          out.band));
+    verdict.judge(drift <= preset_limit_v, "vctrl left vpre during the search");
     verdict.judge(locked && time <= lock_limit_s, "no lock in time");
     verdict.judge(!flagged, "cal_fail or loss_of_lock on the way");
     if (locked)
@@ -530,11 +537,14 @@ int main(int argc, char** argv) {
     int failures = 0;
     for (const Case& item : cases) {
         Verdict verdict;
+        long outside = Bench::outside_ratios, mismatches = Bench::preset_mismatches;
         try {
             verdict = item.run(parameters);
         } catch (const std::exception& error) {
             verdict.judge(false, std::string("stopped: ") + error.what());
         }
+        verdict.judge(Bench::outside_ratios == outside, "N before its clamp outside 16 to 29");
+        verdict.judge(Bench::preset_mismatches == mismatches, "hold differs from preset, or preset_b from its inverse");
         failures += !verdict.pass;
         std::printf("%s  %s: %s\n", verdict.pass ? "pass" : "FAIL", item.name.c_str(), verdict.figures.c_str());
         if (!verdict.pass)
