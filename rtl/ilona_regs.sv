@@ -253,7 +253,8 @@ module ilona_regs (
             if (request_sync[1] && !ack) begin
                 ack         <= 1'b1;
                 update      <= 1'b1;
-                mode_change <= snap_override != band_override || (snap_override && snap_band != band);
+                mode_change <= snap_override != band_override || (snap_override && snap_band != band)
+                               || snap_nint != nint || snap_frac != frac;
                 nint        <= snap_nint;
                 frac        <= snap_frac;
                 step        <= snap_step;

@@ -85,7 +85,7 @@ module ilona_seq (
                         if (drift)
                             lost <= 1'b1;
                     end else begin
-                        // a new word is tracked by the closed loop
+                        // new spread settings are applied to the closed loop
                         if (update)
                             searched <= 1'b0;
                         if (lock) begin

@@ -423,7 +423,7 @@ Verdict band_override_out_of_reach(const Parameters& p) {
     return verdict;
 }
 
-// locked at 20.0, a commit of 22.0 must drop lock, search again and relock
+// locked at 20.0, a commit of 22.0 must drop lock, search again and relock; a commanded search is no loss
 Verdict commit_away(const Parameters& p) {
     Verdict verdict;
     Bench bench(p);
@@ -455,7 +455,6 @@ Verdict commit_away(const Parameters& p) {
                           "(was %d)",
                           microseconds(fell), flagged ? " with loss_of_lock" : " without loss_of_lock",
                           searched ? "searched again" : "no new search", microseconds(relock), out.band, band));
-    verdict.judge(flagged, "no loss_of_lock");
     verdict.judge(searched, "no new search");
     verdict.judge(locked && !out.loss_of_lock && !out.cal_fail, "no relock");
     if (locked)

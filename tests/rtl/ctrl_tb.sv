@@ -257,20 +257,22 @@ module ctrl_tb (
         check(output_ghz() > 4.999 && output_ghz() < 5.001,
               $sformatf("output at %.4f GHz", output_ghz()));
 
-        // a word 10 % away while locked is caught by the sum of count errors
+        // a word 10 % away while locked opens the loop and searches again
         commit_word(22.0, 0, 1'b0, 1'b0, 0);
         wait_for(1000, met, LOCK, 1'b0);
-        check(met && loss_of_lock, "commit of 22.0 while locked at 20.0 drops lock");
+        check(met, "commit of 22.0 while locked at 20.0 drops lock");
         wait_for(5000, met, LOCK, 1'b1);
         check(met && band == 4'd13 && !cal_fail && !loss_of_lock,
               $sformatf("search again and relock at band %0d (13)", band));
         check(output_ghz() > 5.499 && output_ghz() < 5.501,
               $sformatf("output at %.4f GHz", output_ghz()));
 
-        // a word inside the band is tracked without a search
+        // a new word inside the band is searched again too
         commit_word(22.1, 0, 1'b0, 1'b0, 0);
-        repeat (2000) @(posedge ref_clk);
-        check(lock && band == 4'd13 && !loss_of_lock, "commit of 22.1 keeps lock and band");
+        wait_for(1000, met, LOCK, 1'b0);
+        check(met && !loss_of_lock, "commit of 22.1 opens the loop without loss_of_lock");
+        wait_for(5000, met, LOCK, 1'b1);
+        check(met && band == 4'd13 && !cal_fail, $sformatf("relock at 22.1 at band %0d (13)", band));
 
         // spread while locked
         commit_word(20.0, 5000, 1'b1, 1'b0, 0);

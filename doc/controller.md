@@ -116,10 +116,12 @@ lock rises again.
 
 ## Commits during operation
 
-A snapshot that arrives during band search restarts the search with the new word. A snapshot that arrives while the
-loop is closed is applied at once without a search, and the band counts as not searched for that word. The loop then
-follows the word if the band covers it, and otherwise the lock detection catches it and a new search follows. A
-snapshot that sets or clears band override, or changes BAND under override, starts the sequence again.
+A snapshot that arrives during band search restarts the search with the new word. A snapshot that changes NINT or
+FRAC while the loop is closed opens the loop and searches again, because a closed loop would otherwise follow a new
+word with vctrl outside its window (the bands overlap by more than a step, so lock alone does not catch it). A
+snapshot that changes only the spread settings is applied to the closed loop without a search, and the band counts
+as not searched for that word. A snapshot that sets or clears band override, or changes BAND under override, starts
+the sequence again.
 
 ## Spread
 

@@ -13,8 +13,9 @@ The two statements agree only for a band that can't reach 10 % above vpre. The t
 than that (band 15 at tt runs 11 % faster at 0.6 V than at 0.45 V), so the case is likely to miss on parameters from
 block runs as well. That run has not been made.
 
-The case stays in the bench as a miss. The fix belongs in ilona_seq, for example a new search on every snapshot
-that changes NINT or FRAC while the loop is closed, and has not been made. The case commit_beyond_band runs the same
-sequence with every band narrowed to reach 6 % above its frequency at vpre. There lock falls 0.53 µs after the
-commit with loss_of_lock, the search runs again and the loop relocks at band 7, which shows the drift detection
-itself working.
+Fix: ilona_regs now flags a snapshot that changes NINT or FRAC while the loop is closed, and ilona_seq opens the
+loop and searches again on it, as it already did for a change of band override. A snapshot that changes only the
+spread settings is still applied to the closed loop. A commanded search does not raise loss_of_lock, so the case
+judges that lock falls, the search runs again and the loop relocks at the new word. With the synthetic parameters
+lock falls 0.17 µs after the commit and returns 4.37 µs after it at band 7, at 5.5 GHz. The controller's own test
+(`ctrl_tb`) now expects a new search for a commit of 22.1 at band 13 as well.
