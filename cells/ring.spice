@@ -1,10 +1,10 @@
 .subckt ring vbn vbp seg0 seg1 seg2 seg3 seg4 seg5 seg6 seg7 seg8 seg9 seg10 seg11 seg12 seg13 seg14 en out vdd vss
 
 * stage 1
-Nhv1 hd1 vbp vdd vdd pmos_slvt l=42n nfin=400 $ tuned header, 25x the converter's vbp diode
+Nhv1 hd1 vbp vdd vdd pmos_slvt l=42n nfin=400 $ tuned header, 6.25x the converter's vbp diode
 Np1 ph1 out hd1 vdd pmos_slvt l=86n nfin=300 $ long channel sets the band 15 delay and cuts flicker, 1.25x the nmos
 Nn1 ph1 out ft1 vss nmos_slvt l=86n nfin=240 $ long channel sets the band 15 delay and cuts flicker, width sets about 1.4 mW
-Nfv1 ft1 vbn vss vss nmos_slvt l=42n nfin=320 $ tuned footer, 20x the converter's vbn diode
+Nfv1 ft1 vbn vss vss nmos_slvt l=42n nfin=320 $ tuned footer, 5x the converter's vbn diode
 cw_hd1 hd1 vss {0.15f*wire_ring}
 cw_ft1 ft1 vss {0.15f*wire_ring}
 cw_ph1 ph1 vss {0.15f*wire_ring}
@@ -57,10 +57,10 @@ N1s14 sw1_14 seg14 vss vss nmos_lvt l=21n nfin=7 $ one fin per fF, about 5 ps wi
 cw1_14 sw1_14 vss {0.15f*wire_ring}
 
 * stage 2
-Nhv2 hd2 vbp vdd vdd pmos_slvt l=42n nfin=400 $ tuned header, 25x the converter's vbp diode
+Nhv2 hd2 vbp vdd vdd pmos_slvt l=42n nfin=400 $ tuned header, 6.25x the converter's vbp diode
 Np2 ph2 ph1 hd2 vdd pmos_slvt l=86n nfin=300 $ long channel sets the band 15 delay and cuts flicker, 1.25x the nmos
 Nn2 ph2 ph1 ft2 vss nmos_slvt l=86n nfin=240 $ long channel sets the band 15 delay and cuts flicker, width sets about 1.4 mW
-Nfv2 ft2 vbn vss vss nmos_slvt l=42n nfin=320 $ tuned footer, 20x the converter's vbn diode
+Nfv2 ft2 vbn vss vss nmos_slvt l=42n nfin=320 $ tuned footer, 5x the converter's vbn diode
 cw_hd2 hd2 vss {0.15f*wire_ring}
 cw_ft2 ft2 vss {0.15f*wire_ring}
 cw_ph2 ph2 vss {0.15f*wire_ring}
@@ -113,10 +113,10 @@ N2s14 sw2_14 seg14 vss vss nmos_lvt l=21n nfin=7 $ one fin per fF, about 5 ps wi
 cw2_14 sw2_14 vss {0.15f*wire_ring}
 
 * stage 3
-Nhv3 hd3 vbp vdd vdd pmos_slvt l=42n nfin=400 $ tuned header, 25x the converter's vbp diode
+Nhv3 hd3 vbp vdd vdd pmos_slvt l=42n nfin=400 $ tuned header, 6.25x the converter's vbp diode
 Np3 out ph2 hd3 vdd pmos_slvt l=86n nfin=300 $ long channel sets the band 15 delay and cuts flicker, 1.25x the nmos
 Nn3 out ph2 ft3 vss nmos_slvt l=86n nfin=240 $ long channel sets the band 15 delay and cuts flicker, width sets about 1.4 mW
-Nfv3 ft3 vbn vss vss nmos_slvt l=42n nfin=320 $ tuned footer, 20x the converter's vbn diode
+Nfv3 ft3 vbn vss vss nmos_slvt l=42n nfin=320 $ tuned footer, 5x the converter's vbn diode
 cw_hd3 hd3 vss {0.15f*wire_ring}
 cw_ft3 ft3 vss {0.15f*wire_ring}
 
