@@ -175,7 +175,9 @@ cw_pre clk_pre 0 {{2f*wire_ring}}"""]
 
 
 def pwl(points):
-    words = [f"{time:.6e} {value:.6e}" for time, value in points]
+    # full precision, because a breakpoint that lands within rounding of a whole number of steps after the
+    # previous one stalls the time step
+    words = [f"{time:.15e} {value:.6e}" for time, value in points]
     rows, row = [], "pwl("
     for word in words:
         if len(row) > 200:
@@ -378,7 +380,9 @@ def timing_phase_noise(timing_density, reference_hz=REFERENCE_HZ):
 
 
 def ring_noise(runner, band, held_n, held_p, bias):
-    """.noise of the ring's own devices at each bias point: the current into each held stage output."""
+    """.noise of the ring's own devices at each bias point: the current into each held stage output.
+
+    The outbuf is left out, because a held node's current does not depend on its load."""
     code = "\n".join(f"vs{index} seg{index} 0 {runner.vdd if band <= index else 0:g}" for index in range(15))
     segments = " ".join(f"seg{index}" for index in range(15))
     body = [f"""
@@ -388,9 +392,6 @@ ven en 0 {{vdd}}
 vbn vbn 0 {held_n:.10g}
 vbp vbp 0 {held_p:.10g}
 xring vbn vbp {segments} en ring_out vdd 0 ring
-xbuf ring_out clk_out clk_pre vdd 0 outbuf
-cw_out clk_out 0 {{4f*wire_ring}}
-cw_pre clk_pre 0 {{2f*wire_ring}}
 vh0 ring_out 0 dc 0 ac 1
 vh1 xring.ph1 0 dc 0 ac 1
 vh2 xring.ph2 0 dc 0 ac 1
@@ -416,7 +417,21 @@ set wr_vecnames"""]
                                           "onoise_spectrum")
             white[node, point] = density[-1]
             flicker[node, point] = density - density[-1]
-    return frequency, white, flicker
+    return frequency, plausible(white), flicker
+
+
+def plausible(white):
+    """The white table, unless one entry lies far from the rest.
+
+    The noise of a stage moves by a few times over its cycle. Far more marks an operating point that did not
+    converge, and far less one that shorts the node."""
+    white = np.asarray(white, float)
+    middle = np.median(white)
+    if not middle > 0 or white.max() > 100 * middle or white.min() < middle / 100:
+        worst = np.unravel_index(np.argmax(abs(np.log((white + 1e-300) / middle))), white.shape)
+        raise NoiseError(f"node {NODES[worst[0]]} at bias point {worst[1]} gives {white[worst]:.3g} A^2/Hz against a "
+                         f"median of {middle:.3g}")
+    return white
 
 
 def converter_noise(runner, band, vctrl, gain_n, gain_p, bias):
@@ -568,7 +583,17 @@ def noise_tables(run, header, netlist, params, band, vctrl):
     runner = Runner(run, header, netlist, params)
 
     held_n, held_p, period, last, bias = free_run(runner, band, vctrl)
-    (sensitivity, phase), nodes, hertz, gain_n, gain_p = kicked_run(runner, band, vctrl, held_n, held_p, period, last)
+    try:
+        kicked = kicked_run(runner, band, vctrl, held_n, held_p, period, last)
+        retries = 0
+    except NoiseError as error:
+        # a kick that meets a sharp edge can still stall the time step; the phases are measured, so a plan
+        # moved by a small share of the period serves as well
+        if "timestep too small" not in str(error).lower():
+            raise
+        kicked = kicked_run(runner, band, vctrl, held_n, held_p, period, last + 0.013 * period)
+        retries = 1
+    (sensitivity, phase), nodes, hertz, gain_n, gain_p = kicked
     grid = np.array([on_grid(sensitivity[[where == node for where in nodes]],
                              phase[[where == node for where in nodes]]) for node in NODES])
 
@@ -589,7 +614,7 @@ def noise_tables(run, header, netlist, params, band, vctrl):
         "vbn_1mhz_v_rthz": float(np.sqrt(vbn[at])), "vbp_1mhz_v_rthz": float(np.sqrt(vbp[at])),
         "pump_1mhz_a_rthz": float(np.sqrt(pump[at])), "pump_a": pump_figures["pump_a"],
         "vpre_v": pump_figures["vpre_op"], "reference_1mhz_dbc_hz": float(reference[at]),
-        "gate_jitter_s": reference_figures["gate_jitter_s"], "cpu_s": runner.cpu,
+        "gate_jitter_s": reference_figures["gate_jitter_s"], "kick_retries": retries, "cpu_s": runner.cpu,
     }
     return {"offset_hz": offsets.tolist(), "ring_dbc_hz": ring.tolist(), "converter_dbc_hz": converter.tolist(),
             "pump_a2_hz": pump.tolist(), "reference_dbc_hz": reference.tolist(), "figures": figures}

@@ -86,6 +86,19 @@ class ImpulseSensitivity(unittest.TestCase):
         self.assertAlmostEqual(noise.on_grid(values, phase, 8)[0], 3.0 + (1.0 - 3.0) * 0.15 / 0.25)
 
 
+class Plausible(unittest.TestCase):
+    def test_smooth_table_passes(self):
+        white = np.array([[1e-22, 2e-22, 1.5e-22], [3e-22, 1e-22, 2e-22]])
+        self.assertTrue(np.array_equal(noise.plausible(white), white))
+
+    def test_outliers_fail_either_way(self):
+        for outlier in (1e-18, 1e-26, 0.0):
+            white = np.full((3, 16), 2e-22)
+            white[2, 4] = outlier
+            with self.assertRaises(noise.NoiseError):
+                noise.plausible(white)
+
+
 class Conversions(unittest.TestCase):
     def test_white_ring_noise(self):
         # 1e13 rad/C on 1e-22 A^2/Hz at 1 MHz: 1e4 / (2 (2 pi 1e6)^2), one node
