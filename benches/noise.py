@@ -475,7 +475,10 @@ wrdata converter_frequency.txt onoise_spectrum
 
 
 def pump_noise(runner):
-    """.noise of pump and bias with both switches on and vcp held at vpre: the current into vcp."""
+    """.noise of pump and bias with both switches on and vcp held at vpre: the current into vcp.
+
+    The bias's own noise reaches both sources alike and mostly cancels here, as it does in the detector's
+    reset pulse."""
     netlist = runner.netlist
     bias = instance("xbias", "bias", netlist, {"en": "high", "ibias": "ibias", "vpre": "vpre", "vdd": "vdd", "vss": "0"})
     pump = instance("xcp", "cp", netlist, {"up": "high", "up_b": "0", "dn": "high", "dn_b": "0", "en": "high",
@@ -573,11 +576,12 @@ meas tran slew find slope at=cross
 
 
 def noise_tables(run, header, netlist, params, band, vctrl):
-    """Noise tables of doc/model.md's noise section at one corner, band and control voltage.
+    """The noise section of the model's parameter file at one corner, band and control voltage.
 
     params holds vdd, rscale, cscale, wire_ring and wire_div. Returns offset_hz, ring_dbc_hz,
-    converter_dbc_hz, pump_a2_hz and reference_dbc_hz as lists over one offset grid, and figures, a dict
-    of the scalars behind them."""
+    converter_dbc_hz, pump_a2_hz and reference_dbc_hz as lists over one offset grid (1 kHz to 1 GHz, ten
+    points a decade), and figures, a dict of the scalars behind them. pump_a2_hz is the noise while both
+    sources conduct, so a model scales it by the share of the reference period in which the pump is on."""
     run = pathlib.Path(run)
     run.mkdir(parents=True, exist_ok=True)
     runner = Runner(run, header, netlist, params)
