@@ -82,7 +82,7 @@ def ports(netlist, cell):
     match = re.search(rf"(?im)^\.subckt\s+{cell}\s+([^\n]*)", pathlib.Path(netlist).read_text())
     if not match:
         raise NoiseError(f"the netlist holds no subcircuit {cell}")
-    return match[1].split()
+    return [word for word in match[1].split() if "=" not in word]
 
 
 def instance(name, cell, netlist, nodes):

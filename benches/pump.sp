@@ -26,8 +26,8 @@ xsd 0 vdd state_n dn1 INVx2_ASAP7_75t_SL
 xsdb 0 vdd dn1 dn1_b INVx2_ASAP7_75t_SL
 
 * pump under dc test, its output held by the swept source
-xbias1 en ibias1 vpre1 vdd_bias 0 bias
-xcp1 up1 up1_b dn1 dn1_b en ibias1 vcp1 vdd_cp 0 cp
+xbias1 en ibias1 vpre1 vdd_bias 0 bias rscale={rscale} cscale={cscale}
+xcp1 up1 up1_b dn1 dn1_b en ibias1 vcp1 vdd_cp 0 cp rscale={rscale} cscale={cscale}
 xlpf1 vcp1 vctrl1 preset preset_b vpre1 vdd 0 lpf
 vhold vcp1 0 0.35
 

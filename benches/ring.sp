@@ -55,8 +55,8 @@ rs13 sl13 seg13 1k
 rs14 sl14 seg14 1k
 
 * oscillator
-xv2i vctrl en vbn vbp vdd_ring 0 v2i
-xring vbn vbp seg0 seg1 seg2 seg3 seg4 seg5 seg6 seg7 seg8 seg9 seg10 seg11 seg12 seg13 seg14 en ring_out vdd_ring 0 ring
+xv2i vctrl en vbn vbp vdd_ring 0 v2i rscale={rscale}
+xring vbn vbp seg0 seg1 seg2 seg3 seg4 seg5 seg6 seg7 seg8 seg9 seg10 seg11 seg12 seg13 seg14 en ring_out vdd_ring 0 ring cscale={cscale}
 xbuf ring_out clk_out clk_pre vdd_buf 0 outbuf
 
 * wires between blocks

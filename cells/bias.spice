@@ -1,4 +1,4 @@
-.subckt bias en ibias vpre vdd vss
+.subckt bias en ibias vpre vdd vss rscale={rscale} cscale={cscale}
 
 * beta multiplier
 Nm1 vbr vbr vss vss nmos_lvt l=42n nfin=2 $ diode side, 5 uA a fin

@@ -1,4 +1,4 @@
-.subckt cp up up_b dn dn_b en ibias vcp vdd vss
+.subckt cp up up_b dn dn_b en ibias vcp vdd vss rscale={rscale} cscale={cscale}
 
 * bias from ibias
 Npb ibias ibias vdd vdd pmos_lvt l=42n nfin=6 $ diode for the 10 uA reference, 1.7 uA a fin

@@ -1,4 +1,4 @@
-.subckt ring vbn vbp seg0 seg1 seg2 seg3 seg4 seg5 seg6 seg7 seg8 seg9 seg10 seg11 seg12 seg13 seg14 en out vdd vss
+.subckt ring vbn vbp seg0 seg1 seg2 seg3 seg4 seg5 seg6 seg7 seg8 seg9 seg10 seg11 seg12 seg13 seg14 en out vdd vss cscale={cscale}
 
 * stage 1
 Nhv1 hd1 vbp vdd vdd pmos_slvt l=42n nfin=400 $ tuned header, 6.25x the converter's vbp diode

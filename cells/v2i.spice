@@ -1,4 +1,4 @@
-.subckt v2i vctrl en vbn vbp vdd vss
+.subckt v2i vctrl en vbn vbp vdd vss rscale={rscale}
 
 * control and base currents, drawn straight from the vbp diode
 Nvar vbp vctrl sv vss nmos_slvt l=42n nfin=40 $ slvt conducts at 0.25 V even cold, so the gain holds at the bottom of the window

@@ -196,7 +196,7 @@ class Files(unittest.TestCase):
 
     def test_ports_by_name(self):
         netlist = self.path / "cells.spice"
-        netlist.write_text(".subckt cp up dn hold vcp vdd vss\n.ends cp\n")
+        netlist.write_text(".subckt cp up dn hold vcp vdd vss rscale={rscale} cscale={cscale}\n.ends cp\n")
         line = noise.instance("xcp", "cp", netlist, {"vss": "0", "vdd": "vdd", "vcp": "out", "up": "a", "dn": "b",
                                                       "hold": "0", "spare": "c"})
         self.assertEqual(line, "xcp a b 0 out vdd 0 cp")
