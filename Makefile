@@ -48,7 +48,7 @@ LIBERTY_ARGS := $(LIBERTY:%=-liberty %)
 DONT_USE_ARGS := -dont_use *x1p*_ASAP7* -dont_use *xp*_ASAP7* -dont_use SDF* -dont_use ICG*
 SYNTH := $(BUILD)/synth
 
-.PHONY: all lint synth model test-rtl reset-test test-model test-python logic-build logic-bench test-logic check plots clean
+.PHONY: all lint synth model test-rtl reset-test test-model test-python logic-build logic-bench test-logic check plots crossings clean
 
 all: $(RTL_TESTS) $(COSIM_LIBS) synth $(MODEL) logic-build
 
@@ -142,6 +142,7 @@ $(MODEL_ANALOG): $(MODEL_ANALOG_SOURCES:model/%.cpp=$(BUILD)/model/%.o)
 
 $(MODEL_LOGIC)/libVilona_ctrl.a: $(RTL_SOURCES)
 	rm -rf $(MODEL_LOGIC)
+	@mkdir -p $(BUILD)/model
 	$(VERILATOR) --cc --build -j $(JOBS) -O3 --x-initial-edge --top-module ilona_ctrl -Mdir $(MODEL_LOGIC) $(RTL_SOURCES)
 
 $(BUILD)/model/controller.o: model/controller.cpp $(MODEL_HEADERS) $(MODEL_LOGIC)/libVilona_ctrl.a
@@ -211,6 +212,56 @@ check: all lint test-rtl reset-test test-model test-python test-logic
 # datasheet plots from the last sign-off run
 plots:
 	$(PYTHON) tools/plots.py $(BUILD)/signoff/ilona doc/plots
+
+# crossings of the corners, outside CI: make -j2 crossings
+CROSSINGS := ss_cold ff_hot ss_passives ff_passives
+CROSSING_BENCHES := ring divider pump
+CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(CROSSINGS:%=$(BUILD)/crossings/$(bench)-%.txt))
+
+crossing_ss_cold := --corner ss --at temp=-40
+crossing_ff_hot := --corner ff --at temp=100 --at vdd=0.665
+crossing_ss_passives := --corner ss --at rscale=0.8 --at cscale=0.8
+crossing_ff_passives := --corner ff --at rscale=1.2 --at cscale=1.2
+
+# No divider cell holds a resistor or capacitor of the passive spread, so its deck
+# takes neither scale and these two crossings are its plain corners.
+crossing_divider_ss_passives := --corner ss
+crossing_divider_ff_passives := --corner ff
+
+crossing_bench = $(word 1,$(subst -, ,$*))
+crossing_name = $(word 2,$(subst -, ,$*))
+crossing_args = $(or $(crossing_$(crossing_bench)_$(crossing_name)),$(crossing_$(crossing_name)))
+
+$(CROSSINGS:%=$(BUILD)/crossings/ring-%.txt): benches/ring.sp benches/ring_post.py benches/measure_bands.py
+$(CROSSINGS:%=$(BUILD)/crossings/divider-%.txt): benches/divider.sp benches/divider_post.py \
+	benches/divider_seq.sv benches/measure_counts.py
+$(CROSSINGS:%=$(BUILD)/crossings/pump-%.txt): benches/pump.sp
+
+# Runs of one bench share signoff's run folder, which every run empties first,
+# so they are chained and only different benches run side by side.
+$(foreach bench,$(CROSSING_BENCHES),$(eval $(BUILD)/crossings/$(bench)-ff_hot.txt: | $(BUILD)/crossings/$(bench)-ss_cold.txt))
+$(foreach bench,$(CROSSING_BENCHES),$(eval $(BUILD)/crossings/$(bench)-ss_passives.txt: | $(BUILD)/crossings/$(bench)-ff_hot.txt))
+$(foreach bench,$(CROSSING_BENCHES),$(eval $(BUILD)/crossings/$(bench)-ff_passives.txt: | $(BUILD)/crossings/$(bench)-ss_passives.txt))
+
+# A failed run is kept as .failed, so that the chain goes on and the next make runs it again.
+$(BUILD)/crossings/%.txt: $(COSIM_LIBS) signoff/ilona.toml $(wildcard cells/*.spice)
+	@mkdir -p $(dir $@)
+	@rm -rf $@.failed $(@:.txt=.run)
+	@echo "$(SIGNOFF) sim signoff/ilona.toml $(crossing_bench) $(crossing_args)"
+	@{ echo "command: $(SIGNOFF) sim signoff/ilona.toml $(crossing_bench) $(crossing_args)"; \
+		echo "started: $$(date -u '+%Y-%m-%d %H:%M UTC')"; \
+		echo "revision: $$(git rev-parse --short HEAD 2>/dev/null || echo unknown)$$(git diff --quiet HEAD -- cells benches signoff 2>/dev/null || echo ', with uncommitted changes')"; } > $@.part
+	@if $(SIGNOFF) sim signoff/ilona.toml $(crossing_bench) $(crossing_args) >> $@.part 2>&1; then \
+		echo "ended: $$(date -u '+%Y-%m-%d %H:%M UTC')" >> $@.part; mv $@.part $@; \
+	else \
+		echo "ended: $$(date -u '+%Y-%m-%d %H:%M UTC'), signoff sim exited non-zero" >> $@.part; mv $@.part $@.failed; \
+	fi
+	@cp -r $(BUILD)/signoff/ilona.sim.$(crossing_bench)/spec/$(crossing_bench) $(@:.txt=.run) 2>/dev/null || true
+
+crossings: $(CROSSING_RUNS)
+	@failed=$$(ls $(BUILD)/crossings/*.failed 2>/dev/null); \
+	if [ -n "$$failed" ]; then echo "signoff sim failed in:"; echo "$$failed"; exit 1; fi
+	@echo "crossing runs in $(BUILD)/crossings"
 
 clean:
 	rm -rf $(BUILD)
