@@ -228,9 +228,14 @@ crossing_ff_passives := --corner ff --at rscale=1.2 --at cscale=1.2
 crossing_divider_ss_passives := --corner ss
 crossing_divider_ff_passives := --corner ff
 
+# The ring and divider wire loads are held at 1, because signoff sim would otherwise add a run
+# with them doubled for the rows that set them.
+crossing_wires_ring := --at wire_ring=1 --at wire_div=1
+crossing_wires_divider := --at wire_ring=1 --at wire_div=1
+
 crossing_bench = $(word 1,$(subst -, ,$*))
 crossing_name = $(word 2,$(subst -, ,$*))
-crossing_args = $(or $(crossing_$(crossing_bench)_$(crossing_name)),$(crossing_$(crossing_name)))
+crossing_args = $(strip $(or $(crossing_$(crossing_bench)_$(crossing_name)),$(crossing_$(crossing_name))) $(crossing_wires_$(crossing_bench)))
 
 $(CROSSINGS:%=$(BUILD)/crossings/ring-%.txt): benches/ring.sp benches/ring_post.py benches/measure_bands.py
 $(CROSSINGS:%=$(BUILD)/crossings/divider-%.txt): benches/divider.sp benches/divider_post.py \
