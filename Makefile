@@ -248,24 +248,23 @@ $(foreach bench,$(CROSSING_BENCHES),$(eval $(BUILD)/crossings/$(bench)-ff_hot.tx
 $(foreach bench,$(CROSSING_BENCHES),$(eval $(BUILD)/crossings/$(bench)-ss_passives.txt: | $(BUILD)/crossings/$(bench)-ff_hot.txt))
 $(foreach bench,$(CROSSING_BENCHES),$(eval $(BUILD)/crossings/$(bench)-ff_passives.txt: | $(BUILD)/crossings/$(bench)-ss_passives.txt))
 
-# A failed run is kept as .failed, so that the chain goes on and the next make runs it again.
+# Every run keeps its output with signoff's exit status on the last line, so that a run whose
+# rows could not all be judged stands out and is not run again by the next make.
 $(BUILD)/crossings/%.txt: $(COSIM_LIBS) signoff/ilona.toml $(wildcard cells/*.spice)
 	@mkdir -p $(dir $@)
-	@rm -rf $@.failed $(@:.txt=.run)
+	@rm -rf $(@:.txt=.run)
 	@echo "$(SIGNOFF) sim signoff/ilona.toml $(crossing_bench) $(crossing_args)"
 	@{ echo "command: $(SIGNOFF) sim signoff/ilona.toml $(crossing_bench) $(crossing_args)"; \
 		echo "started: $$(date -u '+%Y-%m-%d %H:%M UTC')"; \
 		echo "revision: $$(git rev-parse --short HEAD 2>/dev/null || echo unknown)$$(git diff --quiet HEAD -- cells benches signoff 2>/dev/null || echo ', with uncommitted changes')"; } > $@.part
-	@if $(SIGNOFF) sim signoff/ilona.toml $(crossing_bench) $(crossing_args) >> $@.part 2>&1; then \
-		echo "ended: $$(date -u '+%Y-%m-%d %H:%M UTC')" >> $@.part; mv $@.part $@; \
-	else \
-		echo "ended: $$(date -u '+%Y-%m-%d %H:%M UTC'), signoff sim exited non-zero" >> $@.part; mv $@.part $@.failed; \
-	fi
-	@cp -r $(BUILD)/signoff/ilona.sim.$(crossing_bench)/spec/$(crossing_bench) $(@:.txt=.run) 2>/dev/null || true
+	@status=0; $(SIGNOFF) sim signoff/ilona.toml $(crossing_bench) $(crossing_args) >> $@.part 2>&1 || status=$$?; \
+	echo "ended: $$(date -u '+%Y-%m-%d %H:%M UTC'), signoff sim exit status $$status" >> $@.part
+	@cp -r $(BUILD)/signoff/ilona.sim.$(crossing_bench)/spec/$(crossing_bench) $(@:.txt=.run)
+	@mv $@.part $@
 
 crossings: $(CROSSING_RUNS)
-	@failed=$$(ls $(BUILD)/crossings/*.failed 2>/dev/null); \
-	if [ -n "$$failed" ]; then echo "signoff sim failed in:"; echo "$$failed"; exit 1; fi
+	@failed=$$(grep -L 'signoff sim exit status 0$$' $(CROSSING_RUNS)); \
+	if [ -n "$$failed" ]; then echo "signoff sim exited non-zero in:"; echo "$$failed"; exit 1; fi
 	@echo "crossing runs in $(BUILD)/crossings"
 
 clean:
