@@ -1,0 +1,119 @@
+# Crossings
+
+The sign-off corners pair slow devices with a hot die, a low supply and passives 20 % high, and fast devices with a
+cold die, a high supply and passives 20 % low. The crossings take the other pairings that the specification's
+ranges allow. Each block's shortest bench (ring, divider and pump) runs once at each crossing, outside CI, with
+
+```
+make -j2 crossings
+```
+
+which runs one `signoff sim` for every bench and crossing, at most two at a time, and keeps each run's printed
+output in `build/crossings/BENCH-CROSSING.txt` with its command, start and end time, revision and the exit status of
+`signoff sim`. A whole run takes about 45 CPU minutes, or 27 minutes on two cores (a ring run about 7 minutes, a
+divider run about 4.5 and a pump run under one). Every figure below comes from the schematic (transistor netlists
+with estimated wire loads).
+
+| Crossing | Process | Supply | Temperature | rscale, cscale | Arguments of `signoff sim` |
+|---|---|---|---|---|---|
+| ss_cold | ss | 0.665 V | −40 °C | 1.2 | `--corner ss --at temp=-40` |
+| ff_hot | ff | 0.665 V | 100 °C | 0.8 | `--corner ff --at temp=100 --at vdd=0.665` |
+| ss_passives | ss | 0.665 V | 100 °C | 0.8 | `--corner ss --at rscale=0.8 --at cscale=0.8` |
+| ff_passives | ff | 0.735 V | −40 °C | 1.2 | `--corner ff --at rscale=1.2 --at cscale=1.2` |
+
+Two parameters are given as two `--at` options, because a comma separates values of one parameter
+(`--at vdd=0.665,0.735` would be two runs). The ring and divider runs also take `--at wire_ring=1 --at wire_div=1`.
+Without them `signoff sim` adds a second run with both wire loads doubled for the rows that set them. The rows
+band_low_wire2, band_high_wire2, band_overlap_wire2, divider_count_wire2 and mc_margin_wire2 are therefore printed
+in these runs at single wire loads, and are not doubled-load figures.
+
+## Passives
+
+The converter (v2i), the ring, the bias and the pump (cp) scale their resistors and capacitors by rscale and
+cscale. These cells take both as subcircuit parameters whose defaults are the global parameters, so an instance
+that passes nothing sees the corner's values as before. The ring deck passes them to v2i and the ring, and the pump
+deck to the bias and the pump under the DC test, so that the parameters appear in the decks' own text.
+
+No divider cell (prescaler, acounter, bcounter, mcretime) holds a resistor or capacitor of the passive spread.
+The divider deck takes neither parameter, and `signoff sim` refuses rscale and cscale for it. At ss_passives and
+ff_passives the divider therefore runs at the plain ss and ff corners, which are the same netlist at the same
+supply and temperature.
+
+## Ring
+
+| Figure | Limit | ss_cold | ff_hot | ss_passives | ff_passives |
+|---|---|---|---|---|---|
+| f_low_ghz, band 0 at 0.25 V | at most 4.97 | 2.2877 | 3.5711 | 2.6755 | 3.7573 |
+| f_high_ghz, band 15 at 0.45 V | at least 6.4 | 8.2775 | 7.5012 | 7.0563 | 9.3628 |
+| overlap_pct, least over the bands | at least 30 | 251.81 | 317.88 | 289.29 | 215.17 |
+| Band of the least overlap | | 14 | 0 | 14 | 0 |
+| prescaler_miscounts, band 15 at 0.45 V | 0 | 0 of 41 | 0 of 40 | 0 of 40 | 0 of 41 |
+| Largest band step | design target at most 7 % at ss | 7.79 % | 4.55 % | 5.77 % | 5.79 % |
+| Smallest band step | | 7.11 % | 3.59 % | 5.08 % | 4.77 % |
+| Tuning over the window, least to greatest band | design target at least 12 % | 23.6 to 28.5 % | 17.4 to 19.0 % | 20.3 to 22.7 % | 15.8 to 18.3 % |
+| Band 15 at vctrl 0.6 V | | 8.91 GHz | 7.88 GHz | 7.44 GHz | 10.09 GHz |
+| Ring and converter current, band 15 at 0.45 V | | 1.99 mA | 2.98 mA | 1.89 mA | 3.90 mA |
+
+The rows band_low, band_high, band_overlap and band_top_count are met at every crossing, and the ring oscillates
+rail to rail in every band with periods steady within 0.04 %. The largest step at ss_cold is 7.79 %, over the 7 %
+that the band design allows at ss (ilona-spread, Results, gives 7.29 % at the ss corner), but the tuning there is
+23.6 % or more, so the least overlap is still 252 %. The row divider_top_count is not measured, because the ring
+bench does not yet drive the whole divider from band 15. Every ring run therefore ends with exit status 1.
+
+## Divider
+
+| Figure | Limit | ss_cold | ff_hot | ss_passives (ss corner) | ff_passives (ff corner) |
+|---|---|---|---|---|---|
+| miscounts, N stepped over 16 to 29 at 7.0 GHz | 0 | 0 | 0 | 0 | 0 |
+| Cycles judged | | 34 | 34 | 34 | 34 |
+| mc_margin_ps | at least 0 (stretch) | 206.4 | 220.9 | 195.0 | 234.8 |
+| tc_delay_ps | | 79.6 | 65.5 | 90.9 | 51.5 |
+
+Every judged cycle counted the 4A + B of its word, over all 14 ratios and 16 changes of B.
+
+## Pump
+
+| Figure | Limit | ss_cold | ff_hot | ss_passives | ff_passives |
+|---|---|---|---|---|---|
+| mismatch_pct, over 0.25 to 0.45 V | at most 3 | 0.018 | 0.409 | 1.795 | 0.009 |
+| Error at 0.25 V and 0.45 V | | −0.018, −0.016 % | +0.087, −0.409 % | −0.0001, −1.795 % | −0.009, −0.006 % |
+| reset_ps | design range 30 to 60 ps | 47.8 | 40.6 | 53.9 | 32.9 |
+| i_up_ua at 0.35 V | | 25.82 | 59.38 | 54.77 | 24.27 |
+| i_off_na, pump disabled | | 1.43 | 53.06 | 42.75 | 1.49 |
+
+The mismatch row is met at every crossing, and the reset pulse stays inside its design range. The largest
+mismatch, 1.8 % at ss_passives, lies at the top of the window, where the up source has the least headroom and the
+pump current is 42 % above that of the ss corner.
+
+The pump current follows rscale through the bias resistor, and the temperature through the bias. Against the
+corner of the same process (38.49 µA at ss and 41.81 µA at ff, from `signoff sim signoff/ilona.toml pump --corner C`
+on the same sources) it is 33 % low at ss_cold, 42 % high at ff_hot, 42 % high at ss_passives and 42 % low at
+ff_passives. The margins in Loop filter, Margins, take the pump current at most 30 % from its corner value, so these
+crossings move the crossover and phase margin further than that analysis covers.
+
+## Not run
+
+- The loop and model benches, so no phase margin, lock or spur figure exists at the crossings.
+- The fixed-seed mismatch run of the pump, whose bench is not built.
+- The row divider_top_count, which no ring run measures yet.
+- The divider with its passives crossed against its transistors, because it has no passives to scale (see Passives).
+
+## Runs
+
+Every run was made on revision 44bb222 on 2026-12-22 by `make -j2 crossings`. Each command below is the
+`signoff sim` call that made the figures, and the times are its start and end in UTC.
+
+| Run | Command | Start | End | Exit status |
+|---|---|---|---|---|
+| ring, ss_cold | `signoff sim signoff/ilona.toml ring --corner ss --at temp=-40 --at wire_ring=1 --at wire_div=1` | 05:16 | 05:23 | 1 |
+| ring, ff_hot | `signoff sim signoff/ilona.toml ring --corner ff --at temp=100 --at vdd=0.665 --at wire_ring=1 --at wire_div=1` | 05:24 | 05:30 | 1 |
+| ring, ss_passives | `signoff sim signoff/ilona.toml ring --corner ss --at rscale=0.8 --at cscale=0.8 --at wire_ring=1 --at wire_div=1` | 05:30 | 05:36 | 1 |
+| ring, ff_passives | `signoff sim signoff/ilona.toml ring --corner ff --at rscale=1.2 --at cscale=1.2 --at wire_ring=1 --at wire_div=1` | 05:36 | 05:43 | 1 |
+| divider, ss_cold | `signoff sim signoff/ilona.toml divider --corner ss --at temp=-40 --at wire_ring=1 --at wire_div=1` | 05:16 | 05:20 | 0 |
+| divider, ff_hot | `signoff sim signoff/ilona.toml divider --corner ff --at temp=100 --at vdd=0.665 --at wire_ring=1 --at wire_div=1` | 05:21 | 05:25 | 0 |
+| divider, ss_passives | `signoff sim signoff/ilona.toml divider --corner ss --at wire_ring=1 --at wire_div=1` | 05:25 | 05:29 | 0 |
+| divider, ff_passives | `signoff sim signoff/ilona.toml divider --corner ff --at wire_ring=1 --at wire_div=1` | 05:29 | 05:34 | 0 |
+| pump, ss_cold | `signoff sim signoff/ilona.toml pump --corner ss --at temp=-40` | 05:20 | 05:21 | 0 |
+| pump, ff_hot | `signoff sim signoff/ilona.toml pump --corner ff --at temp=100 --at vdd=0.665` | 05:23 | 05:24 | 0 |
+| pump, ss_passives | `signoff sim signoff/ilona.toml pump --corner ss --at rscale=0.8 --at cscale=0.8` | 05:25 | 05:25 | 0 |
+| pump, ff_passives | `signoff sim signoff/ilona.toml pump --corner ff --at rscale=1.2 --at cscale=1.2` | 05:29 | 05:29 | 0 |
