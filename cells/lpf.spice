@@ -1,4 +1,4 @@
-.subckt lpf vcp vctrl preset preset_b vpre vdd vss rscale={rscale} cscale={cscale}
+.subckt lpf vcp vctrl preset preset_b vpre vdd vss
 .param r1=3.2k c1=50p c2=0.85p r3=3.2k c3=0.17p
 
 * loop filter

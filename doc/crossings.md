@@ -29,10 +29,11 @@ in these runs at single wire loads, and are not doubled-load figures.
 
 ## Passives
 
-The converter (v2i), the ring, the bias and the pump (cp) scale their resistors and capacitors by rscale and
-cscale. These cells take both as subcircuit parameters whose defaults are the global parameters, so an instance
-that passes nothing sees the corner's values as before. The ring deck passes them to v2i and the ring, and the pump
-deck to the bias and the pump under the DC test, so that the parameters appear in the decks' own text.
+The converter (v2i), the ring, the bias, the pump (cp) and the loop filter scale their resistors and capacitors by
+the global parameters rscale and cscale. The first four also take them as subcircuit parameters whose defaults are
+the global ones, so an instance that passes nothing sees the corner's values as before. The ring deck passes them to
+v2i and the ring, and the pump deck to the bias and the pump under the DC test, so that the parameters appear in the
+decks' own text. The filter in the pump deck only loads the held pump output and keeps the global values.
 
 No divider cell (prescaler, acounter, bcounter, mcretime) holds a resistor or capacitor of the passive spread.
 The divider deck takes neither parameter, and `signoff sim` refuses rscale and cscale for it. At ss_passives and
