@@ -1,0 +1,413 @@
+"""Block figures for the loop model from recorded sweeps and waveforms."""
+
+import math
+import re
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def _finite(*arrays):
+    for array in arrays:
+        if not np.all(np.isfinite(array)):
+            raise MeasureError("a value is not a finite number")
+
+
+def _waveform(times, values):
+    times, values = np.asarray(times, float), np.asarray(values, float)
+    if times.ndim != 1 or times.shape != values.shape or len(times) < 2:
+        raise MeasureError("a waveform needs matching time and value columns of two rows or more")
+    _finite(times, values)
+    if np.any(np.diff(times) < 0):
+        raise MeasureError("waveform times must never fall")
+    # ngspice writes a breakpoint twice; keep the later point
+    keep = np.r_[np.diff(times) > 0, True]
+    return times[keep], values[keep]
+
+
+def _grid(grid, *tables):
+    grid = np.asarray(grid, float)
+    if grid.ndim != 1 or len(grid) < 2 or np.any(np.diff(grid) <= 0):
+        raise MeasureError("a sweep grid must rise strictly and hold two points or more")
+    out = []
+    for table in tables:
+        table = np.asarray(table, float)
+        if table.shape != grid.shape:
+            raise MeasureError(f"a table of {table.shape} points does not match its grid of {len(grid)}")
+        out.append(table)
+    _finite(grid, *out)
+    return grid, out
+
+
+def read_table(path, names):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by vector name."""
+    try:
+        with open(path) as handle:
+            lines = [line for line in handle.read().splitlines() if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"can't read {path}: {error}") from None
+    if len(lines) < 3:
+        raise MeasureError(f"{path} holds fewer than two rows")
+    header = lines[0].split()
+    try:
+        table = np.array([[float(word) for word in line.split()] for line in lines[1:]])
+    except ValueError:
+        raise MeasureError(f"{path} holds a row that is not numbers") from None
+    if table.ndim != 2 or table.shape[1] != len(header):
+        raise MeasureError(f"{path} has rows that do not match its header of {len(header)} columns")
+    _finite(table)
+    columns = {"scale": table[:, 0]}
+    for name in names:
+        if name not in header[1:]:
+            raise MeasureError(f"{path} has no column {name}")
+        columns[name] = table[:, header.index(name)]
+    return columns
+
+
+def crossings(times, values, level, rising=True):
+    """Times at which the waveform crosses level upward (or downward), by linear interpolation."""
+    times, values = _waveform(times, values)
+    above = values > level
+    hits = np.nonzero(~above[:-1] & above[1:] if rising else above[:-1] & ~above[1:])[0]
+    low, high = values[hits], values[hits + 1]
+    return times[hits] + (level - low) / (high - low) * (times[hits + 1] - times[hits])
+
+
+def at(grid, table, point):
+    """Linear interpolation inside the grid; a point outside it fails."""
+    grid, (table,) = _grid(grid, table)
+    if not grid[0] - 1e-9 <= point <= grid[-1] + 1e-9:
+        raise MeasureError(f"{point:g} lies outside the grid {grid[0]:g} to {grid[-1]:g}")
+    return float(np.interp(point, grid, table))
+
+
+def mismatch(grid, up, down, low=0.25, high=0.45):
+    """(worst up/down mismatch in % of the mean current over low to high, and where), systematic error included."""
+    grid, (up, down) = _grid(grid, up, down)
+    inside = (grid >= low - 1e-9) & (grid <= high + 1e-9)
+    if not (np.any(np.isclose(grid, low)) and np.any(np.isclose(grid, high))):
+        raise MeasureError(f"the sweep does not hold both window ends {low:g} and {high:g} V")
+    up, down, points = up[inside], down[inside], grid[inside]
+    if np.any(up <= 0) or np.any(down <= 0):
+        raise MeasureError("a pump current in the window is not positive")
+    error = 100 * (up - down) / ((up + down) / 2)
+    worst = int(np.argmax(np.abs(error)))
+    return float(abs(error[worst])), float(points[worst])
+
+
+def current_spread(nominal, seeds):
+    """Largest departure in % of any seed's up or down current from the nominal current.
+
+    nominal is (up, down) at vpre without mismatch, seeds maps each seed to its own (up, down) at vpre.
+    Returns (spread, lowest seed, highest seed), the seeds ranked by their smaller and larger current."""
+    if not seeds:
+        raise MeasureError("no seed to judge")
+    _finite(np.asarray(nominal, float), np.asarray(list(seeds.values()), float))
+    reference = (nominal[0] + nominal[1]) / 2
+    if nominal[0] <= 0 or nominal[1] <= 0:
+        raise MeasureError("the nominal pump current is not positive")
+    low = min(seeds, key=lambda seed: min(seeds[seed]))
+    high = max(seeds, key=lambda seed: max(seeds[seed]))
+    spread = max(abs(current - reference) for pair in seeds.values() for current in pair) / reference
+    return 100 * spread, low, high
+
+
+def worst_seed(figures):
+    """The seed with the largest figure; on a tie, the lower seed."""
+    if not figures:
+        raise MeasureError("no seed to judge")
+    _finite(np.asarray(list(figures.values()), float))
+    return max(sorted(figures), key=lambda seed: figures[seed])
+
+
+def overlap(times, up, down, level, after=0.0):
+    """Width of the first pulse pair after a time in which up and down are both high: the detector's reset."""
+    rises = [crossings(times, wave, level) for wave in (up, down)]
+    falls = [crossings(times, wave, level, rising=False) for wave in (up, down)]
+    starts = [edges[edges > after] for edges in rises]
+    if any(len(edges) == 0 for edges in starts):
+        raise MeasureError(f"up or down has no rising edge after {after:g} s")
+    ends = [edges[edges > start[0]] for edges, start in zip(falls, starts)]
+    if any(len(edges) == 0 for edges in ends):
+        raise MeasureError("up or down does not fall after its rise")
+    width = min(ends[0][0], ends[1][0]) - max(starts[0][0], starts[1][0])
+    if width <= 0:
+        raise MeasureError("up and down are never high together, so the detector never reset")
+    return float(width)
+
+
+def pulse_width(times, wave, level, after=0.0):
+    """Width of the first pulse after a time, between its crossings of level."""
+    rises = crossings(times, wave, level)
+    rises = rises[rises > after]
+    if len(rises) == 0:
+        raise MeasureError(f"no pulse after {after:g} s")
+    falls = crossings(times, wave, level, rising=False)
+    falls = falls[falls > rises[0]]
+    if len(falls) == 0:
+        raise MeasureError("the pulse never ends")
+    return float(falls[0] - rises[0])
+
+
+def stage_delays(causes, effects):
+    """For each effect edge, the time since the latest cause edge before it."""
+    causes, effects = np.asarray(causes, float), np.asarray(effects, float)
+    if len(causes) == 0 or len(effects) == 0:
+        raise MeasureError("a delay needs edges on both sides")
+    _finite(causes, effects)
+    if np.any(np.diff(causes) <= 0) or np.any(np.diff(effects) <= 0):
+        raise MeasureError("edge times must rise")
+    index = np.searchsorted(causes, effects, side="left") - 1
+    if np.any(index < 0):
+        raise MeasureError("an effect edge comes before any cause edge")
+    return effects - causes[index]
+
+
+def charge(times, current, start, stop):
+    """Integral of a current over a window, trapezoidal on the recorded points."""
+    times, current = _waveform(times, current)
+    if start < times[0] or stop > times[-1] * (1 + 1e-12) or stop <= start:
+        raise MeasureError("the charge window lies outside the record")
+    grid = np.r_[start, times[(times > start) & (times < stop)], stop]
+    values = np.interp(grid, times, current)
+    return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(grid)))
+
+
+def share_charge(total, leak, period, up, up_width, down, down_width):
+    """Charge of one up and down pair that the pump's currents times the pulse widths and its leakage don't explain."""
+    _finite(np.array([total, leak, period, up, up_width, down, down_width], float))
+    if up_width <= 0 or down_width <= 0 or period <= 0:
+        raise MeasureError("pulse widths and the period must be positive")
+    return total - leak * period - (up * up_width - down * down_width)
+
+
+def enable_profile(times, current, settled, start, points=65, tolerance=0.01):
+    """The current after the enable as a share of its settled value, on an even grid from the enable.
+
+    The grid ends where the share last enters tolerance of 1 and stays there; a record that never
+    settles fails."""
+    times, current = _waveform(times, current)
+    if settled == 0 or not math.isfinite(settled):
+        raise MeasureError("the settled current is zero or not a number")
+    share = current / settled
+    after = times >= start
+    if np.count_nonzero(after) < 2:
+        raise MeasureError("the record ends before the enable")
+    outside = np.nonzero(after & (np.abs(share - 1) > tolerance))[0]
+    if len(outside) == 0:
+        raise MeasureError("the current was settled before the enable, so the enable did not reach the pump")
+    if outside[-1] >= len(times) - 2 or times[-1] - times[outside[-1] + 1] < 0.1 * (times[outside[-1] + 1] - start):
+        raise MeasureError("the current has not settled by the end of the record")
+    end = times[outside[-1] + 1] - start
+    grid = np.linspace(0, end, points)
+    return grid, np.interp(grid + start, times, share), end
+
+
+def start_time(times, clock, enable, low, high):
+    """From the enable to the middle of the clock's first edge that swings from below low to above high."""
+    times, clock = _waveform(times, clock)
+    after = times >= enable
+    if np.count_nonzero(after) < 2:
+        raise MeasureError("the record ends before the enable")
+    times, clock = times[after], clock[after]
+    below = np.nonzero(clock < low)[0]
+    for index in below:
+        rest = np.nonzero(clock[index:] > high)[0]
+        if len(rest) == 0:
+            break
+        top = index + rest[0]
+        if np.all(clock[index:top] < high) and np.all(clock[index + 1:top + 1] >= low):
+            middle = crossings(times[index:top + 1], clock[index:top + 1], (low + high) / 2)
+            return float(middle[0] - enable)
+    raise MeasureError("the clock never makes a full-swing rising edge after the enable")
+
+
+def step_frequencies(times, clock, level, steps, settle, least=6):
+    """Mean frequency inside each step of the control voltage, from settle after its start to the next start.
+
+    steps lists the start times, the last one followed by the end of the record. Returns (frequencies,
+    drift), drift being the largest change between the first and second halves of a step in %, so that
+    a step still settling shows."""
+    edges = crossings(times, clock, level)
+    bounds = list(steps) + [float(np.asarray(times)[-1])]
+    found, drift = [], 0.0
+    for start, stop in zip(bounds[:-1], bounds[1:]):
+        inside = edges[(edges >= start + settle) & (edges <= stop)]
+        if len(inside) < least + 1:
+            raise MeasureError(f"the step from {start:g} s holds {max(len(inside) - 1, 0)} whole periods, fewer than {least}")
+        periods = len(inside) - 1
+        found.append(periods / (inside[-1] - inside[0]))
+        half = periods // 2
+        first = half / (inside[half] - inside[0])
+        second = (periods - half) / (inside[-1] - inside[half])
+        drift = max(drift, 100 * abs(second - first) / found[-1])
+    return np.array(found), drift
+
+
+def slope(inputs, outputs):
+    """Least-squares slope, with the largest departure from the line as a share of the span."""
+    inputs, outputs = np.asarray(inputs, float), np.asarray(outputs, float)
+    if inputs.shape != outputs.shape or len(inputs) < 3:
+        raise MeasureError("a slope needs three matching points or more")
+    _finite(inputs, outputs)
+    gain, offset = np.polyfit(inputs, outputs, 1)
+    span = np.ptp(outputs)
+    if span == 0:
+        raise MeasureError("the output does not move")
+    return float(gain), float(np.max(np.abs(outputs - (gain * inputs + offset))) / span)
+
+
+UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+
+
+def value(word, names):
+    """A SPICE value such as 30p, {30p*cscale} or {c1*cscale}, with the given parameters."""
+    text = word.strip().strip("{}'\"").lower()
+    text = re.sub(r"(?<![\w.])(\d+\.?\d*(?:e[-+]?\d+)?|\.\d+(?:e[-+]?\d+)?)(meg|[fpnumkgt])[a-z]*\b",
+                  lambda match: f"({match[1]}*{UNITS[match[2]]!r})", text)
+    for name in sorted(names, key=len, reverse=True):
+        text = re.sub(rf"\b{name}\b", f"({names[name]!r})", text)
+    if not re.fullmatch(r"[\d.e()*+\-/ ]+", text):
+        raise MeasureError(f"can't read the value {word}")
+    try:
+        return float(eval(text))  # only digits and arithmetic remain
+    except (SyntaxError, ZeroDivisionError):
+        raise MeasureError(f"can't read the value {word}") from None
+
+
+def _logical_lines(text):
+    lines = []
+    for line in text.splitlines():
+        line = re.split(r"\s\$|;", line)[0].rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def subcircuit(text, name):
+    """(ports, body lines) of a subcircuit in a netlist, continuation lines joined and comments cut."""
+    lines, found = _logical_lines(text), None
+    for index, line in enumerate(lines):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == name.lower():
+            found = index
+            break
+    if found is None:
+        raise MeasureError(f"the netlist holds no subcircuit {name}")
+    body = []
+    for line in lines[found + 1:]:
+        if line.split()[:1] and line.split()[0].lower().startswith(".ends"):
+            return [word.lower() for word in lines[found].split()[2:] if "=" not in word], body
+        body.append(line)
+    raise MeasureError(f"subcircuit {name} has no .ends")
+
+
+FILTER = {"r1": ("vcp", None), "c1": (None, "vss"), "c2": ("vcp", "vss"), "r3": ("vcp", "vctrl"), "c3": ("vctrl", "vss")}
+
+
+def filter_values(text, scales):
+    """R1, C1, C2, R3 and C3 of the lpf cell at the corner's scale factors, checked against the third-order topology."""
+    ports, body = subcircuit(text, "lpf")
+    names = {key.lower(): float(number) for key, number in scales.items()}
+    elements = {}
+    for line in body:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".param":
+            for key, word in re.findall(r"(\w+)\s*=\s*(\{[^}]*\}|\S+)", " ".join(words[1:])):
+                names[key.lower()] = value(word, names)
+        elif words[0].lower() in FILTER:
+            if len(words) < 4:
+                raise MeasureError(f"the line of {words[0]} is short")
+            elements[words[0].lower()] = ([node.lower() for node in words[1:3]], words[3])
+    missing = [name for name in FILTER if name not in elements]
+    if missing:
+        raise MeasureError(f"the lpf cell has no {', '.join(missing)}")
+    r1_nodes = elements["r1"][0]
+    if "vcp" not in r1_nodes:
+        raise MeasureError("R1 of the lpf does not reach vcp")
+    middle = r1_nodes[1] if r1_nodes[0] == "vcp" else r1_nodes[0]
+    expected = dict(FILTER, c1=(middle, "vss"), r1=("vcp", middle))
+    for name, nodes in expected.items():
+        if sorted(elements[name][0]) != sorted(nodes):
+            raise MeasureError(f"{name.upper()} of the lpf joins {' and '.join(elements[name][0])}, not {' and '.join(nodes)}")
+    found = {name: value(word, names) for name, (_, word) in elements.items()}
+    if any(number <= 0 for number in found.values()):
+        raise MeasureError("a filter element is not positive")
+    return found
+
+
+FINFETS = {"nmos_lvt", "pmos_lvt", "nmos_rvt", "pmos_rvt", "nmos_slvt", "pmos_slvt", "nmos_sram", "pmos_sram"}
+
+
+def with_offsets(text, cells, offsets):
+    """The netlist with delvtrand on every FinFET of the given subcircuits, in order of appearance.
+
+    offsets is a list of volts, one a FinFET, or a function of the FinFET's index and name."""
+    lines, inside, index = text.splitlines(), None, 0
+    for number, line in enumerate(lines):
+        words = line.split()
+        first = words[0].lower() if words else ""
+        if first == ".subckt" and len(words) > 1:
+            inside = words[1].lower() if words[1].lower() in cells else None
+        elif first.startswith(".ends"):
+            inside = None
+        elif inside and first.startswith("n"):
+            last = number
+            while last + 1 < len(lines) and lines[last + 1].startswith("+"):
+                last += 1
+            parts = [re.split(r"\s\$|;", part)[0] for part in lines[number:last + 1]]
+            device = " ".join([parts[0]] + [part[1:] for part in parts[1:]]).split()
+            models = [word for word in device[1:] if "=" not in word]
+            if not models or models[-1].lower() not in FINFETS:
+                raise MeasureError(f"can't read the FinFET line {line.strip()}")
+            if any(word.lower().startswith("delvtrand=") for word in device):
+                raise MeasureError(f"{device[0]} in {inside} already has a delvtrand")
+            if not callable(offsets) and index >= len(offsets):
+                raise MeasureError(f"{len(offsets)} offsets for more FinFETs")
+            shift = offsets(index, f"{inside}.{device[0].lower()}") if callable(offsets) else offsets[index]
+            comment = re.search(r"\s\$|;", lines[last])
+            code, note = (lines[last][:comment.start()], lines[last][comment.start():]) if comment else (lines[last], "")
+            lines[last] = f"{code.rstrip()} delvtrand={shift:.6g}{note}"
+            index += 1
+    if not callable(offsets) and index != len(offsets):
+        raise MeasureError(f"{len(offsets)} offsets for {index} FinFETs")
+    if index == 0:
+        raise MeasureError(f"no FinFET in {', '.join(cells)}")
+    return "\n".join(lines) + "\n", index
+
+
+def finfet_names(text, cells):
+    """Names of the FinFETs of the given subcircuits, in order of appearance."""
+    names = []
+    with_offsets(text, cells, lambda index, name: names.append(name) or 0.0)
+    return names
+
+
+def seed_offsets(seed, count, sigma):
+    """Threshold offsets of one seed: numpy's default generator (PCG64), normal, one draw a FinFET."""
+    if seed < 1 or count < 1 or sigma <= 0:
+        raise MeasureError("a seed, a FinFET count and a sigma must be positive")
+    return list(np.random.default_rng(seed).normal(0.0, sigma, count))
+
+
+def figures(text, names):
+    """Values printed as 'name = number' lines; a missing or garbled one fails."""
+    found = {}
+    for name in names:
+        hits = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", text)
+        if len(hits) != 1:
+            raise MeasureError(f"the output holds {len(hits)} lines of {name}, not one")
+        try:
+            found[name] = float(hits[0])
+        except ValueError:
+            raise MeasureError(f"{name} = {hits[0]} is not a number") from None
+        if not math.isfinite(found[name]):
+            raise MeasureError(f"{name} is not a finite number")
+    return found

@@ -1,0 +1,39 @@
+#!/usr/bin/env python3
+"""Pump and bias over the fixed delvtrand seeds: up/down mismatch over the window and the spread of the current."""
+
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import blocks  # noqa: E402
+import measure_blocks as measure  # noqa: E402
+
+
+def main():
+    corner = blocks.Corner.from_environment()
+    spice = blocks.Spice(corner)
+    nominal, seeds, count = blocks.mismatch_runs(spice)
+    found = blocks.mismatch_figures(nominal, seeds)
+    print(f"{count} FinFETs of {' and '.join(blocks.MISMATCH_CELLS)}, delvtrand normal with sigma "
+          f"{1e3 * blocks.SIGMA:g} mV, seeds {blocks.SEEDS[0]} to {blocks.SEEDS[-1]} of numpy's default_rng (PCG64)")
+    blocks.print_mismatch(nominal, seeds, found)
+
+    low, high = found["currents"][found["low"]], found["currents"][found["high"]]
+    print(f"mismatch_pct = {found['errors'][found['worst']][0]:.4f}")
+    print(f"current_spread_pct = {found['spread']:.4f}")
+    print(f"systematic_pct = {found['systematic'][0]:.4f}")
+    print(f"worst_seed = {found['worst']}")
+    print(f"low_seed = {found['low']}")
+    print(f"high_seed = {found['high']}")
+    print(f"nominal_ua = {1e6 * sum(blocks.at_vpre(nominal)) / 2:.4f}")
+    print(f"low_ua = {1e6 * min(low):.4f}")
+    print(f"high_ua = {1e6 * max(high):.4f}")
+    print(f"cpu_s = {spice.cpu['mismatch']:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (blocks.BenchError, measure.MeasureError) as error:
+        print(f"pump_mismatch bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
