@@ -220,3 +220,318 @@ def print_mismatch(nominal, seeds, found, log=print):
         error, where = found["errors"][seed]
         up, down = found["currents"][seed]
         log(f"{seed:4d}  {error:10.3f}  {where:5.3f}  {1e6 * up:13.3f}  {1e6 * down:15.3f}  {seeds[seed]['vpre']:6.4f}")
+
+
+# oscillator
+
+SEGMENTS = [f"seg{index}" for index in range(15)]
+OSCILLATOR_GRID = np.round(np.arange(0.20, 0.50 + 1e-9, 0.05), 6)
+SETTLE = 0.1e-9
+SETTLE_CYCLES = 2
+COUNT_CYCLES = 5
+ENABLE_AT = 50e-12
+
+
+def fo4_load():
+    """Four copies of outbuf's last stage on clk_out."""
+    lines = []
+    for index in range(1, 5):
+        lines += [f"Nfo{index}n fo{index} clk_out 0 0 nmos_lvt l=21n nfin=16",
+                  f"Nfo{index}p fo{index} clk_out vdd vdd pmos_lvt l=21n nfin=20",
+                  f"cw_fo{index} fo{index} 0 {{1f*wire_ring}}"]
+    return "\n".join(lines)
+
+
+def counter_load():
+    """The three counters' clock inputs on the prescaler output, lumped."""
+    return ("Nclp pre_y pre_out vdd vdd pmos_lvt l=21n nfin=7\n"
+            "Ncln pre_y pre_out 0 0 nmos_lvt l=21n nfin=4\n"
+            "cw_pre_y pre_y 0 {1f*wire_div}")
+
+
+def pwl(name, node, points):
+    words = [f"{time * 1e12:.3f}p {level:.5f}" for time, level in points]
+    lines, line = [], f"{name} {node} 0 pwl("
+    for word in words:
+        if len(line) > 200:
+            lines.append(line)
+            line = "+"
+        line += f" {word}"
+    return "\n".join(lines + [line + ")"])
+
+
+def band_run(spice, band, floor, vpre):
+    """The oscillator with the loop's loads at one band: started at vpre, then the control voltage stepped over the grid.
+
+    floor is a lower bound on the band's frequency; every step lasts a settling time and enough cycles at it."""
+    corner = spice.corner
+    step_time = SETTLE + (SETTLE_CYCLES + COUNT_CYCLES) / floor
+    first = ENABLE_AT + 0.5e-9 + 3 / floor
+    starts = [first + index * step_time for index in range(len(OSCILLATOR_GRID))]
+    points = [(0.0, vpre), (starts[0], vpre)]
+    for start, level in zip(starts, OSCILLATOR_GRID):
+        points += [(start + 20e-12, level), (start + step_time, level)]
+    stop = starts[-1] + step_time
+    # 50 points a cycle at the top of the band, which runs up to about 1.3 times its floor
+    step = min(1 / (50 * 1.3 * floor), 5e-12)
+    segments = {f"seg{index}": "vdd" if index >= band else "0" for index in range(15)}
+    body = f"""
+vdd vdd 0 {{vdd}}
+{pwl("vset", "vset", points)}
+rset vset vctrl 1k
+ven en_s 0 pulse(0 {{vdd}} {ENABLE_AT * 1e12:.1f}p 25p 25p 1 2)
+{buffer("en", "en_s", "en")}
+{instance("xv2i", "v2i", dict(vctrl="vctrl", en="en", vbn="vbn", vbp="vbp", vdd="vdd", vss="0"), corner)}
+{instance("xring", "ring", dict(vbn="vbn", vbp="vbp", en="en", out="ring_out", vdd="vdd", vss="0", **segments), corner)}
+{instance("xbuf", "outbuf", {"in": "ring_out", "clk_out": "clk_out", "clk_pre": "clk_pre", "vdd": "vdd", "vss": "0"}, corner)}
+{fo4_load()}
+{instance("xpre", "prescaler", dict(clk="clk_pre", mc="0", out="pre_out", vdd="vdd", vss="0"), corner)}
+{counter_load()}
+{wires(["vctrl", "vbn", "vbp"])}
+{wires(["ring_out", "clk_out", "clk_pre"], "{1f*wire_ring}")}
+{wires(["pre_out"], "{1f*wire_div}")}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran {step * 1e12:.3f}p {stop * 1e9:.4f}n 0 {step * 1e12:.3f}p
+wrdata band{band:02d}.txt v(clk_out) v(en) v(vctrl)
+.endc
+"""
+    spice.run(f"band{band:02d}", body, "oscillator")
+    table = spice.table(f"band{band:02d}.txt", ["v(clk_out)", "v(en)", "v(vctrl)"])
+    times, clock = table["scale"], table["v(clk_out)"]
+    if times[-1] < stop * 0.999:
+        raise BenchError(f"the run of band {band} stopped at {times[-1]:g} s of {stop:g} s")
+    half = corner.vdd / 2
+    frequencies, drift = measure.step_frequencies(times, clock, half, starts, SETTLE + SETTLE_CYCLES / floor, COUNT_CYCLES - 1)
+    enable = measure.crossings(times, table["v(en)"], half)[0]
+    start = measure.start_time(times, clock, enable, 0.1 * corner.vdd, 0.9 * corner.vdd)
+    if enable + start > starts[0]:
+        raise BenchError(f"band {band} started {1e12 * start:.0f} ps after its enable, later than its first step")
+    return frequencies, drift, start
+
+
+def band_table(spice, vpre, log=print):
+    rows, starts, floor = [], [], 1.4e9
+    for band in range(16):
+        frequencies, drift, start = band_run(spice, band, floor, vpre)
+        if np.any(np.diff(frequencies) <= 0):
+            raise BenchError(f"band {band} does not rise with vctrl")
+        if drift > 0.5:
+            raise BenchError(f"band {band} drifts by {drift:.2f} % within a step, so its steps have not settled")
+        log(f"band {band:2d}: {frequencies[0] / 1e9:.4f} to {frequencies[-1] / 1e9:.4f} GHz, drift {drift:.3f} %, start {1e12 * start:.0f} ps")
+        rows.append(frequencies)
+        starts.append(start)
+        floor = 0.97 * frequencies[0]
+    table = np.array(rows)
+    if np.any(np.diff(table, axis=0) <= 0):
+        raise BenchError("the bands do not rise with the band code at every control voltage")
+    return table, starts
+
+
+# detector
+
+def detector_run(spice, vpre):
+    """Reset pulse of the detector, loaded by the pump, on a reference and a divided edge that arrive together.
+
+    The detector's supply ramps up at the start so that its dynamic nodes start from a defined state; the first
+    edge pair sets its flops and the second is measured."""
+    corner = spice.corner
+    nets = dict(ref_in="ref_in", div="div", hold="0", up="up", up_b="up_b", dn="dn", dn_b="dn_b", vdd="vdd_pfd", vss="0")
+    body = f"""
+vdd vdd 0 {{vdd}}
+vpfd vdd_pfd 0 pwl(0 0 100p {{vdd}})
+vref ref_s 0 pwl(0 0 300p 0 325p {{vdd}} 800p {{vdd}} 825p 0 1300p 0 1325p {{vdd}} 1800p {{vdd}} 1825p 0)
+rref ref_s ref_in 50
+vdiv div_s 0 pwl(0 0 280p 0 305p {{vdd}} 780p {{vdd}} 805p 0 1280p 0 1305p {{vdd}} 1780p {{vdd}} 1805p 0)
+{buffer("div", "div_s", "div")}
+{instance("xpfd", "pfd", nets, corner)}
+{instance("xbias", "bias", dict(en="vdd", ibias="ibias", vpre="vpre", vdd="vdd", vss="0"), corner)}
+{instance("xcp", "cp", dict(up="up", up_b="up_b", dn="dn", dn_b="dn_b", en="vdd", ibias="ibias", vcp="vcp", vdd="vdd", vss="0"), corner)}
+vhold vcp 0 {vpre:.5f}
+{wires(["ref_in", "div", "up", "up_b", "dn", "dn_b", "ibias", "vpre", "vcp"])}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 1p 2n 0 2p
+wrdata detector.txt v(up) v(dn) v(ref_in) v(div)
+.endc
+"""
+    spice.run("detector", body, "detector")
+    table = spice.table("detector.txt", ["v(up)", "v(dn)"])
+    return measure.overlap(table["scale"], table["v(up)"], table["v(dn)"], corner.vdd / 2, after=1.2e-9)
+
+
+# divider
+
+DIVIDER_RATIO = (4, 1)
+DIVIDER_CLOCK = 6.25e9
+DIVIDER_CYCLES = 3
+DIVIDER_SKIP = 2
+
+
+def divider_run(spice):
+    """Delay from the prescaler's input edge that ends a divider cycle to the rising edge of tc, at N = 17 and 6.25 GHz.
+
+    The run starts from zero, and its first two tc edges are start-up, so they are not judged."""
+    corner = spice.corner
+    a, b = DIVIDER_RATIO
+    ratio = 4 * a + b
+    levels = {"a0": a & 1, "a1": a >> 1 & 1, "a2": a >> 2 & 1, "b0": b & 1, "b1": b >> 1 & 1}
+    ties = {name: "vdd" if level else "0" for name, level in levels.items()}
+    period = 1 / DIVIDER_CLOCK
+    stop = (DIVIDER_CYCLES * ratio + 6) * period
+    body = f"""
+vdd vdd 0 {{vdd}}
+vclk clk_s 0 pulse(0 {{vdd}} {0.5 * period * 1e12:.2f}p 20p 20p {(0.5 * period - 20e-12) * 1e12:.2f}p {period * 1e12:.2f}p)
+rclk clk_s clk_in 100
+{inverter("c1", "clk_in", "clk_mid", 8, 10)}
+{inverter("c2", "clk_mid", "clk", 6, 8)}
+{instance("xpre", "prescaler", dict(clk="clk", mc="mc", out="pre_out", vdd="vdd", vss="0"), corner)}
+{instance("xa", "acounter", dict(clk="pre_out", load="load", tc="tc", vdd="vdd", vss="0", **ties), corner)}
+{instance("xb", "bcounter", dict(clk="pre_out", load="load", tcb="tcb", nz="nz", vdd="vdd", vss="0", **ties), corner)}
+{instance("xm", "mcretime", dict(clk="pre_out", load="load", nz="nz", tcb="tcb", mc="mc", vdd="vdd", vss="0"), corner)}
+{inverter("tcd", "tc", "tc_pfd", 2, 3)}
+{inverter("tcl", "tc", "tc_logic", 2, 3)}
+{wires(["clk"], "{1f*wire_ring}")}
+{wires(["pre_out", "load", "tcb", "nz", "mc", "tc"], "{1f*wire_div}")}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 1p {stop * 1e9:.4f}n 0 {min(period / 50, 3e-12) * 1e12:.3f}p uic
+wrdata divider.txt v(clk) v(pre_out) v(tc)
+.endc
+"""
+    spice.run("divider", body, "divider")
+    table = spice.table("divider.txt", ["v(clk)", "v(pre_out)", "v(tc)"])
+    times, half = table["scale"], corner.vdd / 2
+    clock = measure.crossings(times, table["v(clk)"], half)
+    output = measure.crossings(times, table["v(pre_out)"], half)
+    tc = measure.crossings(times, table["v(tc)"], half)
+    if len(tc) < DIVIDER_SKIP + 3:
+        raise BenchError(f"the divider gave {len(tc)} tc edges, too few to judge")
+    counts = [int(np.count_nonzero((clock > first) & (clock <= second))) for first, second in zip(tc[DIVIDER_SKIP:-1], tc[DIVIDER_SKIP + 1:])]
+    if any(count != ratio for count in counts):
+        raise BenchError(f"the divider counted {counts} input edges, not {ratio}")
+    judged = tc[DIVIDER_SKIP:]
+    counter = measure.stage_delays(output, judged)
+    prescaler = measure.stage_delays(clock, judged - counter)
+    if np.any(prescaler >= period):
+        raise BenchError("the prescaler's delay reads longer than its input period")
+    return float(np.mean(prescaler + counter)), float(np.ptp(prescaler + counter))
+
+
+# pump transients
+
+def share_run(spice, vpre, width, nominal):
+    """Charge into vcp, held at vpre, over the third of three up and down pulse pairs of the reset width, 4 ns apart."""
+    corner = spice.corner
+    period, first = 4e-9, 1e-9
+    pulses = [(0.0, corner.vdd)]
+    for index in range(3):
+        start = first + index * period
+        pulses += [(start, corner.vdd), (start + 20e-12, 0.0), (start + width, 0.0), (start + width + 20e-12, corner.vdd)]
+    stop = first + 3 * period
+    body = f"""
+vdd vdd 0 {{vdd}}
+{pwl("vup", "up_n", pulses)}
+{pwl("vdn", "dn_n", pulses)}
+{switch_driver("u", "up_n", "up", "up_b")}
+{switch_driver("d", "dn_n", "dn", "dn_b")}
+{instance("xbias", "bias", dict(en="vdd", ibias="ibias", vpre="vpre", vdd="vdd", vss="0"), corner)}
+{instance("xcp", "cp", dict(up="up", up_b="up_b", dn="dn", dn_b="dn_b", en="vdd", ibias="ibias", vcp="vcp", vdd="vdd", vss="0"), corner)}
+vhold vcp 0 {vpre:.5f}
+{wires(["ibias", "vpre", "vcp", "up", "up_b", "dn", "dn_b"])}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 1p {stop * 1e9:.4f}n 0 5p
+let current = i(vhold)
+wrdata share.txt current v(up) v(dn)
+.endc
+"""
+    spice.run("share", body, "pump")
+    table = spice.table("share.txt", ["current", "v(up)", "v(dn)"])
+    times, half = table["scale"], corner.vdd / 2
+    start = first + 2 * period - 0.5e-9
+    total = measure.charge(times, table["current"], start, start + period)
+    widths = [measure.pulse_width(times, table[name], half, after=start) for name in ("v(up)", "v(dn)")]
+    up, down = at_vpre(nominal)
+    leak = measure.at(nominal["grid"], nominal["off"], vpre)
+    return measure.share_charge(total, leak, period, up, widths[0], down, widths[1]), total, widths
+
+
+def enable_run(spice, vpre, nominal, stop=1e-6):
+    """Up and down current of two pumps, each with its own bias, after a common enable rises."""
+    corner = spice.corner
+    copies = []
+    for name, up, down in (("u", "vdd", "0"), ("d", "0", "vdd")):
+        copies.append(f"""{instance(f"xbias_{name}", "bias", dict(en="en", ibias=f"ibias_{name}", vpre=f"vpre_{name}", vdd="vdd", vss="0"), corner)}
+{instance(f"xcp_{name}", "cp", dict(up=up, up_b=down, dn=down, dn_b=up, en="en", ibias=f"ibias_{name}", vcp=f"vcp_{name}", vdd="vdd", vss="0"), corner)}
+vhold_{name} vcp_{name} 0 {vpre:.5f}
+{wires([f"ibias_{name}", f"vpre_{name}", f"vcp_{name}"])}""")
+    body = f"""
+vdd vdd 0 {{vdd}}
+ven en_s 0 pulse(0 {{vdd}} {ENABLE_AT * 1e12:.1f}p 25p 25p 1 2)
+{buffer("en", "en_s", "en")}
+{wires(["en"])}
+{chr(10).join(copies)}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 10p {stop * 1e9:.1f}n 0 0.5n
+let up = i(vhold_u)
+let down = -i(vhold_d)
+wrdata enable.txt up down v(en)
+.endc
+"""
+    spice.run("enable", body, "pump")
+    table = spice.table("enable.txt", ["up", "down", "v(en)"])
+    times = table["scale"]
+    enable = measure.crossings(times, table["v(en)"], corner.vdd / 2)[0]
+    up, down = at_vpre(nominal)
+    profiles = [measure.enable_profile(times, table["up"], up, enable), measure.enable_profile(times, table["down"], down, enable)]
+    end = max(profile[2] for profile in profiles)
+    grid = np.linspace(0, end, 65)
+    share = np.mean([np.interp(grid, profile[0], profile[1], right=1.0) for profile in profiles], axis=0)
+    return grid, share, profiles[0][2], profiles[1][2]
+
+
+# preset
+
+def preset_run(spice):
+    """Source resistance at vpre with the bias on, and the resistance seen from vcp with the preset asserted."""
+    corner = spice.corner
+    body = f"""
+vdd vdd 0 {{vdd}}
+{instance("xbias", "bias", dict(en="vdd", ibias="ibias", vpre="vpre", vdd="vdd", vss="0"), corner)}
+{instance("xlpf", "lpf", dict(vcp="vcp", vctrl="vctrl", preset="vdd", preset_b="0", vpre="vpre", vdd="vdd", vss="0"), corner)}
+rload ibias vdd 10k
+iat 0 vpre dc 0
+ivcp 0 vcp dc 0
+{wires(["ibias", "vpre", "vcp", "vctrl"])}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+dc iat -2u 2u 1u
+wrdata preset_vpre.txt v(vpre)
+dc ivcp -2u 2u 1u
+wrdata preset_vcp.txt v(vcp)
+.endc
+"""
+    spice.run("preset", body, "preset")
+    at_vpre_node = spice.table("preset_vpre.txt", ["v(vpre)"])
+    at_vcp = spice.table("preset_vcp.txt", ["v(vcp)"])
+    if len(at_vpre_node["scale"]) != 5 or len(at_vcp["scale"]) != 5:
+        raise BenchError("a preset sweep stopped short")
+    source, bend = measure.slope(at_vpre_node["scale"], at_vpre_node["v(vpre)"])
+    through, _ = measure.slope(at_vcp["scale"], at_vcp["v(vcp)"])
+    if bend > 0.02:
+        raise BenchError(f"vpre departs from a straight line by {100 * bend:.1f} % over +-2 uA")
+    return source, float(at_vpre_node["v(vpre)"][2]), through
