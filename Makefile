@@ -16,7 +16,7 @@ RTL_TEST := $(BUILD)/rtl/mash_tb
 RTL_TEST_SOURCES := tests/rtl/mash_tb.sv rtl/ilona_mash3.sv rtl/ilona_divword.sv
 RTL_TEST_MAIN := tests/rtl/mash_main.cpp
 
-.PHONY: all test-rtl test-python check plots clean
+.PHONY: all test-rtl test-python check plots model-case clean
 
 all: $(RTL_TEST) $(COSIM_LIBS)
 
@@ -53,6 +53,13 @@ check: all test-rtl test-python
 	$(SIGNOFF) run signoff/ilona.toml
 	@echo "open items in signoff/pending:"
 	@grep -v '^#' signoff/pending | sed '/^$$/d'
+
+# the model's parameter file at tt, which the logic bench reads
+# The bench fails when the model is not built, after it has written the file, so its exit code is
+# ignored here and the copy checks that the file is whole.
+model-case:
+	-$(SIGNOFF) sim signoff/ilona.toml model --corner tt --out $(BUILD)/model-case
+	$(PYTHON) benches/model.py --case $(BUILD)/model-case/spec/model/tt/model_params.json tests/cases/model_tt.json
 
 # datasheet plots from the last sign-off run
 plots:

@@ -231,6 +231,9 @@ SETTLE_CYCLES = 2
 COUNT_CYCLES = 5
 ENABLE_AT = 50e-12
 
+# steps of 4 ps and more stop the band runs at ff on a time step too small, as trap rings on the clock nets
+STEP_LIMIT = 3e-12
+
 
 def fo4_load():
     """Four copies of outbuf's last stage on clk_out."""
@@ -260,10 +263,34 @@ def pwl(name, node, points):
     return "\n".join(lines + [line + ")"])
 
 
-def band_run(spice, band, floor, vpre):
-    """The oscillator with the loop's loads at one band: started at vpre, then the control voltage stepped over the grid.
+def oscillator(corner, band, points, enable_at):
+    """Converter, ring and buffer at one band, with the FO4 load and the prescaler, the control voltage from points."""
+    segments = {f"seg{index}": "vdd" if index >= band else "0" for index in range(15)}
+    return f"""
+vdd vdd 0 {{vdd}}
+{pwl("vset", "vset", points)}
+rset vset vctrl 100
+cset vctrl 0 {{0.2p*cscale}}
+ven en_s 0 pulse(0 {{vdd}} {enable_at * 1e12:.1f}p 25p 25p 1 2)
+{buffer("en", "en_s", "en")}
+{instance("xv2i", "v2i", dict(vctrl="vctrl", en="en", vbn="vbn", vbp="vbp", vdd="vdd", vss="0"), corner)}
+{instance("xring", "ring", dict(vbn="vbn", vbp="vbp", en="en", out="ring_out", vdd="vdd", vss="0", **segments), corner)}
+{instance("xbuf", "outbuf", {"in": "ring_out", "clk_out": "clk_out", "clk_pre": "clk_pre", "vdd": "vdd", "vss": "0"}, corner)}
+{fo4_load()}
+{instance("xpre", "prescaler", dict(clk="clk_pre", mc="0", out="pre_out", vdd="vdd", vss="0"), corner)}
+{counter_load()}
+{wires(["vctrl", "en", "vbn", "vbp"])}
+{wires(["ring_out", "clk_out", "clk_pre"], "{1f*wire_ring}")}
+{wires(["pre_out"], "{1f*wire_div}")}
+"""
 
-    floor is a lower bound on the band's frequency; every step lasts a settling time and enough cycles at it."""
+
+def band_run(spice, band, floor, vpre):
+    """Frequency of one band over the grid: started at vpre, then the control voltage stepped from one point to the next.
+
+    floor is a lower bound on the band's frequency; every step lasts a settling time and enough cycles at it. The
+    run starts from zero rather than an operating point, which the prescaler's dynamic nodes can leave without a
+    solution at ss."""
     corner = spice.corner
     step_time = SETTLE + (SETTLE_CYCLES + COUNT_CYCLES) / floor
     first = ENABLE_AT + 0.5e-9 + 3 / floor
@@ -273,61 +300,72 @@ def band_run(spice, band, floor, vpre):
         points += [(start + 20e-12, level), (start + step_time, level)]
     stop = starts[-1] + step_time
     # 50 points a cycle at the top of the band, which runs up to about 1.3 times its floor
-    step = min(1 / (50 * 1.3 * floor), 5e-12)
-    segments = {f"seg{index}": "vdd" if index >= band else "0" for index in range(15)}
-    body = f"""
-vdd vdd 0 {{vdd}}
-{pwl("vset", "vset", points)}
-rset vset vctrl 1k
-ven en_s 0 pulse(0 {{vdd}} {ENABLE_AT * 1e12:.1f}p 25p 25p 1 2)
-{buffer("en", "en_s", "en")}
-{instance("xv2i", "v2i", dict(vctrl="vctrl", en="en", vbn="vbn", vbp="vbp", vdd="vdd", vss="0"), corner)}
-{instance("xring", "ring", dict(vbn="vbn", vbp="vbp", en="en", out="ring_out", vdd="vdd", vss="0", **segments), corner)}
-{instance("xbuf", "outbuf", {"in": "ring_out", "clk_out": "clk_out", "clk_pre": "clk_pre", "vdd": "vdd", "vss": "0"}, corner)}
-{fo4_load()}
-{instance("xpre", "prescaler", dict(clk="clk_pre", mc="0", out="pre_out", vdd="vdd", vss="0"), corner)}
-{counter_load()}
-{wires(["vctrl", "vbn", "vbp"])}
-{wires(["ring_out", "clk_out", "clk_pre"], "{1f*wire_ring}")}
-{wires(["pre_out"], "{1f*wire_div}")}
+    step = min(1 / (50 * 1.3 * floor), STEP_LIMIT)
+    body = f"""{oscillator(corner, band, points, ENABLE_AT)}
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran {step * 1e12:.3f}p {stop * 1e9:.4f}n 0 {step * 1e12:.3f}p
-wrdata band{band:02d}.txt v(clk_out) v(en) v(vctrl)
+tran {step * 1e12:.3f}p {stop * 1e9:.4f}n 0 {step * 1e12:.3f}p uic
+wrdata band{band:02d}.txt v(clk_out)
 .endc
 """
     spice.run(f"band{band:02d}", body, "oscillator")
-    table = spice.table(f"band{band:02d}.txt", ["v(clk_out)", "v(en)", "v(vctrl)"])
+    table = spice.table(f"band{band:02d}.txt", ["v(clk_out)"])
     times, clock = table["scale"], table["v(clk_out)"]
     if times[-1] < stop * 0.999:
         raise BenchError(f"the run of band {band} stopped at {times[-1]:g} s of {stop:g} s")
-    half = corner.vdd / 2
-    frequencies, drift = measure.step_frequencies(times, clock, half, starts, SETTLE + SETTLE_CYCLES / floor, COUNT_CYCLES - 1)
+    return measure.step_frequencies(times, clock, corner.vdd / 2, starts, SETTLE + SETTLE_CYCLES / floor, COUNT_CYCLES - 1)
+
+
+START_BAND = 8
+
+
+def start_run(spice, vpre):
+    """Start at the reset band and vpre from the disabled operating point: the time from the enable to the first
+    full-swing edge at clk_out, and the frequency over the last cycles of the run."""
+    corner = spice.corner
+    stop = ENABLE_AT + 2e-9
+    body = f"""{oscillator(corner, START_BAND, [(0.0, vpre), (stop, vpre)], ENABLE_AT)}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 2p {stop * 1e9:.4f}n 0 2p
+wrdata start.txt v(clk_out) v(en)
+.endc
+"""
+    spice.run("start", body, "oscillator")
+    table = spice.table("start.txt", ["v(clk_out)", "v(en)"])
+    times, half = table["scale"], corner.vdd / 2
     enable = measure.crossings(times, table["v(en)"], half)[0]
-    start = measure.start_time(times, clock, enable, 0.1 * corner.vdd, 0.9 * corner.vdd)
-    if enable + start > starts[0]:
-        raise BenchError(f"band {band} started {1e12 * start:.0f} ps after its enable, later than its first step")
-    return frequencies, drift, start
+    start = measure.start_time(times, table["v(clk_out)"], enable, 0.1 * corner.vdd, 0.9 * corner.vdd)
+    edges = measure.crossings(times, table["v(clk_out)"], half)
+    edges = edges[edges > enable + start + 2e-10]
+    if len(edges) < 4:
+        raise BenchError(f"band {START_BAND} made {len(edges)} edges in the 2 ns after its start, too few for its frequency")
+    return start, (len(edges) - 1) / (edges[-1] - edges[0])
 
 
-def band_table(spice, vpre, log=print):
-    rows, starts, floor = [], [], 1.4e9
+def band_table(spice, vpre, reset_band_hz, log=print):
+    """Frequency of every band over the grid, from band 0 upward, each band's run sized by the one below.
+
+    Band 0 at the bottom of the grid lies within a factor of 2.1 below the reset band at vpre, which the bank's
+    span of about 2.3 over 15 steps and the tuning below vpre allow at every corner."""
+    rows, floor = [], reset_band_hz / 2.1
     for band in range(16):
-        frequencies, drift, start = band_run(spice, band, floor, vpre)
+        frequencies, drift = band_run(spice, band, floor, vpre)
         if np.any(np.diff(frequencies) <= 0):
             raise BenchError(f"band {band} does not rise with vctrl")
         if drift > 0.5:
             raise BenchError(f"band {band} drifts by {drift:.2f} % within a step, so its steps have not settled")
-        log(f"band {band:2d}: {frequencies[0] / 1e9:.4f} to {frequencies[-1] / 1e9:.4f} GHz, drift {drift:.3f} %, start {1e12 * start:.0f} ps")
+        log(f"band {band:2d}: {frequencies[0] / 1e9:.4f} to {frequencies[-1] / 1e9:.4f} GHz, drift {drift:.3f} %")
         rows.append(frequencies)
-        starts.append(start)
         floor = 0.97 * frequencies[0]
     table = np.array(rows)
     if np.any(np.diff(table, axis=0) <= 0):
         raise BenchError("the bands do not rise with the band code at every control voltage")
-    return table, starts
+    return table
 
 
 # detector
@@ -411,17 +449,8 @@ wrdata divider.txt v(clk) v(pre_out) v(tc)
     clock = measure.crossings(times, table["v(clk)"], half)
     output = measure.crossings(times, table["v(pre_out)"], half)
     tc = measure.crossings(times, table["v(tc)"], half)
-    if len(tc) < DIVIDER_SKIP + 3:
-        raise BenchError(f"the divider gave {len(tc)} tc edges, too few to judge")
-    counts = [int(np.count_nonzero((clock > first) & (clock <= second))) for first, second in zip(tc[DIVIDER_SKIP:-1], tc[DIVIDER_SKIP + 1:])]
-    if any(count != ratio for count in counts):
-        raise BenchError(f"the divider counted {counts} input edges, not {ratio}")
-    judged = tc[DIVIDER_SKIP:]
-    counter = measure.stage_delays(output, judged)
-    prescaler = measure.stage_delays(clock, judged - counter)
-    if np.any(prescaler >= period):
-        raise BenchError("the prescaler's delay reads longer than its input period")
-    return float(np.mean(prescaler + counter)), float(np.ptp(prescaler + counter))
+    delays = measure.divider_delays(clock, output, tc, ratio, DIVIDER_SKIP)
+    return float(np.mean(delays)), float(np.ptp(delays))
 
 
 # pump transients
@@ -480,6 +509,10 @@ ven en_s 0 pulse(0 {{vdd}} {ENABLE_AT * 1e12:.1f}p 25p 25p 1 2)
 {buffer("en", "en_s", "en")}
 {wires(["en"])}
 {chr(10).join(copies)}
+
+* gear, because trap at steps of 0.5 ns stops on a time step too small at ff as the bias starts; the
+* start-up has no oscillation for gear to damp, and it agrees with trap at 0.1 ns steps within 0.5 ns
+.option method=gear
 .control
 set num_threads=1
 set wr_singlescale
@@ -504,8 +537,9 @@ wrdata enable.txt up down v(en)
 
 # preset
 
-def preset_run(spice):
-    """Source resistance at vpre with the bias on, and the resistance seen from vcp with the preset asserted."""
+def preset_run(spice, middle):
+    """Resistance from C1's top plate to the preset level with the preset asserted, switch and bias divider included,
+    with the bias divider's own source resistance at vpre and the resistance seen from vcp."""
     corner = spice.corner
     body = f"""
 vdd vdd 0 {{vdd}}
@@ -514,11 +548,14 @@ vdd vdd 0 {{vdd}}
 rload ibias vdd 10k
 iat 0 vpre dc 0
 ivcp 0 vcp dc 0
+ic1 0 xlpf.{middle} dc 0
 {wires(["ibias", "vpre", "vcp", "vctrl"])}
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+dc ic1 -2u 2u 1u
+wrdata preset_c1.txt v(xlpf.{middle})
 dc iat -2u 2u 1u
 wrdata preset_vpre.txt v(vpre)
 dc ivcp -2u 2u 1u
@@ -526,12 +563,14 @@ wrdata preset_vcp.txt v(vcp)
 .endc
 """
     spice.run("preset", body, "preset")
-    at_vpre_node = spice.table("preset_vpre.txt", ["v(vpre)"])
-    at_vcp = spice.table("preset_vcp.txt", ["v(vcp)"])
-    if len(at_vpre_node["scale"]) != 5 or len(at_vcp["scale"]) != 5:
-        raise BenchError("a preset sweep stopped short")
-    source, bend = measure.slope(at_vpre_node["scale"], at_vpre_node["v(vpre)"])
-    through, _ = measure.slope(at_vcp["scale"], at_vcp["v(vcp)"])
-    if bend > 0.02:
-        raise BenchError(f"vpre departs from a straight line by {100 * bend:.1f} % over +-2 uA")
-    return source, float(at_vpre_node["v(vpre)"][2]), through
+    found = []
+    for name, node in (("c1", f"v(xlpf.{middle})"), ("vpre", "v(vpre)"), ("vcp", "v(vcp)")):
+        table = spice.table(f"preset_{name}.txt", [node])
+        if len(table["scale"]) != 5:
+            raise BenchError(f"the preset sweep at {name} stopped short")
+        resistance, bend = measure.slope(table["scale"], table[node])
+        if bend > 0.02:
+            raise BenchError(f"the preset level at {name} departs from a straight line by {100 * bend:.1f} % over +-2 uA")
+        found.append(resistance)
+    level = float(spice.table("preset_c1.txt", [f"v(xlpf.{middle})"])[f"v(xlpf.{middle})"][2])
+    return found[0], level, found[1], found[2]

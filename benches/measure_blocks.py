@@ -166,6 +166,50 @@ def stage_delays(causes, effects):
     return effects - causes[index]
 
 
+def divider_delays(clock, output, tc, ratio, skip):
+    """Delay from the input edge that ends each divider cycle to its tc edge, through the prescaler output edge.
+
+    The first skip tc edges are not judged, and every judged cycle must count ratio input edges."""
+    clock, output, tc = (np.asarray(edges, float) for edges in (clock, output, tc))
+    judged = tc[skip:]
+    if len(judged) < 2:
+        raise MeasureError(f"{len(tc)} tc edges are too few to judge a cycle")
+    counts = [int(np.count_nonzero((clock > first) & (clock <= second))) for first, second in zip(judged[:-1], judged[1:])]
+    if any(count != ratio for count in counts):
+        raise MeasureError(f"the divider counted {counts} input edges, not {ratio}")
+    counter = stage_delays(output, judged)
+    prescaler = stage_delays(clock, judged - counter)
+    period = float(np.median(np.diff(clock)))
+    if np.any(prescaler >= period):
+        raise MeasureError("the prescaler's delay reads longer than its input period")
+    return prescaler + counter
+
+
+def band_search(table, grid, vpre, target):
+    """The band that the controller's search picks at vpre: four decisions, then the nearer of it and the next band up."""
+    table = np.asarray(table, float)
+    if table.shape != (16, len(grid)):
+        raise MeasureError("the band table needs 16 rows over its grid")
+    frequency = [at(grid, row, vpre) for row in table]
+    band = 0
+    for bit in (8, 4, 2, 1):
+        if frequency[band + bit] <= target:
+            band += bit
+    if band < 15 and abs(frequency[band + 1] - target) < abs(frequency[band] - target):
+        band += 1
+    return band
+
+
+def control_for(grid, row, target):
+    """The control voltage at which a band that rises with it reaches the target, by linear interpolation."""
+    grid, (row,) = _grid(grid, row)
+    if np.any(np.diff(row) <= 0):
+        raise MeasureError("the band does not rise with the control voltage")
+    if not row[0] <= target <= row[-1]:
+        raise MeasureError(f"the band does not reach {target / 1e9:.4f} GHz inside its grid")
+    return float(np.interp(target, row, grid))
+
+
 def charge(times, current, start, stop):
     """Integral of a current over a window, trapezoidal on the recorded points."""
     times, current = _waveform(times, current)
@@ -311,7 +355,8 @@ FILTER = {"r1": ("vcp", None), "c1": (None, "vss"), "c2": ("vcp", "vss"), "r3": 
 
 
 def filter_values(text, scales):
-    """R1, C1, C2, R3 and C3 of the lpf cell at the corner's scale factors, checked against the third-order topology."""
+    """R1, C1, C2, R3 and C3 of the lpf cell at the corner's scale factors, checked against the third-order topology,
+    and the name of the node between R1 and C1."""
     ports, body = subcircuit(text, "lpf")
     names = {key.lower(): float(number) for key, number in scales.items()}
     elements = {}
@@ -340,7 +385,7 @@ def filter_values(text, scales):
     found = {name: value(word, names) for name, (_, word) in elements.items()}
     if any(number <= 0 for number in found.values()):
         raise MeasureError("a filter element is not positive")
-    return found
+    return found, middle
 
 
 FINFETS = {"nmos_lvt", "pmos_lvt", "nmos_rvt", "pmos_rvt", "nmos_slvt", "pmos_slvt", "nmos_sram", "pmos_sram"}

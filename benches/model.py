@@ -23,8 +23,90 @@ TASKS = {
     "spread": ["spread_error_pct"],
 }
 MODEL_SEED = 1
+INTEGER_RATIO = 25
 MODEL_TIMEOUT = 900
 NOISE_KEYS = ("offset_hz", "ring_dbc_hz", "converter_dbc_hz", "pump_a2_hz", "reference_dbc_hz")
+
+
+SCALARS = ["vdd", "temp", "reference_hz", "detector.reset_s", "pump.leak_a", "pump.share_c", "filter.r1_ohm",
+           "filter.c1_f", "filter.c2_f", "filter.r3_ohm", "filter.c3_f", "filter.vpre_v", "filter.preset_ohm",
+           "oscillator.start_s", "divider.delay_s"]
+TABLES = {"pump.vctrl_v": ["pump.up_a", "pump.down_a"] + [f"pump.{name}.{key}" for name in ("worst_seed", "low_seed", "high_seed")
+                                                         for key in ("up_a", "down_a")],
+          "pump.enable_t_s": ["pump.enable_share"],
+          "noise.offset_hz": [f"noise.{key}" for key in NOISE_KEYS[1:]]}
+
+
+def lookup(params, path):
+    here = params
+    for key in path.split("."):
+        if not isinstance(here, dict) or key not in here:
+            raise KeyError(path)
+        here = here[key]
+    return here
+
+
+def check(params):
+    """Problems of a parameter file against the model's contract; an empty list for a whole file."""
+    problems = []
+
+    def numbers(path):
+        try:
+            values = np.asarray(lookup(params, path), float)
+        except KeyError:
+            problems.append(f"{path} is missing")
+            return None
+        except (TypeError, ValueError):
+            problems.append(f"{path} is not numbers")
+            return None
+        if not np.all(np.isfinite(values)):
+            problems.append(f"{path} holds a value that is not finite")
+            return None
+        return values
+
+    for path in ("generator", "corner"):
+        try:
+            if not isinstance(lookup(params, path), str):
+                problems.append(f"{path} is not text")
+        except KeyError:
+            problems.append(f"{path} is missing")
+    for path in SCALARS:
+        value = numbers(path)
+        if value is not None and value.ndim != 0:
+            problems.append(f"{path} is not one number")
+    for seed in ("worst_seed", "low_seed", "high_seed"):
+        numbers(f"pump.{seed}.seed")
+    grids = dict(TABLES, **{"oscillator.vctrl_v": []})
+    for grid_path, tables in grids.items():
+        grid = numbers(grid_path)
+        if grid is None:
+            continue
+        if grid.ndim != 1 or len(grid) < 2 or np.any(np.diff(grid) <= 0):
+            problems.append(f"{grid_path} does not rise strictly")
+            continue
+        for path in tables:
+            table = numbers(path)
+            if table is not None and table.shape != grid.shape:
+                problems.append(f"{path} does not match {grid_path}")
+        if grid_path == "oscillator.vctrl_v":
+            bands = numbers("oscillator.bands_hz")
+            if bands is not None and bands.shape != (16, len(grid)):
+                problems.append("oscillator.bands_hz is not 16 rows over its grid")
+    return problems
+
+
+def copy_case(source, target):
+    """Copy a whole tt parameter file of a model bench run to the test cases."""
+    try:
+        params = json.loads(pathlib.Path(source).read_text())
+    except (OSError, ValueError) as error:
+        raise blocks.BenchError(f"can't read {source}: {error}") from None
+    problems = check(params)
+    if problems:
+        raise blocks.BenchError(f"{source} is not a whole parameter file: {'; '.join(problems)}")
+    if params["corner"] != "tt":
+        raise blocks.BenchError(f"{source} is for corner {params['corner']}, not tt")
+    pathlib.Path(target).write_text(json.dumps(params, indent=1) + "\n")
 
 
 def generator(corner):
@@ -50,9 +132,10 @@ def block_parameters(corner, spice, log):
     share, total, widths = blocks.share_run(spice, vpre, reset, nominal)
     enable_grid, enable_share, up_settle, down_settle = blocks.enable_run(spice, vpre, nominal)
     delay, delay_spread = blocks.divider_run(spice)
-    preset, preset_level, preset_through = blocks.preset_run(spice)
-    passives = measure.filter_values(corner.netlist.read_text(), corner.params)
-    bands, starts = blocks.band_table(spice, vpre, log)
+    passives, middle = measure.filter_values(corner.netlist.read_text(), corner.params)
+    preset, preset_level, preset_source, preset_through = blocks.preset_run(spice, middle)
+    start, reset_band_hz = blocks.start_run(spice, vpre)
+    bands = blocks.band_table(spice, vpre, reset_band_hz, log)
     leak = measure.at(nominal["grid"], nominal["off"], vpre)
 
     up, down = blocks.at_vpre(nominal)
@@ -71,9 +154,9 @@ def block_parameters(corner, spice, log):
         "pump_enable_down_ns": 1e9 * down_settle,
         "reset_ps": 1e12 * reset,
         "divider_delay_ps": 1e12 * delay,
-        "oscillator_start_ps": 1e12 * starts[8],
-        "oscillator_start_worst_ps": 1e12 * max(starts),
+        "oscillator_start_ps": 1e12 * start,
         "preset_ohm": preset,
+        "preset_source_ohm": preset_source,
         "preset_from_vcp_ohm": preset_through,
         "vpre_v": preset_level,
         "band0_low_ghz": bands[0, 0] / 1e9,
@@ -114,24 +197,31 @@ def block_parameters(corner, spice, log):
         "oscillator": {
             "vctrl_v": [float(value) for value in blocks.OSCILLATOR_GRID],
             "bands_hz": [[float(value) for value in row] for row in bands],
-            "start_s": starts[8],
+            "start_s": start,
         },
         "divider": {"delay_s": delay},
     }
     return params, figures
 
 
-def noise_section(corner, spice):
-    """The noise tables from benches/noise.py, checked for their keys and a common offset grid."""
+def noise_section(corner, bands, vpre):
+    """The noise tables from benches/noise.py at the integer-mode operating point (N = 25), checked for their keys
+    and a common offset grid, with the scalars behind them and the CPU seconds of the noise runs."""
     try:
         import noise
     except ModuleNotFoundError as error:
         if error.name != "noise":
             raise
         raise blocks.BenchError("benches/noise.py is not there, so the noise section of the parameter file can't be measured") from None
-    if not hasattr(noise, "section"):
-        raise blocks.BenchError("benches/noise.py has no function section(corner, spice)")
-    found = noise.section(corner, spice)
+    if not hasattr(noise, "noise_tables"):
+        raise blocks.BenchError("benches/noise.py has no function noise_tables")
+    target = INTEGER_RATIO * REFERENCE
+    band = measure.band_search(bands, blocks.OSCILLATOR_GRID, vpre, target)
+    vctrl = measure.control_for(blocks.OSCILLATOR_GRID, bands[band], target)
+    params = dict(corner.params, vdd=corner.vdd)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    found = noise.noise_tables(corner.run / "noise", corner.header, corner.netlist, params, band, vctrl)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
     missing = [key for key in NOISE_KEYS if key not in found]
     if missing:
         raise blocks.BenchError(f"the noise section lacks {', '.join(missing)}")
@@ -142,7 +232,9 @@ def noise_section(corner, spice):
         values = np.asarray(found[key], float)
         if values.shape != offsets.shape or not np.all(np.isfinite(values)):
             raise blocks.BenchError(f"noise.{key} does not match its offset grid")
-    return {key: [float(value) for value in found[key]] for key in NOISE_KEYS}
+    figures = dict(found.get("figures", {}), band=band, vctrl_v=vctrl)
+    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    return {key: [float(value) for value in found[key]] for key in NOISE_KEYS}, figures, cpu
 
 
 def run_model(root, corner, path):
@@ -179,14 +271,20 @@ def main():
 
     path = corner.run / "model_params.json"
     try:
-        params["noise"] = noise_section(corner, spice)
+        params["noise"], noise_figures, noise_cpu = noise_section(corner, np.array(params["oscillator"]["bands_hz"]),
+                                                                  params["filter"]["vpre_v"])
     except blocks.BenchError:
         params["generator"] += ", without its noise section"
         path.write_text(json.dumps(params, indent=1) + "\n")
         raise
+    problems = check(params)
+    if problems:
+        raise blocks.BenchError(f"the parameter file is not whole: {'; '.join(problems)}")
     path.write_text(json.dumps(params, indent=1) + "\n")
-    if "noise" in spice.cpu:
-        print(f"cpu_noise_s = {spice.cpu['noise']:.1f}")
+    for name, value in noise_figures.items():
+        if name != "cpu_s":
+            print(f"noise_{name} = {float(value):.6g}")
+    print(f"cpu_noise_s = {noise_cpu:.1f}")
 
     results, speeds, model_cpu = run_model(corner.root, corner, path)
     for name, value in results.items():
@@ -194,12 +292,17 @@ def main():
     for task, speed in speeds.items():
         print(f"model_{task}_cycles_per_cpu_s = {speed:.6g}")
     print(f"cpu_model_s = {model_cpu:.1f}")
-    print(f"cpu_total_s = {sum(spice.cpu.values()) + model_cpu:.1f}")
+    print(f"cpu_total_s = {sum(spice.cpu.values()) + noise_cpu + model_cpu:.1f}")
 
 
 if __name__ == "__main__":
     try:
-        main()
+        if sys.argv[1:2] == ["--case"]:
+            if len(sys.argv) != 4:
+                raise blocks.BenchError("usage: model.py --case SOURCE TARGET")
+            copy_case(sys.argv[2], sys.argv[3])
+        else:
+            main()
     except (blocks.BenchError, measure.MeasureError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)

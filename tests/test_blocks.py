@@ -135,6 +135,63 @@ class Delay(unittest.TestCase):
             m.stage_delays([2e-9, 1e-9], [3e-9])
 
 
+class DividerDelay(unittest.TestCase):
+    period = 160e-12
+
+    def edges(self, ratio, cycles, prescaler_delay, counter_delay):
+        clock = (np.arange(ratio * cycles + 8) + 1) * self.period
+        ends = clock[ratio - 1::ratio][:cycles]
+        output = np.sort(np.r_[ends + prescaler_delay, ends + prescaler_delay - 2 * self.period])
+        return clock, output, ends + prescaler_delay + counter_delay
+
+    def test_known_delay(self):
+        clock, output, tc = self.edges(17, 5, 30e-12, 36e-12)
+        delays = m.divider_delays(clock, output, tc, 17, 1)
+        self.assertTrue(np.allclose(delays, 66e-12))
+
+    def test_counter_delay_over_an_input_period(self):
+        clock, output, tc = self.edges(17, 5, 30e-12, 200e-12)
+        self.assertTrue(np.allclose(m.divider_delays(clock, output, tc, 17, 1), 230e-12))
+
+    def test_wrong_count_or_too_few_edges(self):
+        clock, output, tc = self.edges(17, 5, 30e-12, 36e-12)
+        with self.assertRaises(m.MeasureError):
+            m.divider_delays(clock, output, tc, 16, 1)
+        with self.assertRaises(m.MeasureError):
+            m.divider_delays(clock, output, tc[:2], 17, 1)
+
+
+BAND_GRID = np.array([0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5])
+
+
+def band_rows():
+    return np.array([3.2e9 * 1.057 ** band * (1 + 0.6 * (BAND_GRID - 0.2)) for band in range(16)])
+
+
+class Bands(unittest.TestCase):
+    def test_search_keeps_the_nearer_band(self):
+        rows = band_rows()
+        at_vpre = rows[:, 3]
+        band = m.band_search(rows, BAND_GRID, 0.35, 6.25e9)
+        nearest = int(np.argmin(np.abs(at_vpre - 6.25e9)))
+        self.assertEqual(band, nearest)
+        self.assertEqual(m.band_search(rows, BAND_GRID, 0.35, at_vpre[5] * 1.001), 5)
+        self.assertEqual(m.band_search(rows, BAND_GRID, 0.35, at_vpre[5] * 1.05), 6)
+        self.assertEqual(m.band_search(rows, BAND_GRID, 0.35, 1e9), 0)
+        self.assertEqual(m.band_search(rows, BAND_GRID, 0.35, 20e9), 15)
+
+    def test_control_voltage(self):
+        row = band_rows()[8]
+        vctrl = m.control_for(BAND_GRID, row, float(np.interp(0.33, BAND_GRID, row)))
+        self.assertAlmostEqual(vctrl, 0.33)
+        with self.assertRaises(m.MeasureError):
+            m.control_for(BAND_GRID, row, row[-1] * 1.1)
+        with self.assertRaises(m.MeasureError):
+            m.control_for(BAND_GRID, row[::-1], row[3])
+        with self.assertRaises(m.MeasureError):
+            m.band_search(band_rows()[:15], BAND_GRID, 0.35, 6e9)
+
+
 class Charge(unittest.TestCase):
     def test_rectangle(self):
         times = np.linspace(0, 4e-9, 4001)
@@ -244,7 +301,8 @@ Nc1n vpre preset c1_top vss nmos_lvt l=21n nfin=16
 
 class Filter(unittest.TestCase):
     def test_values_at_corner(self):
-        found = m.filter_values(LPF, {"rscale": 1.2, "cscale": 0.8})
+        found, middle = m.filter_values(LPF, {"rscale": 1.2, "cscale": 0.8})
+        self.assertEqual(middle, "c1_top")
         self.assertAlmostEqual(found["r1"], 6600)
         self.assertAlmostEqual(found["c1"], 24e-12)
         self.assertAlmostEqual(found["c2"], 0.8e-12)
