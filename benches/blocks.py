@@ -495,11 +495,12 @@ wrdata share.txt current v(up) v(dn)
 
 
 def enable_run(spice, vpre, nominal, stop=1e-6):
-    """Up and down current of two pumps, each with its own bias, after a common enable rises."""
+    """Up and down current after the pump's enable rises, with its bias already running, and the same at a cold
+    start, where bias and pump are enabled together. Each pump has its own bias and vcp held at vpre."""
     corner = spice.corner
     copies = []
-    for name, up, down in (("u", "vdd", "0"), ("d", "0", "vdd")):
-        copies.append(f"""{instance(f"xbias_{name}", "bias", dict(en="en", ibias=f"ibias_{name}", vpre=f"vpre_{name}", vdd="vdd", vss="0"), corner)}
+    for name, bias_enable, up, down in (("u", "vdd", "vdd", "0"), ("d", "vdd", "0", "vdd"), ("cu", "en", "vdd", "0"), ("cd", "en", "0", "vdd")):
+        copies.append(f"""{instance(f"xbias_{name}", "bias", dict(en=bias_enable, ibias=f"ibias_{name}", vpre=f"vpre_{name}", vdd="vdd", vss="0"), corner)}
 {instance(f"xcp_{name}", "cp", dict(up=up, up_b=down, dn=down, dn_b=up, en="en", ibias=f"ibias_{name}", vcp=f"vcp_{name}", vdd="vdd", vss="0"), corner)}
 vhold_{name} vcp_{name} 0 {vpre:.5f}
 {wires([f"ibias_{name}", f"vpre_{name}", f"vcp_{name}"])}""")
@@ -520,19 +521,21 @@ set wr_vecnames
 tran 10p {stop * 1e9:.1f}n 0 0.5n
 let up = i(vhold_u)
 let down = -i(vhold_d)
-wrdata enable.txt up down v(en)
+let cold_up = i(vhold_cu)
+let cold_down = -i(vhold_cd)
+wrdata enable.txt up down cold_up cold_down v(en)
 .endc
 """
     spice.run("enable", body, "pump")
-    table = spice.table("enable.txt", ["up", "down", "v(en)"])
+    table = spice.table("enable.txt", ["up", "down", "cold_up", "cold_down", "v(en)"])
     times = table["scale"]
     enable = measure.crossings(times, table["v(en)"], corner.vdd / 2)[0]
-    up, down = at_vpre(nominal)
-    profiles = [measure.enable_profile(times, table["up"], up, enable), measure.enable_profile(times, table["down"], down, enable)]
-    end = max(profile[2] for profile in profiles)
+    settled = dict(zip(("up", "down", "cold_up", "cold_down"), at_vpre(nominal) * 2))
+    profiles = {name: measure.enable_profile(times, table[name], current, enable) for name, current in settled.items()}
+    end = max(profiles["up"][2], profiles["down"][2])
     grid = np.linspace(0, end, 65)
-    share = np.mean([np.interp(grid, profile[0], profile[1], right=1.0) for profile in profiles], axis=0)
-    return grid, share, profiles[0][2], profiles[1][2]
+    share = np.mean([np.interp(grid, profiles[name][0], profiles[name][1], right=1.0) for name in ("up", "down")], axis=0)
+    return grid, share, {name: profile[2] for name, profile in profiles.items()}
 
 
 # preset

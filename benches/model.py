@@ -130,7 +130,7 @@ def block_parameters(corner, spice, log):
 
     reset = blocks.detector_run(spice, vpre)
     share, total, widths = blocks.share_run(spice, vpre, reset, nominal)
-    enable_grid, enable_share, up_settle, down_settle = blocks.enable_run(spice, vpre, nominal)
+    enable_grid, enable_share, settles = blocks.enable_run(spice, vpre, nominal)
     delay, delay_spread = blocks.divider_run(spice)
     passives, middle = measure.filter_values(corner.netlist.read_text(), corner.params)
     preset, preset_level, preset_source, preset_through = blocks.preset_run(spice, middle)
@@ -150,8 +150,10 @@ def block_parameters(corner, spice, log):
         "pump_leak_na": 1e9 * leak,
         "pump_share_fc": 1e15 * share,
         "pump_pair_charge_fc": 1e15 * total,
-        "pump_enable_up_ns": 1e9 * up_settle,
-        "pump_enable_down_ns": 1e9 * down_settle,
+        "pump_enable_up_ns": 1e9 * settles["up"],
+        "pump_enable_down_ns": 1e9 * settles["down"],
+        "pump_cold_start_up_ns": 1e9 * settles["cold_up"],
+        "pump_cold_start_down_ns": 1e9 * settles["cold_down"],
         "reset_ps": 1e12 * reset,
         "divider_delay_ps": 1e12 * delay,
         "oscillator_start_ps": 1e12 * start,
