@@ -222,7 +222,10 @@ def noise_section(corner, bands, vpre):
     vctrl = measure.control_for(blocks.OSCILLATOR_GRID, bands[band], target)
     params = dict(corner.params, vdd=corner.vdd)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    found = noise.noise_tables(corner.run / "noise", corner.header, corner.netlist, params, band, vctrl)
+    try:
+        found = noise.noise_tables(corner.run / "noise", corner.header, corner.netlist, params, band, vctrl)
+    except getattr(noise, "NoiseError", RuntimeError) as error:
+        raise blocks.BenchError(f"the noise runs failed: {error}") from None
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     missing = [key for key in NOISE_KEYS if key not in found]
     if missing:

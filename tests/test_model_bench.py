@@ -75,6 +75,67 @@ class Check(unittest.TestCase):
                 model.copy_case(pathlib.Path(folder, "missing.json"), target)
 
 
+FIGURES = """# notes are not figures
+phase_margin_deg = 57.5
+crossover_mhz = 5.1
+lock_time_us = 4.6
+frac_spur_dbc = -38
+jitter_int_ps = 2.5
+jitter_frac_ps = 3.1
+spread_error_pct = 1.8
+model_cycles_per_cpu_s = 4e5
+"""
+
+
+class ModelRun(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.root = pathlib.Path(self.folder.name)
+        (self.root / "build" / "model").mkdir(parents=True)
+        self.corner = type("Corner", (), {"run": self.root})()
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def program(self, text):
+        path = self.root / model.MODEL
+        path.write_text("#!/bin/sh\n" + text)
+        path.chmod(0o755)
+
+    def test_figures_of_every_task(self):
+        self.program(f"cat <<'END'\n{FIGURES}END\n")
+        results, speeds, _ = model.run_model(self.root, self.corner, self.root / "params.json")
+        self.assertEqual(results["phase_margin_deg"], 57.5)
+        self.assertEqual(results["frac_spur_dbc"], -38)
+        self.assertEqual(set(speeds), set(model.TASKS))
+
+    def test_missing_program_fails(self):
+        with self.assertRaises(blocks.BenchError):
+            model.run_model(self.root, self.corner, self.root / "params.json")
+
+    def test_failed_task_or_missing_figure_fails(self):
+        self.program("echo 'refused' >&2\nexit 1\n")
+        with self.assertRaises(blocks.BenchError):
+            model.run_model(self.root, self.corner, self.root / "params.json")
+        self.program(f"cat <<'END'\n{FIGURES.replace('lock_time_us = 4.6', '')}END\n")
+        with self.assertRaises(model.measure.MeasureError):
+            model.run_model(self.root, self.corner, self.root / "params.json")
+
+
+class Noise(unittest.TestCase):
+    def test_missing_module_fails(self):
+        saved = sys.modules.get("noise")
+        sys.modules["noise"] = None
+        try:
+            with self.assertRaises(blocks.BenchError):
+                model.noise_section(None, None, 0.35)
+        finally:
+            if saved is None:
+                del sys.modules["noise"]
+            else:
+                sys.modules["noise"] = saved
+
+
 class Currents(unittest.TestCase):
     def test_negative_rail_values_become_zero(self):
         self.assertEqual(model.positive([-3e-8, 4e-5, 0.0]), [0.0, 4e-5, 0.0])
