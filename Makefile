@@ -48,7 +48,7 @@ LIBERTY_ARGS := $(LIBERTY:%=-liberty %)
 DONT_USE_ARGS := -dont_use *x1p*_ASAP7* -dont_use *xp*_ASAP7* -dont_use SDF* -dont_use ICG*
 SYNTH := $(BUILD)/synth
 
-.PHONY: all lint synth model test-rtl reset-test test-model test-python logic-build logic-bench test-logic check plots clean
+.PHONY: all lint synth model test-rtl reset-test test-model test-python logic-build logic-bench test-logic check plots model-case clean
 
 all: $(RTL_TESTS) $(COSIM_LIBS) synth $(MODEL) logic-build
 
@@ -142,6 +142,7 @@ $(MODEL_ANALOG): $(MODEL_ANALOG_SOURCES:model/%.cpp=$(BUILD)/model/%.o)
 
 $(MODEL_LOGIC)/libVilona_ctrl.a: $(RTL_SOURCES)
 	rm -rf $(MODEL_LOGIC)
+	@mkdir -p $(MODEL_LOGIC)
 	$(VERILATOR) --cc --build -j $(JOBS) -O3 --x-initial-edge --top-module ilona_ctrl -Mdir $(MODEL_LOGIC) $(RTL_SOURCES)
 
 $(BUILD)/model/controller.o: model/controller.cpp $(MODEL_HEADERS) $(MODEL_LOGIC)/libVilona_ctrl.a
@@ -152,6 +153,7 @@ $(MODEL): $(MODEL_SOURCES:model/%.cpp=$(BUILD)/model/%.o) $(MODEL_ANALOG) $(MODE
 	$(CXX) -o $@ $(filter %.o,$^) $(MODEL_ANALOG) $(MODEL_LOGIC)/libVilona_ctrl.a $(MODEL_LOGIC)/libverilated.a $(MODEL_LIBS)
 
 $(MODEL_TEST): tests/model/test_model.cpp $(MODEL_ANALOG) $(MODEL_HEADERS)
+	@mkdir -p $(dir $@)
 	$(CXX) $(MODEL_FLAGS) -o $@ $< $(MODEL_ANALOG) $(MODEL_LIBS)
 
 test-model: $(MODEL_TEST)
@@ -207,6 +209,13 @@ check: all lint test-rtl reset-test test-model test-python test-logic
 	$(SIGNOFF) run signoff/ilona.toml
 	@echo "open items in signoff/pending:"
 	@grep -v '^#' signoff/pending | sed '/^$$/d'
+
+# the model's parameter file at tt, which the logic bench reads
+# The bench fails when the model is not built, after it has written the file, so its exit code is
+# ignored here and the copy checks that the file is whole.
+model-case:
+	-$(SIGNOFF) sim signoff/ilona.toml model --corner tt --out $(BUILD)/model-case
+	$(PYTHON) benches/model.py --case $(BUILD)/model-case/spec/model/tt/model_params.json tests/cases/model_tt.json
 
 # datasheet plots from the last sign-off run
 plots:

@@ -138,7 +138,9 @@ std::string ratio_text(const Word& word) {
 int margin(const Parameters& p) {
     Speed speed;
     std::vector<int> bands = bands_in_use(p);
-    Margin least = least_margin(p, {&p.pump.nominal, &p.pump.low, &p.pump.high});
+    Margin least = least_margin(p, {&p.pump.nominal});
+    Margin low_seed = least_margin(p, {&p.pump.low});
+    Margin high_seed = least_margin(p, {&p.pump.high});
 
     int middle = nearest_band(p, std::sqrt(output_low_hz * output_high_hz));
     LinearLoop centre = linear_loop(p, p.pump.nominal, middle, p.filter.vpre_v);
@@ -155,6 +157,8 @@ int margin(const Parameters& p) {
     note("crossover and bandwidth in band " + std::to_string(middle) + " at vpre with the nominal pump");
     figure("phase_margin_deg", least.degrees);
     figure("phase_margin_mid_deg", centre.phase_margin_deg());
+    figure("phase_margin_low_seed_deg", low_seed.degrees);
+    figure("phase_margin_high_seed_deg", high_seed.degrees);
     figure("crossover_mhz", centre.crossover_hz() / 1e6);
     figure("bandwidth_mhz", centre.bandwidth_hz() / 1e6);
     figure("crossover_low_mhz", low / 1e6);

@@ -86,7 +86,7 @@ and CTRL written last with enable and commit. The filter starts discharged and t
 
 | Task | Figures |
 |---|---|
-| `margin` | `phase_margin_deg`, the least over the whole control window in every band in use and for the nominal, low and high pump seeds, with `crossover_mhz`, `bandwidth_mhz` (closed loop, −3 dB) and `phase_margin_mid_deg` at mid-window in the band nearest 5.64 GHz, and `crossover_low_mhz`, `crossover_high_mhz` over the bands in use at mid-window |
+| `margin` | `phase_margin_deg`, the least over the whole control window in every band in use with the nominal pump, the same for the lowest-current and highest-current mismatch seeds as `phase_margin_low_seed_deg` and `phase_margin_high_seed_deg`, with `crossover_mhz`, `bandwidth_mhz` (closed loop, −3 dB) and `phase_margin_mid_deg` at mid-window in the band nearest 5.64 GHz, and `crossover_low_mhz`, `crossover_high_mhz` over the bands in use at mid-window |
 | `lock` | `lock_time_us`, the worst cold start with band search of 4.975 GHz, 6.4 GHz, a word in the top third of a band step and a word midway between two bands, and each case's `lock_CASE_us`, `band_CASE` and settled `vctrl_CASE_v` |
 | `spur` | `frac_spur_dbc`, the worst fractional spur over a fixed list of at least 64 words, with the worst pump seed at both signs, with `frac_spur_offset_mhz` and `frac_spur_words` |
 | `jitter` | `jitter_int_ps` and `jitter_frac_ps`, 10 kHz to 100 MHz, each source's share printed by itself as `jitter_MODE_SOURCE_ps` and `jitter_MODE_SOURCE_share_pct` |
