@@ -27,6 +27,16 @@ INTEGER_RATIO = 25
 MODEL_TIMEOUT = 900
 NOISE_KEYS = ("offset_hz", "ring_dbc_hz", "converter_dbc_hz", "pump_a2_hz", "reference_dbc_hz")
 
+# physical bounds of the noise tables at 1 MHz; a free-running ring here lies near -90 dBc/Hz, its reference path
+# near -145 dBc/Hz and its pump near 2e-23 A^2/Hz
+FREE_RUNNING_MAX_DBC_HZ = -40.0
+REFERENCE_MAX_DBC_HZ = -100.0
+PUMP_MAX_A2_HZ = 1e-20
+# a free-running oscillator's phase noise falls by 20 dB a decade or more wherever its frequency noise is flat or falling
+FREE_RUNNING_FALL_DB_PER_DECADE = 15.0
+# the pump and reference floors wander by a fraction of a dB from point to point
+FLOOR_RISE_DB = 1.0
+
 
 SCALARS = ["vdd", "temp", "reference_hz", "detector.reset_s", "pump.leak_a", "pump.share_c", "filter.r1_ohm",
            "filter.c1_f", "filter.c2_f", "filter.r3_ohm", "filter.c3_f", "filter.vpre_v", "filter.preset_ohm",
@@ -92,6 +102,43 @@ def check(params):
             bands = numbers("oscillator.bands_hz")
             if bands is not None and bands.shape != (16, len(grid)):
                 problems.append("oscillator.bands_hz is not 16 rows over its grid")
+    if not any(problem.startswith("noise.") for problem in problems):
+        problems += noise_bounds(params["noise"])
+    return problems
+
+
+def noise_bounds(noise):
+    """Problems of the noise tables against physical bounds; an empty list when every table is plausible.
+
+    noise holds the tables of NOISE_KEYS over one rising offset grid that reaches 1 MHz."""
+    problems = []
+    offsets = np.asarray(noise["offset_hz"], float)
+    if offsets[0] > 1e6 or offsets[-1] < 1e6:
+        return [f"the noise offsets run from {offsets[0]:.3g} to {offsets[-1]:.3g} Hz, not across 1 MHz"]
+    decades = np.diff(np.log10(offsets))
+    tables = {key: np.asarray(noise[key], float) for key in NOISE_KEYS[1:]}
+    if np.any(tables["pump_a2_hz"] <= 0):
+        return problems + ["noise.pump_a2_hz holds a density that is not positive"]
+    tables["pump_a2_hz"] = 10 * np.log10(tables["pump_a2_hz"])
+    for key, values in tables.items():
+        at = float(np.interp(6.0, np.log10(offsets), values))
+        if key in ("ring_dbc_hz", "converter_dbc_hz"):
+            if at > FREE_RUNNING_MAX_DBC_HZ:
+                problems.append(f"noise.{key} reads {at:.1f} dBc/Hz at 1 MHz, above {FREE_RUNNING_MAX_DBC_HZ:g} dBc/Hz")
+            slopes = np.diff(values) / decades
+            if np.any(slopes > -FREE_RUNNING_FALL_DB_PER_DECADE):
+                worst = int(np.argmax(slopes))
+                problems.append(f"noise.{key} falls by {-slopes[worst]:.1f} dB a decade after {offsets[worst]:.3g} Hz, "
+                                f"less than {FREE_RUNNING_FALL_DB_PER_DECADE:g}")
+            continue
+        limit = REFERENCE_MAX_DBC_HZ if key == "reference_dbc_hz" else 10 * np.log10(PUMP_MAX_A2_HZ)
+        if at > limit:
+            unit = "dBc/Hz" if key == "reference_dbc_hz" else "dB(A^2/Hz)"
+            problems.append(f"noise.{key} reads {at:.1f} {unit} at 1 MHz, above {limit:g} {unit}")
+        rises = np.diff(values)
+        if np.any(rises > FLOOR_RISE_DB):
+            worst = int(np.argmax(rises))
+            problems.append(f"noise.{key} rises by {rises[worst]:.2f} dB after {offsets[worst]:.3g} Hz")
     return problems
 
 
@@ -237,6 +284,9 @@ def noise_section(corner, bands, vpre):
         values = np.asarray(found[key], float)
         if values.shape != offsets.shape or not np.all(np.isfinite(values)):
             raise blocks.BenchError(f"noise.{key} does not match its offset grid")
+    problems = noise_bounds(found)
+    if problems:
+        raise blocks.BenchError(f"the noise tables are not physical: {'; '.join(problems)}")
     figures = dict(found.get("figures", {}), band=band, vctrl_v=vctrl)
     cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
     return {key: [float(value) for value in found[key]] for key in NOISE_KEYS}, figures, cpu

@@ -23,6 +23,7 @@ GAIN_STEP = 4e-3
 GAIN_CYCLES = 14
 START = 1.5e-9
 STEP = 1e-12
+RAIL_MARGIN = 0.1
 
 # gate transitions whose delay noise reaches the detector: reference receiver, flop and up buffers (6), the
 # divider's input stage, flop and down buffers (6), outbuf's prescaler stage, the prescaler's output stage
@@ -37,6 +38,11 @@ ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too s
 
 class NoiseError(RuntimeError):
     pass
+
+
+# ngspice can accept a DC solution with nodes at 1e16 V without any error, and .noise then linearises around it, so
+# the operating point of every noise analysis is printed just before it (the same solution) and held to the rails
+OPERATING_POINT = "op\necho op_begin\nprint all\necho op_end"
 
 
 # decks
@@ -106,6 +112,38 @@ def printed(log, names):
         if not math.isfinite(found[name]):
             raise NoiseError(f"{name} is not a finite number")
     return found
+
+
+def operating_points(log, vdd, count, skip=()):
+    """Node voltages of the operating points printed by OPERATING_POINT, each within RAIL_MARGIN of the rails.
+
+    Branch currents and the nodes named in skip, which carry other units, are left out."""
+    found = re.findall(r"(?ms)^op_begin\s*$(.*?)^op_end\s*$", log)
+    if len(found) != count:
+        raise NoiseError(f"the run printed {len(found)} operating points, {count} expected")
+    points = []
+    for index, block in enumerate(found):
+        voltages = {}
+        for line in block.splitlines():
+            if not line.strip():
+                continue
+            match = re.fullmatch(r"\s*(\S+)\s*=\s*(\S+)\s*", line)
+            if not match:
+                raise NoiseError(f"operating point {index}: can't read {line.strip()!r}")
+            try:
+                value = float(match[2])
+            except ValueError:
+                raise NoiseError(f"operating point {index}: {match[1]} reads {match[2]}") from None
+            if "#branch" not in match[1] and match[1] not in skip:
+                voltages[match[1]] = value
+        if not voltages:
+            raise NoiseError(f"operating point {index} holds no node voltage")
+        for name, value in voltages.items():
+            if not math.isfinite(value) or value < -RAIL_MARGIN or value > vdd + RAIL_MARGIN:
+                raise NoiseError(f"operating point {index} puts {name} at {value:.4g} V, outside the rails of 0 and "
+                                 f"{vdd:g} V")
+        points.append(voltages)
+    return points
 
 
 def read_table(path, columns):
@@ -204,9 +242,10 @@ def free_run(runner, band, vctrl):
     body = oscillator(runner, band, vctrl) + f"""
 .param held_n=0.3 held_p=0.3
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
-op
+{OPERATING_POINT}
 let held_n = v(vbn_c)
 let held_p = v(vbp_c)
 print held_n held_p
@@ -217,6 +256,7 @@ tran {STEP:g} {START + 3e-9:g} 0 {STEP:g} uic
 wrdata free_run.txt {' '.join(f'v({node})' for node in NODES)}
 .endc"""
     log = runner.spice("noise_free_run", body, ["free_run.txt"])
+    operating_points(log, runner.vdd, 1)
     lines = printed(log, ["held_n", "held_p"])
     columns = read_table(runner.run / "free_run.txt", ["time"] + [f"v({node})" for node in NODES])
     times, waves = columns[0], columns[1:]
@@ -263,6 +303,7 @@ def kicked_run(runner, band, vctrl, held_n, held_p, period, last):
     body = oscillator(runner, band, vctrl, kicks, steps) + f"""
 .param held_n={held_n:.10g} held_p={held_p:.10g}
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save {' '.join(f'v({node})' for node in NODES)}
@@ -399,16 +440,18 @@ hs0 sense0 0 vh0 1
 hs1 sense1 0 vh1 1
 hs2 sense2 0 vh2 1
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames"""]
     for point, levels in enumerate(bias):
         body += [f"alter vh{node} dc = {level:.6f}" for node, level in enumerate(levels)]
         for node in range(3):
-            body += [f"noise v(sense{node}) vh{node} {OFFSETS}", "setplot previous",
+            body += [OPERATING_POINT, f"noise v(sense{node}) vh{node} {OFFSETS}", "setplot previous",
                      f"wrdata ring_noise_{point}_{node}.txt onoise_spectrum"]
     body += [".endc"]
-    runner.spice("noise_ring", "\n".join(body),
-                  [f"ring_noise_{point}_{node}.txt" for point in range(len(bias)) for node in range(3)])
+    log = runner.spice("noise_ring", "\n".join(body),
+                       [f"ring_noise_{point}_{node}.txt" for point in range(len(bias)) for node in range(3)])
+    operating_points(log, runner.vdd, 3 * len(bias))
     white = np.zeros((3, len(bias)))
     flicker = np.zeros((3, len(bias), OFFSET_COUNT))
     for point in range(len(bias)):
@@ -455,19 +498,24 @@ cw_vbp vbp 0 {{1f*wire_ring}}
 en fn 0 vbn 0 {gain_n / 1e9:.8g}
 ep fsum fn vbp 0 {gain_p / 1e9:.8g}
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
+{OPERATING_POINT}
 noise v(vbn) vctl {OFFSETS}
 setplot previous
 wrdata converter_vbn.txt onoise_spectrum
+{OPERATING_POINT}
 noise v(vbp) vctl {OFFSETS}
 setplot previous
 wrdata converter_vbp.txt onoise_spectrum
+{OPERATING_POINT}
 noise v(fsum) vctl {OFFSETS}
 setplot previous
 wrdata converter_frequency.txt onoise_spectrum
 .endc"""
-    runner.spice("noise_converter", body, ["converter_vbn.txt", "converter_vbp.txt", "converter_frequency.txt"])
+    log = runner.spice("noise_converter", body, ["converter_vbn.txt", "converter_vbp.txt", "converter_frequency.txt"])
+    operating_points(log, runner.vdd, 3, skip=("fn", "fsum"))
     frequency, vbn = spectrum(runner.run / "converter_vbn.txt", "onoise_spectrum")
     _, vbp = spectrum(runner.run / "converter_vbp.txt", "onoise_spectrum")
     _, hertz = spectrum(runner.run / "converter_frequency.txt", "onoise_spectrum")
@@ -493,13 +541,14 @@ hs sense 0 vhold 1
 cw_ibias ibias 0 1f
 cw_vpre vpre 0 1f
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 op
 let vpre_op = v(vpre)
 print vpre_op
 alter vhold dc = vpre_op
-op
+{OPERATING_POINT}
 let pump_a = -i(vhold)
 print pump_a
 noise v(sense) vhold {OFFSETS}
@@ -507,6 +556,7 @@ setplot previous
 wrdata pump_noise.txt onoise_spectrum
 .endc"""
     log = runner.spice("noise_pump", body, ["pump_noise.txt"])
+    operating_points(log, runner.vdd, 1)
     figures = printed(log, ["vpre_op", "pump_a"])
     frequency, density = spectrum(runner.run / "pump_noise.txt", "onoise_spectrum")
     return frequency, density, figures
@@ -544,14 +594,17 @@ cw_ref_in ref_in 0 1f
 cw_ref_a ref_a 0 0.15f
 cw_ref_c ref_c 0 2f
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 dc vref 0 {runner.vdd:g} 1m
 meas dc trip when v(ref_a)={runner.vdd / 2:g} fall=1
 alter vref dc = trip
+{OPERATING_POINT}
 noise v(ref_a) vref {OFFSETS}
 setplot previous
 wrdata reference_noise.txt onoise_spectrum
+{OPERATING_POINT}
 noise v(ref_a) vref dec 10 1k 100g
 let total_v = onoise_total
 print total_v
@@ -561,6 +614,7 @@ meas tran cross when v(ref_a)={runner.vdd / 2:g} fall=1
 meas tran slew find slope at=cross
 .endc"""
     log = runner.spice("noise_reference", body, ["reference_noise.txt"])
+    operating_points(log, runner.vdd, 2)
     figures = printed(log, ["trip", "total_v", "slew"])
     frequency, density = spectrum(runner.run / "reference_noise.txt", "onoise_spectrum")
     slew = abs(figures["slew"])

@@ -4,6 +4,9 @@ import pathlib
 import sys
 import tempfile
 import unittest
+from unittest import mock
+
+import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
 import blocks  # noqa: E402
@@ -134,6 +137,84 @@ class Noise(unittest.TestCase):
                 del sys.modules["noise"]
             else:
                 sys.modules["noise"] = saved
+
+
+def noise_tables():
+    offsets = 1e3 * 10 ** (np.arange(61) / 10)
+    ring = 10 * np.log10(10 ** -8.6 * (1e6 / offsets) ** 2 * (1 + 3e5 / offsets) / 1.3)
+    ripple = 1 + 0.05 * np.sin(np.arange(61))
+    return {"offset_hz": offsets, "ring_dbc_hz": ring, "converter_dbc_hz": ring + 6,
+            "pump_a2_hz": 2e-23 * (1 + 1e5 / offsets) * ripple, "reference_dbc_hz": 10 * np.log10(4e-15 * (1 + 1e5 / offsets))}
+
+
+class NoiseBounds(unittest.TestCase):
+    def test_plausible_tables_pass(self):
+        self.assertEqual(model.noise_bounds(noise_tables()), [])
+        self.assertEqual(model.noise_bounds(WHOLE["noise"]), [])
+
+    def test_free_running_above_bound_fails(self):
+        # the ring table of the model bench at ss while the ring noise run carried the outbuf: +11 dBc/Hz at 1 MHz
+        for key in ("ring_dbc_hz", "converter_dbc_hz"):
+            tables = noise_tables()
+            tables[key] = tables[key] - tables[key][30] + 11
+            problems = model.noise_bounds(tables)
+            self.assertEqual(len(problems), 1, key)
+            self.assertIn(f"noise.{key} reads 11.0 dBc/Hz at 1 MHz", problems[0])
+            tables[key] = tables[key] - 11 - 41
+            self.assertEqual(model.noise_bounds(tables), [], key)
+
+    def test_free_running_that_does_not_fall_fails(self):
+        for key in ("ring_dbc_hz", "converter_dbc_hz"):
+            for change in (lambda values: np.maximum(values, -120.0), lambda values: values[::-1]):
+                tables = noise_tables()
+                tables[key] = change(tables[key])
+                self.assertTrue(any(f"noise.{key} falls" in problem for problem in model.noise_bounds(tables)), key)
+        tables = noise_tables()
+        tables["ring_dbc_hz"] = -86 - 16 * (np.log10(tables["offset_hz"]) - 6)
+        self.assertEqual(model.noise_bounds(tables), [])
+        tables["ring_dbc_hz"] = -86 - 14 * (np.log10(tables["offset_hz"]) - 6)
+        self.assertTrue(model.noise_bounds(tables))
+
+    def test_floors_above_bound_or_rising_fail(self):
+        tables = noise_tables()
+        tables["reference_dbc_hz"] = tables["reference_dbc_hz"] + 50
+        self.assertIn("noise.reference_dbc_hz reads", model.noise_bounds(tables)[0])
+        tables = noise_tables()
+        tables["pump_a2_hz"] = tables["pump_a2_hz"] * 1e3
+        self.assertIn("noise.pump_a2_hz reads", model.noise_bounds(tables)[0])
+        tables = noise_tables()
+        tables["pump_a2_hz"][40:] *= 2
+        self.assertIn("noise.pump_a2_hz rises", model.noise_bounds(tables)[0])
+        tables = noise_tables()
+        tables["reference_dbc_hz"][40:] += 2
+        self.assertIn("noise.reference_dbc_hz rises", model.noise_bounds(tables)[0])
+        tables = noise_tables()
+        tables["pump_a2_hz"][3] = 0.0
+        self.assertTrue(model.noise_bounds(tables))
+
+    def test_grid_that_misses_1mhz_fails(self):
+        tables = {key: values[40:] for key, values in noise_tables().items()}
+        self.assertIn("not across 1 MHz", model.noise_bounds(tables)[0])
+
+    def test_check_holds_the_bounds(self):
+        broken = copy.deepcopy(WHOLE)
+        broken["noise"]["ring_dbc_hz"] = [60, -40]
+        self.assertTrue(model.check(broken))
+
+    def test_noise_section_fails_on_implausible_tables(self):
+        tables = noise_tables()
+        tables["ring_dbc_hz"] = tables["ring_dbc_hz"] + 97
+        fake = mock.Mock(noise_tables=mock.Mock(return_value={key: list(values) for key, values in tables.items()}),
+                         NoiseError=RuntimeError)
+        corner = mock.Mock(params={"rscale": 1.0}, vdd=0.7, run=pathlib.Path("unused"))
+        bands = np.array([np.linspace(4e9, 7e9, len(blocks.OSCILLATOR_GRID)) + 0.2e9 * band for band in range(16)])
+        with mock.patch.dict(sys.modules, {"noise": fake}):
+            with self.assertRaisesRegex(blocks.BenchError, "not physical"):
+                model.noise_section(corner, bands, 0.35)
+            fake.noise_tables.return_value = {key: list(values) for key, values in noise_tables().items()}
+            section, figures, _ = model.noise_section(corner, bands, 0.35)
+        self.assertEqual(len(section["ring_dbc_hz"]), 61)
+        self.assertEqual(figures["band"], 4)
 
 
 class Currents(unittest.TestCase):

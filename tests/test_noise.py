@@ -99,6 +99,59 @@ class Plausible(unittest.TestCase):
                 noise.plausible(white)
 
 
+def op_log(*points):
+    return "".join("Doing analysis at TEMP = 100.000000\nop_begin\n" + "".join(f"{name} = {value:.10e}\n"
+                   for name, value in point.items()) + "op_end\n" for point in points)
+
+
+GOOD_POINT = {"en": 0.665, "ring_out": 0.1827, "xring.ph1": 0.6546, "xring.hd1": 0.5321, "n.xring.nn1#di": 0.0312,
+              "vh0#branch": -8.1e-4, "sense0": -8.1e-4}
+# the ring noise run's operating point at ss, bias point 15, while it still carried the outbuf
+FAULT_POINT = dict(GOOD_POINT, clk_out=1.6581369160e16, clk_pre=3.3162384063e16, **{"xbuf.mid": 3.3162384063e16,
+                   "hs0#branch": -6.380312473e22})
+
+
+class OperatingPoints(unittest.TestCase):
+    def test_points_within_rails(self):
+        points = noise.operating_points(op_log(GOOD_POINT, GOOD_POINT), 0.665, 2)
+        self.assertEqual(len(points), 2)
+        self.assertAlmostEqual(points[1]["ring_out"], 0.1827)
+        self.assertNotIn("vh0#branch", points[0])
+
+    def test_runaway_node_fails(self):
+        with self.assertRaisesRegex(noise.NoiseError, "outside the rails"):
+            noise.operating_points(op_log(GOOD_POINT, FAULT_POINT), 0.665, 2)
+        with self.assertRaisesRegex(noise.NoiseError, "outside the rails"):
+            noise.operating_points(op_log(FAULT_POINT, GOOD_POINT), 0.665, 2)
+
+    def test_rail_margin_both_sides(self):
+        for value, fails in ((0.665 + 0.09, False), (0.665 + 0.11, True), (-0.09, False), (-0.11, True)):
+            log = op_log(dict(GOOD_POINT, ring_out=value))
+            if fails:
+                with self.assertRaises(noise.NoiseError):
+                    noise.operating_points(log, 0.665, 1)
+            else:
+                noise.operating_points(log, 0.665, 1)
+
+    def test_skipped_nodes(self):
+        log = op_log(dict(GOOD_POINT, fsum=4.7))
+        self.assertNotIn("fsum", noise.operating_points(log, 0.665, 1, skip=("fsum",))[0])
+        with self.assertRaises(noise.NoiseError):
+            noise.operating_points(log, 0.665, 1)
+
+    def test_missing_or_garbled_point_fails(self):
+        with self.assertRaisesRegex(noise.NoiseError, "1 operating points, 2 expected"):
+            noise.operating_points(op_log(GOOD_POINT), 0.665, 2)
+        with self.assertRaises(noise.NoiseError):
+            noise.operating_points("op_begin\nop_end\n", 0.665, 1)
+        with self.assertRaises(noise.NoiseError):
+            noise.operating_points("op_begin\nring_out = 0.3\nNote: Starting dynamic gmin stepping\nop_end\n", 0.665, 1)
+        with self.assertRaises(noise.NoiseError):
+            noise.operating_points("op_begin\nring_out = nan\nop_end\n", 0.665, 1)
+        with self.assertRaises(noise.NoiseError):
+            noise.operating_points("op_begin\nring_out = 0.3x\nop_end\n", 0.665, 1)
+
+
 class Conversions(unittest.TestCase):
     def test_white_ring_noise(self):
         # 1e13 rad/C on 1e-22 A^2/Hz at 1 MHz: 1e4 / (2 (2 pi 1e6)^2), one node
