@@ -44,6 +44,10 @@ class NoiseError(RuntimeError):
 # the operating point of every noise analysis is printed just before it (the same solution) and held to the rails
 OPERATING_POINT = "op\necho op_begin\nprint all\necho op_end"
 
+# option sets tried in turn on a deck whose operating point left the rails; which one converges at a given bias
+# point can't be told in advance
+CONVERGENCE = ("", "itl1=1000", "gminsteps=0", "noopiter")
+
 
 # decks
 
@@ -58,14 +62,15 @@ class Runner:
         self.vdd = float(params["vdd"])
         self.params = {name: float(params[name]) for name in ("rscale", "cscale", "wire_ring", "wire_div")}
         self.cpu = 0.0
+        self.retries = 0
 
-    def spice(self, name, body, outputs=(), timeout=1200):
+    def spice(self, name, body, outputs=(), timeout=1200, options=""):
         for output in outputs:
             (self.run / output).unlink(missing_ok=True)
         deck = self.run / f"{name}.sp"
         scales = " ".join(f"{key}={value:g}" for key, value in self.params.items())
         deck.write_text(f"* {name}\n.include {self.header}\n.include {self.netlist}\n"
-                        f".param vdd={self.vdd:g} {scales}\n.option sparse\n{body}\n.end\n")
+                        f".param vdd={self.vdd:g} {scales}\n.option sparse {options}\n{body}\n.end\n")
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
         try:
             done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.run, capture_output=True, text=True,
@@ -115,13 +120,14 @@ def printed(log, names):
 
 
 def operating_points(log, vdd, count, skip=()):
-    """Node voltages of the operating points printed by OPERATING_POINT, each within RAIL_MARGIN of the rails.
+    """For each operating point printed by OPERATING_POINT, None when every node lies within RAIL_MARGIN of the
+    rails, or else the node furthest outside them.
 
     Branch currents and the nodes named in skip, which carry other units, are left out."""
     found = re.findall(r"(?ms)^op_begin\s*$(.*?)^op_end\s*$", log)
     if len(found) != count:
         raise NoiseError(f"the run printed {len(found)} operating points, {count} expected")
-    points = []
+    faults = []
     for index, block in enumerate(found):
         voltages = {}
         for line in block.splitlines():
@@ -138,12 +144,33 @@ def operating_points(log, vdd, count, skip=()):
                 voltages[match[1]] = value
         if not voltages:
             raise NoiseError(f"operating point {index} holds no node voltage")
-        for name, value in voltages.items():
-            if not math.isfinite(value) or value < -RAIL_MARGIN or value > vdd + RAIL_MARGIN:
-                raise NoiseError(f"operating point {index} puts {name} at {value:.4g} V, outside the rails of 0 and "
-                                 f"{vdd:g} V")
-        points.append(voltages)
-    return points
+        outside = {name: max(-value, value - vdd) if math.isfinite(value) else math.inf
+                   for name, value in voltages.items()}
+        worst = max(outside, key=outside.get)
+        faults.append(f"{worst} at {voltages[worst]:.4g} V, outside the rails of 0 and {vdd:g} V"
+                      if outside[worst] > RAIL_MARGIN else None)
+    return faults
+
+
+def settled(runner, name, units, body, outputs, per_unit, skip=()):
+    """Runs the deck body(units) with each option set of CONVERGENCE in turn, again on every unit whose operating
+    points left the rails, until none is left.
+
+    A unit is a group of analyses that must run again together, such as one bias point. The deck prints
+    OPERATING_POINT per_unit times for each unit, and outputs(units) lists the files that it writes. Returns the
+    last log, and counts every unit run again in runner.retries."""
+    pending = list(units)
+    for attempt, options in enumerate(CONVERGENCE):
+        label = name if attempt == 0 else f"{name}_retry{attempt}"
+        log = runner.spice(label, body(pending), outputs(pending), options=options)
+        faults = operating_points(log, runner.vdd, per_unit * len(pending), skip)
+        failed = [(unit, next(fault for fault in faults[per_unit * index:per_unit * (index + 1)] if fault))
+                  for index, unit in enumerate(pending) if any(faults[per_unit * index:per_unit * (index + 1)])]
+        if not failed:
+            return log
+        pending = [unit for unit, _ in failed]
+        runner.retries += len(pending)
+    raise NoiseError(f"{name}: the operating point of unit {failed[0][0]} puts {failed[0][1]} with every option set")
 
 
 def read_table(path, columns):
@@ -255,8 +282,7 @@ save {' '.join(f'v({node})' for node in NODES)}
 tran {STEP:g} {START + 3e-9:g} 0 {STEP:g} uic
 wrdata free_run.txt {' '.join(f'v({node})' for node in NODES)}
 .endc"""
-    log = runner.spice("noise_free_run", body, ["free_run.txt"])
-    operating_points(log, runner.vdd, 1)
+    log = settled(runner, "noise_free_run", [0], lambda _: body, lambda _: ["free_run.txt"], 1)
     lines = printed(log, ["held_n", "held_p"])
     columns = read_table(runner.run / "free_run.txt", ["time"] + [f"v({node})" for node in NODES])
     times, waves = columns[0], columns[1:]
@@ -426,7 +452,7 @@ def ring_noise(runner, band, held_n, held_p, bias):
     The outbuf is left out, because a held node's current does not depend on its load."""
     code = "\n".join(f"vs{index} seg{index} 0 {runner.vdd if band <= index else 0:g}" for index in range(15))
     segments = " ".join(f"seg{index}" for index in range(15))
-    body = [f"""
+    head = f"""
 vdd vdd 0 {{vdd}}
 ven en 0 {{vdd}}
 {code}
@@ -442,16 +468,19 @@ hs2 sense2 0 vh2 1
 .control
 set num_threads=1
 set wr_singlescale
-set wr_vecnames"""]
-    for point, levels in enumerate(bias):
-        body += [f"alter vh{node} dc = {level:.6f}" for node, level in enumerate(levels)]
-        for node in range(3):
-            body += [OPERATING_POINT, f"noise v(sense{node}) vh{node} {OFFSETS}", "setplot previous",
-                     f"wrdata ring_noise_{point}_{node}.txt onoise_spectrum"]
-    body += [".endc"]
-    log = runner.spice("noise_ring", "\n".join(body),
-                       [f"ring_noise_{point}_{node}.txt" for point in range(len(bias)) for node in range(3)])
-    operating_points(log, runner.vdd, 3 * len(bias))
+set wr_vecnames"""
+
+    def body(points):
+        lines = [head]
+        for point in points:
+            lines += [f"alter vh{node} dc = {level:.6f}" for node, level in enumerate(bias[point])]
+            for node in range(3):
+                lines += [OPERATING_POINT, f"noise v(sense{node}) vh{node} {OFFSETS}", "setplot previous",
+                          f"wrdata ring_noise_{point}_{node}.txt onoise_spectrum"]
+        return "\n".join(lines + [".endc"])
+
+    settled(runner, "noise_ring", range(len(bias)), body,
+            lambda points: [f"ring_noise_{point}_{node}.txt" for point in points for node in range(3)], 3)
     white = np.zeros((3, len(bias)))
     flicker = np.zeros((3, len(bias), OFFSET_COUNT))
     for point in range(len(bias)):
@@ -514,8 +543,8 @@ noise v(fsum) vctl {OFFSETS}
 setplot previous
 wrdata converter_frequency.txt onoise_spectrum
 .endc"""
-    log = runner.spice("noise_converter", body, ["converter_vbn.txt", "converter_vbp.txt", "converter_frequency.txt"])
-    operating_points(log, runner.vdd, 3, skip=("fn", "fsum"))
+    settled(runner, "noise_converter", [0], lambda _: body,
+            lambda _: ["converter_vbn.txt", "converter_vbp.txt", "converter_frequency.txt"], 3, skip=("fn", "fsum"))
     frequency, vbn = spectrum(runner.run / "converter_vbn.txt", "onoise_spectrum")
     _, vbp = spectrum(runner.run / "converter_vbp.txt", "onoise_spectrum")
     _, hertz = spectrum(runner.run / "converter_frequency.txt", "onoise_spectrum")
@@ -555,8 +584,7 @@ noise v(sense) vhold {OFFSETS}
 setplot previous
 wrdata pump_noise.txt onoise_spectrum
 .endc"""
-    log = runner.spice("noise_pump", body, ["pump_noise.txt"])
-    operating_points(log, runner.vdd, 1)
+    log = settled(runner, "noise_pump", [0], lambda _: body, lambda _: ["pump_noise.txt"], 1)
     figures = printed(log, ["vpre_op", "pump_a"])
     frequency, density = spectrum(runner.run / "pump_noise.txt", "onoise_spectrum")
     return frequency, density, figures
@@ -613,8 +641,7 @@ let slope = deriv(v(ref_a))
 meas tran cross when v(ref_a)={runner.vdd / 2:g} fall=1
 meas tran slew find slope at=cross
 .endc"""
-    log = runner.spice("noise_reference", body, ["reference_noise.txt"])
-    operating_points(log, runner.vdd, 2)
+    log = settled(runner, "noise_reference", [0], lambda _: body, lambda _: ["reference_noise.txt"], 2)
     figures = printed(log, ["trip", "total_v", "slew"])
     frequency, density = spectrum(runner.run / "reference_noise.txt", "onoise_spectrum")
     slew = abs(figures["slew"])
@@ -672,7 +699,8 @@ def noise_tables(run, header, netlist, params, band, vctrl):
         "vbn_1mhz_v_rthz": float(np.sqrt(vbn[at])), "vbp_1mhz_v_rthz": float(np.sqrt(vbp[at])),
         "pump_1mhz_a_rthz": float(np.sqrt(pump[at])), "pump_a": pump_figures["pump_a"],
         "vpre_v": pump_figures["vpre_op"], "reference_1mhz_dbc_hz": float(reference[at]),
-        "gate_jitter_s": reference_figures["gate_jitter_s"], "kick_retries": retries, "cpu_s": runner.cpu,
+        "gate_jitter_s": reference_figures["gate_jitter_s"], "kick_retries": retries,
+        "operating_point_retries": runner.retries, "cpu_s": runner.cpu,
     }
     return {"offset_hz": offsets.tolist(), "ring_dbc_hz": ring.tolist(), "converter_dbc_hz": converter.tolist(),
             "pump_a2_hz": pump.tolist(), "reference_dbc_hz": reference.tolist(), "figures": figures}

@@ -113,31 +113,30 @@ FAULT_POINT = dict(GOOD_POINT, clk_out=1.6581369160e16, clk_pre=3.3162384063e16,
 
 class OperatingPoints(unittest.TestCase):
     def test_points_within_rails(self):
-        points = noise.operating_points(op_log(GOOD_POINT, GOOD_POINT), 0.665, 2)
-        self.assertEqual(len(points), 2)
-        self.assertAlmostEqual(points[1]["ring_out"], 0.1827)
-        self.assertNotIn("vh0#branch", points[0])
+        self.assertEqual(noise.operating_points(op_log(GOOD_POINT, GOOD_POINT), 0.665, 2), [None, None])
 
-    def test_runaway_node_fails(self):
-        with self.assertRaisesRegex(noise.NoiseError, "outside the rails"):
-            noise.operating_points(op_log(GOOD_POINT, FAULT_POINT), 0.665, 2)
-        with self.assertRaisesRegex(noise.NoiseError, "outside the rails"):
-            noise.operating_points(op_log(FAULT_POINT, GOOD_POINT), 0.665, 2)
+    def test_runaway_node_is_found(self):
+        faults = noise.operating_points(op_log(GOOD_POINT, FAULT_POINT), 0.665, 2)
+        self.assertIsNone(faults[0])
+        self.assertIn("clk_pre at 3.316e+16 V", faults[1])
+        faults = noise.operating_points(op_log(FAULT_POINT, GOOD_POINT), 0.665, 2)
+        self.assertIn("outside the rails", faults[0])
+        self.assertIsNone(faults[1])
+
+    def test_worst_node_either_order(self):
+        for first, second in ((-0.3, 0.665 + 0.2), (0.665 + 0.2, -0.3)):
+            point = dict(GOOD_POINT, ring_out=first, **{"xring.ph1": second})
+            self.assertIn("-0.3 V", noise.operating_points(op_log(point), 0.665, 1)[0])
 
     def test_rail_margin_both_sides(self):
         for value, fails in ((0.665 + 0.09, False), (0.665 + 0.11, True), (-0.09, False), (-0.11, True)):
-            log = op_log(dict(GOOD_POINT, ring_out=value))
-            if fails:
-                with self.assertRaises(noise.NoiseError):
-                    noise.operating_points(log, 0.665, 1)
-            else:
-                noise.operating_points(log, 0.665, 1)
+            fault = noise.operating_points(op_log(dict(GOOD_POINT, ring_out=value)), 0.665, 1)[0]
+            self.assertEqual(fault is not None, fails, value)
 
     def test_skipped_nodes(self):
         log = op_log(dict(GOOD_POINT, fsum=4.7))
-        self.assertNotIn("fsum", noise.operating_points(log, 0.665, 1, skip=("fsum",))[0])
-        with self.assertRaises(noise.NoiseError):
-            noise.operating_points(log, 0.665, 1)
+        self.assertEqual(noise.operating_points(log, 0.665, 1, skip=("fsum",)), [None])
+        self.assertIn("fsum", noise.operating_points(log, 0.665, 1)[0])
 
     def test_missing_or_garbled_point_fails(self):
         with self.assertRaisesRegex(noise.NoiseError, "1 operating points, 2 expected"):
@@ -147,9 +146,52 @@ class OperatingPoints(unittest.TestCase):
         with self.assertRaises(noise.NoiseError):
             noise.operating_points("op_begin\nring_out = 0.3\nNote: Starting dynamic gmin stepping\nop_end\n", 0.665, 1)
         with self.assertRaises(noise.NoiseError):
-            noise.operating_points("op_begin\nring_out = nan\nop_end\n", 0.665, 1)
-        with self.assertRaises(noise.NoiseError):
             noise.operating_points("op_begin\nring_out = 0.3x\nop_end\n", 0.665, 1)
+        self.assertIsNotNone(noise.operating_points("op_begin\nring_out = nan\nop_end\n", 0.665, 1)[0])
+
+
+class FakeRunner:
+    """Prints a runaway operating point for the units listed against each option set."""
+
+    def __init__(self, runaway):
+        self.vdd = 0.665
+        self.retries = 0
+        self.runaway = runaway
+        self.calls = []
+
+    def spice(self, name, body, outputs=(), timeout=1200, options=""):
+        units = [int(word) for word in body.split()]
+        self.calls.append((name, units, list(outputs), options))
+        bad = self.runaway.get(options, ())
+        return "".join(op_log(*[FAULT_POINT if unit in bad and node == 1 else GOOD_POINT for node in range(3)])
+                       for unit in units)
+
+
+class Settled(unittest.TestCase):
+    def run_units(self, runner):
+        return noise.settled(runner, "noise_ring", range(4), lambda units: " ".join(map(str, units)),
+                             lambda units: [f"ring_noise_{unit}.txt" for unit in units], 3)
+
+    def test_only_failed_units_run_again(self):
+        runner = FakeRunner({"": (1, 3), "itl1=1000": (3,)})
+        self.run_units(runner)
+        self.assertEqual([(name, units, options) for name, units, _, options in runner.calls],
+                         [("noise_ring", [0, 1, 2, 3], ""), ("noise_ring_retry1", [1, 3], "itl1=1000"),
+                          ("noise_ring_retry2", [3], "gminsteps=0")])
+        self.assertEqual(runner.calls[1][2], ["ring_noise_1.txt", "ring_noise_3.txt"])
+        self.assertEqual(runner.retries, 3)
+
+    def test_clean_run_runs_once(self):
+        runner = FakeRunner({})
+        self.run_units(runner)
+        self.assertEqual(len(runner.calls), 1)
+        self.assertEqual(runner.retries, 0)
+
+    def test_unit_that_never_settles_fails(self):
+        runner = FakeRunner({options: (2,) for options in noise.CONVERGENCE})
+        with self.assertRaisesRegex(noise.NoiseError, "unit 2 puts clk_pre"):
+            self.run_units(runner)
+        self.assertEqual(len(runner.calls), len(noise.CONVERGENCE))
 
 
 class Conversions(unittest.TestCase):
