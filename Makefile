@@ -36,7 +36,7 @@ MODEL_LIBS := -lfftw3 -lm -lpthread
 LOGIC_BENCH := $(BUILD)/logic/logic_bench
 LOGIC_TOP := $(BUILD)/logic/bench_top
 LOGIC_SOURCES := benches/logic/main.cpp benches/logic/harness.cpp
-LOGIC_PARAMETERS := tests/cases/model_synthetic.json
+LOGIC_PARAMETERS := tests/cases/model_tt.json
 
 # ASAP7 standard cells, RVT, typical corner
 LIBERTY_DIR ?= $(FLOW_HOME)/platforms/asap7/lib/NLDM
