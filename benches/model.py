@@ -27,12 +27,12 @@ INTEGER_RATIO = 25
 MODEL_TIMEOUT = 900
 NOISE_KEYS = ("offset_hz", "ring_dbc_hz", "converter_dbc_hz", "pump_a2_hz", "reference_dbc_hz")
 
-# physical bounds of the noise tables at 1 MHz; a free-running ring here lies near -90 dBc/Hz, its reference path
-# near -145 dBc/Hz and its pump near 2e-23 A^2/Hz
+# physical bounds of the noise tables at 1 MHz, far above the ring's -90 dBc/Hz, the reference path's -145 dBc/Hz
+# and the pump's 2e-23 A^2/Hz
 FREE_RUNNING_MAX_DBC_HZ = -40.0
 REFERENCE_MAX_DBC_HZ = -100.0
 PUMP_MAX_A2_HZ = 1e-20
-# a free-running oscillator's phase noise falls by 20 dB a decade or more wherever its frequency noise is flat or falling
+# free-running phase noise falls by 20 dB a decade or more wherever its frequency noise does not rise
 FREE_RUNNING_FALL_DB_PER_DECADE = 15.0
 # the pump and reference floors wander by a fraction of a dB from point to point
 FLOOR_RISE_DB = 1.0

@@ -44,8 +44,8 @@ class NoiseError(RuntimeError):
 # the operating point of every noise analysis is printed just before it (the same solution) and held to the rails
 OPERATING_POINT = "op\necho op_begin\nprint all\necho op_end"
 
-# option sets tried in turn on a deck whose operating point left the rails; which one converges at a given bias
-# point can't be told in advance
+# option sets tried in turn on a deck whose operating point left the rails, because which one converges at a given
+# bias point can't be told in advance
 CONVERGENCE = ("", "itl1=1000", "gminsteps=0", "noopiter")
 
 
