@@ -23,6 +23,7 @@ GAIN_STEP = 4e-3
 GAIN_CYCLES = 14
 START = 1.5e-9
 STEP = 1e-12
+RAIL_MARGIN = 0.1
 
 # gate transitions whose delay noise reaches the detector: reference receiver, flop and up buffers (6), the
 # divider's input stage, flop and down buffers (6), outbuf's prescaler stage, the prescaler's output stage
@@ -39,6 +40,15 @@ class NoiseError(RuntimeError):
     pass
 
 
+# ngspice can accept a DC solution with nodes at 1e16 V without any error, and .noise then linearises around it, so
+# the operating point of every noise analysis is printed just before it (the same solution) and held to the rails
+OPERATING_POINT = "op\necho op_begin\nprint all\necho op_end"
+
+# option sets tried in turn on a deck whose operating point left the rails, because which one converges at a given
+# bias point can't be told in advance
+CONVERGENCE = ("", "itl1=1000", "gminsteps=0", "noopiter")
+
+
 # decks
 
 
@@ -52,14 +62,15 @@ class Runner:
         self.vdd = float(params["vdd"])
         self.params = {name: float(params[name]) for name in ("rscale", "cscale", "wire_ring", "wire_div")}
         self.cpu = 0.0
+        self.retries = 0
 
-    def spice(self, name, body, outputs=(), timeout=1200):
+    def spice(self, name, body, outputs=(), timeout=1200, options=""):
         for output in outputs:
             (self.run / output).unlink(missing_ok=True)
         deck = self.run / f"{name}.sp"
         scales = " ".join(f"{key}={value:g}" for key, value in self.params.items())
         deck.write_text(f"* {name}\n.include {self.header}\n.include {self.netlist}\n"
-                        f".param vdd={self.vdd:g} {scales}\n.option sparse\n{body}\n.end\n")
+                        f".param vdd={self.vdd:g} {scales}\n.option sparse {options}\n{body}\n.end\n")
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
         try:
             done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.run, capture_output=True, text=True,
@@ -106,6 +117,60 @@ def printed(log, names):
         if not math.isfinite(found[name]):
             raise NoiseError(f"{name} is not a finite number")
     return found
+
+
+def operating_points(log, vdd, count, skip=()):
+    """For each operating point printed by OPERATING_POINT, None when every node lies within RAIL_MARGIN of the
+    rails, or else the node furthest outside them.
+
+    Branch currents and the nodes named in skip, which carry other units, are left out."""
+    found = re.findall(r"(?ms)^op_begin\s*$(.*?)^op_end\s*$", log)
+    if len(found) != count:
+        raise NoiseError(f"the run printed {len(found)} operating points, {count} expected")
+    faults = []
+    for index, block in enumerate(found):
+        voltages = {}
+        for line in block.splitlines():
+            if not line.strip():
+                continue
+            match = re.fullmatch(r"\s*(\S+)\s*=\s*(\S+)\s*", line)
+            if not match:
+                raise NoiseError(f"operating point {index}: can't read {line.strip()!r}")
+            try:
+                value = float(match[2])
+            except ValueError:
+                raise NoiseError(f"operating point {index}: {match[1]} reads {match[2]}") from None
+            if "#branch" not in match[1] and match[1] not in skip:
+                voltages[match[1]] = value
+        if not voltages:
+            raise NoiseError(f"operating point {index} holds no node voltage")
+        outside = {name: max(-value, value - vdd) if math.isfinite(value) else math.inf
+                   for name, value in voltages.items()}
+        worst = max(outside, key=outside.get)
+        faults.append(f"{worst} at {voltages[worst]:.4g} V, outside the rails of 0 and {vdd:g} V"
+                      if outside[worst] > RAIL_MARGIN else None)
+    return faults
+
+
+def settled(runner, name, units, body, outputs, per_unit, skip=()):
+    """Runs the deck body(units) with each option set of CONVERGENCE in turn, again on every unit whose operating
+    points left the rails, until none is left.
+
+    A unit is a group of analyses that must run again together, such as one bias point. The deck prints
+    OPERATING_POINT per_unit times for each unit, and outputs(units) lists the files that it writes. Returns the
+    last log, and counts every unit run again in runner.retries."""
+    pending = list(units)
+    for attempt, options in enumerate(CONVERGENCE):
+        label = name if attempt == 0 else f"{name}_retry{attempt}"
+        log = runner.spice(label, body(pending), outputs(pending), options=options)
+        faults = operating_points(log, runner.vdd, per_unit * len(pending), skip)
+        failed = [(unit, next(fault for fault in faults[per_unit * index:per_unit * (index + 1)] if fault))
+                  for index, unit in enumerate(pending) if any(faults[per_unit * index:per_unit * (index + 1)])]
+        if not failed:
+            return log
+        pending = [unit for unit, _ in failed]
+        runner.retries += len(pending)
+    raise NoiseError(f"{name}: the operating point of unit {failed[0][0]} puts {failed[0][1]} with every option set")
 
 
 def read_table(path, columns):
@@ -204,9 +269,10 @@ def free_run(runner, band, vctrl):
     body = oscillator(runner, band, vctrl) + f"""
 .param held_n=0.3 held_p=0.3
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
-op
+{OPERATING_POINT}
 let held_n = v(vbn_c)
 let held_p = v(vbp_c)
 print held_n held_p
@@ -216,7 +282,7 @@ save {' '.join(f'v({node})' for node in NODES)}
 tran {STEP:g} {START + 3e-9:g} 0 {STEP:g} uic
 wrdata free_run.txt {' '.join(f'v({node})' for node in NODES)}
 .endc"""
-    log = runner.spice("noise_free_run", body, ["free_run.txt"])
+    log = settled(runner, "noise_free_run", [0], lambda _: body, lambda _: ["free_run.txt"], 1)
     lines = printed(log, ["held_n", "held_p"])
     columns = read_table(runner.run / "free_run.txt", ["time"] + [f"v({node})" for node in NODES])
     times, waves = columns[0], columns[1:]
@@ -263,6 +329,7 @@ def kicked_run(runner, band, vctrl, held_n, held_p, period, last):
     body = oscillator(runner, band, vctrl, kicks, steps) + f"""
 .param held_n={held_n:.10g} held_p={held_p:.10g}
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save {' '.join(f'v({node})' for node in NODES)}
@@ -385,7 +452,7 @@ def ring_noise(runner, band, held_n, held_p, bias):
     The outbuf is left out, because a held node's current does not depend on its load."""
     code = "\n".join(f"vs{index} seg{index} 0 {runner.vdd if band <= index else 0:g}" for index in range(15))
     segments = " ".join(f"seg{index}" for index in range(15))
-    body = [f"""
+    head = f"""
 vdd vdd 0 {{vdd}}
 ven en 0 {{vdd}}
 {code}
@@ -399,16 +466,21 @@ hs0 sense0 0 vh0 1
 hs1 sense1 0 vh1 1
 hs2 sense2 0 vh2 1
 .control
+set num_threads=1
 set wr_singlescale
-set wr_vecnames"""]
-    for point, levels in enumerate(bias):
-        body += [f"alter vh{node} dc = {level:.6f}" for node, level in enumerate(levels)]
-        for node in range(3):
-            body += [f"noise v(sense{node}) vh{node} {OFFSETS}", "setplot previous",
-                     f"wrdata ring_noise_{point}_{node}.txt onoise_spectrum"]
-    body += [".endc"]
-    runner.spice("noise_ring", "\n".join(body),
-                  [f"ring_noise_{point}_{node}.txt" for point in range(len(bias)) for node in range(3)])
+set wr_vecnames"""
+
+    def body(points):
+        lines = [head]
+        for point in points:
+            lines += [f"alter vh{node} dc = {level:.6f}" for node, level in enumerate(bias[point])]
+            for node in range(3):
+                lines += [OPERATING_POINT, f"noise v(sense{node}) vh{node} {OFFSETS}", "setplot previous",
+                          f"wrdata ring_noise_{point}_{node}.txt onoise_spectrum"]
+        return "\n".join(lines + [".endc"])
+
+    settled(runner, "noise_ring", range(len(bias)), body,
+            lambda points: [f"ring_noise_{point}_{node}.txt" for point in points for node in range(3)], 3)
     white = np.zeros((3, len(bias)))
     flicker = np.zeros((3, len(bias), OFFSET_COUNT))
     for point in range(len(bias)):
@@ -455,19 +527,24 @@ cw_vbp vbp 0 {{1f*wire_ring}}
 en fn 0 vbn 0 {gain_n / 1e9:.8g}
 ep fsum fn vbp 0 {gain_p / 1e9:.8g}
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
+{OPERATING_POINT}
 noise v(vbn) vctl {OFFSETS}
 setplot previous
 wrdata converter_vbn.txt onoise_spectrum
+{OPERATING_POINT}
 noise v(vbp) vctl {OFFSETS}
 setplot previous
 wrdata converter_vbp.txt onoise_spectrum
+{OPERATING_POINT}
 noise v(fsum) vctl {OFFSETS}
 setplot previous
 wrdata converter_frequency.txt onoise_spectrum
 .endc"""
-    runner.spice("noise_converter", body, ["converter_vbn.txt", "converter_vbp.txt", "converter_frequency.txt"])
+    settled(runner, "noise_converter", [0], lambda _: body,
+            lambda _: ["converter_vbn.txt", "converter_vbp.txt", "converter_frequency.txt"], 3, skip=("fn", "fsum"))
     frequency, vbn = spectrum(runner.run / "converter_vbn.txt", "onoise_spectrum")
     _, vbp = spectrum(runner.run / "converter_vbp.txt", "onoise_spectrum")
     _, hertz = spectrum(runner.run / "converter_frequency.txt", "onoise_spectrum")
@@ -493,20 +570,21 @@ hs sense 0 vhold 1
 cw_ibias ibias 0 1f
 cw_vpre vpre 0 1f
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 op
 let vpre_op = v(vpre)
 print vpre_op
 alter vhold dc = vpre_op
-op
+{OPERATING_POINT}
 let pump_a = -i(vhold)
 print pump_a
 noise v(sense) vhold {OFFSETS}
 setplot previous
 wrdata pump_noise.txt onoise_spectrum
 .endc"""
-    log = runner.spice("noise_pump", body, ["pump_noise.txt"])
+    log = settled(runner, "noise_pump", [0], lambda _: body, lambda _: ["pump_noise.txt"], 1)
     figures = printed(log, ["vpre_op", "pump_a"])
     frequency, density = spectrum(runner.run / "pump_noise.txt", "onoise_spectrum")
     return frequency, density, figures
@@ -544,14 +622,17 @@ cw_ref_in ref_in 0 1f
 cw_ref_a ref_a 0 0.15f
 cw_ref_c ref_c 0 2f
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 dc vref 0 {runner.vdd:g} 1m
 meas dc trip when v(ref_a)={runner.vdd / 2:g} fall=1
 alter vref dc = trip
+{OPERATING_POINT}
 noise v(ref_a) vref {OFFSETS}
 setplot previous
 wrdata reference_noise.txt onoise_spectrum
+{OPERATING_POINT}
 noise v(ref_a) vref dec 10 1k 100g
 let total_v = onoise_total
 print total_v
@@ -560,7 +641,7 @@ let slope = deriv(v(ref_a))
 meas tran cross when v(ref_a)={runner.vdd / 2:g} fall=1
 meas tran slew find slope at=cross
 .endc"""
-    log = runner.spice("noise_reference", body, ["reference_noise.txt"])
+    log = settled(runner, "noise_reference", [0], lambda _: body, lambda _: ["reference_noise.txt"], 2)
     figures = printed(log, ["trip", "total_v", "slew"])
     frequency, density = spectrum(runner.run / "reference_noise.txt", "onoise_spectrum")
     slew = abs(figures["slew"])
@@ -618,7 +699,8 @@ def noise_tables(run, header, netlist, params, band, vctrl):
         "vbn_1mhz_v_rthz": float(np.sqrt(vbn[at])), "vbp_1mhz_v_rthz": float(np.sqrt(vbp[at])),
         "pump_1mhz_a_rthz": float(np.sqrt(pump[at])), "pump_a": pump_figures["pump_a"],
         "vpre_v": pump_figures["vpre_op"], "reference_1mhz_dbc_hz": float(reference[at]),
-        "gate_jitter_s": reference_figures["gate_jitter_s"], "kick_retries": retries, "cpu_s": runner.cpu,
+        "gate_jitter_s": reference_figures["gate_jitter_s"], "kick_retries": retries,
+        "operating_point_retries": runner.retries, "cpu_s": runner.cpu,
     }
     return {"offset_hz": offsets.tolist(), "ring_dbc_hz": ring.tolist(), "converter_dbc_hz": converter.tolist(),
             "pump_a2_hz": pump.tolist(), "reference_dbc_hz": reference.tolist(), "figures": figures}

@@ -1,0 +1,579 @@
+"""Block runs for the pump_mismatch and model benches, each an ngspice deck on the corner's header and netlist."""
+
+import dataclasses
+import os
+import pathlib
+import re
+import resource
+import subprocess
+
+import numpy as np
+
+import measure_blocks as measure
+
+WINDOW = (0.25, 0.45)
+SIGMA = 0.015
+SEEDS = range(1, 21)
+MISMATCH_CELLS = ("cp", "bias")
+SWEEP_STEP = 0.01
+ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|"
+                    r"unable to open|too (few|many) parameters|unknown (subckt|model)|could not find|"
+                    r"iteration limit reached", re.I | re.M)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+@dataclasses.dataclass
+class Corner:
+    name: str
+    vdd: float
+    temp: float
+    params: dict
+    header: pathlib.Path
+    netlist: pathlib.Path
+    run: pathlib.Path
+    root: pathlib.Path
+
+    @classmethod
+    def from_environment(cls):
+        try:
+            params = {name: float(os.environ[f"SIGNOFF_{name.upper()}"]) for name in ("rscale", "cscale", "wire_ring", "wire_div")}
+            return cls(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]),
+                       params, pathlib.Path(os.environ["SIGNOFF_HEADER"]), pathlib.Path(os.environ["SIGNOFF_NETLIST"]),
+                       pathlib.Path(os.environ["SIGNOFF_DIR"]), pathlib.Path.cwd())
+        except KeyError as error:
+            raise BenchError(f"{error.args[0]} is not set; run the bench through signoff") from None
+
+
+class Spice:
+    """Runs decks in the run folder and keeps the CPU seconds of each group of runs."""
+
+    def __init__(self, corner):
+        self.corner = corner
+        self.cpu = {}
+
+    def run(self, name, body, group, netlist=None):
+        corner = self.corner
+        params = " ".join(f"{key}={value:g}" for key, value in corner.params.items())
+        deck = corner.run / f"{name}.sp"
+        deck.write_text(f"* {name} at {corner.name}\n.include {corner.header}\n.include {netlist or corner.netlist}\n"
+                        f".param vdd={corner.vdd:g} {params}\n{body}\n.end\n")
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.run, capture_output=True, text=True)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        log = done.stdout + done.stderr
+        (corner.run / f"{name}.log").write_text(log)
+        self.cpu[group] = self.cpu.get(group, 0.0) + (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+        found = ERRORS.search(log)
+        if done.returncode or found:
+            raise BenchError(f"ngspice failed in {name}: {found[0].strip() if found else f'exit code {done.returncode}'}; see {name}.log")
+        return log
+
+    def table(self, name, names):
+        return measure.read_table(self.corner.run / name, names)
+
+
+def ports(corner, cell):
+    found, _ = measure.subcircuit(corner.netlist.read_text(), cell)
+    return found
+
+
+def instance(name, cell, nets, corner):
+    """An instance wired by port name, so that the bench follows a change of the port order."""
+    wanted = ports(corner, cell)
+    missing = [port for port in wanted if port not in nets]
+    if missing:
+        raise BenchError(f"the bench does not know what to connect to port {', '.join(missing)} of {cell}")
+    return f"{name} {' '.join(nets[port] for port in wanted)} {cell}"
+
+
+def inverter(name, source, target, n=2, p=3):
+    return (f"N{name}n {target} {source} 0 0 nmos_lvt l=21n nfin={n}\n"
+            f"N{name}p {target} {source} vdd vdd pmos_lvt l=21n nfin={p}\n"
+            f"cl_{target} {target} 0 0.15f")
+
+
+def buffer(name, source, target):
+    """Two inverters of own transistors, about a kit BUFx2 in strength."""
+    return f"{inverter(name + '1', source, target + '_m')}\n{inverter(name + '2', target + '_m', target, 3, 4)}"
+
+
+def switch_driver(name, source, true, complement):
+    """The detector's output stage: true after three inversions of the active-low source, complement after two."""
+    return "\n".join([inverter(f"{name}a", source, f"{name}_a"), inverter(f"{name}b", f"{name}_a", f"{name}_b", 3, 4),
+                      inverter(f"{name}c", f"{name}_b", true, 4, 6), inverter(f"{name}d", f"{name}_a", complement, 4, 6)])
+
+
+def wires(nets, value="1f"):
+    return "\n".join(f"cw_{net} {net} 0 {value}" for net in nets)
+
+
+def sweep_grid(vdd):
+    return np.round(np.arange(0.0, vdd + 1e-9, SWEEP_STEP), 6)
+
+
+# pump and bias
+
+def pump_sweep(spice, label, netlist=None, group="pump"):
+    """Up, down and both-off currents into vcp over the sweep grid, and vpre, for one netlist."""
+    corner = spice.corner
+    grid = sweep_grid(corner.vdd)
+    body = f"""
+vdd vdd 0 {{vdd}}
+ven en_s 0 {{vdd}}
+{buffer("en", "en_s", "en")}
+vup up_n 0 0
+vdn dn_n 0 {{vdd}}
+{switch_driver("u", "up_n", "up", "up_b")}
+{switch_driver("d", "dn_n", "dn", "dn_b")}
+{instance("xbias", "bias", dict(en="en", ibias="ibias", vpre="vpre", vdd="vdd", vss="0"), corner)}
+{instance("xcp", "cp", dict(up="up", up_b="up_b", dn="dn", dn_b="dn_b", en="en", ibias="ibias", vcp="vcp", vdd="vdd", vss="0"), corner)}
+vhold vcp 0 0.35
+{wires(["ibias", "vpre", "vcp", "up", "up_b", "dn", "dn_b"])}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+dc vhold 0 {grid[-1]:.4f} {SWEEP_STEP}
+let current = i(vhold)
+wrdata {label}_up.txt current v(vpre)
+alter vup dc = {corner.vdd:g}
+alter vdn dc = 0
+dc vhold 0 {grid[-1]:.4f} {SWEEP_STEP}
+let current = -i(vhold)
+wrdata {label}_down.txt current v(vpre)
+alter vdn dc = {corner.vdd:g}
+dc vhold 0 {grid[-1]:.4f} {SWEEP_STEP}
+let current = i(vhold)
+wrdata {label}_off.txt current v(vpre)
+.endc
+"""
+    spice.run(label, body, group, netlist)
+    tables = [spice.table(f"{label}_{state}.txt", ["current", "v(vpre)"]) for state in ("up", "down", "off")]
+    for table in tables:
+        if len(table["scale"]) != len(grid) or not np.allclose(table["scale"], grid, atol=1e-6):
+            raise BenchError(f"the sweep of {label} stopped short of its grid")
+    vpre = float(np.mean(tables[0]["v(vpre)"]))
+    return {"grid": grid, "up": tables[0]["current"], "down": tables[1]["current"], "off": tables[2]["current"], "vpre": vpre}
+
+
+def at_vpre(curves):
+    return (measure.at(curves["grid"], curves["up"], curves["vpre"]), measure.at(curves["grid"], curves["down"], curves["vpre"]))
+
+
+def mismatch_netlist(corner, name, offsets):
+    text, count = measure.with_offsets(corner.netlist.read_text(), MISMATCH_CELLS, offsets)
+    path = corner.run / f"{name}.spice"
+    path.write_text(text)
+    return path, count
+
+
+def mismatch_runs(spice, log=print):
+    """The pump and bias over the fixed seeds, with the nominal run and a probe that delvtrand reaches the devices."""
+    corner = spice.corner
+    names = measure.finfet_names(corner.netlist.read_text(), MISMATCH_CELLS)
+    nominal = pump_sweep(spice, "nominal", mismatch_netlist(corner, "nominal", [0.0] * len(names))[0], "mismatch")
+
+    # a large offset on the pump's reference device must move its current, or delvtrand is not reaching the FinFETs
+    probe_device = reference_device(corner)
+    probe_path, _ = mismatch_netlist(corner, "probe", [0.1 if name == probe_device else 0.0 for name in names])
+    probe = pump_sweep(spice, "probe", probe_path, "mismatch")
+    moved = abs(at_vpre(probe)[0] / at_vpre(nominal)[0] - 1)
+    log(f"probe: 100 mV on {probe_device} moves the up current at vpre by {100 * moved:.1f} %")
+    if moved < 0.05:
+        raise BenchError(f"100 mV of delvtrand on {probe_device} moved the pump current by {100 * moved:.2f} %, so it does not reach the devices")
+
+    seeds = {}
+    for seed in SEEDS:
+        path, _ = mismatch_netlist(corner, f"seed{seed:02d}", measure.seed_offsets(seed, len(names), SIGMA))
+        seeds[seed] = pump_sweep(spice, f"seed{seed:02d}", path, "mismatch")
+    return nominal, seeds, len(names)
+
+
+def reference_device(corner):
+    """The pump's first FinFET with a terminal on its ibias port, whose threshold sets the whole pump current."""
+    _, body = measure.subcircuit(corner.netlist.read_text(), "cp")
+    for line in body:
+        words = line.split()
+        if words and words[0].lower().startswith("n") and "ibias" in [word.lower() for word in words[1:5]]:
+            return f"cp.{words[0].lower()}"
+    raise BenchError("the pump has no FinFET on its ibias port")
+
+
+def mismatch_figures(nominal, seeds):
+    errors = {seed: measure.mismatch(curves["grid"], curves["up"], curves["down"], *WINDOW) for seed, curves in seeds.items()}
+    currents = {seed: at_vpre(curves) for seed, curves in seeds.items()}
+    spread, low, high = measure.current_spread(at_vpre(nominal), currents)
+    worst = measure.worst_seed({seed: error[0] for seed, error in errors.items()})
+    return {"errors": errors, "currents": currents, "spread": spread, "worst": worst, "low": low, "high": high,
+            "systematic": measure.mismatch(nominal["grid"], nominal["up"], nominal["down"], *WINDOW)}
+
+
+def print_mismatch(nominal, seeds, found, log=print):
+    up, down = at_vpre(nominal)
+    log(f"nominal: up {1e6 * up:.3f} uA, down {1e6 * down:.3f} uA at vpre {nominal['vpre']:.4f} V, "
+        f"systematic mismatch {found['systematic'][0]:.3f} % at {found['systematic'][1]:.3f} V")
+    log("seed  mismatch %  at V   up uA at vpre  down uA at vpre  vpre V")
+    for seed in seeds:
+        error, where = found["errors"][seed]
+        up, down = found["currents"][seed]
+        log(f"{seed:4d}  {error:10.3f}  {where:5.3f}  {1e6 * up:13.3f}  {1e6 * down:15.3f}  {seeds[seed]['vpre']:6.4f}")
+
+
+# oscillator
+
+SEGMENTS = [f"seg{index}" for index in range(15)]
+OSCILLATOR_GRID = np.round(np.arange(0.20, 0.50 + 1e-9, 0.05), 6)
+SETTLE = 0.1e-9
+SETTLE_CYCLES = 2
+COUNT_CYCLES = 5
+ENABLE_AT = 50e-12
+
+# steps of 4 ps and more stop the band runs at ff on a time step too small, as trap rings on the clock nets
+STEP_LIMIT = 3e-12
+
+
+def fo4_load():
+    """Four copies of outbuf's last stage on clk_out."""
+    lines = []
+    for index in range(1, 5):
+        lines += [f"Nfo{index}n fo{index} clk_out 0 0 nmos_lvt l=21n nfin=16",
+                  f"Nfo{index}p fo{index} clk_out vdd vdd pmos_lvt l=21n nfin=20",
+                  f"cw_fo{index} fo{index} 0 {{1f*wire_ring}}"]
+    return "\n".join(lines)
+
+
+def counter_load():
+    """The three counters' clock inputs on the prescaler output, lumped."""
+    return ("Nclp pre_y pre_out vdd vdd pmos_lvt l=21n nfin=7\n"
+            "Ncln pre_y pre_out 0 0 nmos_lvt l=21n nfin=4\n"
+            "cw_pre_y pre_y 0 {1f*wire_div}")
+
+
+def pwl(name, node, points):
+    words = [f"{time * 1e12:.3f}p {level:.5f}" for time, level in points]
+    lines, line = [], f"{name} {node} 0 pwl("
+    for word in words:
+        if len(line) > 200:
+            lines.append(line)
+            line = "+"
+        line += f" {word}"
+    return "\n".join(lines + [line + ")"])
+
+
+def oscillator(corner, band, points, enable_at):
+    """Converter, ring and buffer at one band, with the FO4 load and the prescaler, the control voltage from points."""
+    segments = {f"seg{index}": "vdd" if index >= band else "0" for index in range(15)}
+    return f"""
+vdd vdd 0 {{vdd}}
+{pwl("vset", "vset", points)}
+rset vset vctrl 100
+cset vctrl 0 {{0.2p*cscale}}
+ven en_s 0 pulse(0 {{vdd}} {enable_at * 1e12:.1f}p 25p 25p 1 2)
+{buffer("en", "en_s", "en")}
+{instance("xv2i", "v2i", dict(vctrl="vctrl", en="en", vbn="vbn", vbp="vbp", vdd="vdd", vss="0"), corner)}
+{instance("xring", "ring", dict(vbn="vbn", vbp="vbp", en="en", out="ring_out", vdd="vdd", vss="0", **segments), corner)}
+{instance("xbuf", "outbuf", {"in": "ring_out", "clk_out": "clk_out", "clk_pre": "clk_pre", "vdd": "vdd", "vss": "0"}, corner)}
+{fo4_load()}
+{instance("xpre", "prescaler", dict(clk="clk_pre", mc="0", out="pre_out", vdd="vdd", vss="0"), corner)}
+{counter_load()}
+{wires(["vctrl", "en", "vbn", "vbp"])}
+{wires(["ring_out", "clk_out", "clk_pre"], "{1f*wire_ring}")}
+{wires(["pre_out"], "{1f*wire_div}")}
+"""
+
+
+def band_run(spice, band, floor, vpre):
+    """Frequency of one band over the grid: started at vpre, then the control voltage stepped from one point to the next.
+
+    floor is a lower bound on the band's frequency; every step lasts a settling time and enough cycles at it. The
+    run starts from zero rather than an operating point, which the prescaler's dynamic nodes can leave without a
+    solution at ss."""
+    corner = spice.corner
+    step_time = SETTLE + (SETTLE_CYCLES + COUNT_CYCLES) / floor
+    first = ENABLE_AT + 0.5e-9 + 3 / floor
+    starts = [first + index * step_time for index in range(len(OSCILLATOR_GRID))]
+    points = [(0.0, vpre), (starts[0], vpre)]
+    for start, level in zip(starts, OSCILLATOR_GRID):
+        points += [(start + 20e-12, level), (start + step_time, level)]
+    stop = starts[-1] + step_time
+    # 50 points a cycle at the top of the band, which runs up to about 1.3 times its floor
+    step = min(1 / (50 * 1.3 * floor), STEP_LIMIT)
+    body = f"""{oscillator(corner, band, points, ENABLE_AT)}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran {step * 1e12:.3f}p {stop * 1e9:.4f}n 0 {step * 1e12:.3f}p uic
+wrdata band{band:02d}.txt v(clk_out)
+.endc
+"""
+    spice.run(f"band{band:02d}", body, "oscillator")
+    table = spice.table(f"band{band:02d}.txt", ["v(clk_out)"])
+    times, clock = table["scale"], table["v(clk_out)"]
+    if times[-1] < stop * 0.999:
+        raise BenchError(f"the run of band {band} stopped at {times[-1]:g} s of {stop:g} s")
+    return measure.step_frequencies(times, clock, corner.vdd / 2, starts, SETTLE + SETTLE_CYCLES / floor, COUNT_CYCLES - 1)
+
+
+START_BAND = 8
+
+
+def start_run(spice, vpre):
+    """Start at the reset band and vpre from the disabled operating point: the time from the enable to the first
+    full-swing edge at clk_out, and the frequency over the last cycles of the run."""
+    corner = spice.corner
+    stop = ENABLE_AT + 2e-9
+    body = f"""{oscillator(corner, START_BAND, [(0.0, vpre), (stop, vpre)], ENABLE_AT)}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 2p {stop * 1e9:.4f}n 0 2p
+wrdata start.txt v(clk_out) v(en)
+.endc
+"""
+    spice.run("start", body, "oscillator")
+    table = spice.table("start.txt", ["v(clk_out)", "v(en)"])
+    times, half = table["scale"], corner.vdd / 2
+    enable = measure.crossings(times, table["v(en)"], half)[0]
+    start = measure.start_time(times, table["v(clk_out)"], enable, 0.1 * corner.vdd, 0.9 * corner.vdd)
+    edges = measure.crossings(times, table["v(clk_out)"], half)
+    edges = edges[edges > enable + start + 2e-10]
+    if len(edges) < 4:
+        raise BenchError(f"band {START_BAND} made {len(edges)} edges in the 2 ns after its start, too few for its frequency")
+    return start, (len(edges) - 1) / (edges[-1] - edges[0])
+
+
+def band_table(spice, vpre, reset_band_hz, log=print):
+    """Frequency of every band over the grid, from band 0 upward, each band's run sized by the one below.
+
+    Band 0 at the bottom of the grid lies within a factor of 2.1 below the reset band at vpre, which the bank's
+    span of about 2.3 over 15 steps and the tuning below vpre allow at every corner."""
+    rows, floor = [], reset_band_hz / 2.1
+    for band in range(16):
+        frequencies, drift = band_run(spice, band, floor, vpre)
+        if np.any(np.diff(frequencies) <= 0):
+            raise BenchError(f"band {band} does not rise with vctrl")
+        if drift > 0.5:
+            raise BenchError(f"band {band} drifts by {drift:.2f} % within a step, so its steps have not settled")
+        log(f"band {band:2d}: {frequencies[0] / 1e9:.4f} to {frequencies[-1] / 1e9:.4f} GHz, drift {drift:.3f} %")
+        rows.append(frequencies)
+        floor = 0.97 * frequencies[0]
+    table = np.array(rows)
+    if np.any(np.diff(table, axis=0) <= 0):
+        raise BenchError("the bands do not rise with the band code at every control voltage")
+    return table
+
+
+# detector
+
+def detector_run(spice, vpre):
+    """Reset pulse of the detector, loaded by the pump, on a reference and a divided edge that arrive together.
+
+    The detector's supply ramps up at the start so that its dynamic nodes start from a defined state; the first
+    edge pair sets its flops and the second is measured."""
+    corner = spice.corner
+    nets = dict(ref_in="ref_in", div="div", hold="0", up="up", up_b="up_b", dn="dn", dn_b="dn_b", vdd="vdd_pfd", vss="0")
+    body = f"""
+vdd vdd 0 {{vdd}}
+vpfd vdd_pfd 0 pwl(0 0 100p {{vdd}})
+vref ref_s 0 pwl(0 0 300p 0 325p {{vdd}} 800p {{vdd}} 825p 0 1300p 0 1325p {{vdd}} 1800p {{vdd}} 1825p 0)
+rref ref_s ref_in 50
+vdiv div_s 0 pwl(0 0 280p 0 305p {{vdd}} 780p {{vdd}} 805p 0 1280p 0 1305p {{vdd}} 1780p {{vdd}} 1805p 0)
+{buffer("div", "div_s", "div")}
+{instance("xpfd", "pfd", nets, corner)}
+{instance("xbias", "bias", dict(en="vdd", ibias="ibias", vpre="vpre", vdd="vdd", vss="0"), corner)}
+{instance("xcp", "cp", dict(up="up", up_b="up_b", dn="dn", dn_b="dn_b", en="vdd", ibias="ibias", vcp="vcp", vdd="vdd", vss="0"), corner)}
+vhold vcp 0 {vpre:.5f}
+{wires(["ref_in", "div", "up", "up_b", "dn", "dn_b", "ibias", "vpre", "vcp"])}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 1p 2n 0 2p
+wrdata detector.txt v(up) v(dn) v(ref_in) v(div)
+.endc
+"""
+    spice.run("detector", body, "detector")
+    table = spice.table("detector.txt", ["v(up)", "v(dn)"])
+    return measure.overlap(table["scale"], table["v(up)"], table["v(dn)"], corner.vdd / 2, after=1.2e-9)
+
+
+# divider
+
+DIVIDER_RATIO = (4, 1)
+DIVIDER_CLOCK = 6.25e9
+DIVIDER_CYCLES = 3
+DIVIDER_SKIP = 2
+
+
+def divider_run(spice):
+    """Delay from the prescaler's input edge that ends a divider cycle to the rising edge of tc, at N = 17 and 6.25 GHz.
+
+    The run starts from zero, and its first two tc edges are start-up, so they are not judged."""
+    corner = spice.corner
+    a, b = DIVIDER_RATIO
+    ratio = 4 * a + b
+    levels = {"a0": a & 1, "a1": a >> 1 & 1, "a2": a >> 2 & 1, "b0": b & 1, "b1": b >> 1 & 1}
+    ties = {name: "vdd" if level else "0" for name, level in levels.items()}
+    period = 1 / DIVIDER_CLOCK
+    stop = (DIVIDER_CYCLES * ratio + 6) * period
+    body = f"""
+vdd vdd 0 {{vdd}}
+vclk clk_s 0 pulse(0 {{vdd}} {0.5 * period * 1e12:.2f}p 20p 20p {(0.5 * period - 20e-12) * 1e12:.2f}p {period * 1e12:.2f}p)
+rclk clk_s clk_in 100
+{inverter("c1", "clk_in", "clk_mid", 8, 10)}
+{inverter("c2", "clk_mid", "clk", 6, 8)}
+{instance("xpre", "prescaler", dict(clk="clk", mc="mc", out="pre_out", vdd="vdd", vss="0"), corner)}
+{instance("xa", "acounter", dict(clk="pre_out", load="load", tc="tc", vdd="vdd", vss="0", **ties), corner)}
+{instance("xb", "bcounter", dict(clk="pre_out", load="load", tcb="tcb", nz="nz", vdd="vdd", vss="0", **ties), corner)}
+{instance("xm", "mcretime", dict(clk="pre_out", load="load", nz="nz", tcb="tcb", mc="mc", vdd="vdd", vss="0"), corner)}
+{inverter("tcd", "tc", "tc_pfd", 2, 3)}
+{inverter("tcl", "tc", "tc_logic", 2, 3)}
+{wires(["clk"], "{1f*wire_ring}")}
+{wires(["pre_out", "load", "tcb", "nz", "mc", "tc"], "{1f*wire_div}")}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 1p {stop * 1e9:.4f}n 0 {min(period / 50, 3e-12) * 1e12:.3f}p uic
+wrdata divider.txt v(clk) v(pre_out) v(tc)
+.endc
+"""
+    spice.run("divider", body, "divider")
+    table = spice.table("divider.txt", ["v(clk)", "v(pre_out)", "v(tc)"])
+    times, half = table["scale"], corner.vdd / 2
+    clock = measure.crossings(times, table["v(clk)"], half)
+    output = measure.crossings(times, table["v(pre_out)"], half)
+    tc = measure.crossings(times, table["v(tc)"], half)
+    delays = measure.divider_delays(clock, output, tc, ratio, DIVIDER_SKIP)
+    return float(np.mean(delays)), float(np.ptp(delays))
+
+
+# pump transients
+
+def share_run(spice, vpre, width, nominal):
+    """Charge into vcp, held at vpre, over the third of three up and down pulse pairs of the reset width, 4 ns apart."""
+    corner = spice.corner
+    period, first = 4e-9, 1e-9
+    pulses = [(0.0, corner.vdd)]
+    for index in range(3):
+        start = first + index * period
+        pulses += [(start, corner.vdd), (start + 20e-12, 0.0), (start + width, 0.0), (start + width + 20e-12, corner.vdd)]
+    stop = first + 3 * period
+    body = f"""
+vdd vdd 0 {{vdd}}
+{pwl("vup", "up_n", pulses)}
+{pwl("vdn", "dn_n", pulses)}
+{switch_driver("u", "up_n", "up", "up_b")}
+{switch_driver("d", "dn_n", "dn", "dn_b")}
+{instance("xbias", "bias", dict(en="vdd", ibias="ibias", vpre="vpre", vdd="vdd", vss="0"), corner)}
+{instance("xcp", "cp", dict(up="up", up_b="up_b", dn="dn", dn_b="dn_b", en="vdd", ibias="ibias", vcp="vcp", vdd="vdd", vss="0"), corner)}
+vhold vcp 0 {vpre:.5f}
+{wires(["ibias", "vpre", "vcp", "up", "up_b", "dn", "dn_b"])}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 1p {stop * 1e9:.4f}n 0 5p
+let current = i(vhold)
+wrdata share.txt current v(up) v(dn)
+.endc
+"""
+    spice.run("share", body, "pump")
+    table = spice.table("share.txt", ["current", "v(up)", "v(dn)"])
+    times, half = table["scale"], corner.vdd / 2
+    start = first + 2 * period - 0.5e-9
+    total = measure.charge(times, table["current"], start, start + period)
+    widths = [measure.pulse_width(times, table[name], half, after=start) for name in ("v(up)", "v(dn)")]
+    up, down = at_vpre(nominal)
+    leak = measure.at(nominal["grid"], nominal["off"], vpre)
+    return measure.share_charge(total, leak, period, up, widths[0], down, widths[1]), total, widths
+
+
+def enable_run(spice, vpre, nominal, stop=1e-6):
+    """Up and down current after the pump's enable rises, with its bias already running, and the same at a cold
+    start, where bias and pump are enabled together. Each pump has its own bias and vcp held at vpre."""
+    corner = spice.corner
+    copies = []
+    for name, bias_enable, up, down in (("u", "vdd", "vdd", "0"), ("d", "vdd", "0", "vdd"), ("cu", "en", "vdd", "0"), ("cd", "en", "0", "vdd")):
+        copies.append(f"""{instance(f"xbias_{name}", "bias", dict(en=bias_enable, ibias=f"ibias_{name}", vpre=f"vpre_{name}", vdd="vdd", vss="0"), corner)}
+{instance(f"xcp_{name}", "cp", dict(up=up, up_b=down, dn=down, dn_b=up, en="en", ibias=f"ibias_{name}", vcp=f"vcp_{name}", vdd="vdd", vss="0"), corner)}
+vhold_{name} vcp_{name} 0 {vpre:.5f}
+{wires([f"ibias_{name}", f"vpre_{name}", f"vcp_{name}"])}""")
+    body = f"""
+vdd vdd 0 {{vdd}}
+ven en_s 0 pulse(0 {{vdd}} {ENABLE_AT * 1e12:.1f}p 25p 25p 1 2)
+{buffer("en", "en_s", "en")}
+{wires(["en"])}
+{chr(10).join(copies)}
+
+* gear, because trap at steps of 0.5 ns stops on a time step too small at ff as the bias starts; the
+* start-up has no oscillation for gear to damp, and it agrees with trap at 0.1 ns steps within 0.5 ns
+.option method=gear
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 10p {stop * 1e9:.1f}n 0 0.5n
+let up = i(vhold_u)
+let down = -i(vhold_d)
+let cold_up = i(vhold_cu)
+let cold_down = -i(vhold_cd)
+wrdata enable.txt up down cold_up cold_down v(en)
+.endc
+"""
+    spice.run("enable", body, "pump")
+    table = spice.table("enable.txt", ["up", "down", "cold_up", "cold_down", "v(en)"])
+    times = table["scale"]
+    enable = measure.crossings(times, table["v(en)"], corner.vdd / 2)[0]
+    settled = dict(zip(("up", "down", "cold_up", "cold_down"), at_vpre(nominal) * 2))
+    profiles = {name: measure.enable_profile(times, table[name], current, enable) for name, current in settled.items()}
+    end = max(profiles["up"][2], profiles["down"][2])
+    grid = np.linspace(0, end, 65)
+    share = np.mean([np.interp(grid, profiles[name][0], profiles[name][1], right=1.0) for name in ("up", "down")], axis=0)
+    return grid, share, {name: profile[2] for name, profile in profiles.items()}
+
+
+# preset
+
+def preset_run(spice, middle):
+    """Resistance from C1's top plate to the preset level with the preset asserted, switch and bias divider included,
+    with the bias divider's own source resistance at vpre and the resistance seen from vcp."""
+    corner = spice.corner
+    body = f"""
+vdd vdd 0 {{vdd}}
+{instance("xbias", "bias", dict(en="vdd", ibias="ibias", vpre="vpre", vdd="vdd", vss="0"), corner)}
+{instance("xlpf", "lpf", dict(vcp="vcp", vctrl="vctrl", preset="vdd", preset_b="0", vpre="vpre", vdd="vdd", vss="0"), corner)}
+rload ibias vdd 10k
+iat 0 vpre dc 0
+ivcp 0 vcp dc 0
+ic1 0 xlpf.{middle} dc 0
+{wires(["ibias", "vpre", "vcp", "vctrl"])}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+dc ic1 -2u 2u 1u
+wrdata preset_c1.txt v(xlpf.{middle})
+dc iat -2u 2u 1u
+wrdata preset_vpre.txt v(vpre)
+dc ivcp -2u 2u 1u
+wrdata preset_vcp.txt v(vcp)
+.endc
+"""
+    spice.run("preset", body, "preset")
+    found = []
+    for name, node in (("c1", f"v(xlpf.{middle})"), ("vpre", "v(vpre)"), ("vcp", "v(vcp)")):
+        table = spice.table(f"preset_{name}.txt", [node])
+        if len(table["scale"]) != 5:
+            raise BenchError(f"the preset sweep at {name} stopped short")
+        resistance, bend = measure.slope(table["scale"], table[node])
+        if bend > 0.02:
+            raise BenchError(f"the preset level at {name} departs from a straight line by {100 * bend:.1f} % over +-2 uA")
+        found.append(resistance)
+    level = float(spice.table("preset_c1.txt", [f"v(xlpf.{middle})"])[f"v(xlpf.{middle})"][2])
+    return found[0], level, found[1], found[2]

@@ -1,0 +1,226 @@
+import copy
+import json
+import pathlib
+import sys
+import tempfile
+import unittest
+from unittest import mock
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
+import blocks  # noqa: E402
+import model  # noqa: E402
+
+GRID = [0.0, 0.35, 0.7]
+SEED = {"seed": 3, "up_a": [0.0, 40e-6, 1e-6], "down_a": [1e-6, 40e-6, 0.0]}
+WHOLE = {
+    "generator": "bench model at corner tt",
+    "corner": "tt",
+    "vdd": 0.7,
+    "temp": 25,
+    "reference_hz": 250e6,
+    "detector": {"reset_s": 41e-12},
+    "pump": {"vctrl_v": GRID, "up_a": SEED["up_a"], "down_a": SEED["down_a"], "worst_seed": SEED, "low_seed": SEED,
+             "high_seed": SEED, "leak_a": 1.5e-9, "share_c": 0.3e-15, "enable_t_s": [0, 1e-7], "enable_share": [0, 1]},
+    "filter": {"r1_ohm": 5500, "c1_f": 30e-12, "c2_f": 1e-12, "r3_ohm": 4000, "c3_f": 0.2e-12, "vpre_v": 0.35,
+               "preset_ohm": 2900},
+    "oscillator": {"vctrl_v": [0.2, 0.5], "bands_hz": [[5e9 + band, 6e9 + band] for band in range(16)], "start_s": 2e-10},
+    "divider": {"delay_s": 66e-12},
+    "noise": {"offset_hz": [1e4, 1e8], "ring_dbc_hz": [-40, -140], "converter_dbc_hz": [-40, -140],
+              "pump_a2_hz": [1e-22, 1e-24], "reference_dbc_hz": [-140, -150]},
+}
+
+
+class Check(unittest.TestCase):
+    def test_whole_file(self):
+        self.assertEqual(model.check(WHOLE), [])
+
+    def test_missing_key(self):
+        for path in ("noise", "pump.share_c", "pump.low_seed", "oscillator.start_s", "generator"):
+            broken = copy.deepcopy(WHOLE)
+            keys = path.split(".")
+            here = broken
+            for key in keys[:-1]:
+                here = here[key]
+            del here[keys[-1]]
+            self.assertTrue(model.check(broken), path)
+
+    def test_table_against_grid(self):
+        broken = copy.deepcopy(WHOLE)
+        broken["pump"]["worst_seed"] = dict(SEED, down_a=[1e-6, 40e-6])
+        self.assertIn("pump.worst_seed.down_a does not match pump.vctrl_v", model.check(broken))
+        broken = copy.deepcopy(WHOLE)
+        broken["oscillator"]["bands_hz"] = broken["oscillator"]["bands_hz"][:15]
+        self.assertTrue(model.check(broken))
+        broken = copy.deepcopy(WHOLE)
+        broken["pump"]["vctrl_v"] = [0.0, 0.7, 0.35]
+        self.assertTrue(model.check(broken))
+        broken = copy.deepcopy(WHOLE)
+        broken["filter"]["c1_f"] = float("nan")
+        self.assertTrue(model.check(broken))
+
+    def test_copy_case(self):
+        with tempfile.TemporaryDirectory() as folder:
+            source, target = pathlib.Path(folder, "in.json"), pathlib.Path(folder, "out.json")
+            source.write_text(json.dumps(WHOLE))
+            model.copy_case(source, target)
+            self.assertEqual(json.loads(target.read_text()), WHOLE)
+            partial = copy.deepcopy(WHOLE)
+            del partial["noise"]
+            source.write_text(json.dumps(partial))
+            with self.assertRaises(blocks.BenchError):
+                model.copy_case(source, target)
+            source.write_text(json.dumps(dict(WHOLE, corner="ss")))
+            with self.assertRaises(blocks.BenchError):
+                model.copy_case(source, target)
+            with self.assertRaises(blocks.BenchError):
+                model.copy_case(pathlib.Path(folder, "missing.json"), target)
+
+
+FIGURES = """# notes are not figures
+phase_margin_deg = 57.5
+crossover_mhz = 5.1
+lock_time_us = 4.6
+frac_spur_dbc = -38
+jitter_int_ps = 2.5
+jitter_frac_ps = 3.1
+spread_error_pct = 1.8
+model_cycles_per_cpu_s = 4e5
+"""
+
+
+class ModelRun(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.root = pathlib.Path(self.folder.name)
+        (self.root / "build" / "model").mkdir(parents=True)
+        self.corner = type("Corner", (), {"run": self.root})()
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def program(self, text):
+        path = self.root / model.MODEL
+        path.write_text("#!/bin/sh\n" + text)
+        path.chmod(0o755)
+
+    def test_figures_of_every_task(self):
+        self.program(f"cat <<'END'\n{FIGURES}END\n")
+        results, speeds, _ = model.run_model(self.root, self.corner, self.root / "params.json")
+        self.assertEqual(results["phase_margin_deg"], 57.5)
+        self.assertEqual(results["frac_spur_dbc"], -38)
+        self.assertEqual(set(speeds), set(model.TASKS))
+
+    def test_missing_program_fails(self):
+        with self.assertRaises(blocks.BenchError):
+            model.run_model(self.root, self.corner, self.root / "params.json")
+
+    def test_failed_task_or_missing_figure_fails(self):
+        self.program("echo 'refused' >&2\nexit 1\n")
+        with self.assertRaises(blocks.BenchError):
+            model.run_model(self.root, self.corner, self.root / "params.json")
+        self.program(f"cat <<'END'\n{FIGURES.replace('lock_time_us = 4.6', '')}END\n")
+        with self.assertRaises(model.measure.MeasureError):
+            model.run_model(self.root, self.corner, self.root / "params.json")
+
+
+class Noise(unittest.TestCase):
+    def test_missing_module_fails(self):
+        saved = sys.modules.get("noise")
+        sys.modules["noise"] = None
+        try:
+            with self.assertRaises(blocks.BenchError):
+                model.noise_section(None, None, 0.35)
+        finally:
+            if saved is None:
+                del sys.modules["noise"]
+            else:
+                sys.modules["noise"] = saved
+
+
+def noise_tables():
+    offsets = 1e3 * 10 ** (np.arange(61) / 10)
+    ring = 10 * np.log10(10 ** -8.6 * (1e6 / offsets) ** 2 * (1 + 3e5 / offsets) / 1.3)
+    ripple = 1 + 0.05 * np.sin(np.arange(61))
+    return {"offset_hz": offsets, "ring_dbc_hz": ring, "converter_dbc_hz": ring + 6,
+            "pump_a2_hz": 2e-23 * (1 + 1e5 / offsets) * ripple, "reference_dbc_hz": 10 * np.log10(4e-15 * (1 + 1e5 / offsets))}
+
+
+class NoiseBounds(unittest.TestCase):
+    def test_plausible_tables_pass(self):
+        self.assertEqual(model.noise_bounds(noise_tables()), [])
+        self.assertEqual(model.noise_bounds(WHOLE["noise"]), [])
+
+    def test_free_running_above_bound_fails(self):
+        # the ring table of the model bench at ss while the ring noise run carried the outbuf: +11 dBc/Hz at 1 MHz
+        for key in ("ring_dbc_hz", "converter_dbc_hz"):
+            tables = noise_tables()
+            tables[key] = tables[key] - tables[key][30] + 11
+            problems = model.noise_bounds(tables)
+            self.assertEqual(len(problems), 1, key)
+            self.assertIn(f"noise.{key} reads 11.0 dBc/Hz at 1 MHz", problems[0])
+            tables[key] = tables[key] - 11 - 41
+            self.assertEqual(model.noise_bounds(tables), [], key)
+
+    def test_free_running_that_does_not_fall_fails(self):
+        for key in ("ring_dbc_hz", "converter_dbc_hz"):
+            for change in (lambda values: np.maximum(values, -120.0), lambda values: values[::-1]):
+                tables = noise_tables()
+                tables[key] = change(tables[key])
+                self.assertTrue(any(f"noise.{key} falls" in problem for problem in model.noise_bounds(tables)), key)
+        tables = noise_tables()
+        tables["ring_dbc_hz"] = -86 - 16 * (np.log10(tables["offset_hz"]) - 6)
+        self.assertEqual(model.noise_bounds(tables), [])
+        tables["ring_dbc_hz"] = -86 - 14 * (np.log10(tables["offset_hz"]) - 6)
+        self.assertTrue(model.noise_bounds(tables))
+
+    def test_floors_above_bound_or_rising_fail(self):
+        tables = noise_tables()
+        tables["reference_dbc_hz"] = tables["reference_dbc_hz"] + 50
+        self.assertIn("noise.reference_dbc_hz reads", model.noise_bounds(tables)[0])
+        tables = noise_tables()
+        tables["pump_a2_hz"] = tables["pump_a2_hz"] * 1e3
+        self.assertIn("noise.pump_a2_hz reads", model.noise_bounds(tables)[0])
+        tables = noise_tables()
+        tables["pump_a2_hz"][40:] *= 2
+        self.assertIn("noise.pump_a2_hz rises", model.noise_bounds(tables)[0])
+        tables = noise_tables()
+        tables["reference_dbc_hz"][40:] += 2
+        self.assertIn("noise.reference_dbc_hz rises", model.noise_bounds(tables)[0])
+        tables = noise_tables()
+        tables["pump_a2_hz"][3] = 0.0
+        self.assertTrue(model.noise_bounds(tables))
+
+    def test_grid_that_misses_1mhz_fails(self):
+        tables = {key: values[40:] for key, values in noise_tables().items()}
+        self.assertIn("not across 1 MHz", model.noise_bounds(tables)[0])
+
+    def test_check_holds_the_bounds(self):
+        broken = copy.deepcopy(WHOLE)
+        broken["noise"]["ring_dbc_hz"] = [60, -40]
+        self.assertTrue(model.check(broken))
+
+    def test_noise_section_fails_on_implausible_tables(self):
+        tables = noise_tables()
+        tables["ring_dbc_hz"] = tables["ring_dbc_hz"] + 97
+        fake = mock.Mock(noise_tables=mock.Mock(return_value={key: list(values) for key, values in tables.items()}),
+                         NoiseError=RuntimeError)
+        corner = mock.Mock(params={"rscale": 1.0}, vdd=0.7, run=pathlib.Path("unused"))
+        bands = np.array([np.linspace(4e9, 7e9, len(blocks.OSCILLATOR_GRID)) + 0.2e9 * band for band in range(16)])
+        with mock.patch.dict(sys.modules, {"noise": fake}):
+            with self.assertRaisesRegex(blocks.BenchError, "not physical"):
+                model.noise_section(corner, bands, 0.35)
+            fake.noise_tables.return_value = {key: list(values) for key, values in noise_tables().items()}
+            section, figures, _ = model.noise_section(corner, bands, 0.35)
+        self.assertEqual(len(section["ring_dbc_hz"]), 61)
+        self.assertEqual(figures["band"], 4)
+
+
+class Currents(unittest.TestCase):
+    def test_negative_rail_values_become_zero(self):
+        self.assertEqual(model.positive([-3e-8, 4e-5, 0.0]), [0.0, 4e-5, 0.0])
+
+
+if __name__ == "__main__":
+    unittest.main()
