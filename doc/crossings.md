@@ -95,14 +95,16 @@ crossings move the crossover and phase margin further than that analysis covers.
 ## Not run
 
 - The loop and model benches, so no phase margin, lock or spur figure exists at the crossings.
-- The fixed-seed mismatch run of the pump, whose bench is not built.
+- The fixed-seed mismatch bench of the pump (pump_mismatch), whose rows are specified at tt.
 - The row divider_top_count, which no ring run measures yet.
 - The divider with its passives crossed against its transistors, because it has no passives to scale (see Passives).
 
 ## Runs
 
 Every run was made on revision 44bb222 on 2026-12-22 by `make -j2 crossings`. Each command below is the
-`signoff sim` call that made the figures, and the times are its start and end in UTC.
+`signoff sim` call that made the figures, and the times are its start and end in UTC. The sources of the three
+benches have since changed only in the subcircuit line of the loop filter, and the four pump runs repeated on the
+later sources gave the same figures.
 
 | Run | Command | Start | End | Exit status |
 |---|---|---|---|---|
