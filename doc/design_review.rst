@@ -5,7 +5,8 @@ The plan was reviewed before any circuit was drawn, by reviewers who saw only th
 worked concrete cases through it by hand. The table keeps each finding that held, with the case that fails, how
 much it costs, what was changed, and the test or run that covers it. Findings R1 to R12 come from the first review.
 S1 to S3 come from a second reading of the plan and the specification, checked where possible by the shortest
-simulation that shows them. A part that is not built yet names the test that it will get, and its case stands in
+simulation that shows them. V1 to V7 come from the review of the first closed loop on its netlists, benches and
+waveforms, and W1 to W4 from a review of the revised plan. A part that is not built yet names the test that it will get, and its case stands in
 ``signoff/pending`` until that test runs.
 
 .. list-table::
@@ -23,16 +24,17 @@ simulation that shows them. A part that is not built yet names the test that it 
      - Blocks start-up and relock
      - Enables, preset, band 8 and N = 24 come from the reference domain. The tc domain stays in reset until tc is
        seen toggling, and a heartbeat watchdog drops lock and restores the start state.
-     - Logic bench cases for a cold start with a silent oscillator, disable and enable while locked, and a tc stall,
-       and the Icarus reset test with tc held still (not built yet).
+     - ``logic`` bench cases cold_start, disable_enable and tc_stall around the model, and the Icarus reset test with
+       tc held still (``reset_unknowns``).
    * - R2
      - Band search aimed at NINT times the reference and kept the lower band, so a word with a large fraction needed
        vctrl outside the window, and cal_fail judged at vpre refused a word the ring covers.
      - Blocks lock at the ends of the range
      - Search runs the modulator at the programmed word over 128 reference cycles, a fifth decision keeps the nearer
        band, and cal_fail rises only when the closed loop at band 0 or 15 fails to lock.
-     - Model cold starts at every corner for 4.975 GHz, 6.4 GHz and a word in the top third of a step, and
-       logic-bench words just inside and just outside the reach of band 15 (not built yet).
+     - ``model`` bench task lock at every corner (4.975 GHz, 6.4 GHz, a word in the top third of a step and one
+       midway between two bands, each with its settled vctrl), and ``logic`` bench cases band15_inside and
+       band15_above.
    * - R3
      - A binary bank with a 2.3 to 1 span has a top step of 10 to 11 % at ss, so 12 % of fine tuning overlaps the
        next band by far less than 30 %.
@@ -45,8 +47,8 @@ simulation that shows them. A part that is not built yet names the test that it 
      - C1/C2 near 30 and the R3 C3 pole near 200 MHz. With 40 uA, 5.5 kohm, 30 pF, 1 pF, 4 kohm and 0.2 pF the
        linear loop with half a reference period of delay has 53 to 63 degrees for a gain of 2.5 to 5 GHz/V and
        passives at 0.8 to 1.2 times their value.
-     - Phase margin from the model at every corner, and the transistor step response against the model (not built
-       yet).
+     - ``model`` bench ``phase_margin_deg`` at every corner. The transistor step response against the model is not
+       compared yet.
    * - R5
      - With tc as the counters' only output the load either takes a word computed in the same prescaler cycle or
        comes one edge late, so 24 followed by 27 counts 27. A free-running B counter raises its terminal count again
@@ -60,20 +62,21 @@ simulation that shows them. A part that is not built yet names the test that it 
      - Spread subtracted from the fraction alone wraps at NINT 20 and FRAC 0 and sweeps 5 % up.
      - Blocks spread
      - Spread applies to the whole word, split into integer and fraction every cycle.
-     - Model and logic-bench cases at 5000 ppm for NINT 20 FRAC 0 and NINT 25 FRAC of one LSB (not built yet).
+     - ``model`` bench task spread and ``logic`` bench cases spread_20 and spread_25_lsb, on the mean N of every
+       window against the triangle and 16 to 29 on every cycle.
    * - R7
      - A configuration that crosses by a bare toggle loses a second write inside one divided period and can tear
        the fraction.
      - Blocks lock after register writes
      - Shadow registers, a commit bit and a request and acknowledge snapshot, with a pending write retried.
-     - Logic-bench bursts of writes during search and while locked (not built yet).
+     - ``logic`` bench cases burst_search and burst_locked, and the register test of ``make test-rtl``.
    * - R8
      - Without dither the MASH is periodic on words such as 1/16 and 17/32, and the worst fractional spur reaches
        -25 dBc.
      - Blocks the fractional spur
      - The modulator input LSB is held at 1 in fractional mode.
-     - Verilator test of the modulator (mean and range), then the model's spur sweep over a fixed list of words
-       (not built yet).
+     - Verilator test of the modulator (mean and range), and the ``model`` bench's spur sweep over 64 fixed words
+       at the worst pump seed (``frac_spur_dbc``).
    * - R9
      - The random pump budget left out the systematic error that adds to every seed.
      - Blocks the random mismatch row
@@ -108,14 +111,15 @@ simulation that shows them. A part that is not built yet names the test that it 
      - Wrong frequency with lock asserted
      - Lock detection also sums the signed count error since lock, and drops lock and searches again, or raises
        cal_fail at band 0 or 15, once the sum passes 3.
-     - Logic-bench cases for a commit 10 % away while locked and a target just above band 15 (not built yet).
+     - ``logic`` bench cases commit_away (a commit that changes the word opens the loop and searches again) and
+       band15_above (the sum of count errors raises cal_fail).
    * - S2
      - After enable is cleared and set again without a commit, or after a tc stall, the divided domain restarts
        at its reset ratio of 24 while the registers hold 20, and the PLL locks at 6.0 GHz with lock high.
      - Wrong frequency after a restart
      - The reference domain keeps the last committed snapshot, resends it after every divided-domain reset, and
        band search waits for its acknowledge.
-     - Logic-bench restart case that checks the output frequency (not built yet).
+     - ``logic`` bench case restart, which checks the output frequency against 5.0 GHz after relock.
    * - S3
      - At ss the loop closes with the reference nearly a period ahead, up stays on for most of several cycles and
        vctrl overshoots to about 0.55 V, so the ring at band 15 runs above 7 GHz, where the divider is not checked.
@@ -126,3 +130,73 @@ simulation that shows them. A part that is not built yet names the test that it 
        at that rate.
      - ``prescaler`` bench ``fmax_ghz`` and ``ring`` bench ``f_b15_top_ghz`` (band 15 at 0.6 V) are printed; a
        bench of the whole divider on the ring at band 15 and the pump's upper limit is not built yet.
+   * - V1
+     - The transistor run enabled the pump 50 ps before closing, and the pump's bias needs over 100 ns to start, so
+       the judged cycles pumped almost nothing and the sign test passed on noise.
+     - Judges nothing
+     - The transistor run starts from an operating point with bias and pump enabled and the detector held, closes
+       on the first judged reference edge, and judges every cycle over 20 ps on sign and on its charge against the
+       pump current times the error.
+     - ``loop`` bench ``judged_cycles``, ``wrong_sign``, ``wrong_charge`` and ``worst_charge_ratio``, with unit tests
+       that catch a halved or doubled charge and a swapped sign.
+   * - V2
+     - The filter was sized for 3.6 GHz/V, while the ring gave up to 8.9 GHz/V and the loop crossed over at 6 to 10
+       MHz with under 50 degrees near the top of the window.
+     - Costs phase margin, misses the 5 MHz loop
+     - The converter's control device was made linear (degenerated slvt) and the filter recomputed for a 5 MHz
+       crossover (R1 3.2 kohm, C1 50 pF, C2 0.85 pF, R3 3.2 kohm, C3 0.17 pF).
+     - ``model`` bench ``phase_margin_deg`` and ``crossover_mhz`` at every corner, and the design tables of the
+       loop filter's reference page.
+   * - V3
+     - The settling runs settle a few ps early, and the idle sources share charge with vcp at every switch-on.
+     - Costs spur and fractional linearity
+     - The offset is printed at every corner, and the pump's leakage and shared charge come from pump-only runs
+       into the model.
+     - ``loop`` bench ``static_offset_ps``, ``model`` bench parameter file (``pump.leak_a``, ``pump.share_c``) and
+       ``frac_spur_dbc``.
+   * - V4
+     - 24 units a group give the pump's up/down difference a sigma near 5.8 %.
+     - Blocks the random match row
+     - Units sized to the budget with the pump's redesign for random mismatch (not made yet).
+     - ``pump_mismatch`` bench ``mismatch_pct`` over 20 fixed seeds (listed in ``signoff/pending``).
+   * - V5
+     - Nothing in CI guards the whole divider at band 15 with vctrl at the pump's upper limit.
+     - Unguarded case
+     - The locked row divider_top_count holds it.
+     - ``ring`` bench ``top_miscounts`` (not built yet, listed in ``signoff/pending``).
+   * - V6
+     - Over the fixed seeds the pump current at vpre ranges from 0.5 to 89 uA, because the bias and the pump's
+       mirror rest on a few small devices in weak inversion.
+     - Blocks lock in a real sample
+     - The bias and the pump's mirror sized against mismatch with the pump's redesign (not made yet).
+     - ``pump_mismatch`` bench ``current_spread_pct`` (listed in ``signoff/pending``), and the ``model`` bench's
+       phase margins of the lowest and highest current seeds.
+   * - V7
+     - The converter's noise, which the ISF at the stage outputs can't see, was 13 to 15 dB above the ring's own.
+     - Blocks jitter
+     - Converter diodes at a quarter of the ring's bias devices and a degenerated control device, about 8 dB
+       quieter at 1 MHz. The model carries the converter's noise through the ring's gains from vbn and vbp.
+     - ``model`` bench ``jitter_int_ps`` with each source's share.
+   * - W1
+     - During band search the biased pump dragged vctrl about a band step from vpre through the preset.
+     - Blocks band search
+     - The detector has a hold input that keeps it in reset while the preset is asserted, and the model takes the
+       preset's source resistance.
+     - ``hold`` bench (detector, pump, filter and bias with the divided clock 5 % fast), and the ``logic`` bench's
+       check of vctrl at vpre through every search.
+   * - W2
+     - The integer part reached N two or three cycles before the fraction's carries, so every crossing of an
+       integer under spread stepped the phase by about 0.5 ns.
+     - Blocks the spread profile
+     - The integer part passes through a delay equal to the modulator's latency.
+     - ``logic`` bench case spread_24_05, the spread test of ``make test-rtl``, and the ``model`` bench task spread.
+   * - W3
+     - The model bench can't repeat every block run and a settling run within its first budget.
+     - Costs CI time
+     - The pump's offset and leakage come from pump-only runs and the band table from one transient a band.
+     - The ``model`` bench's CPU minutes a corner in the README.
+   * - W4
+     - A pump of 150 units a group would take the transistor deck to about 1,100 FinFETs.
+     - Costs CI time
+     - The transistor run takes about 50 points an oscillator cycle, and its FinFET count and CPU rate are printed.
+     - ``loop`` bench ``finfet_count`` and ``cpu_s_per_ns``.
