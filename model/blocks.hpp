@@ -30,7 +30,11 @@ struct Pump {
     double enabled_at = never;
 
     bool enabled(double time) const { return time >= enabled_at; }
-    double settled_share(double time) const { return enabled(time) ? enable(time - enabled_at) : 0.0; }
+    double settled_share(double time) const {
+        if (!enabled(time))
+            return 0.0;
+        return enable.x.empty() ? 1.0 : enable(time - enabled_at);
+    }
 
     // current into vcp
     double current(bool up, bool down, double vcp, double time) const {

@@ -31,6 +31,8 @@ void Loop::charge_filter(double volts) { filter_.x.setConstant(volts); }
 void Loop::apply(const Controls& next) {
     if (next.band < 0 || next.band > 15)
         throw std::runtime_error("band " + std::to_string(next.band) + " is outside 0 to 15");
+    if (next.en_osc && !parameters_.has_band(next.band))
+        throw std::runtime_error("band " + std::to_string(next.band) + " is not in the parameter file");
     if (next.en_osc != controls_.en_osc) {
         oscillator_.enabled_at = next.en_osc ? time_ : never;
         running_ = false;

@@ -9,7 +9,8 @@
 namespace {
 
 int usage() {
-    std::fprintf(stderr, "usage: ilona_model PARAMS --task margin|lock|spur|jitter|spread|step [--seed N] [--out FILE]\n");
+    std::fprintf(stderr, "usage: ilona_model PARAMS --task margin|lock|spur|jitter|spread|step [--seed N] [--out FILE] "
+                         "[--band B]\n");
     return 2;
 }
 
@@ -26,7 +27,13 @@ int main(int argc, char** argv) {
             options.seed = std::strtoull(argv[++i], nullptr, 10);
         else if (word == "--out" && i + 1 < argc)
             options.out = argv[++i];
-        else if (word.rfind("--", 0) != 0 && path.empty())
+        else if (word == "--band" && i + 1 < argc) {
+            char* end = nullptr;
+            long band = std::strtol(argv[++i], &end, 10);
+            if (*end || end == argv[i] || band < 0 || band > 15)
+                return usage();
+            options.band = static_cast<int>(band);
+        } else if (word.rfind("--", 0) != 0 && path.empty())
             path = word;
         else
             return usage();

@@ -1,6 +1,7 @@
 #include "measure.hpp"
 
 #include <cmath>
+#include <limits>
 #include <stdexcept>
 
 #include "noise.hpp"
@@ -109,6 +110,21 @@ std::vector<int> bands_in_use(const Parameters& p) {
             bands.push_back(band);
     }
     return bands;
+}
+
+double control_for(const Table& band, double hz) {
+    double middle = (window_low_v + window_high_v) / 2, best = std::numeric_limits<double>::infinity();
+    for (std::size_t k = 1; k < band.x.size(); ++k) {
+        double low = band.y[k - 1] - hz, high = band.y[k] - hz;
+        if ((low > 0 && high > 0) || (low < 0 && high < 0) || low == high)
+            continue;
+        double at = band.x[k - 1] + (band.x[k] - band.x[k - 1]) * low / (low - high);
+        if (std::abs(at - middle) < std::abs(best - middle))
+            best = at;
+    }
+    if (!std::isfinite(best))
+        throw std::runtime_error("the band does not reach " + std::to_string(hz / 1e9) + " GHz on its grid");
+    return best;
 }
 
 int nearest_band(const Parameters& p, double hz) {

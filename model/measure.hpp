@@ -30,6 +30,9 @@ Profile triangle_profile(const std::vector<double>& starts, const std::vector<do
 // linear loop at one operating point, and its least margin over the window, the bands in use and the seeds
 LinearLoop linear_loop(const Parameters& p, const PumpSeed& seed, int band, double vctrl);
 std::vector<int> bands_in_use(const Parameters& p);
+
+// control voltage on the band's grid at which it gives hz, the one nearest mid-window where it gives hz twice
+double control_for(const Table& band, double hz);
 int nearest_band(const Parameters& p, double hz);
 
 struct Margin {

@@ -32,6 +32,18 @@ class Reader {
 public:
     explicit Reader(const json& root) : root_(root) {}
 
+    bool has(const std::string& path) const {
+        const json* here = &root_;
+        std::stringstream parts(path);
+        std::string key;
+        while (std::getline(parts, key, '.')) {
+            if (!here->is_object() || !here->contains(key))
+                return false;
+            here = &(*here)[key];
+        }
+        return true;
+    }
+
     const json& node(const std::string& path) const {
         const json* here = &root_;
         std::stringstream parts(path);
@@ -116,6 +128,40 @@ PumpSeed pump_seed(const Reader& reader, const std::vector<double>& grid, const 
     return seed;
 }
 
+// true when every path is there, false when none is, and refused when only some are
+bool all_or_none(const Reader& reader, const std::vector<std::string>& paths, const std::string& part) {
+    std::size_t found = 0;
+    for (const std::string& path : paths)
+        found += reader.has(path);
+    if (found != 0 && found != paths.size())
+        for (const std::string& path : paths)
+            if (!reader.has(path))
+                throw ParameterError("parameter file lacks " + path + ", which " + part + " needs");
+    return found == paths.size();
+}
+
+std::vector<int> band_numbers(const Reader& reader, std::size_t rows) {
+    std::vector<int> numbers;
+    if (!reader.has("oscillator.bands")) {
+        if (rows != 16)
+            throw ParameterError("oscillator.bands_hz must hold 16 rows, or name its bands in oscillator.bands");
+        for (int band = 0; band < 16; ++band)
+            numbers.push_back(band);
+        return numbers;
+    }
+    for (double value : reader.list("oscillator.bands")) {
+        if (value != std::floor(value) || value < 0 || value > 15)
+            throw ParameterError("oscillator.bands must hold band numbers of 0 to 15");
+        if (!numbers.empty() && value <= numbers.back())
+            throw ParameterError("oscillator.bands must rise strictly");
+        numbers.push_back(static_cast<int>(value));
+    }
+    if (numbers.empty() || numbers.size() != rows)
+        throw ParameterError("oscillator.bands names " + std::to_string(numbers.size()) + " bands for " +
+                             std::to_string(rows) + " rows of oscillator.bands_hz");
+    return numbers;
+}
+
 void require_positive(const Table& table, const std::string& path) {
     for (double value : table.y)
         if (value <= 0)
@@ -134,6 +180,16 @@ const PumpSeed& Parameters::seed(const std::string& name) const {
     if (name == "high")
         return pump.high;
     throw ParameterError("no pump seed called " + name);
+}
+
+bool Parameters::has_band(int band) const { return band >= 0 && band < 16 && !oscillator.bands[band].x.empty(); }
+
+std::vector<int> Parameters::bands_given() const {
+    std::vector<int> bands;
+    for (int band = 0; band < 16; ++band)
+        if (has_band(band))
+            bands.push_back(band);
+    return bands;
 }
 
 Parameters parse_parameters(const std::string& text) {
@@ -158,23 +214,28 @@ Parameters parse_parameters(const std::string& text) {
     p.pump.nominal.name = "nominal";
     p.pump.nominal.up = reader.table(pump_grid, "pump.up_a");
     p.pump.nominal.down = reader.table(pump_grid, "pump.down_a");
-    p.pump.worst = pump_seed(reader, pump_grid, "worst_seed");
-    p.pump.low = pump_seed(reader, pump_grid, "low_seed");
-    p.pump.high = pump_seed(reader, pump_grid, "high_seed");
+    p.pump.seeds = all_or_none(reader, {"pump.worst_seed", "pump.low_seed", "pump.high_seed"}, "the set of seeds");
+    if (p.pump.seeds) {
+        p.pump.worst = pump_seed(reader, pump_grid, "worst_seed");
+        p.pump.low = pump_seed(reader, pump_grid, "low_seed");
+        p.pump.high = pump_seed(reader, pump_grid, "high_seed");
+    }
     p.pump.worst.name = "worst";
     p.pump.low.name = "low";
     p.pump.high.name = "high";
-    for (const PumpSeed* seed : {&p.pump.nominal, &p.pump.worst, &p.pump.low, &p.pump.high})
-        for (double value : seed->up.y)
-            if (value < 0)
-                throw ParameterError("pump currents are given positive, " + seed->name + " has a negative one");
-    for (const PumpSeed* seed : {&p.pump.nominal, &p.pump.worst, &p.pump.low, &p.pump.high})
-        for (double value : seed->down.y)
-            if (value < 0)
-                throw ParameterError("pump currents are given positive, " + seed->name + " has a negative one");
+    std::vector<const PumpSeed*> seeds = {&p.pump.nominal};
+    if (p.pump.seeds)
+        seeds.insert(seeds.end(), {&p.pump.worst, &p.pump.low, &p.pump.high});
+    for (const PumpSeed* seed : seeds)
+        for (const Table* table : {&seed->up, &seed->down})
+            for (double value : table->y)
+                if (value < 0)
+                    throw ParameterError("pump currents are given positive, " + seed->name + " has a negative one");
     p.pump.leak_a = reader.number("pump.leak_a");
     p.pump.share_c = reader.number("pump.share_c");
-    p.pump.enable = reader.table(reader.grid("pump.enable_t_s"), "pump.enable_share");
+    p.start_up = all_or_none(reader, {"pump.enable_t_s", "pump.enable_share", "oscillator.start_s"}, "the start-up");
+    if (p.start_up)
+        p.pump.enable = reader.table(reader.grid("pump.enable_t_s"), "pump.enable_share");
 
     // filter
     p.filter.r1_ohm = reader.positive("filter.r1_ohm");
@@ -187,33 +248,40 @@ Parameters parse_parameters(const std::string& text) {
 
     // oscillator
     std::vector<double> band_grid = reader.grid("oscillator.vctrl_v");
-    const json& bands = reader.node("oscillator.bands_hz");
-    if (!bands.is_array() || bands.size() != 16)
-        throw ParameterError("oscillator.bands_hz must hold 16 rows");
-    for (std::size_t band = 0; band < 16; ++band) {
-        std::string path = "oscillator.bands_hz[" + std::to_string(band) + "]";
-        p.oscillator.bands[band] = reader.table(band_grid, bands[band], path);
-        require_positive(p.oscillator.bands[band], path);
+    const json& rows = reader.node("oscillator.bands_hz");
+    if (!rows.is_array())
+        throw ParameterError("oscillator.bands_hz must be a list of rows");
+    std::vector<int> numbers = band_numbers(reader, rows.size());
+    for (std::size_t row = 0; row < numbers.size(); ++row) {
+        std::string path = "oscillator.bands_hz[" + std::to_string(row) + "]";
+        Table& band = p.oscillator.bands[numbers[row]];
+        band = reader.table(band_grid, rows[row], path);
+        require_positive(band, path);
     }
-    p.oscillator.start_s = reader.number("oscillator.start_s");
-    if (p.oscillator.start_s < 0)
-        throw ParameterError("oscillator.start_s must not be negative");
+    if (p.start_up) {
+        p.oscillator.start_s = reader.number("oscillator.start_s");
+        if (p.oscillator.start_s < 0)
+            throw ParameterError("oscillator.start_s must not be negative");
+    }
 
     p.divider_delay_s = reader.number("divider.delay_s");
     if (p.divider_delay_s < 0)
         throw ParameterError("divider.delay_s must not be negative");
 
     // noise
-    std::vector<double> offsets = reader.grid("noise.offset_hz");
-    if (offsets.front() <= 0)
-        throw ParameterError("noise.offset_hz must be positive");
-    p.noise.ring = reader.table(offsets, "noise.ring_dbc_hz");
-    p.noise.converter = reader.table(offsets, "noise.converter_dbc_hz");
-    p.noise.pump = reader.table(offsets, "noise.pump_a2_hz");
-    p.noise.reference = reader.table(offsets, "noise.reference_dbc_hz");
-    for (double value : p.noise.pump.y)
-        if (value <= 0)
-            throw ParameterError("noise.pump_a2_hz must be positive, because it is read in log-log");
+    p.noise_given = reader.has("noise");
+    if (p.noise_given) {
+        std::vector<double> offsets = reader.grid("noise.offset_hz");
+        if (offsets.front() <= 0)
+            throw ParameterError("noise.offset_hz must be positive");
+        p.noise.ring = reader.table(offsets, "noise.ring_dbc_hz");
+        p.noise.converter = reader.table(offsets, "noise.converter_dbc_hz");
+        p.noise.pump = reader.table(offsets, "noise.pump_a2_hz");
+        p.noise.reference = reader.table(offsets, "noise.reference_dbc_hz");
+        for (double value : p.noise.pump.y)
+            if (value <= 0)
+                throw ParameterError("noise.pump_a2_hz must be positive, because it is read in log-log");
+    }
 
     return p;
 }

@@ -35,8 +35,9 @@ struct Parameters {
 
     struct {
         PumpSeed nominal, worst, low, high;
+        bool seeds = false;  // worst, low and high given
         double leak_a = 0, share_c = 0;
-        Table enable;
+        Table enable;        // empty without the start-up
     } pump;
 
     struct {
@@ -44,10 +45,12 @@ struct Parameters {
         double vpre_v = 0, preset_ohm = 0;
     } filter;
 
+    // a band that the file leaves out has an empty table
     struct {
         std::array<Table, 16> bands;
         double start_s = 0;
     } oscillator;
+    bool start_up = false;  // pump.enable_* and oscillator.start_s given
 
     double divider_delay_s = 0;
 
@@ -55,8 +58,11 @@ struct Parameters {
     struct {
         Table ring, converter, pump, reference;
     } noise;
+    bool noise_given = false;
 
     const PumpSeed& seed(const std::string& name) const;
+    bool has_band(int band) const;
+    std::vector<int> bands_given() const;
 };
 
 Parameters parse_parameters(const std::string& text);

@@ -412,38 +412,86 @@ int spread(const Parameters& p) {
 
 // step
 
-int step(const Parameters& p, const std::string& out) {
-    Speed speed;
-    Bench bench(p, p.pump.nominal);
-    std::vector<Comparison> before, after;
+constexpr int step_ratio = 25;
+constexpr double step_s = 20e-12, step_settle_s = 10e-6;
+constexpr std::size_t step_before = 50, step_after = 100;
+
+struct StepResponse {
+    std::vector<double> before, after;
+};
+
+// next() advances a settled loop by one edge, and the reference moves at the first rise after step_before comparisons
+template <class Next>
+StepResponse take_step(Loop& loop, Next next) {
+    StepResponse response;
     double stepped_at = never;
-    bench.loop.on_comparison = [&](const Comparison& comparison) {
-        (comparison.reference > stepped_at ? after : before).push_back(comparison);
+    loop.on_comparison = [&](const Comparison& comparison) {
+        (comparison.reference > stepped_at ? response.after : response.before).push_back(comparison.error());
     };
-    bench.start(Word{25, 0});
-    bench.lock("step");
-    bench.run_until(bench.locked_at + 10e-6);
-    while (bench.step().clock != Clock::reference_rise)
+    while (response.before.size() < step_before)
+        next();
+    while (next().clock != Clock::reference_rise)
         ;
-    stepped_at = bench.loop.time();
-    bench.loop.delay_reference(20e-12);
-    while (after.size() < 100)
-        bench.step();
-    speed.add(bench.cycles);
+    stepped_at = loop.time();
+    loop.delay_reference(step_s);
+    while (response.after.size() < step_after)
+        next();
+    loop.on_comparison = nullptr;
+    return response;
+}
+
+int step(const Parameters& p, int band, const std::string& out) {
+    Speed speed;
+    StepResponse response;
+    if (band < 0) {
+        Bench bench(p, p.pump.nominal);
+        bench.start(Word{step_ratio, 0});
+        bench.lock("step");
+        bench.run_until(bench.locked_at + step_settle_s);
+        response = take_step(bench.loop, [&] { return bench.step(); });
+        speed.add(bench.cycles);
+        note("band " + std::to_string(bench.logic.band()) + " from the logic's band search");
+    } else {
+        // closed at once, as the transistor settling run starts, with every filter node at the word's control voltage
+        Loop loop(p, p.pump.nominal);
+        Controls closed;
+        closed.en_bias = closed.en_osc = closed.en_cp = true;
+        closed.band = band;
+        closed.a = step_ratio / 4;
+        closed.b = step_ratio % 4;
+        double vctrl = 0;
+        try {
+            vctrl = control_for(p.oscillator.bands[band], step_ratio * p.reference_hz);
+        } catch (const std::runtime_error& error) {
+            throw std::runtime_error("step in band " + std::to_string(band) + ": " + error.what());
+        }
+        loop.charge_filter(vctrl);
+        long cycles = 0;
+        auto next = [&] {
+            ClockEdge edge = loop.advance(closed);
+            cycles += edge.clock == Clock::reference_rise;
+            return edge;
+        };
+        while (loop.time() < step_settle_s)
+            next();
+        response = take_step(loop, next);
+        speed.add(cycles);
+        note("band " + std::to_string(band) + ", loop closed at once from vctrl " + std::to_string(vctrl) + " V");
+    }
 
     double residual = 0;
-    for (std::size_t i = before.size() - 50; i < before.size(); ++i)
-        residual += before[i].error() / 50;
+    for (std::size_t i = response.before.size() - step_before; i < response.before.size(); ++i)
+        residual += response.before[i] / step_before;
     double peak = 0;
     std::ofstream file(out);
     if (!file)
         throw std::runtime_error("can't write " + out);
     file << "cycle,phase_error_s\n";
-    for (std::size_t i = 0; i < 100; ++i) {
+    for (std::size_t i = 0; i < step_after; ++i) {
         char line[64];
-        std::snprintf(line, sizeof line, "%zu,%.6e\n", i, after[i].error());
+        std::snprintf(line, sizeof line, "%zu,%.6e\n", i, response.after[i]);
         file << line;
-        peak = std::max(peak, std::abs(after[i].error() - residual));
+        peak = std::max(peak, std::abs(response.after[i] - residual));
     }
     if (!file)
         throw std::runtime_error("can't write " + out);
@@ -451,27 +499,71 @@ int step(const Parameters& p, const std::string& out) {
     note("integer mode at N = 25, reference 20 ps later from cycle 0, phase error as divided minus reference");
     figure("step_residual_ps", residual * 1e12);
     figure("step_peak_ps", peak * 1e12);
-    figure("step_last_ps", (after[99].error() - residual) * 1e12);
+    figure("step_last_ps", (response.after.back() - residual) * 1e12);
     speed.print();
     return 0;
+}
+
+// parts of the parameter file that a task can't run without
+
+enum Part : unsigned { all_bands = 1, start_up = 2, seeds = 4, noise = 8 };
+
+void require(const Parameters& p, const std::string& task, unsigned parts) {
+    auto lacks = [&](const std::string& part) {
+        throw ParameterError("the task " + task + " needs " + part + ", which the parameter file leaves out");
+    };
+    std::size_t bands = p.bands_given().size();
+    if ((parts & all_bands) && bands != 16)
+        throw ParameterError("the task " + task + " needs all 16 bands, and the parameter file holds " +
+                             std::to_string(bands));
+    if ((parts & start_up) && !p.start_up)
+        lacks("the start-up (pump.enable_t_s, pump.enable_share and oscillator.start_s)");
+    if ((parts & seeds) && !p.pump.seeds)
+        lacks("the pump's seed tables (pump.worst_seed, low_seed and high_seed)");
+    if ((parts & noise) && !p.noise_given)
+        lacks("the noise section");
+}
+
+// the given band, or the only band of the file, or -1 for the band search
+int step_band(const Parameters& p, int band) {
+    std::vector<int> given = p.bands_given();
+    if (band < 0 && given.size() == 1)
+        band = given.front();
+    if (band < 0)
+        require(p, "step", all_bands | start_up);
+    else if (!p.has_band(band))
+        throw ParameterError("band " + std::to_string(band) + " of the step task is not in the parameter file");
+    return band;
 }
 
 }  // namespace
 
 int run_task(const Parameters& p, const TaskOptions& options) {
+    if (options.band >= 0 && options.task != "step")
+        throw std::runtime_error("--band is for the step task only");
     note("parameters: " + p.generator + ", corner " + p.corner);
-    if (options.task == "margin")
+    if (options.task == "margin") {
+        require(p, "margin", all_bands | seeds);
         return margin(p);
-    if (options.task == "lock")
+    }
+    if (options.task == "lock") {
+        require(p, "lock", all_bands | start_up);
         return lock(p);
-    if (options.task == "spur")
+    }
+    if (options.task == "spur") {
+        require(p, "spur", all_bands | start_up | seeds);
         return spur(p, options.seed);
-    if (options.task == "jitter")
+    }
+    if (options.task == "jitter") {
+        require(p, "jitter", all_bands | start_up | noise);
         return jitter(p, options.seed);
-    if (options.task == "spread")
+    }
+    if (options.task == "spread") {
+        require(p, "spread", all_bands | start_up);
         return spread(p);
+    }
     if (options.task == "step")
-        return step(p, options.out);
+        return step(p, step_band(p, options.band), options.out);
     throw std::runtime_error("no task called " + options.task);
 }
 

@@ -11,6 +11,7 @@ struct TaskOptions {
     std::string task;
     std::uint64_t seed = 1;
     std::string out = "model_step.csv";
+    int band = -1;  // the step task's band, or -1 for its band search
 };
 
 // prints the task's figures as name = value lines; returns the exit code

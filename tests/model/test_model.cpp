@@ -140,6 +140,58 @@ int main(int argc, char** argv) {
         check(threw, "missing file");
     });
 
+    // the parts of the file that only some tasks need
+    auto partial_text = [&](const std::function<void(nlohmann::json&)>& change) {
+        nlohmann::json root = nlohmann::json::parse(case_text());
+        for (const char* key : {"worst_seed", "low_seed", "high_seed", "enable_t_s", "enable_share"})
+            root["pump"].erase(key);
+        root["oscillator"].erase("start_s");
+        root.erase("noise");
+        root["oscillator"]["bands"] = {8};
+        root["oscillator"]["bands_hz"] = {root["oscillator"]["bands_hz"][8]};
+        change(root);
+        return root.dump();
+    };
+    auto partial_refused = [&](const std::function<void(nlohmann::json&)>& change) {
+        try {
+            parse_parameters(partial_text(change));
+        } catch (const ParameterError&) {
+            return true;
+        }
+        return false;
+    };
+
+    run("parameters: a file of one band without seeds, start-up or noise loads", [&] {
+        Parameters partial = parse_parameters(partial_text([](auto&) {}));
+        check(partial.bands_given() == std::vector<int>{8}, "band 8 alone");
+        check(!partial.has_band(7) && !partial.has_band(9), "its neighbours absent");
+        close(partial.oscillator.bands[8](0.35), p.oscillator.bands[8](0.35), 1e-3, "band 8 at 0.35 V");
+        check(!partial.pump.seeds && !partial.start_up && !partial.noise_given, "seeds, start-up and noise absent");
+        check(p.pump.seeds && p.start_up && p.noise_given && p.bands_given().size() == 16, "the whole case has them all");
+        Parameters named = parse_parameters(partial_text([](auto& root) {
+            root["oscillator"]["bands"] = {3, 8};
+            root["oscillator"]["bands_hz"] = {root["oscillator"]["bands_hz"][0], root["oscillator"]["bands_hz"][0]};
+        }));
+        check(named.bands_given() == std::vector<int>{3, 8}, "rows go to the bands that the list names");
+    });
+
+    run("parameters: a part given in half or a wrong band list fails", [&] {
+        check(partial_refused([&](auto& root) { root["pump"]["worst_seed"] = nlohmann::json::parse(case_text())["pump"]["worst_seed"]; }),
+              "worst seed without low and high");
+        check(partial_refused([](auto& root) { root["oscillator"]["start_s"] = 2e-10; }), "start time without the enable table");
+        check(partial_refused([](auto& root) { root["oscillator"]["bands"] = {8, 9}; }), "two names for one row");
+        check(partial_refused([](auto& root) { root["oscillator"]["bands"] = {16}; }), "band 16");
+        check(partial_refused([](auto& root) { root["oscillator"]["bands"] = {8.5}; }), "band 8.5");
+        check(partial_refused([](auto& root) { root["oscillator"]["bands"] = nlohmann::json::array(); }), "no band");
+        check(partial_refused([](auto& root) { root["oscillator"].erase("bands"); }), "one row without its name");
+        check(partial_refused([](auto& root) {
+                  root["oscillator"]["bands"] = {9, 8};
+                  root["oscillator"]["bands_hz"].push_back(root["oscillator"]["bands_hz"][0]);
+              }),
+              "falling band list");
+        check(partial_refused([](auto& root) { root["noise"] = {{"offset_hz", {1e4, 1e8}}}; }), "noise without its tables");
+    });
+
     // filter
 
     run("filter: exact step against a one-pole case", [&] {
@@ -218,6 +270,15 @@ int main(int argc, char** argv) {
         close(pump.switch_on_charge(1e-6), 4e-15, 1e-21, "half the pair's shared charge at one switch-on");
     });
 
+    run("pump: without its start-up the current is settled from the enable", [&] {
+        Pump pump;
+        pump.seed = &p.pump.nominal;
+        pump.enabled_at = 1e-9;
+        check(pump.current(true, false, 0.3, 0.5e-9) == 0.0, "silent before enable");
+        close(pump.current(true, false, 0.3, 1.01e-9), p.pump.nominal.up(0.3), 1e-12, "settled 10 ps after enable");
+        close(pump.switch_on_charge(1.01e-9), 0.5 * pump.share_c, 1e-21, "half the shared charge");
+    });
+
     // detector
 
     run("detector: a late divided edge pumps up, an early one down", [&] {
@@ -285,6 +346,40 @@ int main(int argc, char** argv) {
                 break;
             }
         }
+    });
+
+    run("loop: a band that the file leaves out is refused", [&] {
+        Parameters partial = parse_parameters(partial_text([](auto&) {}));
+        Loop loop(partial, partial.pump.nominal);
+        loop.charge_filter(0.35);
+        bool threw = false;
+        try {
+            loop.advance(closed(24, 9));
+        } catch (const std::runtime_error&) {
+            threw = true;
+        }
+        check(threw, "band 9 refused");
+        Loop own(partial, partial.pump.nominal);
+        own.charge_filter(0.35);
+        ClockEdge edge = own.advance(closed(24, 8));
+        check(edge.clock == Clock::reference_rise, "band 8 runs");
+    });
+
+    run("oscillator: control voltage of a word on the band table", [&] {
+        close(control_for(p.oscillator.bands[8], 5.9e9), 0.35, 1e-9, "a grid point");
+        close(control_for(p.oscillator.bands[8], 6.018e9), 0.375, 1e-6, "half way between grid points");
+        // a bowl crosses the target twice, and the crossing nearer mid-window is taken in either order
+        Table bowl{{0.0, 0.2, 0.35, 0.7}, {6.5e9, 5.5e9, 6.0e9, 7.0e9}};
+        close(control_for(bowl, 6.0e9), 0.35, 1e-9, "rising side, nearer 0.35 V");
+        Table mirrored{{0.0, 0.35, 0.5, 0.7}, {7.0e9, 6.0e9, 5.5e9, 6.5e9}};
+        close(control_for(mirrored, 6.0e9), 0.35, 1e-9, "falling side, nearer 0.35 V");
+        bool threw = false;
+        try {
+            control_for(p.oscillator.bands[8], 9e9);
+        } catch (const std::runtime_error&) {
+            threw = true;
+        }
+        check(threw, "a word beyond the band fails");
     });
 
     run("loop: locks with the static offset of the worst seed", [&] {
