@@ -51,7 +51,8 @@ is not positive, or a pump noise density that is not positive.
 | `filter.r1_ohm`, `c1_f`, `c2_f`, `r3_ohm`, `c3_f` | the third-order filter at the corner's passive spread |
 | `filter.vpre_v`, `filter.preset_ohm` | preset level and the source resistance behind the preset switches |
 | `oscillator.vctrl_v` | grid of the band table |
-| `oscillator.bands_hz` | 16 rows, the output frequency of each band over the grid, with the loop's loads |
+| `oscillator.bands_hz` | the output frequency of each band over the grid, with the loop's loads, 16 rows for bands 0 to 15 |
+| `oscillator.bands` | optional, the band of each row of `oscillator.bands_hz`, rising |
 | `oscillator.start_s` | time from the oscillator's enable to its first full-swing edge |
 | `divider.delay_s` | from the divider's input edge that ends a cycle to the rising edge of tc |
 | `noise.offset_hz` | offset grid of the noise tables |
@@ -59,6 +60,19 @@ is not positive, or a pump noise density that is not positive.
 | `noise.converter_dbc_hz` | free-running phase noise from the converter, its `.noise` at vbn and vbp times the ring's gain from each line |
 | `noise.pump_a2_hz` | pump and bias output current noise at vpre, one-sided |
 | `noise.reference_dbc_hz` | the reference receiver, detector and divider, referred to the reference |
+
+A file may leave out the parts that only some tasks need, and a task refuses a file without a part it needs, with
+the part named. The seeds, the start-up and the noise are each given whole or not at all.
+
+| Part | Keys | Needed by |
+|---|---|---|
+| seeds | `pump.worst_seed`, `pump.low_seed`, `pump.high_seed` | `margin`, `spur` |
+| start-up | `pump.enable_t_s`, `pump.enable_share`, `oscillator.start_s` | every task that starts the loop through the logic |
+| noise | the `noise` section | `jitter` |
+| every band | 16 rows of `oscillator.bands_hz` | every task but `step` in one band |
+
+Without the start-up, the pump delivers its settled current from its enable and the oscillator runs from its
+enable.
 
 ## Noise
 
@@ -77,12 +91,13 @@ mean and slope removed.
 
 ## Tasks
 
-`ilona_model PARAMS --task NAME [--seed N] [--out FILE]` runs one task and prints its figures as `name = value`
-lines. Lines that begin with `#` are notes. Every task prints `model_cycles_per_cpu_s`, its speed in reference
+`ilona_model PARAMS --task NAME [--seed N] [--out FILE] [--band B]` runs one task and prints its figures as
+`name = value` lines. Lines that begin with `#` are notes. Every task prints `model_cycles_per_cpu_s`, its speed in reference
 cycles per CPU second, which is 0 for `margin`. A failure exits non-zero with its reason on standard error.
 
 Every task but `margin` starts the loop cold through the logic: reset, the registers written one a reference cycle,
-and CTRL written last with enable and commit. The filter starts discharged and the oscillator silent.
+and CTRL written last with enable and commit. The filter starts discharged and the oscillator silent. The `step`
+task in one band is the exception described below.
 
 | Task | Figures |
 |---|---|
@@ -123,15 +138,32 @@ down to the word less its depth, and only its phase is fitted. The error is the 
 window's mean ratio and the triangle's mean over the same window, as a share of the depth. `spread_CASE_depth_ppm`
 is the span of the window means, which the windows make up to 1.6 % smaller than the depth at the corners.
 
-The step case locks at N = 25 in integer mode with the nominal pump and runs 10 µs more. The reference edges then
-move 20 ps later, and the phase error (divided edge minus reference edge, positive when the divided edge is late)
-of each of the next 100 detector cycles is written to FILE (`model_step.csv` by default) with the header
-`cycle,phase_error_s`, cycle 0 being the first moved reference edge. `step_residual_ps` is the mean error of the 50
-cycles before the step.
+The step case runs at N = 25 in integer mode with the nominal pump. With `--band B`, or with a file that holds one
+band, the loop is closed at once in that band, as the loop bench's transistor settling run starts: bias, pump and
+oscillator enabled, preset and hold low, and every filter node at the control voltage where the band table gives N
+times the reference (the crossing nearest 0.35 V if there are two). It then runs 10 µs. Otherwise the loop locks
+through the logic with band search and runs 10 µs after lock. The reference edges then move 20 ps later, and the
+phase error (divided edge minus reference edge, positive when the divided edge is late) of each of the next 100
+detector cycles is written to FILE (`model_step.csv` by default) with the header `cycle,phase_error_s`, cycle 0
+being the first moved reference edge. `step_residual_ps` is the mean error of the 50 cycles before the step.
 
 ngspice devices are silent in transient, so the noise tables come from `.noise` and the impulse sensitivity, and
 every jitter figure of the model is an estimate, which the task's output states. The ASAP7 model cards set no
 noise parameters, so the flicker noise is the device model's default and is not calibrated.
+
+## Agreement with the transistors
+
+The loop bench compares the `step` task with its transistor settling run through `benches/agreement.py`. That
+module writes a file of one band from short block runs at the corner (the nominal pump against vcp with its leakage
+and shared charge, the detector's reset, the filter and its preset) and from the band's table in the settling run,
+the quadratic through the three ring runs of the band tabled at 15 points from 0 V to vdd, so that the model and
+the settling run see the same oscillator. The divider delay is a stated 20 ps, because a constant delay only moves
+the oscillator's settled phase against tc and adds 0.05° of loop phase at the crossover.
+
+Each response is taken from its own residual, and model_error_pct is the largest difference of the two over the
+100 cycles after the step, as a share of the 20 ps step. The settling run's record is placed by its reference edge
+times against the scheduled first moved edge, so a record that begins one cycle early or late is refused rather
+than compared. In the unit tests, a halved pump current in the tt case gives 30 % against the unhalved model.
 
 ## Build and reuse
 
