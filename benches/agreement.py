@@ -167,7 +167,7 @@ def compare(model, transistor, step=STEP):
         raise AgreementError(f"both responses need {CYCLES} cycles")
     difference = np.abs(model.relative - transistor.relative)
     worst = int(np.argmax(difference))
-    figures = {"model_error_pct": 100 * float(difference[worst]) / step, "worst_cycle": worst}
+    figures = {"model_error_pct": 100 * float(difference[worst]) / step, "model_error_cycle": worst}
     for name, response in (("model", model), ("transistor", transistor)):
         relative = response.relative
         # overshoot is the excursion past the residual against the sign of the first cycle
@@ -223,5 +223,5 @@ def model_error(corner, band, fit_points, record, residual, step_at):
 
     found = compare(model, transistor)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    found["cpu_s"] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    found["cpu_agreement_s"] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
     return found

@@ -75,7 +75,7 @@ class Comparison(Folder):
         for first, second in ((self.model, other), (other, self.model)):
             found = agreement.compare(first, second)
             self.assertAlmostEqual(found["model_error_pct"], 15.0, places=6)
-            self.assertEqual(found["worst_cycle"], 37)
+            self.assertEqual(found["model_error_cycle"], 37)
 
     def test_one_cycle_late_is_large(self):
         late = agreement.Response(np.r_[self.model.residual, self.model.errors[:-1]], self.model.residual)
