@@ -16,6 +16,8 @@ xen 0 vdd en_s en INVx2_ASAP7_75t_SL
 vprs preset_s 0 0
 xprb 0 vdd preset_s preset_b INVx1_ASAP7_75t_SL
 xprs 0 vdd preset_b preset INVx1_ASAP7_75t_SL
+vhld hold_s 0 {vdd}
+xhld 0 vdd hold_s hold INVx1_ASAP7_75t_SL
 
 * static switch drive, state low for up on and dn off, state high for the reverse
 vstate state_s 0 0
@@ -40,7 +42,7 @@ rdiv div_s div_r 50
 xdiv 0 vdd div_r div BUFx2_ASAP7_75t_SL
 
 * detector driving a second pump
-xpfd ref_in div up2 up2_b dn2 dn2_b vdd_pfd 0 pfd
+xpfd ref_in div hold up2 up2_b dn2 dn2_b vdd_pfd 0 pfd
 xbias2 en ibias2 vpre2 vdd 0 bias
 xcp2 up2 up2_b dn2 dn2_b en ibias2 vcp2 vdd 0 cp
 vhold2 vcp2 0 {vdd/2}
@@ -49,6 +51,7 @@ vhold2 vcp2 0 {vdd/2}
 cw_en en 0 1f
 cw_preset preset 0 1f
 cw_preset_b preset_b 0 1f
+cw_hold hold 0 1f
 cw_up1 up1 0 1f
 cw_up1_b up1_b 0 1f
 cw_dn1 dn1 0 1f

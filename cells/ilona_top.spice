@@ -1,9 +1,9 @@
 .subckt ilona_top ref_in clk_out tc a0 a1 a2 b0 b1
 + seg0 seg1 seg2 seg3 seg4 seg5 seg6 seg7 seg8 seg9 seg10 seg11 seg12 seg13 seg14
-+ en en_osc en_cp preset preset_b vctrl vdd vss
++ en en_osc en_cp preset preset_b hold vctrl vdd vss
 
 * detector, pump and filter
-xpfd ref_in tc up up_b dn dn_b vdd vss pfd
+xpfd ref_in tc hold up up_b dn dn_b vdd vss pfd
 xcp up up_b dn dn_b en_cp ibias vcp vdd vss cp
 xlpf vcp vctrl preset preset_b vpre vdd vss lpf
 xbias en ibias vpre vdd vss bias

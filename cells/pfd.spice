@@ -1,4 +1,4 @@
-.subckt pfd ref_in div up up_b dn dn_b vdd vss
+.subckt pfd ref_in div hold up up_b dn dn_b vdd vss
 
 * reference receiver
 Nr1n ref_a ref_in vss vss nmos_lvt l=21n nfin=2 $ restores the 25 ps edges from the 50 ohm source
@@ -53,8 +53,14 @@ Nd4n r2 r1 vss vss nmos_lvt l=21n nfin=1 $ weak delay stage
 Nd4p r2 r1 vdd vdd pmos_lvt l=21n nfin=1 $ weak delay stage
 Nd5n r3 r2 vss vss nmos_lvt l=21n nfin=1 $ weak delay stage
 Nd5p r3 r2 vdd vdd pmos_lvt l=21n nfin=1 $ weak delay stage
-Nd6n rst r3 vss vss nmos_lvt l=21n nfin=4 $ drives the four reset gates
+Nd6n rst r3 rst_s vss nmos_lvt l=21n nfin=4 $ drives the four reset gates, same gate load on r3 as an inverter
 Nd6p rst r3 vdd vdd pmos_lvt l=21n nfin=4 $ drives the four reset gates
+Nh3n rst_s hold_b vss vss nmos_lvt l=21n nfin=8 $ wide, so the stack adds little to the release of reset
+Nh3p rst hold_b vdd vdd pmos_lvt l=21n nfin=1 $ holds reset high, minimum to keep rst's load low
+
+* hold, forces the reset so both outputs stay low
+Nh1n hold_b hold vss vss nmos_lvt l=21n nfin=2 $ drives the hold side of the reset gate
+Nh1p hold_b hold vdd vdd pmos_lvt l=21n nfin=3 $ drives the hold side of the reset gate
 
 * up outputs, up from three inversions of uy and up_b from two
 Nuo1n ua uy vss vss nmos_lvt l=21n nfin=2 $ first buffer stage
@@ -96,6 +102,8 @@ Cw_r1 r1 vss 0.15f
 Cw_r2 r2 vss 0.15f
 Cw_r3 r3 vss 0.15f
 Cw_rst rst vss 0.15f
+Cw_rst_s rst_s vss 0.15f
+Cw_hold_b hold_b vss 0.15f
 Cw_ua ua vss 0.15f
 Cw_ub ub vss 0.15f
 Cw_da da vss 0.15f
