@@ -5,7 +5,7 @@ hold bench: filter at vpre during band search, the divided clock 5 % fast and th
 vdd vdd 0 {vdd}
 
 * enable and preset as static levels through resistors, asserted from the operating point, so the pump and its
-* bias start settled; gates whose input sat at 0 V stalled the time step at ff
+* bias start settled
 ven en_s 0 {vdd}
 ren en_s en 1k
 vprs preset_s 0 {vdd}
@@ -49,11 +49,13 @@ cw_vpre vpre 0 1f
 * the detector's state nodes start idle, as after power-on
 .ic v(xpfd.uy)={vdd} v(xpfd.dy)={vdd}
 
-* with sparse's own ordering the held detector took three times the newton iterations of klu
+* sparse took three times the newton iterations of klu on this deck
 .option klu
 
 .control
 set num_threads=1
+* at ff the detector stops with timestep too small on a reference edge once the step may exceed about 3 ps,
+* held or not
 tran 1p 100n 0 3p
 
 * held from the first edges to the release, then free
