@@ -11,6 +11,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import measure_counts as counts  # noqa: E402
 import measure_loop as measure  # noqa: E402
 
 ROOT = pathlib.Path.cwd()
@@ -25,14 +26,27 @@ FREF = 250e6
 PERIOD = 1 / FREF
 SETTLE_RATIO = 25
 FRACTIONAL_RATIO = 25.6
+FIT_RATIO = 25
 LATE = 20e-12
 SETTLE_CYCLES = 300
 STEP_CYCLES = 100
 WINDOW = 50
 TOLERANCE = 1e-12
 FRACTIONAL_CYCLES = 10
-JUDGED_FROM = 1
-SIGN_THRESHOLD = 5e-12
+HELD = 8e-9
+RELEASE_LEAD = 0.5e-9
+STEP = 3e-12
+SKIP_EDGES = 8
+JUDGE_THRESHOLD = 20e-12
+
+# a judged cycle passes when |Q - I e| <= CHARGE_SHARE I |e| + I CHARGE_TIME
+# the current moves by under 1 % with vcp over a pulse and the parasitics on vcp and vctrl (about 2 fF of
+# 1.2 pF) are not counted, so a tenth leaves room for the switch edges at the corners
+CHARGE_SHARE = 0.10
+# the idle sources share charge with vcp at each switch-on and the off switches leak (up to 53 nA at 100 C),
+# which holds a settled loop up to 10 ps off zero, and 3 % mismatch over a 60 ps reset pulse adds 1.8 ps
+CHARGE_TIME = 15e-12
+
 ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|"
                     r"unable to open|too (few|many) parameters", re.I | re.M)
 
@@ -111,7 +125,7 @@ def pwl_source(name, node, times):
 
 
 def static_code(band):
-    """Source lines for the band's thermometer code and the word, as static levels through kit tie cells."""
+    """Source lines for the band's thermometer code, as static levels through kit tie cells."""
     lines = []
     for index in range(15):
         tie = "TIEHIx1_ASAP7_75t_R" if index >= band else "TIELOx1_ASAP7_75t_R"
@@ -119,13 +133,31 @@ def static_code(band):
     return "\n".join(lines)
 
 
+def static_word(ratio):
+    """Tie cells holding A = N[4:2] and B = N[1:0]."""
+    bits = {"a0": ratio >> 2 & 1, "a1": ratio >> 3 & 1, "a2": ratio >> 4 & 1, "b0": ratio & 1, "b1": ratio >> 1 & 1}
+    return "\n".join(f"xw{name} 0 vdd {name} {'TIEHIx1_ASAP7_75t_R' if bit else 'TIELOx1_ASAP7_75t_R'}" for name, bit in bits.items())
+
+
 SEGMENTS = " ".join(f"seg{index}" for index in range(15))
+WORD = ["a0", "a1", "a2", "b0", "b1"]
+DIVIDER_NETS = ["ring_out", "clk_pre", "pre_out", "load", "tcb", "nz", "mc"]
 
 
-def oscillator_point(band, vctrl, cycles=16, skip=8):
-    """Frequency of the ring with its buffer and prescaler at one band and control voltage."""
+def divider_guess(prefix=""):
+    """A starting guess of 0 V on the clock and divider nets, without which the operating point of band 15 at ss
+    came out NaN."""
+    return ".nodeset " + " ".join(f"v({prefix}{net})=0" for net in DIVIDER_NETS) + " v(tc)=0"
+
+
+def oscillator_point(band, vctrl):
+    """Frequency of the ring at one band and control voltage, with the loads of the transistor run.
+
+    The oscillator and divider are wired as in ilona_top, with the real counters on a static word and the
+    detector's input on tc, and run with the transistor run's time step."""
     floor = 2.8e9 * 1.05 ** band
-    stop = 0.5e-9 + (skip + cycles + 2) / floor
+    cycles = FIT_RATIO
+    stop = 0.5e-9 + (SKIP_EDGES + cycles + 2) / floor
     body = f"""
 vdd vdd 0 {{vdd}}
 vset vset 0 {vctrl:.5f}
@@ -133,23 +165,28 @@ rset vset vctrl 1k
 ven en_src 0 pulse(0 {{vdd}} 50p 25p 25p 1 2)
 {buffer("en", "en_src", "en")}
 {static_code(band)}
-xtlo 0 vdd low TIELOx1_ASAP7_75t_R
-xthi 0 vdd high TIEHIx1_ASAP7_75t_R
+{static_word(FIT_RATIO)}
 xv2i vctrl en vbn vbp vdd 0 v2i
 xring vbn vbp {SEGMENTS} en ring_out vdd 0 ring
 xbuf ring_out clk_out clk_pre vdd 0 outbuf
 {fo4_load()}
-xpre clk_pre low pre_out vdd 0 prescaler
-{counter_load()}
+xpre clk_pre mc pre_out vdd 0 prescaler
+xa pre_out a0 a1 a2 load tc vdd 0 acounter
+xb pre_out load b0 b1 tcb nz vdd 0 bcounter
+xmc pre_out load nz tcb mc vdd 0 mcretime
+Ntcn tc_a tc 0 0 nmos_lvt l=21n nfin=2
+Ntcp tc_a tc vdd vdd pmos_lvt l=21n nfin=3
+cw_tc_a tc_a 0 0.15f
 {wires(["vctrl", "vbn", "vbp"], "1f")}
 {wires(["ring_out", "clk_out", "clk_pre"], "{1f*wire_ring}")}
-{wires(["pre_out"], "{1f*wire_div}")}
-.tran 2p {stop * 1e9:.4f}n 0 2p
-.meas tran tstart when v(clk_pre)={{vdd/2}} rise={skip}
-.meas tran tstop when v(clk_pre)={{vdd/2}} rise={skip + cycles}
+{wires(["pre_out", "load", "tcb", "nz", "mc", "tc"] + WORD, "{1f*wire_div}")}
+{divider_guess()}
+.tran {STEP * 1e12:g}p {stop * 1e9:.4f}n 0 {STEP * 1e12:g}p
+.meas tran tstart when v(clk_pre)={{vdd/2}} rise={SKIP_EDGES}
+.meas tran tstop when v(clk_pre)={{vdd/2}} rise={SKIP_EDGES + cycles}
 .meas tran freq param='{cycles}/(tstop-tstart)'
 """
-    log, cpu, _ = spice(f"osc_b{band:02d}_v{vctrl:.3f}", body, stop * 1e9)
+    log, cpu, _ = spice(f"osc_b{band:02d}_v{vctrl:.4f}", body, stop * 1e9)
     return values(log, ["freq"])["freq"], cpu
 
 
@@ -215,6 +252,16 @@ def control_for(fit, target):
     return vctrl, float(np.polyval(np.polyder(fit), vctrl))
 
 
+def refined_control(band, fit, target, cache):
+    """One Newton step from the fitted control voltage on a ring run there, which removes the quadratic's own error."""
+    vctrl, gain = control_for(fit, target)
+    key = (band, round(vctrl, 5))
+    if key not in cache:
+        cache[key] = oscillator_point(band, vctrl)
+    found = cache[key][0]
+    return vctrl + (target - found) / gain, 100 * (found / target - 1)
+
+
 def reference_edges(first, count, step_at=None, step=0.0):
     return [first + index * PERIOD + (step if step_at is not None and index >= step_at else 0.0) for index in range(count)]
 
@@ -234,7 +281,7 @@ vdd vdd 0 {{vdd}}
 rref refsrc ref_in 50
 xthi 0 vdd high TIEHIx1_ASAP7_75t_R
 xtlo 0 vdd low TIELOx1_ASAP7_75t_R
-xpfd ref_in tc up up_b dn dn_b vdd 0 pfd
+xpfd ref_in tc low up up_b dn dn_b vdd 0 pfd
 xcp up up_b dn dn_b high ibias vcp vdd 0 cp
 xlpf vcp vctrl low high vpre vdd 0 lpf
 xbias high ibias vpre vdd 0 bias
@@ -272,14 +319,17 @@ def judge_settling(table, gain):
     before = pairs[pairs[:, 0] < step_time - PERIOD / 4]
     after = pairs[pairs[:, 0] >= step_time - PERIOD / 4]
     settled, start, residual = measure.settling(before[:, 1], WINDOW, TOLERANCE)
-    ripple = measure.tone_amplitude(times, control, FREF, step_time - 40 * PERIOD - PERIOD / 2, step_time - PERIOD / 2)
+    quiet = (step_time - 40 * PERIOD - PERIOD / 2, step_time - PERIOD / 2)
+    ripple = measure.tone_amplitude(times, control, FREF, *quiet)
+    inside = (times >= quiet[0]) & (times <= quiet[1])
     np.savetxt(RUN / "step_response.csv", after, delimiter=",", header="reference edge s,phase error s", comments="")
     return {
         "settled": settled,
         "settle_ns": before[min(start, len(before) - 1), 0] * 1e9,
-        "residual_ps": residual * 1e12,
+        "static_offset_ps": residual * 1e12,
         "start_error_ps": before[0, 1] * 1e12,
         "ripple_uv": ripple * 1e6,
+        "ripple_pp_uv": float(np.ptp(control[inside])) * 1e6,
         "ref_spur_dbc": measure.spur_dbc(ripple, gain, FREF),
         "step_peak_ps": float(np.max(np.abs(after[:, 1] - residual))) * 1e12 if len(after) else float("nan"),
     }
@@ -327,34 +377,66 @@ def filter_node(node):
     return LPF_PORTS.get(node, f"xtop.xlpf.{node}")
 
 
-def fractional_deck(band, vctrl, reference, close_at, stop, pump):
-    """The whole loop on transistors with the modulator in ngspice, started at the fitted control voltage."""
+def pump_current(vctrl):
+    """Up and down current of the pump with its bias, its output held at the control voltage."""
+    body = f"""
+vdd vdd 0 {{vdd}}
+xthi 0 vdd high TIEHIx1_ASAP7_75t_R
+xtlo 0 vdd low TIELOx1_ASAP7_75t_R
+xbiasu high ibiasu vpreu vdd 0 bias
+xcpu high low low high high ibiasu vcpu vdd 0 cp
+vcpu vcpu 0 {vctrl:.6f}
+xbiasd high ibiasd vpred vdd 0 bias
+xcpd low high high low high ibiasd vcpd vdd 0 cp
+vcpd vcpd 0 {vctrl:.6f}
+.control
+op
+let up_a = i(vcpu)
+let down_a = -i(vcpd)
+echo "up_a = $&up_a"
+echo "down_a = $&down_a"
+.endc
+"""
+    log, cpu, _ = spice("pump_dc", body, 0)
+    found = values(log, ["up_a", "down_a"])
+    if not (found["up_a"] > 0 and found["down_a"] > 0):
+        raise BenchError(f"the pump's DC run gave {found['up_a']:.3g} A up and {found['down_a']:.3g} A down")
+    return found["up_a"], found["down_a"], cpu
+
+
+FRACTIONAL_NODES = ["ref_in", "tc", "xtop.clk_pre", "a0", "a1", "a2", "b0", "b1", "hold", "xtop.up", "xtop.dn"]
+
+
+def fractional_deck(band, vctrl, reference, release, stop):
+    """The whole loop on transistors with the modulator in ngspice, started at the fitted control voltage.
+
+    Bias and pump are enabled from the operating point, and the detector is held until release."""
     library = ROOT / "build" / "cosim" / "loop_mash.so"
     if not library.is_file():
         raise BenchError(f"{library.relative_to(ROOT)} is missing; run make first")
-    lines = [f"vdd vdd 0 {{vdd}}"]
-    lines.append(pwl_source("vref", "refsrc", reference) if reference else "vref refsrc 0 pwl(0 0 1 0)")
+    source = pwl_source("vref", "refsrc", reference) if reference else "vref refsrc 0 pwl(0 0 1 0)"
+    hold = (f"pwl(0 {{vdd}} {release * 1e12:.1f}p {{vdd}} {release * 1e12 + 25:.1f}p 0)" if release else "{vdd}")
     nodes = " ".join(f"v({filter_node(node)})=" + f"{vctrl:.6f}" for node, _ in filter_capacitors()
                      if node not in ("preset", "preset_b", "vpre"))
-    # the probe differs from the main run only in when the pump turns on, so that both start from one operating point
-    pump_enable = (f"vcpen cpen_src 0 pulse(0 {{vdd}} {close_at * 1e12 if pump else 1e12:.1f}p 25p 25p 1 2)\n"
-                   + buffer("cpen", "cpen_src", "en_cp"))
-    caps = " ".join(f"v({filter_node(node)})" for node, _ in filter_capacitors())
-    body = f"""
-{lines[0]}
-{lines[1]}
+    saved = " ".join(f"v({node})" for node in FRACTIONAL_NODES + [filter_node(node) for node, _ in filter_capacitors()])
+    return f"""
+vdd vdd 0 {{vdd}}
+vip vdd_ip 0 {{vdd}}
+{source}
 rref refsrc ref_in 50
 {static_code(band)}
 xtpre 0 vdd preset TIELOx1_ASAP7_75t_R
 xtpreb 0 vdd preset_b TIEHIx1_ASAP7_75t_R
 xten 0 vdd en TIEHIx1_ASAP7_75t_R
+xtcp 0 vdd en_cp TIEHIx1_ASAP7_75t_R
 ven en_src 0 pulse(0 {{vdd}} 50p 25p 25p 1 2)
 {buffer("en", "en_src", "en_osc")}
-{pump_enable}
-xtop ref_in clk_out tc a0 a1 a2 b0 b1 {SEGMENTS} en en_osc en_cp preset preset_b vctrl vdd 0 ilona_top
+vhold hold_src 0 {hold}
+{buffer("hold", "hold_src", "hold")}
+xtop ref_in clk_out tc a0 a1 a2 b0 b1 {SEGMENTS} en en_osc en_cp preset preset_b hold vctrl vdd_ip 0 ilona_top
 {fo4_load()}
-{wires(["ref_in", "en", "en_osc", "en_cp"], "1f")}
-{wires(["a0", "a1", "a2", "b0", "b1"], "{1f*wire_div}")}
+{wires(["ref_in", "en", "en_osc", "en_cp", "hold"], "1f")}
+{wires(WORD, "{1f*wire_div}")}
 {wires(["clk_out"], "{1f*wire_ring}")}
 
 * modulator, clocked on tc, into buffers that drive the counters; buffers of own transistors stand in for
@@ -372,68 +454,89 @@ adac [a2_d a1_d a0_d b1_d b0_d] [a2_s a1_s a0_s b1_s b0_s] toana
 {buffer("bb1", "b1_s", "b1")}
 {buffer("bb0", "b0_s", "b0")}
 
+* ngspice drops trtol to 1 beside the bridges, which gave about 170 points an oscillator cycle; xtrtol
+* restores the 7 of the fit runs and about 50 points a cycle, enough for counts and charges
+.option xtrtol=7 klu
 .ic {nodes} v(xtop.xpfd.uy)={VDD:g} v(xtop.xpfd.dy)={VDD:g}
-.tran 1p {stop * 1e9:.4f}n 0 1p
+{divider_guess("xtop.")}
+.tran {STEP * 1e12:g}p {stop * 1e9:.4f}n 0 {STEP * 1e12:g}p
 .control
 run
-wrdata frac.data v(ref_in) v(tc) v(xtop.clk_pre) v(a2) v(a1) v(a0) v(b1) v(b0) {caps}
+wrdata frac.data {saved} i(vip)
 .endc
 """
-    return body
 
 
 def fractional_run(band, vctrl):
-    """A probe run with the pump off finds the divided edges; the main run closes the loop on the second of them."""
+    """A probe run, held throughout, finds the divided edges; the main run aligns the reference to the first
+    of them after HELD and releases the detector just before it."""
     capacitors = filter_capacitors()
-    probe_stop = 10e-9
-    spice("probe", fractional_deck(band, vctrl, [], 0, probe_stop, pump=False), probe_stop * 1e9)
-    table = measure.read_columns(RUN / "frac.data", 2 * (8 + len(capacitors)))
+    columns = 2 * (len(FRACTIONAL_NODES) + len(capacitors) + 1)
+    probe_stop = HELD + 1.2 * PERIOD
+    spice("probe", fractional_deck(band, vctrl, [], None, probe_stop), probe_stop * 1e9)
+    table = measure.read_columns(RUN / "frac.data", columns)
     edges = measure.crossings(table[:, 0], table[:, 3], VDD / 2)
-    if len(edges) < 2:
-        raise BenchError("the divider gave fewer than two edges in the probe run")
-    first = edges[1]
+    edges = edges[edges > HELD]
+    if len(edges) < 1:
+        raise BenchError(f"the divider gave no edge between {HELD * 1e9:g} ns and the end of the probe run")
+    first = edges[0]
     reference = reference_edges(first, FRACTIONAL_CYCLES + 1)
     stop = first + (FRACTIONAL_CYCLES + 0.5) * PERIOD
-    _, cpu, simulated = spice("fractional", fractional_deck(band, vctrl, reference, first - 50e-12, stop, pump=True), stop * 1e9)
-    table = measure.read_columns(RUN / "frac.data", 2 * (8 + len(capacitors)))
-    return table, capacitors, cpu, simulated
+    release = first - RELEASE_LEAD
+    _, cpu, simulated = spice("fractional", fractional_deck(band, vctrl, reference, release, stop), stop * 1e9)
+    table = measure.read_columns(RUN / "frac.data", columns)
+    return table, capacitors, release, cpu, simulated
 
 
-def counter_load():
-    """The three counters' clock inverters on the prescaler output, lumped; the counters themselves are left out to save time."""
-    return ("Nclp pre_y pre_out vdd vdd pmos_lvt l=21n nfin=7\n"
-            "Ncln pre_y pre_out 0 0 nmos_lvt l=21n nfin=4\n"
-            "cw_pre_y pre_y 0 {1f*wire_div}")
-
-
-def judge_fractional(table, capacitors):
-    """Every judged cycle must count the modulator's word, and every cycle's pumped charge must correct its phase error."""
-    import measure_counts as counts
-
+def judge_fractional(table, capacitors, release, up_current, down_current):
+    """Counts against the modulator's word, each cycle's pumped charge against the pump current times its error,
+    the start frequency before release and the IP's supply power after it."""
     times = table[:, 0]
-    column = {name: table[:, 2 * index + 1] for index, name in enumerate(["ref", "tc", "clk", "a2", "a1", "a0", "b1", "b0"])}
+    column = {name: table[:, 2 * index + 1] for index, name in enumerate(FRACTIONAL_NODES)}
     tc = measure.crossings(times, column["tc"], VDD / 2)
-    clock = measure.crossings(times, column["clk"], VDD / 2)
-    reference = measure.crossings(times, column["ref"], VDD / 2)
+    clock = measure.crossings(times, column["xtop.clk_pre"], VDD / 2)
+    reference = measure.crossings(times, column["ref_in"], VDD / 2)
     words = counts.sample_words(times, [column["a0"], column["a1"], column["a2"]], [column["b0"], column["b1"]], tc, VDD / 2)
-    cycles = counts.count_cycles(tc, clock, words, skip=JUDGED_FROM)
+    cycles = counts.count_cycles(tc, clock, words, skip=1)
+
+    # open-loop frequency while held, from the same edge as the fit
+    held_edges = clock[clock < release]
+    if len(held_edges) < SKIP_EDGES + FIT_RATIO:
+        raise BenchError(f"only {len(held_edges)} clock edges before the release")
+    start_frequency = (len(held_edges) - SKIP_EDGES) / (held_edges[-1] - held_edges[SKIP_EDGES - 1])
 
     # charge into the filter over each reference period, centred on its edge
-    stored = sum(farads * table[:, 2 * (8 + index) + 1] for index, (_, farads) in enumerate(capacitors))
+    base = len(FRACTIONAL_NODES)
+    stored = sum(farads * table[:, 2 * (base + index) + 1] for index, (_, farads) in enumerate(capacitors))
     pairs = measure.phase_errors(reference, tc)
-    inner = pairs[(pairs[:, 0] - PERIOD / 2 > times[0]) & (pairs[:, 0] + PERIOD / 2 < times[-1])][1:]
+    inner = pairs[(pairs[:, 0] > release) & (pairs[:, 0] + PERIOD / 2 < times[-1])]
     # an error near half a period pairs the edges ambiguously, so only cycles within a quarter period are judged
     inner = inner[np.abs(inner[:, 1]) < PERIOD / 4]
     if len(inner) == 0:
         raise BenchError("no reference cycle of the transistor run lies within a quarter period of its divided edge")
     charge = np.interp(inner[:, 0] + PERIOD / 2, times, stored) - np.interp(inner[:, 0] - PERIOD / 2, times, stored)
-    judged, wrong = measure.wrong_corrections(inner[:, 1], charge, SIGN_THRESHOLD)
+    verdict = measure.judge_charges(inner[:, 1], charge, up_current, down_current, JUDGE_THRESHOLD, CHARGE_SHARE, CHARGE_TIME)
+    judged = np.abs(inner[:, 1]) > JUDGE_THRESHOLD
+    slope, offset = measure.charge_line(inner[judged, 1], charge[judged]) if np.sum(judged) >= 2 else (float("nan"),) * 2
+    np.savetxt(RUN / "charges.csv", np.column_stack([inner, charge]), delimiter=",",
+               header="reference edge s,phase error s,charge C", comments="")
+
+    # supply of the IP alone, over whole reference periods after the release
+    supply = -table[:, 2 * (base + len(capacitors)) + 1]
+    span = (reference[0], reference[0] + (FRACTIONAL_CYCLES - 1) * PERIOD)
+    power = VDD * measure.mean_over(times, supply, *span)
     return {
         "frac_cycles": len(cycles.counts),
         "frac_miscounts": cycles.miscounts,
         "frac_mean_ratio": float(np.mean(cycles.expected)),
-        "sign_cycles": judged,
-        "sign_wrong": wrong,
+        "start_error_pct": 100 * (start_frequency / (FRACTIONAL_RATIO * FREF) - 1),
+        "judged_cycles": verdict.judged,
+        "wrong_sign": verdict.wrong_sign,
+        "wrong_charge": verdict.wrong_size,
+        "worst_charge_ratio": verdict.worst_ratio,
+        "pumped_current_ua": slope * 1e6,
+        "charge_offset_fc": offset * 1e15,
+        "power_transistors_mw": power * 1e3,
     }
 
 
@@ -443,7 +546,6 @@ def main():
     band = band_search(settle_target, cache)
     fit = tuning_fit(band, cache)
     vctrl, gain = control_for(fit, settle_target)
-    ring_cpu = sum(cpu for _, cpu in cache.values())
     print(f"settle_band = {band}")
     print(f"settle_vctrl = {vctrl:.4f}")
     print(f"kvco_ghz_per_v = {gain / 1e9:.4f}")
@@ -456,11 +558,16 @@ def main():
     frac_target = FRACTIONAL_RATIO * FREF
     frac_band = band_search(frac_target, cache)
     frac_fit = tuning_fit(frac_band, cache)
-    frac_vctrl, _ = control_for(frac_fit, frac_target)
+    frac_vctrl, fit_error = refined_control(frac_band, frac_fit, frac_target, cache)
+    ring_cpu = sum(cpu for _, cpu in cache.values())
     print(f"frac_band = {frac_band}")
-    print(f"frac_vctrl = {frac_vctrl:.4f}")
-    table, capacitors, frac_cpu, frac_ns = fractional_run(frac_band, frac_vctrl)
-    fractional = judge_fractional(table, capacitors)
+    print(f"frac_fit_error_pct = {fit_error:.4g}")
+    print(f"frac_vctrl = {frac_vctrl:.5f}")
+    up_current, down_current, _ = pump_current(frac_vctrl)
+    print(f"pump_up_ua = {up_current * 1e6:.4g}")
+    print(f"pump_down_ua = {down_current * 1e6:.4g}")
+    table, capacitors, release, frac_cpu, frac_ns = fractional_run(frac_band, frac_vctrl)
+    fractional = judge_fractional(table, capacitors, release, up_current, down_current)
     for name, value in fractional.items():
         print(f"{name} = {value:.6g}")
 
@@ -473,10 +580,9 @@ def main():
     print(f"cpu_settle_s = {settle_cpu:.1f}")
     print(f"cpu_frac_s = {frac_cpu:.1f}")
 
-    locked = (settled["settled"] and fractional["frac_miscounts"] == 0 and fractional["frac_cycles"] >= FRACTIONAL_CYCLES - JUDGED_FROM - 1
-              and fractional["sign_wrong"] == 0 and fractional["sign_cycles"] > 0)
+    locked = (settled["settled"] and fractional["frac_miscounts"] == 0 and fractional["frac_cycles"] >= FRACTIONAL_CYCLES
+              and fractional["judged_cycles"] > 0 and fractional["wrong_sign"] == 0 and fractional["wrong_charge"] == 0)
     print(f"locked = {int(locked)}")
-    print(f"ref_spur_dbc = {settled['ref_spur_dbc']:.2f}")
 
 
 if __name__ == "__main__":

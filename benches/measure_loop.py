@@ -1,7 +1,8 @@
-"""Loop figures from recorded waveforms: phase error, settling, reference spur, correction sign."""
+"""Loop figures from recorded waveforms: phase error, settling, reference spur, pumped charge, supply power."""
 
 import math
 import re
+from typing import NamedTuple
 
 import numpy as np
 
@@ -92,18 +93,61 @@ def spur_dbc(ripple_volts, gain_hz_per_volt, frequency):
     return 20 * math.log10(gain_hz_per_volt * ripple_volts / (2 * frequency))
 
 
-def wrong_corrections(errors, charges, threshold):
-    """Cycles whose net pumped charge has the wrong sign for their phase error (late divided edge wants charge in).
+class ChargeVerdict(NamedTuple):
+    judged: int
+    wrong_sign: int
+    wrong_size: int
+    worst_ratio: float
 
-    Cycles whose error is inside the threshold are not judged. Returns (judged, wrong)."""
+
+def judge_charges(errors, charges, up_current, down_current, threshold, share, time):
+    """Each cycle's pumped charge against the pump current times its phase error (a late divided edge wants charge in).
+
+    Cycles whose error is within threshold are not judged. A judged cycle fails on size when
+    |Q - I e| exceeds share |I e| + I time, with I the up current for a late edge and the down current
+    for an early one. The worst ratio Q / (I e) is the one farthest from 1 by its logarithm, and any
+    ratio of the wrong sign is worse than every ratio of the right one."""
     errors, charges = np.asarray(errors, float), np.asarray(charges, float)
-    if errors.shape != charges.shape or len(errors) == 0:
-        raise MeasureError("every judged cycle needs one phase error and one charge")
+    if errors.ndim != 1 or errors.shape != charges.shape or len(errors) == 0:
+        raise MeasureError("every cycle needs one phase error and one charge")
     if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(charges))):
         raise MeasureError("a phase error or charge is not a finite number")
+    if not (up_current > 0 and down_current > 0 and threshold > 0 and share >= 0 and time >= 0):
+        raise MeasureError("the judgement needs positive pump currents and threshold, and no negative tolerance")
     judged = np.abs(errors) > threshold
-    wrong = judged & (np.sign(errors) != np.sign(charges))
-    return int(np.sum(judged)), int(np.sum(wrong))
+    current = np.where(errors > 0, up_current, down_current)[judged]
+    due = current * errors[judged]
+    pumped = charges[judged]
+    ratio = pumped / due
+    wrong_sign = int(np.sum(ratio <= 0))
+    wrong_size = int(np.sum(np.abs(pumped - due) > share * np.abs(due) + current * time))
+    if not len(ratio):
+        return ChargeVerdict(0, 0, 0, float("nan"))
+    if wrong_sign:
+        worst = float(np.min(ratio))
+    else:
+        worst = float(ratio[np.argmax(np.abs(np.log(ratio)))])
+    return ChargeVerdict(int(np.sum(judged)), wrong_sign, wrong_size, worst)
+
+
+def charge_line(errors, charges):
+    """Least-squares line through the cycles' charges against their errors: (current, charge at zero error)."""
+    errors, charges = np.asarray(errors, float), np.asarray(charges, float)
+    if errors.shape != charges.shape or len(errors) < 2 or np.ptp(errors) <= 0:
+        raise MeasureError("a line needs two cycles or more with different errors")
+    slope, offset = np.polyfit(errors, charges, 1)
+    return float(slope), float(offset)
+
+
+def mean_over(times, values, start, stop):
+    """Time average of the waveform from start to stop, by the trapezoid rule on its own points."""
+    times, values = _checked(times, values)
+    if not (times[0] <= start < stop <= times[-1]):
+        raise MeasureError("the averaging window lies outside the record")
+    inside = (times > start) & (times < stop)
+    grid = np.r_[start, times[inside], stop]
+    sampled = np.interp(grid, times, values)
+    return float(np.sum((sampled[1:] + sampled[:-1]) / 2 * np.diff(grid)) / (stop - start))
 
 
 def read_columns(path, columns):

@@ -93,16 +93,94 @@ class Spur(unittest.TestCase):
             m.spur_dbc(0, 3.6e9, 250e6)
 
 
-class Corrections(unittest.TestCase):
-    def test_signs(self):
-        errors = np.array([10e-12, -10e-12, 1e-12, 30e-12])
-        self.assertEqual(m.wrong_corrections(errors, np.array([1, -1, -1, 1]) * 1e-15, 5e-12), (3, 0))
-        self.assertEqual(m.wrong_corrections(errors, np.array([-1, 1, -1, 1]) * 1e-15, 5e-12), (3, 2))
-        self.assertEqual(m.wrong_corrections(errors[::-1], np.array([1, -1, 1, -1]) * 1e-15, 5e-12), (3, 2))
+class Charges(unittest.TestCase):
+    up, down = 40e-6, 44e-6
+    errors = np.array([-250e-12, 120e-12, -60e-12, 10e-12, 300e-12, -15e-12, 45e-12])
 
-    def test_mismatched(self):
+    def pumped(self, scale=1.0, offset=0.3e-15):
+        current = np.where(self.errors > 0, self.up, self.down)
+        return scale * current * self.errors + offset
+
+    def judge(self, charges, errors=None):
+        return m.judge_charges(self.errors if errors is None else errors, charges, self.up, self.down, 20e-12, 0.1, 15e-12)
+
+    def test_pump_doing_the_work(self):
+        verdict = self.judge(self.pumped())
+        self.assertEqual(verdict[:3], (5, 0, 0))
+        # the worst is the 45 ps cycle, whose 0.3 fC offset is 17 % of 1.8 fC
+        self.assertAlmostEqual(verdict.worst_ratio, 1 + 0.3e-15 / (self.up * 45e-12), places=9)
+
+    def test_halved_and_doubled_charge(self):
+        for scale in (0.5, 2.0):
+            verdict = self.judge(self.pumped(scale, 0.0))
+            self.assertEqual(verdict.wrong_sign, 0)
+            self.assertEqual(verdict.wrong_size, 5, msg=scale)
+            self.assertAlmostEqual(verdict.worst_ratio, scale, places=9)
+
+    def test_swapped_sign(self):
+        verdict = self.judge(-self.pumped(1.0, 0.0))
+        self.assertEqual(verdict.wrong_sign, 5)
+        self.assertEqual(verdict.wrong_size, 5)
+        self.assertAlmostEqual(verdict.worst_ratio, -1.0, places=9)
+
+    def test_one_wrong_cycle_is_worst(self):
+        charges = self.pumped(1.0, 0.0)
+        charges[2] = -0.1 * charges[2]
+        verdict = self.judge(charges)
+        self.assertEqual((verdict.wrong_sign, verdict.wrong_size), (1, 1))
+        self.assertAlmostEqual(verdict.worst_ratio, -0.1, places=9)
+
+    def test_up_and_down_currents_are_not_swapped(self):
+        current = np.where(self.errors > 0, self.down, self.up) * 1.2 / 1.1
+        verdict = self.judge(current * self.errors)
+        self.assertGreater(verdict.wrong_size, 0)
+
+    def test_worst_in_both_orders(self):
+        errors = np.array([100e-12, -200e-12])
+        low_high = np.array([0.8 * self.up * 100e-12, 1.3 * self.down * -200e-12])
+        for order in (slice(None), slice(None, None, -1)):
+            verdict = self.judge(low_high[order], errors[order])
+            self.assertAlmostEqual(verdict.worst_ratio, 1.3, places=9)
+        wide = np.array([0.6 * self.up * 100e-12, 1.3 * self.down * -200e-12])
+        for order in (slice(None), slice(None, None, -1)):
+            self.assertAlmostEqual(self.judge(wide[order], errors[order]).worst_ratio, 0.6, places=9)
+
+    def test_nothing_judged(self):
+        verdict = self.judge(np.zeros(2), np.array([5e-12, -19e-12]))
+        self.assertEqual(verdict[:3], (0, 0, 0))
+        self.assertTrue(math.isnan(verdict.worst_ratio))
+
+    def test_missing_or_garbled(self):
         with self.assertRaises(m.MeasureError):
-            m.wrong_corrections(np.zeros(3), np.zeros(2), 1e-12)
+            self.judge(np.zeros(3))
+        with self.assertRaises(m.MeasureError):
+            self.judge(np.array([]), np.array([]))
+        with self.assertRaises(m.MeasureError):
+            self.judge(np.r_[self.pumped()[:-1], np.nan])
+        with self.assertRaises(m.MeasureError):
+            m.judge_charges(self.errors, self.pumped(), 0.0, self.down, 20e-12, 0.1, 15e-12)
+
+    def test_line(self):
+        slope, offset = m.charge_line(self.errors, 42e-6 * self.errors + 0.3e-15)
+        self.assertAlmostEqual(slope * 1e6, 42, places=9)
+        self.assertAlmostEqual(offset * 1e15, 0.3, places=9)
+        with self.assertRaises(m.MeasureError):
+            m.charge_line([1e-10], [1e-15])
+
+
+class Average(unittest.TestCase):
+    def test_known_mean(self):
+        times = np.linspace(0, 8e-9, 4001)
+        supply = 2e-3 + 1e-3 * np.sin(2 * np.pi * 250e6 * times)
+        self.assertAlmostEqual(m.mean_over(times, supply, 1e-9, 5e-9), 2e-3, delta=1e-9)
+        self.assertAlmostEqual(m.mean_over(times, times, 2e-9, 6e-9), 4e-9, delta=1e-15)
+
+    def test_window_outside(self):
+        times = np.linspace(0, 8e-9, 101)
+        with self.assertRaises(m.MeasureError):
+            m.mean_over(times, times, 1e-9, 9e-9)
+        with self.assertRaises(m.MeasureError):
+            m.mean_over(times, times, 5e-9, 5e-9)
 
 
 class Files(unittest.TestCase):
@@ -119,9 +197,6 @@ class Files(unittest.TestCase):
             with self.assertRaises(m.MeasureError):
                 m.read_columns(short, 2)
 
-
-if __name__ == "__main__":
-    unittest.main()
 
 
 class FinfetCount(unittest.TestCase):
@@ -146,3 +221,7 @@ Nx m a vss vss nmos_rvt l=21n nfin=1
     def test_missing_subcircuit(self):
         with self.assertRaises(m.MeasureError):
             m.finfet_count(self.netlist.replace(".subckt inv", ".subckt other"), "pair")
+
+
+if __name__ == "__main__":
+    unittest.main()
