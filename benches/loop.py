@@ -36,6 +36,8 @@ FRACTIONAL_CYCLES = 10
 HELD = 8e-9
 RELEASE_LEAD = 0.5e-9
 STEP = 3e-12
+# 3 ps stopped a fit run at ff on the enable edge; 2 ps is the ring bench's limit that runs every band and corner
+FIT_STEP = 2e-12
 SKIP_EDGES = 8
 JUDGE_THRESHOLD = 20e-12
 
@@ -144,22 +146,24 @@ WORD = ["a0", "a1", "a2", "b0", "b1"]
 DIVIDER_NETS = ["ring_out", "clk_pre", "pre_out", "load", "tcb", "nz", "mc"]
 
 
-def divider_guess(prefix=""):
-    """A starting guess of 0 V on the clock and divider nets, without which the operating point of band 15 at ss
-    came out NaN."""
-    return ".nodeset " + " ".join(f"v({prefix}{net})=0" for net in DIVIDER_NETS) + " v(tc)=0"
+def divider_start():
+    """The clock and divider nets of ilona_top held at 0 V for the operating point, as after power-on, because the
+    operating point of the whole deck came out NaN at ss without it (a starting guess alone was not enough)."""
+    return ".ic " + " ".join(f"v(xtop.{net})=0" for net in DIVIDER_NETS) + " v(tc)=0"
 
 
 def oscillator_point(band, vctrl):
     """Frequency of the ring at one band and control voltage, with the loads of the transistor run.
 
     The oscillator and divider are wired as in ilona_top, with the real counters on a static word and the
-    detector's input on tc, and run with the transistor run's time step."""
+    detector's input on tc. The divider's supply ramps up at the
+    start, because with it powered the operating point of several bands at ss came out NaN."""
     floor = 2.8e9 * 1.05 ** band
     cycles = FIT_RATIO
     stop = 0.5e-9 + (SKIP_EDGES + cycles + 2) / floor
     body = f"""
 vdd vdd 0 {{vdd}}
+vdiv vdd_div 0 pwl(0 0 100p {{vdd}})
 vset vset 0 {vctrl:.5f}
 rset vset vctrl 1k
 ven en_src 0 pulse(0 {{vdd}} 50p 25p 25p 1 2)
@@ -170,18 +174,17 @@ xv2i vctrl en vbn vbp vdd 0 v2i
 xring vbn vbp {SEGMENTS} en ring_out vdd 0 ring
 xbuf ring_out clk_out clk_pre vdd 0 outbuf
 {fo4_load()}
-xpre clk_pre mc pre_out vdd 0 prescaler
-xa pre_out a0 a1 a2 load tc vdd 0 acounter
-xb pre_out load b0 b1 tcb nz vdd 0 bcounter
-xmc pre_out load nz tcb mc vdd 0 mcretime
+xpre clk_pre mc pre_out vdd_div 0 prescaler
+xa pre_out a0 a1 a2 load tc vdd_div 0 acounter
+xb pre_out load b0 b1 tcb nz vdd_div 0 bcounter
+xmc pre_out load nz tcb mc vdd_div 0 mcretime
 Ntcn tc_a tc 0 0 nmos_lvt l=21n nfin=2
 Ntcp tc_a tc vdd vdd pmos_lvt l=21n nfin=3
 cw_tc_a tc_a 0 0.15f
 {wires(["vctrl", "vbn", "vbp"], "1f")}
 {wires(["ring_out", "clk_out", "clk_pre"], "{1f*wire_ring}")}
 {wires(["pre_out", "load", "tcb", "nz", "mc", "tc"] + WORD, "{1f*wire_div}")}
-{divider_guess()}
-.tran {STEP * 1e12:g}p {stop * 1e9:.4f}n 0 {STEP * 1e12:g}p
+.tran {FIT_STEP * 1e12:g}p {stop * 1e9:.4f}n 0 {FIT_STEP * 1e12:g}p
 .meas tran tstart when v(clk_pre)={{vdd/2}} rise={SKIP_EDGES}
 .meas tran tstop when v(clk_pre)={{vdd/2}} rise={SKIP_EDGES + cycles}
 .meas tran freq param='{cycles}/(tstop-tstart)'
@@ -458,7 +461,7 @@ adac [a2_d a1_d a0_d b1_d b0_d] [a2_s a1_s a0_s b1_s b0_s] toana
 * restores the 7 of the fit runs and about 50 points a cycle, enough for counts and charges
 .option xtrtol=7 klu
 .ic {nodes} v(xtop.xpfd.uy)={VDD:g} v(xtop.xpfd.dy)={VDD:g}
-{divider_guess("xtop.")}
+{divider_start()}
 .tran {STEP * 1e12:g}p {stop * 1e9:.4f}n 0 {STEP * 1e12:g}p
 .control
 run
