@@ -12,3 +12,8 @@ point and ramps to vdd in the first 100 ps, long before the first measured edge.
 The same decks with a largest step of 3 ps stopped at ff with "timestep too small" at the end of the enable edge
 (band 5 at 0.45 V). The fit runs keep the 2 ps of the ring bench, which gives 0.07 % more frequency than 3 ps at
 band 12 and tt, and the transistor run keeps 3 ps.
+
+The whole transistor deck, with the pump enabled from the operating point and the ring at band 15, came out NaN at
+ss in the same way, with or without a starting guess of 0 V on the clock and divider nets. Holding those nets at
+0 V for the operating point (an initial condition, released at the start of the transient, as after power-on) let
+it converge, and the probe and the main run share it.
