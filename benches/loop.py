@@ -513,8 +513,11 @@ def judge_fractional(table, capacitors, release, up_current, down_current):
     stored = sum(farads * table[:, 2 * (base + index) + 1] for index, (_, farads) in enumerate(capacitors))
     pairs = measure.phase_errors(reference, tc)
     inner = pairs[(pairs[:, 0] > release) & (pairs[:, 0] + PERIOD / 2 < times[-1])]
-    # an error near half a period pairs the edges ambiguously, so only cycles within a quarter period are judged
+    closed = np.sum((reference > release) & (reference + PERIOD / 2 < times[-1]))
+    # an error near half a period pairs the edges ambiguously, so a cycle beyond a quarter period, or with no
+    # divided edge within half a period, is counted as lost rather than judged
     inner = inner[np.abs(inner[:, 1]) < PERIOD / 4]
+    lost = int(closed - len(inner))
     if len(inner) == 0:
         raise BenchError("no reference cycle of the transistor run lies within a quarter period of its divided edge")
     charge = np.interp(inner[:, 0] + PERIOD / 2, times, stored) - np.interp(inner[:, 0] - PERIOD / 2, times, stored)
@@ -534,6 +537,7 @@ def judge_fractional(table, capacitors, release, up_current, down_current):
         "frac_mean_ratio": float(np.mean(cycles.expected)),
         "start_error_pct": 100 * (start_frequency / (FRACTIONAL_RATIO * FREF) - 1),
         "judged_cycles": verdict.judged,
+        "lost_cycles": lost,
         "wrong_sign": verdict.wrong_sign,
         "wrong_charge": verdict.wrong_size,
         "worst_charge_ratio": verdict.worst_ratio,
@@ -584,7 +588,8 @@ def main():
     print(f"cpu_frac_s = {frac_cpu:.1f}")
 
     locked = (settled["settled"] and fractional["frac_miscounts"] == 0 and fractional["frac_cycles"] >= FRACTIONAL_CYCLES
-              and fractional["judged_cycles"] > 0 and fractional["wrong_sign"] == 0 and fractional["wrong_charge"] == 0)
+              and fractional["judged_cycles"] > 0 and fractional["lost_cycles"] == 0
+              and fractional["wrong_sign"] == 0 and fractional["wrong_charge"] == 0)
     print(f"locked = {int(locked)}")
 
 
