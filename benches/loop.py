@@ -11,6 +11,8 @@ import sys
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import agreement  # noqa: E402
+import blocks  # noqa: E402
 import measure_counts as counts  # noqa: E402
 import measure_loop as measure  # noqa: E402
 
@@ -562,6 +564,14 @@ def main():
     for name, value in settled.items():
         print(f"{name} = {float(value):.6g}")
 
+    # the model from its own settled state, on the same step
+    fit_points = [(point, cache[(band, round(point, 5))][0]) for point in (0.25, VDD / 2, 0.45)]
+    step_at = PERIOD / 4 + LATE + SETTLE_CYCLES * PERIOD + LATE
+    agreed = agreement.model_error(blocks.Corner.from_environment(), band, fit_points, RUN / "step_response.csv",
+                                   settled["static_offset_ps"] * 1e-12, step_at)
+    for name, value in agreed.items():
+        print(f"{name} = {value:.6g}")
+
     frac_target = FRACTIONAL_RATIO * FREF
     frac_band = band_search(frac_target, cache)
     frac_fit = tuning_fit(frac_band, cache)
@@ -596,6 +606,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, measure.MeasureError, ValueError) as error:
+    except (BenchError, blocks.BenchError, measure.MeasureError, ValueError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)
