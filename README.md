@@ -6,126 +6,203 @@ into a 4.975 to 6.4 GHz clock with a programmable down-spread. A tri-state detec
 into a third-order passive filter. A voltage-to-current converter lightly starves a three-stage ring whose 15
 graded capacitor segments a stage set one of 16 bands. A pulse-swallow divider with a 4/5 TSPC prescaler counts
 exactly N = 4A + B edges, B = 0 included, because modulus control is one flop on the prescaler output that is set
-at the start of a cycle and cleared by the B counter alone. A MASH 1-1-1 modulator on the divided clock supplies A
-and B. Every analog block is a hand-written SPICE subcircuit in `cells/`.
+at the start of a cycle and cleared by the B counter alone. The controller logic (`ilona_ctrl`) holds the register
+block, start-up, band search by frequency count, lock detection, the MASH 1-1-1 modulator and the triangular spread.
+Every analog block is a hand-written SPICE subcircuit in `cells/`, and the logic is SystemVerilog in `rtl/`.
 
 ```
  ref ─50Ω─► pfd ─up/dn─► cp ─► lpf ─vctrl─► v2i ─vbn/vbp─► ring ─► outbuf ─┬─► clk_out (FO4 load)
-             ▲                  ▲ preset                    ▲ seg[14:0]     │
+             ▲  ▲ hold          ▲ preset                    ▲ seg[14:0]     │
              │ tc               │            bias ─► ibias, vpre            ▼ clk_pre
           acounter ◄─ prescaler 4/5 ◄─────────────────────────────────────┘
            ▲   │ load       ▲ mc
    a[2:0] ─┘   └─► bcounter ─► mcretime
    b[1:0] ──────────┘
-   ilona_mash3 and ilona_divword on tc: N = NINT + MASH output, A = N[4:2], B = N[1:0]
+   ilona_ctrl: registers and start-up on the reference; search, lock, MASH 1-1-1 and spread on tc
 ```
+
+The loop model in `model/` is an event-driven C++ simulator of the whole PLL around the Verilated `ilona_ctrl`. It
+takes its parameters from block runs at the same corner and gives the rows that a transistor run can't reach in CI:
+cold start with band search, fractional spur, jitter, spread and phase margin.
 
 ## Results
 
-Every figure below comes from the schematic (transistor netlists with estimated wire loads, nothing is drawn)
-unless its row says otherwise, and was printed by `signoff run signoff/ilona.toml` in the run named in the
-column. No figure comes from the loop model, which is not built yet. ngspice devices are silent in transient, so
-no row here is a random jitter.
+Every figure comes from `signoff sim signoff/ilona.toml BENCH --corner C` on 2026-12-22, on the revision named
+beside the table. Transistor figures are from the schematic (netlists with estimated wire loads; nothing is
+drawn). Model figures are from the C++ model on parameters from schematic block runs at the same corner. ngspice
+devices are silent in transient, so every jitter figure is an estimate from the ring's impulse sensitivity and
+`.noise` of ring, converter, pump and reference path, and the flicker noise is BSIM-CMG's default, because the ASAP7
+cards set no noise parameters.
 
-The block figures come from one whole `signoff run signoff/ilona.toml` in a clean clone. The loop figures come
-from `signoff sim signoff/ilona.toml loop --corner C` at each corner on the sources of this revision, whose loop
-bench differs from that clean-clone run in its probe run, its sign judgement and the trtol option (see the
-design failures). The settling run
-has a behavioural oscillator and divider fitted to the corner's ring runs and transistors everywhere else; the
-transistor run is the whole loop on transistors.
+### Transistor benches
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| Lowest frequency, band 0 at 0.25 V | at most 4.97 GHz | 3.228 | 2.135 | 4.783 | ring |
-| Highest frequency, band 15 at 0.45 V | at least 6.4 GHz | 8.303 | 6.820 | 9.738 | ring |
-| Least band overlap, share of the step | at least 30 % | 200 | 152 | 271 | ring |
-| Largest band step | at most 7 % at ss | 5.88 % | 7.29 % | 4.48 % | ring |
-| Least tuning over the window | at least 12 % | 15.7 % | 16.0 % | 15.2 % | ring |
+| Lowest frequency, band 0 at 0.25 V | at most 4.97 GHz | 3.121 | 2.100 | 4.555 | ring |
+| Highest frequency, band 15 at 0.45 V | at least 6.4 GHz | 8.319 | 6.879 | 9.682 | ring |
+| Least band overlap, share of the step | at least 30 % | 263 | 184 | 372 | ring |
+| Largest band step | plan 7 % at ss | 5.95 % | 7.33 % | 4.53 % | ring |
+| Tuning over the window, least to greatest band | plan at least 12 % | 18.9 to 21.6 % | 18.1 to 21.2 % | 19.4 to 21.4 % | ring |
 | Prescaler miscounts at band 15, 0.45 V | 0 | 0 | 0 | 0 | ring |
-| Band 15 at vctrl 0.6 V | reported | 9.24 GHz | 7.47 GHz | 11.05 GHz | ring |
 | Divider miscounts, N stepped over 16 to 29 at 7.0 GHz | 0 | 0 | 0 | 0 | divider |
-| Modulus-control margin | reported | 219 ps | 195 ps | 235 ps | divider |
 | Systematic pump mismatch over 0.25 to 0.45 V | at most 3 % | 0.020 % | 0.209 % | 0.015 % | pump |
-| Pump error at 0.25 V and 0.45 V | reported | −0.020, −0.019 % | +0.133, −0.209 % | −0.015, −0.007 % | pump |
-| Detector reset pulse | 30 to 60 ps | 41.9 ps | 53.9 ps | 33.0 ps | pump |
-| Ring and converter current, band 15 at 0.45 V | reported | 2.09 mA | 1.40 mA | 3.24 mA | ring |
-| Loop settled from preset band and vctrl, reference 20 ps late | settled | yes, within 1 ps from 505 ns | yes | yes | loop (settling run) |
-| Residual phase error after settling | reported | −4.26 ps | −9.39 ps | −5.80 ps | loop (settling run) |
-| Reference spur, vctrl ripple and fitted gain | at most −35 dBc | −93.1 dBc | −70.1 dBc | −87.8 dBc | loop (settling run) |
-| Transistor run at N = 25.6: cycles that counted the modulator's word | every cycle | 10 of 10 | 10 of 10 | 10 of 10 | loop (transistor run) |
-| Transistor run: cycles that pumped the wrong way | 0 | 0 of 9 | 1 of 9 | 1 of 9 | loop (transistor run) |
-| locked | 1 | 1 | 0 | 0 | loop |
-| FinFET instances of the transistor run | reported | 592 | 592 | 592 | loop |
-| CPU seconds per simulated ns of the transistor run | reported | 13.0 | 11.5 | 14.4 | loop |
+| Detector reset pulse | plan 30 to 60 ps | 42.0 ps | 54.0 ps | 33.1 ps | pump |
+| vctrl held at vpre, detector held, divided clock 5 % fast | plan a few mV | 0.002 mV | 0.145 mV | 0.001 mV | hold |
+| Random pump mismatch, worst of 20 seeds | at most 8 % | 11.79 % | | | pump_mismatch |
+| Pump current at vpre, largest departure over 20 seeds | at most 30 % | 121.1 % | | | pump_mismatch |
 
-The rows of the loop model, the controller logic and its flow, the random pump mismatch and the power have no
-figure yet, because those parts are not built. They stand in `signoff/pending`.
+The ring figures are from the runs after the converter's redesign (revision of the converter's commit), the pump
+and hold figures from the revision with the detector's hold input. The two random rows miss and stand in
+`signoff/pending` (seed 15 gives the worst mismatch, seed 13 gives 0.51 µA and seed 16 89.4 µA against 40.44 µA).
 
-The closed loop at tt is the `loop` bench. It settles from the preset band and control voltage with the reference
-20 ps late, and then runs ten reference cycles on transistors at N = 25.6 with the modulator in the loop.
+### Closed loop on transistors
+
+The loop bench takes the two-run form of the specification, because the whole deck costs about 6 CPU seconds per
+simulated nanosecond and a transistor settling run of 1.6 µs would take over two hours a corner. Its figures are
+from revision ac1ed6f.
+
+| Row | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| locked (settled, every count right, every judged charge right) | 1 | 1 | 1 | 1 |
+| Settling run: static phase offset, divided edge early | reported | −5.20 ps | −11.36 ps | −6.29 ps |
+| Settling run: vctrl ripple at 250 MHz | reported | 2.8 µV | 49.4 µV | 4.2 µV |
+| Reference spur, ripple and fitted gain | at most −35 dBc | −89.6 | −65.4 | −85.9 |
+| Model against the settling run on a 20 ps step | at most 20 % | 1.73 % | 0.90 % | 4.28 % |
+| Transistor run at N = 25.6: cycles that counted the modulator's word | every cycle | 11 of 11 | 10 of 10 | 11 of 11 |
+| Transistor run: cycles judged on charge, failed | 0 failed | 8, 0 | 9, 0 | 8, 0 |
+| Transistor run: worst charge against pump current times error | within 10 % and 15 ps of current | 0.92 | 0.71 | 1.09 |
+| Transistor run: frequency error at its start | reported | −0.14 % | −0.23 % | −0.10 % |
+| Transistors' supply power at 6.4 GHz | reported | 1.95 mW | 1.24 mW | 3.09 mW |
+| FinFET instances, CPU seconds per simulated ns | reported | 595, 6.0 | 595, 4.7 | 595, 7.3 |
+
+The worst charge ratio of 0.71 at ss is a cycle of 27 ps error, where the fixed 15 ps allowance of the tolerance
+dominates. The power row of the specification adds the synthesised logic's share, which is not computed yet, so
+`power` stands in `signoff/pending`.
+
+### Model
+
+Model figures from `signoff sim signoff/ilona.toml model --corner C`; tt was run on revision ac1ed6f's sources and
+ss and ff on the revision with the noise runs held to their operating points (the detector without its hold input,
+which no model figure reads).
+
+| Row | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| Phase margin, least over the window and the bands in use | at least 50° | 67.3° | 67.4° | 58.0° |
+| Crossover, closed-loop bandwidth at mid-window | plan 5 MHz at tt | 5.10, 7.35 MHz | 5.61, 8.55 MHz | 4.54, 6.53 MHz |
+| Phase margin with the lowest-current and highest-current seed | reported | 12.0°, 61.7° | 26.6°, 60.7° | 5.9°, 62.4° |
+| Worst fractional spur, 64 words, worst pump seed | at most −30 dBc | −38.0 | −38.8 | −34.6 |
+| Integer-mode jitter, 10 kHz to 100 MHz (estimate) | at most 5 ps | 1.84 ps | 2.05 ps | 1.62 ps |
+| of which ring, converter, pump, reference | reported | 0.88, 1.59, 0.21, 0.13 | 1.08, 1.71, 0.26, 0.18 | 0.69, 1.45, 0.18, 0.10 |
+| Fractional-mode jitter (estimate, stretch) | at most 20 ps | 3.73 ps | 3.28 ps | 3.86 ps |
+| Cold start to lock with band search, worst case | at most 10 µs | 4.59 µs | 4.59 µs | 4.59 µs |
+| Spread profile against its triangle (stretch) | at most 5 % | 1.96 % | 1.46 % | 2.16 % |
+
+The phase margin of the lowest-current seed shows what the random pump current does to the loop, and it falls
+with the pump's redesign for random mismatch. The lock time is set by the controller's own sequence (three
+windows of preset settling, five search decisions of two windows, four lock windows), so it is the same at every
+corner.
+
+### Loop dynamics before and after
+
+The landed filter (5.5 kΩ, 30 pF, 1 pF, 4 kΩ, 0.2 pF) was sized for 3.6 GHz/V, while the landed converter gave 0.3 to
+8.9 GHz/V over the window. Its linear loop crossed over at 6 to 10 MHz mid-window with a closed-loop bandwidth of 10
+to 18 MHz, and its least margin was 54.0°, 50.3° and 28.4° at tt, ss and ff. The converter now has a degenerated
+control device (3.2 to 7.0 GHz/V over every band in use) and quieter diodes, and the filter is R1 3.2 kΩ, C1 50 pF,
+C2 0.85 pF, R3 3.2 kΩ, C3 0.17 pF. The model gives 5.10 MHz at tt mid-window with 67.3° at least, and 58.0° at ff.
+The loop filter's reference page (`doc/loop_filter.md`) has the tables at each window end.
+
+### Logic
+
+| Figure | Limit | Value |
+|---|---|---|
+| Logic bench cases around the model | at least 7 | 16 |
+| Cases failed | 0 | 0 |
+| Outputs unknown after reset in Icarus, tc held still | 0 | 0 |
+| Cell area of ilona_ctrl, Yosys on ASAP7 RVT cells at tt (not placed) | reported | 540 µm² |
+
+The logic bench closes the loop around the model with the tt parameter file in `tests/cases/model_tt.json`, which
+`make model-case` writes from a model bench run at tt.
+
+### CPU time
+
+CPU minutes a corner on one core, from the runs above, against the plan.
+
+| Bench | Plan | Measured |
+|---|---|---|
+| ring, with its doubled-wire point | 8 | 13 to 15 |
+| prescaler, divider | 10, 10 | about 6, 8 to 9 |
+| pump, pump_mismatch (tt) | 1, 3 | 0.25, 0.5 |
+| hold | | about 1.2 |
+| model (block runs, noise runs, the model) | 10 | 6.4 |
+| loop (ring runs, settling run, agreement, transistor run) | 25 | 12.5 to 18.1 |
+| logic | 2 | under 0.1 |
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off tool of this workplace, on the PATH. `signoff run signoff/ilona.toml`
 runs every bench at the corners of the locked limits and prints one verdict on its last line. Only SIGNOFF PASS
-is signed off. While rows of the specification are still open the run ends SIGNOFF OPEN, and every open row, cell
+is signed off. While rows of the specification are still open the run ends SIGNOFF OPEN, and every open row, part
 and planted fault is listed with its reason in `signoff/pending`, which `make check` prints after the run. The
 locked limits `signoff/ilona.limits.toml` are a copy of the specification's and are never edited.
 
+Three planted faults, each a patch in `tests/faults/` that signoff applies to a copy, check that the rows catch a
+designer's slip: the pump's replica amplifier with its inputs swapped (pump_match), the filter's C1 a decade low
+(phase_margin, a model row) and the spread taken from the committed integer (logic_bench).
+
 ## Set-up
 
-The build needs ngspice 45 with its XSPICE d_cosim model and `vlnggen`, Verilator 5, Python 3 with NumPy, GNU make
-and a C++ compiler, and the ASAP7 kit under `$PDK_ROOT`.
+The build needs ngspice 45 with its XSPICE d_cosim model and `vlnggen`, Verilator 5, Icarus Verilog, Yosys with
+read_slang, Python 3 with NumPy, GNU make and a C++17 compiler, Eigen, FFTW and nlohmann-json (Debian packages
+libeigen3-dev, libfftw3-dev and nlohmann-json3-dev), the ASAP7 kit under `$PDK_ROOT` and the flow's asap7 platform
+under `$FLOW_HOME` (for its Liberty files).
 
 ```
-make          # Verilator test of the modulator and the d_cosim libraries of the loop and divider benches
-make check    # the build, the unit tests, signoff run signoff/ilona.toml, then the open items
+make             # logic tests, d_cosim libraries, synthesis of ilona_ctrl, the model and the logic bench
+make check       # the build, lint, unit tests, signoff run signoff/ilona.toml, then the open items
+make crossings   # ring, divider and pump benches at the four crossings, outside CI (doc/crossings.md)
+make model-case  # the tt parameter file of the logic bench, from a model bench run at tt
 ```
 
 `.ci/run` installs what it needs and runs `make check`.
 
 ## Loop bench
 
-The loop bench takes the two-run form of the specification. The whole deck on transistors costs 11.5 CPU seconds
-per simulated nanosecond at ss on one core (its transistor run, 47 ns, 592 FinFET instances), so a settling run of
-1.6 us with its 20 ps step would take about five hours, far over the 30 minutes a corner that the specification
-allows. A first attempt at a separate 5 ns slice at ss stopped at its operating point, so the rate is taken from
-the transistor run itself.
-
 The bench runs these steps in its run folder, each an ngspice deck that includes the corner's header and netlist:
 
-1. Ring runs of the oscillator with its buffer, prescaler and counter load find the band that the controller's
-   search would pick at vpre (four decisions and a fifth for the nearer band) for 6.25 GHz and for 6.4 GHz, and fit
+1. Ring runs of the oscillator with its buffer, the prescaler and the real counters (the same loads as the
+   transistor run) find the band that the controller's search would pick for 6.25 GHz and for 6.4 GHz, and fit
    f(vctrl) at 0.25 V, vpre and 0.45 V in each band.
 2. The settling run holds the transistor detector, pump, filter and bias, with an XSPICE controlled oscillator at
-   the divided rate that follows the fitted curve divided by N = 25. It starts from the fitted control voltage with
-   the reference 20 ps late, runs 300 reference cycles, and then steps the reference 20 ps later for 100 more
-   cycles. The loop counts as settled where the last two windows of 50 cycles before the step stay within 1 ps of
-   their mean. The reference spur comes from the 250 MHz component of vctrl over the 40 cycles before the step and
-   the fitted gain.
-3. A probe run of the whole loop on transistors, with the pump off, finds the divided edges. The transistor run then
-   closes the loop on the second of them, with the reference edges aligned to it, at N = 25.6, and runs ten
-   reference cycles with the MASH modulator in ngspice through d_cosim (Verilator). Every divider cycle after the
-   first must count 4A + B of the word loaded at its start, and the charge that the pump puts into the filter over
-   each reference period must have the sign of the phase error wherever that error lies between 5 ps and a quarter
-   period.
+   the divided rate that follows the fitted curve divided by N = 25. It starts with the reference 20 ps late, runs
+   300 reference cycles, and then steps the reference 20 ps later for 100 more cycles. The reference spur comes
+   from the 250 MHz component of vctrl before the step and the fitted gain.
+3. The model runs the same step from its own settled state, with parameters from short pump, detector and filter
+   runs at the corner and the same fitted band, and `model_error_pct` is the largest difference of the two
+   responses over the 100 cycles, each taken from its own residual, as a share of the step.
+4. The transistor run is the whole loop on transistors at N = 25.6 with the MASH modulator in ngspice through
+   d_cosim (Verilator). It starts from an operating point with bias and pump enabled and the detector held, and
+   the hold is released 0.5 ns before the first judged reference edge. Every divider cycle must count 4A + B of the
+   word loaded at its start, and every cycle with more than 20 ps of phase error must pump a charge of its sign
+   within 10 % of the pump current times the error, plus 15 ps of that current for the detector's reset pulse and
+   the switches' charge. The pump current comes from a DC run of the pump at the corner.
 
-`locked` is 1 only when the settling run has settled, every judged cycle of the transistor run counted the
-modulator's word, and no judged cycle pumped the wrong way. The word lines are driven by buffers of own transistors,
-because the kit's BUFx2 behind a dac_bridge stalls ngspice's time step.
+`locked` is 1 only when the settling run has settled, every cycle counted its word, no cycle lost its divided edge,
+and every judged cycle passed on sign and charge.
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | `cells/` | one analog block a file, and `ilona_top.spice`, which wires them |
-| `benches/` | the ngspice decks, their post scripts, the loop bench and the measurement modules |
-| `rtl/` | the modulator and the divider word in SystemVerilog |
+| `rtl/` | the controller logic, one module a file |
+| `model/` | the C++ loop model and its analog library |
+| `benches/` | the ngspice decks, the command benches (loop, model, pump_mismatch, hold, logic) and their measurement modules |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
-| `tests/` | unit tests of the measurement code and the Verilator test of the modulator |
-| `doc/` | the design review table, the design failures met so far and the attempt records |
+| `tests/` | unit tests of the measurement code, the model and the logic, `cases/` and the planted faults in `faults/` |
+| `doc/` | datasheet, controller and model reference, loop filter, crossings, design review, failures and attempts |
 
 ## Not built yet
 
-The controller logic other than the modulator and the divider word, the C++ loop model, the OpenROAD flow, the
-benches pump_mismatch, model, logic and flow, and the four planted faults. Each stands in `signoff/pending`.
+The OpenROAD flow of the logic with its bench and planted fault, the logic's share of the power, the whole divider
+on the ring at band 15 with vctrl at the pump's upper limit (divider_top_count), and the pump's and bias's redesign
+for random mismatch. Each stands in `signoff/pending`.

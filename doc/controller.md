@@ -190,7 +190,23 @@ The Verilator testbenches in `tests/rtl/` are run by `make test-rtl`, and the Ic
 | ctrl_tb | ilona_ctrl with a stand-in oscillator whose frequency follows the band, locked when the target lies within 6 % of the band: reset and enable with tc still, cold start, a commit 10 % away while locked, a commit inside the band, the spread's mean N, a tc stall, disable and enable without a commit, a commit during the search, a target 1 % and 5 % above band 15, a target below band 0, and band override |
 | reset_tb (Icarus) | every output over 520 reference cycles with tc held still, through reset, after its release and after enable |
 
-The logic bench around the loop model must hold a case that commits a word 10 % away while locked, which must drop
-lock, search again and relock at the new word, and a case with a target 1 % above the reach of band 15, which must
-end with lock low and cal_fail high. It must also hold a restart case that commits N = 20, locks, clears and sets
-enable without a commit, and checks the output frequency against 5.0 GHz after relock.
+The logic bench (`make logic-bench`, bench `logic` of the sign-off) closes the loop around the C++ model with the
+tt parameter file of `tests/cases/model_tt.json`, and prints `cases`, `failures` and `reset_unknowns`. Every case
+also checks that N before its clamp stays within 16 to 29 on every tc edge, that vctrl stays at vpre through every
+search, and that hold equals preset.
+
+| Case | Judged on |
+|---|---|
+| cold_start | oscillator silent until enable, lock, output frequency |
+| disable_enable | start state without loss_of_lock, relock at the committed word |
+| tc_stall | loss_of_lock within two windows and the synchroniser, start state, relock |
+| calibration_failure | cal_fail at band 0 with the ring scaled out of reach, loop open, vctrl at vpre |
+| band15_inside, band15_above | lock just inside the reach of band 15, cal_fail 1 % above it |
+| burst_search, burst_locked | the divided domain's word equal to the registers after bursts of writes with random spacing |
+| spread_20, spread_25_lsb, spread_24_05 | mean N of every window against the triangle at 5000 ppm |
+| band_override, band_override_out_of_reach | lock at the override band, cal_fail where it can't reach |
+| commit_away, commit_beyond_band | a commit 10 % away while locked drops lock, searches again and relocks at the new word |
+| restart | commit of N = 20, lock, enable cleared and set without a commit, output at 5.0 GHz after relock |
+
+Five cases scale or narrow the model's bands about vpre to build a condition that the real ring, whose bands
+reach every legal word, can't give. A lock rule of three windows in place of four is not caught by any case.

@@ -1,42 +1,73 @@
 # ilona-spread datasheet
 
-ilona-spread turns a 250 MHz reference, driven through 50 ohm, into a 4.975 to 6.4 GHz transmitter clock on the
-ASAP7 models at 0.70 V ± 5 % from −40 to 100 °C. The figures below are pre-layout: every analog block is simulated
-from its SPICE netlist with estimated wire loads of 0.15 fF on local nets and 1 fF between blocks. Nothing is
-drawn, so no extracted figure exists and no area is given. Corners are tt (0.70 V, 25 °C, passives × 1.0), ss
-(0.665 V, 100 °C, × 1.2) and ff (0.735 V, −40 °C, × 0.8).
+ilona-spread turns a 250 MHz reference, driven through 50 ohm, into a 4.975 to 6.4 GHz transmitter clock with a
+programmable down-spread of 0 to 0.5 %, on the ASAP7 models at 0.70 V ± 5 % from −40 to 100 °C. The figures below
+are pre-layout: every analog block is simulated from its SPICE netlist with estimated wire loads of 0.15 fF on
+local nets and 1 fF between blocks. Nothing is drawn, so no extracted figure exists. Corners are tt (0.70 V,
+25 °C, passives × 1.0), ss (0.665 V, 100 °C, × 1.2) and ff (0.735 V, −40 °C, × 0.8).
 
 ## Interface
+
+The analog top level `ilona_top` and the controller `ilona_ctrl` are connected as in the table. The controller's
+registers, reset values and the defined result of every bad value are in the controller's reference page
+(`doc/controller.md`).
 
 | Port | Direction | Description |
 |---|---|---|
 | ref_in | in | 250 MHz reference through 50 ohm, 25 ps edges |
 | clk_out | out | output clock into a fan-out-of-four load |
-| tc | out | divided clock, the clock of the controller logic |
+| tc | out | divided clock, the clock of the controller's divided domain |
 | a0 a1 a2, b0 b1 | in | divider word, N = 4A + B from 16 to 29, registered on tc |
 | seg0 to seg14 | in | band code, thermometer, segment i on when i is at least the band |
 | en, en_osc, en_cp | in | bias, oscillator and pump enables, active high |
-| preset, preset_b | in | ties the filter to vpre (0.35 V) while asserted |
+| preset, preset_b | in | ties the filter to vpre (0.35 V at tt) while asserted |
+| hold | in | keeps the detector in reset, asserted with the preset |
 | vctrl | analog | control voltage, window 0.25 to 0.45 V |
+| reg_we, reg_addr[2:0], reg_wdata[15:0] | in | register write port of ilona_ctrl, on the reference clock |
+| lock, loss_of_lock, cal_fail, band[3:0] | out | status of ilona_ctrl, on tc |
+
+## Operation
+
+After enable the bias, converter, ring and pump start at once from the reference domain with the preset and hold
+asserted, band 8 and N = 24. Once tc runs, the last committed word is sent to the divided domain and band search
+counts tc against the reference over two windows of 64 reference cycles a decision, with vctrl held at vpre. The
+loop then closes, and lock rises after four windows of 64 ± 1 cycles. A commit that changes the word opens the loop
+and searches again. Spread runs while locked. If the loop at band 0 or 15 can't lock, cal_fail rises and the preset
+holds vctrl.
 
 ## Rows of the specification
 
-Source is the bench and the run, all from the schematic. Worst is over tt, ss and ff.
+Worst is over tt, ss and ff. Margin is to the limit, in the row's unit. Source is the schematic (transistor
+benches) or the model on schematic block runs, from the runs named in the README's results.
 
-| Row | Limit | Worst | Where | Bench |
-|---|---|---|---|---|
-| band_low | at most 4.97 GHz | 4.783 GHz | ff | ring, whole sign-off run |
-| band_high | at least 6.4 GHz | 6.820 GHz | ss | ring, whole sign-off run |
-| band_overlap | at least 30 % | 151.8 % | ss | ring, whole sign-off run |
-| band_top_count | 0 cycles | 0 | every corner | ring, whole sign-off run |
-| divider_count | 0 cycles | 0 | every corner | divider, whole sign-off run |
-| pump_match | at most 3 % | 0.209 % | ss | pump, whole sign-off run |
-| lock_tt | 1 | 1 | tt | loop, `signoff sim signoff/ilona.toml loop --corner tt` |
-| ref_spur | at most −35 dBc | −70.1 dBc | ss | loop settling run, `signoff sim` at each corner |
-| lock_corners | 1 | 0 | ss and ff | loop, `signoff sim` at each corner |
-| pump_match_random, model_agreement, power, frac_spur, jitter_int, lock_time, phase_margin, logic and flow rows | | not measured yet | | see `signoff/pending` |
+| Row | Limit | Worst | Corner | Margin | Source |
+|---|---|---|---|---|---|
+| band_low | at most 4.97 GHz | 4.555 GHz | ff | 0.415 GHz | ring bench, schematic |
+| band_high | at least 6.4 GHz | 6.879 GHz | ss | 0.479 GHz | ring bench, schematic |
+| band_overlap | at least 30 % | 184 % | ss | 154 % | ring bench, schematic |
+| band_top_count | 0 cycles | 0 | every corner | met | ring bench, schematic |
+| divider_count | 0 cycles | 0 | every corner | met | divider bench, schematic |
+| pump_match | at most 3 % | 0.209 % | ss | 2.79 % | pump bench, schematic |
+| pump_match_random | at most 8 % | 11.79 % | tt | missed by 3.79 % | pump_mismatch bench, schematic |
+| pump_current_random | at most 30 % | 121.1 % | tt | missed by 91.1 % | pump_mismatch bench, schematic |
+| lock_tt, lock_corners | 1 | 1 | every corner | met | loop bench, schematic |
+| model_agreement | at most 20 % | 4.28 % | ff | 15.7 % | loop bench, schematic and model |
+| ref_spur | at most −35 dBc | −65.4 dBc | ss | 30.4 dB | loop bench settling run, schematic |
+| frac_spur | at most −30 dBc | −34.6 dBc | ff | 4.6 dB | model |
+| jitter_int | at most 5 ps | 2.05 ps (estimate) | ss | 2.95 ps | model |
+| lock_time | at most 10 µs | 4.59 µs | every corner | 5.41 µs | model |
+| phase_margin | at least 50° | 58.0° | ff | 8.0° | model |
+| jitter_frac (stretch) | at most 20 ps | 3.86 ps (estimate) | ff | 16.1 ps | model |
+| spread_profile (stretch) | at most 5 % | 2.16 % | ff | 2.84 % | model |
+| logic_cases, logic_bench, logic_reset | at least 7, 0, 0 | 16, 0, 0 | | met | logic bench |
+| power | at most 12 mW | not computed | | | transistors 1.95 mW at tt, logic share not added |
+| divider_top_count, flow rows | | not measured | | | not built |
 
-Rows reported with doubled wire loads on the ring and divider nets (stretch rows, schematic, whole sign-off run):
+## Doubled wire loads
+
+Rows reported with doubled wire loads on the ring and divider nets (stretch rows, schematic), from the whole
+sign-off run of the first loop. The ring's doubled-wire figure after the converter's redesign is band 15 at 0.45 V
+of 8.110, 6.672 and 9.494 GHz at tt, ss and ff.
 
 | Figure | Nominal wires, worst | Doubled wires, worst |
 |---|---|---|
@@ -47,10 +78,16 @@ Rows reported with doubled wire loads on the ring and divider nets (stretch rows
 | Modulus-control margin | 195.0 ps at ss | 162.1 ps at ss |
 | Divider miscounts | 0 | 0 |
 
+## Size
+
+The logic synthesises with Yosys to 540 µm² of ASAP7 RVT cells at tt, before placement. The transistor deck of the
+loop holds 595 FinFET instances, 524 of them in `ilona_top`. No analog area is given, because nothing is drawn.
+
 ## Plots
 
 ![Band tuning at tt](plots/tuning_tt.png)
 
 ![Settling run at tt](plots/lock_tt.png)
 
-The plots are made by `make plots` (`tools/plots.py`) from the run folders of a sign-off run.
+The plots are made by `make plots` (`tools/plots.py`) from the run folders of a sign-off run. They show the first
+loop's converter and filter and are not yet made again.
