@@ -48,7 +48,7 @@ LIBERTY_ARGS := $(LIBERTY:%=-liberty %)
 DONT_USE_ARGS := -dont_use *x1p*_ASAP7* -dont_use *xp*_ASAP7* -dont_use SDF* -dont_use ICG*
 SYNTH := $(BUILD)/synth
 
-.PHONY: all lint synth model test-rtl reset-test test-model test-python logic-build logic-bench test-logic check plots model-case crossings clean
+.PHONY: all lint synth model test-rtl reset-test test-model test-python logic-build logic-bench test-logic check plots model-case crossings wire2 clean
 
 all: $(RTL_TESTS) $(COSIM_LIBS) synth $(MODEL) logic-build
 
@@ -274,6 +274,28 @@ crossings: $(CROSSING_RUNS)
 	@failed=$$(grep -L 'signoff sim exit status 0$$' $(CROSSING_RUNS)); \
 	if [ -n "$$failed" ]; then echo "signoff sim exited non-zero in:"; echo "$$failed"; exit 1; fi
 	@echo "crossing runs in $(BUILD)/crossings"
+
+# ring, divider, loop and model with the ring and divider wire loads doubled, outside CI: make -j6 wire2
+WIRE2_BENCHES := ring prescaler divider loop model
+WIRE2_CORNERS := tt ss ff
+WIRE2_RUNS := $(foreach bench,$(WIRE2_BENCHES),$(WIRE2_CORNERS:%=$(BUILD)/wire2/$(bench)-%.txt))
+wire2_args = --corner $(word 2,$(subst -, ,$*)) --at wire_ring=2 --at wire_div=2 --out $(BUILD)/wire2/$*.out
+
+# Each run has its own output folder, so runs of one bench can go side by side.
+$(BUILD)/wire2/%.txt: $(COSIM_LIBS) $(MODEL) signoff/ilona.toml $(wildcard cells/*.spice) $(wildcard benches/*)
+	@mkdir -p $(dir $@)
+	@rm -rf $(@:.txt=.out)
+	@echo "$(SIGNOFF) sim signoff/ilona.toml $(word 1,$(subst -, ,$*)) $(wire2_args)"
+	@{ echo "command: $(SIGNOFF) sim signoff/ilona.toml $(word 1,$(subst -, ,$*)) $(wire2_args)"; \
+		echo "started: $$(date -u '+%Y-%m-%d %H:%M UTC')"; \
+		echo "revision: $$(git rev-parse --short HEAD 2>/dev/null || echo unknown)$$(git diff --quiet HEAD -- cells benches model rtl signoff 2>/dev/null || echo ', with uncommitted changes')"; } > $@.part
+	@status=0; $(SIGNOFF) sim signoff/ilona.toml $(word 1,$(subst -, ,$*)) $(wire2_args) >> $@.part 2>&1 || status=$$?; \
+	echo "ended: $$(date -u '+%Y-%m-%d %H:%M UTC'), signoff sim exit status $$status" >> $@.part
+	@mv $@.part $@
+
+wire2: $(WIRE2_RUNS)
+	@failed=$$(grep -L 'signoff sim exit status 0$$' $(WIRE2_RUNS)); \
+	if [ -n "$$failed" ]; then echo "signoff sim exited non-zero in:"; echo "$$failed"; exit 1; fi
 
 clean:
 	rm -rf $(BUILD)
