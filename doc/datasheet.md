@@ -37,13 +37,14 @@ holds vctrl.
 
 ## Rows of the specification
 
-Worst is over tt, ss and ff. Margin is to the limit, in the row's unit. Source is the schematic (transistor
-benches) or the model on schematic block runs, from the runs named in the README's results.
+Worst is over tt, ss and ff, and over the whole sign-off run of revision ac1ed6f (schematic, estimated wire loads)
+and the runs of `make wire2` (doubled wire loads, see below), whichever is worse. Margin is to the limit, in the
+row's unit. Source is the schematic (transistor benches), doubled wires, or the model on schematic block runs.
 
 | Row | Limit | Worst | Corner | Margin | Source |
 |---|---|---|---|---|---|
 | band_low | at most 4.97 GHz | 4.555 GHz | ff | 0.415 GHz | ring bench, schematic |
-| band_high | at least 6.4 GHz | 6.879 GHz | ss | 0.479 GHz | ring bench, schematic |
+| band_high | at least 6.4 GHz | 6.672 GHz | ss | 0.272 GHz | ring bench, doubled wires |
 | band_overlap | at least 30 % | 184 % | ss | 154 % | ring bench, schematic |
 | band_top_count | 0 cycles | 0 | every corner | met | ring bench, schematic |
 | divider_count | 0 cycles | 0 | every corner | met | divider bench, schematic |
@@ -65,18 +66,32 @@ benches) or the model on schematic block runs, from the runs named in the README
 
 ## Doubled wire loads
 
-Rows reported with doubled wire loads on the ring and divider nets (stretch rows, schematic), from the whole
-sign-off run of the first loop. The ring's doubled-wire figure after the converter's redesign is band 15 at 0.45 V
-of 8.110, 6.672 and 9.494 GHz at tt, ss and ff.
+The ring, prescaler, divider, loop and model benches were run at tt, ss and ff with the ring and divider wire loads
+doubled (`make wire2`, revision f89c972, the design before the pump's redesign for random mismatch). Every row that
+these benches judge holds there. The full tables are in the wire-load reference (Doubled wire loads, Blocks and
+Loop and model).
 
-| Figure | Nominal wires, worst | Doubled wires, worst |
+| Figure | Single loads, worst | Doubled loads, worst |
 |---|---|---|
-| Band 0 at 0.25 V | 4.783 GHz at ff | 4.774 GHz at ff |
-| Band 15 at 0.45 V | 6.820 GHz at ss | 6.615 GHz at ss |
-| Least band overlap | 151.8 % at ss | 161.6 % at ss |
+| Band 0 at 0.25 V | 4.555 GHz at ff | 4.547 GHz at ff |
+| Band 15 at 0.45 V | 6.879 GHz at ss | 6.672 GHz at ss |
+| Least band overlap | 183.9 % at ss | 195.3 % at ss |
 | Prescaler highest input frequency | 20.75 GHz at ss | 16.90 GHz at ss |
 | Modulus-control margin | 195.0 ps at ss | 162.1 ps at ss |
 | Divider miscounts | 0 | 0 |
+| Locked | every corner | every corner |
+| Reference spur | −65.4 dBc at ss | −66.6 dBc at ss |
+| Model against the settling run | 4.28 % at ff | 4.12 % at ff |
+| Phase margin | 58.0° at ff | 58.0° at ff |
+| Worst fractional spur | −34.6 dBc at ff | −34.6 dBc at ff |
+| Integer-mode jitter (estimate) | 2.05 ps at ss | 1.96 ps at ss |
+| Cold start to lock | 4.59 µs | 4.59 µs |
+
+The prescaler's speed margin over the divider bench's 7.0 GHz falls from 2.96 to 2.41 times at ss, the
+modulus-control margin loses 33 ps at ss, and the band overlap grows because the doubled loads slow the top of each
+band more than its bottom. Lock, jitter, lock time and the fractional spur move by less than their change between
+corners, because the loop settles a few tens of millivolts higher on the same band where the ring gain is within
+7 % of its single-load value.
 
 ## Size
 
