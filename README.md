@@ -160,6 +160,7 @@ under `$FLOW_HOME` (for its Liberty files).
 make             # logic tests, d_cosim libraries, synthesis of ilona_ctrl, the model and the logic bench
 make check       # the build, lint, unit tests, signoff run signoff/ilona.toml, then the open items
 make crossings   # ring, divider and pump benches at the four crossings, outside CI (doc/crossings.md)
+make wire2       # ring, prescaler, divider, loop and model with doubled wire loads, outside CI (doc/wire_loads.md)
 make model-case  # the tt parameter file of the logic bench, from a model bench run at tt
 ```
 
@@ -199,7 +200,7 @@ and every judged cycle passed on sign and charge.
 | `benches/` | the ngspice decks, the command benches (loop, model, pump_mismatch, hold, logic) and their measurement modules |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
 | `tests/` | unit tests of the measurement code, the model and the logic, `cases/` and the planted faults in `faults/` |
-| `doc/` | datasheet, controller and model reference, loop filter, crossings, design review, failures and attempts |
+| `doc/` | datasheet, controller and model reference, loop filter, crossings, doubled wire loads, design review, failures and attempts |
 
 ## Not built yet
 
