@@ -221,6 +221,16 @@ model-case:
 plots:
 	$(PYTHON) tools/plots.py $(BUILD)/signoff/ilona doc/plots
 
+# one signoff sim run kept in $@.part with its command, times, revision and exit status: $(call logged_sim,BENCH ARGS)
+define logged_sim
+	@echo "$(SIGNOFF) sim signoff/ilona.toml $(1)"
+	@{ echo "command: $(SIGNOFF) sim signoff/ilona.toml $(1)"; \
+		echo "started: $$(date -u '+%Y-%m-%d %H:%M UTC')"; \
+		echo "revision: $$(git rev-parse --short HEAD 2>/dev/null || echo unknown)$$(git diff --quiet HEAD -- cells benches model rtl signoff 2>/dev/null || echo ', with uncommitted changes')"; } > $@.part
+	@status=0; $(SIGNOFF) sim signoff/ilona.toml $(1) >> $@.part 2>&1 || status=$$?; \
+	echo "ended: $$(date -u '+%Y-%m-%d %H:%M UTC'), signoff sim exit status $$status" >> $@.part
+endef
+
 # crossings of the corners, outside CI: make -j2 crossings
 CROSSINGS := ss_cold ff_hot ss_passives ff_passives
 CROSSING_BENCHES := ring divider pump
@@ -261,12 +271,7 @@ $(foreach bench,$(CROSSING_BENCHES),$(eval $(BUILD)/crossings/$(bench)-ff_passiv
 $(BUILD)/crossings/%.txt: $(COSIM_LIBS) signoff/ilona.toml $(wildcard cells/*.spice)
 	@mkdir -p $(dir $@)
 	@rm -rf $(@:.txt=.run)
-	@echo "$(SIGNOFF) sim signoff/ilona.toml $(crossing_bench) $(crossing_args)"
-	@{ echo "command: $(SIGNOFF) sim signoff/ilona.toml $(crossing_bench) $(crossing_args)"; \
-		echo "started: $$(date -u '+%Y-%m-%d %H:%M UTC')"; \
-		echo "revision: $$(git rev-parse --short HEAD 2>/dev/null || echo unknown)$$(git diff --quiet HEAD -- cells benches signoff 2>/dev/null || echo ', with uncommitted changes')"; } > $@.part
-	@status=0; $(SIGNOFF) sim signoff/ilona.toml $(crossing_bench) $(crossing_args) >> $@.part 2>&1 || status=$$?; \
-	echo "ended: $$(date -u '+%Y-%m-%d %H:%M UTC'), signoff sim exit status $$status" >> $@.part
+	$(call logged_sim,$(crossing_bench) $(crossing_args))
 	@cp -r $(BUILD)/signoff/ilona.sim.$(crossing_bench)/spec/$(crossing_bench) $(@:.txt=.run)
 	@mv $@.part $@
 
@@ -275,7 +280,7 @@ crossings: $(CROSSING_RUNS)
 	if [ -n "$$failed" ]; then echo "signoff sim exited non-zero in:"; echo "$$failed"; exit 1; fi
 	@echo "crossing runs in $(BUILD)/crossings"
 
-# ring, divider, loop and model with the ring and divider wire loads doubled, outside CI: make -j6 wire2
+# ring, divider, loop and model with the ring and divider wire loads doubled, outside CI: make -j3 wire2
 WIRE2_BENCHES := ring prescaler divider loop model
 WIRE2_CORNERS := tt ss ff
 WIRE2_RUNS := $(foreach bench,$(WIRE2_BENCHES),$(WIRE2_CORNERS:%=$(BUILD)/wire2/$(bench)-%.txt))
@@ -285,12 +290,7 @@ wire2_args = --corner $(word 2,$(subst -, ,$*)) --at wire_ring=2 --at wire_div=2
 $(BUILD)/wire2/%.txt: $(COSIM_LIBS) $(MODEL) signoff/ilona.toml $(wildcard cells/*.spice) $(wildcard benches/*)
 	@mkdir -p $(dir $@)
 	@rm -rf $(@:.txt=.out)
-	@echo "$(SIGNOFF) sim signoff/ilona.toml $(word 1,$(subst -, ,$*)) $(wire2_args)"
-	@{ echo "command: $(SIGNOFF) sim signoff/ilona.toml $(word 1,$(subst -, ,$*)) $(wire2_args)"; \
-		echo "started: $$(date -u '+%Y-%m-%d %H:%M UTC')"; \
-		echo "revision: $$(git rev-parse --short HEAD 2>/dev/null || echo unknown)$$(git diff --quiet HEAD -- cells benches model rtl signoff 2>/dev/null || echo ', with uncommitted changes')"; } > $@.part
-	@status=0; $(SIGNOFF) sim signoff/ilona.toml $(word 1,$(subst -, ,$*)) $(wire2_args) >> $@.part 2>&1 || status=$$?; \
-	echo "ended: $$(date -u '+%Y-%m-%d %H:%M UTC'), signoff sim exit status $$status" >> $@.part
+	$(call logged_sim,$(word 1,$(subst -, ,$*)) $(wire2_args))
 	@mv $@.part $@
 
 wire2: $(WIRE2_RUNS)
