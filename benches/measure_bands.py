@@ -7,10 +7,11 @@ class MeasureError(ValueError):
     pass
 
 
-def load_wrdata(path, names):
+def load_wrdata(path, names, scale="time"):
     """Read a wrdata file written with wr_singlescale and wr_vecnames.
 
-    Returns (times, {name: values}) for the vectors named, which must all be in the file."""
+    Returns (scale values, {name: values}) for the vectors named, which must all be in the file.
+    A dc sweep names its scale after the swept quantity (v-sweep)."""
     try:
         with open(path) as handle:
             lines = handle.read().splitlines()
@@ -24,8 +25,8 @@ def load_wrdata(path, names):
         table = np.loadtxt(rows, ndmin=2)
     except ValueError as error:
         raise MeasureError(f"{path}: {error}") from error
-    if not header or header[0] != "time" or table.shape[1] != len(header):
-        raise MeasureError(f"{path}: a header of time and {len(header) - 1} vectors does not match the data")
+    if not header or header[0] != scale or table.shape[1] != len(header):
+        raise MeasureError(f"{path}: a header of {scale} and {len(header) - 1} vectors does not match the data")
     missing = [name for name in names if name not in header]
     if missing:
         raise MeasureError(f"{path}: no column for {', '.join(missing)}")
@@ -154,3 +155,20 @@ def miscounts(ring_edges, divider_edges, mc_times, mc_values, level, skip_after_
     if judged.sum() == 0 or len(set(expected[judged])) < 2:
         raise MeasureError("both moduli must have judged cycles")
     return int(wrong.sum()), int(judged.sum())
+
+
+def pump_upper_limit(vcp, current, vpre, share=0.01):
+    """Highest vcp of a rising sweep at which the up current is still share of its value at vpre."""
+    vcp, current = checked(vcp, current)
+    if not vcp[0] <= vpre <= vcp[-1]:
+        raise MeasureError(f"vpre of {vpre:g} V lies outside the sweep")
+    reference = float(np.interp(vpre, vcp, current))
+    if not reference > 0:
+        raise MeasureError(f"the pump sources {reference:g} A at vpre, so up is not on")
+    floor = share * reference
+    above = np.nonzero(current >= floor)[0]
+    last = int(above[-1]) if len(above) else -1
+    if last < 0 or last == len(vcp) - 1:
+        raise MeasureError("the up current never falls below its floor within the sweep")
+    low, high = current[last], current[last + 1]
+    return float(vcp[last] + (low - floor) / (low - high) * (vcp[last + 1] - vcp[last]))

@@ -4,11 +4,23 @@ from typing import NamedTuple, Sequence
 import numpy as np
 
 
+RATIOS = frozenset(range(16, 30))
+B_CHANGES = frozenset((first, second) for first in range(4) for second in range(4))
+
+
 class CycleCounts(NamedTuple):
     counts: list
     expected: list
     miscounts: int
     bad_cycles: list
+
+
+class DividerRecord(NamedTuple):
+    result: CycleCounts
+    words: list
+    ratios: set
+    b_changes: set
+    clock_hz: float
 
 
 def read_wrdata(path, names):
@@ -139,3 +151,26 @@ def coverage(words: Sequence):
     ratios = {4 * a + b for a, b in words}
     pairs = {(first[1], second[1]) for first, second in zip(words[:-1], words[1:])}
     return ratios, pairs
+
+
+def judge_record(time, wave, threshold, skip=2, end_margin=1e-9):
+    """Counts of a divider record (clk, tc and the word bits a0 to b1), judged as on the divider bench.
+
+    Every ratio from 16 to 29 and every change of B into a judged cycle must be judged, or the record
+    is refused. The clock frequency is the mean over the judged cycles."""
+    clock = crossings(time, wave["clk"], threshold)
+    tc = crossings(time, wave["tc"], threshold)
+    tc = tc[tc < time[-1] - end_margin]
+    if len(tc) < skip + 2:
+        raise ValueError("only %d tc edges, too few to judge a cycle" % len(tc))
+    words = sample_words(time, [wave["a0"], wave["a1"], wave["a2"]], [wave["b0"], wave["b1"]], tc, threshold)
+    result = count_cycles(tc, clock, words, skip=skip)
+    judged = range(skip, len(tc) - 1)
+    ratios = {4 * words[cycle][0] + words[cycle][1] for cycle in judged}
+    changes = {(words[cycle - 1][1], words[cycle][1]) for cycle in judged if cycle > 0}
+    if RATIOS - ratios:
+        raise ValueError("ratios %s were never judged in %d cycles" % (sorted(RATIOS - ratios), len(judged)))
+    if B_CHANGES - changes:
+        raise ValueError("changes of B %s were never judged in %d cycles" % (sorted(B_CHANGES - changes), len(judged)))
+    clock_hz = sum(result.counts) / (tc[-1] - tc[skip])
+    return DividerRecord(result, words, ratios, changes, clock_hz)

@@ -1,13 +1,58 @@
-ring oscillator bench: 16 bands over the control window with outbuf, FO4 and the prescaler, then prescaler counts
+ring oscillator bench: 16 bands over the control window with outbuf, FO4 and the prescaler, then prescaler counts and the whole divider at the pump's upper limit
 .param rscale=1 cscale=1 wire_ring=1 wire_div=1
 .param vc=0.35 band=0 mc_time=1
+.param pump_sweep=0 whole_divider=0
 
 * a current tolerance of 10 pA instead of 1 pA cuts the run time by about 15 % and moves no
 * frequency by more than 0.01 %
 .option abstol=1e-11
 
-* supplies
+* ngspice drops trtol to 1 once an XSPICE bridge is present, which doubles the time points of the
+* whole-divider run, so xtrtol restores the default of 7
+.option xtrtol=7
+
 vdd vdd 0 {vdd}
+
+.if (pump_sweep == 1)
+
+* pump with up held on and down off into a swept vcp, instanced as in the pump block runs
+ven_pump en_pump_s 0 {vdd}
+Nep1n en_pump_m en_pump_s 0 0 nmos_lvt l=21n nfin=2
+Nep1p en_pump_m en_pump_s vdd vdd pmos_lvt l=21n nfin=3
+Nep2n en_pump en_pump_m 0 0 nmos_lvt l=21n nfin=3
+Nep2p en_pump en_pump_m vdd vdd pmos_lvt l=21n nfin=4
+vup up_n 0 0
+vdn dn_n 0 {vdd}
+Nua_n u_a up_n 0 0 nmos_lvt l=21n nfin=2
+Nua_p u_a up_n vdd vdd pmos_lvt l=21n nfin=3
+Nub_n u_b u_a 0 0 nmos_lvt l=21n nfin=3
+Nub_p u_b u_a vdd vdd pmos_lvt l=21n nfin=4
+Nuc_n up u_b 0 0 nmos_lvt l=21n nfin=4
+Nuc_p up u_b vdd vdd pmos_lvt l=21n nfin=6
+Nud_n up_b u_a 0 0 nmos_lvt l=21n nfin=4
+Nud_p up_b u_a vdd vdd pmos_lvt l=21n nfin=6
+Nda_n d_a dn_n 0 0 nmos_lvt l=21n nfin=2
+Nda_p d_a dn_n vdd vdd pmos_lvt l=21n nfin=3
+Ndb_n d_b d_a 0 0 nmos_lvt l=21n nfin=3
+Ndb_p d_b d_a vdd vdd pmos_lvt l=21n nfin=4
+Ndc_n dn d_b 0 0 nmos_lvt l=21n nfin=4
+Ndc_p dn d_b vdd vdd pmos_lvt l=21n nfin=6
+Ndd_n dn_b d_a 0 0 nmos_lvt l=21n nfin=4
+Ndd_p dn_b d_a vdd vdd pmos_lvt l=21n nfin=6
+xbias en_pump ibias vpre vdd 0 bias
+xcp up up_b dn dn_b en_pump ibias vcp vdd 0 cp
+vcp_sweep vcp 0 0.35
+cw_ibias ibias 0 1f
+cw_vpre vpre 0 1f
+cw_vcp vcp 0 1f
+cw_up up 0 1f
+cw_up_b up_b 0 1f
+cw_dn dn 0 1f
+cw_dn_b dn_b 0 1f
+
+.else
+
+* supplies
 vring vdd_ring 0 {vdd}
 vbuf vdd_buf 0 {vdd}
 
@@ -95,15 +140,58 @@ cw_fo2 fo2 0 {1f*wire_ring}
 cw_fo3 fo3 0 {1f*wire_ring}
 cw_fo4 fo4 0 {1f*wire_ring}
 
+* prescaler
+xpre clk_pre mc pre_out vdd 0 prescaler
+cw_pre_out pre_out 0 {1f*wire_div}
+cw_mc mc 0 {1f*wire_div}
+
+.if (whole_divider == 1)
+
+* counters and modulus flop, wired as on the divider bench
+xa pre_out a0 a1 a2 load tc vdd 0 acounter
+xb pre_out load b0 b1 tcb nz vdd 0 bcounter
+xm pre_out load nz tcb mc vdd 0 mcretime
+cload load 0 {1f*wire_div}
+ctcb tcb 0 {1f*wire_div}
+cnz nz 0 {1f*wire_div}
+ctc tc 0 {1f*wire_div}
+
+* detector input and logic clock root on tc
+xtc1 0 vdd tc tc_pfd INVx1_ASAP7_75t_SL
+xtc2 0 vdd tc tc_logic INVx1_ASAP7_75t_SL
+ctc_pfd tc_pfd 0 0.15f
+ctc_logic tc_logic 0 1f
+
+* sequencer on tc
+atc [tc] [tc_d] tc_bridge
+aseq [tc_d] [n4 n3 n2 n1 n0] sequencer
+aword [n4 n3 n2 n1 n0] [w4 w3 w2 w1 w0] word_bridge
+
+* word drivers
+rw4 w4 a2_in 200
+rw3 w3 a1_in 200
+rw2 w2 a0_in 200
+rw1 w1 b1_in 200
+rw0 w0 b0_in 200
+xw4 0 vdd a2_in a2 BUFx2_ASAP7_75t_R
+xw3 0 vdd a1_in a1 BUFx2_ASAP7_75t_R
+xw2 0 vdd a0_in a0 BUFx2_ASAP7_75t_R
+xw1 0 vdd b1_in b1 BUFx2_ASAP7_75t_R
+xw0 0 vdd b0_in b0 BUFx2_ASAP7_75t_R
+ca2 a2 0 {1f*wire_div}
+ca1 a1 0 {1f*wire_div}
+ca0 a0 0 {1f*wire_div}
+cb1 b1 0 {1f*wire_div}
+cb0 b0 0 {1f*wire_div}
+
+.else
+
 * modulus control through a kit inverter, low until mc_time
 vmc mc_drive 0 pwl(0 {vdd} {mc_time} {vdd} {mc_time + 25p} 0)
 rmc mc_drive mc_in 1k
 xmc 0 vdd mc_in mc INVx1_ASAP7_75t_R
-cw_mc mc 0 {1f*wire_div}
 
-* prescaler and the clock inverters of the three counters that it drives
-xpre clk_pre mc pre_out vdd 0 prescaler
-cw_pre_out pre_out 0 {1f*wire_div}
+* clock inverters of the three counters
 Nkan ck_a pre_out 0 0 nmos_lvt l=21n nfin=2
 Nkap ck_a pre_out vdd vdd pmos_lvt l=21n nfin=3
 Nkbn ck_b pre_out 0 0 nmos_lvt l=21n nfin=1
@@ -113,6 +201,13 @@ Nkmp ck_m pre_out vdd vdd pmos_lvt l=21n nfin=2
 cw_ck_a ck_a 0 {0.15f*wire_div}
 cw_ck_b ck_b 0 {0.15f*wire_div}
 cw_ck_m ck_m 0 {0.15f*wire_div}
+
+.endif
+.endif
+
+.model tc_bridge adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
+.model sequencer d_cosim simulation="$ROOT/build/cosim/divider_seq.so" delay=1p
+.model word_bridge dac_bridge(out_low=0 out_high={vdd} t_rise=20p t_fall=20p)
 
 .control
 set wr_singlescale
@@ -171,5 +266,42 @@ let stop = 1.3e-9 + 22 / $top
 let step = 1 / ($top * 84)
 tran 1p $&stop 0 $&step uic
 wrdata ring_b15_v0.6.txt v(clk_out) v(vdd) i(vring) i(vbuf)
+let half = v(vdd)[0] / 2
+let supply_level = v(vdd)[0]
+set supply = "$&supply_level"
+meas tran edge_a when v(clk_out)=$&half rise=3 td=1.2n
+meas tran edge_b when v(clk_out)=$&half rise=13 td=1.2n
+let above = 10 / (edge_b - edge_a)
+set fast = "$&above"
+
+* pump's upper limit
+* the limit is taken as the highest vcp at which the up current is still 1 % of its value at vpre,
+* because the current falls steeply over the last few millivolts below the supply
+alterparam pump_sweep = 1
+reset
+delete all
+save i(vcp_sweep) v(vpre)
+dc vcp_sweep 0 $supply 0.2m
+let vpre_level = mean(v(vpre))
+meas dc i_vpre find i(vcp_sweep) at=$&vpre_level
+let floor_current = 0.01 * i_vpre
+meas dc pump_limit when i(vcp_sweep)=$&floor_current cross=last
+wrdata pump_limit.txt i(vcp_sweep) v(vpre)
+set limit_level = "$&pump_limit"
+
+* whole divider on band 15 at that limit
+* 400 periods at band 15 and 0.6 V hold the counters' start-up, the sequencer's 17 words and the
+* first word of its second pass, which the judged cycles need to see every ratio and change of b
+alterparam pump_sweep = 0
+alterparam whole_divider = 1
+alterparam band = 15
+alterparam vc = $limit_level
+reset
+delete all
+save v(clk_pre) v(pre_out) v(tc) v(mc) v(a0) v(a1) v(a2) v(b0) v(b1) v(vctrl) v(vdd)
+let stop = 2e-9 + 400 / $fast
+let step = 1 / ($fast * 50)
+tran 1p $&stop 0 $&step uic
+wrdata top_count.txt v(clk_pre) v(pre_out) v(tc) v(mc) v(a0) v(a1) v(a2) v(b0) v(b1) v(vctrl) v(vdd)
 .endc
 .end

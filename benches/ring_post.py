@@ -7,6 +7,7 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import measure_bands as measure  # noqa: E402
+import measure_counts as counts  # noqa: E402
 
 BANDS = range(16)
 POINTS = {"lo": "0.25", "mid": "0.35", "hi": "0.45"}
@@ -14,6 +15,11 @@ SPAN = 0.2
 SETTLE = 1.2e-9
 VECTORS = ("v(clk_out)", "v(vdd)", "i(vring)", "i(vbuf)")
 COUNT_VECTORS = ("v(clk_pre)", "v(pre_out)", "v(mc)", "v(vdd)")
+PUMP_VECTORS = ("i(vcp_sweep)", "v(vpre)")
+DIVIDER_NETS = {"clk": "v(clk_pre)", "tc": "v(tc)", "a0": "v(a0)", "a1": "v(a1)", "a2": "v(a2)", "b0": "v(b0)", "b1": "v(b1)"}
+PUMP_SHARE = 0.01
+VCTRL_TOLERANCE = 2e-4
+DIVIDER_SKIP = 2
 
 
 def run(folder, point, code):
@@ -34,6 +40,22 @@ def prescaler_counts(folder):
     return measure.miscounts(ring, divider, times, columns["v(mc)"], level)
 
 
+def whole_divider(folder):
+    vcp, pump = measure.load_wrdata(folder / "pump_limit.txt", PUMP_VECTORS, scale="v-sweep")
+    limit = measure.pump_upper_limit(vcp, pump["i(vcp_sweep)"], float(pump["v(vpre)"].mean()), PUMP_SHARE)
+    names = (*DIVIDER_NETS.values(), "v(vctrl)", "v(vdd)")
+    times, columns = measure.load_wrdata(folder / "top_count.txt", names)
+    vctrl = float(columns["v(vctrl)"][times >= SETTLE].mean())
+    if abs(vctrl - limit) > VCTRL_TOLERANCE:
+        raise measure.MeasureError(f"vctrl of the whole-divider run is {vctrl:.5f} V, the pump's limit {limit:.5f} V")
+    level = float(columns["v(vdd)"].mean()) / 2
+    record = counts.judge_record(times, {net: columns[name] for net, name in DIVIDER_NETS.items()}, level, DIVIDER_SKIP)
+    for cycle in record.result.bad_cycles:
+        a, b = record.words[cycle]
+        print(f"top cycle {cycle}: A {a} B {b} counted {record.result.counts[cycle - DIVIDER_SKIP]}", file=sys.stderr)
+    return record, vctrl
+
+
 def main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     table = {(name, code): run(folder, point, code) for name, point in POINTS.items() for code in BANDS}
@@ -43,6 +65,7 @@ def main():
     steps = measure.band_steps(low)
     top = run(folder, "0.6", 15)[0]
     wrong, judged = prescaler_counts(folder)
+    divided, vctrl = whole_divider(folder)
 
     print(f"f_low_ghz = {low[0] / 1e9:.4f}")
     print(f"f_high_ghz = {high[-1] / 1e9:.4f}")
@@ -62,10 +85,14 @@ def main():
     print(f"i_outbuf_ua = {table['hi', 15][2] * 1e6:.2f}")
     print(f"prescaler_miscounts = {wrong}")
     print(f"prescaler_cycles_judged = {judged}")
+    print(f"top_vctrl_v = {vctrl:.5f}")
+    print(f"top_ring_ghz = {divided.clock_hz / 1e9:.4f}")
+    print(f"top_miscounts = {divided.result.miscounts}")
+    print(f"top_cycles_judged = {len(divided.result.counts)}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except measure.MeasureError as error:
+    except ValueError as error:
         sys.exit(f"ring_post: {error}")

@@ -197,5 +197,52 @@ class Miscounts(unittest.TestCase):
             m.miscounts(ring[:50], divider, [0.0, 1e-9], [0.0, 0.7], 0.35)
 
 
+def pump_curve(vcp, vdd=0.7):
+    """Up current that rises to 40 uA at 0.3 V, creeps to 41 uA at 0.6 V and falls to zero 10 mV below vdd."""
+    rising = np.interp(vcp, [0.0, 0.3, 0.6, vdd - 0.01, vdd], [0.0, 40e-6, 41e-6, 40e-6, -0.05e-6])
+    return rising
+
+
+class PumpLimit(unittest.TestCase):
+    def setUp(self):
+        self.vcp = np.round(np.arange(0, 0.7 + 1e-9, 0.2e-3), 7)
+
+    def test_known_limit(self):
+        current = pump_curve(self.vcp)
+        reference = 40e-6 + 1e-6 * 0.05 / 0.3
+        # the last segment falls 40.05 uA over 10 mV
+        expected = 0.69 + (40e-6 - 0.01 * reference) / 40.05e-6 * 0.01
+        self.assertAlmostEqual(m.pump_upper_limit(self.vcp, current, 0.35), expected, delta=2e-6)
+        self.assertAlmostEqual(m.pump_upper_limit(self.vcp, current, 0.35, 0.5), 0.69 + (40e-6 - 0.5 * reference) / 40.05e-6 * 0.01, delta=2e-6)
+
+    def test_reference_is_taken_at_vpre(self):
+        current = pump_curve(self.vcp)
+        low = m.pump_upper_limit(self.vcp, current, 0.15, 0.5)
+        high = m.pump_upper_limit(self.vcp, current, 0.45, 0.5)
+        self.assertAlmostEqual((low - 0.69) / 0.01, 30e-6 / 40.05e-6, delta=1e-4)
+        self.assertGreater(low, high)
+
+    def test_unusable_sweeps(self):
+        current = pump_curve(self.vcp)
+        with self.assertRaises(m.MeasureError):
+            m.pump_upper_limit(self.vcp[:3000], current[:3000], 0.35)
+        with self.assertRaises(m.MeasureError):
+            m.pump_upper_limit(self.vcp, -current, 0.35)
+        with self.assertRaises(m.MeasureError):
+            m.pump_upper_limit(self.vcp, current, 0.8)
+        with self.assertRaises(m.MeasureError):
+            m.pump_upper_limit(self.vcp[::-1], current[::-1], 0.35)
+
+    def test_sweep_file(self):
+        handle = tempfile.NamedTemporaryFile("w", suffix=".txt", delete=False)
+        handle.write(" v-sweep i(vcp_sweep) v(vpre)\n 0 1e-6 0.35\n 2e-4 2e-6 0.35\n")
+        handle.close()
+        self.addCleanup(pathlib.Path(handle.name).unlink)
+        vcp, columns = m.load_wrdata(handle.name, ["i(vcp_sweep)"], scale="v-sweep")
+        self.assertTrue(np.allclose(columns["i(vcp_sweep)"], [1e-6, 2e-6]))
+        with self.assertRaises(m.MeasureError):
+            m.load_wrdata(handle.name, ["i(vcp_sweep)"])
+
+
 if __name__ == "__main__":
     unittest.main()

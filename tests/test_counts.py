@@ -161,5 +161,78 @@ class Files(unittest.TestCase):
         self.assertNotIn("miscounts", run.stdout)
 
 
+SEQUENCE = [24, 16, 17, 21, 22, 26, 25, 24, 27, 28, 20, 18, 23, 19, 29, 23, 22, 20, 16, 17]
+TOP_PERIOD = 1 / 9e9
+
+
+def divider_record(ratios, slip=None, step=1e-12, vdd=0.7):
+    """Waveforms of a divider that counts ratios[k] clock edges in cycle k, with slip=(cycle, extra edges)."""
+    lengths = list(ratios)
+    if slip:
+        lengths[slip[0]] += slip[1]
+    rises = (np.arange(sum(lengths) + 40) + 3) * TOP_PERIOD
+    edges = np.r_[0, np.cumsum(lengths)]
+    tc = rises[edges] + 60e-12
+    time = np.arange(0, rises[-1], step)
+    since = time[:, None] - rises[None, :]
+    clock = np.any((since >= 0) & (since < TOP_PERIOD / 2), axis=1)
+    since = time[:, None] - tc[None, :]
+    pulse = np.any((since >= 0) & (since < 0.3e-9), axis=1)
+    index = np.searchsorted(tc + 84e-12, time)
+    word = np.asarray(list(ratios) + [ratios[-1]])[np.minimum(index, len(ratios))]
+    wave = {"clk": clock * vdd, "tc": pulse * vdd}
+    for bit, name in enumerate(["b0", "b1"]):
+        wave[name] = ((word & 3) >> bit & 1) * vdd
+    for bit, name in enumerate(["a0", "a1", "a2"]):
+        wave[name] = ((word >> 2) >> bit & 1) * vdd
+    return time, {name: values.astype(float) for name, values in wave.items()}
+
+
+class WholeDivider(unittest.TestCase):
+    def test_known_record(self):
+        time, wave = divider_record(SEQUENCE)
+        record = mc.judge_record(time, wave, 0.35)
+        judged = len(record.result.counts)
+        self.assertEqual(record.result.miscounts, 0)
+        self.assertEqual(record.result.counts, SEQUENCE[2:2 + judged])
+        self.assertGreaterEqual(judged, 17)
+        self.assertEqual(record.ratios, set(range(16, 30)))
+        self.assertEqual(len(record.b_changes), 16)
+        self.assertAlmostEqual(record.clock_hz / 9e9, 1, places=3)
+
+    def test_slip_of_one_edge_is_caught(self):
+        for extra in (1, -1):
+            time, wave = divider_record(SEQUENCE, slip=(9, extra))
+            record = mc.judge_record(time, wave, 0.35)
+            self.assertEqual(record.result.miscounts, 1)
+            self.assertEqual(record.result.bad_cycles, [9])
+            self.assertEqual(record.result.counts[9 - 2], SEQUENCE[9] + extra)
+
+    def test_slow_clock_is_not_taken_for_fast(self):
+        time, wave = divider_record(SEQUENCE)
+        record = mc.judge_record(time * 2, wave, 0.35)
+        self.assertAlmostEqual(record.clock_hz / 4.5e9, 1, places=3)
+
+    def test_short_record_fails(self):
+        time, wave = divider_record(SEQUENCE[:16])
+        with self.assertRaisesRegex(ValueError, "ratios"):
+            mc.judge_record(time, wave, 0.35)
+
+    def test_missing_change_of_b_fails(self):
+        # 16 then 17 is the sequence's only change of B from 0 to 1
+        ratios = [24, 18] + SEQUENCE[2:19] + [20, 20]
+        time, wave = divider_record(ratios)
+        with self.assertRaisesRegex(ValueError, "changes of B"):
+            mc.judge_record(time, wave, 0.35)
+
+    def test_ring_post_fails_without_data(self):
+        with tempfile.TemporaryDirectory() as folder:
+            env = dict(os.environ, SIGNOFF_DIR=folder)
+            script = os.path.join(HERE, "..", "benches", "ring_post.py")
+            run = subprocess.run([sys.executable, script], env=env, capture_output=True, text=True)
+        self.assertNotEqual(run.returncode, 0)
+        self.assertNotIn("top_miscounts", run.stdout)
+
+
 if __name__ == "__main__":
     unittest.main()
