@@ -13,6 +13,8 @@ ring oscillator bench: 16 bands over the control window with outbuf, FO4 and the
 
 vdd vdd 0 {vdd}
 
+* the pump is placed only for its sweep and the counters only for the whole-divider run, so that
+* the band runs carry neither
 .if (pump_sweep == 1)
 
 * pump with up held on and down off into a swept vcp, instanced as in the pump block runs
