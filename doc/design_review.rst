@@ -128,8 +128,8 @@ waveforms, and W1 to W4 from a review of the revised plan. A part that is not bu
      - The whole divider must count correctly on the ring at band 15 with vctrl at the pump's upper limit at every
        corner. The prescaler alone reaches far above the ring's top, but the counters behind it are not yet run
        at that rate.
-     - ``prescaler`` bench ``fmax_ghz`` and ``ring`` bench ``f_b15_top_ghz`` (band 15 at 0.6 V) are printed; a
-       bench of the whole divider on the ring at band 15 and the pump's upper limit is not built yet.
+     - ``prescaler`` bench ``fmax_ghz``, ``ring`` bench ``f_b15_top_ghz`` (band 15 at 0.6 V), and ``ring`` bench
+       ``top_miscounts`` with the whole divider on the ring at band 15 and the pump's upper limit.
    * - V1
      - The transistor run enabled the pump 50 ps before closing, and the pump's bias needs over 100 ns to start, so
        the judged cycles pumped almost nothing and the sign test passed on noise.
@@ -163,7 +163,7 @@ waveforms, and W1 to W4 from a review of the revised plan. A part that is not bu
      - Nothing in CI guards the whole divider at band 15 with vctrl at the pump's upper limit.
      - Unguarded case
      - The locked row divider_top_count holds it.
-     - ``ring`` bench ``top_miscounts`` (not built yet, listed in ``signoff/pending``).
+     - ``ring`` bench ``top_miscounts``, with ``top_vctrl_v``, ``top_ring_ghz`` and ``top_cycles_judged``.
    * - V6
      - Over the fixed seeds the pump current at vpre ranges from 0.5 to 89 uA, because the bias and the pump's
        mirror rest on a few small devices in weak inversion.

@@ -44,6 +44,9 @@ cards set no noise parameters.
 | Largest band step | plan 7 % at ss | 5.95 % | 7.33 % | 4.53 % | ring |
 | Tuning over the window, least to greatest band | plan at least 12 % | 18.9 to 21.6 % | 18.1 to 21.2 % | 19.4 to 21.4 % | ring |
 | Prescaler miscounts at band 15, 0.45 V | 0 | 0 | 0 | 0 | ring |
+| Whole divider on band 15 at the pump's upper limit, N stepped over 16 to 29: miscounts | 0 | 0 | 0 | 0 | ring |
+| vctrl of that run, where the up current falls to 1 % of its value at vpre | reported | 0.6989 V | 0.6630 V | 0.7342 V | ring |
+| Ring frequency in that run, divided cycles judged | reported | 8.991 GHz, 17 | 7.294 GHz, 17 | 10.729 GHz, 18 | ring |
 | Divider miscounts, N stepped over 16 to 29 at 7.0 GHz | 0 | 0 | 0 | 0 | divider |
 | Systematic pump mismatch over 0.25 to 0.45 V | at most 3 % | 0.020 % | 0.209 % | 0.015 % | pump |
 | Detector reset pulse | plan 30 to 60 ps | 42.0 ps | 54.0 ps | 33.1 ps | pump |
@@ -52,7 +55,9 @@ cards set no noise parameters.
 | Pump current at vpre, largest departure over 20 seeds | at most 30 % | 121.1 % | | | pump_mismatch |
 
 The ring figures are from the runs after the converter's redesign (revision of the converter's commit), the pump
-and hold figures from the revision with the detector's hold input. The two random rows miss and stand in
+and hold figures from the revision with the detector's hold input. The three whole-divider rows are from the ring
+bench of revision 3fe3fe5, whose band figures agree with the earlier runs. The pump's upper limit lies 1.1, 2.0 and
+0.9 mV below the supply at tt, ss and ff. The two random rows miss and stand in
 `signoff/pending` (seed 15 gives the worst mismatch, seed 13 gives 0.51 µA and seed 16 89.4 µA against 40.44 µA).
 
 ### Closed loop on transistors
@@ -129,7 +134,7 @@ CPU minutes a corner on one core, from the runs above, against the plan.
 
 | Bench | Plan | Measured |
 |---|---|---|
-| ring, with its doubled-wire point | 8 | 13 to 15 |
+| ring, for each of its two wire-load points | 8 | 19 to 21 (12 to 13 before the whole-divider run, which takes 6 to 9) |
 | prescaler, divider | 10, 10 | about 6, 8 to 9 |
 | pump, pump_mismatch (tt) | 1, 3 | 0.25, 0.5 |
 | hold | | about 1.2 |
@@ -204,6 +209,5 @@ and every judged cycle passed on sign and charge.
 
 ## Not built yet
 
-The OpenROAD flow of the logic with its bench and planted fault, the logic's share of the power, the whole divider
-on the ring at band 15 with vctrl at the pump's upper limit (divider_top_count), and the pump's and bias's redesign
-for random mismatch. Each stands in `signoff/pending`.
+The OpenROAD flow of the logic with its bench and planted fault, the logic's share of the power, and the pump's and
+bias's redesign for random mismatch. Each stands in `signoff/pending`.

@@ -59,7 +59,8 @@ The rows band_low, band_high, band_overlap and band_top_count are met at every c
 rail to rail in every band with periods steady within 0.04 %. The largest step at ss_cold is 7.79 %, over the 7 %
 that the band design allows at ss (ilona-spread, Results, gives 7.29 % at the ss corner), but the tuning there is
 23.6 % or more, so the least overlap is still 252 %. The row divider_top_count is not measured, because the ring
-bench does not yet drive the whole divider from band 15. Every ring run therefore ends with exit status 1.
+bench of these runs did not yet drive the whole divider from band 15. Every ring run therefore ends with exit
+status 1.
 
 ## Divider
 
@@ -96,7 +97,7 @@ crossings move the crossover and phase margin further than that analysis covers.
 
 - The loop and model benches, so no phase margin, lock or spur figure exists at the crossings.
 - The fixed-seed mismatch bench of the pump (pump_mismatch), whose rows are specified at tt.
-- The row divider_top_count, which no ring run measures yet.
+- The row divider_top_count, which the ring bench measures only from revision 3fe3fe5 on.
 - The divider with its passives crossed against its transistors, because it has no passives to scale (see Passives).
 
 ## Runs

@@ -48,6 +48,7 @@ row's unit. Source is the schematic (transistor benches), doubled wires, or the 
 | band_overlap | at least 30 % | 184 % | ss | 154 % | ring bench, schematic |
 | band_top_count | 0 cycles | 0 | every corner | met | ring bench, schematic |
 | divider_count | 0 cycles | 0 | every corner | met | divider bench, schematic |
+| divider_top_count | 0 cycles | 0 | every corner | met | ring bench, schematic (revision 3fe3fe5) |
 | pump_match | at most 3 % | 0.209 % | ss | 2.79 % | pump bench, schematic |
 | pump_match_random | at most 8 % | 11.79 % | tt | missed by 3.79 % | pump_mismatch bench, schematic |
 | pump_current_random | at most 30 % | 121.1 % | tt | missed by 91.1 % | pump_mismatch bench, schematic |
@@ -62,7 +63,7 @@ row's unit. Source is the schematic (transistor benches), doubled wires, or the 
 | spread_profile (stretch) | at most 5 % | 2.16 % | ff | 2.84 % | model |
 | logic_cases, logic_bench, logic_reset | at least 7, 0, 0 | 16, 0, 0 | | met | logic bench |
 | power | at most 12 mW | not computed | | | transistors 1.95 mW at tt, logic share not added |
-| divider_top_count, flow rows | | not measured | | | not built |
+| flow rows | | not measured | | | not built |
 
 ## Doubled wire loads
 

@@ -71,8 +71,13 @@ stays at 5.96 GHz/V at ff, so the loop rows move little.
 The jitter figures are estimates from the ring's impulse sensitivity and the .noise of ring and converter, because
 ngspice devices are silent in transient.
 
+## Whole divider at the pump's upper limit
+
+The ring bench of revision 3fe3fe5 also drives the whole divider from band 15 with vctrl at the pump's upper limit,
+at both wire loads. With doubled loads it judged 17, 17 and 18 divided cycles at tt, ss and ff with no miscount,
+while the ring ran at 8.768, 7.076 and 10.522 GHz (8.991, 7.294 and 10.729 GHz with single loads).
+
 ## Not run
 
 The pump's redesign for random mismatch changes the pump and bias, which the loop and model runs above contain, so
-their doubled-load figures must be made again with it. The whole divider at band 15 with vctrl at the pump's upper
-limit (`divider_top_count`) has no doubled-load figure yet.
+their doubled-load figures must be made again with it.
