@@ -150,9 +150,10 @@ is signed off. While rows of the specification are still open the run ends SIGNO
 and planted fault is listed with its reason in `signoff/pending`, which `make check` prints after the run. The
 locked limits `signoff/ilona.limits.toml` are a copy of the specification's and are never edited.
 
-Three planted faults, each a patch in `tests/faults/` that signoff applies to a copy, check that the rows catch a
+Four planted faults, each a patch in `tests/faults/` that signoff applies to a copy, check that the rows catch a
 designer's slip: the pump's replica amplifier with its inputs swapped (pump_match), the filter's C1 a decade low
-(phase_margin, a model row) and the spread taken from the committed integer (logic_bench).
+(phase_margin, a model row), the spread taken from the committed integer (logic_bench) and the B counter's dec1
+gate on c1 instead of c0b, which makes every word with B = 3 count 5A (divider_count).
 
 ## Set-up
 
