@@ -176,14 +176,14 @@ def mismatch_runs(spice, log=print):
     names = measure.finfet_names(corner.netlist.read_text(), MISMATCH_CELLS)
     nominal = pump_sweep(spice, "nominal", mismatch_netlist(corner, "nominal", [0.0] * len(names))[0], "mismatch")
 
-    # a large offset on the pump's reference device must move its current, or delvtrand is not reaching the FinFETs
-    probe_device = reference_device(corner)
-    probe_path, _ = mismatch_netlist(corner, "probe", [0.1 if name == probe_device else 0.0 for name in names])
+    # a large offset on the pump's diode group must move its current, or delvtrand is not reaching the FinFETs
+    probe_devices = reference_devices(corner)
+    probe_path, _ = mismatch_netlist(corner, "probe", [0.1 if name in probe_devices else 0.0 for name in names])
     probe = pump_sweep(spice, "probe", probe_path, "mismatch")
     moved = abs(at_vpre(probe)[0] / at_vpre(nominal)[0] - 1)
-    log(f"probe: 100 mV on {probe_device} moves the up current at vpre by {100 * moved:.1f} %")
+    log(f"probe: 100 mV on the {len(probe_devices)} diode FinFETs on ibias moves the up current at vpre by {100 * moved:.1f} %")
     if moved < 0.05:
-        raise BenchError(f"100 mV of delvtrand on {probe_device} moved the pump current by {100 * moved:.2f} %, so it does not reach the devices")
+        raise BenchError(f"100 mV of delvtrand on the pump's diode FinFETs moved its current by {100 * moved:.2f} %, so it does not reach the devices")
 
     seeds = {}
     for seed in SEEDS:
@@ -192,14 +192,14 @@ def mismatch_runs(spice, log=print):
     return nominal, seeds, len(names)
 
 
-def reference_device(corner):
-    """The pump's first FinFET with a terminal on its ibias port, whose threshold sets the whole pump current."""
+def reference_devices(corner):
+    """The pump's FinFETs with drain and gate on its ibias port, whose thresholds set the whole pump current."""
     _, body = measure.subcircuit(corner.netlist.read_text(), "cp")
-    for line in body:
-        words = line.split()
-        if words and words[0].lower().startswith("n") and "ibias" in [word.lower() for word in words[1:5]]:
-            return f"cp.{words[0].lower()}"
-    raise BenchError("the pump has no FinFET on its ibias port")
+    found = [f"cp.{words[0].lower()}" for words in (line.split() for line in body)
+             if words and words[0].lower().startswith("n") and [word.lower() for word in words[1:3]] == ["ibias", "ibias"]]
+    if not found:
+        raise BenchError("the pump has no diode FinFET on its ibias port")
+    return found
 
 
 def mismatch_figures(nominal, seeds):
