@@ -3,6 +3,7 @@ import json
 import pathlib
 import sys
 import tempfile
+import types
 import unittest
 from unittest import mock
 
@@ -224,3 +225,38 @@ class Currents(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class ProbeDevices(unittest.TestCase):
+    PUMP = """.subckt cp up up_b dn dn_b en ibias vcp vdd vss
+Nnb1 ibias ibias sb1 vss nmos_lvt l=42n nfin=1 $ diode unit
+Rnb1 sb1 vss 270k
+Nnb2 ibias ibias sb2 vss nmos_lvt l=42n nfin=1
+Nnd1 nd ibias sd1 vss nmos_lvt l=42n nfin=1
+Nat tail ibias vss vss nmos_lvt l=42n nfin=1
+.ends cp
+.subckt bias en ibias vpre vdd vss
+Npo1 ibias pg so1 vdd pmos_lvt l=42n nfin=1
+Nx ibias ibias sx vss nmos_lvt l=42n nfin=1
+.ends bias
+"""
+
+    def corner(self, text):
+        folder = tempfile.TemporaryDirectory()
+        self.addCleanup(folder.cleanup)
+        path = pathlib.Path(folder.name) / "cells.spice"
+        path.write_text(text)
+        return types.SimpleNamespace(netlist=path)
+
+    def test_diodes_of_the_pump_only(self):
+        found = blocks.reference_devices(self.corner(self.PUMP))
+        self.assertEqual(found, ["cp.nnb1", "cp.nnb2"])
+
+    def test_no_diode_fails(self):
+        text = self.PUMP.replace("Nnb1 ibias ibias", "Nnb1 vbn ibias").replace("Nnb2 ibias ibias", "Nnb2 ibias vbn")
+        with self.assertRaises(blocks.BenchError):
+            blocks.reference_devices(self.corner(text))
+
+    def test_missing_pump_fails(self):
+        with self.assertRaises(blocks.measure.MeasureError):
+            blocks.reference_devices(self.corner(self.PUMP.split(".subckt bias")[0].replace("cp", "cq")))
