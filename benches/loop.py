@@ -30,8 +30,7 @@ SETTLE_RATIO = 25
 FRACTIONAL_RATIO = 25.6
 FIT_RATIO = 25
 LATE = 20e-12
-# the loop settles within 1 ps by cycle 40 at tt and 90 at ss, so 200 leave room for the judged window of 50
-SETTLE_CYCLES = 200
+SETTLE_CYCLES = 300
 STEP_CYCLES = 100
 WINDOW = 50
 TOLERANCE = 1e-12

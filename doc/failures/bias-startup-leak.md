@@ -7,6 +7,6 @@ current from the pmos gates. That current flowed through the pmos diodes without
 output came out at 11.8, 10.2 and 14.9 µA at tt, ss and ff (core 9.5, 9.2 and 10.3 µA), and the pump's current
 followed the corner.
 
-The pull-up is now 2 MΩ and the sense device has four fins, so it sinks about ten times the pull-up current and
+In the unit bias (revision 7ea6d62, not yet in the product) the pull-up is 2 MΩ and the sense device has four fins, so it sinks about ten times the pull-up current and
 the start-up node sits below 8 mV at every corner. The output then follows the core, 9.7, 10.1 and 9.6 µA at tt,
 ss and ff, from an operating point of bias and pump at vcp = 0.35 V.

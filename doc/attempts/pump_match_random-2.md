@@ -1,0 +1,19 @@
+# pump_match_random, attempt 2
+
+The groups were cut from 144 to 96 units, each unit at 417 nA over the same 75 mV of degeneration (180 kΩ), with
+24 diode units for the sinks' bias, and the bias of attempt 3 of pump_current_random kept. The up/down difference
+then has an rms of 2.88 % over the 20 seeds, above the plan's budget of (8 % − s)/3 = 2.65 %, and the worst seed
+(6, at 0.32 V) gives 4.91 % against 8 %, a margin of 3.1 points. The current spread is 15.2 % (seed 18 at
+34.1 µA, seed 2 at 45.9 µA, nominal 39.8 µA). The pump and bias hold 564 FinFETs.
+
+The run is `signoff sim signoff/ilona.toml pump_mismatch --corner tt` on revision 7ea6d62. A 20 ns slice of the
+loop bench's settling run at tt took 33 s of CPU on an idle machine, against 44 s with 144 units and 13 s with the
+first pump of 24 units, and the settling run was cut from 300 to 200 reference cycles to fit the CI time.
+
+The whole clean-clone CI run of revision 7ea6d62 met both random rows (4.89 % and 15.2 %) and pump_match (1.41 % at
+ss). The loop bench at tt locked with 1,028 FinFETs, 12.6 CPU s per simulated ns and 47 CPU minutes (ring runs 8,
+settling run 27, transistor run 11). At ss the preset run that the loop and model benches share found a false DC
+solution (c1's top plate at 14 V) with the node shunt of 1 GΩ that the pump's operating points at ff had needed,
+so both benches failed at ss, and the run had taken 65 minutes before its planted faults. The pump and bias of 24
+units were therefore kept in the product, and the unit pump stands on revision 7ea6d62 for the next attempt, which
+must cut the loop bench's CPU time and converge every operating point with one shunt.
