@@ -14,6 +14,7 @@ The whole clean-clone CI run of revision 7ea6d62 met both random rows (4.89 % an
 ss). The loop bench at tt locked with 1,028 FinFETs, 12.6 CPU s per simulated ns and 47 CPU minutes (ring runs 8,
 settling run 27, transistor run 11). At ss the preset run that the loop and model benches share found a false DC
 solution (c1's top plate at 14 V) with the node shunt of 1 GΩ that the pump's operating points at ff had needed,
-so both benches failed at ss, and the run had taken 65 minutes before its planted faults. The pump and bias of 24
+so both benches failed at ss. At ff the loop bench settled and was still in its transistor run when the CI run was
+stopped after 65 minutes, before its planted faults. The pump and bias of 24
 units were therefore kept in the product, and the unit pump stands on revision 7ea6d62 for the next attempt, which
 must cut the loop bench's CPU time and converge every operating point with one shunt.
