@@ -114,7 +114,7 @@ The landed filter (5.5 kΩ, 30 pF, 1 pF, 4 kΩ, 0.2 pF) was sized for 3.6 GHz/V,
 to 18 MHz, and its least margin was 54.0°, 50.3° and 28.4° at tt, ss and ff. The converter now has a degenerated
 control device (3.2 to 7.0 GHz/V over every band in use) and quieter diodes, and the filter is R1 3.2 kΩ, C1 50 pF,
 C2 0.85 pF, R3 3.2 kΩ, C3 0.17 pF. The model gives 5.10 MHz at tt mid-window with 67.3° at least, and 58.0° at ff.
-The loop filter's reference page (`doc/loop_filter.md`) has the tables at each window end.
+The loop filter's reference page (Loop filter) has the tables at each window end.
 
 ### Logic
 
@@ -165,8 +165,8 @@ under `$FLOW_HOME` (for its Liberty files).
 ```
 make             # logic tests, d_cosim libraries, synthesis of ilona_ctrl, the model and the logic bench
 make check       # the build, lint, unit tests, signoff run signoff/ilona.toml, then the open items
-make crossings   # ring, divider and pump benches at the four crossings, outside CI (doc/crossings.md)
-make wire2       # ring, prescaler, divider, loop and model with doubled wire loads, outside CI (doc/wire_loads.md)
+make crossings   # ring, divider and pump benches at the four crossings, outside CI (the Crossings page)
+make wire2       # ring, prescaler, divider, loop and model with doubled wire loads, outside CI (the Doubled wire loads page)
 make model-case  # the tt parameter file of the logic bench, from a model bench run at tt
 ```
 
@@ -210,5 +210,7 @@ and every judged cycle passed on sign and charge.
 
 ## Not built yet
 
-The OpenROAD flow of the logic with its bench and planted fault, the logic's share of the power, and the pump's and
-bias's redesign for random mismatch. Each stands in `signoff/pending`.
+The OpenROAD flow of the logic with its bench and planted fault, and the logic's share of the power. The pump's and
+bias's redesign for random mismatch has three recorded attempts a row and is not landed: the best, a steering pump
+that trims its own sources (revision e88a27a), met both rows in scratch runs but needs the benches' DC runs to hold
+its trim and a path for a single source's current. Each stands in `signoff/pending`.

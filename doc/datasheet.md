@@ -10,7 +10,7 @@ local nets and 1 fF between blocks. Nothing is drawn, so no extracted figure exi
 
 The analog top level `ilona_top` and the controller `ilona_ctrl` are connected as in the table. The controller's
 registers, reset values and the defined result of every bad value are in the controller's reference page
-(`doc/controller.md`).
+(Controller logic, section Registers).
 
 | Port | Direction | Description |
 |---|---|---|
@@ -64,6 +64,13 @@ row's unit. Source is the schematic (transistor benches), doubled wires, or the 
 | logic_cases, logic_bench, logic_reset | at least 7, 0, 0 | 16, 0, 0 | | met | logic bench |
 | power | at most 12 mW | not computed | | | transistors 1.95 mW at tt, logic share not added |
 | flow rows | | not measured | | | not built |
+
+The two random pump rows are the landed pump's figures and stand in `signoff/pending` after three recorded attempts
+each. Pumps that meet them were built and measured but not landed: 96 units a group (4.89 % and 15.2 %, revision
+7ea6d62; the loop bench then ran past its CI time) and a steering pump that trims its own sources between pulses
+(1.72 % and 10.7 % over the same 20 seeds at tt, 229 FinFETs in pump and bias, revision e88a27a, from scratch
+transient runs; the benches' DC runs rail its trim and a long pulse of one source upsets it). The attempt records
+(pump_match_random, attempt 3) give the runs.
 
 ## Doubled wire loads
 

@@ -10,3 +10,6 @@ spread is 15.2 % (current sigma 5.8 %).
 
 The bias is not in the product yet, because the unit pump it feeds was taken back for the loop bench's CPU time
 and a preset run that failed at ss (pump_match_random, attempt 2). It stands on revision 7ea6d62.
+
+With the steering pump of revision e88a27a (pump_match_random, attempt 3) and this bias, the spread over the same
+seeds is 10.7 % at tt, from scratch transient runs of pump and bias.
