@@ -326,7 +326,11 @@ def start_run(spice, vpre):
     full-swing edge at clk_out, and the frequency over the last cycles of the run."""
     corner = spice.corner
     stop = ENABLE_AT + 2e-9
+    # the prescaler's clock stops high while the oscillator is disabled, which leaves the latch loop of its
+    # dynamic stages with no defined state; x2 held low for the operating point picks one, where ngspice found
+    # none at ss for some vpre (0.33036 V failed, 0.33041 V passed) and the edges at clk_out are the same
     body = f"""{oscillator(corner, START_BAND, [(0.0, vpre), (stop, vpre)], ENABLE_AT)}
+.ic v(xpre.x2)=0
 .control
 set num_threads=1
 set wr_singlescale
@@ -548,7 +552,8 @@ def preset_run(spice, middle):
 vdd vdd 0 {{vdd}}
 {instance("xbias", "bias", dict(en="vdd", ibias="ibias", vpre="vpre", vdd="vdd", vss="0"), corner)}
 {instance("xlpf", "lpf", dict(vcp="vcp", vctrl="vctrl", preset="vdd", preset_b="0", vpre="vpre", vdd="vdd", vss="0"), corner)}
-rload ibias vdd 10k
+* the bias sources its 10 uA into the pump's sink diodes, for which 10 kohm to ground stands in
+rload ibias 0 10k
 iat 0 vpre dc 0
 ivcp 0 vcp dc 0
 ic1 0 xlpf.{middle} dc 0

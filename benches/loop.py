@@ -30,7 +30,8 @@ SETTLE_RATIO = 25
 FRACTIONAL_RATIO = 25.6
 FIT_RATIO = 25
 LATE = 20e-12
-SETTLE_CYCLES = 300
+# the loop settles within 1 ps by cycle 40 at tt and 90 at ss, so 200 leave room for the judged window of 50
+SETTLE_CYCLES = 200
 STEP_CYCLES = 100
 WINDOW = 50
 TOLERANCE = 1e-12
@@ -460,8 +461,10 @@ adac [a2_d a1_d a0_d b1_d b0_d] [a2_s a1_s a0_s b1_s b0_s] toana
 {buffer("bb0", "b0_s", "b0")}
 
 * ngspice drops trtol to 1 beside the bridges, which gave about 170 points an oscillator cycle; xtrtol
-* restores the 7 of the fit runs and about 50 points a cycle, enough for counts and charges
-.option xtrtol=7 klu
+* restores the 7 of the fit runs and about 50 points a cycle, enough for counts and charges; the default
+* sparse solver, because with klu the operating point of the probe run at tt failed with the pump of 96-unit
+* groups, where sparse found it at once
+.option xtrtol=7
 .ic {nodes} v(xtop.xpfd.uy)={VDD:g} v(xtop.xpfd.dy)={VDD:g}
 {divider_start()}
 .tran {STEP * 1e12:g}p {stop * 1e9:.4f}n 0 {STEP * 1e12:g}p

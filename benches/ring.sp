@@ -278,12 +278,14 @@ set fast = "$&above"
 
 * pump's upper limit
 * the limit is taken as the highest vcp at which the up current is still 1 % of its value at vpre,
-* because the current falls steeply over the last few millivolts below the supply
+* because the current falls steeply over the last few millivolts below the supply; the sweep starts at
+* 0.1 V, because below about 20 mV the replica amplifier's nmos pair turns off and the operating point of
+* the pump of 96-unit groups failed there at ff (0.0112 V), far from the limit that the sweep is for
 alterparam pump_sweep = 1
 reset
 delete all
 save i(vcp_sweep) v(vpre)
-dc vcp_sweep 0 $supply 0.2m
+dc vcp_sweep 0.1 $supply 0.2m
 let vpre_level = mean(v(vpre))
 meas dc i_vpre find i(vcp_sweep) at=$&vpre_level
 let floor_current = 0.01 * i_vpre

@@ -82,8 +82,8 @@ waveforms, and W1 to W4 from a review of the revised plan. A part that is not bu
      - Blocks the random mismatch row
      - Random sigma at most (8 % - s)/3, with the units of all four matched groups counted and the instance count
        carried into the loop's CPU time.
-     - ``pump`` bench printing the error at both window ends, and the ``loop`` bench printing its FinFET count and
-       CPU time per simulated nanosecond. The 20-seed mismatch bench is not built yet.
+     - ``pump`` bench printing the error at both window ends, the ``pump_mismatch`` bench over 20 fixed seeds, and
+       the ``loop`` bench printing its FinFET count and CPU time per simulated nanosecond.
    * - R10
      - A model error taken from the preset start measures the preset's frequency error, and at N = 25.6 the
        modulator's pattern buries the 20 ps step.
@@ -157,8 +157,9 @@ waveforms, and W1 to W4 from a review of the revised plan. A part that is not bu
    * - V4
      - 24 units a group give the pump's up/down difference a sigma near 5.8 %.
      - Blocks the random match row
-     - Units sized to the budget with the pump's redesign for random mismatch (not made yet).
-     - ``pump_mismatch`` bench ``mismatch_pct`` over 20 fixed seeds (listed in ``signoff/pending``).
+     - 96 units in each of the four groups, each over 75 mV of degeneration: rms 2.88 % over the seeds, worst
+       4.91 % at tt.
+     - ``pump_mismatch`` bench ``mismatch_pct`` over 20 fixed seeds (row pump_match_random).
    * - V5
      - Nothing in CI guards the whole divider at band 15 with vctrl at the pump's upper limit.
      - Unguarded case
@@ -168,8 +169,9 @@ waveforms, and W1 to W4 from a review of the revised plan. A part that is not bu
      - Over the fixed seeds the pump current at vpre ranges from 0.5 to 89 uA, because the bias and the pump's
        mirror rest on a few small devices in weak inversion.
      - Blocks lock in a real sample
-     - The bias and the pump's mirror sized against mismatch with the pump's redesign (not made yet).
-     - ``pump_mismatch`` bench ``current_spread_pct`` (listed in ``signoff/pending``), and the ``model`` bench's
+     - The bias's core and mirrors in groups of 24 degenerated units and the pump's sink bias in 24 diode units:
+       15.2 % at tt, and 54.1° of phase margin at ff with the lowest-current seed.
+     - ``pump_mismatch`` bench ``current_spread_pct`` (row pump_current_random), and the ``model`` bench's
        phase margins of the lowest and highest current seeds.
    * - V7
      - The converter's noise, which the ISF at the stage outputs can't see, was 13 to 15 dB above the ring's own.
@@ -198,5 +200,6 @@ waveforms, and W1 to W4 from a review of the revised plan. A part that is not bu
    * - W4
      - A pump of 150 units a group would take the transistor deck to about 1,100 FinFETs.
      - Costs CI time
-     - The transistor run takes about 50 points an oscillator cycle, and its FinFET count and CPU rate are printed.
+     - The transistor run takes about 50 points an oscillator cycle, and its FinFET count and CPU rate are printed:
+       1,029 FinFETs with the 96-unit pump, 7.2 to 9.2 CPU s per simulated ns, 20 to 26 CPU minutes a corner.
      - ``loop`` bench ``finfet_count`` and ``cpu_s_per_ns``.

@@ -45,65 +45,67 @@ cards set no noise parameters.
 | Tuning over the window, least to greatest band | plan at least 12 % | 18.9 to 21.6 % | 18.1 to 21.2 % | 19.4 to 21.4 % | ring |
 | Prescaler miscounts at band 15, 0.45 V | 0 | 0 | 0 | 0 | ring |
 | Whole divider on band 15 at the pump's upper limit, N stepped over 16 to 29: miscounts | 0 | 0 | 0 | 0 | ring |
-| vctrl of that run, where the up current falls to 1 % of its value at vpre | reported | 0.6989 V | 0.6630 V | 0.7342 V | ring |
+| vctrl of that run, where the up current falls to 1 % of its value at vpre | reported | 0.6988 V | 0.6627 V | 0.7341 V | ring |
 | Ring frequency in that run, divided cycles judged | reported | 8.991 GHz, 17 | 7.294 GHz, 17 | 10.729 GHz, 18 | ring |
 | Divider miscounts, N stepped over 16 to 29 at 7.0 GHz | 0 | 0 | 0 | 0 | divider |
-| Systematic pump mismatch over 0.25 to 0.45 V | at most 3 % | 0.020 % | 0.209 % | 0.015 % | pump |
-| Detector reset pulse | plan 30 to 60 ps | 42.0 ps | 54.0 ps | 33.1 ps | pump |
+| Systematic pump mismatch over 0.25 to 0.45 V | at most 3 % | 0.088 % | 1.346 % | 0.028 % | pump |
+| Detector reset pulse | plan 30 to 60 ps | 42.1 ps | 54.0 ps | 33.1 ps | pump |
 | vctrl held at vpre, detector held, divided clock 5 % fast | plan a few mV | 0.002 mV | 0.145 mV | 0.001 mV | hold |
-| Random pump mismatch, worst of 20 seeds | at most 8 % | 11.79 % | | | pump_mismatch |
-| Pump current at vpre, largest departure over 20 seeds | at most 30 % | 121.1 % | | | pump_mismatch |
+| Random pump mismatch, worst of 20 seeds | at most 8 % | 4.91 % | | | pump_mismatch |
+| Pump current at vpre, largest departure over 20 seeds | at most 30 % | 15.2 % | | | pump_mismatch |
 
-The ring figures are from the runs after the converter's redesign (revision of the converter's commit), the pump
-and hold figures from the revision with the detector's hold input. The three whole-divider rows are from the ring
-bench of revision 3fe3fe5, whose band figures agree with the earlier runs. The pump's upper limit lies 1.1, 2.0 and
-0.9 mV below the supply at tt, ss and ff. The two random rows miss and stand in
-`signoff/pending` (seed 15 gives the worst mismatch, seed 13 gives 0.51 µA and seed 16 89.4 µA against 40.44 µA).
+The ring, pump and pump_mismatch figures are from the runs of revision REVPUMP, which brought in the pump of
+96-unit groups and the bias of 24-unit groups (its band figures agree with the earlier runs to the last digit
+given); the hold figures are from the revision with the detector's hold input, and no row reads them, so they were
+not repeated with this pump. The pump's upper limit lies 1.2, 2.3 and 0.9 mV below the supply at tt, ss and ff.
+Seed 6 gives the worst random mismatch (at 0.32 V), seed 18 the lowest current (34.06 µA) and seed 2 the highest
+(45.88 µA), against 39.81 µA nominal. The systematic mismatch at ss, 1.35 %, lies at the top of the window (0.45 V),
+against 0.21 % for the earlier pump of 24 units; its cause was not analysed further.
 
 ### Closed loop on transistors
 
-The loop bench takes the two-run form of the specification, because the whole deck costs about 6 CPU seconds per
-simulated nanosecond and a transistor settling run of 1.6 µs would take over two hours a corner. Its figures are
-from revision ac1ed6f.
+The loop bench takes the two-run form of the specification, because the whole deck costs about 8 CPU seconds per
+simulated nanosecond and a transistor settling run of 1.6 µs would take over three hours a corner. Its figures are
+from revision REVPUMP (the pump of 96-unit groups).
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | locked (settled, every count right, every judged charge right) | 1 | 1 | 1 | 1 |
-| Settling run: static phase offset, divided edge early | reported | −5.20 ps | −11.36 ps | −6.29 ps |
-| Settling run: vctrl ripple at 250 MHz | reported | 2.8 µV | 49.4 µV | 4.2 µV |
-| Reference spur, ripple and fitted gain | at most −35 dBc | −89.6 | −65.4 | −85.9 |
-| Model against the settling run on a 20 ps step | at most 20 % | 1.73 % | 0.90 % | 4.28 % |
+| Settling run: static phase offset, divided edge early | reported | −2.22 ps | −6.70 ps | −3.51 ps |
+| Settling run: vctrl ripple at 250 MHz | reported | 4.1 µV | 48.3 µV | 6.4 µV |
+| Reference spur, ripple and fitted gain | at most −35 dBc | −86.4 | −65.6 | −82.3 |
+| Model against the settling run on a 20 ps step | at most 20 % | 1.19 % | 1.54 % | 3.86 % |
 | Transistor run at N = 25.6: cycles that counted the modulator's word | every cycle | 11 of 11 | 10 of 10 | 11 of 11 |
 | Transistor run: cycles judged on charge, failed | 0 failed | 8, 0 | 9, 0 | 8, 0 |
-| Transistor run: worst charge against pump current times error | within 10 % and 15 ps of current | 0.92 | 0.71 | 1.09 |
-| Transistor run: frequency error at its start | reported | −0.14 % | −0.23 % | −0.10 % |
-| Transistors' supply power at 6.4 GHz | reported | 1.95 mW | 1.24 mW | 3.09 mW |
-| FinFET instances, CPU seconds per simulated ns | reported | 595, 6.0 | 595, 4.7 | 595, 7.3 |
+| Transistor run: worst charge against pump current times error | within 10 % and 15 ps of current | 1.03 | 0.81 | 1.05 |
+| Transistor run: frequency error at its start | reported | −0.15 % | −0.23 % | −0.10 % |
+| Transistors' supply power at 6.4 GHz | reported | 1.94 mW | 1.24 mW | 3.08 mW |
+| FinFET instances, CPU seconds per simulated ns | reported | 1,029, 8.2 | 1,029, 7.2 | 1,029, 9.2 |
+| CPU seconds: ring runs, settling run, transistor run | reported | 171, 731, 440 | 140, 679, 361 | 242, 795, 492 |
 
-The worst charge ratio of 0.71 at ss is a cycle of 27 ps error, where the fixed 15 ps allowance of the tolerance
+The worst charge ratio of 0.81 at ss is a cycle of 30 ps error, where the fixed 15 ps allowance of the tolerance
 dominates. The power row of the specification adds the synthesised logic's share, which is not computed yet, so
 `power` stands in `signoff/pending`.
 
 ### Model
 
-Model figures from `signoff sim signoff/ilona.toml model --corner C`; tt was run on revision ac1ed6f's sources and
-ss and ff on the revision with the noise runs held to their operating points (the detector without its hold input,
-which no model figure reads).
+Model figures from `signoff sim signoff/ilona.toml model --corner C` on revision REVPUMP (the pump of 96-unit
+groups).
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Phase margin, least over the window and the bands in use | at least 50° | 67.3° | 67.4° | 58.0° |
-| Crossover, closed-loop bandwidth at mid-window | plan 5 MHz at tt | 5.10, 7.35 MHz | 5.61, 8.55 MHz | 4.54, 6.53 MHz |
-| Phase margin with the lowest-current and highest-current seed | reported | 12.0°, 61.7° | 26.6°, 60.7° | 5.9°, 62.4° |
-| Worst fractional spur, 64 words, worst pump seed | at most −30 dBc | −38.0 | −38.8 | −34.6 |
-| Integer-mode jitter, 10 kHz to 100 MHz (estimate) | at most 5 ps | 1.84 ps | 2.05 ps | 1.62 ps |
-| of which ring, converter, pump, reference | reported | 0.88, 1.59, 0.21, 0.13 | 1.08, 1.71, 0.26, 0.18 | 0.69, 1.45, 0.18, 0.10 |
-| Fractional-mode jitter (estimate, stretch) | at most 20 ps | 3.73 ps | 3.28 ps | 3.86 ps |
-| Cold start to lock with band search, worst case | at most 10 µs | 4.59 µs | 4.59 µs | 4.59 µs |
-| Spread profile against its triangle (stretch) | at most 5 % | 1.96 % | 1.46 % | 2.16 % |
+| Phase margin, least over the window and the bands in use | at least 50° | 67.2° | 66.8° | 57.2° |
+| Crossover, closed-loop bandwidth at mid-window | plan 5 MHz at tt | 5.02, 7.23 MHz | 5.96, 9.25 MHz | 4.30, 6.19 MHz |
+| Phase margin with the lowest-current and highest-current seed | reported | 66.1°, 67.9° | 67.8°, 65.6° | 54.1°, 59.9° |
+| Worst fractional spur, 64 words, worst pump seed | at most −30 dBc | −45.1 | −48.3 | −42.7 |
+| Integer-mode jitter, 10 kHz to 100 MHz (estimate) | at most 5 ps | 1.85 ps | 1.99 ps | 1.66 ps |
+| of which ring, converter, pump, reference | reported | 0.88, 1.60, 0.21, 0.13 | 1.05, 1.65, 0.25, 0.18 | 0.70, 1.49, 0.19, 0.10 |
+| Fractional-mode jitter (estimate, stretch) | at most 20 ps | 3.70 ps | 3.39 ps | 3.73 ps |
+| Cold start to lock with band search, worst case | at most 10 µs | 4.58 µs | 4.59 µs | 4.59 µs |
+| Spread profile against its triangle (stretch) | at most 5 % | 1.94 % | 1.56 % | 2.02 % |
 
-The phase margin of the lowest-current seed shows what the random pump current does to the loop, and it falls
-with the pump's redesign for random mismatch. The lock time is set by the controller's own sequence (three
+The phase margin of the lowest-current seed shows what the random pump current does to the loop: with the pump
+and bias of unit groups it is 54.1° at ff, where the pump of 24 units and its bias gave 5.9°. The lock time is set by the controller's own sequence (three
 windows of preset settling, five search decisions of two windows, four lock windows), so it is the same at every
 corner.
 
@@ -130,17 +132,21 @@ The logic bench closes the loop around the model with the tt parameter file in `
 
 ### CPU time
 
-CPU minutes a corner on one core, from the runs above, against the plan.
+CPU minutes a corner on one core against the plan, on the machine that runs CI: the loop, model and pump_mismatch
+figures from the runs above (revision REVPUMP), the others from the clean-clone CI run of revision 0a4888d, whose
+ring, prescaler and divider benches are the same but for the ring's pump sweep, read from the run folders' file
+times (wall minutes with other runs beside them).
 
 | Bench | Plan | Measured |
 |---|---|---|
-| ring, for each of its two wire-load points | 8 | 19 to 21 (12 to 13 before the whole-divider run, which takes 6 to 9) |
-| prescaler, divider | 10, 10 | about 6, 8 to 9 |
-| pump, pump_mismatch (tt) | 1, 3 | 0.25, 0.5 |
-| hold | | about 1.2 |
-| model (block runs, noise runs, the model) | 10 | 6.4 |
-| loop (ring runs, settling run, agreement, transistor run) | 25 | 12.5 to 18.1 |
+| ring, for each of its two wire-load points | 8 | about 10 (the whole-divider run included) |
+| prescaler, divider | 10, 10 | about 3, 4 |
+| pump, pump_mismatch (tt) | 1, 3 | under 0.5, 1.9 |
+| model (block runs, noise runs, the model) | 10 | 7.6 to 8.0 |
+| loop (ring runs, settling run, agreement, transistor run) | 25 | 20.1, 22.8 and 25.9 at ss, tt and ff |
 | logic | 2 | under 0.1 |
+
+The hold bench (about 1.2 minutes) judges no row, so `signoff run` leaves it out.
 
 ## Sign-off
 
@@ -210,7 +216,5 @@ and every judged cycle passed on sign and charge.
 
 ## Not built yet
 
-The OpenROAD flow of the logic with its bench and planted fault, and the logic's share of the power. The pump's and
-bias's redesign for random mismatch has three recorded attempts a row and is not landed: the best, a steering pump
-that trims its own sources (revision e88a27a), met both rows in scratch runs but needs the benches' DC runs to hold
-its trim and a path for a single source's current. Each stands in `signoff/pending`.
+The OpenROAD flow of the logic with its bench and planted fault, and the logic's share of the power. Each stands in
+`signoff/pending`.

@@ -37,9 +37,12 @@ holds vctrl.
 
 ## Rows of the specification
 
-Worst is over tt, ss and ff, and over the whole sign-off run of revision ac1ed6f (schematic, estimated wire loads)
-and the runs of `make wire2` (doubled wire loads, see below), whichever is worse. Margin is to the limit, in the
-row's unit. Source is the schematic (transistor benches), doubled wires, or the model on schematic block runs.
+Worst is over tt, ss and ff. The schematic figures (estimated wire loads) are from `signoff sim` runs of revision
+REVPUMP, which brought in the pump and bias of unit groups, and of the earlier revisions named in the README for the
+benches that pump does not touch. The ring, prescaler and divider rows also take the runs of `make wire2` (doubled
+wire loads, see below), whichever is worse; the loop and model rows do not, because those runs had the earlier pump.
+Margin is to the limit, in the row's unit. Source is the schematic (transistor benches), doubled wires, or the model
+on schematic block runs.
 
 | Row | Limit | Worst | Corner | Margin | Source |
 |---|---|---|---|---|---|
@@ -48,36 +51,37 @@ row's unit. Source is the schematic (transistor benches), doubled wires, or the 
 | band_overlap | at least 30 % | 184 % | ss | 154 % | ring bench, schematic |
 | band_top_count | 0 cycles | 0 | every corner | met | ring bench, schematic |
 | divider_count | 0 cycles | 0 | every corner | met | divider bench, schematic |
-| divider_top_count | 0 cycles | 0 | every corner | met | ring bench, schematic (revision 3fe3fe5) |
-| pump_match | at most 3 % | 0.209 % | ss | 2.79 % | pump bench, schematic |
-| pump_match_random | at most 8 % | 11.79 % | tt | missed by 3.79 % | pump_mismatch bench, schematic |
-| pump_current_random | at most 30 % | 121.1 % | tt | missed by 91.1 % | pump_mismatch bench, schematic |
+| divider_top_count | 0 cycles | 0 | every corner | met | ring bench, schematic |
+| pump_match | at most 3 % | 1.346 % | ss | 1.65 % | pump bench, schematic |
+| pump_match_random | at most 8 % | 4.91 % | tt | 3.09 % | pump_mismatch bench, schematic |
+| pump_current_random | at most 30 % | 15.2 % | tt | 14.8 % | pump_mismatch bench, schematic |
 | lock_tt, lock_corners | 1 | 1 | every corner | met | loop bench, schematic |
-| model_agreement | at most 20 % | 4.28 % | ff | 15.7 % | loop bench, schematic and model |
-| ref_spur | at most −35 dBc | −65.4 dBc | ss | 30.4 dB | loop bench settling run, schematic |
-| frac_spur | at most −30 dBc | −34.6 dBc | ff | 4.6 dB | model |
-| jitter_int | at most 5 ps | 2.05 ps (estimate) | ss | 2.95 ps | model |
+| model_agreement | at most 20 % | 3.86 % | ff | 16.1 % | loop bench, schematic and model |
+| ref_spur | at most −35 dBc | −65.6 dBc | ss | 30.6 dB | loop bench settling run, schematic |
+| frac_spur | at most −30 dBc | −42.7 dBc | ff | 12.7 dB | model |
+| jitter_int | at most 5 ps | 1.99 ps (estimate) | ss | 3.01 ps | model |
 | lock_time | at most 10 µs | 4.59 µs | every corner | 5.41 µs | model |
-| phase_margin | at least 50° | 58.0° | ff | 8.0° | model |
-| jitter_frac (stretch) | at most 20 ps | 3.86 ps (estimate) | ff | 16.1 ps | model |
-| spread_profile (stretch) | at most 5 % | 2.16 % | ff | 2.84 % | model |
+| phase_margin | at least 50° | 57.2° | ff | 7.2° | model |
+| jitter_frac (stretch) | at most 20 ps | 3.73 ps (estimate) | ff | 16.3 ps | model |
+| spread_profile (stretch) | at most 5 % | 2.02 % | ff | 2.98 % | model |
 | logic_cases, logic_bench, logic_reset | at least 7, 0, 0 | 16, 0, 0 | | met | logic bench |
-| power | at most 12 mW | not computed | | | transistors 1.95 mW at tt, logic share not added |
+| power | at most 12 mW | not computed | | | transistors 1.94 mW at tt, logic share not added |
 | flow rows | | not measured | | | not built |
 
-The two random pump rows are the landed pump's figures and stand in `signoff/pending` after three recorded attempts
-each. Pumps that meet them were built and measured but not landed: 96 units a group (4.89 % and 15.2 %, revision
-7ea6d62; the loop bench then ran past its CI time) and a steering pump that trims its own sources between pulses
-(1.72 % and 10.7 % over the same 20 seeds at tt, 229 FinFETs in pump and bias, revision e88a27a, from scratch
-transient runs; the benches' DC runs rail its trim and a long pulse of one source upsets it). The attempt records
-(pump_match_random, attempt 3) give the runs.
+The pump has 96 unit devices in each of its four groups and the bias 24 in each of its own, so the random rows
+hold with the margins above; the phase margin with the lowest-current seed is 54.1° at ff. A steering pump that
+trims its own sources between pulses met both random rows with 229 FinFETs in scratch runs and is kept as a record
+(pump_match_random, attempt 3): the benches' DC runs can't hold its trim, and a long pulse of one source upsets it.
 
 ## Doubled wire loads
 
 The ring, prescaler, divider, loop and model benches were run at tt, ss and ff with the ring and divider wire loads
 doubled (`make wire2`, revision f89c972, the design before the pump's redesign for random mismatch). Every row that
 these benches judge holds there. The full tables are in the wire-load reference (Doubled wire loads, Blocks and
-Loop and model).
+Loop and model). The pump and bias of unit groups came later (revision REVPUMP), and `make wire2` was not run
+again with them, so the loop and model figures at doubled loads below are of the earlier pump of 24 units; the
+ring, prescaler and divider do not contain the pump, and the ring bench's doubled-load rows were met again with the
+new pump in its runs (band 15 at 0.45 V: 6.672 GHz at ss).
 
 | Figure | Single loads, worst | Doubled loads, worst |
 |---|---|---|
@@ -104,7 +108,7 @@ corners, because the loop settles a few tens of millivolts higher on the same ba
 ## Size
 
 The logic synthesises with Yosys to 540 µm² of ASAP7 RVT cells at tt, before placement. The transistor deck of the
-loop holds 595 FinFET instances, 524 of them in `ilona_top`. No analog area is given, because nothing is drawn.
+loop holds 1,029 FinFET instances, 955 of them in `ilona_top`. No analog area is given, because nothing is drawn.
 
 ## Plots
 

@@ -18,3 +18,15 @@ so both benches failed at ss. At ff the loop bench settled and was still in its 
 stopped after 65 minutes, before its planted faults. The pump and bias of 24
 units were therefore kept in the product, and the unit pump stands on revision 7ea6d62 for the next attempt, which
 must cut the loop bench's CPU time and converge every operating point with one shunt.
+
+## Landed
+
+The same pump and bias were landed in revision REVPUMP, after the failures were traced: the disabled operating
+points at ff failed in the bias of unit groups, whose nmos gates floated with the core off (the bias now holds vbr
+low while disabled); the settling run converged at ff with the project's 10 GΩ; the ring bench's pump sweep now
+starts at 0.1 V, above the range where the replica amplifier's pair is off; the model bench's start run holds one
+prescaler node for its operating point; and the loop's probe and fractional runs use ngspice's default solver, with
+which their operating point converged at tt. The preset run loads the bias's sourced output to ground instead of
+to the supply. The CI time was measured again on the machine that runs CI now, where the whole run of the landed
+24-unit pump took 37 minutes of wall time. `signoff sim signoff/ilona.toml pump_mismatch --corner tt` on those
+sources gave 4.91 % (seed 6) and 15.2 % (seeds 18 and 2), with 564 FinFETs in pump and bias.

@@ -64,6 +64,7 @@ of attempt 2.
    source's current without carrying the mismatch, for example an amplifier that holds vrep at vcp and whose
    current the trim loop reads, before this pump can lock from a cold start.
 
-The row stays in `signoff/pending` at the landed pump's 11.79 %. The steering pump meets the row at the pump with
-about 6 points of margin and costs the loop bench about 40 % more CPU time in its settling run; the two items above
-are what landing it takes.
+The steering pump meets the row at the pump with about 6 points of margin and costs the loop bench about 40 % more
+CPU time in its settling run; the two items above are what landing it takes. The row was met instead by landing the
+pump of attempt 2 once its operating points converged (attempt 2, section Landed), so the steering pump stays a
+record of a cheaper arrangement.
