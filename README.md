@@ -54,7 +54,7 @@ cards set no noise parameters.
 | Random pump mismatch, worst of 20 seeds | at most 8 % | 4.91 % | | | pump_mismatch |
 | Pump current at vpre, largest departure over 20 seeds | at most 30 % | 15.2 % | | | pump_mismatch |
 
-The ring, pump and pump_mismatch figures are from the runs of revision REVPUMP, which brought in the pump of
+The ring, pump and pump_mismatch figures are from the runs of revision 0cb1fae, which brought in the pump of
 96-unit groups and the bias of 24-unit groups (its band figures agree with the earlier runs to the last digit
 given); the hold figures are from the revision with the detector's hold input, and no row reads them, so they were
 not repeated with this pump. The pump's upper limit lies 1.2, 2.3 and 0.9 mV below the supply at tt, ss and ff.
@@ -66,7 +66,7 @@ against 0.21 % for the earlier pump of 24 units; its cause was not analysed furt
 
 The loop bench takes the two-run form of the specification, because the whole deck costs about 8 CPU seconds per
 simulated nanosecond and a transistor settling run of 1.6 µs would take over three hours a corner. Its figures are
-from revision REVPUMP (the pump of 96-unit groups).
+from revision 0cb1fae (the pump of 96-unit groups).
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -89,7 +89,7 @@ dominates. The power row of the specification adds the synthesised logic's share
 
 ### Model
 
-Model figures from `signoff sim signoff/ilona.toml model --corner C` on revision REVPUMP (the pump of 96-unit
+Model figures from `signoff sim signoff/ilona.toml model --corner C` on revision 0cb1fae (the pump of 96-unit
 groups).
 
 | Row | Limit | tt | ss | ff |
@@ -133,7 +133,7 @@ The logic bench closes the loop around the model with the tt parameter file in `
 ### CPU time
 
 CPU minutes a corner on one core against the plan, on the machine that runs CI: the loop, model and pump_mismatch
-figures from the runs above (revision REVPUMP), the others from the clean-clone CI run of revision 0a4888d, whose
+figures from the runs above (revision 0cb1fae), the others from the clean-clone CI run of revision 0a4888d, whose
 ring, prescaler and divider benches are the same but for the ring's pump sweep, read from the run folders' file
 times (wall minutes with other runs beside them).
 

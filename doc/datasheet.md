@@ -38,7 +38,7 @@ holds vctrl.
 ## Rows of the specification
 
 Worst is over tt, ss and ff. The schematic figures (estimated wire loads) are from `signoff sim` runs of revision
-REVPUMP, which brought in the pump and bias of unit groups, and of the earlier revisions named in the README for the
+0cb1fae, which brought in the pump and bias of unit groups, and of the earlier revisions named in the README for the
 benches that pump does not touch. The ring, prescaler and divider rows also take the runs of `make wire2` (doubled
 wire loads, see below), whichever is worse; the loop and model rows do not, because those runs had the earlier pump.
 Margin is to the limit, in the row's unit. Source is the schematic (transistor benches), doubled wires, or the model
@@ -78,7 +78,7 @@ trims its own sources between pulses met both random rows with 229 FinFETs in sc
 The ring, prescaler, divider, loop and model benches were run at tt, ss and ff with the ring and divider wire loads
 doubled (`make wire2`, revision f89c972, the design before the pump's redesign for random mismatch). Every row that
 these benches judge holds there. The full tables are in the wire-load reference (Doubled wire loads, Blocks and
-Loop and model). The pump and bias of unit groups came later (revision REVPUMP), and `make wire2` was not run
+Loop and model). The pump and bias of unit groups came later (revision 0cb1fae), and `make wire2` was not run
 again with them, so the loop and model figures at doubled loads below are of the earlier pump of 24 units; the
 ring, prescaler and divider do not contain the pump, and the ring bench's doubled-load rows were met again with the
 new pump in its runs (band 15 at 0.45 V: 6.672 GHz at ss).

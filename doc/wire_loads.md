@@ -19,7 +19,7 @@ The ring runs exit with status 1 because the ring bench did not yet print `top_m
 was not measured. The loop runs exit with status 1 because the loop bench prints no `power_mw` yet (the logic's
 share is missing). Every other row was judged and met in these runs.
 
-The pump and bias of unit groups came after these runs (revision REVPUMP), and `make wire2` was not run again, so
+The pump and bias of unit groups came after these runs (revision 0cb1fae), and `make wire2` was not run again, so
 the loop and model figures here are of the earlier pump of 24 units. The ring bench's own doubled-load point was
 run again with the new pump, whose sweep sets the whole-divider run's vctrl: band 15 at 0.45 V gave 8.110, 6.672
 and 9.494 GHz at tt, ss and ff, as in the clean-clone CI run of revision 0a4888d.

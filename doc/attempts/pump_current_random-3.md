@@ -15,4 +15,4 @@ With the steering pump of revision e88a27a (pump_match_random, attempt 3) and th
 seeds is 10.7 % at tt, from scratch transient runs of pump and bias.
 
 This bias, with one more FinFET that holds its core's nmos gates low while disabled, was landed with the pump of
-96-unit groups in revision REVPUMP: 15.2 % at tt (pump_match_random, attempt 2, section Landed).
+96-unit groups in revision 0cb1fae: 15.2 % at tt (pump_match_random, attempt 2, section Landed).

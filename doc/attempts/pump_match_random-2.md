@@ -21,7 +21,7 @@ must cut the loop bench's CPU time and converge every operating point with one s
 
 ## Landed
 
-The same pump and bias were landed in revision REVPUMP, after the failures were traced: the disabled operating
+The same pump and bias were landed in revision 0cb1fae, after the failures were traced: the disabled operating
 points at ff failed in the bias of unit groups, whose nmos gates floated with the core off (the bias now holds vbr
 low while disabled); the settling run converged at ff with the project's 10 GΩ; the ring bench's pump sweep now
 starts at 0.1 V, above the range where the replica amplifier's pair is off; the model bench's start run holds one
