@@ -217,9 +217,15 @@ model-case:
 	-$(SIGNOFF) sim signoff/ilona.toml model --corner tt --out $(BUILD)/model-case
 	$(PYTHON) benches/model.py --case $(BUILD)/model-case/spec/model/tt/model_params.json tests/cases/model_tt.json
 
-# datasheet plots from the last sign-off run
+# datasheet plots from the last sign-off run, or from signoff sim folders of the ring, loop and model benches:
+# make plots RING_RUN=... LOOP_RUN=... MODEL_RUN=...
+RUN ?= $(BUILD)/signoff/ilona
+RING_RUN ?= $(RUN)
+LOOP_RUN ?= $(RUN)
+MODEL_RUN ?= $(RUN)
+
 plots:
-	$(PYTHON) tools/plots.py $(BUILD)/signoff/ilona doc/plots
+	$(PYTHON) tools/plots.py --ring $(RING_RUN) --loop $(LOOP_RUN) --model $(MODEL_RUN) doc/plots
 
 # one signoff sim run kept in $@.part with its command, times, revision and exit status: $(call logged_sim,BENCH ARGS)
 define logged_sim

@@ -22,6 +22,8 @@ TASKS = {
     "jitter": ["jitter_int_ps", "jitter_frac_ps"],
     "spread": ["spread_error_pct"],
 }
+# records that the tasks write into the run folder, for the datasheet plots
+RECORDS = {"lock": "model_lock.csv", "jitter": "model_phase_noise.csv", "spread": "model_spectrum.csv"}
 MODEL_SEED = 1
 INTEGER_RATIO = 25
 MODEL_TIMEOUT = 900
@@ -298,10 +300,14 @@ def run_model(root, corner, path):
         raise blocks.BenchError(f"{MODEL} is missing, so the model can't run; build it with make")
     results, speeds, cpu = {}, {}, 0.0
     for task, names in TASKS.items():
+        command = [str(program), str(path), "--task", task, "--seed", str(MODEL_SEED)]
+        record = corner.run / RECORDS[task] if task in RECORDS else None
+        if record:
+            record.unlink(missing_ok=True)
+            command += ["--out", str(record)]
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
         try:
-            done = subprocess.run([str(program), str(path), "--task", task, "--seed", str(MODEL_SEED)], cwd=corner.run,
-                                  capture_output=True, text=True, timeout=MODEL_TIMEOUT)
+            done = subprocess.run(command, cwd=corner.run, capture_output=True, text=True, timeout=MODEL_TIMEOUT)
         except subprocess.TimeoutExpired:
             raise blocks.BenchError(f"the model's task {task} ran over {MODEL_TIMEOUT} s") from None
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -309,6 +315,8 @@ def run_model(root, corner, path):
         (corner.run / f"model_{task}.log").write_text(done.stdout + done.stderr)
         if done.returncode:
             raise blocks.BenchError(f"the model's task {task} exited with {done.returncode}; see model_{task}.log")
+        if record and not record.is_file():
+            raise blocks.BenchError(f"the model's task {task} wrote no {record.name}")
         results.update(measure.figures(done.stdout, names))
         speeds[task] = measure.figures(done.stdout, ["model_cycles_per_cpu_s"])["model_cycles_per_cpu_s"]
     return results, speeds, cpu

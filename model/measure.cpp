@@ -1,8 +1,11 @@
 #include "measure.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <limits>
 #include <stdexcept>
+
+#include <fftw3.h>
 
 #include "noise.hpp"
 
@@ -27,10 +30,108 @@ Line worst_line(const std::vector<double>& cycles, double rate, double reference
 }
 
 double integrated_jitter_s(const std::vector<double>& cycles, double rate, double carrier_hz, double low, double high) {
-    Spectrum measured = spectrum(cycles, rate);
-    if (low < 4 * measured.resolution || high > rate / 2)
+    return integrated_jitter_s(spectrum(cycles, rate), carrier_hz, low, high);
+}
+
+double integrated_jitter_s(const Spectrum& measured, double carrier_hz, double low, double high) {
+    if (low < 4 * measured.resolution || high > (measured.density.size() - 1) * measured.resolution)
         throw std::runtime_error("the phase record does not resolve the jitter band");
     return std::sqrt(integrate(measured, low, high)) / carrier_hz;
+}
+
+std::vector<NoiseBand> noise_bands(const Spectrum& measured, double low, double high, int per_decade) {
+    if (per_decade < 1 || !(low > 0) || !(high > low))
+        throw std::runtime_error("noise bands need a rising offset range and at least one band a decade");
+    if (low < 4 * measured.resolution || high > (measured.density.size() - 1) * measured.resolution)
+        throw std::runtime_error("the phase record does not resolve the noise bands");
+    long last = static_cast<long>(std::ceil(per_decade * std::log10(high / low) - 1e-9)) - 1;
+
+    // the same bins as integrate(), each in the band of its own offset
+    std::vector<double> sum(last + 1, 0.0), first(last + 1, 0.0), final(last + 1, 0.0);
+    std::vector<long> count(last + 1, 0);
+    for (std::size_t k = 1; k < measured.density.size(); ++k) {
+        double frequency = k * measured.resolution;
+        if (frequency < low || frequency > high)
+            continue;
+        long band = std::clamp(static_cast<long>(std::floor(per_decade * std::log10(frequency / low))), 0L, last);
+        if (!count[band])
+            first[band] = frequency;
+        final[band] = frequency;
+        sum[band] += measured.density[k];
+        ++count[band];
+    }
+
+    std::vector<NoiseBand> bands;
+    for (long band = 0; band <= last; ++band)
+        if (count[band])
+            bands.push_back({std::sqrt(first[band] * final[band]), count[band] * measured.resolution,
+                             sum[band] / count[band]});
+    return bands;
+}
+
+CarrierSpectrum carrier_spectrum(const std::vector<double>& cycles, double rate, double carrier_hz) {
+    std::size_t size = cycles.size();
+    if (size < 16)
+        throw std::runtime_error("a carrier spectrum needs 16 samples or more");
+    double per_sample = carrier_hz / rate;
+    for (std::size_t n = 1; n < size; ++n)
+        if (!(std::abs(cycles[n] - cycles[n - 1] - per_sample) < 0.25))
+            throw std::runtime_error("the phase record runs more than a quarter of its sample rate from the carrier");
+
+    fftw_complex* signal = fftw_alloc_complex(size);
+    fftw_plan plan = fftw_plan_dft_1d(static_cast<int>(size), signal, signal, FFTW_FORWARD, FFTW_ESTIMATE);
+
+    // the phase against the carrier, windowed as in spectrum()
+    const double a[4] = {0.35875, 0.48829, 0.14128, 0.01168};
+    double sum = 0;
+    for (std::size_t n = 0; n < size; ++n) {
+        double angle = 2 * M_PI * n / size;
+        double window = a[0] - a[1] * std::cos(angle) + a[2] * std::cos(2 * angle) - a[3] * std::cos(3 * angle);
+        double phase = (cycles[n] - cycles[0]) - per_sample * n;
+        phase -= std::floor(phase);
+        signal[n][0] = window * std::cos(2 * M_PI * phase);
+        signal[n][1] = window * std::sin(2 * M_PI * phase);
+        sum += window;
+    }
+    fftw_execute(plan);
+
+    CarrierSpectrum result;
+    result.resolution = rate / size;
+    for (std::size_t i = 0; i < size; ++i) {
+        std::size_t k = (i + size - size / 2) % size;
+        double power = (signal[k][0] * signal[k][0] + signal[k][1] * signal[k][1]) / (sum * sum);
+        result.offset_hz.push_back((static_cast<double>(i) - static_cast<double>(size / 2)) * result.resolution);
+        result.dbc.push_back(10 * std::log10(power + 1e-300));
+    }
+    fftw_destroy_plan(plan);
+    fftw_free(signal);
+    return result;
+}
+
+CarrierSpectrum peak_hold(const CarrierSpectrum& measured, double low, double high, int count) {
+    if (measured.offset_hz.empty() || measured.offset_hz.size() != measured.dbc.size())
+        throw std::runtime_error("the spectrum is empty or its offsets and levels differ in length");
+    double width = (high - low) / count;
+    if (count < 1 || !(width >= measured.resolution))
+        throw std::runtime_error("a peak-hold part must hold at least one bin");
+    if (low < measured.offset_hz.front() || high > measured.offset_hz.back())
+        throw std::runtime_error("the peak-hold span reaches beyond the spectrum");
+
+    CarrierSpectrum held;
+    held.resolution = measured.resolution;
+    held.offset_hz.assign(count, 0.0);
+    held.dbc.assign(count, -1e300);
+    for (std::size_t k = 0; k < measured.offset_hz.size(); ++k) {
+        double at = measured.offset_hz[k];
+        if (at < low || at >= high)
+            continue;
+        int part = std::min(count - 1, static_cast<int>((at - low) / width));
+        if (measured.dbc[k] > held.dbc[part]) {
+            held.dbc[part] = measured.dbc[k];
+            held.offset_hz[part] = at;
+        }
+    }
+    return held;
 }
 
 namespace {

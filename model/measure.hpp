@@ -4,6 +4,7 @@
 #include <vector>
 
 #include "linear.hpp"
+#include "noise.hpp"
 #include "params.hpp"
 
 namespace ilona {
@@ -19,6 +20,24 @@ Line worst_line(const std::vector<double>& cycles, double rate, double reference
 
 // rms time error of an output phase record in cycles, from low to high
 double integrated_jitter_s(const std::vector<double>& cycles, double rate, double carrier_hz, double low, double high);
+double integrated_jitter_s(const Spectrum& measured, double carrier_hz, double low, double high);
+
+// phase density in log-spaced bands from low to high, each the mean of its bins, so that the bands integrate
+// exactly as integrate() does
+struct NoiseBand {
+    double offset_hz, width_hz, density;  // density in cycles^2/Hz, one-sided
+};
+std::vector<NoiseBand> noise_bands(const Spectrum& measured, double low, double high, int per_decade);
+
+// power of the output around a carrier from its phase record in cycles, each bin relative to the whole signal
+struct CarrierSpectrum {
+    double resolution = 0;
+    std::vector<double> offset_hz, dbc;
+};
+CarrierSpectrum carrier_spectrum(const std::vector<double>& cycles, double rate, double carrier_hz);
+
+// the highest bin in each of count equal parts of low to high
+CarrierSpectrum peak_hold(const CarrierSpectrum& measured, double low, double high, int count);
 
 // mean ratios of windows against a down-spread triangle of known depth and period, its phase fitted
 struct Profile {

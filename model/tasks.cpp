@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <cstdarg>
 #include <cstdio>
 #include <ctime>
 #include <fstream>
@@ -50,6 +51,34 @@ struct Spread {
 void figure(const std::string& name, double value) { std::printf("%s = %.6g\n", name.c_str(), value); }
 void note(const std::string& text) { std::printf("# %s\n", text.c_str()); }
 
+// a task's record, built as text and written whole
+class Record {
+public:
+    void line(const char* format, ...) __attribute__((format(printf, 2, 3))) {
+        char text[512];
+        va_list arguments;
+        va_start(arguments, format);
+        int length = std::vsnprintf(text, sizeof text, format, arguments);
+        va_end(arguments);
+        if (length < 0 || length >= static_cast<int>(sizeof text))
+            throw std::runtime_error("a record line does not fit in 512 characters");
+        text_ += text;
+        text_ += '\n';
+    }
+
+    void write(const std::string& path) const {
+        std::ofstream file(path);
+        file << text_;
+        file.close();
+        if (!file)
+            throw std::runtime_error("can't write " + path);
+        note("record written to " + path);
+    }
+
+private:
+    std::string text_;
+};
+
 void estimate_note() {
     note("jitter figures are estimates: ngspice devices are silent in transient, so the noise tables come from "
          ".noise and the impulse sensitivity, and the ASAP7 cards leave the flicker level at the device model's "
@@ -69,6 +98,13 @@ private:
     long cycles_ = 0;
 };
 
+// one reference edge of a cold start, timed from enable
+struct StartSample {
+    double time, vctrl, hz;
+    int band;
+    bool preset, lock;
+};
+
 // the loop and the Verilated logic clocked by it
 class Bench {
 public:
@@ -78,6 +114,9 @@ public:
     Controller logic;
     long cycles = 0;
     double enabled_at = never, locked_at = never;
+
+    // every fourth reference edge from enable on, when set
+    std::vector<StartSample>* trace = nullptr;
 
     ClockEdge step() {
         ClockEdge edge = loop.advance(logic.controls());
@@ -89,6 +128,12 @@ public:
         }
         if (!std::isfinite(locked_at) && logic.lock())
             locked_at = edge.time;
+        if (trace && edge.clock == Clock::reference_rise && std::isfinite(enabled_at) && cycles % 4 == 0) {
+            const Oscillator& oscillator = loop.oscillator();
+            double hz = oscillator.running(edge.time) ? oscillator.frequency(loop.vctrl()) : 0.0;
+            trace->push_back({edge.time - enabled_at, loop.vctrl(), hz, oscillator.band, loop.controls().preset,
+                              logic.lock()});
+        }
         return edge;
     }
 
@@ -170,7 +215,7 @@ int margin(const Parameters& p) {
 
 // lock
 
-int lock(const Parameters& p) {
+int lock(const Parameters& p, const std::string& out) {
     Speed speed;
     double reference = p.reference_hz, vpre = p.filter.vpre_v;
     int upper = std::min(nearest_band(p, 5.7e9), 14);
@@ -186,9 +231,15 @@ int lock(const Parameters& p) {
 
     double worst = 0;
     bool inside = true;
+    std::vector<StartSample> trace, worst_trace;
+    std::string worst_case;
+    double worst_hz = 0;
     for (const Case& item : cases) {
         Word word = Word::of(item.hz / reference);
         Bench bench(p, p.pump.nominal);
+        trace.clear();
+        if (!out.empty())
+            bench.trace = &trace;
         bench.start(word);
         bench.lock("lock " + item.name);
         double locked = bench.locked_at;
@@ -209,11 +260,27 @@ int lock(const Parameters& p) {
         figure("lock_" + item.name + "_us", time * 1e6);
         figure("band_" + item.name, bench.logic.band());
         figure("vctrl_" + item.name + "_v", vctrl);
+        if (time > worst) {
+            worst_trace = trace;
+            worst_case = item.name + ", " + std::to_string(item.hz / 1e9) + " GHz, N = " + ratio_text(word);
+            worst_hz = word.ratio() * reference;
+        }
         worst = std::max(worst, time);
         if (vctrl < window_low_v || vctrl > window_high_v)
             inside = false;
     }
     figure("lock_time_us", worst * 1e6);
+    if (!out.empty()) {
+        Record record;
+        record.line("# cold start of the slowest case: %s", worst_case.c_str());
+        record.line("# lock_us = %.6g", worst * 1e6);
+        record.line("# target_hz = %.9g", worst_hz);
+        record.line("time_s,vctrl_v,frequency_hz,band,preset,lock");
+        for (const StartSample& sample : worst_trace)
+            record.line("%.6e,%.6f,%.7e,%d,%d,%d", sample.time, sample.vctrl, sample.hz, sample.band, sample.preset,
+                        sample.lock);
+        record.write(out);
+    }
     speed.print();
     if (!inside) {
         std::fprintf(stderr, "ilona_model: a settled vctrl lies outside 0.25 to 0.45 V\n");
@@ -293,7 +360,10 @@ int spur(const Parameters& p, std::uint64_t seed) {
 
 // jitter
 
-double jitter_s(const Parameters& p, const Word& word, const NoiseSources& sources, Speed& speed) {
+constexpr double jitter_low_hz = 1e4, jitter_high_hz = 1e8;
+
+double jitter_s(const Parameters& p, const Word& word, const NoiseSources& sources, Speed& speed,
+                std::vector<NoiseBand>* bands = nullptr) {
     Bench bench(p, p.pump.nominal);
     bench.start(word);
     bench.lock("jitter at N = " + ratio_text(word));
@@ -306,19 +376,59 @@ double jitter_s(const Parameters& p, const Word& word, const NoiseSources& sourc
     bench.run_until(bench.loop.time() + duration + 2 / p.reference_hz);
     speed.add(bench.cycles);
 
-    return integrated_jitter_s(bench.loop.phase_record(), bench.loop.sample_rate(), word.ratio() * p.reference_hz, 1e4,
-                               1e8);
+    Spectrum measured = spectrum(bench.loop.phase_record(), bench.loop.sample_rate());
+    if (bands)
+        *bands = noise_bands(measured, jitter_low_hz, jitter_high_hz, 20);
+    return integrated_jitter_s(measured, word.ratio() * p.reference_hz, jitter_low_hz, jitter_high_hz);
 }
 
-int jitter(const Parameters& p, std::uint64_t seed) {
+// L(f) of each run in dBc/Hz, the bands of every run being the same
+void write_phase_noise(const Parameters& p, const std::vector<std::string>& names,
+                       const std::vector<std::vector<NoiseBand>>& curves, const std::string& out) {
+    Record record;
+    record.line("# integer mode at N = 25, nominal pump, %g Hz to %g Hz, each source alone and all together",
+                jitter_low_hz, jitter_high_hz);
+    record.line("# carrier_hz = %.9g", 25 * p.reference_hz);
+    std::string header = "offset_hz,width_hz";
+    for (const std::string& name : names)
+        header += "," + name + "_dbc_hz";
+    record.line("%s", header.c_str());
+    for (std::size_t row = 0; row < curves.front().size(); ++row) {
+        std::string line;
+        char field[48];
+        std::snprintf(field, sizeof field, "%.6e,%.6e", curves.front()[row].offset_hz, curves.front()[row].width_hz);
+        line += field;
+        for (const std::vector<NoiseBand>& curve : curves) {
+            if (curve.size() != curves.front().size() || curve[row].width_hz != curves.front()[row].width_hz)
+                throw std::runtime_error("the noise bands of the jitter runs differ");
+            // cycles^2/Hz of phase to single-sideband dBc/Hz
+            double dbc = 10 * std::log10(2 * M_PI * M_PI * curve[row].density + 1e-300);
+            std::snprintf(field, sizeof field, ",%.4f", dbc);
+            line += field;
+        }
+        record.line("%s", line.c_str());
+    }
+    record.write(out);
+}
+
+int jitter(const Parameters& p, std::uint64_t seed, const std::string& out) {
     Speed speed;
+    std::vector<std::string> names;
+    std::vector<std::vector<NoiseBand>> curves;
     struct Mode {
         std::string name;
         Word word;
     };
     for (const Mode& mode : {Mode{"int", Word{25, 0}}, Mode{"frac", Word::of(25.6)}}) {
+        // the integer mode's densities are written, the total and each source alone
+        bool kept = !out.empty() && mode.name == "int";
+        auto keep = [&](const std::string& name) {
+            names.push_back(name);
+            curves.emplace_back();
+            return &curves.back();
+        };
         NoiseSources all{true, true, true, true, seed};
-        double total = jitter_s(p, mode.word, all, speed);
+        double total = jitter_s(p, mode.word, all, speed, kept ? keep("total") : nullptr);
 
         struct Source {
             std::string name;
@@ -338,7 +448,9 @@ int jitter(const Parameters& p, std::uint64_t seed) {
         std::vector<double> alone;
         double sum = 0;
         for (const Source& source : sources) {
-            double own = source.name == "modulator" ? floor : jitter_s(p, mode.word, source.sources, speed);
+            double own = source.name == "modulator"
+                             ? floor
+                             : jitter_s(p, mode.word, source.sources, speed, kept ? keep(source.name) : nullptr);
             if (source.name != "modulator")
                 own = std::sqrt(std::max(0.0, own * own - floor * floor));
             alone.push_back(own);
@@ -351,6 +463,8 @@ int jitter(const Parameters& p, std::uint64_t seed) {
             figure("jitter_" + mode.name + "_" + sources[i].name + "_share_pct", 100 * alone[i] * alone[i] / sum);
         }
     }
+    if (!out.empty())
+        write_phase_noise(p, names, curves, out);
     estimate_note();
     speed.print();
     return 0;
@@ -389,7 +503,47 @@ Profile spread_profile(const Parameters& p, const Word& word, const Spread& spre
     return triangle_profile(starts, ratios, window * reference_period, period, word.ratio(), spread.depth_ppm * 1e-6);
 }
 
-int spread(const Parameters& p) {
+// output phase of a noiseless run from 2 us after lock
+std::vector<double> output_phase(const Parameters& p, const Word& word, const Spread& spread, std::size_t samples,
+                                 Speed& speed) {
+    Bench bench(p, p.pump.nominal);
+    bench.start(word, spread);
+    bench.lock("spectrum at N = " + ratio_text(word));
+    bench.run_until(bench.locked_at + 2e-6);
+    double duration = samples / bench.loop.sample_rate();
+    bench.loop.record_phase(duration);
+    bench.run_until(bench.loop.time() + duration + 2 / p.reference_hz);
+    speed.add(bench.cycles);
+    return bench.loop.phase_record();
+}
+
+// the output around its carrier with and without the spread, peak-held in parts of a 250th of the depth from 1.5
+// depths below to half a depth above, one part centred on the carrier
+void write_spectrum(const Parameters& p, const Word& word, const Spread& spread, const std::string& out, Speed& speed) {
+    // the window weighs the middle of the record, so it must span several triangle periods to weigh every
+    // frequency of the sweep alike
+    const std::size_t samples = 1 << 17;
+    const int parts = 500, below = 375;
+    double carrier = word.ratio() * p.reference_hz, rate = 4 * p.reference_hz, depth = spread.depth_ppm * 1e-6;
+    double width = 2 * depth * carrier / parts, low = -(below + 0.5) * width, high = low + parts * width;
+    CarrierSpectrum plain = carrier_spectrum(output_phase(p, word, Spread{}, samples, speed), rate, carrier);
+    CarrierSpectrum spread_out = carrier_spectrum(output_phase(p, word, spread, samples, speed), rate, carrier);
+    CarrierSpectrum plain_held = peak_hold(plain, low, high, parts), spread_held = peak_hold(spread_out, low, high, parts);
+
+    Record record;
+    record.line("# N = %s, without spread and with %d ppm down-spread of half-period %d divided cycles, no noise",
+                ratio_text(word).c_str(), spread.depth_ppm, spread.rate);
+    record.line("# carrier_hz = %.9g", carrier);
+    record.line("# resolution_hz = %.6g", plain.resolution);
+    record.line("# part_hz = %.6g", width);
+    record.line("offset_hz,unspread_dbc,spread_dbc");
+    for (int part = 0; part < parts; ++part)
+        record.line("%.6e,%.3f,%.3f", low + (part + 0.5) * width, plain_held.dbc[part],
+                    spread_held.dbc[part]);
+    record.write(out);
+}
+
+int spread(const Parameters& p, const std::string& out) {
     Speed speed;
     Spread spread{true, 5000, 3968};
     struct Case {
@@ -406,6 +560,8 @@ int spread(const Parameters& p) {
         worst = std::max(worst, profile.error_pct);
     }
     figure("spread_error_pct", worst);
+    if (!out.empty())
+        write_spectrum(p, Word{20, 0}, spread, out, speed);
     speed.print();
     return 0;
 }
@@ -542,28 +698,34 @@ int run_task(const Parameters& p, const TaskOptions& options) {
     if (options.band >= 0 && options.task != "step")
         throw std::runtime_error("--band is for the step task only");
     note("parameters: " + p.generator + ", corner " + p.corner);
+    auto no_record = [&] {
+        if (!options.out.empty())
+            throw std::runtime_error("the task " + options.task + " writes no record, so it takes no --out");
+    };
     if (options.task == "margin") {
         require(p, "margin", all_bands | seeds);
+        no_record();
         return margin(p);
     }
     if (options.task == "lock") {
         require(p, "lock", all_bands | start_up);
-        return lock(p);
+        return lock(p, options.out);
     }
     if (options.task == "spur") {
         require(p, "spur", all_bands | start_up | seeds);
+        no_record();
         return spur(p, options.seed);
     }
     if (options.task == "jitter") {
         require(p, "jitter", all_bands | start_up | noise);
-        return jitter(p, options.seed);
+        return jitter(p, options.seed, options.out);
     }
     if (options.task == "spread") {
         require(p, "spread", all_bands | start_up);
-        return spread(p);
+        return spread(p, options.out);
     }
     if (options.task == "step")
-        return step(p, step_band(p, options.band), options.out);
+        return step(p, step_band(p, options.band), options.out.empty() ? "model_step.csv" : options.out);
     throw std::runtime_error("no task called " + options.task);
 }
 

@@ -10,7 +10,7 @@ namespace ilona {
 struct TaskOptions {
     std::string task;
     std::uint64_t seed = 1;
-    std::string out = "model_step.csv";
+    std::string out;  // the task's record; the step task writes model_step.csv without it
     int band = -1;  // the step task's band, or -1 for its band search
 };
 

@@ -106,12 +106,23 @@ class ModelRun(unittest.TestCase):
         path.write_text("#!/bin/sh\n" + text)
         path.chmod(0o755)
 
+    # writes the task's name to the file after --out
+    WRITER = 'task=$3\nwhile [ $# -gt 0 ]; do [ "$1" = --out ] && echo "$task" > "$2"; shift; done\n'
+
     def test_figures_of_every_task(self):
-        self.program(f"cat <<'END'\n{FIGURES}END\n")
+        self.program(self.WRITER + f"cat <<'END'\n{FIGURES}END\n")
         results, speeds, _ = model.run_model(self.root, self.corner, self.root / "params.json")
         self.assertEqual(results["phase_margin_deg"], 57.5)
         self.assertEqual(results["frac_spur_dbc"], -38)
         self.assertEqual(set(speeds), set(model.TASKS))
+        written = {path.name: path.read_text().strip() for path in self.root.glob("model_*.csv")}
+        self.assertEqual(written, {name: task for task, name in model.RECORDS.items()})
+
+    def test_missing_record_fails(self):
+        self.program(f"cat <<'END'\n{FIGURES}END\n")
+        (self.root / "model_lock.csv").write_text("left from an earlier run\n")
+        with self.assertRaises(blocks.BenchError):
+            model.run_model(self.root, self.corner, self.root / "params.json")
 
     def test_missing_program_fails(self):
         with self.assertRaises(blocks.BenchError):
@@ -121,7 +132,7 @@ class ModelRun(unittest.TestCase):
         self.program("echo 'refused' >&2\nexit 1\n")
         with self.assertRaises(blocks.BenchError):
             model.run_model(self.root, self.corner, self.root / "params.json")
-        self.program(f"cat <<'END'\n{FIGURES.replace('lock_time_us = 4.6', '')}END\n")
+        self.program(self.WRITER + f"cat <<'END'\n{FIGURES.replace('lock_time_us = 4.6', '')}END\n")
         with self.assertRaises(model.measure.MeasureError):
             model.run_model(self.root, self.corner, self.root / "params.json")
 

@@ -1,3 +1,4 @@
+#include <algorithm>
 #include <cmath>
 #include <complex>
 #include <cstdio>
@@ -5,6 +6,7 @@
 #include <functional>
 #include <sstream>
 #include <string>
+#include <tuple>
 #include <vector>
 
 #include <Eigen/Dense>
@@ -700,6 +702,133 @@ int main(int argc, char** argv) {
             threw = true;
         }
         check(threw, "a record that can't resolve 10 kHz fails");
+    });
+
+    run("jitter: noise bands hold the density and integrate as the jitter does", [&] {
+        double rate = 1e9, level = 1e-14;
+        std::vector<double> noise = synthesise([&](double) { return level; }, rate, 1 << 19, 3);
+        Spectrum measured = spectrum(noise, rate);
+        std::vector<NoiseBand> bands = noise_bands(measured, 1e4, 1e8, 20);
+        // 20 bands a decade over four decades, less the first (10 to 11.2 kHz), which holds no bin of 1.9 kHz
+        check(bands.size() == 79, "79 bands");
+        double power = 0, width = 0;
+        for (const NoiseBand& band : bands) {
+            power += band.density * band.width_hz;
+            width += band.width_hz;
+            check(band.offset_hz >= 1e4 && band.offset_hz <= 1e8, "band inside 10 kHz to 100 MHz");
+        }
+        close(power / integrate(measured, 1e4, 1e8), 1.0, 1e-12, "bands against integrate()");
+        close(width, 1e8 - 1e4, 2 * measured.resolution, "widths cover the range");
+        for (const NoiseBand& band : bands)
+            if (band.offset_hz > 1e7)
+                close(10 * std::log10(band.density / level), 0.0, 0.5, "white density at " + std::to_string(band.offset_hz));
+        for (std::size_t k = 1; k < bands.size(); ++k)
+            check(bands[k].offset_hz > bands[k - 1].offset_hz, "offsets rise");
+
+        double bin = measured.resolution;
+        std::vector<double> tone(1 << 19);
+        for (std::size_t n = 0; n < tone.size(); ++n)
+            tone[n] = 0.01 / (2 * M_PI) * std::sin(2 * M_PI * 5000 * bin * n / rate);
+        power = 0;
+        for (const NoiseBand& band : noise_bands(spectrum(tone, rate), 1e4, 1e8, 20))
+            power += band.density * band.width_hz;
+        close(power, std::pow(0.01 / (2 * M_PI), 2) / 2, 0.01 * power, "a tone's power in cycles^2");
+
+        for (auto [low, high, per_decade] : {std::tuple{1e3, 1e8, 20}, std::tuple{1e4, 1e9, 20}, std::tuple{1e4, 1e8, 0},
+                                             std::tuple{1e8, 1e4, 20}}) {
+            bool threw = false;
+            try {
+                noise_bands(measured, low, high, per_decade);
+            } catch (const std::exception&) {
+                threw = true;
+            }
+            check(threw, "bands from " + std::to_string(low) + " to " + std::to_string(high) + " at " +
+                             std::to_string(per_decade) + " a decade fail");
+        }
+    });
+
+    auto carrier_record = [](std::size_t size, double rate, double carrier, double offset, double beta, double modulation) {
+        // output phase in cycles at carrier plus offset, with sinusoidal phase modulation of beta radians
+        std::vector<double> cycles(size);
+        for (std::size_t n = 0; n < size; ++n) {
+            double t = n / rate;
+            cycles[n] = (carrier + offset) * t + beta / (2 * M_PI) * std::sin(2 * M_PI * modulation * t);
+        }
+        return cycles;
+    };
+
+    run("spectrum: a pure tone gives one line at its offset and level", [&] {
+        double rate = 1e9, carrier = 5e9;
+        std::size_t size = 1 << 14;
+        double bin = rate / size;
+        for (double bins : {37.0, -200.0}) {
+            CarrierSpectrum measured = carrier_spectrum(carrier_record(size, rate, carrier, bins * bin, 0, 0), rate, carrier);
+            close(measured.resolution, bin, 1e-9, "resolution");
+            std::size_t peak = 0;
+            for (std::size_t k = 0; k < measured.dbc.size(); ++k)
+                if (measured.dbc[k] > measured.dbc[peak])
+                    peak = k;
+            close(measured.offset_hz[peak], bins * bin, 1e-6, "line offset");
+            close(measured.dbc[peak], 0.0, 0.01, "line level in dBc");
+            double beside = -1e300;
+            for (std::size_t k = 0; k < measured.dbc.size(); ++k)
+                if (std::abs(measured.offset_hz[k] - bins * bin) > 4.5 * bin)
+                    beside = std::max(beside, measured.dbc[k]);
+            check(beside < -90, "nothing beyond the window's main lobe");
+
+            CarrierSpectrum held = peak_hold(measured, -300 * bin, 100 * bin, 50);
+            check(held.offset_hz.size() == 50 && held.dbc.size() == 50, "50 parts");
+            std::size_t top = std::max_element(held.dbc.begin(), held.dbc.end()) - held.dbc.begin();
+            close(held.offset_hz[top], bins * bin, 1e-6, "held line offset");
+            close(held.dbc[top], 0.0, 0.01, "held line level");
+        }
+    });
+
+    run("spectrum: sinusoidal phase modulation gives its Bessel lines", [&] {
+        double rate = 1e9, carrier = 5e9, beta = 1.5;
+        std::size_t size = 1 << 14;
+        double modulation = 64 * rate / size;
+        CarrierSpectrum measured = carrier_spectrum(carrier_record(size, rate, carrier, 0, beta, modulation), rate, carrier);
+        double inside = 0, total = 0;
+        for (int line = -4; line <= 4; ++line) {
+            std::size_t k = size / 2 + 64 * line;
+            close(measured.offset_hz[k], line * modulation, 1e-6, "line offset");
+            double expected = 20 * std::log10(std::abs(std::cyl_bessel_j(std::abs(line), beta)));
+            close(measured.dbc[k], expected, 0.05, "line " + std::to_string(line) + " in dBc");
+            double power = std::pow(10.0, measured.dbc[k] / 10);
+            total += power;
+            if (std::abs(line) * modulation <= (beta + 1) * modulation)
+                inside += power;
+        }
+        check(inside / total > 0.98, "98 % of the power inside Carson's bandwidth");
+        check(measured.dbc[size / 2 + 32] < -90, "nothing between the lines");
+    });
+
+    run("spectrum: an empty, garbled or mismatched record fails", [&] {
+        double rate = 1e9, carrier = 5e9;
+        std::vector<double> good = carrier_record(1 << 10, rate, carrier, 0, 0, 0);
+        std::vector<double> garbled = good;
+        garbled[300] = std::nan("");
+        CarrierSpectrum uneven = carrier_spectrum(good, rate, carrier);
+        uneven.dbc.pop_back();
+        std::vector<std::pair<std::string, std::function<void()>>> cases = {
+            {"an empty record", [&] { carrier_spectrum({}, rate, carrier); }},
+            {"a record of 8 samples", [&] { carrier_spectrum(std::vector<double>(good.begin(), good.begin() + 8), rate, carrier); }},
+            {"a record 600 MHz from its carrier", [&] { carrier_spectrum(carrier_record(1 << 10, rate, carrier, 600e6, 0, 0), rate, carrier); }},
+            {"a record with a gap", [&] { carrier_spectrum(garbled, rate, carrier); }},
+            {"offsets and levels of different lengths", [&] { peak_hold(uneven, -1e8, 1e8, 10); }},
+            {"parts narrower than a bin", [&] { peak_hold(carrier_spectrum(good, rate, carrier), -1e6, 1e6, 10); }},
+            {"a span beyond the spectrum", [&] { peak_hold(carrier_spectrum(good, rate, carrier), -6e8, 1e8, 10); }},
+        };
+        for (auto& [name, call] : cases) {
+            bool threw = false;
+            try {
+                call();
+            } catch (const std::exception&) {
+                threw = true;
+            }
+            check(threw, name + " fails");
+        }
     });
 
     run("spread: the triangle fit finds a known departure", [&] {

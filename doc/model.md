@@ -151,6 +151,42 @@ ngspice devices are silent in transient, so the noise tables come from `.noise` 
 every jitter figure of the model is an estimate, which the task's output states. The ASAP7 model cards set no
 noise parameters, so the flicker noise is the device model's default and is not calibrated.
 
+## Records
+
+With `--out FILE` the lock, jitter and spread tasks also write a record of their runs as CSV, and the step task
+writes its response there instead of `model_step.csv`. The margin and spur tasks refuse `--out`. The printed
+figures are the same with and without a record. The `model` bench passes `--out` so that the records land in its
+run folder beside `model_params.json`, where `make plots` reads them. Records are not committed.
+
+Every record has one header line of column names. Lines that begin with `#` are notes, and a note of the form
+`# name = value` holds a number that the plots read.
+
+| Task | File in the run folder | Columns | Notes |
+|---|---|---|---|
+| `lock` | `model_lock.csv` | `time_s` from enable, `vctrl_v`, `frequency_hz`, `band`, `preset`, `lock` | `lock_us`, `target_hz` |
+| `jitter` | `model_phase_noise.csv` | `offset_hz`, `width_hz`, `total_dbc_hz`, then `SOURCE_dbc_hz` for ring, converter, pump and reference | `carrier_hz` |
+| `spread` | `model_spectrum.csv` | `offset_hz`, `unspread_dbc`, `spread_dbc` | `carrier_hz`, `resolution_hz`, `part_hz` |
+
+The lock record is the cold start of the case with the longest lock time (the first of them on a tie), sampled at
+every fourth reference edge from enable to 4 µs after lock. `frequency_hz` is the band table at vctrl in the band
+that the oscillator is given, and 0 until the oscillator has started.
+
+The phase-noise record holds the integer-mode runs at N = 25 that give `jitter_int_ps` and its shares, all sources
+together and each alone. Each row is one of 20 log-spaced bands a decade from 10 kHz to 100 MHz, and a band that
+holds no bin is left out. Its level is L(f) = 10 log(2π² S), with S the mean one-sided density of its bins in
+cycles²/Hz, and `width_hz` is its bins times the resolution. The bands hold exactly the bins that the jitter
+integrates, so the rms jitter √(Σ 2 · 10^(L/10) · width) / (2π f_c) of each column gives back its printed figure,
+which `make plots` checks to 0.1 %.
+
+The spectrum record comes from two more runs at N = 20 (5.0 GHz) without device noise, one without spread and one
+with the task's 5000 ppm and half-period of 3968 cycles. Each records 2^17 samples of the output phase φ at four
+times the reference (131 µs) from 2 µs after lock. The spectrum is the Blackman-Harris periodogram of
+exp(j2π(φ − f_c t)), with f_c the word times the reference, scaled so that a line on a bin reads its power against
+the whole signal. Its bins of 7.6 kHz resolve the triangle's lines, which lie 31.5 kHz apart. The record spans a
+little over four triangle periods because the window weighs the middle of the record, and over one period the
+spread plateau tilts by about 3 dB. Each row holds the highest bin of one of 500 parts of 100 kHz (at 5 GHz and
+5000 ppm) from 1.5 depths below the carrier to half a depth above it, with one part centred on the carrier.
+
 ## Agreement with the transistors
 
 The loop bench compares the `step` task with its transistor settling run through `benches/agreement.py`. That
