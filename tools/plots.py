@@ -52,7 +52,7 @@ def figure_of(values, name, where):
 
 
 def save(figure, path):
-    figure.savefig(path, dpi=100)
+    figure.savefig(path, dpi=100, metadata={"Description": "made by tools/plots.py (make plots) from signoff run folders"})
     plt.close(figure)
     print(f"{path}: {path.stat().st_size // 1024} kB")
 
@@ -114,7 +114,7 @@ def lock(model_run, loop_run, out, corner):
 
     phase.plot(pairs[:, 0] * 1e9, pairs[:, 1] * 1e12, color="C1")
     phase.set_ylabel("phase error (ps)")
-    phase.set_title(f"settling run, transistor pump and filter, {corner}")
+    phase.set_title(f"settling run and 20 ps step, schematic, {corner}")
     loop_vctrl.plot(times * 1e9, control * 1e3, color="C1", linewidth=0.5)
     loop_vctrl.set_ylabel("vctrl (mV)")
     loop_vctrl.set_xlabel("time (ns)")

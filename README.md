@@ -174,6 +174,7 @@ make check       # the build, lint, unit tests, signoff run signoff/ilona.toml, 
 make crossings   # ring, divider and pump benches at the four crossings, outside CI (the Crossings page)
 make wire2       # ring, prescaler, divider, loop and model with doubled wire loads, outside CI (the Doubled wire loads page)
 make model-case  # the tt parameter file of the logic bench, from a model bench run at tt
+make plots       # the datasheet plots in doc/plots from build/signoff/ilona, or RING_RUN, LOOP_RUN and MODEL_RUN
 ```
 
 `.ci/run` installs what it needs and runs `make check`.

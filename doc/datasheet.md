@@ -114,7 +114,32 @@ loop holds 1,029 FinFET instances, 955 of them in `ilona_top`. No analog area is
 
 ![Band tuning at tt](plots/tuning_tt.png)
 
-![Settling run at tt](plots/lock_tt.png)
+![Cold start and settling at tt](plots/lock_tt.png)
 
-The plots are made by `make plots` (`tools/plots.py`) from the run folders of a sign-off run. They show the first
-loop's converter and filter and are not yet made again.
+![Phase noise at tt](plots/phase_noise_tt.png)
+
+![Output spectrum at tt](plots/spectrum_tt.png)
+
+`make plots` (`tools/plots.py`) draws the plots from run folders as signoff leaves them, by default those of the
+last sign-off run in `build/signoff/ilona`, or from one `signoff sim` folder a bench given as `RING_RUN`,
+`LOOP_RUN` and `MODEL_RUN`. It fails when a file it reads is missing or garbled. The committed plots come from
+`signoff sim signoff/ilona.toml BENCH --corner tt` with the ring and loop benches on revision 521cbc1 (the circuits
+and benches of 0cb1fae) and the model bench on revision e281bdf, which adds the model's records and leaves every
+printed figure of the model bench unchanged.
+
+| Plot | Source | Contents |
+|---|---|---|
+| `tuning_tt.png` | schematic, ring bench | each band's frequency at 0.25, 0.35 and 0.45 V, with the output range shaded |
+| `lock_tt.png`, left | model | cold start of the slowest of the four lock cases (5.231 GHz, lock 4.58 µs after enable): output frequency and band during the search under preset, then vctrl through acquisition |
+| `lock_tt.png`, right | schematic pump, detector, filter and bias, fitted behavioural oscillator | the loop bench's settling run: phase error of every reference cycle and vctrl, with the reference 20 ps later from 800 ns |
+| `phase_noise_tt.png` | model, estimate | L(f) at N = 25 of all sources and of each alone, with the rms jitter from 10 kHz to 100 MHz of each in the legend |
+| `spectrum_tt.png` | model without device noise | output around 5.0 GHz (N = 20) without spread and with 5000 ppm down-spread |
+
+The phase noise is an estimate from the ring's impulse sensitivity and `.noise` of the ring, converter, pump and
+reference path, with BSIM-CMG's default flicker noise because the ASAP7 cards set no noise parameters. Each curve
+integrates to the jitter in its legend, which is the jitter task's printed figure, and `make plots` checks the two
+against each other to 0.1 %. The spectrum is that of a run without device noise, so it shows the spread and the
+modulator alone and says nothing of random jitter. Each point is the highest 7.6 kHz bin in 100 kHz. With the spread on,
+the highest bin falls from 0 dBc to −25.9 dBc, and the median over 1 to 24 MHz below the carrier is −26.8 dBc.
+Outside the sweep the spread run stays below −50 dBc, and this floor is the modulator's, because the run holds no
+device noise.
