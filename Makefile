@@ -37,6 +37,8 @@ LOGIC_BENCH := $(BUILD)/logic/logic_bench
 LOGIC_TOP := $(BUILD)/logic/bench_top
 LOGIC_SOURCES := benches/logic/main.cpp benches/logic/harness.cpp
 LOGIC_PARAMETERS := tests/cases/model_tt.json
+ACTIVITY_TB := $(BUILD)/logic/activity_tb.vvp
+CELL_MODELS := $(wildcard $(FLOW_HOME)/platforms/asap7/verilog/stdcell/asap7sc7p5t_*_RVT_TT_*.v)
 
 # ASAP7 standard cells, RVT, typical corner
 LIBERTY_DIR ?= $(FLOW_HOME)/platforms/asap7/lib/NLDM
@@ -50,7 +52,7 @@ SYNTH := $(BUILD)/synth
 
 .PHONY: all lint synth model test-rtl reset-test test-model test-python logic-build logic-bench test-logic check plots model-case crossings wire2 clean
 
-all: $(RTL_TESTS) $(COSIM_LIBS) synth $(MODEL) logic-build
+all: $(RTL_TESTS) $(COSIM_LIBS) synth $(MODEL) logic-build $(ACTIVITY_TB)
 
 # rtl lint, every module as top
 lint:
@@ -171,6 +173,15 @@ $(LOGIC_BENCH): $(LOGIC_SOURCES) benches/logic/harness.hpp $(MODEL_HEADERS) $(MO
 		-o $@ $(LOGIC_SOURCES) $(LOGIC_TOP)/libVbench_top.a $(LOGIC_TOP)/libverilated.a $(MODEL_ANALOG) $(MODEL_LIBS)
 
 logic-build: $(LOGIC_BENCH) $(RESET_TEST)
+
+# gate-level replay of the synthesised ilona_ctrl on the platform's cell models, for the logic's power
+# Icarus says "sorry" to the flops' edge-sensitive ifnone paths, whose delays are all zero, so only a failed
+# build shows its log.
+$(ACTIVITY_TB): benches/logic/activity_tb.v $(SYNTH)/ilona_ctrl_area.txt
+	@test -n "$(CELL_MODELS)" || { echo "no ASAP7 cell models under $(FLOW_HOME)/platforms/asap7/verilog/stdcell"; exit 1; }
+	@mkdir -p $(dir $@)
+	$(IVERILOG) -g2012 -o $@ -s activity_tb $< $(SYNTH)/ilona_ctrl.v $(CELL_MODELS) > $(BUILD)/logic/activity_tb.log 2>&1 || \
+		{ cat $(BUILD)/logic/activity_tb.log; exit 1; }
 
 logic-bench: logic-build
 	@VVP=$(VVP) sh benches/logic/run.sh $(LOGIC_BENCH) $(LOGIC_PARAMETERS) $(RESET_TEST)

@@ -3,7 +3,6 @@
 import dataclasses
 import json
 import pathlib
-import resource
 import subprocess
 
 import numpy as np
@@ -38,6 +37,7 @@ class AgreementError(blocks.BenchError):
 class Response:
     errors: np.ndarray
     residual: float
+    cpu: float = 0.0
 
     @property
     def relative(self):
@@ -180,12 +180,12 @@ def compare(model, transistor, step=STEP):
 
 
 def run_model(path, band, out):
-    """(phase errors, residual) of the model's step task in one band."""
+    """The response of the model's step task in one band, with the task's CPU seconds."""
     if not MODEL.is_file():
         raise AgreementError("build/model/ilona_model is missing, so the model can't run; build it with make model")
     try:
-        done = subprocess.run([str(MODEL), str(path), "--task", "step", "--band", str(band), "--out", str(out)],
-                              capture_output=True, text=True, timeout=MODEL_TIMEOUT)
+        done = blocks.run_child([str(MODEL), str(path), "--task", "step", "--band", str(band), "--out", str(out)],
+                                timeout=MODEL_TIMEOUT)
     except subprocess.TimeoutExpired:
         raise AgreementError(f"the model's step task ran over {MODEL_TIMEOUT} s") from None
     pathlib.Path(out).with_suffix(".log").write_text(done.stdout + done.stderr)
@@ -196,7 +196,7 @@ def run_model(path, band, out):
         residual = measure.figures(done.stdout, ["step_residual_ps"])["step_residual_ps"] * 1e-12
     except measure.MeasureError as error:
         raise AgreementError(f"the model's step task: {error}") from None
-    return Response(read_model_record(out), residual)
+    return Response(read_model_record(out), residual, done.cpu)
 
 
 def model_error(corner, band, fit_points, record, residual, step_at):
@@ -205,7 +205,6 @@ def model_error(corner, band, fit_points, record, residual, step_at):
     fit_points are the (vctrl, Hz) points of the band's ring runs, record is the settling run's record after the
     step, residual its mean phase error before the step in s, and step_at the scheduled start of its first moved
     reference edge in s. The block runs and the model work in corner.run / "agreement"."""
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     transistor = Response(read_transistor_record(record, step_at), float(residual))
     if not np.isfinite(transistor.residual) or abs(transistor.residual) >= PERIOD / 4:
         raise AgreementError(f"the settling run's residual of {residual!r} s is not a phase error")
@@ -213,8 +212,9 @@ def model_error(corner, band, fit_points, record, residual, step_at):
     folder = corner.run / "agreement"
     folder.mkdir(parents=True, exist_ok=True)
     local = dataclasses.replace(corner, run=folder)
+    spice = blocks.Spice(local)
     try:
-        params = parameter_file(local, blocks.Spice(local), band, fit_points)
+        params = parameter_file(local, spice, band, fit_points)
     except measure.MeasureError as error:
         raise AgreementError(f"a block run for the model failed: {error}") from None
     path = folder / "model_params.json"
@@ -222,6 +222,5 @@ def model_error(corner, band, fit_points, record, residual, step_at):
     model = run_model(path, band, folder / "model_step.csv")
 
     found = compare(model, transistor)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    found["cpu_agreement_s"] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    found["cpu_agreement_s"] = sum(spice.cpu.values()) + model.cpu
     return found

@@ -4,8 +4,12 @@ import dataclasses
 import os
 import pathlib
 import re
-import resource
+import signal
 import subprocess
+import tempfile
+import threading
+import time
+from typing import NamedTuple
 
 import numpy as np
 
@@ -23,6 +27,67 @@ ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too s
 
 class BenchError(RuntimeError):
     pass
+
+
+class Finished(NamedTuple):
+    """A program run to its end, with the CPU seconds of that one process."""
+
+    returncode: int
+    stdout: str
+    stderr: str
+    cpu: float
+
+
+# programs running under run_child, so that a branch that is stopped can end them
+RUNNING = set()
+RUNNING_LOCK = threading.Lock()
+
+
+def run_child(command, cwd=None, timeout=None, env=None):
+    """Run a program to its end and return a Finished.
+
+    The CPU time comes from wait4 on that child alone, because RUSAGE_CHILDREN deltas mix in every other run that
+    ends meanwhile in another thread. A program that outlives timeout seconds is killed and
+    subprocess.TimeoutExpired raised."""
+    with tempfile.TemporaryFile() as out, tempfile.TemporaryFile() as err:
+        try:
+            process = subprocess.Popen(command, cwd=cwd, stdout=out, stderr=err, env=env)
+        except OSError as error:
+            raise BenchError(f"can't start {command[0]}: {error}") from None
+        with RUNNING_LOCK:
+            RUNNING.add(process)
+        try:
+            deadline = None if timeout is None else time.monotonic() + timeout
+            while True:
+                pid, status, usage = os.wait4(process.pid, 0 if deadline is None else os.WNOHANG)
+                if pid:
+                    break
+                if time.monotonic() > deadline:
+                    os.kill(process.pid, signal.SIGKILL)
+                    os.wait4(process.pid, 0)
+                    process.returncode = -signal.SIGKILL
+                    raise subprocess.TimeoutExpired(command, timeout)
+                time.sleep(0.05)
+            process.returncode = os.waitstatus_to_exitcode(status)
+        finally:
+            with RUNNING_LOCK:
+                RUNNING.discard(process)
+        out.seek(0)
+        err.seek(0)
+        return Finished(process.returncode, out.read().decode(errors="replace"), err.read().decode(errors="replace"),
+                        usage.ru_utime + usage.ru_stime)
+
+
+def stop_children():
+    """Kill every program that run_child is waiting for.
+
+    os.kill and not Popen.kill, because Popen polls first and could reap a child that a waiting thread owns."""
+    with RUNNING_LOCK:
+        for process in RUNNING:
+            try:
+                os.kill(process.pid, signal.SIGKILL)
+            except ProcessLookupError:
+                pass
 
 
 @dataclasses.dataclass
@@ -60,12 +125,10 @@ class Spice:
         deck = corner.run / f"{name}.sp"
         deck.write_text(f"* {name} at {corner.name}\n.include {corner.header}\n.include {netlist or corner.netlist}\n"
                         f".param vdd={corner.vdd:g} {params}\n{body}\n.end\n")
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.run, capture_output=True, text=True)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        done = run_child(["ngspice", "-b", deck.name], cwd=corner.run)
         log = done.stdout + done.stderr
         (corner.run / f"{name}.log").write_text(log)
-        self.cpu[group] = self.cpu.get(group, 0.0) + (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+        self.cpu[group] = self.cpu.get(group, 0.0) + done.cpu
         found = ERRORS.search(log)
         if done.returncode or found:
             raise BenchError(f"ngspice failed in {name}: {found[0].strip() if found else f'exit code {done.returncode}'}; see {name}.log")

@@ -1,12 +1,17 @@
 #!/usr/bin/env python3
 """Closed-loop bench: ring runs for band and gain, the settling run, and the fractional run on transistors."""
 
+import concurrent.futures
+import multiprocessing
+import multiprocessing.connection
 import os
 import pathlib
 import re
 import resource
+import signal
 import subprocess
 import sys
+import time
 
 import numpy as np
 
@@ -15,6 +20,7 @@ import agreement  # noqa: E402
 import blocks  # noqa: E402
 import measure_counts as counts  # noqa: E402
 import measure_loop as measure  # noqa: E402
+import measure_power  # noqa: E402
 
 ROOT = pathlib.Path.cwd()
 RUN = pathlib.Path(os.environ["SIGNOFF_DIR"])
@@ -52,6 +58,16 @@ CHARGE_SHARE = 0.10
 # which holds a settled loop up to 10 ps off zero, and 3 % mismatch over a 60 ps reset pulse adds 1.8 ps
 CHARGE_TIME = 15e-12
 
+LOGIC_BENCH = ROOT / "build" / "logic" / "logic_bench"
+LOGIC_PARAMETERS = ROOT / "tests" / "cases" / "model_tt.json"
+ACTIVITY_TB = ROOT / "build" / "logic" / "activity_tb.vvp"
+LOGIC_NETLIST = ROOT / "build" / "synth" / "ilona_ctrl.v"
+LIBERTY = ROOT / "build" / "lib"
+POWER_SCRIPT = ROOT / "benches" / "logic_power.tcl"
+ACTIVITY_SCOPE = "activity_tb/dut"
+# the replay and OpenSTA take about a minute together
+LOGIC_TIMEOUT = 600
+
 ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|"
                     r"unable to open|too (few|many) parameters", re.I | re.M)
 
@@ -88,15 +104,13 @@ def spice(name, body, stop_ns):
     deck.write_text(f"* {name} at {CORNER}\n.include {HEADER}\n.include {NETLIST}\n"
                     f".include {kit_cells()}\n.include {ROOT / 'cells' / 'ilona_top.spice'}\n.param vdd={VDD:g} {params}\n"
                     f"{body}\n.end\n")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=RUN, capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    done = blocks.run_child(["ngspice", "-b", deck.name], cwd=RUN)
     log = done.stdout + done.stderr
     (RUN / f"{name}.log").write_text(log)
     if done.returncode or ERRORS.search(log):
         found = ERRORS.search(log)
         raise BenchError(f"ngspice failed in {name}: {found[0] if found else f'exit code {done.returncode}'}; see {name}.log")
-    return log, (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime), stop_ns
+    return log, done.cpu, stop_ns
 
 
 def values(log, names):
@@ -238,13 +252,27 @@ def band_search(target, cache):
     return band
 
 
+def ring_points(points, cache):
+    """Ring runs of the (band, vctrl) points that the cache lacks, two at a time."""
+    missing = {}
+    for band, vctrl in points:
+        key = (band, round(vctrl, 5))
+        if key not in cache:
+            missing.setdefault(key, (band, vctrl))
+    if len(missing) < 2:
+        for key, point in missing.items():
+            cache[key] = oscillator_point(*point)
+        return
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        runs = {key: pool.submit(oscillator_point, *point) for key, point in missing.items()}
+        for key, run in runs.items():
+            cache[key] = run.result()
+
+
 def tuning_fit(band, cache):
     """Quadratic f(vctrl) through the band's points at 0.25, vpre and 0.45 V."""
     points = [0.25, VDD / 2, 0.45]
-    for vctrl in points:
-        key = (band, round(vctrl, 5))
-        if key not in cache:
-            cache[key] = oscillator_point(band, vctrl)
+    ring_points([(band, vctrl) for vctrl in points], cache)
     return np.polyfit(points, [cache[(band, round(vctrl, 5))][0] for vctrl in points], 2)
 
 
@@ -552,57 +580,214 @@ def judge_fractional(table, capacitors, release, up_current, down_current):
     }
 
 
-def main():
-    cache = {}
-    settle_target = SETTLE_RATIO * FREF
-    band = band_search(settle_target, cache)
-    fit = tuning_fit(band, cache)
-    vctrl, gain = control_for(fit, settle_target)
-    print(f"settle_band = {band}")
-    print(f"settle_vctrl = {vctrl:.4f}")
-    print(f"kvco_ghz_per_v = {gain / 1e9:.4f}")
+def logic_tool(name, command, env=None):
+    """Run one program of the logic's power in the run folder and return (output, CPU seconds)."""
+    try:
+        done = blocks.run_child(command, cwd=RUN, timeout=LOGIC_TIMEOUT, env=env)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{name} ran over {LOGIC_TIMEOUT} s") from None
+    log = done.stdout + done.stderr
+    (RUN / f"{name}.log").write_text(log)
+    if done.returncode:
+        raise BenchError(f"{name} failed with exit code {done.returncode}; see {name}.log")
+    return log, done.cpu
 
-    table, settle_cpu, settle_ns = settling_run(fit, vctrl)
+
+def logic_power():
+    """Power of the synthesised controller at 6.4 GHz, from the typical library at every corner.
+
+    The logic bench writes the stimulus of a locked run at N = 25.6 with the spread at its full depth, the
+    netlist replays it on the platform's cell models and dumps its switching activity over the stimulus's span,
+    and OpenSTA reads that activity and reports the power."""
+    for path in (LOGIC_BENCH, LOGIC_PARAMETERS, ACTIVITY_TB, LOGIC_NETLIST, POWER_SCRIPT):
+        if not path.is_file():
+            raise BenchError(f"{path.relative_to(ROOT)} is missing; run make first")
+    libraries = sorted(LIBERTY.glob("*.lib"))
+    if not libraries:
+        raise BenchError(f"{LIBERTY.relative_to(ROOT)} holds no Liberty file; run make first")
+
+    stimulus = RUN / "logic_stimulus.txt"
+    log, stimulus_cpu = logic_tool("logic_stimulus", [str(LOGIC_BENCH), str(LOGIC_PARAMETERS), "--stimulus", stimulus.name])
+    written = values(log, ["stimulus_lock_us", "stimulus_start_us", "stimulus_stop_us", "stimulus_changes"])
+
+    vcd = RUN / "logic_activity.vcd"
+    log, replay_cpu = logic_tool("logic_replay", ["vvp", "-n", str(ACTIVITY_TB), f"+stimulus={stimulus.name}", f"+vcd={vcd.name}"])
+    replayed = values(log, ["activity_changes", "activity_compared", "activity_mismatches"])
+    if replayed["activity_changes"] != written["stimulus_changes"] or replayed["activity_compared"] < 1:
+        raise BenchError("the replay on the netlist did not apply the whole stimulus; see logic_replay.log")
+    if replayed["activity_mismatches"]:
+        raise BenchError(f"the netlist's outputs differ from the RTL's at {replayed['activity_mismatches']:.0f} of "
+                         f"{replayed['activity_compared']:.0f} times in the replay; see logic_replay.log")
+
+    for name in ("logic_activity.rpt", "logic_power.rpt"):
+        (RUN / name).unlink(missing_ok=True)
+    env = {**os.environ, "POWER_LIBERTY": " ".join(f"{{{path}}}" for path in libraries), "POWER_NETLIST": str(LOGIC_NETLIST),
+           "POWER_VCD": vcd.name, "POWER_SCOPE": ACTIVITY_SCOPE}
+    log, sta_cpu = logic_tool("logic_power", ["sta", "-no_init", "-no_splash", "-exit", str(POWER_SCRIPT)], env)
+    # 1450 is an empty VCD, 1452 and 1453 a clock whose VCD period is off the constraint or that never toggles
+    warning = re.search(r"^Warning 14(50|52|53)\b.*$", log, re.M)
+    if warning:
+        raise BenchError(f"OpenSTA: {warning[0]}")
+    try:
+        annotated, pins = measure_power.annotation((RUN / "logic_activity.rpt").read_text())
+        power = measure_power.total_power_mw((RUN / "logic_power.rpt").read_text())
+    except OSError as error:
+        raise BenchError(f"OpenSTA wrote no report: {error}") from None
+    # the dump of every cell's nets is about 300 MB and nothing reads it again
+    vcd.unlink()
+    return {
+        "power_logic_mw": power,
+        "logic_annotated_pct": 100 * annotated / pins,
+        "logic_pins": pins,
+        "logic_lock_us": written["stimulus_lock_us"],
+        "logic_span_us": written["stimulus_stop_us"] - written["stimulus_start_us"],
+        "logic_replay_mismatches": replayed["activity_mismatches"],
+        "cpu_logic_s": stimulus_cpu + replay_cpu + sta_cpu,
+    }
+
+
+def settle_branch(band, fit, vctrl, gain, fit_points):
+    """The settling run and the model on the same step."""
+    table, cpu, simulated = settling_run(fit, vctrl)
     settled = judge_settling(table, gain)
-    for name, value in settled.items():
-        print(f"{name} = {float(value):.6g}")
-
-    # the model from its own settled state, on the same step
-    fit_points = [(point, cache[(band, round(point, 5))][0]) for point in (0.25, VDD / 2, 0.45)]
     step_at = PERIOD / 4 + LATE + SETTLE_CYCLES * PERIOD + LATE
     agreed = agreement.model_error(blocks.Corner.from_environment(), band, fit_points, RUN / "step_response.csv",
                                    settled["static_offset_ps"] * 1e-12, step_at)
-    for name, value in agreed.items():
-        print(f"{name} = {value:.6g}")
+    return settled, agreed, cpu, simulated
 
-    frac_target = FRACTIONAL_RATIO * FREF
-    frac_band = band_search(frac_target, cache)
-    frac_fit = tuning_fit(frac_band, cache)
-    frac_vctrl, fit_error = refined_control(frac_band, frac_fit, frac_target, cache)
-    ring_cpu = sum(cpu for _, cpu in cache.values())
-    print(f"frac_band = {frac_band}")
-    print(f"frac_fit_error_pct = {fit_error:.4g}")
-    print(f"frac_vctrl = {frac_vctrl:.5f}")
-    up_current, down_current, _ = pump_current(frac_vctrl)
-    print(f"pump_up_ua = {up_current * 1e6:.4g}")
-    print(f"pump_down_ua = {down_current * 1e6:.4g}")
-    table, capacitors, release, frac_cpu, frac_ns = fractional_run(frac_band, frac_vctrl)
-    fractional = judge_fractional(table, capacitors, release, up_current, down_current)
-    for name, value in fractional.items():
-        print(f"{name} = {value:.6g}")
+
+def fractional_branch(cache):
+    """Band, fit and control voltage for N = 25.6, the pump's DC run beside the probe run, and the transistor run."""
+    target = FRACTIONAL_RATIO * FREF
+    band = band_search(target, cache)
+    fit = tuning_fit(band, cache)
+    vctrl, fit_error = refined_control(band, fit, target, cache)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as side:
+        pump = side.submit(pump_current, vctrl)
+        table, capacitors, release, cpu, simulated = fractional_run(band, vctrl)
+        up_current, down_current, _ = pump.result()
+    judged = judge_fractional(table, capacitors, release, up_current, down_current)
 
     deck = (RUN / "fractional.sp").read_text()
     cells = NETLIST.read_text() + (RUN / "kit_cells.spice").read_text() + (ROOT / "cells" / "ilona_top.spice").read_text()
     finfets = measure.finfet_count(f"{cells}\n.subckt fractional_deck\n{deck}\n.ends\n", "fractional_deck")
-    print(f"finfet_count = {finfets}")
-    print(f"cpu_s_per_ns = {frac_cpu / frac_ns:.4g}")
+    return {"band": band, "fit_error": fit_error, "vctrl": vctrl, "up": up_current, "down": down_current,
+            "judged": judged, "finfets": finfets, "cpu": cpu, "simulated": simulated, "cache": cache}
+
+
+FORK = multiprocessing.get_context("fork")
+BRANCHES = []
+
+
+def stop_branches(signum=None, frame=None):
+    """End the branch processes and every program they or this process run."""
+    for process in BRANCHES:
+        if process.is_alive():
+            process.terminate()
+    blocks.stop_children()
+    if signum is not None:
+        os._exit(1)
+
+
+def start_branch(function, *args):
+    """function(*args) in a forked process; returns the end of a pipe that carries ("done", result) or
+    ("failed", error). A branch that is terminated kills the ngspice run it waits for."""
+    receiver, sender = FORK.Pipe(duplex=False)
+
+    def body():
+        BRANCHES.clear()
+        signal.signal(signal.SIGTERM, stop_branches)
+        try:
+            sender.send(("done", function(*args)))
+        except Exception as error:
+            sender.send(("failed", error))
+
+    process = FORK.Process(target=body, daemon=True)
+    process.start()
+    sender.close()
+    BRANCHES.append(process)
+    return receiver
+
+
+def join_branches(receivers):
+    """The results of the branches by name; the first failure ends the others and is raised."""
+    pending, results = dict(receivers), {}
+    while pending:
+        for ready in multiprocessing.connection.wait(list(pending.values())):
+            name = next(key for key, receiver in pending.items() if receiver is ready)
+            del pending[name]
+            try:
+                status, value = ready.recv()
+            except EOFError:
+                status, value = "failed", BenchError(f"the {name} branch ended without a result")
+            if status == "failed":
+                stop_branches()
+                raise value
+            results[name] = value
+    for process in BRANCHES:
+        process.join()
+    return results
+
+
+def main():
+    begun = time.monotonic()
+    signal.signal(signal.SIGTERM, stop_branches)
+    kit_cells()
+
+    # the logic's power beside the settle band's ring runs
+    cache = {}
+    settle_target = SETTLE_RATIO * FREF
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as side:
+        logic_run = side.submit(logic_power)
+        band = band_search(settle_target, cache)
+        fit = tuning_fit(band, cache)
+        logic = logic_run.result()
+    vctrl, gain = control_for(fit, settle_target)
+    fit_points = [(point, cache[(band, round(point, 5))][0]) for point in (0.25, VDD / 2, 0.45)]
+
+    # forked children inherit unwritten output, which they would write again at their exit
+    sys.stdout.flush()
+    results = join_branches({"settling": start_branch(settle_branch, band, fit, vctrl, gain, fit_points),
+                             "fractional": start_branch(fractional_branch, cache)})
+    settled, agreed, settle_cpu, _ = results["settling"]
+    fractional = results["fractional"]
+    ring_cpu = sum(cpu for _, cpu in fractional["cache"].values())
+
+    print(f"settle_band = {band}")
+    print(f"settle_vctrl = {vctrl:.4f}")
+    print(f"kvco_ghz_per_v = {gain / 1e9:.4f}")
+    for name, value in settled.items():
+        print(f"{name} = {float(value):.6g}")
+    for name, value in agreed.items():
+        print(f"{name} = {value:.6g}")
+    print(f"frac_band = {fractional['band']}")
+    print(f"frac_fit_error_pct = {fractional['fit_error']:.4g}")
+    print(f"frac_vctrl = {fractional['vctrl']:.5f}")
+    print(f"pump_up_ua = {fractional['up'] * 1e6:.4g}")
+    print(f"pump_down_ua = {fractional['down'] * 1e6:.4g}")
+    for name, value in fractional["judged"].items():
+        print(f"{name} = {value:.6g}")
+
+    power = measure_power.power_sum_mw(fractional["judged"]["power_transistors_mw"], logic["power_logic_mw"])
+    print(f"power_logic_mw = {logic['power_logic_mw']:.6g}")
+    print(f"power_mw = {power:.6g}")
+    for name in ("logic_annotated_pct", "logic_pins", "logic_lock_us", "logic_span_us", "logic_replay_mismatches"):
+        print(f"{name} = {logic[name]:.6g}")
+
+    print(f"finfet_count = {fractional['finfets']}")
+    print(f"cpu_s_per_ns = {fractional['cpu'] / fractional['simulated']:.4g}")
     print(f"cpu_ring_s = {ring_cpu:.1f}")
     print(f"cpu_settle_s = {settle_cpu:.1f}")
-    print(f"cpu_frac_s = {frac_cpu:.1f}")
+    print(f"cpu_frac_s = {fractional['cpu']:.1f}")
+    print(f"cpu_logic_s = {logic['cpu_logic_s']:.1f}")
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_total_s = {own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime:.1f}")
+    print(f"wall_s = {time.monotonic() - begun:.1f}")
 
-    locked = (settled["settled"] and fractional["frac_miscounts"] == 0 and fractional["frac_cycles"] >= FRACTIONAL_CYCLES
-              and fractional["judged_cycles"] > 0 and fractional["lost_cycles"] == 0
-              and fractional["wrong_sign"] == 0 and fractional["wrong_charge"] == 0)
+    judged = fractional["judged"]
+    locked = (settled["settled"] and judged["frac_miscounts"] == 0 and judged["frac_cycles"] >= FRACTIONAL_CYCLES
+              and judged["judged_cycles"] > 0 and judged["lost_cycles"] == 0
+              and judged["wrong_sign"] == 0 and judged["wrong_charge"] == 0)
     print(f"locked = {int(locked)}")
 
 
@@ -610,5 +795,6 @@ if __name__ == "__main__":
     try:
         main()
     except (BenchError, blocks.BenchError, measure.MeasureError, ValueError) as error:
+        stop_branches()
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -112,6 +112,8 @@ Logic::~Logic() { model_->top.final(); }
 void Logic::reset(bool asserted) {
     model_->top.rst_n = asserted ? 0 : 1;
     model_->top.eval();
+    if (on_change)
+        on_change();
 }
 
 void Logic::clock(Clock clock) {
@@ -131,6 +133,8 @@ void Logic::clock(Clock clock) {
         break;
     }
     top.eval();
+    if (on_change)
+        on_change();
 }
 
 void Logic::port(bool write, int address, int value) {
@@ -139,6 +143,8 @@ void Logic::port(bool write, int address, int value) {
     top.reg_addr = write ? address & 7 : 0;
     top.reg_wdata = write ? value & 0xffff : 0;
     top.eval();
+    if (on_change)
+        on_change();
 }
 
 Outputs Logic::outputs() const {
@@ -172,6 +178,51 @@ Snapshot Logic::word() const {
     word.override = top.word_override;
     word.spread = top.word_spread;
     return word;
+}
+
+bool Pins::same_inputs(const Pins& other) const {
+    return ref_clk == other.ref_clk && rst_n == other.rst_n && tc == other.tc && reg_we == other.reg_we &&
+           reg_addr == other.reg_addr && reg_wdata == other.reg_wdata;
+}
+
+Pins Logic::pins() const {
+    const Vbench_top& top = model_->top;
+    Pins pins;
+    pins.ref_clk = top.ref_clk;
+    pins.rst_n = top.rst_n;
+    pins.tc = top.tc;
+    pins.reg_we = top.reg_we;
+    pins.reg_addr = top.reg_addr;
+    pins.reg_wdata = top.reg_wdata;
+    std::uint64_t flags = (std::uint64_t(top.en_bias) << 8) | (std::uint64_t(top.en_osc) << 7) |
+                          (std::uint64_t(top.en_cp) << 6) | (std::uint64_t(top.preset) << 5) |
+                          (std::uint64_t(top.preset_b) << 4) | (std::uint64_t(top.hold) << 3) |
+                          (std::uint64_t(top.lock) << 2) | (std::uint64_t(top.loss_of_lock) << 1) | top.cal_fail;
+    pins.outputs = flags << 24 | std::uint64_t(top.seg & 0x7fff) << 9 | std::uint64_t(top.a & 7) << 6 |
+                   std::uint64_t(top.b & 3) << 4 | (top.band & 0xf);
+    return pins;
+}
+
+// stimulus
+
+void Stimulus::record(double time, const Pins& pins) {
+    if (!changes_.empty() && changes_.back().pins.same_inputs(pins))
+        return;
+    changes_.push_back({std::llround(time * 1e15), pins});
+}
+
+void Stimulus::write(const std::string& path, double start, double stop) const {
+    std::FILE* file = std::fopen(path.c_str(), "w");
+    if (!file)
+        throw std::runtime_error("can't write " + path);
+    std::fprintf(file, "%lld %lld\n", std::llround(start * 1e15), std::llround(stop * 1e15));
+    for (const Change& change : changes_) {
+        const Pins& pins = change.pins;
+        std::fprintf(file, "%lld %d %d %d %d %d %x %llx\n", change.time, pins.ref_clk, pins.rst_n, pins.tc,
+                     pins.reg_we, pins.reg_addr, pins.reg_wdata, static_cast<unsigned long long>(pins.outputs));
+    }
+    if (std::fclose(file) != 0)
+        throw std::runtime_error("can't write " + path);
 }
 
 // bench

@@ -5,6 +5,7 @@
 #include <functional>
 #include <memory>
 #include <string>
+#include <vector>
 
 #include "loop.hpp"
 #include "params.hpp"
@@ -73,6 +74,16 @@ struct Outputs {
     unsigned seg = 0;
 };
 
+// ilona_ctrl's ports, with the outputs packed as {en_bias, en_osc, en_cp, preset, preset_b, hold, lock,
+// loss_of_lock, cal_fail, seg, a, b, band}
+struct Pins {
+    bool ref_clk = false, rst_n = false, tc = false, reg_we = false;
+    int reg_addr = 0, reg_wdata = 0;
+    std::uint64_t outputs = 0;
+
+    bool same_inputs(const Pins& other) const;
+};
+
 // the Verilated bench_top
 class Logic {
 public:
@@ -85,6 +96,10 @@ public:
 
     Outputs outputs() const;
     Snapshot word() const;
+    Pins pins() const;
+
+    // called after every change of the inputs
+    std::function<void()> on_change;
 
 private:
     struct Model;
@@ -144,6 +159,23 @@ private:
     std::deque<Access> accesses_;
     bool driving_ = false;
     Access driven_{-1, 0};
+};
+
+// every change of the controller's inputs with its outputs after it, written for the gate-level replay as a line
+// of the span's start and stop, then one line a change: time, ref_clk, rst_n, tc, reg_we, reg_addr, reg_wdata
+// (hex) and outputs (hex), times in fs
+class Stimulus {
+public:
+    void record(double time, const Pins& pins);
+    void write(const std::string& path, double start, double stop) const;
+    std::size_t size() const { return changes_.size(); }
+
+private:
+    struct Change {
+        long long time;
+        Pins pins;
+    };
+    std::vector<Change> changes_;
 };
 
 // loop parameters with every band scaled, for rings that can't reach a word

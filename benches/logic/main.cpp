@@ -492,6 +492,45 @@ Verdict restart(const Parameters& p) {
     return verdict;
 }
 
+// The busiest normal operation for the logic's power: the 6.4 GHz word with the spread at its full depth, from
+// reset through lock and then over one whole period of the triangle.
+int write_stimulus(const Parameters& p, const std::string& path) {
+    Word word = Word::of(25.6);
+    const int depth = 5000, rate = 4000;
+    Bench bench(p);
+    Stimulus stimulus;
+    bench.logic.on_change = [&] { stimulus.record(bench.loop.time(), bench.logic.pins()); };
+    bench.start(word, spread_bit, depth, rate);
+
+    double taken = 0;
+    if (!wait_lock(bench, relock_limit_s, taken)) {
+        std::fprintf(stderr, "logic_bench: no lock at N = %s with the spread\n", word.text().c_str());
+        return 1;
+    }
+    double locked = bench.loop.time();
+    bench.run_for(2e-6);
+    double start = bench.loop.time(), span = 2.0 * rate * reference_period;
+    bool held = true;
+    bench.run_until(
+        [&] {
+            held = held && bench.out.lock;
+            return false;
+        },
+        span);
+    if (!held) {
+        std::fprintf(stderr, "logic_bench: lock fell in the span of the stimulus\n");
+        return 1;
+    }
+    stimulus.write(path, start, bench.loop.time());
+    std::printf("stimulus_ratio = %s\n", word.text().c_str());
+    std::printf("stimulus_depth_ppm = %d\n", depth);
+    std::printf("stimulus_lock_us = %.4f\n", microseconds(locked));
+    std::printf("stimulus_start_us = %.4f\n", microseconds(start));
+    std::printf("stimulus_stop_us = %.4f\n", microseconds(bench.loop.time()));
+    std::printf("stimulus_changes = %zu\n", stimulus.size());
+    return 0;
+}
+
 struct Case {
     std::string name;
     std::function<Verdict(const Parameters&)> run;
@@ -500,8 +539,9 @@ struct Case {
 }  // namespace
 
 int main(int argc, char** argv) {
-    if (argc != 2) {
-        std::fprintf(stderr, "usage: logic_bench PARAMS\n");
+    bool stimulus = argc == 4 && std::string(argv[2]) == "--stimulus";
+    if (argc != 2 && !stimulus) {
+        std::fprintf(stderr, "usage: logic_bench PARAMS [--stimulus FILE]\n");
         return 2;
     }
     Parameters parameters;
@@ -512,6 +552,14 @@ int main(int argc, char** argv) {
         return 2;
     }
     std::printf("# parameters: %s, corner %s\n", parameters.generator.c_str(), parameters.corner.c_str());
+    if (stimulus) {
+        try {
+            return write_stimulus(parameters, argv[3]);
+        } catch (const std::exception& error) {
+            std::fprintf(stderr, "logic_bench: %s\n", error.what());
+            return 1;
+        }
+    }
 
     std::vector<Case> cases = {
         {"cold_start", cold_start},
