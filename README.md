@@ -27,12 +27,12 @@ cold start with band search, fractional spur, jitter, spread and phase margin.
 
 ## Results
 
-Every figure comes from `signoff sim signoff/ilona.toml BENCH --corner C` on 2026-12-22, on the revision named
-beside the table. Transistor figures are from the schematic (netlists with estimated wire loads; nothing is
-drawn). Model figures are from the C++ model on parameters from schematic block runs at the same corner. ngspice
-devices are silent in transient, so every jitter figure is an estimate from the ring's impulse sensitivity and
-`.noise` of ring, converter, pump and reference path, and the flicker noise is BSIM-CMG's default, because the ASAP7
-cards set no noise parameters.
+Every figure comes from `signoff sim signoff/ilona.toml BENCH --corner C` on 2026-12-22 (the loop bench at tt on
+2026-12-23), on the revision named beside the table. Transistor figures are from the schematic (netlists with
+estimated wire loads; nothing is drawn). Model figures are from the C++ model on parameters from schematic block
+runs at the same corner. ngspice devices are silent in transient, so every jitter figure is an estimate from the
+ring's impulse sensitivity and `.noise` of ring, converter, pump and reference path, and the flicker noise is
+BSIM-CMG's default, because the ASAP7 cards set no noise parameters.
 
 ### Transistor benches
 
@@ -66,7 +66,9 @@ against 0.21 % for the earlier pump of 24 units; its cause was not analysed furt
 
 The loop bench takes the two-run form of the specification, because the whole deck costs about 8 CPU seconds per
 simulated nanosecond and a transistor settling run of 1.6 µs would take over three hours a corner. Its figures are
-from revision 0cb1fae (the pump of 96-unit groups).
+from revision 0cb1fae (the pump of 96-unit groups), but for the rows of the logic's power and the time rows at tt
+and ff, which are from revision 0bf2b1b (`signoff sim signoff/ilona.toml loop --corner tt`, and the same at ff).
+Those two runs gave every other figure of their columns to the last digit given. ss was not run again.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -80,12 +82,18 @@ from revision 0cb1fae (the pump of 96-unit groups).
 | Transistor run: worst charge against pump current times error | within 10 % and 15 ps of current | 1.03 | 0.81 | 1.05 |
 | Transistor run: frequency error at its start | reported | −0.15 % | −0.23 % | −0.10 % |
 | Transistors' supply power at 6.4 GHz | reported | 1.94 mW | 1.24 mW | 3.08 mW |
-| FinFET instances, CPU seconds per simulated ns | reported | 1,029, 8.2 | 1,029, 7.2 | 1,029, 9.2 |
-| CPU seconds: ring runs, settling run, transistor run | reported | 171, 731, 440 | 140, 679, 361 | 242, 795, 492 |
+| Synthesised logic's power at 6.4 GHz, typical library | reported | 0.307 mW | | 0.307 mW |
+| Power, transistors plus logic | at most 12 mW at tt | 2.25 mW | | 3.39 mW |
+| Logic pins annotated from the replay, of 13,557 | reported | 100 % | | 100 % |
+| FinFET instances, CPU seconds per simulated ns | reported | 1,029, 9.1 | 1,029, 7.2 | 1,029, 10.2 |
+| CPU seconds: ring runs, settling run, transistor run | reported | 183, 791, 488 | 140, 679, 361 | 254, 914, 549 |
+| Whole bench: CPU minutes, wall minutes | reported | 27.5, 15.9 | | 31.9, 18.8 |
 
 The worst charge ratio of 0.81 at ss is a cycle of 30 ps error, where the fixed 15 ps allowance of the tolerance
-dominates. The power row of the specification adds the synthesised logic's share, which is not computed yet, so
-`power` stands in `signoff/pending`.
+dominates. The logic's share comes from the synthesised netlist (not placed) with the typical library and the
+model's tt parameters, so it is the same at every corner. The CPU seconds of each run are 8 to 15 % higher than in
+the runs of revision 0cb1fae (171, 731 and 440 s at tt, 8.2 s per ns), with the same decks and steps: the settling
+run and the transistor run now run side by side, and other jobs shared the machine during these runs.
 
 ### Model
 
@@ -132,10 +140,10 @@ The logic bench closes the loop around the model with the tt parameter file in `
 
 ### CPU time
 
-CPU minutes a corner on one core against the plan, on the machine that runs CI: the loop, model and pump_mismatch
-figures from the runs above (revision 0cb1fae), the others from the clean-clone CI run of revision 0a4888d, whose
-ring, prescaler and divider benches are the same but for the ring's pump sweep, read from the run folders' file
-times (wall minutes with other runs beside them).
+CPU minutes a corner against the plan, on the machine that runs CI: the loop figures at tt and ff from the runs of
+revision 0bf2b1b, the loop at ss, model and pump_mismatch figures from the runs of revision 0cb1fae, the others from
+the clean-clone CI run of revision 0a4888d, whose ring, prescaler and divider benches are the same but for the
+ring's pump sweep, read from the run folders' file times (wall minutes with other runs beside them).
 
 | Bench | Plan | Measured |
 |---|---|---|
@@ -143,10 +151,11 @@ times (wall minutes with other runs beside them).
 | prescaler, divider | 10, 10 | about 3, 4 |
 | pump, pump_mismatch (tt) | 1, 3 | under 0.5, 1.9 |
 | model (block runs, noise runs, the model) | 10 | 7.6 to 8.0 |
-| loop (ring runs, settling run, agreement, transistor run) | 25 | 20.1, 22.8 and 25.9 at ss, tt and ff |
+| loop (ring runs, settling run, agreement, transistor run, logic's power) | 25 | 27.5 and 31.9 at tt and ff (15.9 and 18.8 wall minutes), 20.1 at ss before the side-by-side layout |
 | logic | 2 | under 0.1 |
 
-The hold bench (about 1.2 minutes) judges no row, so `signoff run` leaves it out.
+The hold bench (about 1.2 minutes) judges no row, so `signoff run` leaves it out. The loop bench's time limit in
+`signoff/ilona.toml` is 140 minutes, over four times its 31.9 CPU minutes at ff.
 
 ## Sign-off
 
@@ -164,9 +173,9 @@ gate on c1 instead of c0b, which makes every word with B = 3 count 5A (divider_c
 ## Set-up
 
 The build needs ngspice 45 with its XSPICE d_cosim model and `vlnggen`, Verilator 5, Icarus Verilog, Yosys with
-read_slang, Python 3 with NumPy, GNU make and a C++17 compiler, Eigen, FFTW and nlohmann-json (Debian packages
-libeigen3-dev, libfftw3-dev and nlohmann-json3-dev), the ASAP7 kit under `$PDK_ROOT` and the flow's asap7 platform
-under `$FLOW_HOME` (for its Liberty files).
+read_slang, OpenSTA (`sta`), Python 3 with NumPy, GNU make and a C++17 compiler, Eigen, FFTW and nlohmann-json
+(Debian packages libeigen3-dev, libfftw3-dev and nlohmann-json3-dev), the ASAP7 kit under `$PDK_ROOT` and the flow's
+asap7 platform under `$FLOW_HOME` (for its Liberty files).
 
 ```
 make             # logic tests, d_cosim libraries, synthesis of ilona_ctrl, the model and the logic bench
@@ -180,7 +189,8 @@ make model-case  # the tt parameter file of the logic bench, from a model bench 
 
 ## Loop bench
 
-The bench runs these steps in its run folder, each an ngspice deck that includes the corner's header and netlist:
+The bench runs these steps in its run folder. The ngspice decks of steps 1 to 4 include the corner's header and
+netlist.
 
 1. Ring runs of the oscillator with its buffer, the prescaler and the real counters (the same loads as the
    transistor run) find the band that the controller's search would pick for 6.25 GHz and for 6.4 GHz, and fit
@@ -197,10 +207,31 @@ The bench runs these steps in its run folder, each an ngspice deck that includes
    the hold is released 0.5 ns before the first judged reference edge. Every divider cycle must count 4A + B of the
    word loaded at its start, and every cycle with more than 20 ps of phase error must pump a charge of its sign
    within 10 % of the pump current times the error, plus 15 ps of that current for the detector's reset pulse and
-   the switches' charge. The pump current comes from a DC run of the pump at the corner.
+   the switches' charge. The pump current comes from a DC run of the pump at the corner. `power_transistors_mw` is
+   the supply power of `ilona_top` over the judged cycles.
+5. The logic's power. The logic bench writes a stimulus (`logic_bench PARAMS --stimulus FILE`): every change of the
+   controller's inputs, with its outputs after the change, in a run around the model on the tt parameter file at
+   N = 25.6 (NINT 25, FRAC 0.6) with the spread at its full depth of 5000 ppm and a rate of 4000, from reset through
+   lock and 2 µs more to the end of one triangle period of 32 µs. The synthesised netlist replays it in Icarus on
+   the platform's cell models (`benches/logic/activity_tb.v`), compares its outputs with the RTL's before every new
+   time, and dumps its nets and every cell's pins over the 32 µs. OpenSTA (`benches/logic_power.tcl`) reads the
+   typical Liberty files of `build/lib`, the netlist, both clocks at 250 MHz (tc is 6.4 GHz divided by 25.6) and the
+   dump, and `report_power` gives `power_logic_mw`. `power_mw` is the sum of the two shares, and
+   `logic_annotated_pct` is the share of the netlist's pins that the dump annotates.
 
 `locked` is 1 only when the settling run has settled, every cycle counted its word, no cycle lost its divided edge,
 and every judged cycle passed on sign and charge.
+
+The logic's share uses the typical library and the tt parameter file at every corner. The netlist is not placed, so
+it has no clock tree and no wire capacitance, and the replay has no gate delays, so glitches are not counted. The
+bench fails when the replay's outputs differ from the RTL's, when OpenSTA warns that the dump's clocks are off their
+constraints, or when a report or figure is missing. The dump (about 300 MB) is deleted once OpenSTA has read it.
+
+Step 5 runs beside the ring runs of the settle band. The settling run with the model comparison, and the fractional
+branch (its band search and fit, the pump's DC run beside the probe run, then the transistor run) then run as two
+processes, and the two ring runs of a fit at 0.25 and 0.45 V run side by side. Every ngspice run has one thread, so
+the bench uses at most three cores and mostly two. CPU seconds are counted for each child process from its own
+`wait4`, and `cpu_total_s` is the CPU time of the whole bench.
 
 ## Repository
 
@@ -216,5 +247,4 @@ and every judged cycle passed on sign and charge.
 
 ## Not built yet
 
-The OpenROAD flow of the logic with its bench and planted fault, and the logic's share of the power. Each stands in
-`signoff/pending`.
+The OpenROAD flow of the logic with its bench and planted fault. It stands in `signoff/pending`.

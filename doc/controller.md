@@ -210,3 +210,29 @@ search, and that hold equals preset.
 
 Five cases scale or narrow the model's bands about vpre to build a condition that the real ring, whose bands
 reach every legal word, can't give. A lock rule of three windows in place of four is not caught by any case.
+
+## Power
+
+The loop bench takes the logic's power from a locked run of the logic bench at N = 25.6 (NINT 25, FRAC 0.6) with
+the spread at 5000 ppm and a rate of 4000, the busiest normal operation of the modulator and the spread generator.
+`logic_bench PARAMS --stimulus FILE` runs that case alone and writes every change of ilona_ctrl's inputs with its
+outputs after the change, from reset to the end of one triangle period (32 µs) that starts 2 µs after lock. The
+file's first line holds the span's start and stop, and every further line one change.
+
+| Field | Contents |
+|---|---|
+| 1 | time in fs |
+| 2 to 5 | ref_clk, rst_n, tc, reg_we |
+| 6 | reg_addr |
+| 7 | reg_wdata, hexadecimal |
+| 8 | outputs, hexadecimal: en_bias, en_osc, en_cp, preset, preset_b, hold, lock, loss_of_lock, cal_fail, seg, a, b, band from bit 32 down |
+
+`benches/logic/activity_tb.v`, built by `make` into `build/logic/activity_tb.vvp` with the synthesised netlist and
+the platform's RVT cell models, replays the stimulus in Icarus and dumps the netlist's nets and every cell's pins
+over the span. Before each new time it compares the netlist's outputs with the RTL's and prints
+`activity_mismatches`. OpenSTA then reads the dump with `read_vcd` (`benches/logic_power.tcl`).
+
+In the loop bench's run at tt on revision 0bf2b1b the replay matched the RTL at all 38,472 comparisons, the dump
+annotated all 13,557 pins, and `report_power` with the typical RVT libraries gave 0.307 mW, of which 0.239 mW is in
+the 622 flip-flops and 0.068 mW in the combinational cells. The netlist has no clock tree and no wire loads, and the
+replay has no gate delays, so the figure leaves out clock buffers, wires and glitches.

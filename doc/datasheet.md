@@ -65,8 +65,12 @@ on schematic block runs.
 | jitter_frac (stretch) | at most 20 ps | 3.73 ps (estimate) | ff | 16.3 ps | model |
 | spread_profile (stretch) | at most 5 % | 2.02 % | ff | 2.98 % | model |
 | logic_cases, logic_bench, logic_reset | at least 7, 0, 0 | 16, 0, 0 | | met | logic bench |
-| power | at most 12 mW | not computed | | | transistors 1.94 mW at tt, logic share not added |
+| power | at most 12 mW | 2.25 mW | tt | 9.75 mW | loop bench, schematic (1.94 mW) and synthesised logic with the typical library (0.307 mW) |
 | flow rows | | not measured | | | not built |
+
+The power row is from the loop bench's run at tt on revision 0bf2b1b. The logic's share is OpenSTA's
+`report_power` on the synthesised netlist, not placed, with the switching activity of a gate-level replay of the
+6.4 GHz word under the full 5000 ppm spread, which annotates every one of its 13,557 pins.
 
 The pump has 96 unit devices in each of its four groups and the bias 24 in each of its own, so the random rows
 hold with the margins above; the phase margin with the lowest-current seed is 54.1° at ff. A steering pump that
