@@ -48,7 +48,7 @@ LIBERTY_ARGS := $(LIBERTY:%=-liberty %)
 DONT_USE_ARGS := -dont_use *x1p*_ASAP7* -dont_use *xp*_ASAP7* -dont_use SDF* -dont_use ICG*
 SYNTH := $(BUILD)/synth
 
-.PHONY: all lint synth model test-rtl reset-test test-model test-python logic-build logic-bench test-logic check plots model-case crossings wire2 clean
+.PHONY: all lint synth flow model test-rtl reset-test test-model test-python logic-build logic-bench test-logic check plots model-case crossings wire2 clean
 
 all: $(RTL_TESTS) $(COSIM_LIBS) synth $(MODEL) logic-build
 
@@ -128,6 +128,10 @@ $(SYNTH)/ilona_ctrl_area.txt: $(RTL_SOURCES) $(LIBERTY)
 
 synth: $(SYNTH)/ilona_ctrl_area.txt
 	@echo "ilona_ctrl, ASAP7 RVT cells at tt, Yosys: $$(cat $(SYNTH)/ilona_ctrl_area.txt)"
+
+# stock OpenROAD flow of ilona_ctrl to a routed design, with its slack and violations
+flow:
+	NUM_CORES=$(JOBS) sh flow/run.sh $(BUILD)/flow
 
 # loop model: the analog blocks as a library, linked by the model and by any bench that drives ilona_ctrl
 model: $(MODEL)
