@@ -130,6 +130,20 @@ The loop filter's reference page (Loop filter) has the tables at each window end
 The logic bench closes the loop around the model with the tt parameter file in `tests/cases/model_tt.json`, which
 `make model-case` writes from a model bench run at tt.
 
+### Layout flow of the logic
+
+From `signoff sim signoff/ilona.toml flow` on revision af7e10e: the stock OpenROAD flow of the asap7 platform, timed
+on the routed database with its extracted parasitics at the kit's slow and fast libraries with a 5 % derate. The
+constraints and the counters' timing behind them are in the flow's reference page (Layout flow of the controller
+logic).
+
+| Figure | Limit | Value |
+|---|---|---|
+| Worst setup slack, slow and fast | at least 0 | 0.0594 ns (slow) |
+| Worst hold slack, slow and fast | at least 0 | 0.0210 ns (fast) |
+| Detailed-route violations | 0 | 0 |
+| Cells (taps and fill left out), core area, utilisation | reported | 5140, 1243.4 µm², 54.9 % |
+
 ### CPU time
 
 CPU minutes a corner on one core against the plan, on the machine that runs CI: the loop, model and pump_mismatch
@@ -145,6 +159,7 @@ times (wall minutes with other runs beside them).
 | model (block runs, noise runs, the model) | 10 | 7.6 to 8.0 |
 | loop (ring runs, settling run, agreement, transistor run) | 25 | 20.1, 22.8 and 25.9 at ss, tt and ff |
 | logic | 2 | under 0.1 |
+| flow (one run, user and system time of the whole bench on two cores) | 6 | 17.6 |
 
 The hold bench (about 1.2 minutes) judges no row, so `signoff run` leaves it out.
 
@@ -156,17 +171,18 @@ is signed off. While rows of the specification are still open the run ends SIGNO
 and planted fault is listed with its reason in `signoff/pending`, which `make check` prints after the run. The
 locked limits `signoff/ilona.limits.toml` are a copy of the specification's and are never edited.
 
-Four planted faults, each a patch in `tests/faults/` that signoff applies to a copy, check that the rows catch a
+Five planted faults, each a patch in `tests/faults/` that signoff applies to a copy, check that the rows catch a
 designer's slip: the pump's replica amplifier with its inputs swapped (pump_match), the filter's C1 a decade low
-(phase_margin, a model row), the spread taken from the committed integer (logic_bench) and the B counter's dec1
-gate on c1 instead of c0b, which makes every word with B = 3 count 5A (divider_count).
+(phase_margin, a model row), the spread taken from the committed integer (logic_bench), the B counter's dec1
+gate on c1 instead of c0b, which makes every word with B = 3 count 5A (divider_count), and the divider word's max
+output delay in the flow's SDC written as the time by which the counters need the word (flow_setup).
 
 ## Set-up
 
 The build needs ngspice 45 with its XSPICE d_cosim model and `vlnggen`, Verilator 5, Icarus Verilog, Yosys with
 read_slang, Python 3 with NumPy, GNU make and a C++17 compiler, Eigen, FFTW and nlohmann-json (Debian packages
-libeigen3-dev, libfftw3-dev and nlohmann-json3-dev), the ASAP7 kit under `$PDK_ROOT` and the flow's asap7 platform
-under `$FLOW_HOME` (for its Liberty files).
+libeigen3-dev, libfftw3-dev and nlohmann-json3-dev), the ASAP7 kit under `$PDK_ROOT`, and OpenROAD-flow-scripts
+under `$FLOW_HOME` with its asap7 platform, OpenROAD and KLayout (for the flow bench and the Liberty files).
 
 ```
 make             # logic tests, d_cosim libraries, synthesis of ilona_ctrl, the model and the logic bench
@@ -174,6 +190,7 @@ make check       # the build, lint, unit tests, signoff run signoff/ilona.toml, 
 make crossings   # ring, divider and pump benches at the four crossings, outside CI (the Crossings page)
 make wire2       # ring, prescaler, divider, loop and model with doubled wire loads, outside CI (the Doubled wire loads page)
 make model-case  # the tt parameter file of the logic bench, from a model bench run at tt
+make flow        # the OpenROAD flow of ilona_ctrl into build/flow, as the flow bench runs it
 ```
 
 `.ci/run` installs what it needs and runs `make check`.
@@ -208,13 +225,14 @@ and every judged cycle passed on sign and charge.
 |---|---|
 | `cells/` | one analog block a file, and `ilona_top.spice`, which wires them |
 | `rtl/` | the controller logic, one module a file |
+| `flow/` | the OpenROAD flow's configuration, constraints and scripts for ilona_ctrl |
 | `model/` | the C++ loop model and its analog library |
-| `benches/` | the ngspice decks, the command benches (loop, model, pump_mismatch, hold, logic) and their measurement modules |
+| `benches/` | the ngspice decks, the command benches (loop, model, pump_mismatch, hold, logic) and their measurement modules, and in `dev/` decks run outside CI |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
 | `tests/` | unit tests of the measurement code, the model and the logic, `cases/` and the planted faults in `faults/` |
-| `doc/` | datasheet, controller and model reference, loop filter, crossings, doubled wire loads, design review, failures and attempts |
+| `doc/` | datasheet, controller and model reference, layout flow, loop filter, crossings, doubled wire loads, design review, failures and attempts |
 
 ## Not built yet
 
-The OpenROAD flow of the logic with its bench and planted fault, and the logic's share of the power. Each stands in
-`signoff/pending`.
+The logic's share of the power, which stands in `signoff/pending`. The flow runs no LVS, because the flow's
+`make lvs` fails as installed.

@@ -3,7 +3,8 @@
 ilona-spread turns a 250 MHz reference, driven through 50 ohm, into a 4.975 to 6.4 GHz transmitter clock with a
 programmable down-spread of 0 to 0.5 %, on the ASAP7 models at 0.70 V ± 5 % from −40 to 100 °C. The figures below
 are pre-layout: every analog block is simulated from its SPICE netlist with estimated wire loads of 0.15 fF on
-local nets and 1 fF between blocks. Nothing is drawn, so no extracted figure exists. Corners are tt (0.70 V,
+local nets and 1 fF between blocks. No analog block is drawn, so no extracted analog figure exists. The controller
+logic alone is placed and routed, and its timing is from the extracted parasitics of that layout. Corners are tt (0.70 V,
 25 °C, passives × 1.0), ss (0.665 V, 100 °C, × 1.2) and ff (0.735 V, −40 °C, × 0.8).
 
 ## Interface
@@ -66,12 +67,25 @@ on schematic block runs.
 | spread_profile (stretch) | at most 5 % | 2.02 % | ff | 2.98 % | model |
 | logic_cases, logic_bench, logic_reset | at least 7, 0, 0 | 16, 0, 0 | | met | logic bench |
 | power | at most 12 mW | not computed | | | transistors 1.94 mW at tt, logic share not added |
-| flow rows | | not measured | | | not built |
+| flow_setup, flow_hold, flow_route | at least 0 ns, at least 0 ns, 0 | 0.0594 ns, 0.0210 ns, 0 | slow, fast | 0.0594 ns, 0.0210 ns, met | flow bench, routed logic with extracted parasitics |
 
 The pump has 96 unit devices in each of its four groups and the bias 24 in each of its own, so the random rows
 hold with the margins above; the phase margin with the lowest-current seed is 54.1° at ff. A steering pump that
 trims its own sources between pulses met both random rows with 229 FinFETs in scratch runs and is kept as a record
 (pump_match_random, attempt 3): the benches' DC runs can't hold its trim, and a long pulse of one source upsets it.
+
+## Controller layout
+
+The flow bench (`signoff sim signoff/ilona.toml flow`, revision af7e10e) routes `ilona_ctrl` with the stock
+OpenROAD flow of the asap7 platform. The layout flow's reference page has its constraints and worst paths.
+
+| Figure | Value |
+|---|---|
+| Cells, taps and fill left out | 5140 |
+| Core area | 1243.4 µm² |
+| Utilisation | 54.9 % |
+| tc period timed, from band 15 at ff over N = 16, less 5 % | 1400 ps |
+| Divider word after tc at the logic's port, earliest (fast) to latest (slow) | 126 to 296 ps |
 
 ## Doubled wire loads
 
@@ -107,8 +121,9 @@ corners, because the loop settles a few tens of millivolts higher on the same ba
 
 ## Size
 
-The logic synthesises with Yosys to 540 µm² of ASAP7 RVT cells at tt, before placement. The transistor deck of the
-loop holds 1,029 FinFET instances, 955 of them in `ilona_top`. No analog area is given, because nothing is drawn.
+The logic synthesises with Yosys to 540 µm² of ASAP7 RVT cells at tt, before placement, and routed it fills a core
+of 1243.4 µm² (Controller layout). The transistor deck of the loop holds 1,029 FinFET instances, 955 of them in
+`ilona_top`. No analog area is given, because no analog block is drawn.
 
 ## Plots
 
