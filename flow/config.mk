@@ -8,9 +8,11 @@ PROJECT_ROOT := $(patsubst %/,%,$(dir $(FLOW_DIR)))
 export VERILOG_FILES = $(sort $(wildcard $(PROJECT_ROOT)/rtl/*.sv))
 export SDC_FILE = $(FLOW_DIR)/ilona_ctrl.sdc
 export SYNTH_HDL_FRONTEND = slang
+
+# abc would take the first period in the SDC, the reference's, so it is given tc's.
 export ABC_CLOCK_PERIOD_IN_PS = 1400
 
-# The platform's adder map rips every sum into a ripple of full-adder cells, which
+# The platform's adder map turns every sum into a ripple of full-adder cells, which
 # puts 34 bits of the spread triangle's accumulator in one tc period. Without it
 # Yosys keeps its Kogge-Stone carry.
 export ADDER_MAP_FILE =

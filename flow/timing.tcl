@@ -1,6 +1,5 @@
-# Timing of the routed design at one corner, with the flow's extracted parasitics.
 # Run through the stock Makefile's run target, which sets the corner's library list,
-# RESULTS_DIR and REPORTS_DIR; TIMING_CORNER is slow or fast.
+# RESULTS_DIR and REPORTS_DIR. TIMING_CORNER is slow or fast.
 
 set corner $::env(TIMING_CORNER)
 set libraries_key "[string toupper $corner]_LIB_FILES"
