@@ -27,8 +27,10 @@ cold start with band search, fractional spur, jitter, spread and phase margin.
 
 ## Results
 
-Every figure comes from `signoff sim signoff/ilona.toml BENCH --corner C` on 2026-12-22 (the loop bench at tt on
-2026-12-23), on the revision named beside the table. Transistor figures are from the schematic (netlists with
+Every row of the specification was run in the clean-clone CI run of revision 3a2f745 on 2026-12-23 (`.ci/run`,
+which runs `signoff run signoff/ilona.toml`), and the tables give its figures unless they name another run. Figures
+that no row reads come from the logs of that run's benches or from the `signoff sim` runs named beside them.
+Transistor figures are from the schematic (netlists with
 estimated wire loads; nothing is drawn). Model figures are from the C++ model on parameters from schematic block
 runs at the same corner. ngspice devices are silent in transient, so every jitter figure is an estimate from the
 ring's impulse sensitivity and `.noise` of ring, converter, pump and reference path, and the flicker noise is
@@ -50,25 +52,30 @@ BSIM-CMG's default, because the ASAP7 cards set no noise parameters.
 | Divider miscounts, N stepped over 16 to 29 at 7.0 GHz | 0 | 0 | 0 | 0 | divider |
 | Systematic pump mismatch over 0.25 to 0.45 V | at most 3 % | 0.088 % | 1.346 % | 0.028 % | pump |
 | Detector reset pulse | plan 30 to 60 ps | 42.1 ps | 54.0 ps | 33.1 ps | pump |
-| vctrl held at vpre, detector held, divided clock 5 % fast | plan a few mV | 0.002 mV | 0.145 mV | 0.001 mV | hold |
+| Systematic pump mismatch at the crossings: ss at −40 °C, ss with passives × 0.8 | at most 3 % | | 0.062 %, 5.141 % (missed) | | pump |
+| Systematic pump mismatch at the crossings: ff at 100 °C and 0.665 V, ff with passives × 1.2 | at most 3 % | | | 1.425 %, 0.023 % | pump |
+| vctrl held at vpre, detector held, divided clock 5 % fast | at most 5 mV | 0.0018 mV | 0.1236 mV | 0.0008 mV | hold |
 | Random pump mismatch, worst of 20 seeds | at most 8 % | 4.91 % | | | pump_mismatch |
 | Pump current at vpre, largest departure over 20 seeds | at most 30 % | 15.2 % | | | pump_mismatch |
 
-The ring, pump and pump_mismatch figures are from the runs of revision 0cb1fae, which brought in the pump of
-96-unit groups and the bias of 24-unit groups (its band figures agree with the earlier runs to the last digit
-given); the hold figures are from the revision with the detector's hold input, and no row reads them, so they were
-not repeated with this pump. The pump's upper limit lies 1.2, 2.3 and 0.9 mV below the supply at tt, ss and ff.
+The ring, pump and pump_mismatch figures were first measured on revision 0cb1fae, which brought in the pump of
+96-unit groups and the bias of 24-unit groups, and the CI run of 3a2f745 gave the same figures. The crossing and
+hold rows are from that CI run. The pump's upper limit lies 1.2, 2.3 and 0.9 mV below the supply at tt, ss and ff.
 Seed 6 gives the worst random mismatch (at 0.32 V), seed 18 the lowest current (34.06 µA) and seed 2 the highest
 (45.88 µA), against 39.81 µA nominal. The systematic mismatch at ss, 1.35 %, lies at the top of the window (0.45 V),
-against 0.21 % for the earlier pump of 24 units; its cause was not analysed further.
+against 0.21 % for the earlier pump of 24 units. With the passives 20 % low at ss the pump current rises to 62.8 µA
+and the mismatch to 5.14 % at 0.45 V, where the replica amplifier's n-input pair has too little headroom to hold
+vrep to vcp (design review X1). This crossing row stands open in `signoff/pending` until the amplifier is redesigned.
+The hold bench releases the detector's hold after 60 ns with the preset still on: vctrl then falls by 10.6 to 11.9
+mV in 40 ns, so the held figures rest on the hold and not on an idle pump.
 
 ### Closed loop on transistors
 
-The loop bench takes the two-run form of the specification, because the whole deck costs about 8 CPU seconds per
-simulated nanosecond and a transistor settling run of 1.6 µs would take over three hours a corner. Its figures are
-from revision 0cb1fae (the pump of 96-unit groups), but for the rows of the logic's power and the time rows at tt
-and ff, which are from revision 0bf2b1b (`signoff sim signoff/ilona.toml loop --corner tt`, and the same at ff).
-Those two runs gave every other figure of their columns to the last digit given. ss was not run again.
+The loop bench takes the two-run form of the specification, because the whole deck costs about 8 to 10 CPU seconds
+per simulated nanosecond and a transistor settling run of 1.6 µs would take over three hours a corner. Its rows are
+from the CI run of 3a2f745, and the figures that no row reads from the bench's logs in the `signoff run --release`
+run of the same revision, which repeated every row's figure. The circuits are those of revision 0cb1fae (the pump of
+96-unit groups).
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -82,23 +89,25 @@ Those two runs gave every other figure of their columns to the last digit given.
 | Transistor run: worst charge against pump current times error | within 10 % and 15 ps of current | 1.03 | 0.81 | 1.05 |
 | Transistor run: frequency error at its start | reported | −0.15 % | −0.23 % | −0.10 % |
 | Transistors' supply power at 6.4 GHz | reported | 1.94 mW | 1.24 mW | 3.08 mW |
-| Synthesised logic's power at 6.4 GHz, typical library | reported | 0.307 mW | | 0.307 mW |
-| Power, transistors plus logic | at most 12 mW at tt | 2.25 mW | | 3.39 mW |
-| Logic pins annotated from the replay, of 13,557 | reported | 100 % | | 100 % |
-| FinFET instances, CPU seconds per simulated ns | reported | 1,029, 9.1 | 1,029, 7.2 | 1,029, 10.2 |
-| CPU seconds: ring runs, settling run, transistor run | reported | 183, 791, 488 | 140, 679, 361 | 254, 914, 549 |
-| Whole bench: CPU minutes, wall minutes | reported | 27.5, 15.9 | | 31.9, 18.8 |
+| Synthesised logic's power at 6.4 GHz, typical library | reported | 0.307 mW | 0.307 mW | 0.307 mW |
+| Power, transistors plus logic | at most 12 mW at tt | 2.25 mW | 1.54 mW | 3.39 mW |
+| Logic pins annotated from the replay, of 13,557 | reported | 100 % | 100 % | 100 % |
+| FinFET instances, CPU seconds per simulated ns | reported | 1,029, 10.0 | 1,029, 8.8 | 1,029, 10.7 |
+| CPU seconds: ring runs, settling run, transistor run, logic's power | reported | 203, 906, 538, 47 | 170, 866, 445, 48 | 315, 948, 576, 82 |
+| Whole bench: CPU minutes, wall minutes | reported | 31.1, 23.1 | 28.4, 22.3 | 34.9, 25.4 |
 
 The worst charge ratio of 0.81 at ss is a cycle of 30 ps error, where the fixed 15 ps allowance of the tolerance
 dominates. The logic's share comes from the synthesised netlist (not placed) with the typical library and the
-model's tt parameters, so it is the same at every corner. The CPU seconds of each run are 8 to 15 % higher than in
-the runs of revision 0cb1fae (171, 731 and 440 s at tt, 8.2 s per ns), with the same decks and steps: the settling
-run and the transistor run now run side by side, and other jobs shared the machine during these runs.
+model's tt parameters, so it is the same at every corner. The CPU seconds of the release run are 10 to 24 % above
+those of the runs of revision 0cb1fae (171, 731 and 440 s at tt, 8.2 s per ns) with the same decks and steps,
+because the settling run and the transistor run now run side by side with the other benches on a loaded machine
+(about ten processes on eight cores). In the CI run the bench took 27.7, 25.4 and 31.1 CPU minutes.
 
 ### Model
 
-Model figures from `signoff sim signoff/ilona.toml model --corner C` on revision 0cb1fae (the pump of 96-unit
-groups).
+The rows are from the CI run of 3a2f745, and the `signoff run --release` run of the same revision printed the same
+figures. The crossover, bandwidth, seed and jitter-share figures are from `signoff sim signoff/ilona.toml model
+--corner C` on revision 0cb1fae, whose rows the later runs repeated to the last digit given.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -109,7 +118,7 @@ groups).
 | Integer-mode jitter, 10 kHz to 100 MHz (estimate) | at most 5 ps | 1.85 ps | 1.99 ps | 1.66 ps |
 | of which ring, converter, pump, reference | reported | 0.88, 1.60, 0.21, 0.13 | 1.05, 1.65, 0.25, 0.18 | 0.70, 1.49, 0.19, 0.10 |
 | Fractional-mode jitter (estimate, stretch) | at most 20 ps | 3.70 ps | 3.39 ps | 3.73 ps |
-| Cold start to lock with band search, worst case | at most 10 µs | 4.58 µs | 4.59 µs | 4.59 µs |
+| Cold start to lock with band search, worst case | at most 10 µs | 4.584 µs | 4.588 µs | 4.588 µs |
 | Spread profile against its triangle (stretch) | at most 5 % | 1.94 % | 1.56 % | 2.02 % |
 
 The phase margin of the lowest-current seed shows what the random pump current does to the loop: with the pump
@@ -140,7 +149,7 @@ The logic bench closes the loop around the model with the tt parameter file in `
 
 ### Layout flow of the logic
 
-From `signoff sim signoff/ilona.toml flow` on revision af7e10e: the stock OpenROAD flow of the asap7 platform, timed
+From the CI run of 3a2f745, which repeated the first run of the flow bench on revision af7e10e: the stock OpenROAD flow of the asap7 platform, timed
 on the routed database with its extracted parasitics at the kit's slow and fast libraries with a 5 % derate. The
 constraints and the counters' timing behind them are in the flow's reference page (Layout flow of the controller
 logic).
@@ -154,23 +163,29 @@ logic).
 
 ### CPU time
 
-CPU minutes a corner against the plan, on the machine that runs CI: the loop figures at tt and ff from the runs of
-revision 0bf2b1b, the loop at ss, model and pump_mismatch figures from the runs of revision 0cb1fae, the others from
-the clean-clone CI run of revision 0a4888d, whose ring, prescaler and divider benches are the same but for the
-ring's pump sweep, read from the run folders' file times (wall minutes with other runs beside them).
+CPU minutes a corner against the plan, from the clean-clone CI run of revision 3a2f745 on eight cores. The loop,
+model and flow benches print their own CPU time. For the deck benches ngspice prints none, so their figure is the
+wall time of each run from its run folder's file times, an upper bound on its CPU time, because the machine ran
+about ten processes on its eight cores for most of the run.
 
-| Bench | Plan | Measured |
-|---|---|---|
-| ring, for each of its two wire-load points | 8 | about 10 (the whole-divider run included) |
-| prescaler, divider | 10, 10 | about 3, 4 |
-| pump, pump_mismatch (tt) | 1, 3 | under 0.5, 1.9 |
-| model (block runs, noise runs, the model) | 10 | 7.6 to 8.0 |
-| loop (ring runs, settling run, agreement, transistor run, logic's power) | 25 | 27.5 and 31.9 at tt and ff (15.9 and 18.8 wall minutes), 20.1 at ss before the side-by-side layout |
-| logic | 2 | under 0.1 |
-| flow (one run, user and system time of the whole bench on two cores) | 6 | 17.6 |
+| Bench | Plan | tt | ss | ff | Time-out |
+|---|---|---|---|---|---|
+| ring, single and doubled wire loads (wall) | 8 | 10.7, 11.7 | 11.7, 10.1 | 12.2, 10.1 | 60 |
+| prescaler, single and doubled wire loads (wall) | 10 | 3.3, 3.1 | 3.2, 3.1 | 3.1, 3.0 | 20 |
+| divider, single and doubled wire loads (wall) | 10 | 3.9, 4.3 | 3.8, 3.8 | 4.4, 4.2 | 24 |
+| pump, each point (wall) | 1 | 0.6 | 1.5, 0.5, 0.5 | 0.6, 0.8, 0.6 | 8 |
+| hold (wall) | | 4.0 | 4.3 | 4.3 | 20 |
+| pump_mismatch (wall) | 3 | 2.0 | | | 10 |
+| model | 10 | 8.3 | 8.1 | 8.3 | 40 |
+| loop | 25 | 27.7 | 25.4 | 31.1 | 160 |
+| logic | 2 | under 0.1 | | | 5 |
+| flow, one run on two cores | 6 | 17.6 | | | 75 |
 
-The hold bench (about 1.2 minutes) judges no row, so `signoff run` leaves it out. The loop bench's time limit in
-`signoff/ilona.toml` is 140 minutes, over four times its 31.9 CPU minutes at ff.
+Every time-out is at least four times the bench's time at its slowest corner. The whole CI run took 57 min 16 s of
+wall time and 4.93 CPU hours (17,739 s of user and system time), of which the sign-off's benches took 31.5 minutes
+and its five planted faults 24.0 minutes of wall time. That is over the three CPU hours within which a whole run is
+to stay, so that it can finish on a two-core machine. The loop bench at every corner (84 CPU minutes), the ring's
+doubled-wire point and the model bench rerun by the filter_c1_decade fault carry most of it.
 
 ## Sign-off
 
@@ -185,6 +200,12 @@ designer's slip: the pump's replica amplifier with its inputs swapped (pump_matc
 (phase_margin, a model row), the spread taken from the committed integer (logic_bench), the B counter's dec1
 gate on c1 instead of c0b, which makes every word with B = 3 count 5A (divider_count), and the divider word's max
 output delay in the flow's SDC written as the time by which the counters need the word (flow_setup).
+
+`signoff run signoff/ilona.toml --release` was run once, on a clean clone of revision 3a2f745 on 2026-12-23 (57
+min 10 s on eight cores). It ended SIGNOFF FAIL: 28 of the 29 spec items passed and all five planted faults were
+caught, and the one failure is pump_match_fast_passives (5.14 % against at most 3 %), which the release bars do not
+allow while it stands open without three recorded attempts. The lock item was not applicable in that clone, which
+had no copy of the locked limits beside it to compare.
 
 ## Set-up
 
@@ -260,11 +281,15 @@ the bench uses at most three cores and mostly two. CPU seconds are counted for e
 | `rtl/` | the controller logic, one module a file |
 | `flow/` | the OpenROAD flow's configuration, constraints and scripts for ilona_ctrl |
 | `model/` | the C++ loop model and its analog library |
-| `benches/` | the ngspice decks, the command benches (loop, model, pump_mismatch, hold, logic) and their measurement modules, and in `dev/` decks run outside CI |
+| `benches/` | the ngspice decks, the command benches (loop, model, pump_mismatch, logic, flow) and their measurement modules, and in `dev/` decks run outside CI |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
 | `tests/` | unit tests of the measurement code, the model and the logic, `cases/` and the planted faults in `faults/` |
 | `doc/` | datasheet, controller and model reference, layout flow, loop filter, crossings, doubled wire loads, design review, failures and attempts |
 
-## Not built yet
+## Open items
 
-The flow runs no LVS, because the flow's `make lvs` fails as installed.
+`signoff/pending` lists what is not met. Today that is one row, pump_match_fast_passives (5.14 % at ss with the
+passives 20 % low, against at most 3 %), whose cause is the replica amplifier's headroom described under Transistor
+benches. No attempt at it is recorded yet. Every part, bench and planted fault of the specification is built. The
+flow runs no LVS, because the flow's `make lvs` fails as installed. A whole CI run takes 4.9 CPU hours, over the
+three that it is to stay within.

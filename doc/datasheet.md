@@ -27,6 +27,36 @@ registers, reset values and the defined result of every bad value are in the con
 | reg_we, reg_addr[2:0], reg_wdata[15:0] | in | register write port of ilona_ctrl, on the reference clock |
 | lock, loss_of_lock, cal_fail, band[3:0] | out | status of ilona_ctrl, on tc |
 
+## Registers
+
+Writes land in shadow registers and take effect together on a commit (CTRL bit 3), which carries a snapshot into
+the divided domain. Only CTRL.enable acts on its own write. Out-of-range values have the defined results given in
+the controller's reference page (Controller logic, section Registers).
+
+| Address | Register | Bits | Reset |
+|---|---|---|---|
+| 0 | CTRL | 0 enable, 1 spread enable, 2 band override, 3 commit (not stored) | 0 |
+| 1 | NINT | integer word, 19 to 25 | 24 |
+| 2 | FRAC_LO | fraction, bits 15 to 0 | 0 |
+| 3 | FRAC_HI | fraction, bits 23 to 16, in bits 7 to 0 | 0 |
+| 4 | SPREAD_DEPTH | down-spread of the whole word in ppm, 0 to 5000 | 0 |
+| 5 | SPREAD_RATE | triangle half-period in divided cycles, 3788 to 4167 (33.0 to 30.0 kHz in lock) | 4000 |
+| 6 | BAND | band used under band override | 8 |
+
+The output frequency is 250 MHz × (NINT + FRAC / 2^24), from 19.9 to 25.6 in use.
+
+## Modes
+
+| Mode | Set by | Behaviour |
+|---|---|---|
+| Disabled | CTRL.enable clear | every enable low, preset and hold asserted, the divided domain in reset |
+| Start-up and band search | enable, or a commit that changes NINT or FRAC | preset holds vctrl at vpre and the detector is held while four binary decisions and a fifth for the nearer band count tc against the reference |
+| Integer | FRAC 0, spread off | the modulator's output is held at 0 and the divider counts NINT |
+| Fractional | FRAC not 0 | MASH 1-1-1 with its input LSB held at 1, N from 16 to 29 |
+| Spread | CTRL.spread enable with a depth above 0, while locked | triangular down-spread of the whole word at 30 to 33 kHz |
+| Band override | CTRL.band override | the BAND value is used without a search |
+| Calibration failure | no lock at band 0 or 15, or under override | cal_fail rises, the loop is opened and the preset holds vctrl until the next commit |
+
 ## Operation
 
 After enable the bias, converter, ring and pump start at once from the reference domain with the preset and hold
@@ -34,54 +64,68 @@ asserted, band 8 and N = 24. Once tc runs, the last committed word is sent to th
 counts tc against the reference over two windows of 64 reference cycles a decision, with vctrl held at vpre. The
 loop then closes, and lock rises after four windows of 64 ± 1 cycles. A commit that changes the word opens the loop
 and searches again. Spread runs while locked. If the loop at band 0 or 15 can't lock, cal_fail rises and the preset
-holds vctrl.
+holds vctrl. A stopped tc drops lock and raises loss_of_lock within two windows.
 
 ## Rows of the specification
 
-Worst is over tt, ss and ff. The schematic figures (estimated wire loads) are from `signoff sim` runs of revision
-0cb1fae, which brought in the pump and bias of unit groups, and of the earlier revisions named in the README for the
-benches that pump does not touch. The ring, prescaler and divider rows also take the runs of `make wire2` (doubled
-wire loads, see below), whichever is worse; the loop and model rows do not, because those runs had the earlier pump.
-Margin is to the limit, in the row's unit. Source is the schematic (transistor benches), doubled wires, or the model
-on schematic block runs.
+Every figure below is from the clean-clone CI run of revision 3a2f745 (`.ci/run`, which runs `signoff run
+signoff/ilona.toml`), the worst over tt, ss and ff unless the row names its own corner. Margin is to the limit, in
+the row's unit. Source is the schematic (transistor benches with estimated wire loads), the model on schematic block
+runs, or the routed logic. The doubled-wire rows are stretch rows of the same run.
 
 | Row | Limit | Worst | Corner | Margin | Source |
 |---|---|---|---|---|---|
 | band_low | at most 4.97 GHz | 4.555 GHz | ff | 0.415 GHz | ring bench, schematic |
-| band_high | at least 6.4 GHz | 6.672 GHz | ss | 0.272 GHz | ring bench, doubled wires |
-| band_overlap | at least 30 % | 184 % | ss | 154 % | ring bench, schematic |
+| band_high | at least 6.4 GHz | 6.879 GHz | ss | 0.479 GHz | ring bench, schematic |
+| band_overlap | at least 30 % | 183.9 % | ss | 153.9 % | ring bench, schematic |
 | band_top_count | 0 cycles | 0 | every corner | met | ring bench, schematic |
-| divider_count | 0 cycles | 0 | every corner | met | divider bench, schematic |
 | divider_top_count | 0 cycles | 0 | every corner | met | ring bench, schematic |
-| pump_match | at most 3 % | 1.346 % | ss | 1.65 % | pump bench, schematic |
-| pump_match_random | at most 8 % | 4.91 % | tt | 3.09 % | pump_mismatch bench, schematic |
-| pump_current_random | at most 30 % | 15.2 % | tt | 14.8 % | pump_mismatch bench, schematic |
+| divider_count | 0 cycles | 0 | every corner | met | divider bench, schematic |
+| pump_match | at most 3 % | 1.346 % | ss | 1.654 % | pump bench, schematic |
+| pump_match_cold | at most 3 % | 0.062 % | ss at −40 °C | 2.938 % | pump bench, schematic |
+| pump_match_hot_low | at most 3 % | 1.425 % | ff at 100 °C, 0.665 V | 1.575 % | pump bench, schematic |
+| pump_match_fast_passives | at most 3 % | 5.141 % | ss, passives × 0.8 | missed by 2.141 % | pump bench, schematic |
+| pump_match_slow_passives | at most 3 % | 0.023 % | ff, passives × 1.2 | 2.977 % | pump bench, schematic |
+| pump_match_random | at most 8 % | 4.91 % | tt, 20 seeds | 3.09 % | pump_mismatch bench, schematic |
+| pump_current_random | at most 30 % | 15.24 % | tt, 20 seeds | 14.76 % | pump_mismatch bench, schematic |
+| preset_hold | at most 5 mV | 0.124 mV | ss | 4.876 mV | hold bench, schematic |
 | lock_tt, lock_corners | 1 | 1 | every corner | met | loop bench, schematic |
-| model_agreement | at most 20 % | 3.86 % | ff | 16.1 % | loop bench, schematic and model |
+| model_agreement | at most 20 % | 3.86 % | ff | 16.14 % | loop bench, schematic settling run against the model |
 | ref_spur | at most −35 dBc | −65.6 dBc | ss | 30.6 dB | loop bench settling run, schematic |
+| power | at most 12 mW | 2.246 mW | tt | 9.754 mW | loop bench: transistors 1.939 mW (schematic), logic 0.307 mW (synthesised netlist) |
 | frac_spur | at most −30 dBc | −42.7 dBc | ff | 12.7 dB | model |
 | jitter_int | at most 5 ps | 1.99 ps (estimate) | ss | 3.01 ps | model |
-| lock_time | at most 10 µs | 4.59 µs | every corner | 5.41 µs | model |
+| lock_time | at most 10 µs | 4.588 µs | ff | 5.412 µs | model |
 | phase_margin | at least 50° | 57.2° | ff | 7.2° | model |
-| jitter_frac (stretch) | at most 20 ps | 3.73 ps (estimate) | ff | 16.3 ps | model |
-| spread_profile (stretch) | at most 5 % | 2.02 % | ff | 2.98 % | model |
 | logic_cases, logic_bench, logic_reset | at least 7, 0, 0 | 16, 0, 0 | | met | logic bench |
-| power | at most 12 mW | 2.25 mW | tt | 9.75 mW | loop bench, schematic (1.94 mW) and synthesised logic with the typical library (0.307 mW) |
-| flow_setup, flow_hold, flow_route | at least 0 ns, at least 0 ns, 0 | 0.0594 ns, 0.0210 ns, 0 | slow, fast | 0.0594 ns, 0.0210 ns, met | flow bench, routed logic with extracted parasitics |
+| flow_setup | at least 0 ns | 0.0594 ns | slow | 0.0594 ns | flow bench, routed logic with extracted parasitics |
+| flow_hold | at least 0 ns | 0.0210 ns | fast | 0.0210 ns | flow bench, routed logic with extracted parasitics |
+| flow_route | 0 violations | 0 | | met | flow bench |
+| jitter_frac (stretch) | at most 20 ps | 3.73 ps (estimate) | ff | 16.27 ps | model |
+| spread_profile (stretch) | at most 5 % | 2.02 % | ff | 2.98 % | model |
+| prescaler_fmax (stretch) | at least 7.0 GHz | 20.75 GHz | ss | 13.75 GHz | prescaler bench, schematic |
+| mc_margin (stretch) | at least 0 ps | 195.0 ps | ss | 195.0 ps | divider bench, schematic |
+| band_low_wire2, band_high_wire2, band_overlap_wire2 (stretch) | as above | 4.547 GHz, 6.672 GHz, 195.3 % | ff, ss, ss | 0.423 GHz, 0.272 GHz, 165.3 % | ring bench, doubled wires |
+| divider_count_wire2, prescaler_fmax_wire2, mc_margin_wire2 (stretch) | as above | 0, 16.90 GHz, 162.1 ps | ss | met, 9.90 GHz, 162.1 ps | divider and prescaler benches, doubled wires |
 
-The power row is from the loop bench's run at tt on revision 0bf2b1b. The logic's share is OpenSTA's
-`report_power` on the synthesised netlist, not placed, with the switching activity of a gate-level replay of the
-6.4 GHz word under the full 5000 ppm spread, which annotates every one of its 13,557 pins.
+pump_match_fast_passives is the only binding row missed. It lies at the top of the control window (0.45 V), where
+the replica amplifier's n-input pair runs out of headroom with slow devices at 100 °C and 0.665 V, and it stands open
+in `signoff/pending` until the amplifier is redesigned. The jitter figures are estimates from the ring's impulse
+sensitivity and `.noise` of ring, converter, pump and reference path, with BSIM-CMG's default flicker noise because
+the ASAP7 cards set no noise parameters. ngspice devices are silent in transient, so no noiseless run gives a random
+jitter figure.
 
-The pump has 96 unit devices in each of its four groups and the bias 24 in each of its own, so the random rows
-hold with the margins above; the phase margin with the lowest-current seed is 54.1° at ff. A steering pump that
-trims its own sources between pulses met both random rows with 229 FinFETs in scratch runs and is kept as a record
-(pump_match_random, attempt 3): the benches' DC runs can't hold its trim, and a long pulse of one source upsets it.
+The logic's share of the power is OpenSTA's `report_power` on the synthesised netlist, not placed, with the typical
+library and the switching activity of a gate-level replay of the 6.4 GHz word (N = 25.6) under the full 5000 ppm
+spread, which annotates every one of its 13,557 pins. It leaves out the clock tree, the wires and glitches.
 
 ## Controller layout
 
-The flow bench (`signoff sim signoff/ilona.toml flow`, revision af7e10e) routes `ilona_ctrl` with the stock
-OpenROAD flow of the asap7 platform. The layout flow's reference page has its constraints and worst paths.
+The flow bench routes `ilona_ctrl` with the stock OpenROAD flow of the asap7 platform and times it at the slow and
+fast corners with a 5 % derate. The figures are from the clean-clone CI run of revision 3a2f745, which repeated
+those of the bench's first run on revision af7e10e. The layout flow's reference page has the constraints, the
+counters' measured setup and hold behind the divider word's output delays, and the worst paths. The flow stops
+short of LVS, because the flow's `make lvs` fails as installed.
 
 | Figure | Value |
 |---|---|
@@ -89,6 +133,9 @@ OpenROAD flow of the asap7 platform. The layout flow's reference page has its co
 | Core area | 1243.4 µm² |
 | Utilisation | 54.9 % |
 | tc period timed, from band 15 at ff over N = 16, less 5 % | 1400 ps |
+| Reference period | 4000 ps |
+| Worst setup slack, slow and fast | 59.4 ps, 470.0 ps |
+| Worst hold slack, slow and fast | 48.1 ps, 21.0 ps |
 | Divider word after tc at the logic's port, earliest (fast) to latest (slow) | 126 to 296 ps |
 
 ## Doubled wire loads
@@ -125,9 +172,31 @@ corners, because the loop settles a few tens of millivolts higher on the same ba
 
 ## Size
 
-The logic synthesises with Yosys to 540 µm² of ASAP7 RVT cells at tt, before placement, and routed it fills a core
-of 1243.4 µm² (Controller layout). The transistor deck of the loop holds 1,029 FinFET instances, 955 of them in
-`ilona_top`. No analog area is given, because no analog block is drawn.
+The logic routes into a core of 1243.4 µm² (Controller layout) and synthesises with Yosys to 540 µm² of ASAP7 RVT
+cells at tt before placement. No analog block is drawn, so the analog area below is an estimate and binds nothing.
+`python3 tools/area_estimate.py` writes the table from the cells: each FinFET takes its fins at a 27 nm pitch by its
+length plus one 54 nm gate pitch, times four for wells, contacts and routing, and each designed capacitor takes an
+assumed density, 30 fF/µm² for the 50 pF integrating capacitor as a thin-oxide MOS capacitor and 4 fF/µm² for the
+others as metal fingers. Wire loads are left out. The loop's transistor deck holds 1,029 FinFET instances, 955 of
+them in `ilona_top` and the rest in the bench's load and drivers.
+
+| Cell | FinFET instances | Fins | Designed capacitance | Estimated area (um2) |
+|---|---|---|---|---|
+| pfd | 64 | 176 | none | 1.5 |
+| cp | 437 | 511 | 2.00 pF | 505.2 |
+| lpf | 4 | 40 | 51.02 pF | 1922.0 |
+| v2i | 10 | 316 | none | 3.1 |
+| ring | 58 | 4202 | 0.42 pF | 155.4 |
+| outbuf | 8 | 82 | none | 0.7 |
+| bias | 128 | 710 | 0.30 pF | 82.3 |
+| prescaler | 40 | 110 | none | 0.9 |
+| acounter | 106 | 119 | none | 1.0 |
+| bcounter | 68 | 76 | none | 0.6 |
+| mcretime | 32 | 37 | none | 0.3 |
+| total | 955 | | | 2673 |
+
+The integrating capacitor sets the analog area, so the estimate moves almost in proportion to the density assumed
+for it.
 
 ## Plots
 

@@ -166,6 +166,7 @@ within 85 ps of tc, which is less than the tc tree's latency alone, and flow_set
 ## Not done
 
 - No LVS and no DRC of the layout by KLayout.
-- The logic's power is not computed (the power row stays open).
+- The logic's power is taken from the synthesised netlist in the loop bench, not from this layout, so it has no
+  clock tree or wire capacitance.
 - The ports are placed by the flow's pin placer without regard to the analog blocks, and the routed a and b delays
   above are not carried back into the loop decks.
