@@ -40,9 +40,11 @@ cload_b load_b 0 {0.65f + 0.15f*wire_div}
 cload_m load_m 0 {0.4f + 0.15f*wire_div}
 
 .control
+* the fastest corner divides to about 37 GHz, so 48 GHz bounds the search, and eight halvings
+* resolve 0.18 GHz, against a row at 7 GHz
 let f_low = 2e9
-let f_high = 60e9
-let steps = 10
+let f_high = 48e9
+let steps = 8
 
 * A frequency passes when every judged output cycle holds four input edges while mc
 * is low and five once mc has been high for twelve input cycles, at least 20 of each.

@@ -3,6 +3,10 @@ ring oscillator bench: 16 bands over the control window with outbuf, FO4 and the
 .param vc=0.35 band=0 mc_time=1
 .param pump_sweep=0 whole_divider=0
 
+* the wire-load factors in force, for the control section
+.csparam wire_ring_now = {wire_ring}
+.csparam wire_div_now = {wire_div}
+
 * a current tolerance of 10 pA instead of 1 pA cuts the run time by about 15 % and moves no
 * frequency by more than 0.01 %
 .option abstol=1e-11
@@ -222,8 +226,23 @@ save v(clk_out) v(vdd) i(vring) i(vbuf) v(clk_pre) v(pre_out) v(mc)
 * driven clock nets until the run aborts; above 6 GHz it gives 84 points a period
 * runs start from zero without an operating point, which the prescaler's dynamic nodes can leave
 * without a solution at ss
+* with doubled wire loads only the window ends are run, because no row reads the mid point, the
+* prescaler counts or the whole divider there
+set doubled = 0
+if wire_ring_now > 1
+  set doubled = 1
+end
+if wire_div_now > 1
+  set doubled = 1
+end
+echo "wire_ring $&wire_ring_now wire_div $&wire_div_now doubled $doubled" > loads.txt
+set points = ( 0.25 0.35 0.45 )
+if $doubled = 1
+  set points = ( 0.25 0.45 )
+end
+
 set base = 1.4e9
-foreach point 0.25 0.35 0.45
+foreach point $points
   set floor = $base
   foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     alterparam band = $code
@@ -246,6 +265,8 @@ foreach point 0.25 0.35 0.45
     wrdata ring_b{$code}_v{$point}.txt v(clk_out) v(vdd) i(vring) i(vbuf)
   end
 end
+
+if $doubled = 0
 
 * band 15 at 0.45 V into the prescaler, mc low for about 22 of its cycles and then high for about 22
 set top = $floor
@@ -307,5 +328,7 @@ let stop = 2e-9 + 400 / $fast
 let step = 1 / ($fast * 50)
 tran 1p $&stop 0 $&step uic
 wrdata top_count.txt v(clk_pre) v(pre_out) v(tc) v(mc) v(a0) v(a1) v(a2) v(b0) v(b1) v(vctrl) v(vdd)
+
+end
 .endc
 .end

@@ -56,16 +56,29 @@ def whole_divider(folder):
     return record, vctrl
 
 
+def doubled_loads(folder):
+    """True when the deck ran with a wire-load factor above 1, read from the loads.txt that it writes."""
+    try:
+        fields = (folder / "loads.txt").read_text().split()
+    except OSError as error:
+        raise ValueError(f"loads.txt: {error}") from error
+    if len(fields) != 6 or fields[0::2] != ["wire_ring", "wire_div", "doubled"] or fields[5] not in ("0", "1"):
+        raise ValueError(f"loads.txt reads {' '.join(fields)!r}")
+    factors = float(fields[1]), float(fields[3])
+    if (max(factors) > 1) != (fields[5] == "1"):
+        raise ValueError(f"loads.txt gives factors {factors} with doubled {fields[5]}")
+    return fields[5] == "1"
+
+
 def main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
-    table = {(name, code): run(folder, point, code) for name, point in POINTS.items() for code in BANDS}
+    doubled = doubled_loads(folder)
+    points = {name: point for name, point in POINTS.items() if not (doubled and name == "mid")}
+    table = {(name, code): run(folder, point, code) for name, point in points.items() for code in BANDS}
     low = [table["lo", code][0] for code in BANDS]
     high = [table["hi", code][0] for code in BANDS]
     overlap, worst = measure.overlap_pct(low, high)
     steps = measure.band_steps(low)
-    top = run(folder, "0.6", 15)[0]
-    wrong, judged = prescaler_counts(folder)
-    divided, vctrl = whole_divider(folder)
 
     print(f"f_low_ghz = {low[0] / 1e9:.4f}")
     print(f"f_high_ghz = {high[-1] / 1e9:.4f}")
@@ -76,13 +89,19 @@ def main():
     print(f"tuning_min_pct = {min(h / l - 1 for l, h in zip(low, high)) * 100:.2f}")
     print(f"tuning_max_pct = {max(h / l - 1 for l, h in zip(low, high)) * 100:.2f}")
     for code in BANDS:
-        for name in POINTS:
+        for name in points:
             print(f"f_b{code:02d}_{name}_ghz = {table[name, code][0] / 1e9:.4f}")
         kvco = measure.gain(table["lo", code][0], table["hi", code][0], SPAN)
         print(f"kvco_b{code:02d}_ghz_per_v = {kvco / 1e9:.4f}")
-    print(f"f_b15_top_ghz = {top / 1e9:.4f}")
     print(f"i_ring_ua = {table['hi', 15][1] * 1e6:.2f}")
     print(f"i_outbuf_ua = {table['hi', 15][2] * 1e6:.2f}")
+    if doubled:
+        return
+
+    top = run(folder, "0.6", 15)[0]
+    wrong, judged = prescaler_counts(folder)
+    divided, vctrl = whole_divider(folder)
+    print(f"f_b15_top_ghz = {top / 1e9:.4f}")
     print(f"prescaler_miscounts = {wrong}")
     print(f"prescaler_cycles_judged = {judged}")
     print(f"top_vctrl_v = {vctrl:.5f}")
