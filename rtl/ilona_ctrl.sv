@@ -39,6 +39,7 @@ module ilona_ctrl (
     logic        mode_change;
 
     logic       done;
+    logic       missing;
     logic [7:0] count;
 
     logic search_start;
@@ -99,7 +100,9 @@ module ilona_ctrl (
         .rst_n(rst_n),
         .tc(tc),
         .tc_reset_n(tc_reset_n),
+        .strict(lock),
         .done(done),
+        .missing(missing),
         .count(count)
     );
 
@@ -141,6 +144,7 @@ module ilona_ctrl (
         .reset_n(tc_reset_n),
         .enable(closed),
         .done(done),
+        .missing(missing),
         .count(count),
         .lock(lock),
         .loss(loss),

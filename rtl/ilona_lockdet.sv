@@ -3,6 +3,7 @@ module ilona_lockdet (
     input  logic       reset_n,
     input  logic       enable,
     input  logic       done,
+    input  logic       missing,
     input  logic [7:0] count,
     output logic       lock,
     output logic       loss,
@@ -11,6 +12,10 @@ module ilona_lockdet (
 
     localparam logic signed [8:0] TARGET = 9'sd64;
 
+    // lock is judged on the last eight windows, 512 reference cycles
+    localparam int SPAN = 8;
+    localparam logic [3:0] SPAN_LAST = 4'(SPAN - 1);
+
     logic signed [8:0] error;
     logic signed [4:0] clipped;
     logic signed [5:0] total;
@@ -18,44 +23,64 @@ module ilona_lockdet (
     logic              distant;
     logic              tripped;
 
-    logic [1:0]        good_run;
+    logic [3:0]        good_run;
+    logic [2*SPAN-1:0] recent;
+    logic signed [4:0] span_sum;
+    logic signed [4:0] span_next;
+    logic              settled;
     logic              distant_before;
     logic signed [5:0] sum;
 
     assign error   = signed'({1'b0, count}) - TARGET;
     assign good    = error >= -9'sd1 && error <= 9'sd1;
-    assign distant   = error > 9'sd4 || error < -9'sd4;
+    assign distant = error > 9'sd4 || error < -9'sd4;
     assign clipped = error > 9'sd8 ? 5'sd8 : error < -9'sd8 ? -5'sd8 : 5'(error);
     assign total   = sum + 6'(clipped);
     assign tripped = total > 6'sd3 || total < -6'sd3;
 
+    // Consecutive windows share their boundaries, so the sum of their errors
+    // is the count over all of them and keeps the synchroniser's +-1 only once.
+    assign span_next = span_sum + 5'(clipped) - 5'(signed'(recent[2*SPAN-1 -: 2]));
+    assign settled   = good_run == SPAN_LAST && span_next >= -5'sd1 && span_next <= 5'sd1;
+
     // A window off by more than 4 that also trips the sum counts as loss of
-    // lock. Only a sum that creeps past 3 in small steps counts as drift.
-    assign loss  = enable && done && lock && distant && (distant_before || tripped);
+    // lock, and so does a window that does not end. Only a sum that creeps
+    // past 3 in small steps counts as drift.
+    assign loss  = enable && lock && (missing || (done && distant && (distant_before || tripped)));
     assign drift = enable && done && lock && !loss && tripped;
 
     always_ff @(posedge tc or negedge reset_n) begin
         if (!reset_n) begin
-            lock         <= 1'b0;
-            good_run     <= '0;
+            lock           <= 1'b0;
+            good_run       <= '0;
+            recent         <= '0;
+            span_sum       <= '0;
             distant_before <= 1'b0;
-            sum          <= '0;
-        end else if (!enable || loss || drift) begin
-            lock         <= 1'b0;
-            good_run     <= '0;
+            sum            <= '0;
+        end else if (!enable || loss || drift || missing) begin
+            lock           <= 1'b0;
+            good_run       <= '0;
+            recent         <= '0;
+            span_sum       <= '0;
             distant_before <= 1'b0;
-            sum          <= '0;
+            sum            <= '0;
         end else if (done) begin
             if (!lock) begin
-                if (!good)
+                if (!good) begin
                     good_run <= '0;
-                else if (good_run == 2'd3)
-                    lock <= 1'b1;
-                else
-                    good_run <= good_run + 2'd1;
+                    recent   <= '0;
+                    span_sum <= '0;
+                end else begin
+                    recent   <= {recent[2*SPAN-3:0], clipped[1:0]};
+                    span_sum <= span_next;
+                    if (good_run != SPAN_LAST)
+                        good_run <= good_run + 4'd1;
+                    if (settled)
+                        lock <= 1'b1;
+                end
             end else begin
                 distant_before <= distant;
-                sum          <= total;
+                sum            <= total;
             end
         end
     end

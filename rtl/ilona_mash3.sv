@@ -33,12 +33,16 @@ module ilona_mash3 (
             c2_q <= '0;
             c3_q <= '0;
         end else if (!frac_enable) begin
+            // The carries in flight still leave through the output, so the
+            // differenced stages sum to zero. The first stage's residue is
+            // rounded to a whole cycle on the way out, which keeps the phase
+            // step of the switch to integer mode within half a VCO cycle.
             acc1 <= '0;
             acc2 <= '0;
             acc3 <= '0;
-            c1_q <= '0;
-            c2_q <= '0;
-            c3_q <= '0;
+            c1_q <= {c1_q[1:0], acc1[23]};
+            c2_q <= {c2_q[1:0], 1'b0};
+            c3_q <= {c3_q[1:0], 1'b0};
         end else begin
             acc1 <= sum1;
             acc2 <= sum2;

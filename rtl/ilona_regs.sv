@@ -38,8 +38,9 @@ module ilona_regs (
     localparam logic [3:0]  BAND_RESET = 4'd8;
 
     // shadow registers
-    logic        shadow_spread;
-    logic        shadow_override;
+    // FRAC_LO waits in its own register and enters the word with FRAC_HI, so
+    // a commit between the two halves still takes a whole word.
+    logic [15:0] frac_low;
     logic [4:0]  shadow_nint;
     logic [23:0] shadow_frac;
     logic [12:0] shadow_depth;
@@ -52,8 +53,7 @@ module ilona_regs (
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
             enable          <= 1'b0;
-            shadow_spread   <= 1'b0;
-            shadow_override <= 1'b0;
+            frac_low        <= '0;
             shadow_nint     <= NINT_RESET;
             shadow_frac     <= '0;
             shadow_depth    <= '0;
@@ -61,11 +61,8 @@ module ilona_regs (
             shadow_band     <= BAND_RESET;
         end else if (reg_we) begin
             case (reg_addr)
-                ADDR_CTRL: begin
-                    enable          <= reg_wdata[0];
-                    shadow_spread   <= reg_wdata[1];
-                    shadow_override <= reg_wdata[2];
-                end
+                ADDR_CTRL:
+                    enable <= reg_wdata[0];
                 ADDR_NINT:
                     if (reg_wdata < 16'(NINT_MIN))
                         shadow_nint <= NINT_MIN;
@@ -74,9 +71,9 @@ module ilona_regs (
                     else
                         shadow_nint <= reg_wdata[4:0];
                 ADDR_FRAC_LO:
-                    shadow_frac[15:0] <= reg_wdata;
+                    frac_low <= reg_wdata;
                 ADDR_FRAC_HI:
-                    shadow_frac[23:16] <= reg_wdata[7:0];
+                    shadow_frac <= {reg_wdata[7:0], frac_low};
                 ADDR_DEPTH:
                     if (reg_wdata > 16'(DEPTH_MAX))
                         shadow_depth <= DEPTH_MAX;
@@ -96,7 +93,39 @@ module ilona_regs (
         end
     end
 
-    // committed snapshot, kept for every restart of the divided domain
+    // Committed copy, taken on the commit write itself and changed by nothing
+    // else. It waits here while an earlier commit is being transferred, and a
+    // later commit replaces it.
+    logic [4:0]  commit_nint;
+    logic [23:0] commit_frac;
+    logic [12:0] commit_depth;
+    logic [12:0] commit_rate;
+    logic [3:0]  commit_band;
+    logic        commit_override;
+    logic        commit_spread;
+    logic        commit_pending;
+
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            commit_nint     <= NINT_RESET;
+            commit_frac     <= '0;
+            commit_depth    <= '0;
+            commit_rate     <= RATE_RESET;
+            commit_band     <= BAND_RESET;
+            commit_override <= 1'b0;
+            commit_spread   <= 1'b0;
+        end else if (commit_write) begin
+            commit_nint     <= shadow_nint;
+            commit_frac     <= shadow_frac;
+            commit_depth    <= shadow_depth;
+            commit_rate     <= shadow_rate;
+            commit_band     <= shadow_band;
+            commit_override <= reg_wdata[2];
+            commit_spread   <= reg_wdata[1];
+        end
+    end
+
+    // snapshot in transfer, kept for every restart of the divided domain
     logic [4:0]  snap_nint;
     logic [23:0] snap_frac;
     logic [21:0] snap_step;
@@ -131,7 +160,6 @@ module ilona_regs (
     // transfer into tc
     typedef enum logic [1:0] {IDLE, COMPUTE, REQUEST, RELEASE} transfer_t;
     transfer_t   transfer;
-    logic        commit_pending;
     logic        unsent;
     logic        request;
     logic        ack;
@@ -170,13 +198,13 @@ module ilona_regs (
                 IDLE:
                     if (commit_pending) begin
                         commit_pending <= commit_write;
-                        snap_nint      <= shadow_nint;
-                        snap_frac      <= shadow_frac;
-                        snap_rate      <= shadow_rate;
-                        snap_band      <= shadow_band;
-                        snap_override  <= shadow_override;
-                        snap_spread    <= shadow_spread;
-                        depth_bits     <= shadow_depth;
+                        snap_nint      <= commit_nint;
+                        snap_frac      <= commit_frac;
+                        snap_rate      <= commit_rate;
+                        snap_band      <= commit_band;
+                        snap_override  <= commit_override;
+                        snap_spread    <= commit_spread;
+                        depth_bits     <= commit_depth;
                         work           <= '0;
                         iteration      <= '0;
                         dividing       <= 1'b0;

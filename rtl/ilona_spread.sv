@@ -77,6 +77,9 @@ module ilona_spread (
     // together with its own fraction, which the modulator delays by as much.
     logic [4:0] whole [3];
 
+    // fractional mode, delayed to match the word register
+    logic [1:0] fractional;
+
     always_ff @(posedge tc or negedge reset_n) begin
         if (!reset_n) begin
             headroom    <= '0;
@@ -85,6 +88,7 @@ module ilona_spread (
             cut_q       <= '0;
             floored_q   <= 1'b0;
             word        <= {NINT_RESET, 24'd0};
+            fractional  <= '0;
             frac_enable <= 1'b0;
             whole[0]    <= NINT_RESET;
             whole[1]    <= NINT_RESET;
@@ -101,7 +105,8 @@ module ilona_spread (
             else
                 word <= {borrow_q ? high_less : high, low_q};
 
-            frac_enable <= frac != '0 || (run && step != '0);
+            fractional  <= {fractional[0], frac != '0 || (run && step != '0)};
+            frac_enable <= fractional[1];
             whole[0]    <= word[28:24];
             whole[1]    <= whole[0];
             whole[2]    <= whole[1];

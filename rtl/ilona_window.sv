@@ -3,7 +3,9 @@ module ilona_window (
     input  logic       rst_n,
     input  logic       tc,
     input  logic       tc_reset_n,
+    input  logic       strict,
     output logic       done,
+    output logic       missing,
     output logic [7:0] count
 );
 
@@ -22,6 +24,12 @@ module ilona_window (
         end
     end
 
+    // A locked window ends after 64 +- 1 tc cycles, so one still open after 72
+    // means the reference has stopped. Unlocked, only a count at the top of
+    // the counter does.
+    localparam logic [7:0] LATE_LOCKED   = 8'd72;
+    localparam logic [7:0] LATE_UNLOCKED = 8'd254;
+
     // tc side
     logic [2:0] seen;
     logic [2:0] filled;
@@ -32,6 +40,7 @@ module ilona_window (
     // The first change after reset is only the synchroniser filling, so no
     // boundary is taken until all three stages hold real samples.
     assign boundary = filled[2] && (seen[1] ^ seen[2]);
+    assign missing  = !boundary && counter == (strict ? LATE_LOCKED : LATE_UNLOCKED);
 
     always_ff @(posedge tc or negedge tc_reset_n) begin
         if (!tc_reset_n) begin
@@ -42,6 +51,10 @@ module ilona_window (
         end else begin
             seen   <= {seen[1:0], toggle};
             filled <= {filled[1:0], 1'b1};
+
+            // the window around a missing reference is not reported
+            if (missing)
+                primed <= 1'b0;
 
             if (boundary) begin
                 primed  <= 1'b1;

@@ -26,6 +26,9 @@ module bench_top (
     output logic [3:0]        word_band,
     output logic              word_override,
     output logic              word_spread,
+    output logic              transferred,
+    output logic [28:0]       spread_word,
+    output logic              spread_fractional,
     output logic signed [6:0] requested
 );
 
@@ -59,6 +62,9 @@ module bench_top (
     assign word_band     = dut.cfg_band;
     assign word_override = dut.cfg_override;
     assign word_spread   = dut.cfg_spread;
+    assign transferred   = dut.update;
+    assign spread_word   = dut.spread.word;
+    assign spread_fractional = dut.frac_enable;
     assign requested     = dut.divword.requested;
 
 endmodule

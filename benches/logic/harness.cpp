@@ -56,10 +56,10 @@ void Registers::write(int address, int value) {
         nint = value < 19 ? 19 : value > 25 ? 25 : value;
         break;
     case frac_low_register:
-        frac = (frac & 0xff0000u) | static_cast<std::uint32_t>(value);
+        frac_low = static_cast<std::uint32_t>(value);
         break;
     case frac_high_register:
-        frac = (frac & 0xffffu) | (static_cast<std::uint32_t>(value & 0xff) << 16);
+        frac = frac_low | (static_cast<std::uint32_t>(value & 0xff) << 16);
         break;
     case depth_register:
         depth = value > 5000 ? 5000 : value;
@@ -180,6 +180,19 @@ Snapshot Logic::word() const {
     return word;
 }
 
+bool Logic::transferred() const { return model_->top.transferred; }
+
+double Logic::spread_ratio() const {
+    const Vbench_top& top = model_->top;
+    std::uint32_t word = top.spread_word;
+    std::uint32_t fraction = word & (frac_one - 1);
+    if (top.spread_fractional)
+        fraction |= 1u;
+    else
+        fraction = 0;
+    return (word >> 24) + fraction / double(frac_one);
+}
+
 bool Pins::same_inputs(const Pins& other) const {
     return ref_clk == other.ref_clk && rst_n == other.rst_n && tc == other.tc && reg_we == other.reg_we &&
            reg_addr == other.reg_addr && reg_wdata == other.reg_wdata;
@@ -260,6 +273,8 @@ ClockEdge Bench::step() {
             registers.write(driven_.address, driven_.value);
             if (!was_enabled && registers.enable)
                 enabled_at = edge.time;
+            if (driven_.address == ctrl_register && (driven_.value & commit_bit) && on_commit)
+                on_commit(registers.snapshot());
             driving_ = false;
         }
         ++reference_cycles;
@@ -289,6 +304,8 @@ ClockEdge Bench::step() {
         if (on_divided)
             on_divided(out.ratio);
         logic.clock(edge.clock);
+        if (on_transfer && logic.transferred())
+            on_transfer(logic.word());
         break;
     case Clock::divided_fall:
         logic.clock(edge.clock);

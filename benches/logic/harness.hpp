@@ -55,11 +55,11 @@ struct Snapshot {
     std::string text() const;
 };
 
-// shadow registers with the defined results of values out of range
+// shadow registers with the defined results of values out of range, FRAC_LO entering the word with FRAC_HI
 struct Registers {
     bool enable = false, spread = false, override = false;
     int nint = 24;
-    std::uint32_t frac = 0;
+    std::uint32_t frac = 0, frac_low = 0;
     int depth = 0, rate = 4000, band = 8;
 
     void write(int address, int value);
@@ -98,6 +98,12 @@ public:
     Snapshot word() const;
     Pins pins() const;
 
+    // high for the one tc cycle after a snapshot arrives
+    bool transferred() const;
+
+    // the ratio that the word in the spread register asks of the modulator and the integer delay
+    double spread_ratio() const;
+
     // called after every change of the inputs
     std::function<void()> on_change;
 
@@ -128,6 +134,10 @@ public:
 
     // every divided cycle's N, and the range of the next one before its clamp
     std::function<void(int)> on_divided;
+
+    // a commit as the register port takes it, with the shadow registers it commits, and a snapshot as the
+    // divided domain takes it
+    std::function<void(const Snapshot&)> on_commit, on_transfer;
     int low_ratio = 99, high_ratio = 0;
 
     // over every bench of the run: tc edges with N before its clamp outside 16 to 29, and reference edges where

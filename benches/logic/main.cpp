@@ -2,6 +2,7 @@
 #include <cmath>
 #include <cstdio>
 #include <ctime>
+#include <deque>
 #include <exception>
 #include <functional>
 #include <random>
@@ -23,6 +24,9 @@ constexpr long output_cycles = 2048;
 constexpr double profile_limit_pct = 5;
 constexpr double preset_limit_v = 0.005;
 constexpr long stall_limit_cycles = 2 * window + 4;
+constexpr long reference_stop_limit_cycles = 75;
+constexpr double reference_stop_s = 10e-6;
+constexpr double phase_step_limit = 0.5;
 
 template <typename... Values>
 std::string format(const char* pattern, Values... values) {
@@ -492,6 +496,291 @@ Verdict restart(const Parameters& p) {
     return verdict;
 }
 
+// The reference stopped for 10 us while locked, at 8 points of its window of 64 cycles. The tc domain must drop
+// lock and raise loss_of_lock on its own clock, hold them while the reference is missing, and relock after it.
+Verdict ref_stall(const Parameters& p) {
+    Verdict verdict;
+    Bench bench(p);
+    Word word = Word::of(23.3);
+    const Outputs& out = bench.out;
+    double taken = 0, slowest = 0;
+    long earliest = 1000000, latest = 0;
+    bool held = true, searched = true;
+    bench.start(word);
+    verdict.judge(wait_lock(bench, relock_limit_s, taken), "no first lock");
+
+    for (int point = 0; point < 8; ++point) {
+        bench.run_for(2e-6);
+        while (bench.step().clock != Clock::reference_rise || bench.reference_cycles % window != point * 8)
+            ;
+        // the quarter-period knots of a phase record keep the model's steps short while no reference edge comes
+        bench.loop.record_phase(reference_stop_s + 1e-6);
+        bench.loop.delay_reference(reference_stop_s);
+        double stopped = bench.loop.time();
+        long from = bench.divided_cycles, references = bench.reference_cycles;
+        bool flagged = bench.run_until([&] { return out.loss_of_lock; }, reference_stop_s - 1e-6);
+        long cycles = flagged ? bench.divided_cycles - from : 1000000L;
+        earliest = std::min(earliest, cycles);
+        latest = std::max(latest, cycles);
+        verdict.judge(!out.lock, format("lock still high with loss_of_lock after stop %d", point));
+
+        // nothing may relock while the reference is missing
+        bench.run_until(
+            [&] {
+                held = held && out.loss_of_lock && !out.lock;
+                return bench.reference_cycles != references;
+            },
+            2 * reference_stop_s);
+        verdict.judge(bench.loop.time() - stopped >= reference_stop_s - reference_period,
+                      "the reference came back early");
+        bool preset = bench.run_until([&] { return out.preset; }, 20 * reference_period);
+        searched = searched && preset;
+        bool locked = wait_lock(bench, relock_limit_s, taken);
+        slowest = std::max(slowest, locked ? taken : relock_limit_s);
+        verdict.judge(locked && !out.loss_of_lock, format("no relock, or loss_of_lock still high, after stop %d", point));
+    }
+    verdict.figure(format("loss_of_lock %ld to %ld tc cycles after the last reference edge (limit %ld), held "
+                          "through every stop of %.0f us, relock at most %.2f us after the reference returned, over 8 "
+                          "stops",
+                          earliest, latest, reference_stop_limit_cycles, microseconds(reference_stop_s),
+                          microseconds(slowest)));
+    verdict.judge(latest <= reference_stop_limit_cycles, "loss_of_lock late");
+    verdict.judge(held, "lock rose or loss_of_lock fell while the reference was missing");
+    verdict.judge(searched, "preset not asserted after the reference returned");
+    if (out.lock)
+        judge_output(bench, word, verdict);
+    return verdict;
+}
+
+// Every commit with the registers it commits, and every snapshot that reaches the divided domain. A snapshot must
+// be the word of a commit later than the last one delivered, written before it arrives, and the last commit must
+// arrive. A commit replaced by a later one before its transfer starts is not sent.
+struct Delivery {
+    struct Entry {
+        double time;
+        Snapshot word;
+    };
+    std::vector<Entry> commits, transfers;
+
+    void attach(Bench& bench) {
+        bench.on_commit = [this, &bench](const Snapshot& word) { commits.push_back({bench.loop.time(), word}); };
+        bench.on_transfer = [this, &bench](const Snapshot& word) { transfers.push_back({bench.loop.time(), word}); };
+    }
+
+    void judge(Verdict& verdict, const std::string& label) const {
+        int unmatched = 0, early = 0;
+        std::size_t next = 0;
+        std::string first;
+        for (const Entry& transfer : transfers) {
+            std::size_t match = next;
+            while (match < commits.size() && commits[match].word.differences(transfer.word))
+                ++match;
+            if (match == commits.size()) {
+                ++unmatched;
+                if (first.empty())
+                    first = "the divided domain took " + transfer.word.text() + ", which no later commit holds";
+                continue;
+            }
+            if (commits[match].time > transfer.time) {
+                ++early;
+                if (first.empty())
+                    first = "the divided domain took " + transfer.word.text() + " before its commit";
+            }
+            next = match + 1;
+        }
+        bool last = next == commits.size();
+        verdict.figure(format("%s: %zu commits, %zu transfers, %zu commits replaced before their transfer, %d words "
+                              "that no commit holds or out of order, %d before their commit",
+                              label.c_str(), commits.size(), transfers.size(),
+                              commits.size() - (transfers.size() - unmatched), unmatched, early));
+        verdict.judge(unmatched == 0 && early == 0, first);
+        verdict.judge(last, label + ": the last commit did not arrive");
+    }
+};
+
+// locked at NINT 22 with a fraction, FRAC_LO of a new word, a commit, FRAC_HI and a commit: the first commit must
+// send the old whole word and the second the new one
+Verdict commit_between_halves(const Parameters& p) {
+    Verdict verdict;
+    Bench bench(p);
+    const Outputs& out = bench.out;
+    Word from{22, 0x123456}, to{22, 0x78abcd};
+    double taken = 0;
+    Delivery delivery;
+    delivery.attach(bench);
+    bench.start(from);
+    verdict.judge(wait_lock(bench, relock_limit_s, taken), "no first lock");
+    bench.run_for(1e-6);
+
+    bench.write(frac_low_register, to.frac & 0xffff);
+    bench.write(ctrl_register, enable_bit | commit_bit);
+    bench.pause(100);
+    bench.write(frac_high_register, to.frac >> 16);
+    bench.write(ctrl_register, enable_bit | commit_bit);
+    bench.run_until([&] { return bench.port_idle(); }, 1e-6);
+    bench.run_for(1e-6);
+    delivery.judge(verdict, "commit between the halves");
+    bool first_old = delivery.transfers.size() >= 3 && !delivery.transfers[1].word.differences(delivery.commits[0].word);
+    verdict.judge(first_old, "the commit between the halves did not send the old whole word");
+
+    bool locked = wait_lock(bench, relock_limit_s, taken);
+    verdict.judge(locked && !out.loss_of_lock, "no relock at the new word");
+    if (locked)
+        judge_output(bench, to, verdict);
+    return verdict;
+}
+
+// Four words at each of 36 spacings, each word written as FRAC_LO, FRAC_HI after 0 to 30 idle reference cycles and
+// a commit after 0 to 40 more, with 3 idle cycles before the next word, from lock at NINT 22. Every word has its
+// own halves, so a torn word matches no commit.
+Verdict word_spacing(const Parameters& p) {
+    Verdict verdict;
+    Bench bench(p);
+    const int halves[] = {0, 3, 7, 12, 20, 30}, commits[] = {0, 5, 11, 17, 25, 40};
+    const int words = 4;
+    Word last{22, 0};
+    double taken = 0;
+    Delivery delivery;
+    delivery.attach(bench);
+    bench.start(Word::of(22.25));
+    verdict.judge(wait_lock(bench, relock_limit_s, taken), "no first lock");
+
+    int index = 0;
+    for (int between : halves) {
+        for (int before : commits) {
+            for (int k = 0; k < words; ++k, ++index) {
+                last.frac = static_cast<std::uint32_t>(((0x21 + 5 * index) & 0xff) << 16 |
+                                                       ((0x0400 + 0x0123 * index) & 0xffff));
+                bench.write(frac_low_register, last.frac & 0xffff);
+                bench.pause(between);
+                bench.write(frac_high_register, last.frac >> 16);
+                bench.pause(before);
+                bench.write(ctrl_register, enable_bit | commit_bit);
+                bench.pause(3);
+            }
+            bench.run_until([&] { return bench.port_idle(); }, 20e-6);
+            bench.run_for(0.5e-6);
+        }
+    }
+    delivery.judge(verdict, format("36 spacings of %d words", words));
+    Snapshot held = bench.logic.word();
+    verdict.judge(!held.differences(bench.registers.snapshot()), "the divided domain does not hold the last commit");
+
+    bool locked = wait_lock(bench, relock_limit_s, taken);
+    verdict.judge(locked, "no lock at the last word");
+    if (locked)
+        judge_output(bench, last, verdict);
+    return verdict;
+}
+
+// Locked at an integer word with 5000 ppm of spread, the spread stopped by a commit, at two points of the
+// triangle, once with the spread bit cleared and once with a depth of 0. The phase step is the sum of N less the
+// word the spread register asked for four tc edges earlier, from lock to 2 us after the stop, in VCO cycles.
+Verdict spread_stop(const Parameters& p, const Word& word) {
+    Verdict verdict;
+    const int depth = 5000, rate = 4000;
+    double worst = 0, before_ps = 0, after_ps = 0;
+    for (int stop = 0; stop < 4; ++stop) {
+        Bench bench(p);
+        const Outputs& out = bench.out;
+        std::deque<double> asked;
+        double phase = 0, running = 0, detector_ps = 0;
+        bool counting = false, held = true;
+        bench.on_divided = [&](int ratio) {
+            asked.push_back(bench.logic.spread_ratio());
+            if (asked.size() > 5)
+                asked.pop_front();
+            if (counting && asked.size() == 5)
+                phase += ratio - asked.front();
+        };
+        bench.loop.on_comparison = [&](const ilona::Comparison& comparison) {
+            detector_ps = std::max(detector_ps, std::abs(comparison.error()) * 1e12);
+        };
+        bench.start(word, spread_bit, depth, rate);
+        double taken = 0;
+        bool locked = wait_lock(bench, relock_limit_s, taken);
+        verdict.judge(locked, "no lock");
+        if (!locked)
+            return verdict;
+        counting = true;
+        bench.run_for(stop < 2 ? 3e-6 : 9.5e-6);
+        running = phase;
+        detector_ps = 0;
+        bench.run_for(2e-6);
+        before_ps = std::max(before_ps, detector_ps);
+
+        if (stop % 2)
+            bench.commit(word, spread_bit, 0, rate);
+        else
+            bench.commit(word, 0, depth, rate);
+        detector_ps = 0;
+        bench.run_until(
+            [&] {
+                held = held && out.lock;
+                return bench.port_idle();
+            },
+            1e-6);
+        bench.run_for(2e-6);
+        held = held && out.lock;
+        after_ps = std::max(after_ps, detector_ps);
+        if (std::abs(phase) > std::abs(worst))
+            worst = phase;
+        verdict.judge(std::abs(phase) < phase_step_limit,
+                      format("phase step %+.3f VCO cycles at stop %d (running error %+.3f before it)", phase, stop,
+                             running));
+        verdict.judge(held, format("lock fell at stop %d", stop));
+        verdict.judge(bench.out.ratio == word.nint, "N not back at the word after the stop");
+    }
+    verdict.figure(format("worst phase step %+.3f VCO cycles over 4 stops (limit %g), detector error at most %.1f ps "
+                          "in the 2 us before a stop and %.1f ps in the 2 us after it",
+                          worst, phase_step_limit, before_ps, after_ps));
+    return verdict;
+}
+
+// Band overrides that can't reach their word by 0.5 to 1.6 %: band 15 on a ring whose band 15 tops out at 6.2 GHz,
+// and band 0 on a ring whose band 0 bottoms out at 5.0 GHz. Lock must never rise.
+Verdict override_near_reach(const Parameters& p) {
+    Verdict verdict;
+    int raised = 0, failed = 0, runs = 0;
+    std::string raised_at;
+    for (double share : {0.005, 0.008, 0.011, 0.016}) {
+        for (int band : {15, 0}) {
+            double factor = band == 15 ? 6.2e9 / band_top_hz(p, 15) : 5.0e9 / band_bottom_hz(p, 0);
+            Parameters scaled = scaled_ring(p, factor);
+            double reach = band == 15 ? band_top_hz(scaled, 15) : band_bottom_hz(scaled, 0);
+            Word word = Word::of(reach * (band == 15 ? 1 + share : 1 - share) / reference_hz);
+            Bench bench(scaled);
+            const Outputs& out = bench.out;
+            bool rose = false;
+            bench.start(word, override_bit, 0, 4000, band);
+            bool ended = bench.run_until(
+                [&] {
+                    rose = rose || out.lock;
+                    return out.cal_fail;
+                },
+                relock_limit_s);
+            bench.run_until(
+                [&] {
+                    rose = rose || out.lock;
+                    return false;
+                },
+                5e-6);
+            ++runs;
+            failed += ended && out.cal_fail && out.band == band;
+            if (rose) {
+                ++raised;
+                raised_at += format("%s band %d %.1f %% ", raised_at.empty() ? "" : ",", band, share * 100);
+            }
+        }
+    }
+    verdict.figure(format("%d overrides 0.5 to 1.6 %% beyond band 15 and below band 0, lock raised in %d, cal_fail "
+                          "at the override band in %d",
+                          runs, raised, failed));
+    verdict.judge(raised == 0, "lock rose at" + raised_at);
+    verdict.judge(failed == runs, "an override did not end with cal_fail");
+    return verdict;
+}
+
 // The busiest normal operation for the logic's power: the 6.4 GHz word with the spread at its full depth, from
 // reset through lock and then over one whole period of the triangle.
 int write_stimulus(const Parameters& p, const std::string& path) {
@@ -578,6 +867,12 @@ int main(int argc, char** argv) {
         {"commit_away", commit_away},
         {"commit_beyond_band", commit_beyond_band},
         {"restart", restart},
+        {"ref_stall", ref_stall},
+        {"commit_between_halves", commit_between_halves},
+        {"word_spacing", word_spacing},
+        {"spread_stop_24", [](const Parameters& p) { return spread_stop(p, Word{24, 0}); }},
+        {"spread_stop_20", [](const Parameters& p) { return spread_stop(p, Word{20, 0}); }},
+        {"override_near_reach", override_near_reach},
     };
 
     std::clock_t begin = std::clock();

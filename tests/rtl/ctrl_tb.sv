@@ -348,8 +348,10 @@ module ctrl_tb (
         commit_word(band_hz(4'd15) * (1.0 + TUNING) * 1.01 / 250.0e6, 0, 1'b0, 1'b0, 0);
         wait_for(8000, met, CAL_FAIL, 1'b1);
         repeat (4) @(posedge ref_clk);
-        check(met && band == 4'd15 && !lock && preset && loss_of_lock,
-              "target 1 % above band 15 ends in cal_fail, lock low, preset held");
+        // lock is judged to 1 count in 512, so it never rises 1 % off and
+        // there is no lock to lose
+        check(met && band == 4'd15 && !lock && preset && !loss_of_lock,
+              "target 1 % above band 15 ends in cal_fail without lock, preset held");
 
         // a new word clears cal_fail
         commit_word(24.0, 0, 1'b0, 1'b0, 0);

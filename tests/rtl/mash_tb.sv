@@ -205,22 +205,34 @@ module mash_tb (
             check(counted, "integer mode divides by nint");
         end
 
-        // fractional to integer mode while running
-        begin
+        // fractional to integer mode while running: the carries in flight
+        // leave within three cycles, and the counted sum stays within half a
+        // cycle of the words fed, at several lengths of the run
+        for (int length = 997; length < 1005; length++) begin
             bit zero;
+            longint fed, counted;
             frac = 24'd10066330;
             frac_enable = 1'b1;
             restart();
-            for (int n = 0; n < 1000; n++)
+            fed = 0;
+            counted = 0;
+            for (int n = 0; n < length; n++) begin
                 cycle();
+                fed += longint'({frac[23:1], 1'b1});
+                counted += longint'(y);
+            end
             frac_enable = 1'b0;
             zero = 1'b1;
             for (int n = 0; n < 1000; n++) begin
                 cycle();
-                if (y != 0)
+                counted += longint'(y);
+                if (n >= 3 && y != 0)
                     zero = 1'b0;
             end
-            check(zero, "leaving fractional mode clears the output");
+            check(zero, $sformatf("leaving fractional mode after %0d cycles clears the output in 3", length));
+            check(2 * (counted * MODULUS - fed) <= MODULUS && 2 * (fed - counted * MODULUS) <= MODULUS,
+                  $sformatf("after %0d cycles the output sums to %0d for %.4f fed", length, counted,
+                            real'(fed) / real'(MODULUS)));
         end
 
         // asynchronous reset

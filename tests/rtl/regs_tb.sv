@@ -37,6 +37,7 @@ module regs_tb (
     // the register model of the testbench
     logic [4:0]  model_nint = 5'd24;
     logic [23:0] model_frac = '0;
+    logic [15:0] model_frac_low = '0;
     logic [12:0] model_depth = '0;
     logic [12:0] model_rate = 13'd4000;
     logic [3:0]  model_band = 4'd8;
@@ -44,7 +45,7 @@ module regs_tb (
     logic        model_spread = 1'b0;
     logic        model_enable = 1'b0;
 
-    // shadow state of every reference cycle: nint, frac, rate, band, override, spread
+    // state of every commit: nint, frac, rate, band, override, spread
     logic [47:0] history [HISTORY];
     int          written = 0;
 
@@ -104,12 +105,12 @@ module regs_tb (
         return (word * longint'(depth) * 64) / (longint'(half) * 15625);
     endfunction
 
-    always @(posedge ref_clk) begin
-        history[written % HISTORY] <= shadow_state();
-        written <= written + 1;
-    end
+    task automatic committed();
+        history[written % HISTORY] = shadow_state();
+        written++;
+    endtask
 
-    // every word taken in tc must be a shadow state of one moment
+    // every word taken in tc must be the state of one commit
     always @(posedge tc) begin
         if (update) begin
             bit found;
@@ -118,8 +119,6 @@ module regs_tb (
             for (int k = 0; k < HISTORY && k < written; k++)
                 if (history[k] == taken_state())
                     found = 1'b1;
-            if (taken_state() == shadow_state())
-                found = 1'b1;
             if (!found)
                 torn++;
         end
@@ -154,13 +153,15 @@ module regs_tb (
                 model_override = data[2];
             end
             3'd1: model_nint = 5'(clamp(data, 16'd19, 16'd25));
-            3'd2: model_frac[15:0] = data;
-            3'd3: model_frac[23:16] = data[7:0];
+            3'd2: model_frac_low = data;
+            3'd3: model_frac = {data[7:0], model_frac_low};
             3'd4: model_depth = 13'(clamp(data, 16'd0, 16'd5000));
             3'd5: model_rate = 13'(clamp(data, 16'd3788, 16'd4167));
             3'd6: model_band = data[3:0];
             default: ;
         endcase
+        if (address == 3'd0 && data[3])
+            committed();
         #1 reg_we = 1'b0;
     endtask
 
@@ -181,6 +182,7 @@ module regs_tb (
         failures = 0;
         finished = 1'b0;
 
+        committed();
         #10000;
         rst_n = 1'b1;
         #20000;
@@ -210,9 +212,11 @@ module regs_tb (
         reg_we = 1'b0;
         model_nint = 5'd21;
         model_frac = 24'h123456;
+        model_frac_low = 16'h3456;
         model_depth = 13'd3000;
         model_enable = 1'b1;
         model_spread = 1'b1;
+        committed();
         settle();
         check_taken("writes on consecutive cycles");
         check(enable, "enable acts on the write");
@@ -263,8 +267,8 @@ module regs_tb (
             check_taken("after the bad values");
         end
 
-        // a commit during a transfer is held until the acknowledge and then
-        // takes the shadow registers as they stand
+        // a commit during a transfer waits for the acknowledge with the
+        // registers of its own write, whatever is written after it
         begin
             int earlier;
             earlier = updates;
@@ -274,9 +278,27 @@ module regs_tb (
             check(regs.transfer != 2'd0, "second commit lands during a transfer");
             write(3'd1, 16'd22);
             write(3'd0, 16'b1001);
+            write(3'd1, 16'd23);
             settle();
             check(updates == earlier + 2, $sformatf("both commits sent (%0d)", updates - earlier));
+            check(nint == 5'd22, $sformatf("commit during a transfer sends its own word (%0d, 22)", nint));
+            write(3'd1, 16'd22);
             check_taken("commit during a transfer");
+        end
+
+        // FRAC_LO enters the word with FRAC_HI, so a commit between the
+        // halves sends the last whole word
+        begin
+            logic [23:0] kept;
+            kept = frac;
+            write(3'd2, 16'h9abc);
+            write(3'd0, 16'b1001);
+            settle();
+            check(frac == kept, $sformatf("commit between the halves keeps %06h (%06h)", kept, frac));
+            write(3'd3, 16'h0042);
+            write(3'd0, 16'b1001);
+            settle();
+            check(frac == 24'h429abc, $sformatf("commit after FRAC_HI sends the whole word (%06h)", frac));
         end
 
         // commits on consecutive cycles, the second changing CTRL
@@ -315,7 +337,7 @@ module regs_tb (
             settle();
             check_taken($sformatf("burst with tc half period %0d ps, %0d commits", tc_half, commits));
         end
-        check(torn == 0, $sformatf("every word taken in tc was a shadow state (%0d torn)", torn));
+        check(torn == 0, $sformatf("every word taken in tc was the state of a commit (%0d others)", torn));
 
         // the divided domain loses its word in reset and gets the last
         // committed one again
