@@ -66,8 +66,11 @@ int main(int argc, char** argv) {
         registers.write(rate_register, 9999);
         check(registers.rate == 4167, "rate held at 4167");
         registers.write(frac_low_register, 0x1234);
+        check(registers.frac == 0, "FRAC_LO alone leaves the word");
         registers.write(frac_high_register, 0xab56);
         check(registers.frac == 0x561234, "FRAC halves, bits 15 to 8 of FRAC_HI ignored");
+        registers.write(frac_high_register, 0x0078);
+        check(registers.frac == 0x781234, "FRAC_HI takes the staged FRAC_LO again");
         registers.write(band_register, 0x1f);
         check(registers.band == 15, "band bits 15 to 4 ignored");
         Snapshot before = registers.snapshot();
@@ -126,6 +129,32 @@ int main(int argc, char** argv) {
         bench.run_for(1e-6);
         check(bench.loop.cycles() == cycles, "the silenced ring ran");
         check(bench.out.loss_of_lock && !bench.out.lock, "no loss_of_lock after 1.1 us of silence");
+    });
+
+    run("bench: the spread register's ratio in integer and fractional mode", [] {
+        Bench bench(parameters);
+        bench.start(Word{20, 0});
+        bench.run_for(1e-6);
+        check(bench.logic.spread_ratio() == 20, "integer mode at 20.0");
+        bench.commit(Word{21, 0x800000});
+        bench.run_for(1e-6);
+        check(bench.logic.spread_ratio() == 21 + (0x800001) * lsb, "21.5 with its lsb held at 1");
+    });
+
+    run("bench: every commit and every transfer is reported once", [] {
+        Bench bench(parameters);
+        int commits = 0, transfers = 0;
+        Snapshot last;
+        bench.on_commit = [&](const Snapshot&) { ++commits; };
+        bench.on_transfer = [&](const Snapshot& word) {
+            ++transfers;
+            last = word;
+        };
+        bench.start(Word{21, 0x123456});
+        bench.run_for(1e-6);
+        check(commits == 1 && transfers == 1, "one commit and one transfer, not " + std::to_string(commits) + " and " +
+                                                  std::to_string(transfers));
+        check(last.nint == 21 && last.frac == 0x123456, "the transfer carries the committed word");
     });
 
     run("bench: register writes land one a reference cycle, after the pauses", [] {
