@@ -308,4 +308,6 @@ over the span. Before each new time it compares the netlist's outputs with the R
 In the loop bench's run at tt on revision 0bf2b1b the replay matched the RTL at all 38,472 comparisons, the dump
 annotated all 13,557 pins, and `report_power` with the typical RVT libraries gave 0.307 mW, of which 0.239 mW is in
 the 622 flip-flops and 0.068 mW in the combinational cells. The netlist has no clock tree and no wire loads, and the
-replay has no gate delays, so the figure leaves out clock buffers, wires and glitches.
+replay has no gate delays, so the figure leaves out clock buffers, wires and glitches. These figures predate revision 8cb6918,
+which added 97 flip-flops (719 in all) for the committed copy, the staged FRAC_LO, the lock rule's window history and
+the fractional flag's delay, and the loop bench has not been run on it.

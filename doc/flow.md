@@ -132,30 +132,32 @@ the bench exit non-zero.
 
 ## Results
 
-From `signoff sim signoff/ilona.toml flow --out FOLDER` on revision af7e10e, on two cores. The flow has no corner of
-its own, so signoff names the run tt.
+From `signoff sim signoff/ilona.toml flow --out FOLDER` on revision 8cb6918, whose RTL is that of 98895d0, on two
+cores. The flow has no corner of its own, so signoff names the run tt.
 
 | Figure | Slow | Fast | Bench figure |
 |---|---|---|---|
-| Worst setup slack | 59.4 ps | 470.0 ps | setup_slack_ns = 0.0594 |
-| Worst hold slack | 48.1 ps | 21.0 ps | hold_slack_ns = 0.0210 |
+| Worst setup slack | 85.5 ps | 454.5 ps | setup_slack_ns = 0.0855 |
+| Worst hold slack | 50.1 ps | 22.6 ps | hold_slack_ns = 0.0226 |
 | Detailed-route violations | | | route_violations = 0 |
-| Cells, taps and fill left out | | | cells = 5140 |
-| Core area | | | core_area_um2 = 1243.4 |
-| Utilisation | | | utilisation_pct = 54.9 |
+| Cells, taps and fill left out | | | cells = 5744 |
+| Core area | | | core_area_um2 = 1412.5 |
+| Utilisation | | | utilisation_pct = 54.5 |
 
 | Path | Slow | Fast |
 |---|---|---|
-| Worst setup | `spread.offset[1]` to `spread.offset[33]`, the triangle accumulator, +59.4 ps | output `band[2]`, +470.0 ps |
-| Worst hold | `spread.word[28]` to `spread.whole[14]`, +48.1 ps | the same, +21.0 ps |
-| Worst recovery | tc-domain reset to `spread.word[28]`, +777 ps | the same, +1098 ps |
-| Worst on the reference clock | `reg_addr[2]` to `regs.shadow_frac`, +1485 ps setup; `lock_sync`, +55 ps hold | +1762 ps setup; `lock_sync`, +24 ps hold |
-| a and b, setup | `b[0]`, arrival 296 ps, +1018.7 ps | +1165.9 ps |
-| a and b, hold | `a[1]`, arrival 242 ps, +262.3 ps | arrival 126 ps, +145.7 ps |
+| Worst setup | `window.count[6]` to `bandcal.known[7]`, the search's two-window sum, +85.5 ps | `lockdet.lock` to output `loss_of_lock`, +454.5 ps |
+| Worst hold | `spread.fractional[1]` to `spread.frac_enable`, +50.1 ps | `spread.word[28]` to `spread.whole[14]`, +22.6 ps |
+| Worst recovery | tc-domain reset to `regs.rate[7]`, +776.8 ps | the same, +1082.0 ps |
+| Worst on the reference clock | `reg_addr[1]` to `regs.commit_rate[0]`, +1378.6 ps setup; `closed_sync`, +57.0 ps hold | `reg_we` to `regs.commit_rate[11]`, +1689.4 ps setup; `closed_sync`, +25.6 ps hold |
+| a and b, setup | `b[1]`, arrival 300 ps, +1015.4 ps | `b[0]`, arrival 150 ps, +1165.0 ps |
+| a and b, hold | `a[1]`, arrival 244 ps, +264.3 ps | arrival 126 ps, +146.0 ps |
 
-The clock trees give 14 to 30 ps of setup skew on tc and 11 to 21 ps on the reference. The whole bench took 17.6 CPU
-minutes (user and system, of which 11.6 in detailed routing) and 10.1 minutes on two cores, against 6 in the plan's
-budget; `minutes` is 75.
+The clock trees give 22 to 32 ps of setup skew on the slow corner and 12 to 18 ps on the fast one. The OpenROAD
+steps took 26.3 CPU minutes (user and system, of which 21.1 in detailed routing) and the whole bench 15 minutes on
+two cores beside other work on the machine, against 6 in the plan's budget; `minutes` is 75. The run of revision
+af7e10e, before the controller gained its committed copy, staged FRAC_LO and lock history, gave +59.4 ps setup and
++21.0 ps hold with 5140 cells in 1243.4 µm², and took 17.6 CPU minutes.
 
 ## Planted fault
 
