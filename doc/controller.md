@@ -282,7 +282,9 @@ longer than before, the four windows that the lock rule adds. The model's lock t
 (`build/model/ilona_model tests/cases/model_tt.json --task lock --seed 1`) gives a worst lock time of 5.868 µs at
 4.975 GHz, where it gave 4.588 µs at 5.23 GHz on revision 6fc7ebd. Its search now picks band 6 at vctrl 0.379 V for
 4.975 GHz where it picked band 7 at 0.326 V. Both lie inside the control window, and the cause of the changed
-decision was not traced.
+decision was not traced. The model bench at tt (`signoff sim signoff/ilona.toml model --corner tt`)
+on revision f63985d, with its own block runs, gave lock_time 5.612 µs and spread_profile 2.20 %, against 4.588 µs
+and 1.94 % in the CI run of revision 3a2f745, and met every one of its rows.
 
 ## Power
 
