@@ -250,7 +250,7 @@ def mismatch_runs(spice, log=print):
 
     seeds = {}
     for seed in SEEDS:
-        path, _ = mismatch_netlist(corner, f"seed{seed:02d}", measure.seed_offsets(seed, len(names), SIGMA))
+        path, _ = mismatch_netlist(corner, f"seed{seed:02d}", lambda index, name, seed=seed: measure.instance_offset(seed, name, SIGMA))
         seeds[seed] = pump_sweep(spice, f"seed{seed:02d}", path, "mismatch")
     return nominal, seeds, len(names)
 
@@ -270,8 +270,17 @@ def mismatch_figures(nominal, seeds):
     currents = {seed: at_vpre(curves) for seed, curves in seeds.items()}
     spread, low, high = measure.current_spread(at_vpre(nominal), currents)
     worst = measure.worst_seed({seed: error[0] for seed, error in errors.items()})
+    signed = [signed_mismatch(seeds[seed], where) for seed, (_, where) in errors.items()]
+    reference = sum(at_vpre(nominal)) / 2
+    departures = [100 * (current / reference - 1) for pair in currents.values() for current in pair]
     return {"errors": errors, "currents": currents, "spread": spread, "worst": worst, "low": low, "high": high,
-            "systematic": measure.mismatch(nominal["grid"], nominal["up"], nominal["down"], *WINDOW)}
+            "systematic": measure.mismatch(nominal["grid"], nominal["up"], nominal["down"], *WINDOW),
+            "mismatch_spread": measure.spread_statistics(signed), "current_spread": measure.spread_statistics(departures)}
+
+
+def signed_mismatch(curves, where):
+    up, down = (measure.at(curves["grid"], curves[name], where) for name in ("up", "down"))
+    return 100 * (up - down) / ((up + down) / 2)
 
 
 def print_mismatch(nominal, seeds, found, log=print):

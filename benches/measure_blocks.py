@@ -1,5 +1,6 @@
 """Block figures for the loop model from recorded sweeps and waveforms."""
 
+import hashlib
 import math
 import re
 
@@ -435,11 +436,28 @@ def finfet_names(text, cells):
     return names
 
 
-def seed_offsets(seed, count, sigma):
-    """Threshold offsets of one seed: numpy's default generator (PCG64), normal, one draw a FinFET."""
-    if seed < 1 or count < 1 or sigma <= 0:
-        raise MeasureError("a seed, a FinFET count and a sigma must be positive")
-    return list(np.random.default_rng(seed).normal(0.0, sigma, count))
+def instance_offset(seed, name, sigma):
+    """Threshold offset of one FinFET in one seed, normal with the given sigma.
+
+    The generator (numpy's PCG64) is seeded by the seed number and a SHA-256 digest of the instance name, so that a
+    device added to the netlist leaves every other device's offset where it was."""
+    if seed < 1 or sigma <= 0:
+        raise MeasureError("a seed and a sigma must be positive")
+    if not name or not name.strip():
+        raise MeasureError("a FinFET needs a name to draw its offset")
+    digest = hashlib.sha256(name.strip().lower().encode()).digest()
+    generator = np.random.default_rng([seed, int.from_bytes(digest[:8], "little"), int.from_bytes(digest[8:16], "little")])
+    return float(generator.normal(0.0, sigma))
+
+
+def spread_statistics(values):
+    """(rms, 3 sigma about the mean plus the mean's magnitude) of signed figures over the seeds."""
+    values = np.asarray(list(values), float)
+    if values.size < 2:
+        raise MeasureError("at least two seeds are needed for a spread")
+    _finite(values)
+    rms = float(np.sqrt(np.mean(values ** 2)))
+    return rms, float(abs(np.mean(values)) + 3 * np.std(values, ddof=1))
 
 
 def figures(text, names):

@@ -19,12 +19,14 @@ xprs 0 vdd preset_b preset INVx1_ASAP7_75t_SL
 vhld hold_s 0 {vdd}
 xhld 0 vdd hold_s hold INVx1_ASAP7_75t_SL
 
-* static switch drive, state low for up on and dn off, state high for the reverse
-vstate state_s 0 0
-xsu 0 vdd state_s up1 INVx2_ASAP7_75t_SL
+* switch drive, up on while up_s is low and dn on while dn_s is high
+* the dc levels serve the sweeps, the pulses the charge-sharing run after 2 ns
+vups up_s 0 dc 0 pwl(0 {vdd} 2.2n {vdd} 2.22n 0 2.42n 0 2.44n {vdd})
+vdns dn_s 0 dc 0 pwl(0 0 3.4n 0 3.42n {vdd} 3.62n {vdd} 3.64n 0)
+xsu 0 vdd up_s up1 INVx2_ASAP7_75t_SL
 xsub 0 vdd up1 up1_b INVx2_ASAP7_75t_SL
-xsd1 0 vdd state_s state_n INVx1_ASAP7_75t_SL
-xsd 0 vdd state_n dn1 INVx2_ASAP7_75t_SL
+xsd1 0 vdd dn_s dn_n INVx1_ASAP7_75t_SL
+xsd 0 vdd dn_n dn1 INVx2_ASAP7_75t_SL
 xsdb 0 vdd dn1 dn1_b INVx2_ASAP7_75t_SL
 
 * pump under dc test, its output held by the swept source
@@ -81,7 +83,8 @@ let iup = i(vhold)
 let ibias_dc = i(vibias)
 
 * down current
-alter vstate dc = $supply_volts
+alter vups dc = $supply_volts
+alter vdns dc = $supply_volts
 dc vhold 0.25 0.45 0.01
 let idn = -i(vhold)
 let icp_dn = i(vicp)
@@ -105,12 +108,29 @@ echo "i_dn_ua = $&i_dn_ua"
 echo "i_cp_ua = $&i_cp_ua"
 echo "i_bias_ua = $&i_bias_ua"
 
+* idle leakage, enabled with both switches off and vcp at vpre
+alter vdns dc = 0
+op
+let vpre_v = v(vpre1)
+set vpre_volts = $&vpre_v
+alter vhold dc = $vpre_volts
+op
+let idle_leak_na = 1e9 * i(vhold)
+echo "idle_leak_na = $&idle_leak_na"
+alter vhold dc = 0.25
+op
+let idle_low = i(vhold)
+set idle_low_amps = $&idle_low
+alter vhold dc = 0.35
+
 * pump disabled, in both states
+alter vdns dc = $supply_volts
 alter ven dc = $supply_volts
 op
 let off_dn = abs(i(vhold))
 set off_dn_amps = $&off_dn
-alter vstate dc = 0
+alter vups dc = 0
+alter vdns dc = 0
 op
 let off_up = abs(i(vhold))
 let off_dn = $off_dn_amps
@@ -121,8 +141,12 @@ end
 echo "i_off_na = $&i_off_na"
 alter ven dc = 0
 
-* reset pulse, the overlap of up and dn after the second edge pair
-tran 3p 2n
+* reset pulse, the overlap of up and dn after the second edge pair, then one up and one down pulse of the
+* first pump with both switches idle between them and vcp held at 0.25 V
+alter vups dc = $supply_volts
+alter vdns dc = 0
+alter vhold dc = 0.25
+tran 3p 4.4n
 let half = dc1.supply / 2
 meas tran up_rise when v(up2)=$&half rise=1 td=1.2n
 meas tran up_fall when v(up2)=$&half fall=1 td=1.2n
@@ -145,5 +169,27 @@ echo "reset_ps = $&reset_ps"
 echo "up_ps = $&up_ps"
 echo "dn_ps = $&dn_ps"
 echo "i_pfd_ua = $&i_pfd_ua"
+
+* charge shared with vcp by one pulse: the charge into vcp over 1.2 ns around the pulse, less the pump current
+* at 0.25 V over the pulse's width and the idle current over the rest, so a pulse of an ideal pump gives 0
+* the unit pump of revision 6fc7ebd, whose idle up node rests at the supply and idle down node at ground,
+* gives +1.9 fC up and -1.3 fC down here, so a swapped sign or a lost factor of 2 shows against it
+meas tran q_up integ i(vhold) from=2n to=3.2n
+meas tran q_dn integ i(vhold) from=3.2n to=4.4n
+meas tran share_up_on when v(up1)=$&half rise=1 td=2n
+meas tran share_up_off when v(up1)=$&half fall=1 td=2n
+meas tran share_dn_on when v(dn1)=$&half rise=1 td=3.2n
+meas tran share_dn_off when v(dn1)=$&half fall=1 td=3.2n
+let width_up = share_up_off - share_up_on
+let width_dn = share_dn_off - share_dn_on
+let idle_low = $idle_low_amps
+let share_up_fc = 1e15 * (q_up - dc1.iup[0] * width_up - idle_low * (1.2e-9 - width_up))
+let share_down_fc = 1e15 * (q_dn + dc2.idn[0] * width_dn - idle_low * (1.2e-9 - width_dn))
+let share_up_ps = 1e12 * width_up
+let share_down_ps = 1e12 * width_dn
+echo "share_up_fc = $&share_up_fc"
+echo "share_down_fc = $&share_down_fc"
+echo "share_up_ps = $&share_up_ps"
+echo "share_down_ps = $&share_down_ps"
 .endc
 .end

@@ -15,12 +15,17 @@ def main():
     nominal, seeds, count = blocks.mismatch_runs(spice)
     found = blocks.mismatch_figures(nominal, seeds)
     print(f"{count} FinFETs of {' and '.join(blocks.MISMATCH_CELLS)}, delvtrand normal with sigma "
-          f"{1e3 * blocks.SIGMA:g} mV, seeds {blocks.SEEDS[0]} to {blocks.SEEDS[-1]} of numpy's default_rng (PCG64)")
+          f"{1e3 * blocks.SIGMA:g} mV, seeds {blocks.SEEDS[0]} to {blocks.SEEDS[-1]}, "
+          f"each FinFET drawn from numpy's default_rng (PCG64) on the seed and its instance name")
     blocks.print_mismatch(nominal, seeds, found)
 
     low, high = found["currents"][found["low"]], found["currents"][found["high"]]
     print(f"mismatch_pct = {found['errors'][found['worst']][0]:.4f}")
     print(f"current_spread_pct = {found['spread']:.4f}")
+    print(f"mismatch_rms_pct = {found['mismatch_spread'][0]:.4f}")
+    print(f"mismatch_3sigma_pct = {found['mismatch_spread'][1]:.4f}")
+    print(f"current_rms_pct = {found['current_spread'][0]:.4f}")
+    print(f"current_3sigma_pct = {found['current_spread'][1]:.4f}")
     print(f"systematic_pct = {found['systematic'][0]:.4f}")
     print(f"worst_seed = {found['worst']}")
     print(f"low_seed = {found['low']}")

@@ -215,10 +215,10 @@ Noff pg en vdd vdd pmos_lvt l=21n nfin=2 $ holds the core off when disabled
 Noffv vbr en_b vss vss nmos_lvt l=21n nfin=1 $ holds the nmos gates low when disabled, so no node of the core floats
 
 * preset divider
-* 2.2 kohm of source resistance settles the filter's 31 pF to 1 % within 0.4 us, ss included
+* 0.5 kohm of source resistance and the c1 switch settle the filter's 60 pF at ss to 1 % within 0.5 us of enable
 Nhd ht en_b vdd vdd pmos_lvt l=21n nfin=16 $ header near 100 ohm
-Rtop ht vpre {4.4k*rscale}
-Rbot vpre ft {4.4k*rscale}
+Rtop ht vpre {1k*rscale}
+Rbot vpre ft {1k*rscale}
 Nft ft en vss vss nmos_lvt l=21n nfin=12 $ footer, narrower than the header to match its drop
 
 * wire load

@@ -361,14 +361,44 @@ class Offsets(unittest.TestCase):
         with self.assertRaises(m.MeasureError):
             m.with_offsets(CELLS.replace("nfin=1 $", "nfin=1 delvtrand=0 $"), ("cp",), [0.0, 0.0])
 
-    def test_seeds_are_fixed_and_sized(self):
-        first = m.seed_offsets(1, 5000, 0.015)
-        self.assertEqual(first, m.seed_offsets(1, 5000, 0.015))
-        self.assertNotEqual(first[:5], m.seed_offsets(2, 5, 0.015))
-        self.assertAlmostEqual(float(np.std(first)), 0.015, delta=0.0005)
-        self.assertAlmostEqual(float(np.mean(first)), 0.0, delta=0.0008)
+    def test_offset_follows_the_name_not_the_netlist(self):
+        names = ["cp.na", "cp.nb", "bias.nc"]
+        before = {name: m.instance_offset(3, name, 0.015) for name in names}
+        text, _ = m.with_offsets(CELLS, ("cp", "bias"), lambda index, name: m.instance_offset(3, name, 0.015))
+        added = CELLS.replace("Rb vcp vss 1k", "Nadded vcp up vss vss nmos_lvt l=21n nfin=1\nRb vcp vss 1k", 1)
+        grown, count = m.with_offsets(added, ("cp", "bias"), lambda index, name: m.instance_offset(3, name, 0.015))
+        self.assertEqual(count, 4)
+        for name in names:
+            self.assertIn(f"delvtrand={before[name]:.6g}", grown)
+            self.assertIn(f"delvtrand={before[name]:.6g}", text)
+        self.assertEqual(m.instance_offset(3, "cp.na", 0.015), m.instance_offset(3, "CP.NA", 0.015))
+
+    def test_names_and_seeds_differ(self):
+        self.assertNotEqual(m.instance_offset(1, "cp.nnd1", 0.015), m.instance_offset(1, "cp.nnd2", 0.015))
+        self.assertNotEqual(m.instance_offset(1, "cp.nnd1", 0.015), m.instance_offset(2, "cp.nnd1", 0.015))
+        self.assertAlmostEqual(m.instance_offset(1, "cp.nnd1", 0.030), 2 * m.instance_offset(1, "cp.nnd1", 0.015))
+
+    def test_sigma_over_many_names(self):
+        draws = np.array([m.instance_offset(7, f"cp.nunit{index}", 0.015) for index in range(20000)])
+        self.assertAlmostEqual(float(np.std(draws)), 0.015, delta=0.0003)
+        self.assertAlmostEqual(float(np.mean(draws)), 0.0, delta=0.0004)
         with self.assertRaises(m.MeasureError):
-            m.seed_offsets(0, 5, 0.015)
+            m.instance_offset(0, "cp.na", 0.015)
+        with self.assertRaises(m.MeasureError):
+            m.instance_offset(1, " ", 0.015)
+
+    def test_spread_statistics(self):
+        rms, three_sigma = m.spread_statistics([3.0, -1.0, 1.0, -3.0])
+        self.assertAlmostEqual(rms, 5 ** 0.5)
+        self.assertAlmostEqual(three_sigma, 3 * (20 / 3) ** 0.5)
+        rms, three_sigma = m.spread_statistics([2.0, 4.0])
+        self.assertAlmostEqual(rms, 10 ** 0.5)
+        self.assertAlmostEqual(three_sigma, 3 + 3 * 2 ** 0.5)
+        self.assertEqual(m.spread_statistics([-2.0, -4.0])[1], m.spread_statistics([4.0, 2.0])[1])
+        with self.assertRaises(m.MeasureError):
+            m.spread_statistics([1.0])
+        with self.assertRaises(m.MeasureError):
+            m.spread_statistics([1.0, float("nan")])
 
 
 class Output(unittest.TestCase):
