@@ -93,18 +93,22 @@ it is the gate current of the two input pairs on vcp.
 The divider in the bias (`Rtop`, `Rbot`, 1 kΩ each) gives 0.5 kΩ of source resistance, which with the filter's c1
 switch settles C1 (60 pF at ss) to 1 % of vpre within 0.5 µs of enable. `benches/dev/preset_settle.sp` (run by the
 same script) enables bias, idle pump and filter with the preset at once from an empty filter and gives the time
-after which vctrl stays within 1 % of vpre, and vctrl's distance from vpre at 512 ns after enable. The filter's
+after which vctrl stays within 1 % of vpre, and vctrl's distance from vpre at 512 ns after enable, both against
+vpre at the end of the 1.5 µs run. The filter's
 preset switches were not changed.
 
-| Corner | Settled to 1 % | vpre − vctrl at 512 ns | vpre | Bias supply current |
+| Corner | Settled to 1 % | vpre − vctrl at 512 ns | vpre at 1.5 µs | Bias supply current |
 |---|---|---|---|---|
-| tt | 258 ns | −0.06 mV | 0.3493 V | 263 µA |
-| ss | 467 ns | 2.11 mV | 0.3247 V | 202 µA |
+| tt | 258 ns | 0.06 mV | 0.3493 V | 263 µA |
+| ss | 467 ns | −2.11 mV | 0.3247 V | 202 µA |
 | ff | 159 ns | 0.00 mV | 0.3721 V | 348 µA |
-| ss, passives 0.8 | 293 ns | 0.10 mV | 0.3226 V | 257 µA |
-| ff at 100 °C and 0.665 V | 185 ns | 0.02 mV | 0.3322 V | 307 µA |
+| ss, passives 0.8 | 293 ns | −0.10 mV | 0.3226 V | 257 µA |
+| ss at −40 °C | 412 ns | 1.23 mV | 0.3315 V | 207 µA |
+| ff at 100 °C and 0.665 V | 185 ns | −0.02 mV | 0.3322 V | 307 µA |
+| ff, passives 1.2 | 288 ns | 0.13 mV | 0.3704 V | 257 µA |
 
-With 4.4 kΩ halves vctrl took 0.67 µs at tt and 1.0 µs at ss. The divider now draws about 160 µA more at tt than
+With 4.4 kΩ halves vctrl took 0.67 µs at tt and 1.0 µs at ss (design review, Review of the loop at every corner,
+finding X3). The divider now draws about 160 µA more at tt than
 before (the pump bench's i_bias_ua was 102 µA at tt on revision 6fc7ebd), about 0.11 mW.
 
 ## Random mismatch
@@ -124,3 +128,17 @@ It prints the rms and 3σ of the signed mismatch and of the current's departure 
 These are from `signoff sim signoff/ilona.toml pump_mismatch --corner tt` on the schematic of revision ae0d0da. The
 3σ of the mismatch lies within 0.6 points of its limit, so the worst of 20 seeds is not a sure bound on the
 population.
+
+## Hold bench
+
+`signoff sim signoff/ilona.toml hold --corner tt` on revision ae0d0da gave held_shift_mv 0.0005 (limit 5 mV), vpre
+349.3 mV and a free drop of 11.2 mV in the 40 ns after the hold is released. The same bench at ss was stopped after
+19 minutes in its transient, against 4.3 minutes on revision 3a2f745, so the hold row at ss and ff is not measured
+on this pump and the cause of the slower transient is not known.
+
+## Planted fault
+
+With the amplifier's inputs swapped (`tests/faults/pump_replica_inputs_swapped.patch`), the pump bench at tt with
+the passives at 0.8 and 1.2 gave an up current of −0.003 µA and 200.06 % of mismatch. The points at tt, at −40 °C
+and at 100 °C with 0.665 V did not finish, two by the bench's 8-minute time-out and one on a failed operating
+point, which fails the row as well.
