@@ -348,20 +348,22 @@ ven en_s 0 pulse(0 {{vdd}} {enable_at * 1e12:.1f}p 25p 25p 1 2)
 """
 
 
-def band_run(spice, band, floor, vpre):
+def band_run(spice, band, floors, vpre):
     """Frequency of one band over the grid: started at vpre, then the control voltage stepped from one point to the next.
 
-    floor is a lower bound on the band's frequency; every step lasts a settling time and enough cycles at it. The
-    run starts from zero rather than an operating point, which the prescaler's dynamic nodes can leave without a
-    solution at ss."""
+    floors holds a lower bound on the band's frequency at each grid point, and each step lasts a settling time and
+    enough cycles at its own bound. The run starts from zero rather than an operating point, which the prescaler's
+    dynamic nodes can leave without a solution at ss."""
     corner = spice.corner
-    step_time = SETTLE + (SETTLE_CYCLES + COUNT_CYCLES) / floor
+    floors = np.broadcast_to(np.asarray(floors, float), OSCILLATOR_GRID.shape)
+    floor = float(np.min(floors))
+    step_times = SETTLE + (SETTLE_CYCLES + COUNT_CYCLES) / floors
     first = ENABLE_AT + 0.5e-9 + 3 / floor
-    starts = [first + index * step_time for index in range(len(OSCILLATOR_GRID))]
+    starts = first + np.concatenate([[0.0], np.cumsum(step_times[:-1])])
     points = [(0.0, vpre), (starts[0], vpre)]
-    for start, level in zip(starts, OSCILLATOR_GRID):
+    for start, step_time, level in zip(starts, step_times, OSCILLATOR_GRID):
         points += [(start + 20e-12, level), (start + step_time, level)]
-    stop = starts[-1] + step_time
+    stop = starts[-1] + step_times[-1]
     # 50 points a cycle at the top of the band, which runs up to about 1.3 times its floor
     step = min(1 / (50 * 1.3 * floor), STEP_LIMIT)
     body = f"""{oscillator(corner, band, points, ENABLE_AT)}
@@ -378,7 +380,14 @@ wrdata band{band:02d}.txt v(clk_out)
     times, clock = table["scale"], table["v(clk_out)"]
     if times[-1] < stop * 0.999:
         raise BenchError(f"the run of band {band} stopped at {times[-1]:g} s of {stop:g} s")
-    return measure.step_frequencies(times, clock, corner.vdd / 2, starts, SETTLE + SETTLE_CYCLES / floor, COUNT_CYCLES - 1)
+    frequencies, drift = [], 0.0
+    for start, end, bound in zip(starts, list(starts[1:]) + [times[-1]], floors):
+        inside = times <= end
+        found, moved = measure.step_frequencies(times[inside], clock[inside], corner.vdd / 2, [start],
+                                                SETTLE + SETTLE_CYCLES / bound, COUNT_CYCLES - 1)
+        frequencies.append(found[0])
+        drift = max(drift, moved)
+    return np.array(frequencies), drift
 
 
 START_BAND = 8
@@ -428,7 +437,8 @@ def band_table(spice, vpre, reset_band_hz, log=print):
             raise BenchError(f"band {band} drifts by {drift:.2f} % within a step, so its steps have not settled")
         log(f"band {band:2d}: {frequencies[0] / 1e9:.4f} to {frequencies[-1] / 1e9:.4f} GHz, drift {drift:.3f} %")
         rows.append(frequencies)
-        floor = 0.97 * frequencies[0]
+        # every band runs faster than the one below at each control voltage
+        floor = 0.97 * frequencies
     table = np.array(rows)
     if np.any(np.diff(table, axis=0) <= 0):
         raise BenchError("the bands do not rise with the band code at every control voltage")

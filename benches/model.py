@@ -15,25 +15,31 @@ import measure_blocks as measure  # noqa: E402
 
 REFERENCE = 250e6
 MODEL = pathlib.Path("build") / "model" / "ilona_model"
+SOURCES = ("ring", "converter", "pump", "reference", "filter")
 TASKS = {
     "margin": ["phase_margin_deg", "crossover_mhz"],
-    "lock": ["lock_time_us"],
-    "spur": ["frac_spur_dbc"],
-    "jitter": ["jitter_int_ps", "jitter_frac_ps"],
+    "lock": ["lock_time_us", "lock_target_ghz"],
+    "spur": ["frac_spur_dbc", "frac_spur_offset_mhz", "frac_spur_ratio", "frac_spur_record_us"],
+    "jitter": ["jitter_int_ps", "jitter_frac_ps"] + [f"jitter_int_{source}_share_pct" for source in SOURCES],
     "spread": ["spread_error_pct"],
 }
 # records that the tasks write into the run folder, for the datasheet plots
 RECORDS = {"lock": "model_lock.csv", "jitter": "model_phase_noise.csv", "spread": "model_spectrum.csv"}
 MODEL_SEED = 1
+COARSE_SWEEP_STEP = 0.05
+# the pump settles within 0.2 us of its enable at tt
+ENABLE_STOP = 0.5e-6
 INTEGER_RATIO = 25
 MODEL_TIMEOUT = 900
-NOISE_KEYS = ("offset_hz", "ring_dbc_hz", "converter_dbc_hz", "pump_a2_hz", "reference_dbc_hz")
+NOISE_KEYS = ("offset_hz", "ring_dbc_hz", "converter_dbc_hz", "pump_a2_hz", "reference_dbc_hz", "filter_v2_hz")
 
 # physical bounds of the noise tables at 1 MHz, far above the ring's -90 dBc/Hz, the reference path's -145 dBc/Hz
 # and the pump's 2e-23 A^2/Hz
 FREE_RUNNING_MAX_DBC_HZ = -40.0
 REFERENCE_MAX_DBC_HZ = -100.0
 PUMP_MAX_A2_HZ = 1e-20
+# ten times the filter's 10 nV/sqrt(Hz) at vctrl
+FILTER_MAX_V2_HZ = 1e-14
 # free-running phase noise falls by 20 dB a decade or more wherever its frequency noise does not rise
 FREE_RUNNING_FALL_DB_PER_DECADE = 15.0
 # the pump and reference floors wander by a fraction of a dB from point to point
@@ -119,9 +125,12 @@ def noise_bounds(noise):
         return [f"the noise offsets run from {offsets[0]:.3g} to {offsets[-1]:.3g} Hz, not across 1 MHz"]
     decades = np.diff(np.log10(offsets))
     tables = {key: np.asarray(noise[key], float) for key in NOISE_KEYS[1:]}
-    if np.any(tables["pump_a2_hz"] <= 0):
-        return problems + ["noise.pump_a2_hz holds a density that is not positive"]
-    tables["pump_a2_hz"] = 10 * np.log10(tables["pump_a2_hz"])
+    for key in ("pump_a2_hz", "filter_v2_hz"):
+        if np.any(tables[key] <= 0):
+            return problems + [f"noise.{key} holds a density that is not positive"]
+        tables[key] = 10 * np.log10(tables[key])
+    limits = {"reference_dbc_hz": (REFERENCE_MAX_DBC_HZ, "dBc/Hz"), "pump_a2_hz": (10 * np.log10(PUMP_MAX_A2_HZ), "dB(A^2/Hz)"),
+              "filter_v2_hz": (10 * np.log10(FILTER_MAX_V2_HZ), "dB(V^2/Hz)")}
     for key, values in tables.items():
         at = float(np.interp(6.0, np.log10(offsets), values))
         if key in ("ring_dbc_hz", "converter_dbc_hz"):
@@ -133,9 +142,8 @@ def noise_bounds(noise):
                 problems.append(f"noise.{key} falls by {-slopes[worst]:.1f} dB a decade after {offsets[worst]:.3g} Hz, "
                                 f"less than {FREE_RUNNING_FALL_DB_PER_DECADE:g}")
             continue
-        limit = REFERENCE_MAX_DBC_HZ if key == "reference_dbc_hz" else 10 * np.log10(PUMP_MAX_A2_HZ)
+        limit, unit = limits[key]
         if at > limit:
-            unit = "dBc/Hz" if key == "reference_dbc_hz" else "dB(A^2/Hz)"
             problems.append(f"noise.{key} reads {at:.1f} {unit} at 1 MHz, above {limit:g} {unit}")
         rises = np.diff(values)
         if np.any(rises > FLOOR_RISE_DB):
@@ -171,15 +179,48 @@ def positive(currents):
     return [max(float(value), 0.0) for value in currents]
 
 
+def mismatch_seeds(spice, log):
+    """The nominal pump and the worst, lowest and highest seeds, each swept on the full grid.
+
+    The seeds are ranked on a coarse grid that holds the window's ends, and only the three that the model reads
+    are swept again on the full grid from the netlists that the coarse runs left in the run folder."""
+    step = blocks.SWEEP_STEP
+    blocks.SWEEP_STEP = COARSE_SWEEP_STEP
+    try:
+        coarse, seeds, _ = blocks.mismatch_runs(spice, log)
+    finally:
+        blocks.SWEEP_STEP = step
+    ranked = blocks.mismatch_figures(coarse, seeds)
+    log(f"seeds ranked on a {1e3 * COARSE_SWEEP_STEP:g} mV grid:")
+    blocks.print_mismatch(coarse, seeds, ranked, log)
+
+    full = {}
+    for name in ["nominal"] + [f"seed{seed:02d}" for seed in sorted({ranked[key] for key in ("worst", "low", "high")})]:
+        netlist = spice.corner.run / f"{name}.spice"
+        if not netlist.is_file():
+            raise blocks.BenchError(f"the mismatch runs left no {netlist.name} to sweep again")
+        full[name] = blocks.pump_sweep(spice, f"{name}_full", netlist, "mismatch")
+    nominal = full.pop("nominal")
+    chosen = {int(name[4:]): curves for name, curves in full.items()}
+    errors = {seed: measure.mismatch(curves["grid"], curves["up"], curves["down"], *blocks.WINDOW)
+              for seed, curves in chosen.items()}
+    found = dict(ranked, errors=errors)
+    return nominal, chosen, found
+
+
 def block_parameters(corner, spice, log):
-    nominal, seeds, count = blocks.mismatch_runs(spice, log)
-    found = blocks.mismatch_figures(nominal, seeds)
-    blocks.print_mismatch(nominal, seeds, found, log)
+    nominal, seeds, found = mismatch_seeds(spice, log)
     vpre = nominal["vpre"]
 
     reset = blocks.detector_run(spice, vpre)
     share, total, widths = blocks.share_run(spice, vpre, reset, nominal)
-    enable_grid, enable_share, settles = blocks.enable_run(spice, vpre, nominal)
+    try:
+        enable_grid, enable_share, settles = blocks.enable_run(spice, vpre, nominal, ENABLE_STOP)
+    except measure.MeasureError as error:
+        if "not settled" not in str(error):
+            raise
+        log(f"enable: not settled within {1e9 * ENABLE_STOP:g} ns, run again to 1 us")
+        enable_grid, enable_share, settles = blocks.enable_run(spice, vpre, nominal)
     delay, delay_spread = blocks.divider_run(spice)
     passives, middle = measure.filter_values(corner.netlist.read_text(), corner.params)
     preset, preset_level, preset_source, preset_through = blocks.preset_run(spice, middle)
@@ -269,7 +310,7 @@ def noise_section(corner, bands, vpre):
     target = INTEGER_RATIO * REFERENCE
     band = measure.band_search(bands, blocks.OSCILLATOR_GRID, vpre, target)
     vctrl = measure.control_for(blocks.OSCILLATOR_GRID, bands[band], target)
-    params = dict(corner.params, vdd=corner.vdd)
+    params = dict(corner.params, vdd=corner.vdd, temp=corner.temp)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         found = noise.noise_tables(corner.run / "noise", corner.header, corner.netlist, params, band, vctrl)
@@ -298,7 +339,7 @@ def run_model(root, corner, path):
     program = root / MODEL
     if not program.is_file():
         raise blocks.BenchError(f"{MODEL} is missing, so the model can't run; build it with make")
-    results, speeds, cpu = {}, {}, 0.0
+    results, speeds, cpu = {}, {}, {}
     for task, names in TASKS.items():
         command = [str(program), str(path), "--task", task, "--seed", str(MODEL_SEED)]
         record = corner.run / RECORDS[task] if task in RECORDS else None
@@ -311,7 +352,7 @@ def run_model(root, corner, path):
         except subprocess.TimeoutExpired:
             raise blocks.BenchError(f"the model's task {task} ran over {MODEL_TIMEOUT} s") from None
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        cpu += (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+        cpu[task] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
         (corner.run / f"model_{task}.log").write_text(done.stdout + done.stderr)
         if done.returncode:
             raise blocks.BenchError(f"the model's task {task} exited with {done.returncode}; see model_{task}.log")
@@ -354,8 +395,10 @@ def main():
         print(f"{name} = {value:.6g}")
     for task, speed in speeds.items():
         print(f"model_{task}_cycles_per_cpu_s = {speed:.6g}")
-    print(f"cpu_model_s = {model_cpu:.1f}")
-    print(f"cpu_total_s = {sum(spice.cpu.values()) + noise_cpu + model_cpu:.1f}")
+    for task, seconds in model_cpu.items():
+        print(f"cpu_model_{task}_s = {seconds:.1f}")
+    print(f"cpu_model_s = {sum(model_cpu.values()):.1f}")
+    print(f"cpu_total_s = {sum(spice.cpu.values()) + noise_cpu + sum(model_cpu.values()):.1f}")
 
 
 if __name__ == "__main__":

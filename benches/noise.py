@@ -24,6 +24,11 @@ GAIN_CYCLES = 14
 START = 1.5e-9
 STEP = 1e-12
 RAIL_MARGIN = 0.1
+BOLTZMANN = 1.380649e-23
+# 10 kohm on 1 pF, a corner at 15.9 MHz inside the offset grid
+CALIBRATION_OHM = 10e3
+CALIBRATION_FARAD = 1e-12
+CALIBRATION_TOLERANCE_DB = 0.2
 
 # gate transitions whose delay noise reaches the detector: reference receiver, flop and up buffers (6), the
 # divider's input stage, flop and down buffers (6), outbuf's prescaler stage, the prescaler's output stage
@@ -653,15 +658,66 @@ meas tran slew find slope at=cross
     return frequency, timing, {"gate_jitter_s": math.sqrt(edge), "trip_v": figures["trip"], "slew_v_per_s": slew}
 
 
+def filter_noise(runner, vpre):
+    """.noise of the loop filter at vctrl with the pump open and the preset off, with a resistor of CALIBRATION_OHM
+    on CALIBRATION_FARAD beside it, whose output noise is known in closed form.
+
+    Returns the frequency, the filter's density and the calibration's density, both in V^2/Hz."""
+    lpf = instance("xlpf", "lpf", runner.netlist, {"vcp": "vcp", "vctrl": "vctrl", "preset": "0", "preset_b": "vdd",
+                                                    "vpre": "vpre", "vdd": "vdd", "vss": "0"})
+    body = f"""
+vdd vdd 0 {{vdd}}
+vpre vpre 0 dc {vpre:.5f}
+{lpf}
+* the pump is open at vcp, so only a noiseless path from the noise input sets its level
+vin in 0 dc {vpre:.5f} ac 1
+rin in vcp 1e12 noisy=0
+rcal in cal {CALIBRATION_OHM:g}
+ccal cal 0 {CALIBRATION_FARAD:g}
+cw_vctrl vctrl 0 0.15f
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+{OPERATING_POINT}
+noise v(vctrl) vin {OFFSETS}
+setplot previous
+wrdata filter_noise.txt onoise_spectrum
+{OPERATING_POINT}
+noise v(cal) vin {OFFSETS}
+setplot previous
+wrdata filter_calibration.txt onoise_spectrum
+.endc"""
+    settled(runner, "noise_filter", [0], lambda _: body, lambda _: ["filter_noise.txt", "filter_calibration.txt"], 2)
+    frequency, density = spectrum(runner.run / "filter_noise.txt", "onoise_spectrum")
+    _, calibration = spectrum(runner.run / "filter_calibration.txt", "onoise_spectrum")
+    return frequency, density, calibration
+
+
+def resistor_noise(frequency, ohm, farad, temp):
+    """Thermal noise in V^2/Hz across a capacitor fed by a resistor at temp in degrees Celsius."""
+    frequency = np.asarray(frequency, float)
+    return 4 * BOLTZMANN * (temp + 273.15) * ohm / (1 + (2 * math.pi * frequency * ohm * farad) ** 2)
+
+
+def calibration_error_db(frequency, density, temp):
+    """Largest departure in dB of the calibration resistor's simulated noise from its closed form."""
+    frequency, density = np.asarray(frequency, float), np.asarray(density, float)
+    if frequency.shape != density.shape or len(frequency) < 2 or not np.all(np.isfinite(density)) or np.any(density <= 0):
+        raise NoiseError("the calibration noise is not one positive density at each frequency")
+    expected = resistor_noise(frequency, CALIBRATION_OHM, CALIBRATION_FARAD, temp)
+    return float(np.max(np.abs(10 * np.log10(density / expected))))
+
+
 # tables
 
 
 def noise_tables(run, header, netlist, params, band, vctrl):
     """The noise section of the model's parameter file at one corner, band and control voltage.
 
-    params holds vdd, rscale, cscale, wire_ring and wire_div. Returns offset_hz, ring_dbc_hz,
-    converter_dbc_hz, pump_a2_hz and reference_dbc_hz as lists over one offset grid (1 kHz to 1 GHz, ten
-    points a decade), and figures, a dict of the scalars behind them. pump_a2_hz is the noise while both
+    params holds vdd, temp, rscale, cscale, wire_ring and wire_div. Returns offset_hz, ring_dbc_hz,
+    converter_dbc_hz, pump_a2_hz, reference_dbc_hz and filter_v2_hz (at vctrl with the pump open) as lists
+    over one offset grid (1 kHz to 1 GHz, ten points a decade), and figures, a dict of the scalars behind them. pump_a2_hz is the noise while both
     sources conduct, so a model scales it by the share of the reference period in which the pump is on."""
     run = pathlib.Path(run)
     run.mkdir(parents=True, exist_ok=True)
@@ -689,6 +745,11 @@ def noise_tables(run, header, netlist, params, band, vctrl):
     _, pump, pump_figures = pump_noise(runner)
     _, timing, reference_figures = reference_noise(runner)
     reference = timing_phase_noise(timing)
+    _, filter_density, calibration = filter_noise(runner, pump_figures["vpre_op"])
+    calibration_db = calibration_error_db(offsets, calibration, params["temp"])
+    if calibration_db > CALIBRATION_TOLERANCE_DB:
+        raise NoiseError(f"the calibration resistor's noise departs from 4kTR by {calibration_db:.2f} dB, "
+                         f"more than {CALIBRATION_TOLERANCE_DB} dB")
 
     at = int(np.argmin(abs(offsets - 1e6)))
     figures = {
@@ -700,7 +761,9 @@ def noise_tables(run, header, netlist, params, band, vctrl):
         "pump_1mhz_a_rthz": float(np.sqrt(pump[at])), "pump_a": pump_figures["pump_a"],
         "vpre_v": pump_figures["vpre_op"], "reference_1mhz_dbc_hz": float(reference[at]),
         "gate_jitter_s": reference_figures["gate_jitter_s"], "kick_retries": retries,
+        "filter_1mhz_v_rthz": float(np.sqrt(filter_density[at])), "filter_calibration_db": calibration_db,
         "operating_point_retries": runner.retries, "cpu_s": runner.cpu,
     }
     return {"offset_hz": offsets.tolist(), "ring_dbc_hz": ring.tolist(), "converter_dbc_hz": converter.tolist(),
-            "pump_a2_hz": pump.tolist(), "reference_dbc_hz": reference.tolist(), "figures": figures}
+            "pump_a2_hz": pump.tolist(), "reference_dbc_hz": reference.tolist(),
+            "filter_v2_hz": filter_density.tolist(), "figures": figures}

@@ -101,6 +101,19 @@ void Loop::add_noise(const NoiseSources& sources, double duration) {
     if (sources.converter)
         add_drift(noise.converter, 2);
 
+    // the filter's noise at vctrl with the pump open adds to the pump's response there, so it enters through the
+    // band's gain at the present control voltage
+    if (sources.filter) {
+        if (!parameters_.filter_noise_given)
+            throw std::runtime_error("the parameter file holds no filter noise");
+        Density volts = power_density(noise.filter);
+        double gain = parameters_.oscillator.bands[oscillator_.band].slope(filter_.vctrl(), 0.01);
+        auto frequency = [&volts, gain](double f) { return gain * gain * volts(f); };
+        std::vector<double> drift = synthesise(frequency, knot_rate, count, sources.seed * 7919 + 5);
+        for (std::size_t k = 0; k < count; ++k)
+            extra_hz_[k] += drift[k];
+    }
+
     // reference as edge jitter in seconds
     reference_jitter_.assign(references, 0.0);
     if (sources.reference) {
@@ -253,8 +266,9 @@ ClockEdge Loop::advance(const Controls& controls) {
             Comparison comparison{detector_.up_since, detector_.down_since};
             long slot = comparisons_ - pump_noise_from_;
             if (slot >= 0 && slot < static_cast<long>(pump_noise_.size()) && controls_.en_bias) {
-                // white noise gated for t_on gives a charge of variance S t_on / 2
-                double on = (at - detector_.up_since) + (at - detector_.down_since);
+                // white noise gated for t_on gives a charge of variance S t_on / 2, with t_on the overlap of up
+                // and down because the table holds both sources on at once
+                double on = at - std::max(detector_.up_since, detector_.down_since);
                 double period = 1 / reference_hz_;
                 filter_.inject(pump_noise_[slot] * std::sqrt(on * period) * pump_.settled_share(at));
             }

@@ -31,10 +31,10 @@ struct Comparison {
 };
 
 struct NoiseSources {
-    bool ring = false, converter = false, pump = false, reference = false;
+    bool ring = false, converter = false, pump = false, reference = false, filter = false;
     std::uint64_t seed = 1;
 
-    bool any() const { return ring || converter || pump || reference; }
+    bool any() const { return ring || converter || pump || reference || filter; }
 };
 
 // the analog loop between two clock edges of the logic: detector, pump, filter, oscillator and divider
@@ -63,6 +63,7 @@ public:
 
     double time() const { return time_; }
     double vctrl() const { return filter_.vctrl(); }
+    double v1() const { return filter_.v1(); }
     double vcp() const { return filter_.vcp(); }
     double cycles() const { return cycles_done_ + phase_; }
     double reference_period() const { return 1 / reference_hz_; }

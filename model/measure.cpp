@@ -138,7 +138,7 @@ namespace {
 
 double triangle_mean(double start, double length, double offset, double period) {
     double sum = 0;
-    const int parts = 16;
+    const int parts = 64;
     for (int i = 0; i < parts; ++i) {
         double phase = (start + (i + 0.5) * length / parts - offset) / period;
         phase -= std::floor(phase);

@@ -281,6 +281,13 @@ Parameters parse_parameters(const std::string& text) {
         for (double value : p.noise.pump.y)
             if (value <= 0)
                 throw ParameterError("noise.pump_a2_hz must be positive, because it is read in log-log");
+        p.filter_noise_given = reader.has("noise.filter_v2_hz");
+        if (p.filter_noise_given) {
+            p.noise.filter = reader.table(offsets, "noise.filter_v2_hz");
+            for (double value : p.noise.filter.y)
+                if (value <= 0)
+                    throw ParameterError("noise.filter_v2_hz must be positive, because it is read in log-log");
+        }
     }
 
     return p;

@@ -54,11 +54,12 @@ struct Parameters {
 
     double divider_delay_s = 0;
 
-    // one-sided spectra against offset: dBc/Hz, or A^2/Hz for the pump
+    // one-sided spectra against offset: dBc/Hz, A^2/Hz for the pump and V^2/Hz at vctrl for the filter
     struct {
-        Table ring, converter, pump, reference;
+        Table ring, converter, pump, reference, filter;
     } noise;
     bool noise_given = false;
+    bool filter_noise_given = false;
 
     const PumpSeed& seed(const std::string& name) const;
     bool has_band(int band) const;

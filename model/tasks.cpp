@@ -114,6 +114,7 @@ public:
     Controller logic;
     long cycles = 0;
     double enabled_at = never, locked_at = never;
+    double charge_at_enable = 0;  // largest filter node voltage at enable
 
     // every fourth reference edge from enable on, when set
     std::vector<StartSample>* trace = nullptr;
@@ -123,8 +124,10 @@ public:
         int written = logic.clock(edge);
         if (edge.clock == Clock::reference_rise) {
             ++cycles;
-            if (written == ctrl && !std::isfinite(enabled_at))
+            if (written == ctrl && !std::isfinite(enabled_at)) {
                 enabled_at = edge.time;
+                charge_at_enable = std::max({std::abs(loop.v1()), std::abs(loop.vcp()), std::abs(loop.vctrl())});
+            }
         }
         if (!std::isfinite(locked_at) && logic.lock())
             locked_at = edge.time;
@@ -215,6 +218,8 @@ int margin(const Parameters& p) {
 
 // lock
 
+constexpr int lock_sweep_targets = 32;
+
 int lock(const Parameters& p, const std::string& out) {
     Speed speed;
     double reference = p.reference_hz, vpre = p.filter.vpre_v;
@@ -226,14 +231,20 @@ int lock(const Parameters& p, const std::string& out) {
     struct Case {
         std::string name;
         double hz;
+        bool named;
     };
-    std::vector<Case> cases = {{"low", output_low_hz}, {"high", output_high_hz}, {"top_third", top_third}, {"midway", midway}};
+    std::vector<Case> cases = {{"top_third", top_third, true}, {"midway", midway, true}};
+    for (int k = 0; k < lock_sweep_targets; ++k) {
+        double hz = output_low_hz + k * (output_high_hz - output_low_hz) / (lock_sweep_targets - 1);
+        std::string name = k == 0 ? "low" : k == lock_sweep_targets - 1 ? "high" : "sweep" + std::to_string(k);
+        cases.push_back({name, hz, k == 0 || k == lock_sweep_targets - 1});
+    }
 
     double worst = 0;
     bool inside = true;
     std::vector<StartSample> trace, worst_trace;
     std::string worst_case;
-    double worst_hz = 0;
+    double worst_hz = 0, worst_target = 0;
     for (const Case& item : cases) {
         Word word = Word::of(item.hz / reference);
         Bench bench(p, p.pump.nominal);
@@ -242,6 +253,8 @@ int lock(const Parameters& p, const std::string& out) {
             bench.trace = &trace;
         bench.start(word);
         bench.lock("lock " + item.name);
+        if (bench.charge_at_enable != 0)
+            throw std::runtime_error("lock " + item.name + ": the filter held charge at enable");
         double locked = bench.locked_at;
         bench.run_until(locked + 3e-6);
         double sum = 0;
@@ -256,20 +269,29 @@ int lock(const Parameters& p, const std::string& out) {
         double vctrl = sum / count, time = locked - bench.enabled_at;
         speed.add(bench.cycles);
 
-        note(item.name + ": " + std::to_string(item.hz / 1e9) + " GHz, N = " + ratio_text(word));
-        figure("lock_" + item.name + "_us", time * 1e6);
-        figure("band_" + item.name, bench.logic.band());
-        figure("vctrl_" + item.name + "_v", vctrl);
+        std::string text = item.name + ", " + std::to_string(item.hz / 1e9) + " GHz, N = " + ratio_text(word);
+        char line[160];
+        std::snprintf(line, sizeof line, ": lock %.4f us in band %d, vctrl %.4f V", time * 1e6, bench.logic.band(), vctrl);
+        note(text + line);
+        if (item.named) {
+            figure("lock_" + item.name + "_us", time * 1e6);
+            figure("band_" + item.name, bench.logic.band());
+            figure("vctrl_" + item.name + "_v", vctrl);
+        }
         if (time > worst) {
             worst_trace = trace;
-            worst_case = item.name + ", " + std::to_string(item.hz / 1e9) + " GHz, N = " + ratio_text(word);
+            worst_case = text;
             worst_hz = word.ratio() * reference;
+            worst_target = item.hz;
         }
         worst = std::max(worst, time);
         if (vctrl < window_low_v || vctrl > window_high_v)
             inside = false;
     }
+    note("cold starts from an empty filter, " + std::to_string(cases.size()) + " targets, the worst: " + worst_case);
     figure("lock_time_us", worst * 1e6);
+    figure("lock_target_ghz", worst_target / 1e9);
+    figure("lock_targets", cases.size());
     if (!out.empty()) {
         Record record;
         record.line("# cold start of the slowest case: %s", worst_case.c_str());
@@ -314,16 +336,40 @@ std::vector<Word> spur_words(std::uint64_t seed) {
     return words;
 }
 
-Line worst_spur(const Parameters& p, const PumpSeed& seed, const Word& word, Speed& speed) {
+// every run records 2^19 samples (1.9 kHz bins) from 3 us after lock, so the words near an integer show their
+// spur at 15 kHz. The spur of a word near a rational moves over milliseconds, so every run within 4 dB of the
+// worst first record runs again with four records back to back, to 2.1 ms after lock.
+constexpr int spur_records = 4;
+constexpr std::size_t spur_samples = 1 << 19;
+constexpr double spur_lead_s = 3e-6, spur_recheck_db = 4;
+constexpr int spur_guard_bins = 5;
+
+struct Spur {
+    Line line;
+    double record_s = 0;  // start of the record that holds it, from lock
+};
+
+Spur worst_spur(const Parameters& p, const PumpSeed& seed, const Word& word, int records, Speed& speed) {
     Bench bench(p, seed);
     bench.start(word);
     bench.lock("spur at N = " + ratio_text(word));
-    bench.run_until(bench.locked_at + 3e-6);
-    double duration = (1 << 18) / bench.loop.sample_rate();
+    bench.run_until(bench.locked_at + spur_lead_s);
+    double rate = bench.loop.sample_rate(), duration = records * spur_samples / rate;
     bench.loop.record_phase(duration);
     bench.run_until(bench.loop.time() + duration + 2 / p.reference_hz);
     speed.add(bench.cycles);
-    return worst_line(bench.loop.phase_record(), bench.loop.sample_rate(), p.reference_hz, 8);
+
+    const std::vector<double>& record = bench.loop.phase_record();
+    if (record.size() < records * spur_samples)
+        throw std::runtime_error("the spur record at N = " + ratio_text(word) + " is short");
+    Spur worst;
+    for (int part = 0; part < records; ++part) {
+        auto begin = record.begin() + part * spur_samples;
+        Line line = worst_line(std::vector<double>(begin, begin + spur_samples), rate, p.reference_hz, spur_guard_bins);
+        if (line.dbc > worst.line.dbc)
+            worst = {line, spur_lead_s + part * spur_samples / rate};
+    }
+    return worst;
 }
 
 int spur(const Parameters& p, std::uint64_t seed) {
@@ -333,26 +379,48 @@ int spur(const Parameters& p, std::uint64_t seed) {
     std::swap(mirrored.up, mirrored.down);
     mirrored.name = "worst, source and sink swapped";
 
-    Line worst;
-    Word worst_word;
-    std::string worst_sign;
+    struct Run {
+        const PumpSeed* pump;
+        Word word;
+        Spur found;
+    };
+    std::vector<Run> runs;
+    double first = -1e300;
     for (const PumpSeed* pump : {&p.pump.worst, static_cast<const PumpSeed*>(&mirrored)})
         for (const Word& word : words) {
-            Line found = worst_spur(p, *pump, word, speed);
-            if (found.dbc > worst.dbc) {
-                worst = found;
-                worst_word = word;
-                worst_sign = pump->name;
-            }
+            runs.push_back({pump, word, worst_spur(p, *pump, word, 1, speed)});
+            first = std::max(first, runs.back().found.line.dbc);
         }
+    int rechecked = 0;
+    for (Run& run : runs)
+        if (run.found.line.dbc >= first - spur_recheck_db) {
+            run.found = worst_spur(p, *run.pump, run.word, spur_records, speed);
+            ++rechecked;
+        }
+    const Run* worst = &runs.front();
+    for (const Run& run : runs)
+        if (run.found.line.dbc > worst->found.line.dbc)
+            worst = &run;
 
+    double rate = 4 * p.reference_hz;
+    char text[200];
     note(std::to_string(words.size()) + " words, each with the worst pump seed (" + std::to_string(p.pump.worst.seed) +
          ") and with its source and sink swapped");
-    note("worst at N = " + ratio_text(worst_word) + " with the " + worst_sign + " pump");
-    note("the figure is the highest bin of the output phase spectrum at 3.8 kHz resolution outside the carrier and "
-         "the reference harmonics, so shaped modulator noise in one bin counts as a spur");
-    figure("frac_spur_dbc", worst.dbc);
-    figure("frac_spur_offset_mhz", worst.offset_hz / 1e6);
+    std::snprintf(text, sizeof text, "records of %.1f us from %.0f us after lock, %.0f Hz bins, bins below %.0f Hz left out",
+                  1e6 * spur_samples / rate, 1e6 * spur_lead_s, rate / spur_samples, spur_guard_bins * rate / spur_samples);
+    note(text);
+    std::snprintf(text, sizeof text, "%d runs within %.0f dB of the worst first record (%.2f dBc) ran on to %.2f ms after lock",
+                  rechecked, spur_recheck_db, first, 1e3 * (spur_lead_s + spur_records * spur_samples / rate));
+    note(text);
+    note("worst at N = " + ratio_text(worst->word) + " with the " + worst->pump->name + " pump");
+    note("the figure is the highest bin of the output phase spectrum outside the carrier and the reference "
+         "harmonics, so shaped modulator noise in one bin counts as a spur");
+    figure("frac_spur_dbc", worst->found.line.dbc);
+    figure("frac_spur_offset_mhz", worst->found.line.offset_hz / 1e6);
+    figure("frac_spur_ratio", worst->word.ratio());
+    figure("frac_spur_record_us", worst->found.record_s * 1e6);
+    figure("frac_spur_first_dbc", first);
+    figure("frac_spur_rechecked", rechecked);
     figure("frac_spur_words", words.size());
     speed.print();
     return 0;
@@ -427,22 +495,23 @@ int jitter(const Parameters& p, std::uint64_t seed, const std::string& out) {
             curves.emplace_back();
             return &curves.back();
         };
-        NoiseSources all{true, true, true, true, seed};
+        NoiseSources all{true, true, true, true, true, seed};
         double total = jitter_s(p, mode.word, all, speed, kept ? keep("total") : nullptr);
 
         struct Source {
             std::string name;
             NoiseSources sources;
         };
-        std::vector<Source> sources = {{"ring", {true, false, false, false, seed}},
-                                       {"converter", {false, true, false, false, seed}},
-                                       {"pump", {false, false, true, false, seed}},
-                                       {"reference", {false, false, false, true, seed}}};
+        std::vector<Source> sources = {{"ring", {true, false, false, false, false, seed}},
+                                       {"converter", {false, true, false, false, false, seed}},
+                                       {"pump", {false, false, true, false, false, seed}},
+                                       {"reference", {false, false, false, true, false, seed}},
+                                       {"filter", {false, false, false, false, true, seed}}};
 
         // the modulator runs in every fractional run, so each source is its excess over the modulator alone
         double floor = 0;
         if (mode.name == "frac") {
-            floor = jitter_s(p, mode.word, NoiseSources{false, false, false, false, seed}, speed);
+            floor = jitter_s(p, mode.word, NoiseSources{false, false, false, false, false, seed}, speed);
             sources.push_back({"modulator", {}});
         }
         std::vector<double> alone;
@@ -472,14 +541,18 @@ int jitter(const Parameters& p, std::uint64_t seed, const std::string& out) {
 
 // spread
 
+// windows of 512 reference cycles, because over 64 the modulator's phase at the window ends gives an error near
+// 80 ppm whatever the depth
+constexpr int spread_window = 512;
+
 Profile spread_profile(const Parameters& p, const Word& word, const Spread& spread, Speed& speed) {
     Bench bench(p, p.pump.nominal);
     bench.start(word, spread);
     bench.lock("spread at N = " + ratio_text(word));
     bench.run_until(bench.locked_at + 2e-6);
 
-    // mean ratio over windows of 64 reference cycles
-    const int window = 64;
+    // mean ratio over windows of reference cycles
+    const int window = spread_window;
     double reference_period = 1 / p.reference_hz, period = 2.0 * spread.rate * reference_period;
     std::vector<double> starts, ratios;
     double last = -1, last_time = 0;
@@ -545,23 +618,39 @@ void write_spectrum(const Parameters& p, const Word& word, const Spread& spread,
 
 int spread(const Parameters& p, const std::string& out) {
     Speed speed;
-    Spread spread{true, 5000, 3968};
     struct Case {
         std::string name;
         Word word;
     };
     std::vector<Case> cases = {{"w2", Word::of(24.05)}, {"r6", Word{20, 0}}, {"r6_lsb", Word{25, 1}}, {"mid", Word::of(22.37)}};
+    const int depths[] = {1000, 2500, 5000};
+    const double rates_hz[] = {30e3, 31.5e3, 33e3};
     double worst = 0;
-    for (const Case& item : cases) {
-        Profile profile = spread_profile(p, item.word, spread, speed);
-        note(item.name + ": N = " + ratio_text(item.word) + ", 5000 ppm, half-period 3968 divided cycles");
-        figure("spread_" + item.name + "_error_pct", profile.error_pct);
-        figure("spread_" + item.name + "_depth_ppm", profile.depth_ppm);
-        worst = std::max(worst, profile.error_pct);
-    }
+    std::string worst_setting;
+    for (const Case& item : cases)
+        for (int depth : depths)
+            for (double rate_hz : rates_hz) {
+                Spread spread{true, depth, static_cast<int>(std::lround(p.reference_hz / (2 * rate_hz)))};
+                Profile profile = spread_profile(p, item.word, spread, speed);
+                char setting[160];
+                std::snprintf(setting, sizeof setting, "%s, N = %s, %d ppm, half-period %d divided cycles (%.1f kHz)",
+                              item.name.c_str(), ratio_text(item.word).c_str(), depth, spread.rate, rate_hz / 1e3);
+                char result[96];
+                std::snprintf(result, sizeof result, ": error %.3f %%, span %.1f ppm", profile.error_pct, profile.depth_ppm);
+                note(std::string(setting) + result);
+                if (depth == 5000 && rate_hz == 31.5e3) {
+                    figure("spread_" + item.name + "_error_pct", profile.error_pct);
+                    figure("spread_" + item.name + "_depth_ppm", profile.depth_ppm);
+                }
+                if (profile.error_pct > worst) {
+                    worst = profile.error_pct;
+                    worst_setting = setting;
+                }
+            }
+    note("worst: " + worst_setting);
     figure("spread_error_pct", worst);
     if (!out.empty())
-        write_spectrum(p, Word{20, 0}, spread, out, speed);
+        write_spectrum(p, Word{20, 0}, Spread{true, 5000, 3968}, out, speed);
     speed.print();
     return 0;
 }
@@ -718,6 +807,9 @@ int run_task(const Parameters& p, const TaskOptions& options) {
     }
     if (options.task == "jitter") {
         require(p, "jitter", all_bands | start_up | noise);
+        if (!p.filter_noise_given)
+            throw ParameterError("the task jitter needs the filter's noise (noise.filter_v2_hz), which the parameter "
+                                 "file leaves out");
         return jitter(p, options.seed, options.out);
     }
     if (options.task == "spread") {

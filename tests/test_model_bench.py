@@ -29,7 +29,7 @@ WHOLE = {
     "oscillator": {"vctrl_v": [0.2, 0.5], "bands_hz": [[5e9 + band, 6e9 + band] for band in range(16)], "start_s": 2e-10},
     "divider": {"delay_s": 66e-12},
     "noise": {"offset_hz": [1e4, 1e8], "ring_dbc_hz": [-40, -140], "converter_dbc_hz": [-40, -140],
-              "pump_a2_hz": [1e-22, 1e-24], "reference_dbc_hz": [-140, -150]},
+              "pump_a2_hz": [1e-22, 1e-24], "reference_dbc_hz": [-140, -150], "filter_v2_hz": [1e-16, 1e-20]},
 }
 
 
@@ -79,13 +79,75 @@ class Check(unittest.TestCase):
                 model.copy_case(pathlib.Path(folder, "missing.json"), target)
 
 
+def pump_curves(grid, up, down):
+    grid = np.asarray(grid, float)
+    return {"grid": grid, "up": np.full(grid.shape, up), "down": np.full(grid.shape, down), "off": np.zeros(grid.shape),
+            "vpre": 0.35}
+
+
+class MismatchSeeds(unittest.TestCase):
+    COARSE = np.round(np.arange(0, 0.7 + 1e-9, 0.05), 6)
+    FULL = np.round(np.arange(0, 0.7 + 1e-9, 0.01), 6)
+
+    def run_seeds(self, currents, files=True):
+        swept, steps = [], []
+
+        def runs(spice, log):
+            steps.append(blocks.SWEEP_STEP)
+            return pump_curves(self.COARSE, 40e-6, 40e-6), {seed: pump_curves(self.COARSE, *pair) for seed, pair in currents.items()}, 10
+
+        def sweep(spice, label, netlist, group):
+            swept.append(label)
+            seed = 0 if label.startswith("nominal") else int(label[4:6])
+            up, down = currents.get(seed, (40e-6, 40e-6))
+            # the full sweep doubles the seed's mismatch, so the figure must come from it
+            return pump_curves(self.FULL, up + (up - down), down)
+
+        with tempfile.TemporaryDirectory() as folder:
+            spice = types.SimpleNamespace(corner=types.SimpleNamespace(run=pathlib.Path(folder)))
+            if files:
+                for name in ["nominal"] + [f"seed{seed:02d}" for seed in currents]:
+                    pathlib.Path(folder, f"{name}.spice").write_text("")
+            with mock.patch.object(blocks, "mismatch_runs", runs), mock.patch.object(blocks, "pump_sweep", sweep):
+                step = blocks.SWEEP_STEP
+                found = model.mismatch_seeds(spice, lambda text: None)
+                self.assertEqual(blocks.SWEEP_STEP, step)
+        self.assertEqual(steps, [model.COARSE_SWEEP_STEP])
+        return found, swept
+
+    def test_only_the_chosen_seeds_run_again(self):
+        for worst in (1, 2):
+            other = 3 - worst
+            currents = {worst: (41e-6, 39e-6), other: (40.2e-6, 39.8e-6), 3: (36e-6, 36.5e-6), 4: (44e-6, 43.8e-6)}
+            (nominal, seeds, found), swept = self.run_seeds(currents)
+            self.assertEqual(found["worst"], worst)
+            self.assertEqual((found["low"], found["high"]), (3, 4))
+            self.assertEqual(sorted(swept), sorted(["nominal_full", f"seed{worst:02d}_full", "seed03_full", "seed04_full"]))
+            self.assertEqual(set(seeds), {worst, 3, 4})
+            self.assertEqual(len(nominal["grid"]), len(self.FULL))
+            self.assertAlmostEqual(found["errors"][worst][0], 100 * 4e-6 / 41e-6, places=6)
+
+    def test_missing_netlist_fails(self):
+        with self.assertRaises(blocks.BenchError):
+            self.run_seeds({1: (41e-6, 39e-6), 2: (40e-6, 40e-6)}, files=False)
+
+
 FIGURES = """# notes are not figures
 phase_margin_deg = 57.5
 crossover_mhz = 5.1
 lock_time_us = 4.6
+lock_target_ghz = 6.12
 frac_spur_dbc = -38
+frac_spur_offset_mhz = 0.061
+frac_spur_ratio = 22.9998
+frac_spur_record_us = 527
 jitter_int_ps = 2.5
 jitter_frac_ps = 3.1
+jitter_int_ring_share_pct = 40
+jitter_int_converter_share_pct = 20
+jitter_int_pump_share_pct = 10
+jitter_int_reference_share_pct = 10
+jitter_int_filter_share_pct = 20
 spread_error_pct = 1.8
 model_cycles_per_cpu_s = 4e5
 """
@@ -156,7 +218,8 @@ def noise_tables():
     ring = 10 * np.log10(10 ** -8.6 * (1e6 / offsets) ** 2 * (1 + 3e5 / offsets) / 1.3)
     ripple = 1 + 0.05 * np.sin(np.arange(61))
     return {"offset_hz": offsets, "ring_dbc_hz": ring, "converter_dbc_hz": ring + 6,
-            "pump_a2_hz": 2e-23 * (1 + 1e5 / offsets) * ripple, "reference_dbc_hz": 10 * np.log10(4e-15 * (1 + 1e5 / offsets))}
+            "pump_a2_hz": 2e-23 * (1 + 1e5 / offsets) * ripple, "reference_dbc_hz": 10 * np.log10(4e-15 * (1 + 1e5 / offsets)),
+            "filter_v2_hz": 1.02e-16 / (1 + (offsets / 3e8) ** 2)}
 
 
 class NoiseBounds(unittest.TestCase):

@@ -320,5 +320,32 @@ class Files(unittest.TestCase):
                 runner.spice("empty", "")
 
 
+class ResistorNoise(unittest.TestCase):
+    FREQUENCY = 1e3 * 10 ** (np.arange(61) / 10)
+
+    def test_known_resistor(self):
+        # 10 kohm at 25 C is 12.83 nV/sqrt(Hz), and its 1 pF halves the power at 15.9 MHz
+        density = noise.resistor_noise([1e3, 1 / (2 * math.pi * 1e-8)], 10e3, 1e-12, 25)
+        self.assertAlmostEqual(math.sqrt(density[0]) * 1e9, 12.83, places=2)
+        self.assertAlmostEqual(density[1] / density[0], 0.5, places=6)
+        self.assertAlmostEqual(noise.resistor_noise([1e3], 10e3, 1e-12, 100)[0] / density[0], 373.15 / 298.15, places=6)
+
+    def test_calibration_against_closed_form(self):
+        exact = noise.resistor_noise(self.FREQUENCY, noise.CALIBRATION_OHM, noise.CALIBRATION_FARAD, 25)
+        self.assertAlmostEqual(noise.calibration_error_db(self.FREQUENCY, exact, 25), 0.0, places=9)
+        self.assertAlmostEqual(noise.calibration_error_db(self.FREQUENCY, 2 * exact, 25), 3.0103, places=3)
+        self.assertAlmostEqual(noise.calibration_error_db(self.FREQUENCY, exact / 2, 25), 3.0103, places=3)
+        # the wrong temperature or a corner moved by a factor of 2 is seen
+        self.assertGreater(noise.calibration_error_db(self.FREQUENCY, exact, -40), noise.CALIBRATION_TOLERANCE_DB)
+        moved = noise.resistor_noise(self.FREQUENCY, noise.CALIBRATION_OHM, 2 * noise.CALIBRATION_FARAD, 25)
+        self.assertGreater(noise.calibration_error_db(self.FREQUENCY, moved, 25), noise.CALIBRATION_TOLERANCE_DB)
+
+    def test_garbled_calibration_fails(self):
+        exact = noise.resistor_noise(self.FREQUENCY, noise.CALIBRATION_OHM, noise.CALIBRATION_FARAD, 25)
+        for density in (exact[:-1], np.where(np.arange(61) == 7, np.nan, exact), np.where(np.arange(61) == 7, 0, exact), []):
+            with self.assertRaises(noise.NoiseError):
+                noise.calibration_error_db(self.FREQUENCY, density, 25)
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -16,7 +16,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
 import measure_loop  # noqa: E402
 import measure_model  # noqa: E402
 
-SOURCES = ("ring", "converter", "pump", "reference")
+SOURCES = ("ring", "converter", "pump", "reference", "filter")
 # the printed jitter has six digits, the record's levels four decimals of a dB
 JITTER_AGREEMENT = 1e-3
 
@@ -131,7 +131,7 @@ def phase_noise(model_run, out, corner):
     values = printed([logs / "model_jitter.log"])
 
     figure, axis = plt.subplots(figsize=(5, 3.5))
-    for name, color in zip(names, ("k", "C0", "C1", "C2", "C3")):
+    for name, color in zip(names, ("k", "C0", "C1", "C2", "C3", "C4")):
         key = "jitter_int_ps" if name == "total" else f"jitter_int_{name}_ps"
         stated = figure_of(values, key, "the jitter task")
         found = measure_model.jitter_ps(table["width_hz"], table[f"{name}_dbc_hz"], carrier)

@@ -630,10 +630,35 @@ int main(int argc, char** argv) {
         pump.pump = true;
         Spectrum measured = locked_noise(pump, 24, 8, nullptr);
         Density table = power_density(p.noise.pump);
-        double current = p.pump.nominal.up(0.35), on = 2 * p.reset_s, period = 1 / p.reference_hz;
+        double current = p.pump.nominal.up(0.35), on = p.reset_s, period = 1 / p.reference_hz;
         // in band the loop holds the mean pump current at zero, so the output phase is N / Ip of the noise charge
         auto expected = [&](double f) { return 24.0 * 24.0 * table(f) * on / period / (current * current); };
         close(band_average(measured, 30e3, 300e3, expected), 0.0, 1.0, "in-band density in dB");
+    });
+
+    run("noise: the filter's resistors reach the oscillator through its gain", [&] {
+        // the case holds 4kT(R1 + R3) at 25 C, the filter's white noise below its poles
+        double resistors = 4 * 1.380649e-23 * 298.15 * (p.filter.r1_ohm + p.filter.r3_ohm);
+        close(10 * std::log10(p.noise.filter(1e6) / resistors), 0.0, 0.05, "case density against 4kTR in dB");
+
+        Loop loop(p, p.pump.nominal);
+        loop.charge_filter(0.35);
+        Controls open = closed(24, 8);
+        open.en_cp = false;
+        while (loop.time() < 100e-9)
+            loop.advance(open);
+        NoiseSources filter;
+        filter.filter = true;
+        double duration = (1 << 17) / loop.sample_rate();
+        loop.add_noise(filter, duration + 10e-9);
+        loop.record_phase(duration);
+        while (loop.time() < 100e-9 + duration + 10e-9)
+            loop.advance(open);
+        Spectrum measured = spectrum(loop.phase_record(), loop.sample_rate());
+        double gain = p.oscillator.bands[8].slope(0.35, 0.01);
+        auto expected = [&](double f) { return gain * gain * resistors / std::pow(2 * M_PI * f, 2); };
+        close(band_average(measured, 0.5e6, 2e6, expected), 0.0, 0.7, "density near 1 MHz in dB");
+        close(band_average(measured, 5e6, 20e6, expected), 0.0, 0.5, "density near 10 MHz in dB");
     });
 
     // measurements
@@ -679,6 +704,19 @@ int main(int argc, char** argv) {
             threw = true;
         }
         check(threw, "a record too short for any bin fails");
+    });
+
+    run("spur: -40 dBc tones at 15 kHz and 230 kHz read within 1 dB on the spur task's records", [&] {
+        double rate = 1e9, radians = 2 * std::pow(10.0, -40.0 / 20);
+        for (double hz : {15e3, 230e3}) {
+            Line line = worst_line(tone_record(1 << 19, rate, {{radians, hz}}), rate, 250e6, 5);
+            close(line.dbc, -40, 1.0, "tone at " + std::to_string(hz) + " Hz");
+            close(line.offset_hz, hz, rate / (1 << 19), "its offset");
+        }
+        Line line = worst_line(tone_record(1 << 19, rate, {{radians, 15e3}, {radians / 10, 230e3}}), rate, 250e6, 5);
+        close(line.offset_hz, 15e3, rate / (1 << 19), "the larger of 15 and 230 kHz");
+        line = worst_line(tone_record(1 << 19, rate, {{radians / 10, 15e3}, {radians, 230e3}}), rate, 250e6, 5);
+        close(line.offset_hz, 230e3, rate / (1 << 19), "the larger of 230 and 15 kHz");
     });
 
     run("jitter: a tone and white noise integrate to their rms", [&] {

@@ -60,6 +60,7 @@ is not positive, or a pump noise density that is not positive.
 | `noise.converter_dbc_hz` | free-running phase noise from the converter, its `.noise` at vbn and vbp times the ring's gain from each line |
 | `noise.pump_a2_hz` | pump and bias output current noise at vpre, one-sided |
 | `noise.reference_dbc_hz` | the reference receiver, detector and divider, referred to the reference |
+| `noise.filter_v2_hz` | the loop filter's noise at vctrl with the pump open and the preset off, from `.noise` of the filter cell at the corner's passive spread and temperature |
 
 A file may leave out the parts that only some tasks need, and a task refuses a file without a part it needs, with
 the part named. The seeds, the start-up and the noise are each given whole or not at all.
@@ -68,11 +69,12 @@ the part named. The seeds, the start-up and the noise are each given whole or no
 |---|---|---|
 | seeds | `pump.worst_seed`, `pump.low_seed`, `pump.high_seed` | `margin`, `spur` |
 | start-up | `pump.enable_t_s`, `pump.enable_share`, `oscillator.start_s` | every task that starts the loop through the logic |
-| noise | the `noise` section | `jitter` |
+| noise | the `noise` section, `noise.filter_v2_hz` included | `jitter` |
 | every band | 16 rows of `oscillator.bands_hz` | every task but `step` in one band |
 
 Without the start-up, the pump delivers its settled current from its enable and the oscillator runs from its
-enable.
+enable. A noise section without `noise.filter_v2_hz` is read, so that files written before the filter's noise
+still serve the logic bench, but the `jitter` task refuses it.
 
 ## Noise
 
@@ -83,8 +85,15 @@ interpolated straight in log-log and carried on beyond their ends with their end
 | Source | Enters as |
 |---|---|
 | ring, converter | frequency noise of density f² · 2 · 10^(L/10), held over every quarter reference period |
-| pump | a charge y · √(t_on · T) at the end of every detector cycle, with y sampled once a reference period from `noise.pump_a2_hz` and t_on the time that up and down were on, so that white noise has its gated variance S · t_on / 2 |
+| pump | a charge y · √(t_on · T) at the end of every detector cycle, with y sampled once a reference period from `noise.pump_a2_hz` and t_on the overlap of up and down, so that white noise has its gated variance S · t_on / 2 |
 | reference | jitter of every reference edge, of density 2 · 10^(L/10) / (2π f_ref)² |
+| filter | frequency noise of density Kv² · S_v, held over every quarter reference period, with S_v from `noise.filter_v2_hz` and Kv the band's slope over ±5 mV at vctrl when the noise starts |
+
+The pump's table holds both sources on at once, so its on-time is the overlap of up and down (the detector's
+reset in lock). The time in which one source conducts alone is not counted. The filter's noise with the pump open adds at vctrl to the filter's response to the pump current,
+so it enters the loop exactly as noise at the oscillator's control input. R1 and R3 give 4kT(R1 + R3) there below
+the filter's poles, 10.3 nV/√Hz at tt. The noise bench checks its own `.noise` of a 10 kΩ resistor on 1 pF beside
+the filter against 4kTR/(1 + (2πfRC)²) and fails beyond 0.2 dB.
 
 The output phase is sampled at four times the reference, and its spectrum is a Blackman-Harris periodogram with
 mean and slope removed.
@@ -102,10 +111,10 @@ task in one band is the exception described below.
 | Task | Figures |
 |---|---|
 | `margin` | `phase_margin_deg`, the least over the whole control window in every band in use with the nominal pump, the same for the lowest-current and highest-current mismatch seeds as `phase_margin_low_seed_deg` and `phase_margin_high_seed_deg`, with `crossover_mhz`, `bandwidth_mhz` (closed loop, −3 dB) and `phase_margin_mid_deg` at mid-window in the band nearest 5.64 GHz, and `crossover_low_mhz`, `crossover_high_mhz` over the bands in use at mid-window |
-| `lock` | `lock_time_us`, the worst cold start with band search of 4.975 GHz, 6.4 GHz, a word in the top third of a band step and a word midway between two bands, and each case's `lock_CASE_us`, `band_CASE` and settled `vctrl_CASE_v` |
-| `spur` | `frac_spur_dbc`, the worst fractional spur over a fixed list of at least 64 words, with the worst pump seed at both signs, with `frac_spur_offset_mhz` and `frac_spur_words` |
-| `jitter` | `jitter_int_ps` and `jitter_frac_ps`, 10 kHz to 100 MHz, each source's share printed by itself as `jitter_MODE_SOURCE_ps` and `jitter_MODE_SOURCE_share_pct` |
-| `spread` | `spread_error_pct`, the largest departure of the mean frequency of each window from the triangle, with `spread_CASE_error_pct` and `spread_CASE_depth_ppm` |
+| `lock` | `lock_time_us`, the worst cold start with band search over 32 targets from 4.975 to 6.4 GHz, a word in the top third of a band step and a word midway between two bands, with `lock_target_ghz` of the worst, `lock_targets`, and `lock_CASE_us`, `band_CASE` and settled `vctrl_CASE_v` of the cases low, high, top_third and midway |
+| `spur` | `frac_spur_dbc`, the worst fractional spur over a fixed list of at least 64 words, with the worst pump seed at both signs, over records to 2.1 ms after lock, with `frac_spur_offset_mhz`, `frac_spur_ratio` and `frac_spur_record_us` (the start of its record after lock), `frac_spur_first_dbc`, `frac_spur_rechecked` and `frac_spur_words` |
+| `jitter` | `jitter_int_ps` and `jitter_frac_ps`, 10 kHz to 100 MHz, with five sources, each source's share printed by itself as `jitter_MODE_SOURCE_ps` and `jitter_MODE_SOURCE_share_pct` |
+| `spread` | `spread_error_pct`, the largest departure of the mean frequency of each window from the triangle over four words, three depths and three rates, with `spread_CASE_error_pct` and `spread_CASE_depth_ppm` at 5000 ppm and 31.5 kHz |
 | `step` | the phase error of every reference cycle after a 20 ps step of the reference, from the model's own settled state, written as CSV, with `step_residual_ps`, `step_peak_ps` and `step_last_ps` |
 
 The bands in use are those that reach some frequency of 4.975 to 6.4 GHz inside the control window of 0.25 to
@@ -116,27 +125,43 @@ event model's closed loop, measured in the unit tests with a small sinusoidal de
 the linear loop without it within 0.2 dB from 1 to 15 MHz, because the pump delivers its charge at the edges, and
 the half period takes 360 · f_c · T/2 degrees (about 5° at 6.6 MHz) from the margin.
 
-The lock cases are 4.975 GHz, 6.4 GHz, 80 % of the step above the band nearest 5.7 GHz at vpre, and midway between
-the two bands below it. Each case must raise lock within 40 µs of enable without cal_fail, keep it, and settle with
-vctrl inside 0.25 to 0.45 V, taken as the mean over the fourth microsecond after lock.
+The lock targets are 32 frequencies evenly spaced from 4.975 GHz (case low) to 6.4 GHz (case high), 80 % of the
+step above the band nearest 5.7 GHz at vpre (top_third), and midway between the two bands below it (midway). Every
+case is a cold start from an empty filter. The filter's three nodes are at 0 V at enable, which the task checks,
+and the preset charges C1 and C2 from vpre through `filter.preset_ohm` each. Each case must raise lock within 40 µs
+of enable without cal_fail, keep it, and settle with vctrl inside 0.25 to 0.45 V, taken as the mean over the fourth
+microsecond after lock. A note gives every target's lock time, band and settled vctrl.
 
 The spur words are 23 plus 1/2, 1/4, 3/4, 1/8, 1/16, 5/16, 15/32, 17/32, 1/64, 3/64, 1/3, 1/10 and 1/5, offsets of
 2^−14, 2^−12, 3 · 2^−12 and 2^−10 above 0 and on both sides of 1/2, 22 plus 1 less those offsets, and seeded random
-words with integer parts 20 to 24. Each is recorded for 262 µs, from 3 µs after lock, with the pump of
-`pump.worst_seed` and again with its source and sink swapped. The figure is the highest bin of the output spectrum
-(3.8 kHz) relative to the carrier, outside 8 bins of the carrier and of the reference harmonics, so shaped modulator
-noise in one bin counts as a spur and the figure is an upper bound.
+words with integer parts 20 to 24. Each runs with the pump of `pump.worst_seed` and again with its source and sink
+swapped, and its output phase is recorded in records of 2^19 samples (524 µs, bins of 1.9 kHz) from 3 µs after
+lock. The figure of a record is its highest bin relative to the carrier, outside 5 bins (9.5 kHz) of the carrier and
+of the reference harmonics, so shaped modulator noise in one bin counts as a spur and the figure is an upper bound.
+The words 2^−14 from an integer or from 1/2 put their spur at 15.3 kHz, which these records resolve. Every run first
+makes one record. The spur of a word near a rational moves over milliseconds, so every run within 4 dB of the worst
+first record runs again with four records back to back, to 2.1 ms after lock, and the figure is the worst record
+of all. A tone of −40 dBc at 15 kHz or 230 kHz reads within 1 dB in the unit tests.
 
-Jitter runs in integer mode at N = 25 and in fractional mode at N = 25.6 with the nominal pump. Noise starts 3 µs
+Jitter runs in integer mode at N = 25 and in fractional mode at N = 25.6 with the nominal pump, with the ring,
+converter, pump, reference and filter as sources. Noise starts 3 µs
 after lock, and 524 µs are recorded 2 µs later. Each source also runs alone. In fractional mode the modulator runs
 alone too, and every other source is given as its excess over the modulator alone.
 
 The spread cases are 24.05 (design review W2), 20 with FRAC 0 and 25 with FRAC of one LSB (design review R6), and
-22.37, all at 5000 ppm and a half-period of 3968 divided cycles. The output is counted in windows of 64 reference
-cycles over the last two triangle periods of a record that starts 2 µs after lock. The triangle runs from the word
-down to the word less its depth, and only its phase is fitted. The error is the largest difference between a
-window's mean ratio and the triangle's mean over the same window, as a share of the depth. `spread_CASE_depth_ppm`
-is the span of the window means, which the windows make up to 1.6 % smaller than the depth at the corners.
+22.37, each at depths of 1000, 2500 and 5000 ppm and at 30, 31.5 and 33 kHz (half-periods of 4167, 3968 and 3788
+divided cycles), 36 settings in all. The output is counted in windows of 512 reference cycles (2.05 µs) over the
+last two triangle periods of a record that starts 2 µs after lock. The triangle runs from the word down to the word
+less its depth, and only its phase is fitted. The error is the largest difference between a window's mean ratio
+and the triangle's mean over the same window, as a share of the depth. `spread_CASE_depth_ppm` is the span of the
+window means, which the windows make about 7 % smaller than the depth at the corners.
+
+The windows were 64 reference cycles long before, and the error then had a floor near 80 ppm at every depth (7.2 to
+10.5 % at 1000 ppm, 2.4 to 3.9 % at 2500 ppm). The floor is the measurement's. A window's mean ratio is the output
+phase advanced over the window, so the modulator's phase at both window ends, which the loop passes at a fraction of
+an output cycle, enters it divided by the window's length. It does not scale with the depth, and it falls as the
+window grows. The logic's triangle is exact to the step's truncation at 2^−36 of the ratio. With windows of 512
+cycles the same settings give 0.12 to 0.96 % (model at tt on `tests/cases/model_tt.json`).
 
 The step case runs at N = 25 in integer mode with the nominal pump. With `--band B`, or with a file that holds one
 band, the loop is closed at once in that band, as the loop bench's transistor settling run starts: bias, pump and
@@ -164,7 +189,7 @@ Every record has one header line of column names. Lines that begin with `#` are 
 | Task | File in the run folder | Columns | Notes |
 |---|---|---|---|
 | `lock` | `model_lock.csv` | `time_s` from enable, `vctrl_v`, `frequency_hz`, `band`, `preset`, `lock` | `lock_us`, `target_hz` |
-| `jitter` | `model_phase_noise.csv` | `offset_hz`, `width_hz`, `total_dbc_hz`, then `SOURCE_dbc_hz` for ring, converter, pump and reference | `carrier_hz` |
+| `jitter` | `model_phase_noise.csv` | `offset_hz`, `width_hz`, `total_dbc_hz`, then `SOURCE_dbc_hz` for ring, converter, pump, reference and filter | `carrier_hz` |
 | `spread` | `model_spectrum.csv` | `offset_hz`, `unspread_dbc`, `spread_dbc` | `carrier_hz`, `resolution_hz`, `part_hz` |
 
 The lock record is the cold start of the case with the longest lock time (the first of them on a tie), sampled at
