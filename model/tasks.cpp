@@ -337,11 +337,12 @@ std::vector<Word> spur_words(std::uint64_t seed) {
 }
 
 // every run records 2^19 samples (1.9 kHz bins) from 3 us after lock, so the words near an integer show their
-// spur at 15 kHz. The spur of a word near a rational moves over milliseconds, so every run within 4 dB of the
-// worst first record runs again with four records back to back, to 2.1 ms after lock.
-constexpr int spur_records = 4;
+// spur at 15 kHz. The spur of a word near a rational moves over milliseconds, so the eight runs with the highest
+// first record run again with four records back to back, to 2.1 ms after lock. Where every run lies near the
+// modulator's floor a margin in dB would take all of them again.
+constexpr int spur_records = 4, spur_rechecked = 8;
 constexpr std::size_t spur_samples = 1 << 19;
-constexpr double spur_lead_s = 3e-6, spur_recheck_db = 4;
+constexpr double spur_lead_s = 3e-6;
 constexpr int spur_guard_bins = 5;
 
 struct Spur {
@@ -391,12 +392,15 @@ int spur(const Parameters& p, std::uint64_t seed) {
             runs.push_back({pump, word, worst_spur(p, *pump, word, 1, speed)});
             first = std::max(first, runs.back().found.line.dbc);
         }
-    int rechecked = 0;
+    std::vector<Run*> order;
     for (Run& run : runs)
-        if (run.found.line.dbc >= first - spur_recheck_db) {
-            run.found = worst_spur(p, *run.pump, run.word, spur_records, speed);
-            ++rechecked;
-        }
+        order.push_back(&run);
+    std::stable_sort(order.begin(), order.end(),
+                     [](const Run* a, const Run* b) { return a->found.line.dbc > b->found.line.dbc; });
+    int rechecked = std::min<int>(spur_rechecked, order.size());
+    double last = order[rechecked - 1]->found.line.dbc;
+    for (int k = 0; k < rechecked; ++k)
+        order[k]->found = worst_spur(p, *order[k]->pump, order[k]->word, spur_records, speed);
     const Run* worst = &runs.front();
     for (const Run& run : runs)
         if (run.found.line.dbc > worst->found.line.dbc)
@@ -409,8 +413,8 @@ int spur(const Parameters& p, std::uint64_t seed) {
     std::snprintf(text, sizeof text, "records of %.1f us from %.0f us after lock, %.0f Hz bins, bins below %.0f Hz left out",
                   1e6 * spur_samples / rate, 1e6 * spur_lead_s, rate / spur_samples, spur_guard_bins * rate / spur_samples);
     note(text);
-    std::snprintf(text, sizeof text, "%d runs within %.0f dB of the worst first record (%.2f dBc) ran on to %.2f ms after lock",
-                  rechecked, spur_recheck_db, first, 1e3 * (spur_lead_s + spur_records * spur_samples / rate));
+    std::snprintf(text, sizeof text, "the %d runs with the highest first record (%.2f to %.2f dBc) ran on to %.2f ms after lock",
+                  rechecked, first, last, 1e3 * (spur_lead_s + spur_records * spur_samples / rate));
     note(text);
     note("worst at N = " + ratio_text(worst->word) + " with the " + worst->pump->name + " pump");
     note("the figure is the highest bin of the output phase spectrum outside the carrier and the reference "

@@ -89,11 +89,11 @@ interpolated straight in log-log and carried on beyond their ends with their end
 | reference | jitter of every reference edge, of density 2 · 10^(L/10) / (2π f_ref)² |
 | filter | frequency noise of density Kv² · S_v, held over every quarter reference period, with S_v from `noise.filter_v2_hz` and Kv the band's slope over ±5 mV at vctrl when the noise starts |
 
-The pump's table holds both sources on at once, so its on-time is the overlap of up and down (the detector's
-reset in lock). The time in which one source conducts alone is not counted. The filter's noise with the pump open adds at vctrl to the filter's response to the pump current,
-so it enters the loop exactly as noise at the oscillator's control input. R1 and R3 give 4kT(R1 + R3) there below
-the filter's poles, 10.3 nV/√Hz at tt. The noise bench checks its own `.noise` of a 10 kΩ resistor on 1 pF beside
-the filter against 4kTR/(1 + (2πfRC)²) and fails beyond 0.2 dB.
+The pump's table holds both sources on at once, so its on-time is the overlap of up and down (the detector's reset
+in lock). The time in which one source conducts alone is not counted. The filter's noise with the pump open adds at
+vctrl to the filter's response to the pump current, so it enters the loop exactly as noise at the oscillator's
+control input. R1 and R3 give 4kT(R1 + R3) there below the filter's poles, 10.3 nV/√Hz at tt. The noise bench checks
+its own `.noise` of a 10 kΩ resistor on 1 pF beside the filter against 4kTR/(1 + (2πfRC)²) and fails beyond 0.2 dB.
 
 The output phase is sampled at four times the reference, and its spectrum is a Blackman-Harris periodogram with
 mean and slope removed.
@@ -112,7 +112,7 @@ task in one band is the exception described below.
 |---|---|
 | `margin` | `phase_margin_deg`, the least over the whole control window in every band in use with the nominal pump, the same for the lowest-current and highest-current mismatch seeds as `phase_margin_low_seed_deg` and `phase_margin_high_seed_deg`, with `crossover_mhz`, `bandwidth_mhz` (closed loop, −3 dB) and `phase_margin_mid_deg` at mid-window in the band nearest 5.64 GHz, and `crossover_low_mhz`, `crossover_high_mhz` over the bands in use at mid-window |
 | `lock` | `lock_time_us`, the worst cold start with band search over 32 targets from 4.975 to 6.4 GHz, a word in the top third of a band step and a word midway between two bands, with `lock_target_ghz` of the worst, `lock_targets`, and `lock_CASE_us`, `band_CASE` and settled `vctrl_CASE_v` of the cases low, high, top_third and midway |
-| `spur` | `frac_spur_dbc`, the worst fractional spur over a fixed list of at least 64 words, with the worst pump seed at both signs, over records to 2.1 ms after lock, with `frac_spur_offset_mhz`, `frac_spur_ratio` and `frac_spur_record_us` (the start of its record after lock), `frac_spur_first_dbc`, `frac_spur_rechecked` and `frac_spur_words` |
+| `spur` | `frac_spur_dbc`, the worst fractional spur over a fixed list of at least 64 words, with the worst pump seed at both signs, over records to 2.1 ms after lock, with `frac_spur_offset_mhz`, `frac_spur_ratio` and `frac_spur_record_us` (the start of its record after lock), `frac_spur_first_dbc` (the worst first record), `frac_spur_rechecked` and `frac_spur_words` |
 | `jitter` | `jitter_int_ps` and `jitter_frac_ps`, 10 kHz to 100 MHz, with five sources, each source's share printed by itself as `jitter_MODE_SOURCE_ps` and `jitter_MODE_SOURCE_share_pct` |
 | `spread` | `spread_error_pct`, the largest departure of the mean frequency of each window from the triangle over four words, three depths and three rates, with `spread_CASE_error_pct` and `spread_CASE_depth_ppm` at 5000 ppm and 31.5 kHz |
 | `step` | the phase error of every reference cycle after a 20 ps step of the reference, from the model's own settled state, written as CSV, with `step_residual_ps`, `step_peak_ps` and `step_last_ps` |
@@ -135,18 +135,19 @@ microsecond after lock. A note gives every target's lock time, band and settled 
 The spur words are 23 plus 1/2, 1/4, 3/4, 1/8, 1/16, 5/16, 15/32, 17/32, 1/64, 3/64, 1/3, 1/10 and 1/5, offsets of
 2^−14, 2^−12, 3 · 2^−12 and 2^−10 above 0 and on both sides of 1/2, 22 plus 1 less those offsets, and seeded random
 words with integer parts 20 to 24. Each runs with the pump of `pump.worst_seed` and again with its source and sink
-swapped, and its output phase is recorded in records of 2^19 samples (524 µs, bins of 1.9 kHz) from 3 µs after
-lock. The figure of a record is its highest bin relative to the carrier, outside 5 bins (9.5 kHz) of the carrier and
-of the reference harmonics, so shaped modulator noise in one bin counts as a spur and the figure is an upper bound.
-The words 2^−14 from an integer or from 1/2 put their spur at 15.3 kHz, which these records resolve. Every run first
-makes one record. The spur of a word near a rational moves over milliseconds, so every run within 4 dB of the worst
-first record runs again with four records back to back, to 2.1 ms after lock, and the figure is the worst record
-of all. A tone of −40 dBc at 15 kHz or 230 kHz reads within 1 dB in the unit tests.
+swapped, and its output phase is recorded in records of 2^19 samples (524 µs, bins of 1.9 kHz) from 3 µs after lock.
+The figure of a record is its highest bin relative to the carrier, outside 5 bins (9.5 kHz) of the carrier and of
+the reference harmonics, so shaped modulator noise in one bin counts as a spur and the figure is an upper bound. The
+words 2^−14 from an integer or from 1/2 put their spur at 15.3 kHz, which these records resolve. Every run first
+makes one record. The spur of a word near a rational moves over milliseconds, so the eight runs with the highest
+first record run again with four records back to back, to 2.1 ms after lock, and the figure is the worst record of
+all. A margin in dB would not bound the runs, because at ss every run lies within 4 dB of the worst, near the
+modulator's floor. A tone of −40 dBc at 15 kHz or 230 kHz reads within 1 dB in the unit tests.
 
 Jitter runs in integer mode at N = 25 and in fractional mode at N = 25.6 with the nominal pump, with the ring,
-converter, pump, reference and filter as sources. Noise starts 3 µs
-after lock, and 524 µs are recorded 2 µs later. Each source also runs alone. In fractional mode the modulator runs
-alone too, and every other source is given as its excess over the modulator alone.
+converter, pump, reference and filter as sources. Noise starts 3 µs after lock, and 524 µs are recorded 2 µs later.
+Each source also runs alone. In fractional mode the modulator runs alone too, and every other source is given as its
+excess over the modulator alone.
 
 The spread cases are 24.05 (design review W2), 20 with FRAC 0 and 25 with FRAC of one LSB (design review R6), and
 22.37, each at depths of 1000, 2500 and 5000 ppm and at 30, 31.5 and 33 kHz (half-periods of 4167, 3968 and 3788
@@ -225,6 +226,32 @@ Each response is taken from its own residual, and model_error_pct is the largest
 100 cycles after the step, as a share of the 20 ps step. The settling run's record is placed by its reference edge
 times against the scheduled first moved edge, so a record that begins one cycle early or late is refused rather
 than compared. In the unit tests, a halved pump current in the tt case gives 30 % against the unhalved model.
+
+## Block runs
+
+The `model` bench makes the block runs, writes the parameter file and runs the five tasks. The pump's 20 mismatch
+seeds are ranked on a 50 mV grid of vcp, which holds both ends of the window, and only the nominal pump and the
+worst, lowest-current and highest-current seeds are swept again on the 10 mV grid that the model reads. The pump's
+enable run stops at 0.5 µs and runs again to 1 µs only when the pump has not settled by then. Each band run steps
+the control voltage over the grid, and each step lasts the settling time and seven cycles at a lower bound of the
+band's frequency at that point, taken as 0.97 of the band below. The bench prints the CPU seconds of every group of
+block runs, of the noise runs and of every task.
+
+Most of a block run's CPU time is fixed cost per ngspice run (about 5 s for a pump sweep whatever its grid), so the
+ranking on the coarse grid saved little. The table holds the CPU seconds of the runs of revision bb06be7 (model
+bench, schematic, `signoff sim signoff/ilona.toml model --corner C`).
+
+| Part | tt | ss | ff |
+|---|---|---|---|
+CPU_ROWS
+
+## Figures
+
+The figures of the model's tasks from the same runs.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+FIGURE_ROWS
 
 ## Build and reuse
 
