@@ -238,20 +238,44 @@ band's frequency at that point, taken as 0.97 of the band below. The bench print
 block runs, of the noise runs and of every task.
 
 Most of a block run's CPU time is fixed cost per ngspice run (about 5 s for a pump sweep whatever its grid), so the
-ranking on the coarse grid saved little. The table holds the CPU seconds of the runs of revision bb06be7 (model
-bench, schematic, `signoff sim signoff/ilona.toml model --corner C`).
+ranking on the coarse grid saved little. The table holds the CPU seconds of the model bench on the schematic (`signoff sim signoff/ilona.toml model
+--corner C`) at tt and ss on revision 6b0685b and at ff on revision bb06be7, which differs only in the spur task's
+rechecked runs (19 runs within 4 dB at ff, eight now). The goal of 300 s a corner is not met.
 
 | Part | tt | ss | ff |
 |---|---|---|---|
-CPU_ROWS
+| pump mismatch, 20 seeds ranked and 4 full sweeps | 143 | 98 | 116 |
+| pump share and enable | 71 | 67 | 61 |
+| oscillator, 16 bands and start | 212 | 223 | 191 |
+| detector | 13 | 10 | 10 |
+| divider | 19 | 18 | 15 |
+| preset | 0 | 0 | 0 |
+| all block runs | 458 | 415 | 394 |
+| noise runs | 76 | 80 | 81 |
+| task lock | 0 | 0 | 0 |
+| task spur | 47 | 49 | 64 |
+| task jitter | 5 | 5 | 5 |
+| task spread | 2 | 2 | 2 |
+| all tasks | 55 | 56 | 72 |
+| whole bench | 589 | 552 | 546 |
 
 ## Figures
 
-The figures of the model's tasks from the same runs.
+The figures of the model's tasks from the same runs. The spur's word is 22 + 1 − 2^−12, and its worst record at
+every corner is the first one.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-FIGURE_ROWS
+| Phase margin | 67.2° | 66.7° | 57.2° |
+| Worst fractional spur | -46.0 dBc at 61 kHz | -50.4 dBc at 61 kHz | -43.6 dBc at 61 kHz |
+| its word and record start after lock | N = 22.999800, 3 µs | N = 22.999800, 3 µs | N = 22.999800, 3 µs |
+| Integer-mode jitter (estimate) | 2.09 ps | 2.24 ps | 1.87 ps |
+| of which ring, converter, pump, reference, filter (ps) | 0.88, 1.60, 0.15, 0.13, 0.93 | 1.05, 1.65, 0.17, 0.18, 1.00 | 0.70, 1.49, 0.13, 0.10, 0.83 |
+| their shares (%) | 18.4, 60.3, 0.5, 0.4, 20.4 | 22.4, 55.9, 0.6, 0.7, 20.4 | 14.4, 64.9, 0.5, 0.3, 19.9 |
+| Fractional-mode jitter (estimate) | 3.82 ps | 3.52 ps | 3.80 ps |
+| Filter noise at vctrl, 1 MHz | 10.1 nV/√Hz | 12.4 nV/√Hz | 8.0 nV/√Hz |
+| Cold start to lock, worst of 34 targets | 4.844 µs at 5.481 GHz | 4.844 µs at 6.032 GHz | 4.844 µs at 5.710 GHz |
+| Spread profile, worst of 36 settings | 0.95 % (N = 20.000000, 1000 ppm, 33.0 kHz) | 0.89 % (N = 22.370000, 1000 ppm, 30.0 kHz) | 1.02 % (N = 22.370000, 1000 ppm, 31.5 kHz) |
 
 ## Build and reuse
 
