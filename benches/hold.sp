@@ -49,8 +49,9 @@ cw_vpre vpre 0 1f
 * the detector's state nodes start idle, as after power-on
 .ic v(xpfd.uy)={vdd} v(xpfd.dy)={vdd}
 
-* sparse took three times the newton iterations of klu on this deck
-.option klu
+* sparse solver, because klu held the step near 40 fs from the first picoseconds at ss with the pump's
+* idle buffer, at about 36 newton iterations a time point
+.option sparse
 
 .control
 set num_threads=1

@@ -196,7 +196,7 @@ and planted fault is listed with its reason in `signoff/pending`, which `make ch
 locked limits `signoff/ilona.limits.toml` are a copy of the specification's and are never edited.
 
 Five planted faults, each a patch in `tests/faults/` that signoff applies to a copy, check that the rows catch a
-designer's slip: the pump's replica amplifier with its inputs swapped (pump_match), the filter's C1 a decade low
+designer's slip: the replica of the pump's down sink degenerated with the wrong resistor (pump_match), the filter's C1 a decade low
 (phase_margin, a model row), the spread taken from the committed integer (logic_bench), the B counter's dec1
 gate on c1 instead of c0b, which makes every word with B = 3 count 5A (divider_count), and the divider word's max
 output delay in the flow's SDC written as the time by which the counters need the word (flow_setup).

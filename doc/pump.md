@@ -138,7 +138,12 @@ on this pump and the cause of the slower transient is not known.
 
 ## Planted fault
 
-With the amplifier's inputs swapped (`tests/faults/pump_replica_inputs_swapped.patch`), the pump bench at tt with
-the passives at 0.8 and 1.2 gave an up current of −0.003 µA and 200.06 % of mismatch. The points at tt, at −40 °C
-and at 100 °C with 0.665 V did not finish, two by the bench's 8-minute time-out and one on a failed operating
-point, which fails the row as well.
+The planted pump fault degenerates the replica of the down sink with 150 kΩ a unit instead of the 180 kΩ of the sink
+it copies (`tests/faults/pump_replica_degeneration.patch`). The replica then carries more current than the down
+sink, and the amplifier trims the up source to it. The pump bench at tt on a patched copy of revision 516e517 gave
+12.54 % of mismatch, and 12.40 to 12.86 % at the tt points of the crossings, against the row's 3 %.
+
+A first fault swapped the amplifier's inputs, as for the earlier pump. With this amplifier the swapped loop latches,
+and the pump bench at tt took its 8-minute time-out at two points and failed its operating point at a third, so the
+row failed on runs that gave no figure rather than on the mismatch. That fault was replaced, because a planted
+fault must be caught by the figure its row judges.
