@@ -6,7 +6,7 @@ worked concrete cases through it by hand. The table keeps each finding that held
 much it costs, what was changed, and the test or run that covers it. Findings R1 to R12 come from the first review.
 S1 to S3 come from a second reading of the plan and the specification, checked where possible by the shortest
 simulation that shows them. V1 to V7 come from the review of the first closed loop on its netlists, benches and
-waveforms, and W1 to W4 from a review of the revised plan. A part that is not built yet names the test that it will get, and its case stands in
+waveforms, W1 to W4 from a review of the revised plan, and X1 to X14 from a review of the loop at every corner, its pump at the crossings of the specification's ranges, its controller on cases of its own and its model on words, targets and spread settings outside its fixed lists. A part that is not built yet names the test that it will get, and its case stands in
 ``signoff/pending`` until that test runs.
 
 .. list-table::
@@ -203,3 +203,102 @@ waveforms, and W1 to W4 from a review of the revised plan. A part that is not bu
      - The transistor run takes about 50 points an oscillator cycle, and its FinFET count and CPU rate are printed:
        1,029 FinFETs with the 96-unit pump, 7.2 to 9.2 CPU s per simulated ns, 20 to 26 CPU minutes a corner.
      - ``loop`` bench ``finfet_count`` and ``cpu_s_per_ns``.
+   * - X1
+     - At slow devices, 100 °C and 0.665 V the replica amplifier's n-input pair worked in triode near 0.45 V. Its gain
+       fell to 14.6 dB (8.7 dB with the passives at 0.8) and the mismatch reached 5.14 % at that crossing.
+     - Misses pump_match at a crossing
+     - The pair works into slvt pmos diodes and two mirrors drive vbp, so vbp may sit below the inputs. The least
+       gain over 0.25 to 0.45 V is 31.7 dB (ss, passives at 0.8), the least phase margin 42.7° (ff) and the
+       start-up at most 356 ns (ss at −40 °C).
+     - ``pump`` bench rows pump_match, pump_match_cold, pump_match_hot_low, pump_match_fast_passives and
+       pump_match_slow_passives; gain, phase margin and start-up from ``benches/dev/pump_dev.py`` (pump reference
+       page, section Replica amplifier).
+   * - X2
+     - The idle up node rested at the supply and the idle down node at ground, so the off switches leaked 69 nA at
+       100 °C and each switch-on shared +1.86 fC (up) and −1.33 fC (down) with vcp.
+     - Costs offset, spur and fractional linearity
+     - Idle gates steer each source into vidle, which a unity-gain buffer holds at vcp. The leakage falls to 0.4 nA
+       and the down charge to 0.12 fC at most. The up charge falls about sixfold, to −0.30 fC, not the tenfold asked:
+       an ideal buffer left it unchanged, and it equals about 7 ps of up current, below what the bench resolves.
+     - ``pump`` bench ``share_up_fc``, ``share_down_fc`` and ``idle_leak_na`` at every corner and crossing; ``loop``
+       bench ``static_offset_ps`` and ``ref_spur_dbc``; the ``model`` bench's ``pump.share_c`` and ``pump.leak_a``.
+   * - X3
+     - The preset divider's 2.2 kΩ was sized for 31 pF, and with C1 at 50 pF (60 pF at ss) vctrl was still 28 mV
+       short at the controller's 512 ns at ss.
+     - Risks a wrong band at ss
+     - The divider's halves are 1 kΩ each (0.5 kΩ of source), so vctrl reaches 1 % of vpre from a cold enable
+       within 467 ns at ss and 293 ns at ss with the passives at 0.8. The model's cold start begins with every filter
+       node at 0 V and fails otherwise.
+     - ``benches/dev/pump_dev.py`` preset runs at every corner and crossing (pump reference page, section Preset
+       source); ``model`` bench task lock; ``hold`` bench ``held_shift_mv``.
+   * - X4
+     - A reference that stopped while locked was never flagged, because the window counts saturated and the tc
+       watchdog ran on the reference clock.
+     - Blocks loss-of-lock
+     - While locked, a window still open 72 tc cycles after it began drops lock and raises loss_of_lock from the tc
+       domain, within 75 tc cycles of the last reference edge, and a new search starts.
+     - ``logic`` bench case ref_stall (eight 10 µs stops).
+   * - X5
+     - The two halves of FRAC reached the shadow word separately, so a commit between them took a half-written word,
+       and over 36 write spacings one torn word reached the modulator.
+     - Blocks a clean word update
+     - FRAC_LO is staged until FRAC_HI is written, a commit copies the registers into a committed copy that nothing
+       else changes, and one transfer is sent per commit (a later commit replaces one still waiting).
+     - ``logic`` bench cases commit_between_halves and word_spacing (36 spacings).
+   * - X6
+     - Stopping the spread at a word with FRAC 0 cleared the fraction's carries while the integer pipeline still
+       carried spread words, so the phase stepped by 3.5 VCO cycles at 24.0.
+     - Costs a phase hit at each spread stop
+     - The fractional-mode flag is delayed with its word, the carries run out, and the first stage's residue is
+       rounded. The worst step is +0.25 VCO cycles at 24.0 and −0.17 at 20.0.
+     - ``logic`` bench cases spread_stop_24 and spread_stop_20.
+   * - X7
+     - Lock was judged on windows of 64 ± 1, a ±1.6 % tolerance, so a band override 1.6 % outside reach raised lock.
+     - Costs the meaning of lock
+     - Lock needs eight consecutive windows of 63 to 65 that together count 512 ± 1 (±0.2 %).
+     - ``logic`` bench case override_near_reach (0.5, 0.8, 1.1 and 1.6 % above band 15 and below band 0); the
+       ``model`` bench's ``lock_time_us``.
+   * - X8
+     - The jitter left out the filter's resistors (about 0.97 ps at tt) and counted the pump's noise over the sum of
+       the up and down pulses.
+     - Understates jitter_int
+     - R1 and R3 from a ``.noise`` run of the filter at the corner are the fifth source, and the pump's on-time is
+       the overlap of up and down.
+     - ``model`` bench ``jitter_int_ps`` with five shares; unit tests of a known resistor noise (``make test-model``,
+       ``tests/test_noise.py``).
+   * - X9
+     - The fractional spur came from one 262 µs record, and the line finder skipped the first 30 kHz, so a −40 dBc
+       tone at 15 kHz read −142 dBc.
+     - Understates frac_spur
+     - Records of 524 µs at 1.9 kHz, the line finder from 9.5 kHz, and the eight worst runs carried on to 2.1 ms
+       after lock.
+     - ``model`` bench ``frac_spur_dbc``; unit test with −40 dBc tones at 15 and 230 kHz (``make test-model``).
+   * - X10
+     - The spread profile was judged at 5000 ppm alone, with an error floor of about 80 ppm.
+     - Misses spread_profile at shallow depths
+     - The floor was the measurement's: 64-cycle windows carry the modulator's phase at their ends. Windows of 512
+       cycles, and the worst over 1000, 2500 and 5000 ppm at 30, 31.5 and 33 kHz on four words.
+     - ``model`` bench ``spread_error_pct``.
+   * - X11
+     - Lock time was judged at three targets, and 115 targets gave a worse figure.
+     - Understates lock_time
+     - The worst over 32 targets from 4.975 to 6.4 GHz and two more, each a cold start from an empty filter.
+     - ``model`` bench ``lock_time_us`` with ``lock_target_ghz``.
+   * - X12
+     - The logic bench's parameter file predated the pump of unit groups.
+     - The logic was judged around another pump
+     - The file is written again by ``make model-case`` from the final design, and the logic bench was run on it.
+     - ``make model-case``; ``logic`` bench.
+   * - X13
+     - The pump_mismatch seeds were drawn in netlist order, so an added device reshuffled every offset.
+     - Costs margin on pump_match_random
+     - Each device's offset comes from a generator seeded by the seed number and a SHA-256 of its instance name, and
+       the bench prints the rms and 3σ of the mismatch and the current beside the worst.
+     - ``pump_mismatch`` bench; ``tests/test_blocks.py``.
+   * - X14
+     - A whole CI run took 5.3 CPU hours with time-outs of one and a half to two times each bench's CPU time.
+     - Risks every landing
+     - Every time-out is at least four times the bench's CPU minutes at its slowest corner, the ring bench runs only
+       what a row reads at doubled wire loads, and the planted pump fault no longer runs into time-outs. The whole
+       run stays above three CPU hours (README, section CPU time).
+     - CPU minutes of each bench per corner and of a whole CI run, in the README.

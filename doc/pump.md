@@ -131,10 +131,16 @@ population.
 
 ## Hold bench
 
-`signoff sim signoff/ilona.toml hold --corner tt` on revision ae0d0da gave held_shift_mv 0.0005 (limit 5 mV), vpre
-349.3 mV and a free drop of 11.2 mV in the 40 ns after the hold is released. The same bench at ss was stopped after
-19 minutes in its transient, against 4.3 minutes on revision 3a2f745, so the hold row at ss and ff is not measured
-on this pump and the cause of the slower transient is not known.
+The hold bench runs on the sparse solver. With KLU and this pump the transient at ss held its step near 40 fs from
+the first picoseconds at about 36 Newton iterations a point, and stopped on its 20-minute time-out. The same deck
+with the sparse solver, gear integration or a larger gmin ran at the usual step, and the sparse solver changes
+nothing in the circuit. `signoff sim signoff/ilona.toml hold --corner C` on revision 4a9e527 (schematic) gave:
+
+| Corner | held_shift_mv (at most 5) | vpre | Free drop in 40 ns after release | CPU |
+|---|---|---|---|---|
+| tt | 0.0005 | 349.4 mV | 11.2 mV | 3.9 min |
+| ss | 0.0006 | 324.7 mV | 10.9 mV | 3.7 min |
+| ff | 0.0004 | 372.1 mV | 12.6 mV | 4.0 min |
 
 ## Planted fault
 
