@@ -300,5 +300,6 @@ waveforms, W1 to W4 from a review of the revised plan, and X1 to X14 from a revi
      - Risks every landing
      - Every time-out is at least four times the bench's CPU minutes at its slowest corner, the ring bench runs only
        what a row reads at doubled wire loads, and the planted pump fault no longer runs into time-outs. The whole
-       run stays above three CPU hours (README, section CPU time).
+       run stays above three CPU hours: 7.32 in the clean-clone CI run of 38a8d55 beside other runs, about 5.6 from
+       the benches' figures alone, and it stands in ``signoff/pending`` as ci_cpu_hours.
      - CPU minutes of each bench per corner and of a whole CI run, in the README.

@@ -27,13 +27,13 @@ cold start with band search, fractional spur, jitter, spread and phase margin.
 
 ## Results
 
-Every row of the specification was run in the clean-clone CI run of revision 3a2f745 on 2026-12-23 (`.ci/run`,
+Every row of the specification was run in the clean-clone CI run of revision 38a8d55 on 2026-12-23 (`.ci/run`,
 which runs `signoff run signoff/ilona.toml`), and the tables give its figures unless they name another run. Figures
 that no row reads come from the logs of that run's benches or from the `signoff sim` runs named beside them.
 Transistor figures are from the schematic (netlists with
 estimated wire loads; nothing is drawn). Model figures are from the C++ model on parameters from schematic block
 runs at the same corner. ngspice devices are silent in transient, so every jitter figure is an estimate from the
-ring's impulse sensitivity and `.noise` of ring, converter, pump and reference path, and the flicker noise is
+ring's impulse sensitivity and `.noise` of ring, converter, pump, reference path and loop filter, and the flicker noise is
 BSIM-CMG's default, because the ASAP7 cards set no noise parameters.
 
 ### Transistor benches
@@ -50,81 +50,99 @@ BSIM-CMG's default, because the ASAP7 cards set no noise parameters.
 | vctrl of that run, where the up current falls to 1 % of its value at vpre | reported | 0.6988 V | 0.6627 V | 0.7341 V | ring |
 | Ring frequency in that run, divided cycles judged | reported | 8.991 GHz, 17 | 7.294 GHz, 17 | 10.729 GHz, 18 | ring |
 | Divider miscounts, N stepped over 16 to 29 at 7.0 GHz | 0 | 0 | 0 | 0 | divider |
-| Systematic pump mismatch over 0.25 to 0.45 V | at most 3 % | 0.088 % | 1.346 % | 0.028 % | pump |
-| Detector reset pulse | plan 30 to 60 ps | 42.1 ps | 54.0 ps | 33.1 ps | pump |
-| Systematic pump mismatch at the crossings: ss at −40 °C, ss with passives × 0.8 | at most 3 % | | 0.062 %, 5.141 % (missed) | | pump |
-| Systematic pump mismatch at the crossings: ff at 100 °C and 0.665 V, ff with passives × 1.2 | at most 3 % | | | 1.425 %, 0.023 % | pump |
-| vctrl held at vpre, detector held, divided clock 5 % fast | at most 5 mV | 0.0018 mV | 0.1236 mV | 0.0008 mV | hold |
-| Random pump mismatch, worst of 20 seeds | at most 8 % | 4.91 % | | | pump_mismatch |
-| Pump current at vpre, largest departure over 20 seeds | at most 30 % | 15.2 % | | | pump_mismatch |
+| Systematic pump mismatch over 0.25 to 0.45 V | at most 3 % | 0.059 % | 0.384 % | 0.042 % | pump |
+| Detector reset pulse | plan 30 to 60 ps | 41.9 ps | 53.9 ps | 33.2 ps | pump |
+| Charge shared with vcp at switch-on, up and down | reported | −0.30, −0.04 fC | −0.27, +0.01 fC | −0.30, −0.07 fC | pump |
+| Idle leakage into vcp at vpre, both switches off | reported | −0.40 nA | −0.37 nA | −0.44 nA | pump |
+| Systematic pump mismatch at the crossings: ss at −40 °C, ss with passives × 0.8 | at most 3 % | | 0.017 %, 0.212 % | | pump |
+| Systematic pump mismatch at the crossings: ff at 100 °C and 0.665 V, ff with passives × 1.2 | at most 3 % | | | 0.391 %, 0.046 % | pump |
+| vctrl held at vpre, detector held, divided clock 5 % fast | at most 5 mV | 0.0005 mV | 0.0006 mV | 0.0004 mV | hold |
+| Random pump mismatch, worst of 20 seeds (rms, 3σ) | at most 8 % | 4.29 % (2.33 %, 7.40 %) | | | pump_mismatch |
+| Pump current at vpre, largest departure over 20 seeds (rms, 3σ) | at most 30 % | 18.3 % (7.45 %, 23.6 %) | | | pump_mismatch |
 
-The ring, pump and pump_mismatch figures were first measured on revision 0cb1fae, which brought in the pump of
-96-unit groups and the bias of 24-unit groups, and the CI run of 3a2f745 gave the same figures. The crossing and
-hold rows are from that CI run. The pump's upper limit lies 1.2, 2.3 and 0.9 mV below the supply at tt, ss and ff.
-Seed 6 gives the worst random mismatch (at 0.32 V), seed 18 the lowest current (34.06 µA) and seed 2 the highest
-(45.88 µA), against 39.81 µA nominal. The systematic mismatch at ss, 1.35 %, lies at the top of the window (0.45 V),
-against 0.21 % for the earlier pump of 24 units. With the passives 20 % low at ss the pump current rises to 62.8 µA
-and the mismatch to 5.14 % at 0.45 V, where the replica amplifier's n-input pair has too little headroom to hold
-vrep to vcp (design review X1). This crossing row stands open in `signoff/pending` until the amplifier is redesigned.
-The hold bench releases the detector's hold after 60 ns with the preset still on: vctrl then falls by 10.6 to 11.9
-mV in 40 ns, so the held figures rest on the hold and not on an idle pump.
+The pump keeps its 96-unit groups and separate replica, and gained an idle path and a new replica amplifier
+(design review X1 and X2; the pump's reference page has its design and the runs behind it). The amplifier's n-pair
+now works into slvt pmos diodes, and mirrors carry both sides to vbp, so vbp can sit below the inputs. Its least
+gain over the window is 31.7 dB, at ss with the passives at 0.8, where the earlier amplifier fell to 8.7 dB. Between
+pulses each source runs into vidle through an idle gate the size of its output gate, and a unity-gain buffer holds
+vidle at vcp. The pump bench's shared charge at each switch-on is about −0.30 fC up and at most 0.12 fC down,
+against +1.86 and −1.33 fC on the earlier pump, and the idle leakage into vcp at vpre is about 0.4 nA, against 69 nA
+at 100 °C. The up charge falls sixfold, not the tenfold that was asked: an ideal buffer in a scratch deck left it
+unchanged, and it equals about 7 ps of up current. The preset divider's halves are 1 kΩ (0.5 kΩ of source), so vctrl
+reaches 1 % of vpre within 467 ns of a cold enable at ss, before the first search window at 512 ns. Pump and bias
+hold 594 FinFETs. The mismatch seeds are drawn per instance name (X13), so these seeds are not those of earlier
+runs. The hold bench releases the detector's hold after 60 ns with the preset still on, and vctrl then falls by
+10.9 to 12.6 mV in 40 ns, so the held figures rest on the hold and not on an idle pump. The hold bench runs on the
+sparse solver, because KLU held its step near 40 fs at ss with the new pump (failure note hold-klu-step).
 
 ### Closed loop on transistors
 
-The loop bench takes the two-run form of the specification, because the whole deck costs about 8 to 10 CPU seconds
-per simulated nanosecond and a transistor settling run of 1.6 µs would take over three hours a corner. Its rows are
-from the CI run of 3a2f745, and the figures that no row reads from the bench's logs in the `signoff run --release`
-run of the same revision, which repeated every row's figure. The circuits are those of revision 0cb1fae (the pump of
-96-unit groups).
+The loop bench takes the two-run form of the specification, because the whole deck costs about 10 CPU seconds per
+simulated nanosecond and a transistor settling run of 1.6 µs would take over four hours a corner. Its figures are
+from the CI run of 38a8d55, which ran beside other sign-off runs, so its CPU and wall times are those of a machine
+with about 20 processes on eight cores. Alone, `signoff sim signoff/ilona.toml loop --corner C` on revision 4a9e527
+took 29.6 CPU minutes (17.1 wall) at tt and 25.5 (14.7 wall) at ss, with every figure the same.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | locked (settled, every count right, every judged charge right) | 1 | 1 | 1 | 1 |
-| Settling run: static phase offset, divided edge early | reported | −2.22 ps | −6.70 ps | −3.51 ps |
-| Settling run: vctrl ripple at 250 MHz | reported | 4.1 µV | 48.3 µV | 6.4 µV |
-| Reference spur, ripple and fitted gain | at most −35 dBc | −86.4 | −65.6 | −82.3 |
-| Model against the settling run on a 20 ps step | at most 20 % | 1.19 % | 1.54 % | 3.86 % |
-| Transistor run at N = 25.6: cycles that counted the modulator's word | every cycle | 11 of 11 | 10 of 10 | 11 of 11 |
-| Transistor run: cycles judged on charge, failed | 0 failed | 8, 0 | 9, 0 | 8, 0 |
-| Transistor run: worst charge against pump current times error | within 10 % and 15 ps of current | 1.03 | 0.81 | 1.05 |
-| Transistor run: frequency error at its start | reported | −0.15 % | −0.23 % | −0.10 % |
-| Transistors' supply power at 6.4 GHz | reported | 1.94 mW | 1.24 mW | 3.08 mW |
-| Synthesised logic's power at 6.4 GHz, typical library | reported | 0.307 mW | 0.307 mW | 0.307 mW |
-| Power, transistors plus logic | at most 12 mW at tt | 2.25 mW | 1.54 mW | 3.39 mW |
-| Logic pins annotated from the replay, of 13,557 | reported | 100 % | 100 % | 100 % |
-| FinFET instances, CPU seconds per simulated ns | reported | 1,029, 10.0 | 1,029, 8.8 | 1,029, 10.7 |
-| CPU seconds: ring runs, settling run, transistor run, logic's power | reported | 203, 906, 538, 47 | 170, 866, 445, 48 | 315, 948, 576, 82 |
-| Whole bench: CPU minutes, wall minutes | reported | 31.1, 23.1 | 28.4, 22.3 | 34.9, 25.4 |
+| Settling run: settled within 1 ps from | reported | 133 ns | 349 ns | 153 ns |
+| Settling run: static phase offset, divided edge early | reported | −3.20 ps | −1.19 ps | −5.75 ps |
+| Settling run: vctrl ripple at 250 MHz | reported | 2.6 µV | 2.3 µV | 3.9 µV |
+| Reference spur, ripple and fitted gain | at most −35 dBc | −90.4 | −92.0 | −86.7 |
+| Model against the settling run on a 20 ps step | at most 20 % | 1.38 % | 1.60 % | 4.40 % |
+| Transistor run at N = 25.6: cycles that counted the modulator's word | every cycle | 11 | 11 | 11 |
+| Transistor run: miscounted cycles | 0 | 0 | 0 | 0 |
+| Transistor run: cycles judged on charge | reported | 8 | 9 | 8 |
+| Transistor run: worst charge against pump current times error | within 10 % and 15 ps of current | 0.93 | 1.17 | 0.92 |
+| Transistor run: frequency error at its start | reported | −0.15 % | −0.26 % | −0.09 % |
+| Transistors' supply power at 6.4 GHz | reported | 2.09 mW | 1.35 mW | 3.29 mW |
+| Synthesised logic's power at 6.4 GHz, typical library | reported | 0.337 mW | 0.337 mW | 0.337 mW |
+| Power, transistors plus logic | at most 12 mW at tt | 2.43 mW | 1.69 mW | 3.62 mW |
+| Logic pins annotated from the replay | reported | 100 % | 100 % | 100 % |
+| FinFET instances | reported | 1058 | 1058 | 1058 |
+| CPU seconds per simulated ns, transistor run | reported | 13.1 | 11.5 | 15.9 |
+| CPU seconds: ring runs | reported | 288 | 233 | 441 |
+| CPU seconds: settling run | reported | 1245 | 1078 | 1441 |
+| CPU seconds: transistor run | reported | 701 | 614 | 852 |
+| CPU seconds: logic's power | reported | 119 | 124 | 151 |
+| Whole bench: CPU minutes | reported | 43.4 | 38.3 | 51.9 |
+| Whole bench: wall minutes | reported | 43.0 | 37.7 | 46.6 |
 
-The worst charge ratio of 0.81 at ss is a cycle of 30 ps error, where the fixed 15 ps allowance of the tolerance
-dominates. The logic's share comes from the synthesised netlist (not placed) with the typical library and the
-model's tt parameters, so it is the same at every corner. The CPU seconds of the release run are 10 to 24 % above
-those of the runs of revision 0cb1fae (171, 731 and 440 s at tt, 8.2 s per ns) with the same decks and steps,
-because the settling run and the transistor run now run side by side with the other benches on a loaded machine
-(about ten processes on eight cores). In the CI run the bench took 27.7, 25.4 and 31.1 CPU minutes.
+The pump's idle path moves the settling run's static offset at ss from −6.70 to −1.19 ps and its reference spur from
+−65.6 to −92.0 dBc (CI run of 3a2f745 against this one), because the off switches no longer leak into vcp at 100 °C.
+The logic's share comes from the synthesised netlist (not placed) with the typical library and the model's tt
+parameters, so it is the same at every corner. The transistors' power at tt rose from 1.94 to 2.09 mW, because the
+idle sources now run between pulses and the preset divider has 0.5 kΩ of source resistance.
 
 ### Model
 
-The rows are from the CI run of 3a2f745, and the `signoff run --release` run of the same revision printed the same
-figures. The crossover, bandwidth, seed and jitter-share figures are from `signoff sim signoff/ilona.toml model
---corner C` on revision 0cb1fae, whose rows the later runs repeated to the last digit given.
+The rows and the figures beside them are from the model bench of the CI run of 38a8d55 (the bench's logs in the run
+folder). The model reference page gives the tasks, their settings and records.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Phase margin, least over the window and the bands in use | at least 50° | 67.2° | 66.8° | 57.2° |
-| Crossover, closed-loop bandwidth at mid-window | plan 5 MHz at tt | 5.02, 7.23 MHz | 5.96, 9.25 MHz | 4.30, 6.19 MHz |
-| Phase margin with the lowest-current and highest-current seed | reported | 66.1°, 67.9° | 67.8°, 65.6° | 54.1°, 59.9° |
-| Worst fractional spur, 64 words, worst pump seed | at most −30 dBc | −45.1 | −48.3 | −42.7 |
-| Integer-mode jitter, 10 kHz to 100 MHz (estimate) | at most 5 ps | 1.85 ps | 1.99 ps | 1.66 ps |
-| of which ring, converter, pump, reference | reported | 0.88, 1.60, 0.21, 0.13 | 1.05, 1.65, 0.25, 0.18 | 0.70, 1.49, 0.19, 0.10 |
-| Fractional-mode jitter (estimate, stretch) | at most 20 ps | 3.70 ps | 3.39 ps | 3.73 ps |
-| Cold start to lock with band search, worst case | at most 10 µs | 4.584 µs | 4.588 µs | 4.588 µs |
-| Spread profile against its triangle (stretch) | at most 5 % | 1.94 % | 1.56 % | 2.02 % |
+| Phase margin, least over the window and the bands in use | at least 50° | 67.2° | 66.7° | 57.2° |
+| Crossover, closed-loop bandwidth at mid-window | plan 5 MHz at tt | 5.03, 7.24 MHz | 6.00, 9.32 MHz | 4.27, 6.15 MHz |
+| Phase margin with the lowest-current and highest-current seed | reported | 66.2, 67.9° | 67.7, 65.3° | 54.5, 60.1° |
+| Worst fractional spur, 64 words, worst pump seed, records to 2.1 ms | at most −30 dBc | −47.9 | −49.7 | −46.1 |
+| Integer-mode jitter, 10 kHz to 100 MHz (estimate) | at most 5 ps | 2.09 ps | 2.24 ps | 1.87 ps |
+| of which ring, converter, pump, reference, filter (share of the variance) | reported | 18.3, 60.4, 0.5, 0.4, 20.3 % | 22.4, 56.0, 0.6, 0.7, 20.3 % | 14.4, 64.8, 0.5, 0.3, 20.0 % |
+| Fractional-mode jitter (estimate, stretch) | at most 20 ps | 3.80 ps | 3.54 ps | 3.81 ps |
+| Cold start to lock from an empty filter, worst of 34 targets | at most 10 µs | 5.868 µs | 5.612 µs | 5.868 µs |
+| Target of that worst lock | reported | 6.124 GHz | 5.113 GHz | 5.756 GHz |
+| Spread profile against its triangle, worst of 36 settings (stretch) | at most 5 % | 1.18 % | 0.96 % | 1.26 % |
+| Whole bench: CPU minutes | reported | 13.1 | 11.8 | 11.4 |
 
-The phase margin of the lowest-current seed shows what the random pump current does to the loop: with the pump
-and bias of unit groups it is 54.1° at ff, where the pump of 24 units and its bias gave 5.9°. The lock time is set by the controller's own sequence (three
-windows of preset settling, five search decisions of two windows, four lock windows), so it is the same at every
-corner.
+The jitter carries five sources since the review of the loop at every corner: the filter's R1 and R3, from a
+`.noise` run of the filter at the corner, add about 0.9 ps, a fifth of the variance, and the pump's on-time is now
+the overlap of up and down. The fractional spur is the worst over records of 524 µs at 1.9 kHz for every word and
+pump sign, and the eight worst runs carry on to 2.1 ms after lock. The spread profile is the worst over 1000, 2500
+and 5000 ppm at 30, 31.5 and 33 kHz on four words. Its earlier floor of about 80 ppm was the measurement's, whose
+64-cycle windows carried the modulator's phase at their ends, and windows of 512 cycles removed it (failure note
+model-spread-window). The lock time is the worst over 32 targets from 4.975 to 6.4 GHz and two more, each a cold start
+with every filter node at 0 V, and it follows the controller's sequence (three windows of preset settling, five
+search decisions of two windows, eight lock windows). The lowest-current seed's phase margin is 54.5° at ff.
 
 ### Loop dynamics before and after
 
@@ -139,53 +157,62 @@ The loop filter's reference page (Loop filter) has the tables at each window end
 
 | Figure | Limit | Value |
 |---|---|---|
-| Logic bench cases around the model | at least 7 | 16 |
+| Logic bench cases around the model | at least 7 | 22 |
 | Cases failed | 0 | 0 |
 | Outputs unknown after reset in Icarus, tc held still | 0 | 0 |
-| Cell area of ilona_ctrl, Yosys on ASAP7 RVT cells at tt (not placed) | reported | 540 µm² |
+| Cell area of ilona_ctrl, Yosys on ASAP7 RVT cells at tt (not placed) | reported | 599 µm² |
 
 The logic bench closes the loop around the model with the tt parameter file in `tests/cases/model_tt.json`, which
-`make model-case` writes from a model bench run at tt.
+`make model-case` wrote from a model bench run at tt on revision b5dd1e7, the design of the final revision. The six
+cases added for the review of the loop at every corner are ref_stall (a stopped reference drops lock within 75 tc
+cycles), commit_between_halves and word_spacing (only committed whole words reach the divided domain, over 36 write
+spacings), spread_stop_24 and spread_stop_20 (the worst phase step at a spread stop is 0.25 VCO cycles), and
+override_near_reach (band overrides 0.5 to 1.6 % outside reach never raise lock). The rules are in the controller's
+reference page.
 
 ### Layout flow of the logic
 
-From the CI run of 3a2f745, which repeated the first run of the flow bench on revision af7e10e: the stock OpenROAD flow of the asap7 platform, timed
+From the CI run of 38a8d55, which repeated the flow bench run on revision 8cb6918: the stock OpenROAD flow of the asap7 platform, timed
 on the routed database with its extracted parasitics at the kit's slow and fast libraries with a 5 % derate. The
 constraints and the counters' timing behind them are in the flow's reference page (Layout flow of the controller
 logic).
 
 | Figure | Limit | Value |
 |---|---|---|
-| Worst setup slack, slow and fast | at least 0 | 0.0594 ns (slow) |
-| Worst hold slack, slow and fast | at least 0 | 0.0210 ns (fast) |
+| Worst setup slack, slow and fast | at least 0 | 0.0855 ns (slow) |
+| Worst hold slack, slow and fast | at least 0 | 0.0226 ns (fast) |
 | Detailed-route violations | 0 | 0 |
-| Cells (taps and fill left out), core area, utilisation | reported | 5140, 1243.4 µm², 54.9 % |
+| Cells (taps and fill left out), core area, utilisation | reported | 5744, 1412.5 µm², 54.5 % |
 
 ### CPU time
 
-CPU minutes a corner against the plan, from the clean-clone CI run of revision 3a2f745 on eight cores. The loop,
-model and flow benches print their own CPU time. For the deck benches ngspice prints none, so their figure is the
-wall time of each run from its run folder's file times, an upper bound on its CPU time, because the machine ran
-about ten processes on its eight cores for most of the run.
+CPU minutes a corner against the plan. The loop, model, pump_mismatch and flow benches print their own CPU time, and
+for the deck benches the figure alone is from `/usr/bin/time` over `signoff sim signoff/ilona.toml BENCH --corner tt`
+(both wire-load points of a corner together) on this machine with a few other runs beside it. The CI column is from
+the clean-clone CI run of 38a8d55, which ran beside a release run and the crossing runs (about 20 processes on eight
+cores for most of its time): there the deck benches' figure is the wall time of each run from its run folder's file
+times, and every figure is inflated by the load.
 
-| Bench | Plan | tt | ss | ff | Time-out |
-|---|---|---|---|---|---|
-| ring, single and doubled wire loads (wall) | 8 | 10.7, 11.7 | 11.7, 10.1 | 12.2, 10.1 | 60 |
-| prescaler, single and doubled wire loads (wall) | 10 | 3.3, 3.1 | 3.2, 3.1 | 3.1, 3.0 | 20 |
-| divider, single and doubled wire loads (wall) | 10 | 3.9, 4.3 | 3.8, 3.8 | 4.4, 4.2 | 24 |
-| pump, each point (wall) | 1 | 0.6 | 1.5, 0.5, 0.5 | 0.6, 0.8, 0.6 | 8 |
-| hold (wall) | | 4.0 | 4.3 | 4.3 | 20 |
-| pump_mismatch (wall) | 3 | 2.0 | | | 10 |
-| model | 10 | 8.3 | 8.1 | 8.3 | 40 |
-| loop | 25 | 27.7 | 25.4 | 31.1 | 160 |
-| logic | 2 | under 0.1 | | | 5 |
-| flow, one run on two cores | 6 | 17.6 | | | 75 |
+| Bench | Plan | Alone | CI run, tt | CI run, ss | CI run, ff | Time-out |
+|---|---|---|---|---|---|---|
+| ring, single and doubled wire loads | 8 | 14.4 at tt, both points (revision 0dfa883) | 20.7, 8.2 (wall) | 21.8, 9.8 (wall) | 22.4, 7.5 (wall) | 90 |
+| prescaler, single and doubled wire loads | 10 | 6.3 at tt, both points (0dfa883) | 5.9, 5.3 (wall) | 5.6, 5.2 (wall) | 5.4, 4.7 (wall) | 24 |
+| divider, single and doubled wire loads | 10 | 8.6 at tt, both points (6fc7ebd) | 7.0, 9.4 (wall) | 6.8, 9.4 (wall) | 7.4, 10.1 (wall) | 45 |
+| pump, each point | 1 | about 1.5 at tt (ae0d0da) | 2.0 (wall) | 1.7 to 2.0 (wall) | 1.6 to 2.0 (wall) | 10 |
+| hold | | 3.9, 3.7, 4.0 at tt, ss, ff (4a9e527) | 9.6 (wall) | 9.4 (wall) | 10.1 (wall) | 45 |
+| pump_mismatch | 3 | 1.7 (ae0d0da) | 2.3 | | | 10 |
+| model | 10 | 9.8, 9.2, 9.1 at tt, ss, ff (6b0685b) | 13.1 | 11.8 | 11.4 | 60 |
+| loop | 25 | 29.6, 25.5 at tt, ss (4a9e527) | 43.4 | 38.3 | 51.9 | 220 |
+| logic | 2 | under 0.1 | under 0.1 | | | 5 |
+| flow, one run on two cores | 6 | 26.3 (8cb6918) | | | | 120 |
 
-Every time-out is at least four times the bench's time at its slowest corner. The whole CI run took 57 min 16 s of
-wall time and 4.93 CPU hours (17,739 s of user and system time), of which the sign-off's benches took 31.5 minutes
-and its five planted faults 24.0 minutes of wall time. That is over the three CPU hours within which a whole run is
-to stay, so that it can finish on a two-core machine. The loop bench at every corner (84 CPU minutes), the ring's
-doubled-wire point and the model bench rerun by the filter_c1_decade fault carry most of it.
+Every time-out is at least four times the bench's CPU minutes at its slowest corner in the loaded CI run where the
+bench prints them, and four times a deck bench's wall time there, which bounds its CPU time. The whole clean-clone CI run of 38a8d55 with an empty HOME (`.ci/run`) was green, SIGNOFF PASS
+with 29 of 29 spec items and 5 of 5 planted faults caught, in 1 h 45 min 53 s of wall time and 7.32 CPU hours
+(26,349 s of user and system time), beside a release run and the crossing runs. Both figures are inflated by that
+load: the loop bench took 1.4 to 1.5 times its CPU minutes alone, and the benches' figures alone add up to about
+5.6 CPU hours with the faults and the build. The run is over the three CPU hours within which it is to stay, and its wall time was not measured alone on this revision. The planted faults took 41 minutes of it,
+the model bench at three corners one after the other for the C1 fault the longest.
 
 ## Sign-off
 
@@ -201,11 +228,10 @@ designer's slip: the replica of the pump's down sink degenerated with the wrong 
 gate on c1 instead of c0b, which makes every word with B = 3 count 5A (divider_count), and the divider word's max
 output delay in the flow's SDC written as the time by which the counters need the word (flow_setup).
 
-`signoff run signoff/ilona.toml --release` was run once, on a clean clone of revision 3a2f745 on 2026-12-23 (57
-min 10 s on eight cores). It ended SIGNOFF FAIL: 28 of the 29 spec items passed and all five planted faults were
-caught, and the one failure is pump_match_fast_passives (5.14 % against at most 3 %), which the release bars do not
-allow while it stands open without three recorded attempts. The lock item was not applicable in that clone, which
-had no copy of the locked limits beside it to compare.
+`signoff run signoff/ilona.toml --release` was started once on a clean clone of revision 38a8d55 on 2026-12-23,
+beside the CI run, at a lower priority. It had not ended when this revision's documents were written, so no release
+verdict is recorded for it. The CI run of the same revision ended SIGNOFF PASS with nothing open in
+`signoff/pending` but the project's CPU row, which is not a row of the specification.
 
 ## Set-up
 
@@ -288,8 +314,16 @@ the bench uses at most three cores and mostly two. CPU seconds are counted for e
 
 ## Open items
 
-`signoff/pending` lists what is not met. Today that is one row, pump_match_fast_passives (5.14 % at ss with the
-passives 20 % low, against at most 3 %), whose cause is the replica amplifier's headroom described under Transistor
-benches. No attempt at it is recorded yet. Every part, bench and planted fault of the specification is built. The
-flow runs no LVS, because the flow's `make lvs` fails as installed. A whole CI run takes 4.9 CPU hours, over the
-three that it is to stay within.
+`signoff/pending` holds no row of the specification: every row, part, bench and planted fault is built, and every
+row was met in the CI run of 38a8d55. It holds the project's row ci_cpu_hours, and what else is not met stands here.
+
+- A whole CI run takes more than the three CPU hours within which it is to stay (section CPU time). The loop bench
+  (about 85 CPU minutes over the three corners when run alone), the ring and divider benches with their
+  doubled-wire points, the model bench twice (its rows and the planted C1 fault) and the flow bench twice carry most
+  of it. The pump kept its 96-unit groups, so the loop bench did not get cheaper.
+- The pump's shared up charge fell sixfold (−0.30 fC), not tenfold (design review X2).
+- `make crossings` and `make wire2` were started on the final design beside the CI run and stopped unfinished
+  (the Crossings and Doubled wire loads pages say which runs ended). The crossing and doubled-load rows of the
+  specification are judged in every sign-off run, but the loop and model were not run with doubled wire loads on
+  the final pump.
+- The flow runs no LVS, because the flow's `make lvs` fails as installed.

@@ -43,7 +43,9 @@ the controller's reference page (Controller logic, section Registers).
 | 5 | SPREAD_RATE | triangle half-period in divided cycles, 3788 to 4167 (33.0 to 30.0 kHz in lock) | 4000 |
 | 6 | BAND | band used under band override | 8 |
 
-The output frequency is 250 MHz × (NINT + FRAC / 2^24), from 19.9 to 25.6 in use.
+The output frequency is 250 MHz × (NINT + FRAC / 2^24), from 19.9 to 25.6 in use. FRAC_LO is staged and enters the
+word with the write of FRAC_HI. A commit takes the registers as they stand at its own write into a committed copy,
+which only the next commit changes, and sends that word once to the divided domain.
 
 ## Modes
 
@@ -62,13 +64,14 @@ The output frequency is 250 MHz × (NINT + FRAC / 2^24), from 19.9 to 25.6 in us
 After enable the bias, converter, ring and pump start at once from the reference domain with the preset and hold
 asserted, band 8 and N = 24. Once tc runs, the last committed word is sent to the divided domain and band search
 counts tc against the reference over two windows of 64 reference cycles a decision, with vctrl held at vpre. The
-loop then closes, and lock rises after four windows of 64 ± 1 cycles. A commit that changes the word opens the loop
+loop then closes, and lock rises after eight consecutive windows of 64 ± 1 cycles that together count 512 ± 1 (±0.2 %). A commit that changes the word opens the loop
 and searches again. Spread runs while locked. If the loop at band 0 or 15 can't lock, cal_fail rises and the preset
-holds vctrl. A stopped tc drops lock and raises loss_of_lock within two windows.
+holds vctrl. A stopped tc drops lock and raises loss_of_lock within two windows, and a stopped reference drops lock and raises
+loss_of_lock within 75 tc cycles.
 
 ## Rows of the specification
 
-Every figure below is from the clean-clone CI run of revision 3a2f745 (`.ci/run`, which runs `signoff run
+Every figure below is from the clean-clone CI run of revision 38a8d55 (`.ci/run`, which runs `signoff run
 signoff/ilona.toml`), the worst over tt, ss and ff unless the row names its own corner. Margin is to the limit, in
 the row's unit. Source is the schematic (transistor benches with estimated wire loads), the model on schematic block
 runs, or the routed logic. The doubled-wire rows are stretch rows of the same run.
@@ -81,37 +84,35 @@ runs, or the routed logic. The doubled-wire rows are stretch rows of the same ru
 | band_top_count | 0 cycles | 0 | every corner | met | ring bench, schematic |
 | divider_top_count | 0 cycles | 0 | every corner | met | ring bench, schematic |
 | divider_count | 0 cycles | 0 | every corner | met | divider bench, schematic |
-| pump_match | at most 3 % | 1.346 % | ss | 1.654 % | pump bench, schematic |
-| pump_match_cold | at most 3 % | 0.062 % | ss at −40 °C | 2.938 % | pump bench, schematic |
-| pump_match_hot_low | at most 3 % | 1.425 % | ff at 100 °C, 0.665 V | 1.575 % | pump bench, schematic |
-| pump_match_fast_passives | at most 3 % | 5.141 % | ss, passives × 0.8 | missed by 2.141 % | pump bench, schematic |
-| pump_match_slow_passives | at most 3 % | 0.023 % | ff, passives × 1.2 | 2.977 % | pump bench, schematic |
-| pump_match_random | at most 8 % | 4.91 % | tt, 20 seeds | 3.09 % | pump_mismatch bench, schematic |
-| pump_current_random | at most 30 % | 15.24 % | tt, 20 seeds | 14.76 % | pump_mismatch bench, schematic |
-| preset_hold | at most 5 mV | 0.124 mV | ss | 4.876 mV | hold bench, schematic |
+| pump_match | at most 3 % | 0.384 % | ss | 2.616 % | pump bench, schematic |
+| pump_match_cold | at most 3 % | 0.017 % | ss at −40 °C | 2.983 % | pump bench, schematic |
+| pump_match_hot_low | at most 3 % | 0.391 % | ff at 100 °C, 0.665 V | 2.609 % | pump bench, schematic |
+| pump_match_fast_passives | at most 3 % | 0.212 % | ss, passives × 0.8 | 2.788 % | pump bench, schematic |
+| pump_match_slow_passives | at most 3 % | 0.046 % | ff, passives × 1.2 | 2.954 % | pump bench, schematic |
+| pump_match_random | at most 8 % | 4.29 % | tt, 20 seeds | 3.71 % | pump_mismatch bench, schematic |
+| pump_current_random | at most 30 % | 18.28 % | tt, 20 seeds | 11.72 % | pump_mismatch bench, schematic |
+| preset_hold | at most 5 mV | 0.0006 mV | ss | 4.999 mV | hold bench, schematic |
 | lock_tt, lock_corners | 1 | 1 | every corner | met | loop bench, schematic |
-| model_agreement | at most 20 % | 3.86 % | ff | 16.14 % | loop bench, schematic settling run against the model |
-| ref_spur | at most −35 dBc | −65.6 dBc | ss | 30.6 dB | loop bench settling run, schematic |
-| power | at most 12 mW | 2.246 mW | tt | 9.754 mW | loop bench: transistors 1.939 mW (schematic), logic 0.307 mW (synthesised netlist) |
-| frac_spur | at most −30 dBc | −42.7 dBc | ff | 12.7 dB | model |
-| jitter_int | at most 5 ps | 1.99 ps (estimate) | ss | 3.01 ps | model |
-| lock_time | at most 10 µs | 4.588 µs | ff | 5.412 µs | model |
+| model_agreement | at most 20 % | 4.40 % | ff | 15.60 % | loop bench, schematic settling run against the model |
+| ref_spur | at most −35 dBc | −86.7 dBc | ff | 51.7 dB | loop bench settling run, schematic |
+| power | at most 12 mW | 2.429 mW | tt | 9.571 mW | loop bench: transistors 2.092 mW (schematic), logic 0.337 mW (synthesised netlist) |
+| frac_spur | at most −30 dBc | −46.1 dBc | ff | 16.1 dB | model, records to 2.1 ms |
+| jitter_int | at most 5 ps | 2.24 ps (estimate) | ss | 2.76 ps | model, five sources |
+| lock_time | at most 10 µs | 5.868 µs | tt, ff | 4.132 µs | model, worst of 34 targets from an empty filter |
 | phase_margin | at least 50° | 57.2° | ff | 7.2° | model |
-| logic_cases, logic_bench, logic_reset | at least 7, 0, 0 | 16, 0, 0 | | met | logic bench |
-| flow_setup | at least 0 ns | 0.0594 ns | slow | 0.0594 ns | flow bench, routed logic with extracted parasitics |
-| flow_hold | at least 0 ns | 0.0210 ns | fast | 0.0210 ns | flow bench, routed logic with extracted parasitics |
+| logic_cases, logic_bench, logic_reset | at least 7, 0, 0 | 22, 0, 0 | | met | logic bench |
+| flow_setup | at least 0 ns | 0.0855 ns | slow | 0.0855 ns | flow bench, routed logic with extracted parasitics |
+| flow_hold | at least 0 ns | 0.0226 ns | fast | 0.0226 ns | flow bench, routed logic with extracted parasitics |
 | flow_route | 0 violations | 0 | | met | flow bench |
-| jitter_frac (stretch) | at most 20 ps | 3.73 ps (estimate) | ff | 16.27 ps | model |
-| spread_profile (stretch) | at most 5 % | 2.02 % | ff | 2.98 % | model |
-| prescaler_fmax (stretch) | at least 7.0 GHz | 20.75 GHz | ss | 13.75 GHz | prescaler bench, schematic |
+| jitter_frac (stretch) | at most 20 ps | 3.81 ps (estimate) | ff | 16.19 ps | model |
+| spread_profile (stretch) | at most 5 % | 1.26 % | ff | 3.74 % | model, worst of 36 settings |
+| prescaler_fmax (stretch) | at least 7.0 GHz | 20.69 GHz | ss | 13.69 GHz | prescaler bench, schematic |
 | mc_margin (stretch) | at least 0 ps | 195.0 ps | ss | 195.0 ps | divider bench, schematic |
 | band_low_wire2, band_high_wire2, band_overlap_wire2 (stretch) | as above | 4.547 GHz, 6.672 GHz, 195.3 % | ff, ss, ss | 0.423 GHz, 0.272 GHz, 165.3 % | ring bench, doubled wires |
-| divider_count_wire2, prescaler_fmax_wire2, mc_margin_wire2 (stretch) | as above | 0, 16.90 GHz, 162.1 ps | ss | met, 9.90 GHz, 162.1 ps | divider and prescaler benches, doubled wires |
+| divider_count_wire2, prescaler_fmax_wire2, mc_margin_wire2 (stretch) | as above | 0, 16.91 GHz, 162.1 ps | ss | met, 9.91 GHz, 162.1 ps | divider and prescaler benches, doubled wires |
 
-pump_match_fast_passives is the only binding row missed. It lies at the top of the control window (0.45 V), where
-the replica amplifier's n-input pair runs out of headroom with slow devices at 100 °C and 0.665 V, and it stands open
-in `signoff/pending` until the amplifier is redesigned. The jitter figures are estimates from the ring's impulse
-sensitivity and `.noise` of ring, converter, pump and reference path, with BSIM-CMG's default flicker noise because
+Every binding row is met. The jitter figures are estimates from the ring's impulse
+sensitivity and `.noise` of ring, converter, pump, reference path and loop filter, with BSIM-CMG's default flicker noise because
 the ASAP7 cards set no noise parameters. ngspice devices are silent in transient, so no noiseless run gives a random
 jitter figure.
 
@@ -122,20 +123,20 @@ spread, which annotates every one of its 13,557 pins. It leaves out the clock tr
 ## Controller layout
 
 The flow bench routes `ilona_ctrl` with the stock OpenROAD flow of the asap7 platform and times it at the slow and
-fast corners with a 5 % derate. The figures are from the clean-clone CI run of revision 3a2f745, which repeated
-those of the bench's first run on revision af7e10e. The layout flow's reference page has the constraints, the
+fast corners with a 5 % derate. The figures are from the clean-clone CI run of revision 38a8d55, which repeated
+those of the bench's run on revision 8cb6918. The layout flow's reference page has the constraints, the
 counters' measured setup and hold behind the divider word's output delays, and the worst paths. The flow stops
 short of LVS, because the flow's `make lvs` fails as installed.
 
 | Figure | Value |
 |---|---|
-| Cells, taps and fill left out | 5140 |
-| Core area | 1243.4 µm² |
-| Utilisation | 54.9 % |
+| Cells, taps and fill left out | 5744 |
+| Core area | 1412.5 µm² |
+| Utilisation | 54.5 % |
 | tc period timed, from band 15 at ff over N = 16, less 5 % | 1400 ps |
 | Reference period | 4000 ps |
-| Worst setup slack, slow and fast | 59.4 ps, 470.0 ps |
-| Worst hold slack, slow and fast | 48.1 ps, 21.0 ps |
+| Worst setup slack, slow and fast | 85.5 ps, 454.5 ps |
+| Worst hold slack, slow and fast | 50.0 ps, 22.6 ps |
 | Divider word after tc at the logic's port, earliest (fast) to latest (slow) | 126 to 296 ps |
 
 ## Doubled wire loads
@@ -172,18 +173,18 @@ corners, because the loop settles a few tens of millivolts higher on the same ba
 
 ## Size
 
-The logic routes into a core of 1243.4 µm² (Controller layout) and synthesises with Yosys to 540 µm² of ASAP7 RVT
+The logic routes into a core of 1412.5 µm² (Controller layout) and synthesises with Yosys to 599 µm² of ASAP7 RVT
 cells at tt before placement. No analog block is drawn, so the analog area below is an estimate and binds nothing.
 `python3 tools/area_estimate.py` writes the table from the cells: each FinFET takes its fins at a 27 nm pitch by its
 length plus one 54 nm gate pitch, times four for wells, contacts and routing, and each designed capacitor takes an
 assumed density, 30 fF/µm² for the 50 pF integrating capacitor as a thin-oxide MOS capacitor and 4 fF/µm² for the
-others as metal fingers. Wire loads are left out. The loop's transistor deck holds 1,029 FinFET instances, 955 of
+others as metal fingers. Wire loads are left out. The loop's transistor deck holds 1,058 FinFET instances, 984 of
 them in `ilona_top` and the rest in the bench's load and drivers.
 
 | Cell | FinFET instances | Fins | Designed capacitance | Estimated area (um2) |
 |---|---|---|---|---|
 | pfd | 64 | 176 | none | 1.5 |
-| cp | 437 | 511 | 2.00 pF | 505.2 |
+| cp | 466 | 601 | 2.50 pF | 631.2 |
 | lpf | 4 | 40 | 51.02 pF | 1922.0 |
 | v2i | 10 | 316 | none | 3.1 |
 | ring | 58 | 4202 | 0.42 pF | 155.4 |
@@ -193,7 +194,7 @@ them in `ilona_top` and the rest in the bench's load and drivers.
 | acounter | 106 | 119 | none | 1.0 |
 | bcounter | 68 | 76 | none | 0.6 |
 | mcretime | 32 | 37 | none | 0.3 |
-| total | 955 | | | 2673 |
+| total | 984 | | | 2799 |
 
 The integrating capacitor sets the analog area, so the estimate moves almost in proportion to the density assumed
 for it.
@@ -211,23 +212,22 @@ for it.
 `make plots` (`tools/plots.py`) draws the plots from run folders as signoff leaves them, by default those of the
 last sign-off run in `build/signoff/ilona`, or from one `signoff sim` folder a bench given as `RING_RUN`,
 `LOOP_RUN` and `MODEL_RUN`. It fails when a file it reads is missing or garbled. The committed plots come from
-`signoff sim signoff/ilona.toml BENCH --corner tt` with the ring and loop benches on revision 521cbc1 (the circuits
-and benches of 0cb1fae) and the model bench on revision e281bdf, which adds the model's records and leaves every
-printed figure of the model bench unchanged.
+the tt runs of the ring, loop and model benches in the clean-clone CI run of revision 38a8d55
+(`make plots RUN=` that run's folder).
 
 | Plot | Source | Contents |
 |---|---|---|
 | `tuning_tt.png` | schematic, ring bench | each band's frequency at 0.25, 0.35 and 0.45 V, with the output range shaded |
-| `lock_tt.png`, left | model | cold start of the slowest of the four lock cases (5.231 GHz, lock 4.58 µs after enable): output frequency and band during the search under preset, then vctrl through acquisition |
+| `lock_tt.png`, left | model | cold start from an empty filter of the slowest of the 34 lock targets (6.124 GHz, lock 5.87 µs after enable): output frequency and band during the search under preset, then vctrl through acquisition |
 | `lock_tt.png`, right | schematic pump, detector, filter and bias, fitted behavioural oscillator | the loop bench's settling run: phase error of every reference cycle and vctrl, with the reference 20 ps later from 800 ns |
 | `phase_noise_tt.png` | model, estimate | L(f) at N = 25 of all sources and of each alone, with the rms jitter from 10 kHz to 100 MHz of each in the legend |
 | `spectrum_tt.png` | model without device noise | output around 5.0 GHz (N = 20) without spread and with 5000 ppm down-spread |
 
-The phase noise is an estimate from the ring's impulse sensitivity and `.noise` of the ring, converter, pump and
-reference path, with BSIM-CMG's default flicker noise because the ASAP7 cards set no noise parameters. Each curve
+The phase noise is an estimate from the ring's impulse sensitivity and `.noise` of the ring, converter, pump,
+reference path and loop filter, with BSIM-CMG's default flicker noise because the ASAP7 cards set no noise parameters. Each curve
 integrates to the jitter in its legend, which is the jitter task's printed figure, and `make plots` checks the two
 against each other to 0.1 %. The spectrum is that of a run without device noise, so it shows the spread and the
 modulator alone and says nothing of random jitter. Each point is the highest 7.6 kHz bin in 100 kHz. With the spread on,
-the highest bin falls from 0 dBc to −25.9 dBc, and the median over 1 to 24 MHz below the carrier is −26.8 dBc.
+the highest bin falls from 0 dBc to about −26 dBc across the 25 MHz below the carrier (read from the plot).
 Outside the sweep the spread run stays below −50 dBc, and this floor is the modulator's, because the run holds no
 device noise.

@@ -24,6 +24,15 @@ the loop and model figures here are of the earlier pump of 24 units. The ring be
 run again with the new pump, whose sweep sets the whole-divider run's vctrl: band 15 at 0.45 V gave 8.110, 6.672
 and 9.494 GHz at tt, ss and ff, as in the clean-clone CI run of revision 0a4888d.
 
+The pump with its idle buffer and the new replica amplifier (revision ae0d0da) came after the runs below as well.
+`make -j3 wire2` was started on revision b5dd1e7 (the design of revision 38a8d55) on 2026-12-23 beside a CI run and a
+release run, and was stopped with its ring runs unfinished so that the CI run could end in time, so no doubled-load
+figure of the final pump exists outside the CI run. That run judges the doubled-load rows of the ring, prescaler and
+divider benches (band_low_wire2, band_high_wire2, band_overlap_wire2, prescaler_fmax_wire2, divider_count_wire2 and
+mc_margin_wire2) at every corner, and their figures are in the datasheet. Since revision 0dfa883 the ring bench runs
+only the window ends at doubled loads, because no row reads its mid point, prescaler counts or whole-divider run
+there, so the prescaler count at band 15 below is no longer repeated with doubled loads.
+
 ## Blocks
 
 | Figure | Corner | Single loads | Doubled loads | Change |
