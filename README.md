@@ -229,8 +229,8 @@ gate on c1 instead of c0b, which makes every word with B = 3 count 5A (divider_c
 output delay in the flow's SDC written as the time by which the counters need the word (flow_setup).
 
 `signoff run signoff/ilona.toml --release` was started once on a clean clone of revision 38a8d55 on 2026-12-23,
-beside the CI run, at a lower priority. It had not ended when this revision's documents were written, so no release
-verdict is recorded for it. The CI run of the same revision ended SIGNOFF PASS with nothing open in
+beside the CI run, at a lower priority. It was stopped unfinished after 1 h 47 min, with its loop bench at tt and ff
+and three of its planted faults still running, so no release verdict is recorded for this revision. The CI run of the same revision ended SIGNOFF PASS with nothing open in
 `signoff/pending` but the project's CPU row, which is not a row of the specification.
 
 ## Set-up
