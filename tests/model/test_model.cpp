@@ -564,21 +564,26 @@ int main(int argc, char** argv) {
         return 10 * std::log10(sum / count);
     };
 
-    run("noise: the free-running oscillator follows its ring table", [&] {
+    // phase spectrum of the open loop at band 8 and 0.35 V with one noise source on
+    auto open_loop_spectrum = [&](const NoiseSources& sources) {
         Loop loop(p, p.pump.nominal);
         loop.charge_filter(0.35);
         Controls open = closed(24, 8);
         open.en_cp = false;
         while (loop.time() < 100e-9)
             loop.advance(open);
-        NoiseSources ring;
-        ring.ring = true;
         double duration = (1 << 17) / loop.sample_rate();
-        loop.add_noise(ring, duration + 10e-9);
+        loop.add_noise(sources, duration + 10e-9);
         loop.record_phase(duration);
         while (loop.time() < 100e-9 + duration + 10e-9)
             loop.advance(open);
-        Spectrum measured = spectrum(loop.phase_record(), loop.sample_rate());
+        return spectrum(loop.phase_record(), loop.sample_rate());
+    };
+
+    run("noise: the free-running oscillator follows its ring table", [&] {
+        NoiseSources ring;
+        ring.ring = true;
+        Spectrum measured = open_loop_spectrum(ring);
         Density table = decibel_density(p.noise.ring);
         // the record is in cycles, the table in radians
         auto expected = [&](double f) { return table(f) / (4 * M_PI * M_PI); };
@@ -641,20 +646,9 @@ int main(int argc, char** argv) {
         double resistors = 4 * 1.380649e-23 * 298.15 * (p.filter.r1_ohm + p.filter.r3_ohm);
         close(10 * std::log10(p.noise.filter(1e6) / resistors), 0.0, 0.05, "case density against 4kTR in dB");
 
-        Loop loop(p, p.pump.nominal);
-        loop.charge_filter(0.35);
-        Controls open = closed(24, 8);
-        open.en_cp = false;
-        while (loop.time() < 100e-9)
-            loop.advance(open);
         NoiseSources filter;
         filter.filter = true;
-        double duration = (1 << 17) / loop.sample_rate();
-        loop.add_noise(filter, duration + 10e-9);
-        loop.record_phase(duration);
-        while (loop.time() < 100e-9 + duration + 10e-9)
-            loop.advance(open);
-        Spectrum measured = spectrum(loop.phase_record(), loop.sample_rate());
+        Spectrum measured = open_loop_spectrum(filter);
         double gain = p.oscillator.bands[8].slope(0.35, 0.01);
         auto expected = [&](double f) { return gain * gain * resistors / std::pow(2 * M_PI * f, 2); };
         close(band_average(measured, 0.5e6, 2e6, expected), 0.0, 0.7, "density near 1 MHz in dB");
