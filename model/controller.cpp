@@ -17,6 +17,7 @@ Controller::Controller() : model_(std::make_unique<Model>()) {
     Vilona_ctrl& top = model_->top;
     top.ref_clk = 0;
     top.tc = 0;
+    top.outside = 0;
     top.rst_n = 0;
     top.reg_we = 0;
     top.reg_addr = 0;

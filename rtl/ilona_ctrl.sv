@@ -2,6 +2,7 @@ module ilona_ctrl (
     input  logic        ref_clk,
     input  logic        rst_n,
     input  logic        tc,
+    input  logic        outside,
     input  logic        reg_we,
     input  logic [2:0]  reg_addr,
     input  logic [15:0] reg_wdata,
@@ -146,6 +147,7 @@ module ilona_ctrl (
         .done(done),
         .missing(missing),
         .count(count),
+        .outside(outside),
         .lock(lock),
         .loss(loss),
         .drift(drift)

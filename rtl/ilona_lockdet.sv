@@ -5,6 +5,7 @@ module ilona_lockdet (
     input  logic       done,
     input  logic       missing,
     input  logic [7:0] count,
+    input  logic       outside,
     output logic       lock,
     output logic       loss,
     output logic       drift
@@ -15,6 +16,11 @@ module ilona_lockdet (
     // lock is judged on the last eight windows, 512 reference cycles
     localparam int SPAN = 8;
     localparam logic [3:0] SPAN_LAST = 4'(SPAN - 1);
+
+    // A persistent frequency error e grows the detector's pulse by e x 4 ns a cycle on one side only, so the
+    // pulse stays inside the window (4 VCO cycles early, 4 or 5 late) for at most 5 x 201 ps / 4 ps = 251
+    // cycles at 0.1 % and 4.975 GHz. A run of 512 clean cycles keeps a factor of two on that.
+    localparam logic [9:0] RUN = 10'd512;
 
     logic signed [8:0] error;
     logic signed [4:0] clipped;
@@ -31,6 +37,11 @@ module ilona_lockdet (
     logic              distant_before;
     logic signed [5:0] sum;
 
+    logic [9:0]        clean;
+    logic              counted;
+    logic              counted_now;
+    logic              rising;
+
     assign error   = signed'({1'b0, count}) - TARGET;
     assign good    = error >= -9'sd1 && error <= 9'sd1;
     assign distant = error > 9'sd4 || error < -9'sd4;
@@ -42,6 +53,10 @@ module ilona_lockdet (
     // is the count over all of them and keeps the synchroniser's +-1 only once.
     assign span_next = span_sum + 5'(clipped) - 5'(signed'(recent[2*SPAN-1 -: 2]));
     assign settled   = good_run == SPAN_LAST && span_next >= -5'sd1 && span_next <= 5'sd1;
+
+    // lock needs the count rule and the clean run, and may rise on any tc edge
+    assign counted_now = done ? good && settled : counted;
+    assign rising      = !lock && counted_now && clean == RUN && !outside;
 
     // A window off by more than 4 that also trips the sum counts as loss of
     // lock, and so does a window that does not end. Only a sum that creeps
@@ -57,6 +72,8 @@ module ilona_lockdet (
             span_sum       <= '0;
             distant_before <= 1'b0;
             sum            <= '0;
+            clean          <= '0;
+            counted        <= 1'b0;
         end else if (!enable || loss || drift || missing) begin
             lock           <= 1'b0;
             good_run       <= '0;
@@ -64,23 +81,35 @@ module ilona_lockdet (
             span_sum       <= '0;
             distant_before <= 1'b0;
             sum            <= '0;
-        end else if (done) begin
-            if (!lock) begin
-                if (!good) begin
-                    good_run <= '0;
-                    recent   <= '0;
-                    span_sum <= '0;
+            clean          <= '0;
+            counted        <= 1'b0;
+        end else begin
+            // cycles outside the detector's window
+            if (outside)
+                clean <= '0;
+            else if (clean != RUN)
+                clean <= clean + 10'd1;
+
+            if (rising)
+                lock <= 1'b1;
+
+            if (done) begin
+                if (!lock) begin
+                    counted <= good && settled;
+                    if (!good) begin
+                        good_run <= '0;
+                        recent   <= '0;
+                        span_sum <= '0;
+                    end else begin
+                        recent   <= {recent[2*SPAN-3:0], clipped[1:0]};
+                        span_sum <= span_next;
+                        if (good_run != SPAN_LAST)
+                            good_run <= good_run + 4'd1;
+                    end
                 end else begin
-                    recent   <= {recent[2*SPAN-3:0], clipped[1:0]};
-                    span_sum <= span_next;
-                    if (good_run != SPAN_LAST)
-                        good_run <= good_run + 4'd1;
-                    if (settled)
-                        lock <= 1'b1;
+                    distant_before <= distant;
+                    sum            <= total;
                 end
-            end else begin
-                distant_before <= distant;
-                sum            <= total;
             end
         end
     end

@@ -48,6 +48,7 @@ module ctrl_tb (
         .ref_clk(ref_clk),
         .rst_n(rst_n),
         .tc(tc),
+        .outside(1'b0),
         .reg_we(reg_we),
         .reg_addr(reg_addr),
         .reg_wdata(reg_wdata),
