@@ -47,8 +47,9 @@ waveforms, W1 to W4 from a review of the revised plan, and X1 to X14 from a revi
      - C1/C2 near 30 and the R3 C3 pole near 200 MHz. With 40 uA, 5.5 kohm, 30 pF, 1 pF, 4 kohm and 0.2 pF the
        linear loop with half a reference period of delay has 53 to 63 degrees for a gain of 2.5 to 5 GHz/V and
        passives at 0.8 to 1.2 times their value.
-     - ``model`` bench ``phase_margin_deg`` at every corner. The transistor step response against the model is not
-       compared yet.
+     - ``model`` bench ``phase_margin_deg`` at every corner, and the ``loop`` bench's ``model_error_pct``, which
+       compares the model with the transistor settling run on a 20 ps step at every corner (1.38, 1.60 and 4.40 %
+       at tt, ss and ff in the CI run of 38a8d55).
    * - R5
      - With tc as the counters' only output the load either takes a word computed in the same prescaler cycle or
        comes one edge late, so 24 followed by 27 counts 27. A free-running B counter raises its terminal count again
@@ -126,8 +127,8 @@ waveforms, W1 to W4 from a review of the revised plan, and X1 to X14 from a revi
        A divider that drops edges there keeps up on and latches the loop high.
      - Can latch the loop at a rail
      - The whole divider must count correctly on the ring at band 15 with vctrl at the pump's upper limit at every
-       corner. The prescaler alone reaches far above the ring's top, but the counters behind it are not yet run
-       at that rate.
+       corner. The prescaler alone reaches far above the ring's top, and the ring bench runs the whole divider
+       there (0 miscounts at every corner in the CI run of 38a8d55, at 8.99, 7.29 and 10.73 GHz).
      - ``prescaler`` bench ``fmax_ghz``, ``ring`` bench ``f_b15_top_ghz`` (band 15 at 0.6 V), and ``ring`` bench
        ``top_miscounts`` with the whole divider on the ring at band 15 and the pump's upper limit.
    * - V1
