@@ -4,7 +4,6 @@ module ilona_seq (
     input  logic       update,
     input  logic       mode_change,
     input  logic       band_override,
-    input  logic       spread,
     input  logic [3:0] band,
     input  logic       done,
     input  logic       search_done,
@@ -46,7 +45,7 @@ module ilona_seq (
         endcase
     end
 
-    assign spread_run = closed && lock && spread;
+    assign spread_run = closed && lock;
 
     always_ff @(posedge tc or negedge reset_n) begin
         if (!reset_n) begin

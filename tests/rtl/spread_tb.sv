@@ -70,10 +70,10 @@ module spread_tb (
         .tc(tc),
         .reset_n(tc_reset_n),
         .run(run),
-        .restart(update),
+        .enable(spread_enable),
         .nint(nint),
         .frac(frac),
-        .step(step),
+        .slope(step),
         .rate(rate),
         .ratio_nint(ratio_nint),
         .ratio_frac(ratio_frac),
@@ -180,9 +180,10 @@ module spread_tb (
                 low_n = 4 * int'(a) + int'(b);
             if (4 * int'(a) + int'(b) > high_n)
                 high_n = 4 * int'(a) + int'(b);
-            if (longint'(spread.word) < low_word)
+            // the word register holds the old word for two cycles after update
+            if (n >= 2 && longint'(spread.word) < low_word)
                 low_word = longint'(spread.word);
-            if (longint'(spread.word) > high_word)
+            if (n >= 2 && longint'(spread.word) > high_word)
                 high_word = longint'(spread.word);
             if (spread.word[28:24] != 5'(whole))
                 crossed = 1'b1;
@@ -268,6 +269,179 @@ module spread_tb (
         end
     endtask
 
+    task automatic reset_word(input int whole, input int fraction, input int depth, input int half,
+                              input bit spreading);
+        rst_n = 1'b0;
+        tc_reset_n = 1'b0;
+        run = 1'b0;
+        #10000;
+        rst_n = 1'b1;
+        @(negedge tc);
+        tc_reset_n = 1'b1;
+
+        write(3'd1, 16'(whole));
+        write(3'd2, 16'(fraction & 16'hffff));
+        write(3'd3, 16'(fraction >> 16));
+        write(3'd4, 16'(depth));
+        write(3'd5, 16'(half));
+        write(3'd0, {12'h000, 2'b10, spreading, 1'b1});
+        @(posedge update);
+        repeat (4) @(negedge tc);
+    endtask
+
+    task automatic commit_settings(input int depth, input int half, input bit spreading);
+        write(3'd4, 16'(depth));
+        write(3'd5, 16'(half));
+        write(3'd0, {12'h000, 2'b10, spreading, 1'b1});
+    endtask
+
+    // Spread settings committed while spreading at 20.0 with 5000 ppm and a
+    // half-period of 4000: 1000 ppm committed at the bottom turn, 5000 ppm
+    // with a half-period of 3788 committed on the way down of the next period,
+    // then a stop on the way down of the one after. No word may step, each
+    // setting must wait for the next top, and the stop must end at the top
+    // with the word at 20 and the modulator drained.
+    task automatic settings_case(input bit stop_by_depth, input string label);
+        localparam int HALF = 4000;
+        localparam int HALF_NEXT = 3788;
+        localparam int CYCLES = 4 * HALF + 2 * HALF_NEXT + 3000;
+        longint word_top, jump, worst_jump, limit, bottom, expected;
+        longint words [$];
+        int     ratios [$];
+        int     updates [$];
+        int     tops [$];
+        bit     enables [$];
+        int     origin, first, at_stop;
+        longint phase;
+        bit     drained;
+
+        word_top = 64'd20 * MODULUS;
+        reset_word(20, 0, 5000, HALF, 1'b1);
+        run = 1'b1;
+
+        // the commit's writes and transfer take about 40 tc cycles
+        fork
+            begin
+                repeat (HALF - 40) @(negedge tc);
+                commit_settings(1000, HALF, 1'b1);
+                repeat (2 * HALF + HALF / 2 - HALF) @(negedge tc);
+                commit_settings(5000, HALF_NEXT, 1'b1);
+                repeat (2 * HALF + HALF_NEXT / 2 - HALF / 2 - 10) @(negedge tc);
+                if (stop_by_depth)
+                    commit_settings(0, HALF_NEXT, 1'b1);
+                else
+                    commit_settings(5000, HALF_NEXT, 1'b0);
+            end
+            for (int n = 0; n < CYCLES; n++) begin
+                @(negedge tc);
+                words.push_back(frac_enable ? longint'({spread.word[28:1], 1'b1}) : longint'(spread.word));
+                enables.push_back(frac_enable);
+                ratios.push_back(4 * int'(a) + int'(b));
+                if (update)
+                    updates.push_back(n);
+            end
+        join
+
+        // the steepest slope, 5000 ppm of 20.0 over 3788 cycles, is 443 LSB a cycle
+        limit = (64'd20 * MODULUS * 5000 * 64 / (longint'(HALF_NEXT) * 15625)) / 4096 + 2;
+        worst_jump = 0;
+        origin = -1;
+        first = -1;
+        for (int n = 1; n < words.size(); n++) begin
+            jump = words[n] - words[n - 1];
+            jump = jump < 0 ? -jump : jump;
+            if (jump > worst_jump)
+                worst_jump = jump;
+            if ((words[n] | 1) == (word_top | 1) && (words[n - 1] | 1) != (word_top | 1))
+                tops.push_back(n);
+            if (origin < 0 && (words[n] | 1) != (word_top | 1))
+                origin = n - 1;
+            if (first < 0 && enables[n] && !enables[n - 1])
+                first = n;
+        end
+        check(worst_jump <= limit, $sformatf("%s no commit steps the word (largest change %0d LSB, limit %0d)",
+                                             label, worst_jump, limit));
+        check(updates.size() == 3, $sformatf("%s three commits arrive (%0d)", label, updates.size()));
+
+        // tops against the start: one period of 2 x 4000 at 5000 ppm, one of
+        // 2 x 4000 at 1000 ppm, one of 2 x 3788, then the stop
+        if (updates.size() == 3 && tops.size() == 3 && origin >= 0) begin
+            check(tops[0] - origin == 2 * HALF && updates[0] - origin - HALF >= -16
+                  && updates[0] - origin - HALF <= 16,
+                  $sformatf("%s 1000 ppm committed %0d cycles from the bottom turn waits for the top", label,
+                            updates[0] - origin - HALF));
+            bottom = word_top;
+            for (int n = tops[0]; n < tops[1]; n++)
+                bottom = words[n] < bottom ? words[n] : bottom;
+            expected = word_top - word_top * 1000 / 1000000;
+            check(bottom - expected <= 4 && bottom - expected >= -4,
+                  $sformatf("%s 1000 ppm from that top on, bottom %0d LSB off", label, bottom - expected));
+            check(tops[1] - tops[0] == 2 * HALF && updates[1] > tops[0] && updates[1] < tops[0] + HALF,
+                  $sformatf("%s a half-period of 3788 committed on the way down waits for the top (%0d)",
+                            label, tops[1] - tops[0]));
+            check(tops[2] - tops[1] == 2 * HALF_NEXT && updates[2] > tops[1] && updates[2] < tops[1] + HALF_NEXT,
+                  $sformatf("%s 3788 from that top on (%0d), the stop committed on the way down", label,
+                            tops[2] - tops[1]));
+        end else begin
+            check(1'b0, $sformatf("%s three tops, found %0d", label, tops.size()));
+        end
+
+        // the stop ends at the first top after its commit
+        at_stop = -1;
+        if (updates.size() == 3)
+            foreach (tops[k])
+                if (at_stop < 0 && tops[k] > updates[2])
+                    at_stop = tops[k];
+        drained = at_stop > 0 && enables[at_stop - 1];
+        if (drained)
+            for (int n = at_stop; n < words.size(); n++)
+                if (words[n] != word_top || enables[n] || (n >= at_stop + LATENCY + 3 && ratios[n] != 20))
+                    drained = 1'b0;
+        check(drained, $sformatf("%s the stop ends at the top, %0d cycles after its commit, in integer mode at 20",
+                                 label, at_stop - (updates.size() == 3 ? updates[2] : 0)));
+
+        // phase left by the stop: the sum of N less the words asked, from the
+        // cycle the modulator starts
+        phase = 0;
+        for (int n = first; n >= 0 && n + LATENCY < words.size(); n++)
+            phase += longint'(ratios[n + LATENCY]) * MODULUS - words[n];
+        check(first >= 0 && 2 * (phase < 0 ? -phase : phase) < MODULUS,
+              $sformatf("%s phase after the stop %.3f VCO cycles (limit 0.5)", label,
+                        real'(phase) / real'(MODULUS)));
+        run = 1'b0;
+    endtask
+
+    // Both halves of a new word reach the modulator in the same cycle: after a
+    // commit of a new NINT and FRAC every word is the old or the new one.
+    task automatic halves_case();
+        longint old_word, new_word, held;
+        int     mixed, changes;
+        reset_word(20, 24'h123456, 0, 4000, 1'b0);
+        old_word = {5'd20, 24'h123456};
+        new_word = {5'd21, 24'habcdef};
+        mixed = 0;
+        changes = 0;
+        held = longint'(spread.word);
+        fork
+            begin
+                write(3'd1, 16'd21);
+                write(3'd2, 16'hcdef);
+                write(3'd3, 16'h00ab);
+                write(3'd0, 16'b1001);
+            end
+            for (int n = 0; n < 200; n++) begin
+                @(negedge tc);
+                if (longint'(spread.word) != old_word && longint'(spread.word) != new_word)
+                    mixed++;
+                if (longint'(spread.word) != held)
+                    changes++;
+                held = longint'(spread.word);
+            end
+        join
+        check(mixed == 0 && changes == 1 && held == new_word,
+              $sformatf("NINT and FRAC change in one cycle (%0d mixed words, %0d changes)", mixed, changes));
+    endtask
+
     initial begin
         failures = 0;
         finished = 1'b0;
@@ -277,6 +451,9 @@ module spread_tb (
         run_case(24, 838861, 5000, 3788, 1'b0, "24.05 at 5000 ppm");
         run_case(25, 16777215, 5000, 4167, 1'b0, "25.99 at 5000 ppm");
         run_case(19, 838861, 5000, 4000, 1'b1, "19.05 at 5000 ppm");
+        settings_case(1'b0, "spread bit cleared:");
+        settings_case(1'b1, "depth 0:");
+        halves_case();
 
         $display("%0d passed, %0d failed", passed, failures);
         finished = 1'b1;
