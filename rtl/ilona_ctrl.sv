@@ -24,9 +24,10 @@ module ilona_ctrl (
     // band 8 with segments 8 to 14 on
     localparam logic [14:0] SEG_RESET = 15'h7f00;
 
+    logic ref_reset_n;
+    logic beat_reset_n;
     logic enable;
     logic run;
-    logic stall;
     logic tc_reset_n;
 
     logic [4:0]  cfg_nint;
@@ -47,7 +48,8 @@ module ilona_ctrl (
     logic search_done;
     logic closed;
     logic spread_run;
-    logic lost;
+    logic rising;
+    logic ready;
     logic loss;
     logic drift;
 
@@ -56,10 +58,18 @@ module ilona_ctrl (
     logic              frac_enable;
     logic signed [3:0] y;
 
+    ilona_reset reset (
+        .ref_clk(ref_clk),
+        .tc(tc),
+        .rst_n(rst_n),
+        .ref_reset_n(ref_reset_n),
+        .beat_reset_n(beat_reset_n)
+    );
+
     // reference domain
     ilona_regs regs (
         .ref_clk(ref_clk),
-        .rst_n(rst_n),
+        .rst_n(ref_reset_n),
         .reg_we(reg_we),
         .reg_addr(reg_addr),
         .reg_wdata(reg_wdata),
@@ -80,11 +90,13 @@ module ilona_ctrl (
 
     ilona_start start (
         .ref_clk(ref_clk),
-        .rst_n(rst_n),
+        .ref_reset_n(ref_reset_n),
         .enable(enable),
         .tc(tc),
+        .beat_reset_n(beat_reset_n),
         .closed(closed),
-        .lock(lock),
+        .losing(loss || drift),
+        .lock_rising(rising),
         .en_bias(en_bias),
         .en_osc(en_osc),
         .en_cp(en_cp),
@@ -92,13 +104,13 @@ module ilona_ctrl (
         .preset_b(preset_b),
         .hold(hold),
         .run(run),
-        .stall(stall),
+        .loss_of_lock(loss_of_lock),
         .tc_reset_n(tc_reset_n)
     );
 
     ilona_window window (
         .ref_clk(ref_clk),
-        .rst_n(rst_n),
+        .rst_n(ref_reset_n),
         .tc(tc),
         .tc_reset_n(tc_reset_n),
         .strict(lock),
@@ -118,13 +130,13 @@ module ilona_ctrl (
         .done(done),
         .search_done(search_done),
         .lock(lock),
+        .ready(ready),
         .loss(loss),
         .drift(drift),
         .search_start(search_start),
         .closed(closed),
         .spread_run(spread_run),
-        .cal_fail(cal_fail),
-        .lost(lost)
+        .cal_fail(cal_fail)
     );
 
     ilona_bandcal bandcal (
@@ -147,7 +159,10 @@ module ilona_ctrl (
         .missing(missing),
         .count(count),
         .outside(outside),
+        .restart(mode_change),
         .lock(lock),
+        .rising(rising),
+        .ready(ready),
         .loss(loss),
         .drift(drift)
     );
@@ -192,9 +207,5 @@ module ilona_ctrl (
                 seg[i] <= 4'(i) >= band;
         end
     end
-
-    // a stalled tc holds its own domain in reset, so the reference domain
-    // carries that loss of lock until lock returns
-    assign loss_of_lock = (lost || stall) && !lock;
 
 endmodule

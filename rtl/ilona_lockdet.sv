@@ -6,7 +6,10 @@ module ilona_lockdet (
     input  logic       missing,
     input  logic [7:0] count,
     input  logic       outside,
+    input  logic       restart,
     output logic       lock,
+    output logic       rising,
+    output logic       ready,
     output logic       loss,
     output logic       drift
 );
@@ -17,9 +20,13 @@ module ilona_lockdet (
     localparam int SPAN = 8;
     localparam logic [3:0] SPAN_LAST = 4'(SPAN - 1);
 
-    // A persistent frequency error e grows the detector's pulse by e x 4 ns a cycle on one side only, so the
-    // pulse stays inside the window (4 VCO cycles early, 4 or 5 late) for at most 5 x 201 ps / 4 ps = 251
-    // cycles at 0.1 % and 4.975 GHz. A run of 512 clean cycles keeps a factor of two on that.
+    // A persistent frequency error e moves the detector's phase by e x 4 ns a
+    // cycle. After the slips that follow, the phase comes back near zero and
+    // leaves on the same side, so a clean run lasts at most 5 x 201 ps / 4 ps =
+    // 251 cycles at 0.1 % and 4.975 GHz. Only the first pass after hold falls
+    // can cross the whole window, late edge to early edge, in 9 x 201 / 4 =
+    // 452 cycles, plus the few cycles of hold in which outside reads 0. A run
+    // of 512 keeps 56 cycles (224 ps of window) over that pass.
     localparam logic [9:0] RUN = 10'd512;
 
     logic signed [8:0] error;
@@ -39,8 +46,7 @@ module ilona_lockdet (
 
     logic [9:0]        clean;
     logic              counted;
-    logic              counted_now;
-    logic              rising;
+    logic              due;
 
     assign error   = signed'({1'b0, count}) - TARGET;
     assign good    = error >= -9'sd1 && error <= 9'sd1;
@@ -54,9 +60,15 @@ module ilona_lockdet (
     assign span_next = span_sum + 5'(clipped) - 5'(signed'(recent[2*SPAN-1 -: 2]));
     assign settled   = good_run == SPAN_LAST && span_next >= -5'sd1 && span_next <= 5'sd1;
 
-    // lock needs the count rule and the clean run, and may rise on any tc edge
-    assign counted_now = done ? good && settled : counted;
-    assign rising      = !lock && counted_now && clean == RUN && !outside;
+    // Lock needs the count rule and the clean run, and may rise on any tc edge
+    // but one where the sequencer opens the loop for a new word. The run is
+    // counted in registered samples, so outside reaches no further than the
+    // counter. ready leaves out the count of a window that ends on this edge,
+    // so that the sequencer's timeout can look at it without the count's
+    // arithmetic in front.
+    assign due    = enable && !lock && !missing && !restart && clean == RUN;
+    assign ready  = due && counted;
+    assign rising = due && (done ? good && settled : counted);
 
     // A window off by more than 4 that also trips the sum counts as loss of
     // lock, and so does a window that does not end. Only a sum that creeps

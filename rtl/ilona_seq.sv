@@ -8,13 +8,13 @@ module ilona_seq (
     input  logic       done,
     input  logic       search_done,
     input  logic       lock,
+    input  logic       ready,
     input  logic       loss,
     input  logic       drift,
     output logic       search_start,
     output logic       closed,
     output logic       spread_run,
-    output logic       cal_fail,
-    output logic       lost
+    output logic       cal_fail
 );
 
     localparam logic [3:0] ACQUIRE_LAST = 4'd15;
@@ -25,6 +25,7 @@ module ilona_seq (
     logic       searched;
     logic       acquired;
     logic [3:0] windows;
+    logic       expired;
 
     logic extreme;
     logic give_up;
@@ -32,7 +33,10 @@ module ilona_seq (
 
     assign extreme = band == 4'd0 || band == 4'd15;
     assign give_up = band_override || (searched && extreme);
-    assign timeout = !acquired && !lock && done && windows == ACQUIRE_LAST;
+
+    // The timeout acts one cycle after the window end that expires it, so
+    // that a lock raised on that window end, or one cycle later, comes first.
+    assign timeout = expired && !lock && !ready;
 
     always_comb begin
         case (state)
@@ -52,11 +56,14 @@ module ilona_seq (
             state    <= WAIT;
             closed   <= 1'b0;
             cal_fail <= 1'b0;
-            lost     <= 1'b0;
             searched <= 1'b0;
             acquired <= 1'b0;
             windows  <= '0;
+            expired  <= 1'b0;
         end else begin
+            expired <= state == CLOSED && !search_start && !acquired && !lock && done
+                       && windows == ACQUIRE_LAST;
+
             case (state)
                 WAIT:
                     if (update)
@@ -75,24 +82,18 @@ module ilona_seq (
                     if (search_start) begin
                         state  <= SEARCH;
                         closed <= 1'b0;
-                        if (loss || drift)
-                            lost <= 1'b1;
                     end else if (drift || timeout) begin
                         state    <= FAILED;
                         closed   <= 1'b0;
                         cal_fail <= 1'b1;
-                        if (drift)
-                            lost <= 1'b1;
                     end else begin
                         // new spread settings are applied to the closed loop
                         if (update)
                             searched <= 1'b0;
-                        if (lock) begin
+                        if (lock)
                             acquired <= 1'b1;
-                            lost     <= 1'b0;
-                        end else if (done && !acquired) begin
+                        else if (done && !acquired)
                             windows <= windows + 4'd1;
-                        end
                     end
 
                 FAILED:

@@ -1,10 +1,12 @@
 module ilona_start (
     input  logic ref_clk,
-    input  logic rst_n,
+    input  logic ref_reset_n,
     input  logic enable,
     input  logic tc,
+    input  logic beat_reset_n,
     input  logic closed,
-    input  logic lock,
+    input  logic losing,
+    input  logic lock_rising,
     output logic en_bias,
     output logic en_osc,
     output logic en_cp,
@@ -12,20 +14,20 @@ module ilona_start (
     output logic preset_b,
     output logic hold,
     output logic run,
-    output logic stall,
+    output logic loss_of_lock,
     output logic tc_reset_n
 );
 
     // two windows of the reference
     localparam logic [6:0] QUIET_LAST = 7'd127;
 
-    // Heartbeat on tc, reset only by rst_n so that it runs while the divided
+    // Heartbeat on tc, reset only from rst_n so that it runs while the divided
     // domain is held. Its top bit changes every 8 tc cycles, slow enough for
     // the reference to sample at the shortest tc period of 1.5 ns.
     logic [3:0] heartbeat;
 
-    always_ff @(posedge tc or negedge rst_n) begin
-        if (!rst_n)
+    always_ff @(posedge tc or negedge beat_reset_n) begin
+        if (!beat_reset_n)
             heartbeat <= '0;
         else
             heartbeat <= heartbeat + 4'd1;
@@ -34,23 +36,24 @@ module ilona_start (
     // reference side
     logic [2:0] beat_sync;
     logic [1:0] closed_sync;
-    logic [1:0] lock_sync;
     logic       beat;
     logic [1:0] beats;
     logic [6:0] quiet;
     logic       release_n;
+    logic       armed;
+    logic       stall;
 
     assign beat = beat_sync[1] ^ beat_sync[2];
 
-    always_ff @(posedge ref_clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge ref_clk or negedge ref_reset_n) begin
+        if (!ref_reset_n) begin
             beat_sync   <= '0;
             closed_sync <= '0;
-            lock_sync   <= '0;
             beats       <= '0;
             quiet       <= '0;
             run         <= 1'b0;
             release_n   <= 1'b0;
+            armed       <= 1'b0;
             stall       <= 1'b0;
             en_bias     <= 1'b0;
             en_osc      <= 1'b0;
@@ -61,11 +64,13 @@ module ilona_start (
         end else begin
             beat_sync   <= {beat_sync[1:0], heartbeat[3]};
             closed_sync <= {closed_sync[0], closed};
-            lock_sync   <= {lock_sync[0], lock};
 
             en_bias <= enable;
             en_osc  <= enable;
             en_cp   <= enable;
+
+            // the flag's clear follows a cycle after a stall's set has fallen
+            armed <= en_bias;
 
             // Two heartbeat changes are asked for, because one may be a
             // change already in the synchroniser when enable rises.
@@ -82,6 +87,7 @@ module ilona_start (
                     if (beats == 2'd1) begin
                         run       <= 1'b1;
                         release_n <= 1'b1;
+                        stall     <= 1'b0;
                     end
                 end
             end else begin
@@ -95,8 +101,6 @@ module ilona_start (
                     release_n <= 1'b0;
                     beats     <= '0;
                     stall     <= 1'b1;
-                end else if (lock_sync[1]) begin
-                    stall <= 1'b0;
                 end
             end
 
@@ -117,5 +121,22 @@ module ilona_start (
     end
 
     assign tc_reset_n = release_sync[1];
+
+    // loss of lock
+    // One flop on tc, so that it falls on the edge where lock rises. A tc stall
+    // sets it from the reference side, since tc may not move again, and the
+    // flop then holds it through the divided domain's reset and search. Set
+    // and clear come straight from reference flops and never overlap. The set
+    // is released only with the release of the divided domain after a stall,
+    // and the clear only with enable, while that domain is still held. D then
+    // equals the forced value, so a release that misses recovery against tc
+    // can't move the output.
+    ilona_flag flag (
+        .tc(tc),
+        .set(stall),
+        .clear_n(armed),
+        .d((loss_of_lock || losing) && !lock_rising),
+        .q(loss_of_lock)
+    );
 
 endmodule

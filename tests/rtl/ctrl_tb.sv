@@ -10,15 +10,19 @@ module ctrl_tb (
 
     // Stand-in oscillator: band b runs at scale * 2.9 GHz * 1.05^b at vpre
     // and reaches 6 % either side once the loop is closed. A closed loop whose
-    // target lies in that range is taken as locked, with tc at the reference.
+    // target lies in that range is taken as locked, with tc 100 ps after the
+    // reference and its period longer by slip_ps.
     localparam real BAND_ZERO_HZ = 2.9e9;
     localparam real BAND_RATIO = 1.05;
     localparam real TUNING = 0.06;
     localparam int START_PS = 100000;
+    localparam int LOCKED_PS = 100;
+    localparam int RUN = 512;
 
     logic        ref_clk = 1'b0;
     logic        rst_n = 1'b1;
     logic        tc = 1'b0;
+    logic        outside = 1'b0;
     logic        reg_we = 1'b0;
     logic [2:0]  reg_addr = '0;
     logic [15:0] reg_wdata = '0;
@@ -34,7 +38,13 @@ module ctrl_tb (
     int  passed = 0;
     real scale = 1.0;
     bit  tc_stopped = 1'b0;
+    bit  ref_stopped = 1'b0;
     bit  ring_ready = 1'b0;
+    bit  aligned = 1'b0;
+    int  slip_ps = 0;
+    bit  forced = 1'b0;
+    longint last_ref = 0;
+    int  flag_late = 0;
     int  ratio;
     int  ratios [WINDOW];
     int  ratio_sum = 24 * WINDOW;
@@ -48,7 +58,7 @@ module ctrl_tb (
         .ref_clk(ref_clk),
         .rst_n(rst_n),
         .tc(tc),
-        .outside(1'b0),
+        .outside(outside),
         .reg_we(reg_we),
         .reg_addr(reg_addr),
         .reg_wdata(reg_wdata),
@@ -69,10 +79,14 @@ module ctrl_tb (
 
     assign ratio = 4 * int'(a) + int'(b);
 
-    always #REF_HALF ref_clk = !ref_clk;
+    always #REF_HALF
+        if (!ref_stopped)
+            ref_clk = !ref_clk;
 
-    always @(posedge ref_clk)
+    always @(posedge ref_clk) begin
         ref_cycles <= ref_cycles + 1;
+        last_ref = $time;
+    end
 
     // ring start after its enable
     always @(en_osc) begin
@@ -110,13 +124,21 @@ module ctrl_tb (
 
     always begin
         if (tc_stopped || !ring_ready) begin
+            aligned = 1'b0;
             #100;
         end else begin
             int period;
-            if (!preset && in_reach())
-                period = 2 * REF_HALF;
-            else
+            if (!preset && in_reach()) begin
+                if (!aligned) begin
+                    @(posedge ref_clk);
+                    #(LOCKED_PS);
+                    aligned = 1'b1;
+                end
+                period = 2 * REF_HALF + slip_ps;
+            end else begin
+                aligned = 1'b0;
                 period = int'(real'(ratio) / output_hz() * 1.0e12);
+            end
             if (period < 200)
                 period = 200;
             tc = 1'b1;
@@ -125,6 +147,53 @@ module ctrl_tb (
             #(period - period / 2);
         end
     end
+
+    // Stand-in phase window: the detector compares each divided edge with the
+    // reference edge before it, and a cycle is outside when the reference
+    // leads by more than 4 VCO cycles or lags by more than 4 (B = 0) or 5. The
+    // flag changes one prescaler cycle after the divided edge, and reads 0
+    // under hold.
+    always @(posedge tc) begin
+        longint lead;
+        real    vco_ps;
+        bit     flag;
+        lead = $time - last_ref;
+        vco_ps = 2.0 * REF_HALF * real'(WINDOW) / real'(ratio_sum);
+        if (lead <= REF_HALF)
+            flag = real'(lead) > 4.0 * vco_ps;
+        else
+            flag = real'(2 * REF_HALF - lead) > (b != 2'd0 ? 5.0 : 4.0) * vco_ps;
+        #(int'(4.0 * vco_ps));
+        if (!forced)
+            outside = flag && !hold;
+    end
+
+    // loss_of_lock falls with the edge that raises lock
+    bit lock_before = 1'b0;
+    always @(posedge tc) begin
+        #1;
+        if (lock && !lock_before && loss_of_lock)
+            flag_late++;
+        lock_before = lock;
+    end
+
+    // internal resets leave reset on their own clock's edge only
+    longint ref_fall = 0;
+    longint tc_rise = 0;
+    int     off_edge = 0;
+    always @(negedge ref_clk)
+        ref_fall = $time;
+    always @(posedge tc)
+        tc_rise = $time;
+    always @(posedge dut.ref_reset_n)
+        if ($time != ref_fall)
+            off_edge++;
+    always @(posedge dut.beat_reset_n)
+        if ($time != tc_rise)
+            off_edge++;
+    always @(posedge dut.tc_reset_n)
+        if ($time != tc_rise)
+            off_edge++;
 
     // monitors on every divided cycle
     logic [3:0] band_before = 4'd8;
@@ -220,9 +289,24 @@ module ctrl_tb (
         rst_n = 1'b1;
     endtask
 
+    // window ends since the loop closed, counted on the falling edge of tc
+    task automatic wait_dones(input int count);
+        int seen;
+        seen = 0;
+        while (seen < count) begin
+            @(negedge tc);
+            if (dut.done)
+                seen++;
+        end
+    endtask
+
     initial begin
         bit     met;
+        bit     closed_before;
+        bit     beat_first;
+        bit     beat_second;
         longint start;
+        int     slips [2] = '{4, -4};
         failures = 0;
         finished = 1'b0;
 
@@ -394,10 +478,265 @@ module ctrl_tb (
         repeat (4) @(posedge ref_clk);
         check(met && band == 4'd5 && !lock && preset, "band override out of reach ends in cal_fail");
 
+
+        // Lock rule: 512 clean tc cycles beside the count rule. At 21.0 a tc
+        // period 4 ps long (0.1 %) meets the count rule, and the stand-in
+        // window, which judges every slip across its whole width, gives clean
+        // runs of at most 428 cycles.
+        forced = 1'b0;
+        scale = 1.0;
+        foreach (slips[i]) begin
+            int timeouts;
+            bit rose;
+            slip_ps = slips[i];
+            commit_word(i % 2 ? 21.0 : 21.0 + 1.0 / 64.0, 0, 1'b0, 1'b0, 0);
+            wait_for(6000, met, LOCK, 1'b0);
+            @(posedge dut.closed);
+            timeouts = 0;
+            rose = 1'b0;
+            for (int k = 0; k < 50 * WINDOW; k++) begin
+                @(posedge ref_clk);
+                #1;
+                rose = rose || lock;
+                if (!dut.closed && closed_before)
+                    timeouts++;
+                closed_before = dut.closed;
+            end
+            check(!rose && !cal_fail && timeouts >= 2,
+                  $sformatf("0.1 %% %s (%0d ps a cycle): no lock over 50 windows, %0d searches again",
+                            slips[i] > 0 ? "slow" : "fast", slips[i], timeouts));
+        end
+
+        // the same 0.1 % with the window's flag held low locks on the count alone
+        slip_ps = 4;
+        forced = 1'b1;
+        outside = 1'b0;
+        commit_word(21.0, 0, 1'b0, 1'b0, 0);
+        wait_for(6000, met, LOCK, 1'b1);
+        check(met, "0.1 % slow with outside held low locks on the count rule alone");
+
+        // a drift of 0.025 % gives clean runs of 1714 cycles and locks
+        slip_ps = 1;
+        forced = 1'b0;
+        commit_word(21.0 + 1.0 / 64.0, 0, 1'b0, 1'b0, 0);
+        wait_change(6000, met, LOCK, 1'b1);
+        check(met, "0.025 % slow locks through the window");
+        slip_ps = 0;
+
+        // The run counts exactly 512 samples: the flag held high from the
+        // close, released, pulsed once after 300 clean samples and released
+        // again. Lock must rise on the edge after the 512th clean sample.
+        forced = 1'b1;
+        outside = 1'b1;
+        commit_word(20.0, 0, 1'b0, 1'b1, 11);
+        @(posedge dut.closed);
+        wait_dones(2);
+        outside = 1'b0;
+        repeat (300) @(negedge tc);
+        outside = 1'b1;
+        @(negedge tc);
+        outside = 1'b0;
+        begin
+            int edges;
+            edges = 0;
+            while (!lock && edges < 2000) begin
+                @(posedge tc);
+                #1;
+                edges++;
+            end
+            check(edges == RUN + 1, $sformatf("lock on edge %0d after the last outside sample (%0d)", edges,
+                                              RUN + 1));
+        end
+
+        // Precedence over the timeout. The flag is released so that lock would
+        // rise on the edge offset from the 16th window end after the close,
+        // where the sequencer times out. Lock on that edge or the next one must
+        // win: no cal_fail, no search and no lock pulse. Two edges later the
+        // timeout has opened the loop and lock never rises.
+        for (int offset = -1; offset <= 2; offset++) begin
+            for (int fixed = 1; fixed >= 0; fixed--) begin
+                int  window_ends;
+                int  edges;
+                int  lock_edge;
+                int  timeout_edge;
+                string what;
+                bit  opened;
+                bit  failed;
+                bit  held;
+                forced = 1'b1;
+                outside = 1'b1;
+                hold_reset();
+                write(3'd0, 16'h0000);
+                repeat (4) @(posedge ref_clk);
+                if (fixed)
+                    commit_word(20.0, 0, 1'b0, 1'b1, 11);
+                else
+                    commit_word(21.0, 0, 1'b0, 1'b0, 0);
+                @(posedge dut.closed);
+                wait_dones(7);
+                window_ends = 7;
+                edges = 0;
+                // the release is on a falling edge whose window end the loop below counts
+                while (edges < WINDOW + offset) begin
+                    @(negedge tc);
+                    edges++;
+                    if (dut.done && edges < WINDOW + offset)
+                        window_ends++;
+                end
+                outside = 1'b0;
+
+                // the 16th window end after the close, 8 windows after the 8th
+                lock_edge = -1;
+                timeout_edge = -1;
+                opened = 1'b0;
+                failed = 1'b0;
+                held = 1'b1;
+                for (int k = 1; k <= 12 * WINDOW; k++) begin
+                    bit ending;
+                    ending = dut.done;
+                    @(posedge tc);
+                    #1;
+                    if (ending)
+                        window_ends++;
+                    if (ending && window_ends == 16)
+                        timeout_edge = k;
+                    if (lock && lock_edge < 0)
+                        lock_edge = k;
+                    held = held && (lock || lock_edge < 0);
+                    opened = opened || !dut.closed;
+                    failed = failed || cal_fail;
+                    @(negedge tc);
+                end
+                what = fixed ? " over cal_fail" : " over a search";
+                if (offset <= 1)
+                    check(lock_edge == RUN + 1 && lock_edge - timeout_edge == offset && held && !opened && !failed,
+                          $sformatf("lock %0d edges from the timeout's window end wins%s (lock %0d edges after it)",
+                                    offset, what, lock_edge - timeout_edge));
+                what = fixed ? ", cal_fail" : ", search again";
+                if (offset > 1)
+                    check(timeout_edge > 0 && lock_edge < 0 && opened && failed == fixed,
+                          $sformatf("lock %0d edges after the timeout's window end is too late%s, no lock pulse",
+                                    offset, what));
+            end
+        end
+        forced = 1'b0;
+
+        // reference stopped for 10 us while locked
+        hold_reset();
+        write(3'd0, 16'h0000);
+        repeat (4) @(posedge ref_clk);
+        commit_word(21.0, 0, 1'b0, 1'b0, 0);
+        wait_for(6000, met, LOCK, 1'b1);
+        repeat (100) @(posedge ref_clk);
+        @(negedge ref_clk);
+        ref_stopped = 1'b1;
+        begin
+            int edges;
+            bit held;
+            edges = 0;
+            while (!loss_of_lock && edges < 200) begin
+                @(posedge tc);
+                #1;
+                edges++;
+            end
+            check(loss_of_lock && !lock && edges <= 75,
+                  $sformatf("reference stop: loss_of_lock %0d tc cycles after the last reference edge (75)",
+                            edges));
+            held = 1'b1;
+            repeat (2400) begin
+                @(posedge tc);
+                #1;
+                held = held && loss_of_lock && !lock;
+            end
+            ref_stopped = 1'b0;
+            check(held, "loss_of_lock held and lock low while the reference is missing");
+            wait_for(6000, met, LOCK, 1'b1);
+            check(met && !loss_of_lock, "relock after the reference returns clears loss_of_lock");
+        end
+
+        // disable while a tc stall holds loss_of_lock
+        tc_stopped = 1'b1;
+        wait_for(400, met, LOCK, 1'b0);
+        repeat (8) @(posedge ref_clk);
+        begin
+            longint edge_before;
+            check(loss_of_lock, "tc stall raises loss_of_lock");
+            edge_before = tc_rise;
+            write(3'd0, 16'h0000);
+            repeat (4) @(posedge ref_clk);
+            #1;
+            check(!loss_of_lock && tc_rise == edge_before && preset && !en_osc,
+                  "disable clears loss_of_lock with tc stopped");
+        end
+        tc_stopped = 1'b0;
+
+        // Reset synchronisers. rst_n asserts every domain at once, between
+        // edges, and leaves the reference domain on the next falling edge and
+        // the heartbeat on the second tc edge.
+        commit_word(20.0, 0, 1'b0, 1'b0, 0);
+        wait_for(6000, met, LOCK, 1'b1);
+        @(negedge ref_clk);
+        #700;
+        rst_n = 1'b0;
+        #1;
+        check(!en_bias && !en_osc && preset && hold && !lock && !loss_of_lock && !cal_fail && band == 4'd8
+              && ratio == 24 && !dut.beat_reset_n,
+              "rst_n asserts both domains without a clock edge");
+        repeat (4) @(posedge ref_clk);
+        #100;
+        rst_n = 1'b1;
+        fork
+            begin
+                @(posedge tc);
+                #1;
+                beat_first = dut.beat_reset_n || dut.start.heartbeat != 4'd0;
+                @(posedge tc);
+                #1;
+                beat_second = dut.beat_reset_n;
+            end
+        join_none
+        #1;
+        check(!dut.ref_reset_n, "rst_n released after a rising edge holds the reference domain");
+        write(3'd0, 16'h0001);
+        check(dut.ref_reset_n, "the reference domain leaves reset on the next falling edge");
+        @(posedge ref_clk);
+        #1;
+        @(posedge ref_clk);
+        #1;
+        check(en_bias, "a write on the first rising edge after the release is taken");
+        @(posedge ring_ready);
+        repeat (4) @(posedge ref_clk);
+        check(!beat_first && beat_second, "the heartbeat leaves reset on the second tc edge");
+
+        // released just after a falling edge, a write on the next rising edge is lost
+        @(posedge ref_clk);
+        #700;
+        rst_n = 1'b0;
+        @(negedge ref_clk);
+        #100;
+        rst_n = 1'b1;
+        reg_we = 1'b1;
+        reg_addr = 3'd0;
+        reg_wdata = 16'h0001;
+        @(posedge ref_clk);
+        #1 reg_we = 1'b0;
+        repeat (2) @(posedge ref_clk);
+        #1;
+        check(!en_bias && dut.ref_reset_n, "a write on the rising edge before the falling edge that releases is lost");
+        write(3'd0, 16'h0001);
+        repeat (2) @(posedge ref_clk);
+        #1;
+        check(en_bias, "the next write is taken");
+        commit_word(20.0, 0, 1'b0, 1'b0, 0);
+        wait_for(6000, met, LOCK, 1'b1);
+        check(met && output_ghz() > 4.999 && output_ghz() < 5.001, "relock at 20.0 after the resets");
+
         // monitors
         check(out_of_range == 0, $sformatf("16 <= N <= 29 on every divided cycle (%0d outside)", out_of_range));
         check(seg_mismatch == 0, "seg is the thermometer code of band");
         check(preset_mismatch == 0, "hold follows preset and preset_b its inverse");
+        check(flag_late == 0, $sformatf("loss_of_lock low on every edge that raises lock (%0d late)", flag_late));
+        check(off_edge == 0, $sformatf("internal resets leave reset on their clock's edge (%0d off)", off_edge));
 
         $display("%0d passed, %0d failed", passed, failures);
         finished = 1'b1;
