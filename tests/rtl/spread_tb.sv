@@ -342,7 +342,8 @@ module spread_tb (
             end
         join
 
-        // the steepest slope, 5000 ppm of 20.0 over 3788 cycles, is 443 LSB a cycle
+        // the steepest slope, 5000 ppm of 20.0 over 3788 cycles, moves the cut by up
+        // to 443 LSB a cycle, and the modulator's forced LSB adds one
         limit = (64'd20 * MODULUS * 5000 * 64 / (longint'(HALF_NEXT) * 15625)) / 4096 + 2;
         worst_jump = 0;
         origin = -1;

@@ -13,6 +13,7 @@ one file in `rtl/`, and the whole is synthesisable SystemVerilog.
 | ref_clk | in | | 250 MHz reference |
 | rst_n | in | | asynchronous reset, active low |
 | tc | in | | divided clock from the A counter |
+| outside | in | tc | the detector's last comparison fell outside the phase window, steady at every rising edge of tc and 0 while hold is asserted |
 | reg_we, reg_addr[2:0], reg_wdata[15:0] | in | ref_clk | register write port, taken on the rising edge of ref_clk while reg_we is high |
 | en_bias, en_osc, en_cp | out | ref_clk | bias, oscillator and pump enables, all equal to CTRL.enable one cycle after the write |
 | preset, preset_b | out | ref_clk | filter preset to vpre and its complement |
@@ -21,9 +22,9 @@ one file in `rtl/`, and the whole is synthesisable SystemVerilog.
 | a[2:0], b[1:0] | out | tc | divider word, N = 4A + B |
 | band[3:0] | out | tc | band in use |
 | lock, cal_fail | out | tc | status flags |
-| loss_of_lock | out | tc, ref_clk | status flag, from a tc flop or from the tc watchdog, and low whenever lock is high |
+| loss_of_lock | out | tc | status flag, set from the reference domain when tc stops |
 
-All outputs come from flops except loss_of_lock, which is an OR of two flops masked by lock.
+Every output comes from a flop. loss_of_lock falls on the tc edge where lock rises.
 
 ## Registers
 
@@ -61,6 +62,12 @@ Values outside these ranges have the defined results below, so no register value
 
 ## Start-up
 
+rst_n resets both domains at once and is released through a synchroniser in each. The reference domain leaves reset
+on the first falling edge of ref_clk that samples rst_n high, so a write on the next rising edge is taken (failure
+note rtl-reset-first-write). The tc
+heartbeat leaves reset on the second rising edge of tc after rst_n rises. The rest of the tc domain stays in reset
+until the reference domain releases it.
+
 After reset every enable is low, preset and hold are asserted, the tc domain is held in reset with band 8 and
 N = 24, and the reset snapshot (the reset values above) waits to be sent. Setting CTRL.enable raises en_bias, en_osc
 and en_cp on the next reference cycle. The pump's bias stays enabled from then on, because it needs over 100 ns to
@@ -72,9 +79,10 @@ flops on tc. The last committed snapshot is then sent again, and band search sta
 acknowledged, so a restart never runs at the reset ratio while the registers hold another word.
 
 If the heartbeat does not change for 128 reference cycles (two windows) while the tc domain runs, the reference
-domain asserts the tc-domain reset again. Lock falls at once, loss_of_lock rises, preset and hold are asserted,
-and band 8 and N = 24 return. The domain is released again after two heartbeat changes. Clearing CTRL.enable
-returns to the reset state without raising loss_of_lock.
+domain asserts the tc-domain reset again and sets loss_of_lock asynchronously. Lock falls at once, preset and hold
+are asserted, and band 8 and N = 24 return. The domain is released again after two heartbeat changes, and
+loss_of_lock holds through the search until lock rises. Clearing CTRL.enable returns to the reset state and clears
+loss_of_lock within three reference cycles, with tc stopped or running.
 
 ## Missing reference
 
@@ -119,15 +127,26 @@ preset asserted, and the loop is closed.
 
 ## Lock detection
 
-Lock rises when eight consecutive windows each count 63, 64 or 65 and together count 512 ± 1. Consecutive windows
-share their boundaries, so the sum of their counts is the count over 512 reference cycles and carries the
-synchroniser's uncertainty of one count only once. The tolerance is one count in 512 (±0.2 %), and a loop more than
-two counts in 512 (0.39 %) off its word can't raise lock. A single window of 64 ± 1 allows ±1.6 %, and with the band
-held and vctrl at a rail a loop 1.6 % off its word counted 63 or 64 often enough to raise lock on four such windows.
-The eight windows take four more than that rule did, 1.02 µs on every lock.
+Lock needs two things at once: the count rule and a run of 512 consecutive tc cycles with outside low since the loop
+closed. It may rise on any tc edge where both hold, except one where a commit of a new word opens the loop.
+
+The count rule asks for eight consecutive windows that each count 63, 64 or 65 and together count 512 ± 1.
+Consecutive windows share their boundaries, so the sum of their counts is the count over 512 reference cycles and
+carries the synchroniser's uncertainty of one count only once. The tolerance is one count in 512 (±0.2 %), and a
+loop more than two counts in 512 (0.39 %) off its word can't meet it.
+
+The run sees the phase. outside comes from the phase window beside the detector, which flags a comparison where the
+reference leads the divided edge by more than 4 VCO cycles or lags it by more than 4 or 5. The modulator's phase
+swing stays within ±2 VCO cycles, so a locked loop never leaves the window. A persistent frequency error e moves the
+phase by e × 4 ns a cycle, and after every slip the phase starts again near zero on the same side. At 0.1 % and
+4.975 GHz (201 ps a VCO cycle) a clean run then lasts at most 5 × 201 / 4 = 251 cycles. Only the first pass after
+hold falls can cross the whole window, late edge to early edge, in 9 × 201 / 4 = 452 cycles, with a few cycles of
+hold before it in which outside reads 0. The run of 512 keeps 56 cycles, 224 ps of window, over that pass, so no
+persistent error of 0.1 % or more raises lock. The run is counted in registered samples, and lock rises on the edge
+after the 512th clean sample.
 
 While locked, ilona_lockdet also keeps the signed sum of the count errors (count − 64, clipped to ±8) from the window
-after lock rose. A phase-locked loop keeps that sum within the synchroniser's ±1.
+after lock rose. A phase-locked loop keeps that sum within the synchroniser's ±1. outside is not judged while locked.
 
 | Event while locked | Condition | Result |
 |---|---|---|
@@ -136,10 +155,11 @@ after lock rose. A phase-locked loop keeps that sum within the synchroniser's ±
 | drift | the sum passes ±3 in smaller steps | lock falls, loss_of_lock rises, search again or cal_fail |
 | timeout | 16 window ends after closing without lock | search again or cal_fail |
 
-A drift or a timeout raises cal_fail instead of a new search when band override is set, or when the band is 0 or 15
-and came from a search for the word in use. cal_fail opens the loop: preset and hold are asserted and the band is
-kept. The next commit clears cal_fail and searches again, and so does a tc-domain reset. loss_of_lock falls when
-lock rises again.
+The timeout acts on the tc edge after the 16th window end. A lock raised on that window end or on the edge after it
+takes precedence, so the loop stays closed without cal_fail, search or lock pulse. A drift or a timeout raises
+cal_fail instead of a new search when band override is set, or when the band is 0 or 15 and came from a search for
+the word in use. cal_fail opens the loop: preset and hold are asserted and the band is kept. The next commit clears
+cal_fail and searches again, and so does a tc-domain reset. loss_of_lock falls when lock rises again.
 
 ## Commits during operation
 
@@ -153,15 +173,19 @@ the sequence again.
 ## Spread
 
 The spread runs while lock is high and CTRL.spread enable was committed. It starts at the top of its triangle when
-lock rises and returns to the top with every new snapshot. The reference domain works out the step of the
-triangle with each commit, serially in 35 reference cycles, before the snapshot is sent:
+lock rises. The spread settings of a snapshot (enable, depth through the step, and rate) wait for the word's next
+top crossing, where the offset is back at zero, and take effect there, so no commit steps the word. A stop (enable
+cleared or a depth of 0) also ends at the top, up to one triangle period (2R tc cycles) after its commit. When lock
+falls the spread stops at once. The reference domain works out the step of the triangle with each commit, serially in
+35 reference cycles, before the snapshot is sent:
 
 step = ⌊W × D × 64 / (R × 15625)⌋
 
 in units of 2^−36 of the ratio, with W the word {NINT, FRAC} in units of 2^−24, D the depth in ppm and R the
 half-period. An offset grows by the step for R cycles and falls by it for R cycles, so the word sweeps from W down to
 W × (1 − D × 10^−6) and back. The spread word is W less the offset truncated to 2^−24, and it is split into integer
-and fraction every cycle. The subtraction is spread over two registers.
+and fraction every cycle. The subtraction is spread over two registers, and the high 17 bits of W are registered
+beside the low 12, so both halves of a new word reach the modulator in the same cycle.
 
 The fraction goes to the modulator, whose input LSB is held at 1 in fractional mode. The modulator runs in integer
 mode, with its output held at 0, when FRAC is 0 and the spread is not running or has a depth of 0. The integer part
@@ -171,7 +195,7 @@ subtraction, so that the modulator changes mode with the first word of the new m
 29 as a backstop that register values cannot reach.
 
 When the spread stops on a word with FRAC 0, the modulator still holds the carries of the last spread words, and the
-integer delay still holds their integer parts. The modulator clears its accumulators but lets its three carry
+integer delay still holds their integer parts. The stop comes at the top, where the last words lie within a step of W. The modulator clears its accumulators but lets its three carry
 registers run out through the output, so both pipelines drain together over three cycles. The differenced stages
 then sum to zero, and the first stage's residue is rounded to a whole VCO cycle on the way out, with one extra count
 when it is at least one half. The phase left by the stop is therefore at most half a VCO cycle. Clearing the
@@ -182,13 +206,15 @@ carries at once, as the modulator did before, left N at the spread word's intege
 
 | Module | Clock | Function |
 |---|---|---|
+| ilona_reset | ref, tc | rst_n synchronisers, released on the falling edge of ref_clk and on the second edge of tc for the heartbeat |
 | ilona_regs | ref, tc | Write port, shadow registers with FRAC_LO staged, committed copy, step of the spread, snapshot kept and carried into tc by request and acknowledge |
-| ilona_start | ref, tc | Analog enables, preset and hold, tc heartbeat and watchdog, release of the tc-domain reset |
+| ilona_start | ref, tc | Analog enables, preset and hold, tc heartbeat and watchdog, release of the tc-domain reset, loss_of_lock |
+| ilona_flag | tc | loss_of_lock's flop with asynchronous set and clear, the kit's cell in synthesis |
 | ilona_window | ref, tc | Window of 64 reference cycles passed to tc as a toggle, tc count of each window, a window that does not end |
-| ilona_seq | tc | Waits for the snapshot, runs the search, closes the loop, handles lock events, cal_fail and the spread enable |
+| ilona_seq | tc | Waits for the snapshot, runs the search, closes the loop, handles lock events, the timeout and cal_fail |
 | ilona_bandcal | tc | Settling, four binary decisions and a fifth for the nearer band, or the override band |
-| ilona_lockdet | tc | Lock on eight windows, loss, drift and a missing reference |
-| ilona_spread | tc | Triangular down-spread on the whole word, and the delay of its integer part |
+| ilona_lockdet | tc | Lock on eight windows and a clean run of outside, loss, drift and a missing reference |
+| ilona_spread | tc | Triangular down-spread on the whole word with its settings taken at the top, and the delay of its integer part |
 | ilona_mash3 | tc | MASH 1-1-1 on the fraction, output −3 to +4, drained and rounded into integer mode |
 | ilona_divword | tc | N = integer + modulator output, clamped to 16 to 29, registered, A = N[4:2] and B = N[1:0] |
 | ilona_ctrl | ref, tc | Top level, and the band code decoded into seg[14:0] |
@@ -197,19 +223,30 @@ carries at once, as the modulator did before, left N at the spread word's intege
 
 | Signal | From | To | Crossing |
 |---|---|---|---|
+| rst_n | port | ref | asserted asynchronously, released through one flop on the falling edge |
+| rst_n | port | tc | asserted asynchronously, released through two flops on tc, for the heartbeat |
 | window toggle | ref | tc | two flops |
 | request | ref | tc | two flops |
-| snapshot, 70 bits | ref | tc | held still from before request rises until after acknowledge, taken without synchronisers |
+| snapshot, 70 bits | ref | tc | held still from before request rises until after acknowledge, taken without synchronisers within one reference cycle and two tc cycles |
 | acknowledge | tc | ref | two flops |
 | heartbeat | tc | ref | two flops |
-| loop closed, lock | tc | ref | two flops |
+| loop closed | tc | ref | two flops |
 | tc-domain reset | ref | tc | asserted asynchronously, released through two flops on tc |
+| loss_of_lock set and clear | ref | tc | asynchronous set and clear of the output flop, released only while the tc domain is held in reset |
+| outside | phase window | tc | synchronous to tc, changes one prescaler cycle after a rising edge of tc |
 
-Only the snapshot bus crosses without synchronisers, so its paths from ref to tc carry no timing requirement.
+The snapshot's step is written one reference cycle before request rises, and tc takes the copy on the third tc edge
+after request rises. The layout flow's constraints bound the snapshot bus at 6800 ps for that reason (Layout flow of
+the controller logic, Clocks). The set and clear of loss_of_lock come from two reference flops that never overlap.
+The set (the stall flop) is released only when the divided domain is released after a stall, and the clear only
+after enable, while that domain is still held in reset. D then equals the forced value, so a release inside the
+flop's recovery window can't change the output.
 
 ## Simulation
 
-A Verilator build of ilona_ctrl must use `--x-initial-edge`. Without it, a reset held low from time zero gives no
+ilona_flag holds the kit's DFFASRHQNx1_ASAP7_75t_R under `SYNTHESIS`, which both syntheses define, and a model with
+both asynchronous controls for Verilator and Icarus (failure note rtl-set-clear-flop). A Verilator build of ilona_ctrl
+must use `--x-initial-edge`. Without it, a reset held low from time zero gives no
 edge on the derived tc-domain reset, and the tc-domain flops stay at zero instead of band 8 and N = 24 until tc
 first moves. An event-driven simulator sees the edge from the unknown initial value.
 
@@ -221,14 +258,26 @@ The Verilator testbenches in `tests/rtl/` are run by `make test-rtl`, and the Ic
 | Testbench | Contents |
 |---|---|
 | mash_tb | the modulator's noise shaping, mean, range and period, the divider word, and the drain into integer mode after 997 to 1004 cycles, which must end within three cycles and leave the output's sum within half a cycle of the words fed |
-| spread_tb | step, triangle top and bottom, 16 ≤ N ≤ 29, the modulator identity on the whole word and the mean N of every window against the triangle, at 20.0, 25 + 1 LSB and 24.05 with 5000 ppm, at 25.99 and at 19.05 (held at 19.0) |
+| spread_tb | step, triangle top and bottom, 16 ≤ N ≤ 29, the modulator identity on the whole word and the mean N of every window against the triangle, at 20.0, 25 + 1 LSB and 24.05 with 5000 ppm, at 25.99 and at 19.05 (held at 19.0); at 20.0 with 5000 ppm, 1000 ppm committed at the bottom turn, a half-period of 3788 on the way down and a stop on the way down, once by the spread bit and once by a depth of 0: no change of the word above the steepest slope, each setting from the next top, the stop at the top in integer mode, and the sum of N less the words asked within half a VCO cycle; a commit of a new NINT and FRAC, with no word that mixes the old and new halves |
 | regs_tb | writes on consecutive cycles, a commit during a transfer followed by another write, a commit between the FRAC halves, commits on consecutive cycles, a burst of 6000 writes with random spacing from a fixed seed at two tc periods in which every word taken in tc must be the state of a commit, the defined results of bad values, and the snapshot sent again after a tc-domain reset |
-| ctrl_tb | ilona_ctrl with a stand-in oscillator whose frequency follows the band, locked when the target lies within 6 % of the band: reset and enable with tc still, cold start, a commit 10 % away while locked, a commit inside the band, the spread's mean N, a tc stall, disable and enable without a commit, a commit during the search, a target 1 % and 5 % above band 15, a target below band 0, and band override |
-
-ctrl_tb expected loss_of_lock with cal_fail for the target 1 % above band 15, because lock used to rise there and
-then drift. Under the lock rule of eight windows lock never rises 1 % off its word, so the test now expects cal_fail
-with loss_of_lock low.
+| ctrl_tb | ilona_ctrl with a stand-in oscillator whose frequency follows the band, locked when the target lies within 6 % of the band, and a stand-in phase window (below): reset and enable with tc still, cold start, a commit 10 % away while locked, a commit inside the band, the spread's mean N, a tc stall, disable and enable without a commit, a commit during the search, a target 1 % and 5 % above band 15, a target below band 0, band override, the lock rule, the timeout race, a reference stop, a disable during a tc stall, and the reset synchronisers |
 | reset_tb (Icarus) | every output over 520 reference cycles with tc held still, through reset, after its release and after enable |
+
+In ctrl_tb a locked loop puts each divided edge 100 ps after a reference edge, and its period is longer by a set
+number of ps. The stand-in window compares each divided edge with the reference edge before it and flags a lead
+above 4 VCO cycles or a lag above 4 (B = 0) or 5, one prescaler cycle after the edge. It takes the nearer side at
+every slip, so each slip crosses the whole window, which is harsher than the detector. The lock rule's cases are:
+21.0 with the period 4 ps long and 4 ps short (0.1 %), which must give no lock over 50 windows; the same 0.1 % with
+outside held low, which must lock on the count rule alone; 1 ps long (0.025 %), which must lock; and outside held
+high from the close, released, pulsed once 300 samples later and released, where lock must rise on the 513th edge
+after the pulse. In the timeout race outside is released so that lock would rise 1 edge before, on, 1 edge after
+and 2 edges after the 16th window end from the close, under override (band 11 at 20.0) and after a search (21.0).
+The first three must lock and hold lock over 12 windows with no cal_fail and no search, and the last must give
+cal_fail or a search with no lock at all. The reset cases assert rst_n between edges and check every domain at
+once, release it after a rising edge, where a write on the next rising edge must be taken, and after a falling
+edge, where it must be lost, and check that the heartbeat leaves reset on the second tc edge. Monitors check that
+loss_of_lock is low after every edge that raises lock and that the internal resets are released only on their own
+clock's edge.
 
 The logic bench (`make logic-bench`, bench `logic` of the sign-off) closes the loop around the C++ model with the
 tt parameter file of `tests/cases/model_tt.json`, and prints `cases`, `failures` and `reset_unknowns`. Every case
@@ -250,7 +299,7 @@ search, and that hold equals preset.
 | ref_stall | the reference stopped for 10 µs while locked at 23.3, at 8 points 8 reference cycles apart in its window: loss_of_lock within 75 tc cycles of the last reference edge, lock low and loss_of_lock high until the reference returns, preset after it, relock |
 | commit_between_halves | locked with FRAC 0x123456, FRAC_LO of 0x78abcd, a commit, FRAC_HI and a commit: the first commit sends the old whole word and the second the new one |
 | word_spacing | four words at each of 36 spacings (0 to 30 idle cycles between the halves, 0 to 40 before the commit): every snapshot in tc is the word of a commit later than the last one sent and written before it arrives, and the last commit arrives |
-| spread_stop_24, spread_stop_20 | 5000 ppm stopped while locked, twice by clearing the spread bit and twice by a depth of 0, 3 µs and 9.5 µs after lock: the sum of N less the word asked four tc edges earlier, from lock to 2 µs after the stop, under half a VCO cycle, lock held |
+| spread_stop_24, spread_stop_20 | 5000 ppm stopped while locked, twice by clearing the spread bit and twice by a depth of 0, 3 µs and 9.5 µs after lock: the sum of N less the word asked four tc edges earlier, from lock to 2 µs after the stop's commit, under half a VCO cycle, N back at the word, lock held |
 | override_near_reach | band 15 on a ring whose band 15 tops out at 6.2 GHz and band 0 on a ring whose band 0 bottoms out at 5.0 GHz, each overridden with a word 0.5, 0.8, 1.1 and 1.6 % beyond its reach: lock never rises, cal_fail at the override band |
 
 In ref_stall the bench delays every reference edge of the model by 10 µs and records the model's phase over the stop,
@@ -263,6 +312,35 @@ seven windows still reject 0.5 %. A rule of six windows raises lock at 0.5 % abo
 override_near_reach.
 
 ### Results
+
+RTL testbenches (`make test-rtl`, Verilator) on revision 70e261b: 222 checks, none failed. The RTL of revision
+09e1f0f fails the new spread cases (a word change of 1,676,042 LSB, 5000 ppm of 20.0, at the bottom turn, against
+444 here, and one word 0x15abc456 that took the new high 17 bits with the old low 12), and with its timeout rule the
+race on the window end itself raises lock and then cal_fail or a search.
+
+| Case | Revision 70e261b |
+|---|---|
+| 0.1 % slow and fast at 21.0 | no lock over 50 windows, two searches again each |
+| 0.1 % slow with outside held low | lock on the count rule |
+| 0.025 % slow | lock |
+| run after the last outside sample | lock on edge 513 |
+| timeout race, lock 1 edge before, on and 1 edge after the 16th window end | lock held, no cal_fail, no search, with and without override |
+| timeout race, lock 2 edges after | cal_fail under override, a search without, no lock |
+| reference stop | loss_of_lock 32 tc cycles after the last reference edge |
+| spread settings at the bottom turn | largest word change 444 LSB a cycle (the slope at a half-period of 3788 is 443), each setting from the next top |
+| spread stop on the way down | at the top 5681 cycles after the commit, sum of N less the words asked −0.202 VCO cycles |
+
+The logic bench (`make -s logic-bench`, Verilated RTL around the loop model on the tt parameter file, outside tied
+low) on revision 70e261b passed 20 of its 22 cases. spread_stop_24 and spread_stop_20 fail: they judge N and the
+phase 2 µs after the stop's commit, and the stop now waits for the top of the triangle, so the spread is still
+running there. The cases stay in as misses until they wait for the top. A copy of those two cases that waits until the
+spread word is back at the word and then 2 µs more, built outside the repository against the same harness, gave a
+stop 20.51 to 27.01 µs after the commit and a worst phase step of −0.001 VCO cycles over the four stops of each
+word, where revision 322014e gave +0.253 and −0.165. Every other figure of the bench matched revision 322014e within
+its own tolerance: cold_start locked 5.67 µs after enable, tc_stall raised loss_of_lock at most 131 reference cycles
+after the ring stopped (limit 132), and ref_stall 16 to 72 tc cycles after the last reference edge (limit 75). With
+outside tied low the clean run ends before the count rule's eighth window, so the lock times are those of the count
+rule. The lock time with outside from the phase window has not been run on the model.
 
 From `signoff sim signoff/ilona.toml logic` on revision 322014e (Verilated RTL around the loop model on the tt
 parameter file), and for the earlier figures the same bench with the RTL of revision 6fc7ebd.
@@ -312,4 +390,6 @@ annotated all 13,557 pins, and `report_power` with the typical RVT libraries gav
 the 622 flip-flops and 0.068 mW in the combinational cells. The netlist has no clock tree and no wire loads, and the
 replay has no gate delays, so the figure leaves out clock buffers, wires and glitches. These figures predate revision 8cb6918,
 which added 97 flip-flops (719 in all) for the committed copy, the staged FRAC_LO, the lock rule's window history and
-the fractional flag's delay, and the loop bench has not been run on it.
+the fractional flag's delay. `make synth` on revision 70e261b maps 753 flip-flops in 622 µm², with the clean run,
+the reset synchronisers, the spread's settings in use and the word's high bits, and the loop bench has not been run
+on either revision.

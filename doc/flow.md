@@ -8,7 +8,7 @@ into the repository, and the flow works in a folder that it is given, never amon
 | File | Contents |
 |---|---|
 | `flow/config.mk` | design configuration for the stock Makefile |
-| `flow/ilona_ctrl.sdc` | clocks, clock groups, derates and port constraints, in ps and fF |
+| `flow/ilona_ctrl.sdc` | clocks, crossings, derates and port constraints, in ps and fF |
 | `flow/run.sh` | runs the stock flow to `finish` in a work folder, then the final timing and the figures |
 | `flow/timing.tcl` | final timing of the routed database at one corner, through the stock Makefile's `run` target |
 | `benches/measure_flow.py` | reads the timing summaries and the flow's metrics, prints the figures |
@@ -51,32 +51,53 @@ The shortest tc period comes from band 15 at the pump's upper limit at ff, where
 measured 10.729 GHz (README, Transistor benches, revision 0cb1fae). Divided by the smallest ratio, 16, that is
 1.491 ns, and 5 % less is 1.417 ns, which is rounded down to 1400 ps. Both clock ports have a 20 ps transition.
 
-The two clocks are asynchronous groups. Every path between them ends on one of the registers below, none of which
-needs a timed relation between the clocks.
+The clocks are asynchronous. Every path from tc to ref_clk is a false path, and every path from ref_clk to tc has a
+maximum delay of 6800 ps and no hold check. The endpoints are these.
 
-| Endpoint | Launched by | Reason |
+| Endpoint | Launched by | Timing |
 |---|---|---|
-| `regs.request_sync[0]`, `window.seen[0]`, `start.release_sync` (clear) | ref_clk | first stages of synchronisers on tc, the last one the divided-domain reset, asserted at once and released through two flops |
-| `regs.nint`, `frac`, `step`, `rate`, `band`, `band_override`, `spread`, `mode_change` | ref_clk | the snapshot, held still from a reference cycle before request rises until ack returns, and taken two tc cycles after request |
-| `start.heartbeat` (clear from rst_n) | rst_n on ref_clk | a free-running count whose top bit is only watched for changes |
-| `regs.ack_sync[0]`, `start.beat_sync[0]`, `start.closed_sync[0]`, `start.lock_sync[0]` | tc | first stages of synchronisers on ref_clk |
-| `loss_of_lock` | both | timed against each clock from that clock's own flops, see below |
+| `regs.ack_sync[0]`, `start.beat_sync[0]`, `start.closed_sync[0]` | tc | false path, first stages of synchronisers on ref_clk |
+| `regs.request_sync[0]`, `window.seen[0]` | ref_clk | 6800 ps, first stages of synchronisers on tc |
+| `start.release_sync` (clear) | ref_clk | 6800 ps, the divided-domain reset, asserted at once and released through two flops on tc |
+| `start.flag.flop` (set and clear), the flop of loss_of_lock | ref_clk | 6800 ps, released only while the divided domain is held in reset, where D equals the forced value |
+| `regs.nint`, `frac`, `step`, `rate`, `band`, `band_override`, `spread`, `mode_change` | ref_clk | 6800 ps, the snapshot, taken without synchronisers |
+| `reset.ref_reset_n`, `reset.beat_sync` (clear from rst_n) | rst_n | false path, the reset synchronisers, which release on their own clock |
 
-The list is from a report of the routed design with the clock groups left out, which found no other crossing.
-`check_setup` of the final timing reports no unconstrained endpoint.
+The snapshot bus is the one that needs the bound. Its last bit to change, the step, is written one reference cycle
+before request rises. request passes two flops on tc, and the tc side takes the snapshot on the third tc edge after
+request rises. The copy therefore has one reference cycle and two of the shortest tc cycles, 4000 + 2 × 1400 =
+6800 ps, from the launching reference edge to the capturing tc edge. The snapshot then holds still until ack has
+come back through its own synchroniser, more than two reference cycles after the capture, so it needs no hold check.
+The other paths meet the same bound with room to spare. The list is from an OpenSTA report of the routed design of
+revision 3597443 with the false paths left out, which found no other crossing. `check_setup` of the final timing
+reports no unconstrained endpoint.
 
 ## Constraints
 
 | Ports | Clock | Max | Min | Load or driver | Reason |
 |---|---|---|---|---|---|
-| rst_n, reg_we, reg_addr, reg_wdata | ref_clk | 2000 ps | 0 ps | BUFx2_ASAP7_75t_R | a host on the reference edge, half the period for the host and the wires |
+| rst_n, reg_we, reg_addr, reg_wdata | ref_clk | 2000 ps | 0 ps | BUFx2_ASAP7_75t_R | a host on the reference edge, half the period for the host and the wires; rst_n is a false path |
+| outside | tc | 1050 ps | 370 ps | BUFx2_ASAP7_75t_R | one prescaler cycle after the edge that raised tc, below |
 | a[2:0], b[1:0] | tc | 85 ps | 20 ps | 2 fF | the counters' timing at the load edge, below |
 | en_bias, en_osc, en_cp, preset, preset_b, hold | ref_clk | 2000 ps | 0 ps | 5 fF | static controls of the analog blocks, half the period |
-| seg[14:0], band[3:0], lock, cal_fail | tc | 700 ps | 0 ps | 5 fF | band code and flags, half the period |
-| loss_of_lock | ref_clk and tc | 2000 ps, 700 ps | 0 ps | 5 fF | an OR of a flop on each clock |
+| seg[14:0], band[3:0], lock, loss_of_lock, cal_fail | tc | 700 ps | 0 ps | 5 fF | band code and flags, half the period |
 
 Every cell and net delay is derated by 0.95 early and 1.05 late (`set_timing_derate` in the SDC), in the flow and in
 the final timing alike.
+
+### Phase window flag
+
+`outside` comes from a flop of the phase window cell on the prescaler's output, the clock of the A counter's flop
+that drives tc. It changes on the prescaler edge after the load edge that raised tc, one prescaler cycle of 4 or 5 VCO
+cycles later, and holds until one prescaler cycle after the next. The window flop and tc's flop take the same edge
+in the same family, so their clock-to-output delays largely cancel at the ports. The input delays are then
+
+- max = the longest prescaler cycle plus a clock-to-output at ss: 5 / 4.975 GHz + 40.0 ps = 1045 ps, set as 1050 ps,
+- min = the shortest prescaler cycle, 4 / 10.729 GHz = 372.8 ps, with the flag's clock-to-output taken as no
+  shorter than tc's own, set as 370 ps.
+
+The max combines the slowest ring with the shortest tc period of the SDC, which can't occur together, so it is
+pessimistic by the difference. The 40.0 ps is the counters' tc delay at ss from the counter timing runs below.
 
 ### Divider word
 
@@ -116,7 +137,7 @@ on revision af7e10e (schematic, estimated wire loads; 0.665 V at 100 °C for ss,
 
 The divider bench's `tc_delay_ps` is larger (79.6 ps at tt), because it counts from the clock ahead of the
 prescaler. That bench proves the counters right with the word arriving 50 ps and 900 ps after tc at 7.0 GHz. The
-routed logic drives a and b 126 ps (fast, earliest) to 296 ps (slow, latest) after tc reaches its port, inside the
+routed logic drives a and b 128 ps (fast, earliest) to 304 ps (slow, latest) after tc reaches its port, inside the
 window of 1315 ps to −20 ps that the output delays leave.
 
 ## Final timing
@@ -132,32 +153,40 @@ the bench exit non-zero.
 
 ## Results
 
-From `signoff sim signoff/ilona.toml flow --out FOLDER` on revision 8cb6918, whose RTL is that of 98895d0, on two
+From `signoff sim signoff/ilona.toml flow --corner tt` on revision 3597443, whose RTL is that of 70e261b, on two
 cores. The flow has no corner of its own, so signoff names the run tt.
 
 | Figure | Slow | Fast | Bench figure |
 |---|---|---|---|
-| Worst setup slack | 85.5 ps | 454.5 ps | setup_slack_ns = 0.0855 |
-| Worst hold slack | 50.1 ps | 22.6 ps | hold_slack_ns = 0.0226 |
+| Worst setup slack | 105.0 ps | 341.0 ps | setup_slack_ns = 0.1051 |
+| Worst hold slack | 44.7 ps | 20.1 ps | hold_slack_ns = 0.0201 |
 | Detailed-route violations | | | route_violations = 0 |
-| Cells, taps and fill left out | | | cells = 5744 |
-| Core area | | | core_area_um2 = 1412.5 |
-| Utilisation | | | utilisation_pct = 54.5 |
+| Cells, taps and fill left out | | | cells = 5860 |
+| Core area | | | core_area_um2 = 1439.0 |
+| Utilisation | | | utilisation_pct = 54.8 |
 
 | Path | Slow | Fast |
 |---|---|---|
-| Worst setup | `window.count[6]` to `bandcal.known[7]`, the search's two-window sum, +85.5 ps | `lockdet.lock` to output `loss_of_lock`, +454.5 ps |
-| Worst hold | `spread.fractional[1]` to `spread.frac_enable`, +50.1 ps | `spread.word[28]` to `spread.whole[14]`, +22.6 ps |
-| Worst recovery | tc-domain reset to `regs.rate[7]`, +776.8 ps | the same, +1082.0 ps |
-| Worst on the reference clock | `reg_addr[1]` to `regs.commit_rate[0]`, +1378.6 ps setup; `closed_sync`, +57.0 ps hold | `reg_we` to `regs.commit_rate[11]`, +1689.4 ps setup; `closed_sync`, +25.6 ps hold |
-| a and b, setup | `b[1]`, arrival 300 ps, +1015.4 ps | `b[0]`, arrival 150 ps, +1165.0 ps |
-| a and b, hold | `a[1]`, arrival 244 ps, +264.3 ps | arrival 126 ps, +146.0 ps |
+| Worst setup | `spread.step_used[0]` to `spread.offset[31]`, the triangle's accumulator, +105.0 ps | input `outside` to `lockdet.clean[8]`, +341.0 ps |
+| Worst hold | `spread.whole[14]` to `spread.whole[9]`, +44.7 ps | the same, +20.1 ps |
+| Worst recovery | tc-domain reset to `lockdet.recent[5]`, +775.5 ps | the same, +1081.9 ps |
+| Worst on the reference clock | `reg_wdata[15]` to `regs.shadow_nint[2]`, +1378.7 ps setup; `start.beat_sync[1]`, +62.6 ps hold | `reg_addr[1]` to `regs.commit_depth[0]`, +1714.8 ps setup; `reg_wdata[2]` to `regs.frac_low[2]`, +25.6 ps hold |
+| a and b, setup | `b[0]`, arrival 304 ps, +1011.3 ps | `b[0]`, arrival 152 ps, +1162.8 ps |
+| a and b, hold | `a[0]`, arrival 246 ps, +266.3 ps | `a[0]`, arrival 128 ps, +147.7 ps |
 
-The clock trees give 22 to 32 ps of setup skew on the slow corner and 12 to 18 ps on the fast one. The OpenROAD
-steps took 26.3 CPU minutes (user and system, of which 21.1 in detailed routing) and the whole bench 15 minutes on
-two cores beside other work on the machine, against 6 in the plan's budget; `minutes` is 75. The run of revision
-af7e10e, before the controller gained its committed copy, staged FRAC_LO and lock history, gave +59.4 ps setup and
-+21.0 ps hold with 5140 cells in 1243.4 µm², and took 17.6 CPU minutes.
+An OpenSTA session on the routed netlist and its parasitics with the same SDC and libraries, run outside the bench
+(it gave the same worst slacks), timed the new constraints. The snapshot bus's worst path, `regs.snap_frac[19]`
+through the comparator to `regs.mode_change`, arrives 652 ps after its reference edge at slow and 315 ps at fast,
++6270 and +6553 ps inside its 6800 ps. `outside` has +305 and +341 ps of setup and +278 and +316 ps of hold, and
+the output loss_of_lock +333 and +520 ps of setup and +297 and +151 ps of hold at slow and fast. The reference
+domain's reset, released on the falling edge, has +1439 ps of recovery at slow.
+
+The clock trees give 31 to 48 ps of setup skew on the slow corner and 17 to 22 ps on the fast one. The reference
+tree's larger figure comes from the inverter ahead of the falling-edge flop of the reset synchroniser. The OpenROAD
+steps took 19.7 CPU minutes (user and system, of which 15.4 in detailed routing) and the whole bench 11.5 minutes of
+wall time on two cores beside other work on the machine. The run of revision 8cb6918, before the reset
+synchronisers, the flop of loss_of_lock, the clean run and the spread's settings at the top, gave +85.5 ps setup
+and +22.6 ps hold with 5744 cells in 1412.5 µm², and took 26.3 CPU minutes.
 
 ## Planted fault
 
