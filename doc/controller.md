@@ -392,4 +392,7 @@ replay has no gate delays, so the figure leaves out clock buffers, wires and gli
 which added 97 flip-flops (719 in all) for the committed copy, the staged FRAC_LO, the lock rule's window history and
 the fractional flag's delay. `make synth` on revision 70e261b maps 753 flip-flops in 622 µm², with the clean run,
 the reset synchronisers, the spread's settings in use and the word's high bits, and the loop bench has not been run
-on either revision.
+on either revision. The netlist of revision 70e261b, with its hand-placed flop of loss_of_lock and the falling-edge
+flop of the reset synchroniser, replayed the stimulus of `logic_bench PARAMS --stimulus FILE` in activity_tb with no
+mismatch in 39,510 comparisons, from reset through lock and the whole triangle period. That replay was run by hand
+with the dump cut to the span's last 63 ns, and no power figure was taken from it.
