@@ -24,7 +24,7 @@ module ilona_lockdet (
     // cycle. After the slips that follow, the phase comes back near zero and
     // leaves on the same side, so a clean run lasts at most 5 x 201 ps / 4 ps =
     // 251 cycles at 0.1 % and 4.975 GHz. Only the first pass after hold falls
-    // can cross the whole window, late edge to early edge, in 9 x 201 / 4 =
+    // can cross the whole window, from one edge to the other, in 9 x 201 / 4 =
     // 452 cycles, plus the few cycles of hold in which outside reads 0. A run
     // of 512 keeps 56 cycles (224 ps of window) over that pass.
     localparam logic [9:0] RUN = 10'd512;

@@ -140,7 +140,7 @@ reference leads the divided edge by more than 4 VCO cycles or lags it by more th
 swing stays within ±2 VCO cycles, so a locked loop never leaves the window. A persistent frequency error e moves the
 phase by e × 4 ns a cycle, and after every slip the phase starts again near zero on the same side. At 0.1 % and
 4.975 GHz (201 ps a VCO cycle) a clean run then lasts at most 5 × 201 / 4 = 251 cycles. Only the first pass after
-hold falls can cross the whole window, late edge to early edge, in 9 × 201 / 4 = 452 cycles, with a few cycles of
+hold falls can cross the whole window, from one edge to the other, in 9 × 201 / 4 = 452 cycles, with a few cycles of
 hold before it in which outside reads 0. The run of 512 keeps 56 cycles, 224 ps of window, over that pass, so no
 persistent error of 0.1 % or more raises lock. The run is counted in registered samples, and lock rises on the edge
 after the 512th clean sample.
