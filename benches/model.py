@@ -18,11 +18,16 @@ MODEL = pathlib.Path("build") / "model" / "ilona_model"
 SOURCES = ("ring", "converter", "pump", "reference", "filter")
 TASKS = {
     "margin": ["phase_margin_deg", "crossover_mhz"],
-    "lock": ["lock_time_us", "lock_target_ghz"],
+    "lock": ["lock_time_us", "lock_target_ghz", "lock_phase_ps"],
+    "lock_weak_pump": ["lock_time_us", "lock_phase_ps"],
     "spur": ["frac_spur_dbc", "frac_spur_offset_mhz", "frac_spur_ratio", "frac_spur_record_us"],
     "jitter": ["jitter_int_ps", "jitter_frac_ps"] + [f"jitter_int_{source}_share_pct" for source in SOURCES],
     "spread": ["spread_error_pct"],
 }
+# runs that repeat a task with arguments of their own: the task, its arguments, and the word that their figures take
+# before the unit, so that lock_time_us of the weak pump prints as lock_time_weak_pump_us
+WEAK_PUMP = 0.2
+VARIANTS = {"lock_weak_pump": ("lock", ["--pump-scale", str(WEAK_PUMP)], "weak_pump")}
 # records that the tasks write into the run folder, for the datasheet plots
 RECORDS = {"lock": "model_lock.csv", "jitter": "model_phase_noise.csv", "spread": "model_spectrum.csv"}
 MODEL_SEED = 1
@@ -48,7 +53,7 @@ FLOOR_RISE_DB = 1.0
 
 SCALARS = ["vdd", "temp", "reference_hz", "detector.reset_s", "pump.leak_a", "pump.share_c", "filter.r1_ohm",
            "filter.c1_f", "filter.c2_f", "filter.r3_ohm", "filter.c3_f", "filter.vpre_v", "filter.preset_ohm",
-           "oscillator.start_s", "divider.delay_s"]
+           "oscillator.start_s", "divider.delay_s", "window.up_s", "window.down_s"]
 TABLES = {"pump.vctrl_v": ["pump.up_a", "pump.down_a"] + [f"pump.{name}.{key}" for name in ("worst_seed", "low_seed", "high_seed")
                                                          for key in ("up_a", "down_a")],
           "pump.enable_t_s": ["pump.enable_share"],
@@ -335,14 +340,21 @@ def noise_section(corner, bands, vpre):
     return {key: [float(value) for value in found[key]] for key in NOISE_KEYS}, figures, cpu
 
 
+def variant_name(name, word):
+    """A figure's name with a word before its unit: lock_time_us and weak_pump give lock_time_weak_pump_us."""
+    stem, unit = name.rsplit("_", 1)
+    return f"{stem}_{word}_{unit}"
+
+
 def run_model(root, corner, path):
     program = root / MODEL
     if not program.is_file():
         raise blocks.BenchError(f"{MODEL} is missing, so the model can't run; build it with make")
     results, speeds, cpu = {}, {}, {}
-    for task, names in TASKS.items():
-        command = [str(program), str(path), "--task", task, "--seed", str(MODEL_SEED)]
-        record = corner.run / RECORDS[task] if task in RECORDS else None
+    for label, names in TASKS.items():
+        task, arguments, word = VARIANTS.get(label, (label, [], None))
+        command = [str(program), str(path), "--task", task, "--seed", str(MODEL_SEED)] + arguments
+        record = corner.run / RECORDS[label] if label in RECORDS else None
         if record:
             record.unlink(missing_ok=True)
             command += ["--out", str(record)]
@@ -350,16 +362,17 @@ def run_model(root, corner, path):
         try:
             done = subprocess.run(command, cwd=corner.run, capture_output=True, text=True, timeout=MODEL_TIMEOUT)
         except subprocess.TimeoutExpired:
-            raise blocks.BenchError(f"the model's task {task} ran over {MODEL_TIMEOUT} s") from None
+            raise blocks.BenchError(f"the model's run {label} ran over {MODEL_TIMEOUT} s") from None
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        cpu[task] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-        (corner.run / f"model_{task}.log").write_text(done.stdout + done.stderr)
+        cpu[label] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+        (corner.run / f"model_{label}.log").write_text(done.stdout + done.stderr)
         if done.returncode:
-            raise blocks.BenchError(f"the model's task {task} exited with {done.returncode}; see model_{task}.log")
+            raise blocks.BenchError(f"the model's run {label} exited with {done.returncode}; see model_{label}.log")
         if record and not record.is_file():
             raise blocks.BenchError(f"the model's task {task} wrote no {record.name}")
-        results.update(measure.figures(done.stdout, names))
-        speeds[task] = measure.figures(done.stdout, ["model_cycles_per_cpu_s"])["model_cycles_per_cpu_s"]
+        found = measure.figures(done.stdout, names)
+        results.update({variant_name(name, word) if word else name: value for name, value in found.items()})
+        speeds[label] = measure.figures(done.stdout, ["model_cycles_per_cpu_s"])["model_cycles_per_cpu_s"]
     return results, speeds, cpu
 
 

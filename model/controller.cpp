@@ -58,6 +58,7 @@ int Controller::clock(const ClockEdge& edge) {
         top.eval();
         break;
     case Clock::divided_rise:
+        top.outside = edge.outside;
         top.tc = 1;
         top.eval();
         break;

@@ -14,6 +14,7 @@ Loop::Loop(const Parameters& p, const PumpSeed& pump)
       reference_hz_(p.reference_hz),
       filter_({p.filter.r1_ohm, p.filter.c1_f, p.filter.c2_f, p.filter.r3_ohm, p.filter.c3_f, p.filter.preset_ohm}),
       vpre_(p.filter.vpre_v),
+      window_(p.window_given),
       knot_spacing_(0.25 / p.reference_hz) {
     detector_.reset_s = p.reset_s;
     pump_.seed = &pump;
@@ -36,11 +37,14 @@ void Loop::apply(const Controls& next) {
     if (next.en_osc != controls_.en_osc) {
         oscillator_.enabled_at = next.en_osc ? time_ : never;
         running_ = false;
+        clear_window();
     }
     if (next.en_cp != controls_.en_cp)
         pump_.enabled_at = next.en_cp ? time_ : never;
-    if (next.hold && !controls_.hold)
+    if (next.hold && !controls_.hold) {
         detector_.clear();
+        clear_window();
+    }
     filter_.preset = next.preset;
     filter_.vpre = next.en_bias ? vpre_ : 0.0;
     oscillator_.band = next.band;
@@ -151,6 +155,11 @@ void Loop::record_phase(double duration) {
     }
 }
 
+void Loop::clear_window() {
+    flag_ = false;
+    late_by_ = never;
+}
+
 // oscillator and divider
 
 double Loop::terminal_step(double h, double current, double extra) {
@@ -178,8 +187,11 @@ void Loop::end_divided_cycle() {
     int ratio = divider_.load(controls_.a, controls_.b);
     if (ratio < 8)
         throw std::runtime_error("divider word N = " + std::to_string(ratio) + " is below 8");
-    double rise = time_ + divider_.delay_s;
-    divided_rises_.push_back(rise);
+    double rise = time_ + divider_.delay_s, hz = oscillator_.frequency(filter_.vctrl()) + extra_hz();
+
+    // the prescaler's last cycle of a count divides by 4, and its first by 5 when B is not zero
+    double first = controls_.b != 0 ? 5 : 4;
+    divided_rises_.push_back({rise, 4 / hz + parameters_.window.up_s, first / hz - parameters_.window.down_s});
     divided_falls_.push_back(rise + 0.5 * ratio / oscillator_.frequency(filter_.vctrl()));
 }
 
@@ -223,7 +235,7 @@ ClockEdge Loop::advance(const Controls& controls) {
         };
         consider(Event::reference_fall, next_fall_);
         if (!divided_rises_.empty())
-            consider(Event::divided_rise, divided_rises_.front());
+            consider(Event::divided_rise, divided_rises_.front().time);
         if (!divided_falls_.empty())
             consider(Event::divided_fall, divided_falls_.front());
         consider(Event::reset, detector_.reset_at);
@@ -238,8 +250,13 @@ ClockEdge Loop::advance(const Controls& controls) {
         switch (event) {
         case Event::reference_rise: {
             double edge = next_rise_;
-            if (detector_.reference_edge(edge, controls_.hold) && controls_.en_bias)
+            bool raised = detector_.reference_edge(edge, controls_.hold);
+            if (raised && controls_.en_bias)
                 filter_.inject(pump_.switch_on_charge(edge));
+            if (raised && std::isfinite(late_by_)) {
+                flag_ = flag_ || edge > late_by_;
+                late_by_ = never;
+            }
             next_fall_ = (reference_index_ + 0.75) / reference_hz_ + shift_;
             ++reference_index_;
             schedule_reference();
@@ -251,11 +268,20 @@ ClockEdge Loop::advance(const Controls& controls) {
             return {Clock::reference_fall, edge};
         }
         case Event::divided_rise: {
-            double edge = divided_rises_.front();
+            DividedRise rise = divided_rises_.front();
+            double edge = rise.time;
             divided_rises_.pop_front();
+
+            // the flag of the cycle that ends here, where a down pulse still open had no reference edge in time
+            bool outside = window_ && (flag_ || std::isfinite(late_by_));
+            flag_ = window_ && detector_.up && detector_.up_since <= edge - rise.early_s;
+            late_by_ = never;
+
             if (detector_.divided_edge(edge, controls_.hold) && controls_.en_bias)
                 filter_.inject(pump_.switch_on_charge(edge));
-            return {Clock::divided_rise, edge};
+            if (window_ && detector_.down && !detector_.up)
+                late_by_ = edge + rise.late_s;
+            return {Clock::divided_rise, edge, outside};
         }
         case Event::divided_fall: {
             double edge = divided_falls_.front();

@@ -22,6 +22,7 @@ enum class Clock { reference_rise, reference_fall, divided_rise, divided_fall };
 struct ClockEdge {
     Clock clock;
     double time;
+    bool outside = false;  // on a divided rise, the phase window's flag of the cycle that it ends
 };
 
 // one detector cycle, from the edges that raised up and down
@@ -80,6 +81,7 @@ private:
     bool integrate_to(double end);
     double terminal_step(double h, double current, double extra);
     void end_divided_cycle();
+    void clear_window();
     void schedule_reference();
     void next_knot();
 
@@ -104,7 +106,17 @@ private:
     bool running_ = false;
     double phase_ = 0;
     double cycles_done_ = 0;
-    std::deque<double> divided_rises_, divided_falls_;
+    struct DividedRise {
+        double time;
+        double early_s, late_s;  // the window's edges from this rise
+    };
+    std::deque<DividedRise> divided_rises_;
+    std::deque<double> divided_falls_;
+
+    // phase window: the flag of the cycle under way, and the time by which a reference edge must end its down pulse
+    bool window_;
+    bool flag_ = false;
+    double late_by_ = never;
 
     // quarter-period knots of the noise and the phase record
     double knot_spacing_;

@@ -1,3 +1,4 @@
+#include <cmath>
 #include <cstdio>
 #include <cstdlib>
 #include <exception>
@@ -10,8 +11,17 @@ namespace {
 
 int usage() {
     std::fprintf(stderr, "usage: ilona_model PARAMS --task margin|lock|spur|jitter|spread|step [--seed N] [--out FILE] "
-                         "[--band B]\n");
+                         "[--band B] [--pump-scale S]\n");
     return 2;
+}
+
+// a positive finite number, or 0 for anything else
+double positive_number(const char* text) {
+    char* end = nullptr;
+    double value = std::strtod(text, &end);
+    if (end == text || *end || !std::isfinite(value) || value <= 0)
+        return 0;
+    return value;
 }
 
 }  // namespace
@@ -33,6 +43,16 @@ int main(int argc, char** argv) {
             if (*end || end == argv[i] || band < 0 || band > 15)
                 return usage();
             options.band = static_cast<int>(band);
+        } else if (word == "--pump-scale") {
+            if (i + 1 >= argc) {
+                std::fprintf(stderr, "ilona_model: --pump-scale needs a value\n");
+                return 2;
+            }
+            options.pump_scale = positive_number(argv[++i]);
+            if (options.pump_scale == 0) {
+                std::fprintf(stderr, "ilona_model: --pump-scale takes a positive number, not '%s'\n", argv[i]);
+                return 2;
+            }
         } else if (word.rfind("--", 0) != 0 && path.empty())
             path = word;
         else

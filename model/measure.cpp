@@ -11,21 +11,68 @@
 
 namespace ilona {
 
+namespace {
+
+const double blackman_harris[4] = {0.35875, 0.48829, 0.14128, 0.01168};
+
+// magnitude of the window's transform nu bins from a tone, against its value on the tone
+double window_gain(double nu) {
+    auto sinc = [](double x) { return std::abs(x) < 1e-12 ? 1.0 : std::sin(M_PI * x) / (M_PI * x); };
+    const double* a = blackman_harris;
+    double sum = a[0] * sinc(nu);
+    for (int m = 1; m < 4; ++m)
+        sum += a[m] / 2 * (sinc(nu - m) + sinc(nu + m));
+    return std::abs(sum) / a[0];
+}
+
+// a tone delta bins beyond a bin reads the window's gain at delta there and at 1 - delta in the next bin, and the
+// ratio of the two rises from 0.68 at delta = 0 to 1 at delta = 1/2
+double bin_offset(double ratio) {
+    double low = 0, high = 0.5;
+    for (int iteration = 0; iteration < 40; ++iteration) {
+        double middle = (low + high) / 2;
+        (window_gain(1 - middle) / window_gain(middle) < ratio ? low : high) = middle;
+    }
+    return (low + high) / 2;
+}
+
+}  // namespace
+
 Line worst_line(const std::vector<double>& cycles, double rate, double reference_hz, int guard) {
+    if (guard < 1)
+        throw std::runtime_error("the spur reading needs a guard of at least one bin");
     Spectrum measured = spectrum(cycles, rate);
-    Line line;
-    for (std::size_t k = guard; k < measured.amplitude.size(); ++k) {
+    const std::vector<double>& amplitude = measured.amplitude;
+    std::vector<std::size_t> bins;
+    double highest = 0;
+    for (std::size_t k = guard; k < amplitude.size(); ++k) {
         double offset = k * measured.resolution;
         double harmonic = std::round(offset / reference_hz) * reference_hz;
         if (std::abs(offset - harmonic) < guard * measured.resolution)
             continue;
-        // a phase tone of beta radians puts beta / 2 in each sideband
-        double dbc = 20 * std::log10(M_PI * measured.amplitude[k] + 1e-300);
-        if (dbc > line.dbc)
-            line = {dbc, offset};
+        bins.push_back(k);
+        highest = std::max(highest, amplitude[k]);
     }
-    if (line.offset_hz == 0)
+    if (bins.empty())
         throw std::runtime_error("the phase record is too short for any bin outside the carrier");
+
+    // a tone between bins reads up to 0.83 dB low in either, so every bin within 0.9 dB of the highest is read
+    // again from its larger neighbour
+    Line line;
+    double gain_at_half = window_gain(0.5) * 0.999;
+    for (std::size_t k : bins) {
+        if (amplitude[k] < gain_at_half * highest)
+            continue;
+        double left = amplitude[k - 1], right = k + 1 < amplitude.size() ? amplitude[k + 1] : 0.0;
+        double neighbour = std::max(left, right), delta = 0;
+        if (amplitude[k] > 0 && neighbour <= amplitude[k])
+            delta = bin_offset(neighbour / amplitude[k]);
+        double level = amplitude[k] / window_gain(delta);
+        // a phase tone of beta radians puts beta / 2 in each sideband
+        double dbc = 20 * std::log10(M_PI * level + 1e-300);
+        if (dbc > line.dbc)
+            line = {dbc, (k + (right >= left ? delta : -delta)) * measured.resolution};
+    }
     return line;
 }
 
@@ -186,6 +233,40 @@ Profile triangle_profile(const std::vector<double>& starts, const std::vector<do
         low = std::min(low, ratios[j]);
     }
     return {100 * error / (nominal * depth), 1e6 * (high - low) / nominal};
+}
+
+namespace {
+
+double run_mean(const std::vector<double>& values, std::size_t first, std::size_t count) {
+    double sum = 0;
+    for (std::size_t k = first; k < first + count; ++k) {
+        if (!std::isfinite(values[k]))
+            throw std::runtime_error("a phase error of the lock record is not finite");
+        sum += values[k];
+    }
+    return sum / count;
+}
+
+}  // namespace
+
+LockPhase lock_phase(const std::vector<double>& errors, std::size_t lock, std::size_t settled, std::size_t count) {
+    if (count == 0)
+        throw std::runtime_error("a mean phase needs at least one comparison");
+    if (lock < count || lock > errors.size())
+        throw std::runtime_error("fewer than " + std::to_string(count) + " comparisons came before lock");
+    if (settled < lock || settled + count > errors.size())
+        throw std::runtime_error("the settled phase needs " + std::to_string(count) + " comparisons after lock");
+    return {run_mean(errors, lock - count, count), run_mean(errors, settled, count)};
+}
+
+std::size_t worst_lock_phase(const std::vector<LockPhase>& phases) {
+    if (phases.empty())
+        throw std::runtime_error("no phase at lock to judge");
+    std::size_t worst = 0;
+    for (std::size_t k = 1; k < phases.size(); ++k)
+        if (std::abs(phases[k].distance()) > std::abs(phases[worst].distance()))
+            worst = k;
+    return worst;
 }
 
 LinearLoop linear_loop(const Parameters& p, const PumpSeed& seed, int band, double vctrl) {

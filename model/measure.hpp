@@ -46,6 +46,17 @@ struct Profile {
 Profile triangle_profile(const std::vector<double>& starts, const std::vector<double>& ratios, double window_s,
                          double period_s, double nominal, double depth);
 
+// the detector's mean error over count comparisons that end where lock rose, against the same mean over count
+// comparisons from the first settled one
+struct LockPhase {
+    double before = 0, settled = 0;
+    double distance() const { return before - settled; }
+};
+LockPhase lock_phase(const std::vector<double>& errors, std::size_t lock, std::size_t settled, std::size_t count);
+
+// the phase farthest from its settled value, the first of equals
+std::size_t worst_lock_phase(const std::vector<LockPhase>& phases);
+
 // linear loop at one operating point, and its least margin over the window, the bands in use and the seeds
 LinearLoop linear_loop(const Parameters& p, const PumpSeed& seed, int band, double vctrl);
 std::vector<int> bands_in_use(const Parameters& p);

@@ -28,6 +28,9 @@ double Table::slope(double at, double span) const {
 
 namespace {
 
+// the window spans 4 or 5 oscillator cycles, 0.6 to 1 ns over the bands in use
+constexpr double window_offset_limit_s = 0.5e-9;
+
 class Reader {
 public:
     explicit Reader(const json& root) : root_(root) {}
@@ -267,6 +270,16 @@ Parameters parse_parameters(const std::string& text) {
     p.divider_delay_s = reader.number("divider.delay_s");
     if (p.divider_delay_s < 0)
         throw ParameterError("divider.delay_s must not be negative");
+
+    // phase window
+    p.window_given = all_or_none(reader, {"window.up_s", "window.down_s"}, "the phase window");
+    if (p.window_given) {
+        p.window.up_s = reader.number("window.up_s");
+        p.window.down_s = reader.number("window.down_s");
+        for (double value : {p.window.up_s, p.window.down_s})
+            if (std::abs(value) > window_offset_limit_s)
+                throw ParameterError("window.up_s and window.down_s are given in seconds and must lie within 0.5 ns");
+    }
 
     // noise
     p.noise_given = reader.has("noise");

@@ -54,6 +54,13 @@ struct Parameters {
 
     double divider_delay_s = 0;
 
+    // offsets of the phase window's edges: early beyond 4 oscillator cycles and up_s, late beyond the count's first
+    // prescaler cycle less down_s
+    struct {
+        double up_s = 0, down_s = 0;
+    } window;
+    bool window_given = false;
+
     // one-sided spectra against offset: dBc/Hz, A^2/Hz for the pump and V^2/Hz at vctrl for the filter
     struct {
         Table ring, converter, pump, reference, filter;

@@ -115,6 +115,8 @@ public:
     long cycles = 0;
     double enabled_at = never, locked_at = never;
     double charge_at_enable = 0;  // largest filter node voltage at enable
+    double last_outside = never;  // the last divided rise that flagged its cycle outside the phase window
+    long outside_cycles = 0;
 
     // every fourth reference edge from enable on, when set
     std::vector<StartSample>* trace = nullptr;
@@ -122,6 +124,10 @@ public:
     ClockEdge step() {
         ClockEdge edge = loop.advance(logic.controls());
         int written = logic.clock(edge);
+        if (edge.outside) {
+            last_outside = edge.time;
+            ++outside_cycles;
+        }
         if (edge.clock == Clock::reference_rise) {
             ++cycles;
             if (written == ctrl && !std::isfinite(enabled_at)) {
@@ -220,7 +226,12 @@ int margin(const Parameters& p) {
 
 constexpr int lock_sweep_targets = 32;
 
-int lock(const Parameters& p, const std::string& out) {
+// the phase at lock is the mean over 192 comparisons, which holds the modulator's second-order phase pattern to
+// 2/192 of an oscillator cycle, against the same mean from 3 us after lock
+constexpr std::size_t lock_phase_comparisons = 192;
+constexpr double settled_from_s = 3e-6, settled_to_s = 4e-6, lock_phase_limit_s = 10e-12;
+
+int lock(const Parameters& p, const std::string& out, double pump_scale) {
     Speed speed;
     double reference = p.reference_hz, vpre = p.filter.vpre_v;
     int upper = std::min(nearest_band(p, 5.7e9), 14);
@@ -243,6 +254,7 @@ int lock(const Parameters& p, const std::string& out) {
     double worst = 0;
     bool inside = true;
     std::vector<StartSample> trace, worst_trace;
+    std::vector<LockPhase> phases;
     std::string worst_case;
     double worst_hz = 0, worst_target = 0;
     for (const Case& item : cases) {
@@ -251,15 +263,21 @@ int lock(const Parameters& p, const std::string& out) {
         trace.clear();
         if (!out.empty())
             bench.trace = &trace;
+        std::vector<double> errors, references;
+        bench.loop.on_comparison = [&](const Comparison& comparison) {
+            errors.push_back(comparison.error());
+            references.push_back(comparison.reference);
+        };
         bench.start(word);
         bench.lock("lock " + item.name);
         if (bench.charge_at_enable != 0)
             throw std::runtime_error("lock " + item.name + ": the filter held charge at enable");
+        std::size_t at_lock = errors.size();
         double locked = bench.locked_at;
-        bench.run_until(locked + 3e-6);
+        bench.run_until(locked + settled_from_s);
         double sum = 0;
         long count = 0;
-        while (bench.loop.time() < locked + 4e-6)
+        while (bench.loop.time() < locked + settled_to_s)
             if (bench.step().clock == Clock::reference_rise) {
                 sum += bench.loop.vctrl();
                 ++count;
@@ -269,9 +287,20 @@ int lock(const Parameters& p, const std::string& out) {
         double vctrl = sum / count, time = locked - bench.enabled_at;
         speed.add(bench.cycles);
 
+        std::size_t settled = std::lower_bound(references.begin(), references.end(), locked + settled_from_s) - references.begin();
+        if (settled + lock_phase_comparisons > references.size() ||
+            references[settled + lock_phase_comparisons - 1] > locked + settled_to_s)
+            throw std::runtime_error("lock " + item.name + ": too few comparisons from 3 to 4 us after lock");
+        LockPhase phase = lock_phase(errors, at_lock, settled, lock_phase_comparisons);
+        phases.push_back(phase);
+
         std::string text = item.name + ", " + std::to_string(item.hz / 1e9) + " GHz, N = " + ratio_text(word);
-        char line[160];
-        std::snprintf(line, sizeof line, ": lock %.4f us in band %d, vctrl %.4f V", time * 1e6, bench.logic.band(), vctrl);
+        char line[200];
+        double clean = std::isfinite(bench.last_outside) ? (locked - bench.last_outside) * 1e6 : -1;
+        std::snprintf(line, sizeof line, ": lock %.4f us in band %d, vctrl %.4f V, phase at lock %+.2f ps from its settled "
+                      "%+.2f ps, %ld cycles outside, the last %.3f us before lock",
+                      time * 1e6, bench.logic.band(), vctrl, phase.distance() * 1e12, phase.settled * 1e12,
+                      bench.outside_cycles, clean);
         note(text + line);
         if (item.named) {
             figure("lock_" + item.name + "_us", time * 1e6);
@@ -288,10 +317,18 @@ int lock(const Parameters& p, const std::string& out) {
         if (vctrl < window_low_v || vctrl > window_high_v)
             inside = false;
     }
+    std::size_t farthest = worst_lock_phase(phases);
+    double phase_at_lock = std::abs(phases[farthest].distance());
+    if (pump_scale != 1)
+        note("every pump current table scaled by " + std::to_string(pump_scale));
     note("cold starts from an empty filter, " + std::to_string(cases.size()) + " targets, the worst: " + worst_case);
+    note("phase at lock: mean detector error over the " + std::to_string(lock_phase_comparisons) +
+         " comparisons before lock against the same mean from 3 us after lock, farthest at " + cases[farthest].name);
     figure("lock_time_us", worst * 1e6);
     figure("lock_target_ghz", worst_target / 1e9);
     figure("lock_targets", cases.size());
+    figure("lock_phase_ps", phase_at_lock * 1e12);
+    figure("lock_phase_target_ghz", cases[farthest].hz / 1e9);
     if (!out.empty()) {
         Record record;
         record.line("# cold start of the slowest case: %s", worst_case.c_str());
@@ -308,12 +345,19 @@ int lock(const Parameters& p, const std::string& out) {
         std::fprintf(stderr, "ilona_model: a settled vctrl lies outside 0.25 to 0.45 V\n");
         return 1;
     }
+    if (phase_at_lock > lock_phase_limit_s) {
+        std::fprintf(stderr, "ilona_model: the phase at lock lies %.2f ps from its settled value at %s, beyond 10 ps\n",
+                     phase_at_lock * 1e12, cases[farthest].name.c_str());
+        return 1;
+    }
     return 0;
 }
 
 // spur
 
-std::vector<Word> spur_words(std::uint64_t seed) {
+constexpr int spur_random_words = 35;
+
+std::vector<Word> spur_words(double reference_hz, std::uint64_t seed) {
     const double fixed[] = {0.5, 0.25, 0.75, 0.125, 1.0 / 16, 5.0 / 16, 15.0 / 32, 17.0 / 32, 1.0 / 64, 3.0 / 64,
                             1.0 / 3, 0.1, 0.2};
     std::vector<Word> words;
@@ -328,8 +372,20 @@ std::vector<Word> spur_words(std::uint64_t seed) {
         words.push_back({22, frac_one - offset});
     }
 
+    // a word d above p/q puts its lowest spur at q d times the reference, here from 0.6 to 2.9 MHz and between bins
+    auto near = [&](std::uint32_t base, int q, double spur_hz) {
+        return base + static_cast<std::uint32_t>(std::llround(spur_hz / (q * reference_hz) * frac_one));
+    };
+    for (double spur_hz : {0.6e6, 1.2e6, 2.0e6, 2.9e6}) {
+        words.push_back({23, near(0, 1, spur_hz)});
+        words.push_back({22, frac_one - near(0, 1, spur_hz)});
+        words.push_back({23, near(frac_one / 2, 2, spur_hz)});
+    }
+    words.push_back({23, near(frac_one / 3, 3, 1.5e6)});
+    words.push_back({23, near(frac_one / 4, 4, 2.5e6)});
+
     std::mt19937_64 engine(seed * 104729 + 17);
-    while (words.size() < 64) {
+    for (int k = 0; k < spur_random_words; ++k) {
         int nint = 20 + static_cast<int>(engine() % 5);
         words.push_back({nint, static_cast<std::uint32_t>(engine() % frac_one)});
     }
@@ -375,7 +431,7 @@ Spur worst_spur(const Parameters& p, const PumpSeed& seed, const Word& word, int
 
 int spur(const Parameters& p, std::uint64_t seed) {
     Speed speed;
-    std::vector<Word> words = spur_words(seed);
+    std::vector<Word> words = spur_words(p.reference_hz, seed);
     PumpSeed mirrored = p.pump.worst;
     std::swap(mirrored.up, mirrored.down);
     mirrored.name = "worst, source and sink swapped";
@@ -755,7 +811,7 @@ int step(const Parameters& p, int band, const std::string& out) {
 
 // parts of the parameter file that a task can't run without
 
-enum Part : unsigned { all_bands = 1, start_up = 2, seeds = 4, noise = 8 };
+enum Part : unsigned { all_bands = 1, start_up = 2, seeds = 4, noise = 8, window = 16 };
 
 void require(const Parameters& p, const std::string& task, unsigned parts) {
     auto lacks = [&](const std::string& part) {
@@ -771,6 +827,8 @@ void require(const Parameters& p, const std::string& task, unsigned parts) {
         lacks("the pump's seed tables (pump.worst_seed, low_seed and high_seed)");
     if ((parts & noise) && !p.noise_given)
         lacks("the noise section");
+    if ((parts & window) && !p.window_given)
+        lacks("the phase window's offsets (window.up_s and window.down_s)");
 }
 
 // the given band, or the only band of the file, or -1 for the band search
@@ -779,7 +837,7 @@ int step_band(const Parameters& p, int band) {
     if (band < 0 && given.size() == 1)
         band = given.front();
     if (band < 0)
-        require(p, "step", all_bands | start_up);
+        require(p, "step", all_bands | start_up | window);
     else if (!p.has_band(band))
         throw ParameterError("band " + std::to_string(band) + " of the step task is not in the parameter file");
     return band;
@@ -790,6 +848,10 @@ int step_band(const Parameters& p, int band) {
 int run_task(const Parameters& p, const TaskOptions& options) {
     if (options.band >= 0 && options.task != "step")
         throw std::runtime_error("--band is for the step task only");
+    if (!(options.pump_scale > 0) || !std::isfinite(options.pump_scale))
+        throw std::runtime_error("the pump scale must be a positive number");
+    if (options.pump_scale != 1 && options.task != "lock")
+        throw std::runtime_error("--pump-scale is for the lock task only");
     note("parameters: " + p.generator + ", corner " + p.corner);
     auto no_record = [&] {
         if (!options.out.empty())
@@ -801,23 +863,30 @@ int run_task(const Parameters& p, const TaskOptions& options) {
         return margin(p);
     }
     if (options.task == "lock") {
-        require(p, "lock", all_bands | start_up);
-        return lock(p, options.out);
+        require(p, "lock", all_bands | start_up | window);
+        if (options.pump_scale == 1)
+            return lock(p, options.out, 1);
+        Parameters scaled = p;
+        for (PumpSeed* seed : {&scaled.pump.nominal, &scaled.pump.worst, &scaled.pump.low, &scaled.pump.high})
+            for (Table* table : {&seed->up, &seed->down})
+                for (double& value : table->y)
+                    value *= options.pump_scale;
+        return lock(scaled, options.out, options.pump_scale);
     }
     if (options.task == "spur") {
-        require(p, "spur", all_bands | start_up | seeds);
+        require(p, "spur", all_bands | start_up | seeds | window);
         no_record();
         return spur(p, options.seed);
     }
     if (options.task == "jitter") {
-        require(p, "jitter", all_bands | start_up | noise);
+        require(p, "jitter", all_bands | start_up | noise | window);
         if (!p.filter_noise_given)
             throw ParameterError("the task jitter needs the filter's noise (noise.filter_v2_hz), which the parameter "
                                  "file leaves out");
         return jitter(p, options.seed, options.out);
     }
     if (options.task == "spread") {
-        require(p, "spread", all_bands | start_up);
+        require(p, "spread", all_bands | start_up | window);
         return spread(p, options.out);
     }
     if (options.task == "step")

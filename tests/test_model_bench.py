@@ -28,6 +28,7 @@ WHOLE = {
                "preset_ohm": 2900},
     "oscillator": {"vctrl_v": [0.2, 0.5], "bands_hz": [[5e9 + band, 6e9 + band] for band in range(16)], "start_s": 2e-10},
     "divider": {"delay_s": 66e-12},
+    "window": {"up_s": 50e-12, "down_s": 100e-12},
     "noise": {"offset_hz": [1e4, 1e8], "ring_dbc_hz": [-40, -140], "converter_dbc_hz": [-40, -140],
               "pump_a2_hz": [1e-22, 1e-24], "reference_dbc_hz": [-140, -150], "filter_v2_hz": [1e-16, 1e-20]},
 }
@@ -38,7 +39,8 @@ class Check(unittest.TestCase):
         self.assertEqual(model.check(WHOLE), [])
 
     def test_missing_key(self):
-        for path in ("noise", "pump.share_c", "pump.low_seed", "oscillator.start_s", "generator"):
+        for path in ("noise", "pump.share_c", "pump.low_seed", "oscillator.start_s", "generator", "window.up_s",
+                     "window.down_s", "window"):
             broken = copy.deepcopy(WHOLE)
             keys = path.split(".")
             here = broken
@@ -137,6 +139,7 @@ phase_margin_deg = 57.5
 crossover_mhz = 5.1
 lock_time_us = 4.6
 lock_target_ghz = 6.12
+lock_phase_ps = 1.9
 frac_spur_dbc = -38
 frac_spur_offset_mhz = 0.061
 frac_spur_ratio = 22.9998
@@ -171,14 +174,32 @@ class ModelRun(unittest.TestCase):
     # writes the task's name to the file after --out
     WRITER = 'task=$3\nwhile [ $# -gt 0 ]; do [ "$1" = --out ] && echo "$task" > "$2"; shift; done\n'
 
+    # the weak pump's run prints other lock figures, and no record
+    WEAK = ('case "$*" in *"--pump-scale 0.2"*) case "$*" in *--out*) exit 3;; esac; '
+            "sed -e 's/^lock_time_us = 4.6/lock_time_us = 7.25/' -e 's/^lock_phase_ps = 1.9/lock_phase_ps = 6.5/' <<'END'\n"
+            f"{FIGURES}END\nexit 0;; esac\n")
+
     def test_figures_of_every_task(self):
-        self.program(self.WRITER + f"cat <<'END'\n{FIGURES}END\n")
-        results, speeds, _ = model.run_model(self.root, self.corner, self.root / "params.json")
+        self.program(self.WEAK + self.WRITER + f"cat <<'END'\n{FIGURES}END\n")
+        results, speeds, cpu = model.run_model(self.root, self.corner, self.root / "params.json")
         self.assertEqual(results["phase_margin_deg"], 57.5)
         self.assertEqual(results["frac_spur_dbc"], -38)
+        self.assertEqual((results["lock_time_us"], results["lock_phase_ps"]), (4.6, 1.9))
+        self.assertEqual((results["lock_time_weak_pump_us"], results["lock_phase_weak_pump_ps"]), (7.25, 6.5))
         self.assertEqual(set(speeds), set(model.TASKS))
+        self.assertEqual(set(cpu), set(model.TASKS))
         written = {path.name: path.read_text().strip() for path in self.root.glob("model_*.csv")}
         self.assertEqual(written, {name: task for task, name in model.RECORDS.items()})
+
+    def test_weak_pump_run_that_fails_fails(self):
+        self.program('case "$*" in *--pump-scale*) echo refused >&2; exit 1;; esac\n' + self.WRITER +
+                     f"cat <<'END'\n{FIGURES}END\n")
+        with self.assertRaisesRegex(blocks.BenchError, "lock_weak_pump"):
+            model.run_model(self.root, self.corner, self.root / "params.json")
+
+    def test_variant_name(self):
+        self.assertEqual(model.variant_name("lock_time_us", "weak_pump"), "lock_time_weak_pump_us")
+        self.assertEqual(model.variant_name("lock_phase_ps", "weak_pump"), "lock_phase_weak_pump_ps")
 
     def test_missing_record_fails(self):
         self.program(f"cat <<'END'\n{FIGURES}END\n")

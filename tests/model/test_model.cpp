@@ -9,6 +9,8 @@
 #include <tuple>
 #include <vector>
 
+#include <sys/wait.h>
+
 #include <Eigen/Dense>
 #include <unsupported/Eigen/MatrixFunctions>
 #include <nlohmann/json.hpp>
@@ -57,7 +59,38 @@ void run(const std::string& name, const std::function<void()>& test) {
     }
 }
 
-std::string case_path;
+std::string case_path, program_folder;
+
+// the model's own program beside this one, with its output and exit code
+struct ModelRun {
+    std::string output;
+    int code = -1;
+
+    double figure(const std::string& name) const {
+        std::istringstream lines(output);
+        std::string line;
+        while (std::getline(lines, line))
+            if (line.rfind(name + " = ", 0) == 0)
+                return std::stod(line.substr(name.size() + 3));
+        throw std::runtime_error("the model printed no " + name);
+    }
+};
+
+ModelRun run_model(const std::string& arguments) {
+    std::string program = program_folder + "ilona_model";
+    if (!std::ifstream(program))
+        throw std::runtime_error(program + " is missing; make model builds it");
+    FILE* pipe = popen((program + " " + arguments + " 2>&1").c_str(), "r");
+    if (!pipe)
+        throw std::runtime_error("can't run " + program);
+    ModelRun result;
+    char buffer[4096];
+    while (std::fgets(buffer, sizeof buffer, pipe))
+        result.output += buffer;
+    int status = pclose(pipe);
+    result.code = WIFEXITED(status) ? WEXITSTATUS(status) : -1;
+    return result;
+}
 
 std::string case_text() {
     std::ifstream file(case_path);
@@ -100,6 +133,8 @@ double control_for(const Parameters& p, int band, double hz) {
 
 int main(int argc, char** argv) {
     case_path = argc > 1 ? argv[1] : "tests/cases/model_synthetic.json";
+    std::string self = argv[0];
+    program_folder = self.find('/') == std::string::npos ? "./" : self.substr(0, self.rfind('/') + 1);
     Parameters p = load_parameters(case_path);
 
     // parameter file
@@ -109,6 +144,9 @@ int main(int argc, char** argv) {
         close(p.filter.c1_f, 30e-12, 1e-18, "C1");
         close(p.oscillator.bands[8](0.35), 5.9e9, 1e6, "band 8 at 0.35 V");
         check(p.pump.worst.seed == 7, "worst seed number");
+        check(p.window_given, "window given");
+        close(p.window.up_s, 0.05e-9, 1e-18, "window.up_s");
+        close(p.window.down_s, 0.10e-9, 1e-18, "window.down_s");
     });
 
     run("parameters: a missing key fails", [&] {
@@ -126,6 +164,10 @@ int main(int argc, char** argv) {
               "falling grid");
         check(refused([](auto& root) { root["filter"]["r1_ohm"] = -5500; }), "negative resistor");
         check(refused([](auto& root) { root["noise"]["pump_a2_hz"][0] = 0; }), "zero pump noise in log-log");
+        check(refused([](auto& root) { root["window"].erase("down_s"); }), "window without down_s");
+        check(refused([](auto& root) { root["window"]["up_s"] = "early"; }), "a word for up_s");
+        check(refused([](auto& root) { root["window"]["up_s"] = 50; }), "up_s given in ps");
+        check(refused([](auto& root) { root["window"]["down_s"] = -0.6e-9; }), "down_s beyond half a nanosecond");
         bool threw = false;
         try {
             parse_parameters("{\"generator\": \"x\", \"corner\": ");
@@ -149,6 +191,7 @@ int main(int argc, char** argv) {
             root["pump"].erase(key);
         root["oscillator"].erase("start_s");
         root.erase("noise");
+        root.erase("window");
         root["oscillator"]["bands"] = {8};
         root["oscillator"]["bands_hz"] = {root["oscillator"]["bands_hz"][8]};
         change(root);
@@ -168,7 +211,8 @@ int main(int argc, char** argv) {
         check(partial.bands_given() == std::vector<int>{8}, "band 8 alone");
         check(!partial.has_band(7) && !partial.has_band(9), "its neighbours absent");
         close(partial.oscillator.bands[8](0.35), p.oscillator.bands[8](0.35), 1e-3, "band 8 at 0.35 V");
-        check(!partial.pump.seeds && !partial.start_up && !partial.noise_given, "seeds, start-up and noise absent");
+        check(!partial.pump.seeds && !partial.start_up && !partial.noise_given && !partial.window_given,
+              "seeds, start-up, noise and window absent");
         check(p.pump.seeds && p.start_up && p.noise_given && p.bands_given().size() == 16, "the whole case has them all");
         Parameters named = parse_parameters(partial_text([](auto& root) {
             root["oscillator"]["bands"] = {3, 8};
@@ -428,6 +472,193 @@ int main(int argc, char** argv) {
         check(expected < -4.5e-12 && expected > -5.5e-12, "0.2 fC against 40 uA is 5 ps");
     });
 
+    // phase window
+
+    // open loop at exactly ratio times the reference, so that every comparison has the same error, with the
+    // reference then moved to lag the divided edge by lag; the count of flags over 12 settled cycles
+    auto window_flags = [&](int ratio, double lag, bool hold) {
+        Loop loop(p, p.pump.nominal);
+        Controls open = closed(ratio, 8);
+        open.en_cp = false;
+        loop.charge_filter(control_for(p, 8, ratio * p.reference_hz));
+        std::vector<double> errors;
+        loop.on_comparison = [&](const Comparison& comparison) { errors.push_back(comparison.error()); };
+        while (loop.time() < 100e-9)
+            loop.advance(open);
+        while (loop.advance(open).clock != Clock::reference_rise)
+            ;
+        loop.delay_reference(lag + errors.back());
+        open.hold = hold;
+        double moved = loop.time();
+        int flags = 0, cycles = 0;
+        while (cycles < 12) {
+            ClockEdge edge = loop.advance(open);
+            check(edge.clock == Clock::divided_rise || !edge.outside, "flags on divided rises alone");
+            if (edge.clock == Clock::divided_rise && edge.time > moved + (hold ? 0 : 30e-9)) {
+                flags += edge.outside;
+                ++cycles;
+            }
+        }
+        if (!hold)
+            close(errors.back(), -lag, 1e-15, "the lag that was set");
+        return flags;
+    };
+
+    run("window: the early side lies 4 cycles and up_s before the divided edge, whatever B", [&] {
+        for (int ratio : {24, 25}) {
+            double edge = 4 / (ratio * p.reference_hz) + p.window.up_s;
+            std::string word = " at N = " + std::to_string(ratio);
+            check(window_flags(ratio, -(edge - 3e-12), false) == 0, "a lead 3 ps inside the edge is clean" + word);
+            check(window_flags(ratio, -(edge + 3e-12), false) == 12, "a lead 3 ps beyond the edge is outside" + word);
+        }
+    });
+
+    run("window: the late side lies T1 cycles less down_s after the divided edge, T1 = 5 with B and 4 without", [&] {
+        double f24 = 24 * p.reference_hz, f25 = 25 * p.reference_hz, down = p.window.down_s;
+        check(window_flags(24, 4 / f24 - down - 3e-12, false) == 0, "B = 0: a lag 3 ps inside 4 cycles is clean");
+        check(window_flags(24, 4 / f24 - down + 3e-12, false) == 12, "B = 0: 3 ps beyond 4 cycles is outside");
+        check(window_flags(24, 5 / f24 - down - 3e-12, false) == 12, "B = 0: a lag just inside 5 cycles is outside");
+        check(window_flags(25, 5 / f25 - down - 3e-12, false) == 0, "B = 1: a lag 3 ps inside 5 cycles is clean");
+        check(window_flags(25, 5 / f25 - down + 3e-12, false) == 12, "B = 1: 3 ps beyond 5 cycles is outside");
+        check(window_flags(25, 4 / f25 - down + 3e-12, false) == 0, "B = 1: a lag just beyond 4 cycles is clean");
+    });
+
+    run("window: a settled phase and a held detector are never outside", [&] {
+        for (double lag : {0.0, 0.3e-9, -0.3e-9})
+            check(window_flags(24, lag, false) == 0, "lag of " + std::to_string(lag * 1e12) + " ps");
+        check(window_flags(24, -1e-9, false) == 12 && window_flags(24, 1e-9, false) == 12, "1 ns either way is outside");
+        check(window_flags(24, -1e-9, true) == 0 && window_flags(24, 1e-9, true) == 0, "hold gives 0 at 1 ns either way");
+    });
+
+    run("window: a cycle's flag comes on the next divided rise, and a missing reference is outside", [&] {
+        for (double lag : {0.8e-9, -0.8e-9}) {
+            Loop loop(p, p.pump.nominal);
+            Controls open = closed(24, 8);
+            open.en_cp = false;
+            loop.charge_filter(control_for(p, 8, 24 * p.reference_hz));
+            std::vector<Comparison> comparisons;
+            loop.on_comparison = [&](const Comparison& comparison) { comparisons.push_back(comparison); };
+            std::vector<ClockEdge> rises;
+            auto step = [&] {
+                ClockEdge edge = loop.advance(open);
+                if (edge.clock == Clock::divided_rise && edge.time > 120e-9)
+                    rises.push_back(edge);
+                return edge.clock;
+            };
+            while (loop.time() < 100e-9)
+                step();
+            while (step() != Clock::reference_rise)
+                ;
+            loop.delay_reference(comparisons.back().error());
+            while (loop.time() < 150e-9)
+                step();
+            while (step() != Clock::reference_rise)
+                ;
+
+            // one reference edge moved by lag, the later ones put back
+            loop.delay_reference(lag);
+            while (step() != Clock::reference_rise)
+                ;
+            loop.delay_reference(-lag);
+            while (loop.time() < 250e-9)
+                step();
+            std::vector<double> outside;
+            for (const Comparison& comparison : comparisons)
+                if (comparison.reference > 120e-9 && std::abs(comparison.error() + lag) < 1e-15)
+                    outside.push_back(comparison.divided);
+            check(outside.size() == 1, "one comparison at the lag");
+            check(rises.size() > 20 && std::count_if(rises.begin(), rises.end(), [](auto& rise) { return rise.outside; }) == 1,
+                  "one rise flagged");
+            for (std::size_t k = 0; k < rises.size(); ++k) {
+                bool expected = !outside.empty() && k > 0 && rises[k - 1].time == outside.front();
+                check(rises[k].outside == expected, "rise " + std::to_string(k) + " carries the flag of the cycle before it");
+            }
+        }
+
+        Loop loop(p, p.pump.nominal);
+        Controls open = closed(24, 8);
+        open.en_cp = false;
+        loop.charge_filter(control_for(p, 8, 24 * p.reference_hz));
+        while (loop.time() < 100e-9)
+            loop.advance(open);
+        loop.delay_reference(1e-6);
+        int rises = 0, flags = 0;
+        while (loop.time() < 600e-9) {
+            ClockEdge edge = loop.advance(open);
+            if (edge.clock == Clock::divided_rise && edge.time > 120e-9) {
+                ++rises;
+                flags += edge.outside;
+            }
+        }
+        check(rises > 100 && flags == rises, "every cycle outside while the reference is missing");
+    });
+
+    run("window: a locked fractional loop stays inside through the modulator's swing", [&] {
+        // MASH 1-1-1 at N = 24.37, a new ratio at every divided rise as the logic gives it
+        std::uint32_t frac = static_cast<std::uint32_t>(0.37 * (1u << 24)) | 1u, mask = (1u << 24) - 1;
+        std::uint32_t first = 0, second = 0, third = 0;
+        int carry2 = 0, carry3 = 0, carry3_before = 0;
+        auto next_ratio = [&] {
+            first += frac;
+            int c1 = first >> 24;
+            first &= mask;
+            second += first;
+            int c2 = second >> 24;
+            second &= mask;
+            third += second;
+            int c3 = third >> 24;
+            third &= mask;
+            int out = c1 + (c2 - carry2) + (c3 - 2 * carry3 + carry3_before);
+            carry2 = c2;
+            carry3_before = carry3;
+            carry3 = c3;
+            return 24 + out;
+        };
+        Loop loop(p, p.pump.nominal);
+        loop.charge_filter(control_for(p, 8, 24.37 * p.reference_hz));
+        Controls controls = closed(24, 8);
+        double swing = 0;
+        bool zero = false, nonzero = false;
+        int low = 99, high = 0, flags = 0, rises = 0;
+        loop.on_comparison = [&](const Comparison& comparison) {
+            if (comparison.reference > 3e-6)
+                swing = std::max(swing, std::abs(comparison.error()));
+        };
+        while (loop.time() < 6e-6) {
+            ClockEdge edge = loop.advance(controls);
+            if (edge.clock != Clock::divided_rise)
+                continue;
+            int ratio = next_ratio();
+            controls = closed(ratio, 8);
+            if (edge.time > 3e-6) {
+                flags += edge.outside;
+                ++rises;
+                low = std::min(low, ratio);
+                high = std::max(high, ratio);
+                (ratio % 4 ? nonzero : zero) = true;
+            }
+        }
+        check(rises > 700, "700 cycles judged");
+        check(flags == 0, "no cycle outside, " + std::to_string(flags) + " were");
+        check(low <= 21 && high >= 27 && zero && nonzero, "the ratio swung over 21 to 27, with B zero and not");
+        check(swing > 1.0 / (24 * p.reference_hz), "the phase swung by more than an oscillator cycle");
+        close(loop.vctrl(), control_for(p, 8, 24.37 * p.reference_hz), 5e-3, "vctrl at the mean word");
+    });
+
+    run("window: a file without it reports every cycle clean", [&] {
+        Parameters bare = parse_parameters(partial_text([](auto&) {}));
+        check(!bare.window_given, "no window");
+        Loop loop(bare, bare.pump.nominal);
+        Controls open = closed(24, 8);
+        open.en_cp = false;
+        loop.charge_filter(control_for(p, 8, 24 * p.reference_hz));
+        loop.delay_reference(1e-9);
+        int flags = 0;
+        while (loop.time() < 200e-9)
+            flags += loop.advance(open).outside;
+        check(flags == 0, "no flag");
+    });
+
     // linear loop
 
     run("margin: textbook third-order loop against its closed form", [&] {
@@ -668,15 +899,21 @@ int main(int argc, char** argv) {
         return cycles;
     };
 
-    run("spur: a phase tone of beta gives 20 log(beta / 2)", [&] {
+    run("spur: a phase tone of beta gives 20 log(beta / 2) on a bin and between bins", [&] {
         double rate = 1e9;
         std::size_t size = 1 << 16;
         double bin = rate / size;
-        Line line = worst_line(tone_record(size, rate, {{0.01, 131 * bin}}), rate, 250e6, 8);
-        close(line.dbc, 20 * std::log10(0.005), 0.05, "tone on a bin");
-        close(line.offset_hz, 131 * bin, 0.5, "its offset");
-        line = worst_line(tone_record(size, rate, {{0.01, 131.5 * bin}}), rate, 250e6, 8);
-        close(line.dbc, 20 * std::log10(0.005), 1.0, "tone between bins");
+        for (double beta : {0.01, 0.02})
+            for (double at : {131.0, 131.25, 131.5, 131.75, 4000.4}) {
+                std::string where = std::to_string(beta) + " rad at bin " + std::to_string(at);
+                Line line = worst_line(tone_record(size, rate, {{beta, at * bin}}), rate, 250e6, 8);
+                close(line.dbc, 20 * std::log10(beta / 2), 0.2, where);
+                close(line.offset_hz, at * bin, 0.05 * bin, "offset of " + where);
+            }
+        // half a bin reads 0.83 dB low without the correction, so a reading of the highest bin alone is caught
+        Spectrum raw = spectrum(tone_record(size, rate, {{0.01, 131.5 * bin}}), rate);
+        double highest = *std::max_element(raw.amplitude.begin() + 8, raw.amplitude.end());
+        check(20 * std::log10(M_PI * highest / 0.005) < -0.7, "the highest bin alone reads a half-bin tone 0.8 dB low");
     });
 
     run("spur: the larger of two tones in both orders, harmonics left out", [&] {
@@ -700,17 +937,99 @@ int main(int argc, char** argv) {
         check(threw, "a record too short for any bin fails");
     });
 
-    run("spur: -40 dBc tones at 15 kHz and 230 kHz read within 1 dB on the spur task's records", [&] {
-        double rate = 1e9, radians = 2 * std::pow(10.0, -40.0 / 20);
-        for (double hz : {15e3, 230e3}) {
+    run("spur: -40 dBc tones at 15 kHz to 2.9 MHz read within 0.2 dB on the spur task's records", [&] {
+        double rate = 1e9, radians = 2 * std::pow(10.0, -40.0 / 20), bin = rate / (1 << 19);
+        // 15.3 kHz lies on a bin, as a word 2^-14 from an integer puts it, and the others lie between bins
+        for (double hz : {15258.7890625, 230e3, 0.6e6 + 0.25 * bin, 1.2e6, 2.9e6 + 0.5 * bin}) {
             Line line = worst_line(tone_record(1 << 19, rate, {{radians, hz}}), rate, 250e6, 5);
-            close(line.dbc, -40, 1.0, "tone at " + std::to_string(hz) + " Hz");
-            close(line.offset_hz, hz, rate / (1 << 19), "its offset");
+            close(line.dbc, -40, 0.2, "tone at " + std::to_string(hz) + " Hz");
+            close(line.offset_hz, hz, 0.1 * bin, "its offset");
         }
         Line line = worst_line(tone_record(1 << 19, rate, {{radians, 15e3}, {radians / 10, 230e3}}), rate, 250e6, 5);
         close(line.offset_hz, 15e3, rate / (1 << 19), "the larger of 15 and 230 kHz");
         line = worst_line(tone_record(1 << 19, rate, {{radians / 10, 15e3}, {radians, 230e3}}), rate, 250e6, 5);
         close(line.offset_hz, 230e3, rate / (1 << 19), "the larger of 230 and 15 kHz");
+        // a tone half a bin off reads up to 0.83 dB low in its bins, so a tone 0.5 dB lower on a bin must not win
+        for (int order = 0; order < 2; ++order) {
+            double between = 629.5 * bin, on = 1049 * bin;
+            double beside = radians * std::pow(10.0, -0.5 / 20);
+            auto tones = order ? std::vector<std::pair<double, double>>{{beside, on}, {radians, between}}
+                               : std::vector<std::pair<double, double>>{{radians, between}, {beside, on}};
+            line = worst_line(tone_record(1 << 19, rate, tones), rate, 250e6, 5);
+            close(line.offset_hz, between, 0.1 * bin, "the tone between bins wins over one 0.5 dB lower on a bin");
+            close(line.dbc, -40, 0.2, "and reads its level");
+        }
+        bool threw = false;
+        try {
+            worst_line(tone_record(1 << 10, rate, {{radians, 15e6}}), rate, 250e6, 0);
+        } catch (const std::exception&) {
+            threw = true;
+        }
+        check(threw, "a guard of no bins fails");
+    });
+
+    run("lock: the phase at lock is a mean over the modulator's swing, against its settled mean", [&] {
+        // a second-order shaped phase of two oscillator cycles peak on a constant offset, stepped at lock
+        double cycle = 1 / 5e9;
+        std::uint32_t frac = 6123457, mask = (1u << 24) - 1, first = 0, second = 0, third = 0;
+        std::vector<double> residue;
+        for (int n = 0; n < 2000; ++n) {
+            first = (first + frac) & mask;
+            second = (second + first) & mask;
+            third = (third + second) & mask;
+            residue.push_back(third / double(1u << 24));
+        }
+        std::vector<double> errors;
+        double before = 3e-12, after = -5e-12, swing = 0;
+        for (std::size_t n = 2; n < residue.size(); ++n) {
+            double shaped = (residue[n] - 2 * residue[n - 1] + residue[n - 2]) * cycle;
+            swing = std::max(swing, std::abs(shaped));
+            errors.push_back((n < 1000 ? before : after) + shaped);
+        }
+        check(swing > 0.8 * cycle, "the pattern swings by most of a cycle");
+        LockPhase phase = lock_phase(errors, 998, 1400, 192);
+        close(phase.before, before, 2.0 / 192 * cycle, "mean before lock");
+        close(phase.settled, after, 2.0 / 192 * cycle, "settled mean");
+        close(phase.distance(), 8e-12, 4.0 / 192 * cycle, "distance");
+
+        std::vector<std::pair<std::string, std::function<void()>>> cases = {
+            {"no comparison", [&] { lock_phase(errors, 998, 1400, 0); }},
+            {"fewer before lock than the mean needs", [&] { lock_phase(errors, 100, 1400, 192); }},
+            {"a settled mean beyond the record", [&] { lock_phase(errors, 998, 1900, 192); }},
+            {"a settled mean before lock", [&] { lock_phase(errors, 998, 500, 192); }},
+            {"a gap in the record", [&] {
+                 std::vector<double> gapped = errors;
+                 gapped[1450] = std::nan("");
+                 lock_phase(gapped, 998, 1400, 192);
+             }},
+        };
+        for (auto& [name, call] : cases) {
+            bool threw = false;
+            try {
+                call();
+            } catch (const std::exception&) {
+                threw = true;
+            }
+            check(threw, name + " fails");
+        }
+    });
+
+    run("lock: the worst phase at lock is the largest distance of either sign, in both orders", [&] {
+        std::vector<LockPhase> phases = {{1e-12, -2e-12}, {-9e-12, -2e-12}, {4e-12, -2e-12}};
+        check(worst_lock_phase(phases) == 1, "-7 ps beats +6 and +3 ps");
+        std::reverse(phases.begin(), phases.end());
+        check(worst_lock_phase(phases) == 1, "and in the other order");
+        phases = {{5e-12, 0}, {-1e-12, 0}};
+        check(worst_lock_phase(phases) == 0, "+5 ps first");
+        std::reverse(phases.begin(), phases.end());
+        check(worst_lock_phase(phases) == 1, "+5 ps second");
+        bool threw = false;
+        try {
+            worst_lock_phase({});
+        } catch (const std::exception&) {
+            threw = true;
+        }
+        check(threw, "no phase fails");
     });
 
     run("jitter: a tone and white noise integrate to their rms", [&] {
@@ -913,6 +1232,46 @@ int main(int argc, char** argv) {
         double single = linear_loop(p, p.pump.high, moved.band, moved.vctrl).phase_margin_deg();
         close(single, forward.degrees, 1e-9, "the least is the margin at its own operating point");
         check(bands_in_use(p).size() >= 2, "several bands in use");
+    });
+
+    // the lock task of the model's program
+
+    run("lock: with the pump at 0.2 every named target locks later", [&] {
+        ModelRun nominal = run_model(case_path + " --task lock");
+        ModelRun weak = run_model(case_path + " --task lock --pump-scale 0.2");
+        check(nominal.code == 0 && weak.code == 0, "both runs pass");
+        check(weak.output.find("scaled by 0.2") != std::string::npos, "the weak run names its scale");
+        for (const char* target : {"low", "high", "top_third", "midway"}) {
+            std::string name = std::string("lock_") + target + "_us";
+            double early = nominal.figure(name), late = weak.figure(name);
+            check(late > early + 0.05, std::string(target) + ": " + std::to_string(late) + " us at 0.2 against " +
+                                           std::to_string(early) + " us");
+            check(early > 5.0 && late < 10.0, std::string(target) + " locks within 5 to 10 us");
+        }
+        check(nominal.figure("lock_phase_ps") < 10 && nominal.figure("lock_phase_ps") > 0, "phase at lock printed, below 10 ps");
+    });
+
+    run("lock: a bad pump scale, or a file without the window, is refused with the value named", [&] {
+        for (const char* value : {"abc", "0", "-0.2", "nan", "0.2x"}) {
+            ModelRun refused = run_model(case_path + " --task lock --pump-scale " + value);
+            check(refused.code != 0, std::string("--pump-scale ") + value + " refused");
+            check(refused.output.find(std::string("'") + value + "'") != std::string::npos, std::string(value) + " named");
+        }
+        ModelRun missing = run_model(case_path + " --task lock --pump-scale");
+        check(missing.code != 0 && missing.output.find("needs a value") != std::string::npos, "a missing scale is refused");
+        ModelRun other = run_model(case_path + " --task spread --pump-scale 0.2");
+        check(other.code != 0 && other.output.find("lock task only") != std::string::npos, "the scale is the lock task's");
+
+        nlohmann::json root = nlohmann::json::parse(case_text());
+        root.erase("window");
+        std::string bare = program_folder + "model_case_without_window.json";
+        std::ofstream(bare) << root.dump();
+        for (const char* task : {"lock", "spur", "jitter", "spread", "step"}) {
+            ModelRun refused = run_model(bare + " --task " + task);
+            check(refused.code != 0 && refused.output.find("window.up_s") != std::string::npos,
+                  std::string("the task ") + task + " refuses a file without the window");
+        }
+        std::remove(bare.c_str());
     });
 
     std::printf("%d passed, %d failed\n", passed, failed);
