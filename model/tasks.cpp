@@ -372,13 +372,16 @@ std::vector<Word> spur_words(double reference_hz, std::uint64_t seed) {
         words.push_back({22, frac_one - offset});
     }
 
-    // a word d above p/q puts its lowest spur at q d times the reference, here from 0.6 to 2.9 MHz and between bins
+    // a word d above p/q puts its lowest spur at q d times the reference, here from 0.6 to 2.9 MHz and between bins,
+    // on both sides of every integer part, because the worst of them moves from 23 at tt to 24 at ss
     auto near = [&](std::uint32_t base, int q, double spur_hz) {
         return base + static_cast<std::uint32_t>(std::llround(spur_hz / (q * reference_hz) * frac_one));
     };
-    for (double spur_hz : {0.6e6, 1.2e6, 2.0e6, 2.9e6}) {
-        words.push_back({23, near(0, 1, spur_hz)});
-        words.push_back({22, frac_one - near(0, 1, spur_hz)});
+    for (double spur_hz : {0.6e6, 1.2e6, 1.8e6, 2.4e6, 2.9e6}) {
+        for (int nint = 20; nint <= 25; ++nint) {
+            words.push_back({nint, near(0, 1, spur_hz)});
+            words.push_back({nint - 1, frac_one - near(0, 1, spur_hz)});
+        }
         words.push_back({23, near(frac_one / 2, 2, spur_hz)});
     }
     words.push_back({23, near(frac_one / 3, 3, 1.5e6)});
