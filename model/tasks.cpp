@@ -295,12 +295,14 @@ int lock(const Parameters& p, const std::string& out, double pump_scale) {
         phases.push_back(phase);
 
         std::string text = item.name + ", " + std::to_string(item.hz / 1e9) + " GHz, N = " + ratio_text(word);
-        char line[200];
-        double clean = std::isfinite(bench.last_outside) ? (locked - bench.last_outside) * 1e6 : -1;
+        char line[240];
+        char window[80] = "no cycle outside the window";
+        if (bench.outside_cycles)
+            std::snprintf(window, sizeof window, "%ld cycles outside the window, the last %.3f us before lock",
+                          bench.outside_cycles, (locked - bench.last_outside) * 1e6);
         std::snprintf(line, sizeof line, ": lock %.4f us in band %d, vctrl %.4f V, phase at lock %+.2f ps from its settled "
-                      "%+.2f ps, %ld cycles outside, the last %.3f us before lock",
-                      time * 1e6, bench.logic.band(), vctrl, phase.distance() * 1e12, phase.settled * 1e12,
-                      bench.outside_cycles, clean);
+                      "%+.2f ps, %s", time * 1e6, bench.logic.band(), vctrl, phase.distance() * 1e12, phase.settled * 1e12,
+                      window);
         note(text + line);
         if (item.named) {
             figure("lock_" + item.name + "_us", time * 1e6);

@@ -18,12 +18,23 @@ Each block is a small structure in `model/blocks.hpp`.
 | Filter | C dx/dt = −G x + b i + p vpre, with x the voltages on C1 (behind R1), C2 (vcp) and C3 (vctrl, behind R3). The preset ties the top plates of C1 and C2 to vpre, each through `filter.preset_ohm`. vpre is zero while en_bias is low. |
 | Oscillator | The phase advances at the band's table frequency at vctrl, linear between grid points and held beyond the grid. The band is decoded from seg[14:0], which must be a thermometer code. |
 | Divider | At the oscillator edge that ends a cycle the counters load A and B from the logic, and the next cycle counts N = 4A + B edges. tc rises `divider.delay_s` after that edge and falls about half a divided period later. |
+| Phase window | Every divided rise carries the flag of the cycle that it ends, which the logic samples on that rise as `outside`. A cycle is outside when the reference edge that raised up came more than 4/f + `window.up_s` before its divided edge, or when the reference edge that ends its down pulse comes more than T1/f − `window.down_s` after it or not at all before the next divided edge. While hold is asserted the flag is 0. |
 
 The filter is integrated in its modes. G is symmetric and C diagonal, so the generalised eigenvectors of (G, C)
 give real decay rates, and every interval with a constant pump current is exact, including the held charge of the
 zero mode without preset. The unit tests compare it with Eigen's matrix exponential of the augmented system. The
 oscillator's cycles over an interval follow from the integral of vctrl, which the modes give in closed form, and the
 edge that ends a divided cycle is found by Newton's method on that integral.
+
+The phase window cell samples up on every prescaler edge into a two-flop shift register, and on the prescaler edge
+at which tc is high (the first after a divided edge) a third flop takes up of two edges before, or dn of that edge.
+The prescaler's last cycle of a count always divides by 4, because A > B, and its first divides by 5 exactly when
+B ≠ 0, so the early edge lies 4 oscillator cycles before the divided edge and the late edge T1 = 5 cycles after it
+for a count with B ≠ 0 and 4 cycles for B = 0. The count is the one that starts at the divided edge, and f is the
+oscillator's frequency at the edge that ends the count before it. The flag is formed from the detector's own up
+and down, so it follows the detector's reset and hold. The logic's lock detector needs a run of 512 consecutive
+cycles with `outside` low beside its count rule. A file without the window gives `outside` low on every edge, and
+every task that runs the logic refuses it.
 
 The static phase offset is not a parameter. It follows from the pump's mismatch over the reset overlap, its leakage
 and its shared charge, which must balance to zero net charge in every locked cycle.
@@ -55,6 +66,7 @@ is not positive, or a pump noise density that is not positive.
 | `oscillator.bands` | optional, the band of each row of `oscillator.bands_hz`, rising |
 | `oscillator.start_s` | time from the oscillator's enable to its first full-swing edge |
 | `divider.delay_s` | from the divider's input edge that ends a cycle to the rising edge of tc |
+| `window.up_s`, `window.down_s` | offsets of the phase window's early and late edges from a block run of the phase window cell (clock-to-output of tc, the detector's delays, the flops' setup and the detector's reset pulse), each within ±0.5 ns |
 | `noise.offset_hz` | offset grid of the noise tables |
 | `noise.ring_dbc_hz` | free-running phase noise of the ring's own devices, from the impulse sensitivity and `.noise` |
 | `noise.converter_dbc_hz` | free-running phase noise from the converter, its `.noise` at vbn and vbp times the ring's gain from each line |
@@ -63,13 +75,14 @@ is not positive, or a pump noise density that is not positive.
 | `noise.filter_v2_hz` | the loop filter's noise at vctrl with the pump open and the preset off, from `.noise` of the filter cell at the corner's passive spread and temperature |
 
 A file may leave out the parts that only some tasks need, and a task refuses a file without a part it needs, with
-the part named. The seeds, the start-up and the noise are each given whole or not at all.
+the part named. The seeds, the start-up, the noise and the window are each given whole or not at all.
 
 | Part | Keys | Needed by |
 |---|---|---|
 | seeds | `pump.worst_seed`, `pump.low_seed`, `pump.high_seed` | `margin`, `spur` |
 | start-up | `pump.enable_t_s`, `pump.enable_share`, `oscillator.start_s` | every task that starts the loop through the logic |
 | noise | the `noise` section, `noise.filter_v2_hz` included | `jitter` |
+| window | `window.up_s`, `window.down_s` | every task that runs the logic (all but `margin` and `step` in one band) |
 | every band | 16 rows of `oscillator.bands_hz` | every task but `step` in one band |
 
 Without the start-up, the pump delivers its settled current from its enable and the oscillator runs from its
@@ -100,7 +113,7 @@ mean and slope removed.
 
 ## Tasks
 
-`ilona_model PARAMS --task NAME [--seed N] [--out FILE] [--band B]` runs one task and prints its figures as
+`ilona_model PARAMS --task NAME [--seed N] [--out FILE] [--band B] [--pump-scale S]` runs one task and prints its figures as
 `name = value` lines. Lines that begin with `#` are notes. Every task prints `model_cycles_per_cpu_s`, its speed in reference
 cycles per CPU second, which is 0 for `margin`. A failure exits non-zero with its reason on standard error.
 
@@ -111,8 +124,8 @@ task in one band is the exception described below.
 | Task | Figures |
 |---|---|
 | `margin` | `phase_margin_deg`, the least over the whole control window in every band in use with the nominal pump, the same for the lowest-current and highest-current mismatch seeds as `phase_margin_low_seed_deg` and `phase_margin_high_seed_deg`, with `crossover_mhz`, `bandwidth_mhz` (closed loop, −3 dB) and `phase_margin_mid_deg` at mid-window in the band nearest 5.64 GHz, and `crossover_low_mhz`, `crossover_high_mhz` over the bands in use at mid-window |
-| `lock` | `lock_time_us`, the worst cold start with band search over 32 targets from 4.975 to 6.4 GHz, a word in the top third of a band step and a word midway between two bands, with `lock_target_ghz` of the worst, `lock_targets`, and `lock_CASE_us`, `band_CASE` and settled `vctrl_CASE_v` of the cases low, high, top_third and midway |
-| `spur` | `frac_spur_dbc`, the worst fractional spur over a fixed list of at least 64 words, with the worst pump seed at both signs, over records to 2.1 ms after lock, with `frac_spur_offset_mhz`, `frac_spur_ratio` and `frac_spur_record_us` (the start of its record after lock), `frac_spur_first_dbc` (the worst first record), `frac_spur_rechecked` and `frac_spur_words` |
+| `lock` | `lock_time_us`, the worst cold start with band search over 32 targets from 4.975 to 6.4 GHz, a word in the top third of a band step and a word midway between two bands, with `lock_target_ghz` of the worst, `lock_targets`, `lock_phase_ps`, the largest distance of the phase at lock from its settled value, with `lock_phase_target_ghz`, and `lock_CASE_us`, `band_CASE` and settled `vctrl_CASE_v` of the cases low, high, top_third and midway |
+| `spur` | `frac_spur_dbc`, the worst fractional spur over a fixed list of 131 words, with the worst pump seed at both signs, over records to 2.1 ms after lock, with `frac_spur_offset_mhz`, `frac_spur_ratio` and `frac_spur_record_us` (the start of its record after lock), `frac_spur_first_dbc` (the worst first record), `frac_spur_rechecked` and `frac_spur_words` |
 | `jitter` | `jitter_int_ps` and `jitter_frac_ps`, 10 kHz to 100 MHz, with five sources, each source's share printed by itself as `jitter_MODE_SOURCE_ps` and `jitter_MODE_SOURCE_share_pct` |
 | `spread` | `spread_error_pct`, the largest departure of the mean frequency of each window from the triangle over four words, three depths and three rates, with `spread_CASE_error_pct` and `spread_CASE_depth_ppm` at 5000 ppm and 31.5 kHz |
 | `step` | the phase error of every reference cycle after a 20 ps step of the reference, from the model's own settled state, written as CSV, with `step_residual_ps`, `step_peak_ps` and `step_last_ps` |
@@ -130,19 +143,43 @@ step above the band nearest 5.7 GHz at vpre (top_third), and midway between the 
 case is a cold start from an empty filter. The filter's three nodes are at 0 V at enable, which the task checks,
 and the preset charges C1 and C2 from vpre through `filter.preset_ohm` each. Each case must raise lock within 40 µs
 of enable without cal_fail, keep it, and settle with vctrl inside 0.25 to 0.45 V, taken as the mean over the fourth
-microsecond after lock. A note gives every target's lock time, band and settled vctrl.
+microsecond after lock. A note gives every target's lock time, band, settled vctrl and phase at lock, the cycles
+that the window flagged and the time from the last of them to lock.
+
+The phase at lock is the mean detector error (divided edge less reference edge) over the 192 comparisons before
+lock rises, against the same mean over 192 comparisons from 3 µs after lock. The modulator's phase at the detector
+is second-order shaped, so a mean over n comparisons holds it to 2/n of an oscillator cycle (2.1 ps at 4.975 GHz
+for n = 192). Every target must lie within 10 ps of its settled phase, and the task fails otherwise.
+
+`--pump-scale S` multiplies every pump current table (nominal and seeds, source and sink) by S before the lock
+task runs, with leakage and shared charge unchanged. S must be a positive number, and the other tasks refuse it.
+The `model` bench runs the lock task again with S = 0.2 on the same 34 targets and prints its `lock_time_us` and
+`lock_phase_ps` as `lock_time_weak_pump_us` and `lock_phase_weak_pump_ps`. A weaker pump settles the phase later,
+and lock follows it. The unit tests check that every named target of the hand-written case locks later at 0.2.
 
 The spur words are 23 plus 1/2, 1/4, 3/4, 1/8, 1/16, 5/16, 15/32, 17/32, 1/64, 3/64, 1/3, 1/10 and 1/5, offsets of
-2^−14, 2^−12, 3 · 2^−12 and 2^−10 above 0 and on both sides of 1/2, 22 plus 1 less those offsets, and seeded random
-words with integer parts 20 to 24. Each runs with the pump of `pump.worst_seed` and again with its source and sink
-swapped, and its output phase is recorded in records of 2^19 samples (524 µs, bins of 1.9 kHz) from 3 µs after lock.
-The figure of a record is its highest bin relative to the carrier, outside 5 bins (9.5 kHz) of the carrier and of
-the reference harmonics, so shaped modulator noise in one bin counts as a spur and the figure is an upper bound. The
-words 2^−14 from an integer or from 1/2 put their spur at 15.3 kHz, which these records resolve. Every run first
-makes one record. The spur of a word near a rational moves over milliseconds, so the eight runs with the highest
-first record run again with four records back to back, to 2.1 ms after lock, and the figure is the worst record of
-all. A margin in dB would not bound the runs, because at ss every run lies within 4 dB of the worst, near the
-modulator's floor. A tone of −40 dBc at 15 kHz or 230 kHz reads within 1 dB in the unit tests.
+2^−14, 2^−12, 3 · 2^−12 and 2^−10 above 0 and on both sides of 1/2, 22 plus 1 less those offsets, words whose
+spur lies from 0.6 to 2.9 MHz, and 35 seeded random words with integer parts 20 to 24, 131 words in all. A word d
+above p/q puts its lowest spur at q · d · f_ref, so 2^−14 from an integer gives 15.3 kHz and 2^−14 from 1/2 gives
+30.5 kHz. The spurs of 0.6, 1.2, 1.8, 2.4 and 2.9 MHz come from words above and below each integer from 20 to 25
+and above 23.5, and one word each lies above 23 + 1/3 (1.5 MHz) and 23 + 1/4 (2.5 MHz). These spurs lie inside
+the loop bandwidth, where the loop passes them unattenuated, and between the records' bins. Every integer part is
+needed, because the worst of them lies near 23 at tt, near 24 at ss and near 20 at ff.
+
+Each word runs with the pump of `pump.worst_seed` and again with its source and sink swapped, and its output phase
+is recorded in records of 2^19 samples (524 µs, bins of 1.9 kHz) from 3 µs after lock. The figure of a record is
+its highest line relative to the carrier, outside 5 bins (9.5 kHz) of the carrier and of the reference harmonics,
+so shaped modulator noise in one bin counts as a spur and the figure is an upper bound. Every run first makes one
+record. The spur of a word near a rational moves over milliseconds, so the eight runs with the highest first record
+run again with four records back to back, to 2.1 ms after lock, and the figure is the worst record of all. A margin
+in dB would not bound the runs, because at ss every run lies within 4 dB of the worst, near the modulator's floor.
+
+A tone between two bins reads up to 0.83 dB low in the Blackman-Harris periodogram. Every bin within 0.83 dB of
+the highest is therefore read again from its larger neighbour: the ratio of the two gives the tone's offset from
+the bin through the window's transform, and the bin is divided by the window's gain at that offset. The
+correction needs no longer record and keeps the 1.9 kHz bins that the words near an integer need. In the unit
+tests a tone on a bin and at a quarter, half and three quarters of a bin reads within 0.2 dB, and so does a tone of
+−40 dBc at 15 kHz to 2.9 MHz on the spur task's records.
 
 Jitter runs in integer mode at N = 25 and in fractional mode at N = 25.6 with the nominal pump, with the ring,
 converter, pump, reference and filter as sources. Noise starts 3 µs after lock, and 524 µs are recorded 2 µs later.
@@ -238,53 +275,69 @@ band's frequency at that point, taken as 0.97 of the band below. The bench print
 block runs, of the noise runs and of every task.
 
 Most of a block run's CPU time is fixed cost per ngspice run (about 5 s for a pump sweep whatever its grid), so the
-ranking on the coarse grid saved little. The table holds the CPU seconds of the model bench on the schematic (`signoff sim signoff/ilona.toml model
---corner C`) at tt and ss on revision 6b0685b and at ff on revision bb06be7, which differs only in the spur task's
-rechecked runs (19 runs within 4 dB at ff, eight now). The goal of 300 s a corner is not met.
+ranking on the coarse grid saved little. The table holds the CPU seconds of the model bench on the schematic
+(`signoff sim signoff/ilona.toml model --corner C`) at tt and ss on revision 97bf2f1, whose spur task held 78
+words, and at ff on revision 871fd38, which holds 131. The spur task of 871fd38 took 98.9 s at tt and 99.5 s at ss
+when run by hand on the parameter files of those runs, so the whole bench of 871fd38 takes about 666 s at tt and
+624 s at ss. The 53 words with spurs from 0.6 to 2.9 MHz cost about 40 s a corner, and the second lock run with
+the weak pump 0.2 s. The goal of 300 s a corner is not met.
 
 | Part | tt | ss | ff |
 |---|---|---|---|
-| pump mismatch, 20 seeds ranked and 4 full sweeps | 143 | 98 | 116 |
-| pump share and enable | 71 | 67 | 61 |
-| oscillator, 16 bands and start | 212 | 223 | 191 |
-| detector | 13 | 10 | 10 |
-| divider | 19 | 18 | 15 |
+| pump mismatch, 20 seeds ranked and 4 full sweeps | 205 | 126 | 147 |
+| pump share and enable | 74 | 93 | 77 |
+| oscillator, 16 bands and start | 185 | 197 | 227 |
+| detector | 9 | 11 | 14 |
+| divider | 16 | 18 | 16 |
 | preset | 0 | 0 | 0 |
-| all block runs | 458 | 415 | 394 |
-| noise runs | 76 | 80 | 81 |
-| task lock | 0 | 0 | 0 |
-| task spur | 47 | 49 | 64 |
-| task jitter | 5 | 5 | 5 |
+| all block runs | 489 | 445 | 481 |
+| noise runs | 71 | 72 | 94 |
+| task lock, nominal pump and pump at 0.2 | 0 | 0 | 0 |
+| task spur | 52 | 55 | 96 |
+| task jitter | 5 | 5 | 6 |
 | task spread | 2 | 2 | 2 |
-| all tasks | 55 | 56 | 72 |
-| whole bench | 589 | 552 | 546 |
+| all tasks | 59 | 63 | 106 |
+| whole bench | 619 | 580 | 680 |
 
 ## Figures
 
-The figures of the model's tasks from the same runs. The spur's word is 22 + 1 − 2^−12, and its worst record at
-every corner is the first one.
+The figures of the model's tasks from the same runs, with the spur figures at tt and ss from the spur task of
+871fd38 run by hand. The phase window's block run is not yet in the `model` bench, so every run wrote
+`window.up_s` = 0.05 ns and `window.down_s` = 0.10 ns, an estimate, into its parameter file through a change that
+was not committed. With both offsets anywhere from 0 to 0.3 ns the lock task on the same files gives 5.83 to
+5.89 µs and a phase at lock within 2.4 ps, and 6.24 to 7.39 µs and 6.9 ps with the pump at 0.2.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | Phase margin | 67.2° | 66.7° | 57.2° |
-| Worst fractional spur | -46.0 dBc at 61 kHz | -50.4 dBc at 61 kHz | -43.6 dBc at 61 kHz |
-| its word and record start after lock | N = 22.999800, 3 µs | N = 22.999800, 3 µs | N = 22.999800, 3 µs |
+| Worst fractional spur | −47.2 dBc at 1.20 MHz | −47.7 dBc at 1.20 MHz | −42.8 dBc at 1.80 MHz |
+| its word and record start after lock | N = 25.004800, 1576 µs | N = 24.004800, 1576 µs | N = 19.992800, 3 µs |
 | Integer-mode jitter (estimate) | 2.09 ps | 2.24 ps | 1.87 ps |
-| of which ring, converter, pump, reference, filter (ps) | 0.88, 1.60, 0.15, 0.13, 0.93 | 1.05, 1.65, 0.17, 0.18, 1.00 | 0.70, 1.49, 0.13, 0.10, 0.83 |
-| their shares (%) | 18.4, 60.3, 0.5, 0.4, 20.4 | 22.4, 55.9, 0.6, 0.7, 20.4 | 14.4, 64.9, 0.5, 0.3, 19.9 |
-| Fractional-mode jitter (estimate) | 3.82 ps | 3.52 ps | 3.80 ps |
+| shares of ring, converter, pump, reference, filter (%) | 18.3, 60.4, 0.5, 0.4, 20.3 | 22.4, 56.0, 0.6, 0.7, 20.3 | 14.4, 64.8, 0.5, 0.3, 20.0 |
+| Fractional-mode jitter (estimate) | 3.79 ps | 3.54 ps | 3.81 ps |
 | Filter noise at vctrl, 1 MHz | 10.1 nV/√Hz | 12.4 nV/√Hz | 8.0 nV/√Hz |
-| Cold start to lock, worst of 34 targets | 4.844 µs at 5.481 GHz | 4.844 µs at 6.032 GHz | 4.844 µs at 5.710 GHz |
-| Spread profile, worst of 36 settings | 0.95 % (N = 20.000000, 1000 ppm, 33.0 kHz) | 0.89 % (N = 22.370000, 1000 ppm, 30.0 kHz) | 1.02 % (N = 22.370000, 1000 ppm, 31.5 kHz) |
+| Cold start to lock, worst of 34 targets | 5.868 µs at 6.124 GHz | 5.836 µs at 5.665 GHz | 5.868 µs at 5.756 GHz |
+| the same with the pump at 0.2 | 6.628 µs at 6.354 GHz | 6.252 µs at 5.665 GHz | 6.672 µs at 6.262 GHz |
+| Phase at lock, farthest of 34 targets from its settled value | 1.93 ps | 1.77 ps | 1.54 ps |
+| the same with the pump at 0.2 | 6.75 ps | 2.30 ps | 4.44 ps |
+| Spread profile, worst of 36 settings | 1.02 % | 1.02 % | 1.21 % (N = 20, 1000 ppm, 30.0 kHz) |
+
+At most targets lock rises 2.05 µs (512 tc cycles) after the last cycle that the window flagged, and at the others
+on the count rule. The worst target locks on the count rule at tt and ff, 2.07 and 2.23 µs after its last flagged
+cycle, and on the run of clean cycles at ss. Before the
+spur words from 0.6 to 2.9 MHz and the corrected reading, the same tt file gave −47.9 dBc at 61 kHz (N = 22.999756,
+revision 09e1f0f by hand).
 
 ## Build and reuse
 
 `make model` builds `build/model/ilona_model`, and `make test-model` runs the unit tests on the hand-written case
-`tests/cases/model_synthetic.json`. The build needs Eigen 3, FFTW 3 and nlohmann-json (the Debian packages
+`tests/cases/model_synthetic.json`. The tests of the lock task run the program `ilona_model` beside the test
+program and fail when it is missing, so `make model` must come first. The build needs Eigen 3, FFTW 3 and nlohmann-json (the Debian packages
 libeigen3-dev, libfftw3-dev and nlohmann-json3-dev) and Verilator, which builds ilona_ctrl with `--x-initial-edge`
 so that flops whose asynchronous reset starts low are reset at time zero.
 
 The analog blocks form the library `build/model/libilona_analog.a` with the headers in `model/`. A bench includes
 `loop.hpp`, calls `Loop::advance` with the logic's outputs, and clocks its own logic with the returned edge of
-ref_clk or tc. `controller.hpp` wraps the Verilated ilona_ctrl for that purpose, with its register port driven
+ref_clk or tc. On a divided rise, `ClockEdge::outside` must be driven onto the logic's `outside` input before the
+rising edge of tc is evaluated. `controller.hpp` wraps the Verilated ilona_ctrl for that purpose, with its register port driven
 after a falling reference edge.
