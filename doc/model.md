@@ -164,7 +164,7 @@ above p/q puts its lowest spur at q · d · f_ref, so 2^−14 from an integer gi
 30.5 kHz. The spurs of 0.6, 1.2, 1.8, 2.4 and 2.9 MHz come from words above and below each integer from 20 to 25
 and above 23.5, and one word each lies above 23 + 1/3 (1.5 MHz) and 23 + 1/4 (2.5 MHz). These spurs lie inside
 the loop bandwidth, where the loop passes them unattenuated, and between the records' bins. Every integer part is
-needed, because the worst of them lies near 23 at tt, near 24 at ss and near 20 at ff.
+needed, because the worst of them lies near 25 at tt, near 24 at ss and near 20 at ff.
 
 Each word runs with the pump of `pump.worst_seed` and again with its source and sink swapped, and its output phase
 is recorded in records of 2^19 samples (524 µs, bins of 1.9 kHz) from 3 µs after lock. The figure of a record is
