@@ -375,7 +375,7 @@ std::vector<Word> spur_words(double reference_hz, std::uint64_t seed) {
     }
 
     // a word d above p/q puts its lowest spur at q d times the reference, here from 0.6 to 2.9 MHz and between bins,
-    // on both sides of every integer part, because the worst of them moves from 23 at tt to 24 at ss
+    // on both sides of every integer part, because the worst of them lies near another integer at every corner
     auto near = [&](std::uint32_t base, int q, double spur_hz) {
         return base + static_cast<std::uint32_t>(std::llround(spur_hz / (q * reference_hz) * frac_one));
     };
