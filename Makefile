@@ -162,7 +162,7 @@ $(MODEL_TEST): tests/model/test_model.cpp $(MODEL_ANALOG) $(MODEL_HEADERS)
 	@mkdir -p $(dir $@)
 	$(CXX) $(MODEL_FLAGS) -o $@ $< $(MODEL_ANALOG) $(MODEL_LIBS)
 
-test-model: $(MODEL_TEST)
+test-model: $(MODEL_TEST) $(MODEL)
 	$(MODEL_TEST) $(MODEL_CASE)
 
 # logic bench: the Verilated controller closed around the model's analog blocks, and the reset test
