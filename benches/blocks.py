@@ -318,9 +318,9 @@ def fo4_load():
 
 
 def counter_load():
-    """The three counters' clock inputs on the prescaler output, lumped."""
-    return ("Nclp pre_y pre_out vdd vdd pmos_lvt l=21n nfin=7\n"
-            "Ncln pre_y pre_out 0 0 nmos_lvt l=21n nfin=4\n"
+    """The clock inputs of the three counters and the phase window on the prescaler output, lumped."""
+    return ("Nclp pre_y pre_out vdd vdd pmos_lvt l=21n nfin=9\n"
+            "Ncln pre_y pre_out 0 0 nmos_lvt l=21n nfin=5\n"
             "cw_pre_y pre_y 0 {1f*wire_div}")
 
 
@@ -517,10 +517,12 @@ rclk clk_s clk_in 100
 {instance("xa", "acounter", dict(clk="pre_out", load="load", tc="tc", vdd="vdd", vss="0", **ties), corner)}
 {instance("xb", "bcounter", dict(clk="pre_out", load="load", tcb="tcb", nz="nz", vdd="vdd", vss="0", **ties), corner)}
 {instance("xm", "mcretime", dict(clk="pre_out", load="load", nz="nz", tcb="tcb", mc="mc", vdd="vdd", vss="0"), corner)}
+{instance("xwin", "phasewin", dict(clk="pre_out", up="0", dn="0", tc="tc", outside="outside", vdd="vdd", vss="0"), corner)}
 {inverter("tcd", "tc", "tc_pfd", 2, 3)}
 {inverter("tcl", "tc", "tc_logic", 2, 3)}
+{inverter("ol", "outside", "outside_logic", 1, 1)}
 {wires(["clk"], "{1f*wire_ring}")}
-{wires(["pre_out", "load", "tcb", "nz", "mc", "tc"], "{1f*wire_div}")}
+{wires(["pre_out", "load", "tcb", "nz", "mc", "tc", "outside"], "{1f*wire_div}")}
 .control
 set num_threads=1
 set wr_singlescale
@@ -664,3 +666,168 @@ wrdata preset_vcp.txt v(vcp)
         found.append(resistance)
     level = float(spice.table("preset_c1.txt", [f"v(xlpf.{middle})"])[f"v(xlpf.{middle})"][2])
     return found[0], level, found[1], found[2]
+
+
+# phase window
+
+# the prescaler's rate at 6.4 GHz, where the last cycle of a count divides by 4
+WINDOW_CLOCK = 1.6e9
+WINDOW_WORD = 4
+# tc's rise after the source's clock edge at tt, for placing the probe run's trials
+WINDOW_TC_DELAY = 45e-12
+SWITCH_GATES = ("up", "up_b", "dn", "dn_b")
+WINDOW_VECTORS = ["v(pre_out)", "v(tc)", "v(ref_in)", "v(up)", "v(dn)", "v(outside)"]
+# up_s is tc's delay and the detector's up delay plus the first flop's setup less the cell's clock delay, and down_s
+# is tc's delay and the delay from the reference to dn's fall less the flag path's setup and the clock delay; those
+# cell terms came to 0.15 and 0.7 of the up delay within 3 ps at tt, ss and ff, so the probe run's delays place five
+# trials a side within 10 ps of each edge
+WINDOW_CELL = {True: 0.15, False: 0.7}
+WINDOW_POINTS = 5
+WINDOW_RESOLUTION = 2.5e-12
+WINDOW_RUNS = 4
+# 3 ps steps gave the same flags as 1 ps steps at tt on trials 2 ps apart about both edges, at half the cost
+WINDOW_STEP = 3e-12
+
+
+def switch_load(corner, level):
+    """The pump's FinFETs whose gates are on the detector's outputs, every other terminal held at level or a rail."""
+    _, body = measure.subcircuit(corner.netlist.read_text(), "cp")
+    lines, held, gates = [], set(), set()
+    for line in body:
+        words = line.split()
+        if len(words) < 6 or not words[0].lower().startswith("n") or words[2].lower() not in SWITCH_GATES:
+            continue
+        terminals = []
+        for node in (word.lower() for word in (words[1], words[3], words[4])):
+            if node in ("vdd", "vss"):
+                terminals.append("vdd" if node == "vdd" else "0")
+            else:
+                terminals.append(f"sw_{node}")
+                held.add(node)
+        gates.add(words[2].lower())
+        lines.append(f"N{words[0][1:]}_load {terminals[0]} {words[2].lower()} {terminals[1]} {terminals[2]} {' '.join(words[5:])}")
+    if gates != set(SWITCH_GATES):
+        raise BenchError(f"the pump has no switch on {', '.join(sorted(set(SWITCH_GATES) - gates))}")
+    return "\n".join(lines + [f"vsw_{node} sw_{node} 0 {level:.5f}" for node in sorted(held)])
+
+
+def window_deck(corner, name, edges, level):
+    """Detector, phase window and A counter on a clock of the prescaler's period, with a reference edge at each time.
+
+    The A counter starts at a count of two, so the clock's first edge leaves the window's first flop holding a
+    defined up and its second edge loads the word and raises tc."""
+    period = 1 / WINDOW_CLOCK
+    ties = {bit: "vdd" if WINDOW_WORD >> index & 1 else "0" for index, bit in enumerate(("a0", "a1", "a2"))}
+    points = [(0.0, 0.0)]
+    for edge in edges:
+        points += [(edge - 12.5e-12, 0.0), (edge + 12.5e-12, corner.vdd), (edge + period - 12.5e-12, corner.vdd),
+                   (edge + period + 12.5e-12, 0.0)]
+    stop = 1.5 * period + (len(edges) - 1) * WINDOW_WORD * period + WINDOW_TC_DELAY + 1.75 * period
+    return f"""
+vdd vdd 0 {{vdd}}
+
+* clock through a copy of the prescaler's output stage, loaded as pre_out is
+vclk clk_s 0 pulse(0 {{vdd}} {(period / 2 - 10e-12) * 1e12:.2f}p 20p 20p {(period / 2 - 20e-12) * 1e12:.2f}p {period * 1e12:.2f}p)
+rclk clk_s clk_in 100
+{inverter("c1", "clk_in", "clk_mid", 2, 3)}
+{inverter("c2", "clk_mid", "pre_out", 4, 6)}
+{instance("xa", "acounter", dict(clk="pre_out", load="load", tc="tc", vdd="vdd", vss="0", **ties), corner)}
+{instance("xwin", "phasewin", dict(clk="pre_out", up="up", dn="dn", tc="tc", outside="outside", vdd="vdd", vss="0"), corner)}
+{inverter("kb", "pre_out", "clock_b", 1, 2)}
+{inverter("km", "pre_out", "clock_m", 1, 2)}
+
+* detector on the reference and tc, into the pump's switches
+{pwl("vref", "ref_s", points)}
+rref ref_s ref_in 50
+{instance("xpfd", "pfd", dict(ref_in="ref_in", div="tc", hold="0", up="up", up_b="up_b", dn="dn", dn_b="dn_b", vdd="vdd", vss="0"), corner)}
+{switch_load(corner, level)}
+
+* logic clock root and the logic's input pin
+{inverter("tcl", "tc", "tc_logic", 2, 3)}
+{inverter("ol", "outside", "outside_logic", 1, 1)}
+{wires(["ref_in", "up", "up_b", "dn", "dn_b"])}
+{wires(["pre_out", "load", "tc", "outside"], "{1f*wire_div}")}
+
+.ic v(xa.c0)=0 v(xa.c1)={corner.vdd:g} v(xa.c2)=0 v(tc)=0 v(xpfd.uy)={corner.vdd:g} v(xpfd.dy)={corner.vdd:g}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 1p {stop * 1e9:.4f}n 0 {WINDOW_STEP * 1e12:.3f}p
+wrdata {name}.txt {' '.join(WINDOW_VECTORS)}
+.endc
+"""
+
+
+def window_points(bracket, predicted):
+    """Candidates of up_s or down_s for the next run: a grid about the prediction where it falls inside the bracket,
+    else evenly inside the bracket or beyond its one known end."""
+    low, high = bracket
+    if low is not None and high is not None and high - low <= 2 * WINDOW_RESOLUTION * 1.001:
+        return []
+    step = 2 * WINDOW_RESOLUTION
+    inside = [value for value in (predicted + step * (index - WINDOW_POINTS // 2) for index in range(WINDOW_POINTS))
+              if (low is None or value > low) and (high is None or value < high)]
+    if inside:
+        return inside
+    if low is not None and high is not None:
+        return [low + (high - low) * index / (WINDOW_POINTS + 1) for index in range(1, WINDOW_POINTS + 1)]
+    if low is not None:
+        return [low + step * index for index in range(1, WINDOW_POINTS + 1)]
+    return [high - step * index for index in range(1, WINDOW_POINTS + 1)]
+
+
+def window_run(spice, level=None, log=print):
+    """up_s and down_s of the detector and phase window at the corner, and their resolution, in seconds.
+
+    A cycle is outside early when the reference leads tc at the detector's inputs by more than the clock period plus
+    up_s, and late when it lags by more than the period minus down_s. A probe run of one trial a side gives tc's and
+    the detector's delays, which place the next run's trials about each edge, and later runs narrow the brackets
+    until each is within twice WINDOW_RESOLUTION. The pump's switches on up and dn are held at level."""
+    corner = spice.corner
+    level = corner.vdd / 2 if level is None else level
+    half = corner.vdd / 2
+    period = 1 / WINDOW_CLOCK
+    cycle = WINDOW_WORD * period
+    first = 1.5 * period + WINDOW_TC_DELAY
+    plan = [-period / 2, period]
+    brackets, predicted, leads, flags = None, None, [], []
+    for index in range(WINDOW_RUNS):
+        if index:
+            sides = {early: window_points(brackets[early], predicted[early]) for early in (True, False)}
+            early = [period + value for value in sides[True]]
+            late = [-(period - value) for value in sides[False]]
+            if not early and not late:
+                break
+            plan = []
+            for pair in range(max(len(early), len(late))):
+                plan += [side[pair] for side in (late, early) if pair < len(side)]
+        name = f"window{index + 1}"
+        edges = [first + number * cycle - lead for number, lead in enumerate(plan)]
+        spice.run(name, window_deck(corner, name, edges, level), "window")
+        table = spice.table(f"{name}.txt", WINDOW_VECTORS)
+        found, flagged, clock = measure.window_trials(table["scale"], table["v(pre_out)"], table["v(tc)"],
+                                                      table["v(ref_in)"], table["v(outside)"], half, skip=0)
+        if len(found) != len(plan):
+            raise BenchError(f"{name} gave {len(found)} trials of {len(plan)}")
+        if abs(clock / period - 1) > 1e-3:
+            raise BenchError(f"{name} ran its clock at a period of {1e12 * clock:.2f} ps, not {1e12 * period:.2f} ps")
+        rises = measure.crossings(table["scale"], table["v(tc)"], half)
+        if abs(rises[0] - first) > period / 2:
+            raise BenchError(f"tc first rose at {1e12 * rises[0]:.1f} ps in {name}, not on the clock's second edge")
+        first = rises[0]
+        leads += list(found)
+        flags += list(flagged)
+        brackets = {early: measure.window_bracket(leads, flags, period, early) for early in (True, False)}
+        if index == 0:
+            delays = measure.window_delays(table["scale"], table["v(pre_out)"], table["v(tc)"], table["v(ref_in)"],
+                                           table["v(up)"], table["v(dn)"], half)
+            predicted = {True: delays["tc"] + (1 + WINDOW_CELL[True]) * delays["up"],
+                         False: delays["tc"] + delays["down"] + WINDOW_CELL[False] * delays["up"]}
+            log(f"{name}: tc {1e12 * delays['tc']:.1f} ps after its clock edge, up {1e12 * delays['up']:.1f} ps and "
+                f"dn's fall {1e12 * delays['down']:.1f} ps after the reference")
+        log(f"{name}: " + ", ".join(f"{1e12 * lead:+.1f} ps {'outside' if flag else 'clean'}" for lead, flag in zip(found, flagged)))
+    up, down, resolution = measure.window_figures(leads, flags, period)
+    if resolution > WINDOW_RESOLUTION * 1.001:
+        raise BenchError(f"the window's edges are bracketed to {1e12 * resolution:.1f} ps after {WINDOW_RUNS} runs")
+    return up, down, resolution

@@ -33,6 +33,12 @@ cnz nz 0 {1f*wire_div}
 cmc mc 0 {1f*wire_div}
 ctc tc 0 {1f*wire_div}
 
+* phase window on the counters' clock, with the detector's outputs low
+xwin out 0 0 tc outside vdd 0 phasewin
+coutside outside 0 {1f*wire_div}
+xol 0 vdd outside outside_logic INVx1_ASAP7_75t_SL
+col outside_logic 0 0.15f
+
 * detector input and logic clock root on tc
 xtc1 0 vdd tc tc_pfd INVx1_ASAP7_75t_SL
 xtc2 0 vdd tc tc_logic INVx1_ASAP7_75t_SL

@@ -18,6 +18,7 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import agreement  # noqa: E402
 import blocks  # noqa: E402
+import measure_blocks  # noqa: E402
 import measure_counts as counts  # noqa: E402
 import measure_loop as measure  # noqa: E402
 import measure_power  # noqa: E402
@@ -172,9 +173,9 @@ def divider_start():
 def oscillator_point(band, vctrl):
     """Frequency of the ring at one band and control voltage, with the loads of the transistor run.
 
-    The oscillator and divider are wired as in ilona_top, with the real counters on a static word and the
-    detector's input on tc. The divider's supply ramps up at the
-    start, because with it powered the operating point of several bands at ss came out NaN."""
+    The oscillator and divider are wired as in ilona_top, with the real counters on a static word, the phase window
+    with its detector inputs low, and the detector's input on tc. The divider's supply ramps up at the start, because
+    with it powered the operating point of several bands at ss came out NaN."""
     floor = 2.8e9 * 1.05 ** band
     cycles = FIT_RATIO
     stop = 0.5e-9 + (SKIP_EDGES + cycles + 2) / floor
@@ -195,12 +196,13 @@ xpre clk_pre mc pre_out vdd_div 0 prescaler
 xa pre_out a0 a1 a2 load tc vdd_div 0 acounter
 xb pre_out load b0 b1 tcb nz vdd_div 0 bcounter
 xmc pre_out load nz tcb mc vdd_div 0 mcretime
+xwin pre_out 0 0 tc outside vdd_div 0 phasewin
 Ntcn tc_a tc 0 0 nmos_lvt l=21n nfin=2
 Ntcp tc_a tc vdd vdd pmos_lvt l=21n nfin=3
 cw_tc_a tc_a 0 0.15f
 {wires(["vctrl", "vbn", "vbp"], "1f")}
 {wires(["ring_out", "clk_out", "clk_pre"], "{1f*wire_ring}")}
-{wires(["pre_out", "load", "tcb", "nz", "mc", "tc"] + WORD, "{1f*wire_div}")}
+{wires(["pre_out", "load", "tcb", "nz", "mc", "tc", "outside"] + WORD, "{1f*wire_div}")}
 .tran {FIT_STEP * 1e12:g}p {stop * 1e9:.4f}n 0 {FIT_STEP * 1e12:g}p
 .meas tran tstart when v(clk_pre)={{vdd/2}} rise={SKIP_EDGES}
 .meas tran tstop when v(clk_pre)={{vdd/2}} rise={SKIP_EDGES + cycles}
@@ -438,7 +440,8 @@ echo "down_a = $&down_a"
     return found["up_a"], found["down_a"], cpu
 
 
-FRACTIONAL_NODES = ["ref_in", "tc", "xtop.clk_pre", "a0", "a1", "a2", "b0", "b1", "hold", "xtop.up", "xtop.dn"]
+FRACTIONAL_NODES = ["ref_in", "tc", "xtop.clk_pre", "a0", "a1", "a2", "b0", "b1", "hold", "xtop.up", "xtop.dn", "outside",
+                    "xtop.pre_out"]
 
 
 def fractional_deck(band, vctrl, reference, release, stop):
@@ -467,8 +470,11 @@ ven en_src 0 pulse(0 {{vdd}} 50p 25p 25p 1 2)
 {buffer("en", "en_src", "en_osc")}
 vhold hold_src 0 {hold}
 {buffer("hold", "hold_src", "hold")}
-xtop ref_in clk_out tc a0 a1 a2 b0 b1 {SEGMENTS} en en_osc en_cp preset preset_b hold vctrl vdd_ip 0 ilona_top
+xtop ref_in clk_out tc outside a0 a1 a2 b0 b1 {SEGMENTS} en en_osc en_cp preset preset_b hold vctrl vdd_ip 0 ilona_top
 {fo4_load()}
+Noutn outside_pin outside 0 0 nmos_lvt l=21n nfin=1
+Noutp outside_pin outside vdd vdd pmos_lvt l=21n nfin=1
+cw_outside_pin outside_pin 0 0.15f
 {wires(["ref_in", "en", "en_osc", "en_cp", "hold"], "1f")}
 {wires(WORD, "{1f*wire_div}")}
 {wires(["clk_out"], "{1f*wire_ring}")}
@@ -524,9 +530,10 @@ def fractional_run(band, vctrl):
     return table, capacitors, release, cpu, simulated
 
 
-def judge_fractional(table, capacitors, release, up_current, down_current):
+def judge_fractional(table, capacitors, release, up_current, down_current, window):
     """Counts against the modulator's word, each cycle's pumped charge against the pump current times its error,
-    the start frequency before release and the IP's supply power after it."""
+    the phase window's flags against its limits, the start frequency before release and the IP's supply power
+    after it. window holds up_s, down_s and their resolution."""
     times = table[:, 0]
     column = {name: table[:, 2 * index + 1] for index, name in enumerate(FRACTIONAL_NODES)}
     tc = measure.crossings(times, column["tc"], VDD / 2)
@@ -560,6 +567,22 @@ def judge_fractional(table, capacitors, release, up_current, down_current):
     np.savetxt(RUN / "charges.csv", np.column_stack([inner, charge]), delimiter=",",
                header="reference edge s,phase error s,charge C", comments="")
 
+    # the window's flag as the logic reads it for each closed cycle, half a prescaler cycle after the flag's load edge
+    loads, pre_period = measure_blocks.window_timing(times, column["xtop.pre_out"], column["tc"], column["outside"],
+                                                     VDD / 2, release)
+    flags, first_cycles = [], []
+    for edge, error in inner:
+        rise = edge + error
+        loaded = loads[loads > rise]
+        if not loaded.size or loaded[0] + pre_period / 2 > times[-1]:
+            raise BenchError(f"the record ends before the window's flag of the cycle at {edge * 1e9:.3f} ns")
+        flags.append(measure_blocks.logic_level(times, column["outside"], loaded[0] + pre_period / 2, VDD / 2, "outside"))
+        nearest = int(np.argmin(np.abs(tc - rise)))
+        first_cycles.append(5 if words[nearest][1] else 4)
+    shares = measure.judge_window(inner[:, 1], flags, first_cycles, FRACTIONAL_RATIO * FREF, *window)
+    np.savetxt(RUN / "window.csv", np.column_stack([inner, flags, first_cycles]), delimiter=",",
+               header="reference edge s,phase error s,outside,first prescaler cycle", comments="")
+
     # supply of the IP alone, over whole reference periods after the release
     supply = -table[:, 2 * (base + len(capacitors)) + 1]
     span = (reference[0], reference[0] + (FRACTIONAL_CYCLES - 1) * PERIOD)
@@ -574,6 +597,12 @@ def judge_fractional(table, capacitors, release, up_current, down_current):
         "wrong_sign": verdict.wrong_sign,
         "wrong_charge": verdict.wrong_size,
         "worst_charge_ratio": verdict.worst_ratio,
+        "window_cycles": len(flags),
+        "window_outside_cycles": shares.outside,
+        "window_disagreements": shares.disagreements,
+        "window_worst_share": shares.worst_share,
+        "window_worst_error_ps": shares.worst_error * 1e12,
+        "window_worst_limit_ps": shares.worst_limit * 1e12,
         "pumped_current_ua": slope * 1e6,
         "charge_offset_fc": offset * 1e15,
         "power_transistors_mw": power * 1e3,
@@ -664,14 +693,19 @@ def fractional_branch(cache):
     vctrl, fit_error = refined_control(band, fit, target, cache)
     with concurrent.futures.ThreadPoolExecutor(max_workers=1) as side:
         pump = side.submit(pump_current, vctrl)
+        window_spice, window_lines = blocks.Spice(blocks.Corner.from_environment()), []
+        window = side.submit(blocks.window_run, window_spice, vctrl, window_lines.append)
         table, capacitors, release, cpu, simulated = fractional_run(band, vctrl)
         up_current, down_current, _ = pump.result()
-    judged = judge_fractional(table, capacitors, release, up_current, down_current)
+        window_edges = window.result()
+    (RUN / "window_trials.txt").write_text("\n".join(window_lines) + "\n")
+    judged = judge_fractional(table, capacitors, release, up_current, down_current, window_edges)
 
     deck = (RUN / "fractional.sp").read_text()
     cells = NETLIST.read_text() + (RUN / "kit_cells.spice").read_text() + (ROOT / "cells" / "ilona_top.spice").read_text()
     finfets = measure.finfet_count(f"{cells}\n.subckt fractional_deck\n{deck}\n.ends\n", "fractional_deck")
     return {"band": band, "fit_error": fit_error, "vctrl": vctrl, "up": up_current, "down": down_current,
+            "window": window_edges, "window_cpu": window_spice.cpu.get("window", 0.0),
             "judged": judged, "finfets": finfets, "cpu": cpu, "simulated": simulated, "cache": cache}
 
 
@@ -765,6 +799,10 @@ def main():
     print(f"frac_vctrl = {fractional['vctrl']:.5f}")
     print(f"pump_up_ua = {fractional['up'] * 1e6:.4g}")
     print(f"pump_down_ua = {fractional['down'] * 1e6:.4g}")
+    up_s, down_s, resolution = fractional["window"]
+    print(f"window_up_ps = {up_s * 1e12:.4g}")
+    print(f"window_down_ps = {down_s * 1e12:.4g}")
+    print(f"window_resolution_ps = {resolution * 1e12:.3g}")
     for name, value in fractional["judged"].items():
         print(f"{name} = {value:.6g}")
 
@@ -779,6 +817,7 @@ def main():
     print(f"cpu_ring_s = {ring_cpu:.1f}")
     print(f"cpu_settle_s = {settle_cpu:.1f}")
     print(f"cpu_frac_s = {fractional['cpu']:.1f}")
+    print(f"cpu_window_s = {fractional['window_cpu']:.1f}")
     print(f"cpu_logic_s = {logic['cpu_logic_s']:.1f}")
     own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_total_s = {own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime:.1f}")

@@ -474,3 +474,150 @@ def figures(text, names):
         if not math.isfinite(found[name]):
             raise MeasureError(f"{name} is not a finite number")
     return found
+
+
+# phase window
+
+def logic_level(times, wave, moment, level, what):
+    """True or False for a logic level at a moment, within a tenth of the supply of its rail."""
+    value = float(np.interp(moment, times, wave))
+    if abs(value - level) < 0.8 * level:
+        raise MeasureError(f"{what} is at {value:.3f} V at {moment:g} s, neither low nor high")
+    return value > level
+
+
+def window_timing(times, clock, tc, flag, level, start=0.0):
+    """The first clock edges after tc's rising edges from start on, where the window loads its flag.
+
+    tc must be high at each of them and low at every other clock edge, and the flag may change only within half a
+    clock period after one of them, so that the logic reads a settled flag at every tc edge."""
+    clocks, rises = crossings(times, clock, level), crossings(times, tc, level)
+    if len(clocks) < 3 or not np.any(rises >= start):
+        raise MeasureError(f"{len(rises)} tc edges and {len(clocks)} clock edges are too few for the window")
+    period = float(np.median(np.diff(clocks)))
+    rises = rises[rises >= start]
+    loads = []
+    for edge in clocks[(clocks > rises[0]) & (clocks < times[-1] - period / 4)]:
+        latest = rises[rises < edge][-1]
+        first = not np.any((clocks > latest) & (clocks < edge))
+        high = logic_level(times, tc, edge, level, "tc at a clock edge")
+        if high != first:
+            raise MeasureError(f"tc is {'high' if high else 'low'} at the clock edge at {edge:g} s, "
+                               f"{'not ' if first else ''}the first after its rising edge")
+        if first:
+            loads.append(edge)
+    loads = np.array(loads)
+    changes = np.sort(np.r_[crossings(times, flag, level), crossings(times, flag, level, rising=False)])
+    for change in changes[changes > rises[0]]:
+        previous = loads[loads < change]
+        if not previous.size or change - previous[-1] > period / 2:
+            raise MeasureError(f"the flag changes at {change:g} s, not within half a clock period after tc's clock edge")
+    return loads, period
+
+
+def window_trials(times, clock, tc, reference, flag, level, skip=1):
+    """(lead, flagged) of each trial of a window run, and the clock period.
+
+    A trial is one rising tc edge after the first skip: the lead is the time from the nearest reference edge to it
+    at the detector's inputs (positive when the reference comes first), and the flag is the window's output half a
+    clock period after the next clock edge, where tc is high. With the timing that window_timing checks, that is the
+    level that the logic reads at the next tc edge."""
+    times = np.asarray(times, float)
+    waves = [np.asarray(wave, float) for wave in (clock, tc, reference, flag)]
+    if any(wave.shape != times.shape for wave in waves):
+        raise MeasureError("every waveform of a window run needs the same time axis")
+    cleaned = [_waveform(times, wave) for wave in waves]
+    times = cleaned[0][0]
+    clock, tc, reference, flag = (values for _, values in cleaned)
+    rises = crossings(times, tc, level)
+    if len(rises) < skip + 1:
+        raise MeasureError(f"{len(rises)} tc edges are too few for a trial")
+    loads, period = window_timing(times, clock, tc, flag, level, rises[skip])
+
+    edges = crossings(times, reference, level)
+    if not edges.size:
+        raise MeasureError("the reference has no rising edge")
+    cycle = float(np.median(np.diff(rises))) if len(rises) > 2 else float("inf")
+    leads, flags = [], []
+    for rise in rises[skip:]:
+        loaded = loads[loads > rise]
+        if not loaded.size or loaded[0] + period / 2 > times[-1]:
+            break
+        nearest = edges[np.argmin(np.abs(edges - rise))]
+        if abs(nearest - rise) > min(cycle / 2, 2 * period):
+            raise MeasureError(f"no reference edge lies near the tc edge at {rise:g} s")
+        leads.append(rise - nearest)
+        flags.append(logic_level(times, flag, loaded[0] + period / 2, level, "the flag"))
+    if not leads:
+        raise MeasureError("the run holds no whole trial")
+    return np.array(leads), np.array(flags), period
+
+
+def window_bracket(leads, flags, period, early):
+    """(low, high) around up_s (early side) or down_s (late side) from a run's trials; None where no trial bounds it.
+
+    An early trial is outside when its lead exceeds period + up_s, a late one when its lag exceeds period - down_s."""
+    leads, flags = np.asarray(leads, float), np.asarray(flags, bool)
+    if leads.shape != flags.shape or leads.ndim != 1:
+        raise MeasureError("every trial needs one lead and one flag")
+    _finite(leads)
+    side = leads > 0 if early else leads < 0
+    excess = leads[side] - period if early else period + leads[side]
+    flagged = flags[side]
+    # early: clean below up_s and flagged above it; late: flagged below down_s and clean above it
+    below, above = (excess[~flagged], excess[flagged]) if early else (excess[flagged], excess[~flagged])
+    low = float(np.max(below)) if below.size else None
+    high = float(np.min(above)) if above.size else None
+    if low is not None and high is not None and low >= high:
+        name = "early" if early else "late"
+        raise MeasureError(f"the {name} side is flagged and clean out of order about {1e12 * high:.1f} ps from the period")
+    return low, high
+
+
+def window_figures(leads, flags, period):
+    """(up_s, down_s, resolution) in seconds, each the middle of its bracket and the resolution the wider half-bracket.
+
+    A cycle is outside early when the reference leads tc by more than period + up_s, and late when it lags by more
+    than period - down_s. Both lie between zero and a third of the period, because each is a few gate delays."""
+    if not period > 0:
+        raise MeasureError("the clock period must be positive")
+    found, halves = [], []
+    for early in (True, False):
+        low, high = window_bracket(leads, flags, period, early)
+        if low is None or high is None:
+            state = "flagged" if (low is None) == early else "clean"
+            raise MeasureError(f"the {'early' if early else 'late'} side's trials are all {state}, so its edge is not bracketed")
+        found.append((low + high) / 2)
+        halves.append((high - low) / 2)
+    for name, value in zip(("up_s", "down_s"), found):
+        if not 0 < value < period / 3:
+            raise MeasureError(f"{name} reads {1e12 * value:.1f} ps, outside 0 to a third of the {1e12 * period:.1f} ps period, "
+                               "so the period or a side is wrong")
+    return found[0], found[1], max(halves)
+
+
+def window_delays(times, clock, tc, reference, up, dn, level):
+    """Medians of tc's delay after its clock edge, of up's rise after a reference edge that leads tc, and of dn's fall
+    after one that lags it, from a window run."""
+    times = np.asarray(times, float)
+    waves = [np.asarray(wave, float) for wave in (clock, tc, reference, up, dn)]
+    if any(wave.shape != times.shape for wave in waves):
+        raise MeasureError("every waveform of a window run needs the same time axis")
+    clocks, rises, edges, ups = (crossings(times, wave, level) for wave in waves[:4])
+    falls = crossings(times, waves[4], level, rising=False)
+    found = {"tc": [], "up": [], "down": []}
+    for rise in rises:
+        before = clocks[clocks < rise]
+        if before.size:
+            found["tc"].append(rise - before[-1])
+        if not edges.size:
+            break
+        nearest = edges[np.argmin(np.abs(edges - rise))]
+        effects = ups if nearest < rise else falls
+        later = effects[effects > nearest]
+        if later.size:
+            found["up" if nearest < rise else "down"].append(later[0] - nearest)
+    missing = [name for name, values in found.items() if not values]
+    if missing:
+        raise MeasureError(f"the window run gives no {' or '.join(missing)} delay")
+    return {name: float(np.median(values)) for name, values in found.items()}

@@ -199,3 +199,48 @@ def finfet_count(text, top):
         return memo[name]
 
     return count(top.lower())
+
+
+class WindowVerdict(NamedTuple):
+    outside: int
+    disagreements: int
+    worst_share: float
+    worst_error: float
+    worst_limit: float
+
+
+def window_limits(first_cycles, frequency, up_s, down_s):
+    """(early, late) limits of the phase window for each cycle in seconds: the reference may lead tc by up to
+    4 / f + up_s, and lag it by up to T1 / f - down_s, where T1 is the VCO cycles of the first prescaler cycle."""
+    first_cycles = np.asarray(first_cycles, float)
+    if first_cycles.ndim != 1 or not np.all(np.isin(first_cycles, (4, 5))):
+        raise MeasureError("the first prescaler cycle of every divider cycle divides by 4 or 5")
+    if not (frequency > 0 and np.isfinite(up_s) and np.isfinite(down_s)):
+        raise MeasureError("the window needs a positive frequency and finite edges")
+    early = np.full(first_cycles.shape, 4 / frequency + up_s)
+    late = first_cycles / frequency - down_s
+    if np.any(early <= 0) or np.any(late <= 0):
+        raise MeasureError("the window closes on one side")
+    return early, late
+
+
+def judge_window(errors, flags, first_cycles, frequency, up_s, down_s, resolution):
+    """The phase window's flags against its limits, each cycle's error positive when tc comes late.
+
+    A cycle's share is its error over the limit on its side. A flag that differs from the limits counts as a
+    disagreement only where the error lies more than twice the resolution from the limit."""
+    errors, flags = np.asarray(errors, float), np.asarray(flags, bool)
+    if errors.ndim != 1 or errors.shape != flags.shape or len(errors) == 0:
+        raise MeasureError("every cycle needs one phase error and one flag")
+    if not np.all(np.isfinite(errors)) or not resolution >= 0:
+        raise MeasureError("a phase error is not a finite number, or the resolution is negative")
+    early, late = window_limits(first_cycles, frequency, up_s, down_s)
+    if early.shape != errors.shape:
+        raise MeasureError("every cycle needs its first prescaler cycle")
+    limit = np.where(errors > 0, early, late)
+    share = np.abs(errors) / limit
+    expected = share > 1
+    clear = np.abs(np.abs(errors) - limit) > 2 * resolution
+    worst = int(np.argmax(share))
+    return WindowVerdict(int(np.sum(flags)), int(np.sum((flags != expected) & clear)), float(share[worst]),
+                         float(errors[worst]), float(limit[worst]))

@@ -222,6 +222,7 @@ def block_parameters(corner, spice, log):
         log(f"enable: not settled within {1e9 * ENABLE_STOP:g} ns, run again to 1 us")
         enable_grid, enable_share, settles = blocks.enable_run(spice, vpre, nominal)
     delay, delay_spread = blocks.divider_run(spice)
+    window_up, window_down, window_resolution = blocks.window_run(spice, vpre, log)
     passives, middle = measure.filter_values(corner.netlist.read_text(), corner.params)
     preset, preset_level, preset_source, preset_through = blocks.preset_run(spice, middle)
     start, reset_band_hz = blocks.start_run(spice, vpre)
@@ -246,6 +247,9 @@ def block_parameters(corner, spice, log):
         "pump_cold_start_down_ns": 1e9 * settles["cold_down"],
         "reset_ps": 1e12 * reset,
         "divider_delay_ps": 1e12 * delay,
+        "window_up_ps": 1e12 * window_up,
+        "window_down_ps": 1e12 * window_down,
+        "window_resolution_ps": 1e12 * window_resolution,
         "oscillator_start_ps": 1e12 * start,
         "preset_ohm": preset,
         "preset_source_ohm": preset_source,
@@ -292,6 +296,7 @@ def block_parameters(corner, spice, log):
             "start_s": start,
         },
         "divider": {"delay_s": delay},
+        "window": {"up_s": window_up, "down_s": window_down},
     }
     return params, figures
 

@@ -27,7 +27,7 @@ cmc mc 0 {1f*wire_div}
 xpre clk mc out vdd 0 prescaler
 cout out 0 {1f*wire_div}
 
-* counter clock inputs, sized as in acounter, bcounter and mcretime, each loaded with
+* clock inputs, sized as in acounter, bcounter, mcretime and phasewin, each loaded with
 * its cell's ckb net at about 0.06 fF a fin plus the wire
 Nla_n load_a out 0 0 nmos_lvt l=21n nfin=2 $ acounter clock inverter
 Nla_p load_a out vdd vdd pmos_lvt l=21n nfin=3 $ acounter clock inverter
@@ -35,9 +35,12 @@ Nlb_n load_b out 0 0 nmos_lvt l=21n nfin=1 $ bcounter clock inverter
 Nlb_p load_b out vdd vdd pmos_lvt l=21n nfin=2 $ bcounter clock inverter
 Nlm_n load_m out 0 0 nmos_lvt l=21n nfin=1 $ mcretime clock inverter
 Nlm_p load_m out vdd vdd pmos_lvt l=21n nfin=2 $ mcretime clock inverter
+Nlw_n load_w out 0 0 nmos_lvt l=21n nfin=1 $ phasewin clock inverter
+Nlw_p load_w out vdd vdd pmos_lvt l=21n nfin=2 $ phasewin clock inverter
 cload_a load_a 0 {1.25f + 0.15f*wire_div}
 cload_b load_b 0 {0.65f + 0.15f*wire_div}
 cload_m load_m 0 {0.4f + 0.15f*wire_div}
+cload_w load_w 0 {0.9f + 0.15f*wire_div}
 
 .control
 * the fastest corner divides to about 37 GHz, so 48 GHz bounds the search, and eight halvings

@@ -153,7 +153,7 @@ cw_mc mc 0 {1f*wire_div}
 
 .if (whole_divider == 1)
 
-* counters and modulus flop, wired as on the divider bench
+* counters, modulus flop and phase window, wired as on the divider bench
 xa pre_out a0 a1 a2 load tc vdd 0 acounter
 xb pre_out load b0 b1 tcb nz vdd 0 bcounter
 xm pre_out load nz tcb mc vdd 0 mcretime
@@ -161,6 +161,12 @@ cload load 0 {1f*wire_div}
 ctcb tcb 0 {1f*wire_div}
 cnz nz 0 {1f*wire_div}
 ctc tc 0 {1f*wire_div}
+
+* phase window on the counters' clock, with the detector's outputs low
+xwin pre_out 0 0 tc outside vdd 0 phasewin
+coutside outside 0 {1f*wire_div}
+xol 0 vdd outside outside_logic INVx1_ASAP7_75t_SL
+col outside_logic 0 0.15f
 
 * detector input and logic clock root on tc
 xtc1 0 vdd tc tc_pfd INVx1_ASAP7_75t_SL
@@ -197,16 +203,19 @@ vmc mc_drive 0 pwl(0 {vdd} {mc_time} {vdd} {mc_time + 25p} 0)
 rmc mc_drive mc_in 1k
 xmc 0 vdd mc_in mc INVx1_ASAP7_75t_R
 
-* clock inverters of the three counters
+* clock inverters of the three counters and the phase window
 Nkan ck_a pre_out 0 0 nmos_lvt l=21n nfin=2
 Nkap ck_a pre_out vdd vdd pmos_lvt l=21n nfin=3
 Nkbn ck_b pre_out 0 0 nmos_lvt l=21n nfin=1
 Nkbp ck_b pre_out vdd vdd pmos_lvt l=21n nfin=2
 Nkmn ck_m pre_out 0 0 nmos_lvt l=21n nfin=1
 Nkmp ck_m pre_out vdd vdd pmos_lvt l=21n nfin=2
+Nkwn ck_w pre_out 0 0 nmos_lvt l=21n nfin=1
+Nkwp ck_w pre_out vdd vdd pmos_lvt l=21n nfin=2
 cw_ck_a ck_a 0 {0.15f*wire_div}
 cw_ck_b ck_b 0 {0.15f*wire_div}
 cw_ck_m ck_m 0 {0.15f*wire_div}
+cw_ck_w ck_w 0 {0.15f*wire_div}
 
 .endif
 .endif

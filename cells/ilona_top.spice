@@ -1,4 +1,4 @@
-.subckt ilona_top ref_in clk_out tc a0 a1 a2 b0 b1
+.subckt ilona_top ref_in clk_out tc outside a0 a1 a2 b0 b1
 + seg0 seg1 seg2 seg3 seg4 seg5 seg6 seg7 seg8 seg9 seg10 seg11 seg12 seg13 seg14
 + en en_osc en_cp preset preset_b hold vctrl vdd vss
 
@@ -19,6 +19,9 @@ xa pre_out a0 a1 a2 load tc vdd vss acounter
 xb pre_out load b0 b1 tcb nz vdd vss bcounter
 xmc pre_out load nz tcb mc vdd vss mcretime
 
+* phase window beside the detector
+xwin pre_out up dn tc outside vdd vss phasewin
+
 * wires between blocks
 cup up vss 1f
 cupb up_b vss 1f
@@ -38,4 +41,5 @@ ctcb tcb vss {1f*wire_div}
 cnz nz vss {1f*wire_div}
 cmc mc vss {1f*wire_div}
 ctc tc vss {1f*wire_div}
+coutside outside vss {1f*wire_div}
 .ends

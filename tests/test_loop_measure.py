@@ -225,3 +225,53 @@ Nx m a vss vss nmos_rvt l=21n nfin=1
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class Window(unittest.TestCase):
+    frequency = 6.4e9
+
+    def test_limits_at_6_4_ghz(self):
+        early, late = m.window_limits([4, 5], self.frequency, 70e-12, 130e-12)
+        self.assertTrue(np.allclose(early, 695e-12))
+        self.assertTrue(np.allclose(late, [495e-12, 651.25e-12]))
+
+    def test_clean_cycles_and_worst_share(self):
+        errors = [300e-12, -200e-12, 20e-12, -400e-12]
+        verdict = m.judge_window(errors, [False] * 4, [5, 4, 5, 4], self.frequency, 70e-12, 130e-12, 2.5e-12)
+        self.assertEqual(verdict.outside, 0)
+        self.assertEqual(verdict.disagreements, 0)
+        self.assertAlmostEqual(verdict.worst_share, 400 / 495)
+        self.assertAlmostEqual(verdict.worst_error, -400e-12)
+        self.assertAlmostEqual(verdict.worst_limit, 495e-12)
+
+    def test_sides_in_both_orders(self):
+        # a late tc (positive error) is judged on the early side, whose limit holds up_s
+        verdict = m.judge_window([600e-12], [False], [4], self.frequency, 70e-12, 130e-12, 2.5e-12)
+        self.assertAlmostEqual(verdict.worst_share, 600 / 695)
+        verdict = m.judge_window([-600e-12], [False], [4], self.frequency, 70e-12, 130e-12, 2.5e-12)
+        self.assertAlmostEqual(verdict.worst_share, 600 / 495)
+        self.assertEqual(verdict.disagreements, 1)
+        verdict = m.judge_window([-600e-12], [False], [5], self.frequency, 70e-12, 130e-12, 2.5e-12)
+        self.assertAlmostEqual(verdict.worst_share, 600 / 651.25)
+        self.assertEqual(verdict.disagreements, 0)
+
+    def test_flags_against_the_limits(self):
+        errors = [700e-12, -500e-12, 100e-12, 696e-12]
+        verdict = m.judge_window(errors, [True, True, True, False], [4, 4, 4, 4], self.frequency, 70e-12, 130e-12, 2.5e-12)
+        self.assertEqual(verdict.outside, 3)
+        # the clean cycle 1 ps outside the early limit lies within the resolution, the flagged one at 100 ps does not
+        self.assertEqual(verdict.disagreements, 1)
+
+    def test_missing_or_garbled(self):
+        with self.assertRaises(m.MeasureError):
+            m.judge_window([100e-12, 200e-12], [False], [4, 4], self.frequency, 70e-12, 130e-12, 2.5e-12)
+        with self.assertRaises(m.MeasureError):
+            m.judge_window([100e-12], [False], [4, 4], self.frequency, 70e-12, 130e-12, 2.5e-12)
+        with self.assertRaises(m.MeasureError):
+            m.judge_window([math.nan], [False], [4], self.frequency, 70e-12, 130e-12, 2.5e-12)
+        with self.assertRaises(m.MeasureError):
+            m.judge_window([], [], [], self.frequency, 70e-12, 130e-12, 2.5e-12)
+        with self.assertRaises(m.MeasureError):
+            m.window_limits([3], self.frequency, 70e-12, 130e-12)
+        with self.assertRaises(m.MeasureError):
+            m.window_limits([4], self.frequency, 70e-12, 700e-12)
