@@ -8,6 +8,7 @@ module activity_tb;
     reg        ref_clk = 0;
     reg        rst_n = 0;
     reg        tc = 0;
+    reg        outside = 0;
     reg        reg_we = 0;
     reg [2:0]  reg_addr = 0;
     reg [15:0] reg_wdata = 0;
@@ -22,7 +23,7 @@ module activity_tb;
         .ref_clk(ref_clk),
         .rst_n(rst_n),
         .tc(tc),
-        .outside(1'b0),
+        .outside(outside),
         .reg_we(reg_we),
         .reg_addr(reg_addr),
         .reg_wdata(reg_wdata),
@@ -47,7 +48,7 @@ module activity_tb;
     reg [1023:0] stimulus_path, vcd_path;
     integer file, fields, changes, mismatches, compared;
     reg [63:0] start, stop, time_fs;
-    reg [31:0] next_ref, next_rst, next_tc, next_we, next_addr, next_data;
+    reg [31:0] next_ref, next_rst, next_tc, next_outside, next_we, next_addr, next_data;
     reg [32:0] expected, next_expected;
     reg dumping;
 
@@ -84,9 +85,9 @@ module activity_tb;
         dumping = 0;
         expected = observed;
         while (!$feof(file) && $time < stop) begin
-            fields = $fscanf(file, "%d %d %d %d %d %d %h %h\n", time_fs, next_ref, next_rst, next_tc, next_we,
-                             next_addr, next_data, next_expected);
-            if (fields != 8 || time_fs < $time) begin
+            fields = $fscanf(file, "%d %d %d %d %d %d %d %h %h\n", time_fs, next_ref, next_rst, next_tc, next_outside,
+                             next_we, next_addr, next_data, next_expected);
+            if (fields != 9 || time_fs < $time) begin
                 $display("activity_tb: unreadable stimulus line after %0d changes", changes);
                 $finish_and_return(2);
             end
@@ -106,6 +107,7 @@ module activity_tb;
             ref_clk = next_ref[0];
             rst_n = next_rst[0];
             tc = next_tc[0];
+            outside = next_outside[0];
             reg_we = next_we[0];
             reg_addr = next_addr[2:0];
             reg_wdata = next_data[15:0];

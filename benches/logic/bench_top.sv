@@ -30,7 +30,10 @@ module bench_top (
     output logic              transferred,
     output logic [28:0]       spread_word,
     output logic              spread_fractional,
-    output logic signed [6:0] requested
+    output logic [33:0]       spread_offset,
+    output logic signed [6:0] requested,
+    output logic              closed,
+    output logic              window_done
 );
 
     ilona_ctrl dut (
@@ -67,6 +70,9 @@ module bench_top (
     assign transferred   = dut.update;
     assign spread_word   = dut.spread.word;
     assign spread_fractional = dut.frac_enable;
+    assign spread_offset = dut.spread.offset;
     assign requested     = dut.divword.requested;
+    assign closed        = dut.closed;
+    assign window_done   = dut.done;
 
 endmodule

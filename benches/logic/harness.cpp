@@ -1,5 +1,6 @@
 #include "harness.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <stdexcept>
@@ -117,8 +118,14 @@ void Logic::reset(bool asserted) {
         on_change();
 }
 
-void Logic::clock(Clock clock) {
+void Logic::clock(Clock clock, bool outside) {
     Vbench_top& top = model_->top;
+    if (clock == Clock::divided_rise && top.outside != outside) {
+        top.outside = outside;
+        top.eval();
+        if (on_change)
+            on_change();
+    }
     switch (clock) {
     case Clock::reference_rise:
         top.ref_clk = 1;
@@ -183,6 +190,14 @@ Snapshot Logic::word() const {
 
 bool Logic::transferred() const { return model_->top.transferred; }
 
+std::uint32_t Logic::spread_word() const { return model_->top.spread_word; }
+
+std::uint64_t Logic::spread_offset() const { return model_->top.spread_offset; }
+
+bool Logic::closed() const { return model_->top.closed; }
+
+bool Logic::window_ending() const { return model_->top.window_done; }
+
 double Logic::spread_ratio() const {
     const Vbench_top& top = model_->top;
     std::uint32_t word = top.spread_word;
@@ -195,8 +210,8 @@ double Logic::spread_ratio() const {
 }
 
 bool Pins::same_inputs(const Pins& other) const {
-    return ref_clk == other.ref_clk && rst_n == other.rst_n && tc == other.tc && reg_we == other.reg_we &&
-           reg_addr == other.reg_addr && reg_wdata == other.reg_wdata;
+    return ref_clk == other.ref_clk && rst_n == other.rst_n && tc == other.tc && outside == other.outside &&
+           reg_we == other.reg_we && reg_addr == other.reg_addr && reg_wdata == other.reg_wdata;
 }
 
 Pins Logic::pins() const {
@@ -205,6 +220,7 @@ Pins Logic::pins() const {
     pins.ref_clk = top.ref_clk;
     pins.rst_n = top.rst_n;
     pins.tc = top.tc;
+    pins.outside = top.outside;
     pins.reg_we = top.reg_we;
     pins.reg_addr = top.reg_addr;
     pins.reg_wdata = top.reg_wdata;
@@ -219,10 +235,23 @@ Pins Logic::pins() const {
 
 // stimulus
 
+// A replay without gate delays would race the tc flops against an outside that changes at their own edge, so
+// outside is placed 1 ps ahead of the edge that samples it, and no earlier than the change before it.
 void Stimulus::record(double time, const Pins& pins) {
-    if (!changes_.empty() && changes_.back().pins.same_inputs(pins))
-        return;
-    changes_.push_back({std::llround(time * 1e15), pins});
+    constexpr long long outside_lead_fs = 1000;
+    long long at = std::llround(time * 1e15);
+    if (!changes_.empty()) {
+        const Change& last = changes_.back();
+        if (last.pins.same_inputs(pins))
+            return;
+        Pins moved = pins;
+        moved.outside = last.pins.outside;
+        if (moved.same_inputs(last.pins))
+            at = std::max(last.time, at - outside_lead_fs);
+        else if (pins.tc && !last.pins.tc && at <= last.time)
+            throw std::runtime_error("a rising edge of tc in the same femtosecond as the change before it");
+    }
+    changes_.push_back({at, pins});
 }
 
 void Stimulus::write(const std::string& path, double start, double stop) const {
@@ -232,8 +261,9 @@ void Stimulus::write(const std::string& path, double start, double stop) const {
     std::fprintf(file, "%lld %lld\n", std::llround(start * 1e15), std::llround(stop * 1e15));
     for (const Change& change : changes_) {
         const Pins& pins = change.pins;
-        std::fprintf(file, "%lld %d %d %d %d %d %x %llx\n", change.time, pins.ref_clk, pins.rst_n, pins.tc,
-                     pins.reg_we, pins.reg_addr, pins.reg_wdata, static_cast<unsigned long long>(pins.outputs));
+        std::fprintf(file, "%lld %d %d %d %d %d %d %x %llx\n", change.time, pins.ref_clk, pins.rst_n, pins.tc,
+                     pins.outside, pins.reg_we, pins.reg_addr, pins.reg_wdata,
+                     static_cast<unsigned long long>(pins.outputs));
     }
     if (std::fclose(file) != 0)
         throw std::runtime_error("can't write " + path);
@@ -241,7 +271,11 @@ void Stimulus::write(const std::string& path, double start, double stop) const {
 
 // bench
 
-Bench::Bench(const Parameters& parameters) : loop(parameters, parameters.pump.nominal) { out = logic.outputs(); }
+Bench::Bench(const Parameters& parameters) : loop(parameters, parameters.pump.nominal) {
+    if (!parameters.window_given)
+        throw std::runtime_error("the parameter file has no phase window (window.up_s, window.down_s)");
+    out = logic.outputs();
+}
 
 long Bench::outside_ratios = 0, Bench::preset_mismatches = 0;
 
@@ -304,7 +338,9 @@ ClockEdge Bench::step() {
             ++outside_ratios;
         if (on_divided)
             on_divided(out.ratio);
-        logic.clock(edge.clock);
+        window_ended = logic.window_ending();
+        closed_before = logic.closed();
+        logic.clock(edge.clock, edge.outside);
         if (on_transfer && logic.transferred())
             on_transfer(logic.word());
         break;
@@ -313,6 +349,7 @@ ClockEdge Bench::step() {
         break;
     }
     out = logic.outputs();
+    this->edge = edge;
     if (edge.clock == Clock::reference_rise && (out.preset != out.hold || out.preset == out.preset_b))
         ++preset_mismatches;
     return edge;
@@ -402,6 +439,16 @@ Parameters narrowed_ring(const Parameters& parameters, double reach) {
     return narrow;
 }
 
+Parameters scaled_pump(const Parameters& parameters, double factor) {
+    if (!(factor > 0) || !std::isfinite(factor))
+        throw std::runtime_error("a pump scale must be a positive number");
+    Parameters weak = parameters;
+    for (ilona::Table* table : {&weak.pump.nominal.up, &weak.pump.nominal.down})
+        for (double& current : table->y)
+            current *= factor;
+    return weak;
+}
+
 // vctrl rises until the source current is gone and falls until the sink current is gone
 double band_top_hz(const Parameters& parameters, int band) {
     const ilona::Table& up = parameters.pump.nominal.up;
@@ -420,6 +467,33 @@ double band_bottom_hz(const Parameters& parameters, int band) {
     for (std::size_t i = 0; i < down.x.size() && down.y[i] <= 0; ++i)
         bottom = down.x[i];
     return parameters.oscillator.bands[band](bottom);
+}
+
+// measurements
+
+long longest_clean_run(const std::vector<bool>& outside) {
+    if (outside.empty())
+        throw std::runtime_error("no divided cycle to find a clean run in");
+    long longest = 0, run = 0;
+    for (bool flagged : outside) {
+        run = flagged ? 0 : run + 1;
+        longest = std::max(longest, run);
+    }
+    return longest;
+}
+
+std::uint32_t largest_step(const std::vector<std::uint32_t>& words) {
+    constexpr std::uint32_t word_limit = 1u << 29;
+    if (words.size() < 2)
+        throw std::runtime_error("a step needs two words of the spread register");
+    std::uint32_t largest = 0;
+    for (std::size_t i = 0; i < words.size(); ++i) {
+        if (words[i] >= word_limit)
+            throw std::runtime_error("word " + std::to_string(words[i]) + " is wider than the spread register");
+        if (i > 0)
+            largest = std::max(largest, words[i] > words[i - 1] ? words[i] - words[i - 1] : words[i - 1] - words[i]);
+    }
+    return largest;
 }
 
 }  // namespace logic_bench

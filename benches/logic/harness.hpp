@@ -38,6 +38,7 @@ struct Word {
 
     // the modulator holds its input lsb at 1 in fractional mode
     double ratio() const;
+    std::uint32_t value() const { return static_cast<std::uint32_t>(nint) << 24 | frac; }
     std::string text() const;
     static Word of(double ratio);
 };
@@ -77,7 +78,7 @@ struct Outputs {
 // ilona_ctrl's ports, with the outputs packed as {en_bias, en_osc, en_cp, preset, preset_b, hold, lock,
 // loss_of_lock, cal_fail, seg, a, b, band}
 struct Pins {
-    bool ref_clk = false, rst_n = false, tc = false, reg_we = false;
+    bool ref_clk = false, rst_n = false, tc = false, outside = false, reg_we = false;
     int reg_addr = 0, reg_wdata = 0;
     std::uint64_t outputs = 0;
 
@@ -91,7 +92,9 @@ public:
     ~Logic();
 
     void reset(bool asserted);
-    void clock(Clock clock);
+
+    // outside is driven before a rising edge of tc, which samples it
+    void clock(Clock clock, bool outside = false);
     void port(bool write, int address, int value);
 
     Outputs outputs() const;
@@ -103,6 +106,14 @@ public:
 
     // the ratio that the word in the spread register asks of the modulator and the integer delay
     double spread_ratio() const;
+
+    // the spread register's word in units of 2^-24, and the triangle's offset in units of 2^-36
+    std::uint32_t spread_word() const;
+    std::uint64_t spread_offset() const;
+
+    // the sequencer's closed loop, and a window end that the next rising edge of tc takes
+    bool closed() const;
+    bool window_ending() const;
 
     // called after every change of the inputs
     std::function<void()> on_change;
@@ -128,6 +139,10 @@ public:
 
     long reference_cycles = 0, divided_cycles = 0;
     double enabled_at = ilona::never;
+
+    // the last edge, and on a divided rise whether it ended a window and the loop was closed before it
+    ClockEdge edge{Clock::reference_fall, 0};
+    bool window_ended = false, closed_before = false;
 
     // holds the oscillator's enable low in the loop, as a ring that stops would
     bool silence = false;
@@ -172,8 +187,8 @@ private:
 };
 
 // every change of the controller's inputs with its outputs after it, written for the gate-level replay as a line
-// of the span's start and stop, then one line a change: time, ref_clk, rst_n, tc, reg_we, reg_addr, reg_wdata
-// (hex) and outputs (hex), times in fs
+// of the span's start and stop, then one line a change: time, ref_clk, rst_n, tc, outside, reg_we, reg_addr,
+// reg_wdata (hex) and outputs (hex), times in fs
 class Stimulus {
 public:
     void record(double time, const Pins& pins);
@@ -194,8 +209,17 @@ Parameters scaled_ring(const Parameters& parameters, double factor);
 // every band's tuning scaled about vpre, so that it reaches a share above its frequency there
 Parameters narrowed_ring(const Parameters& parameters, double reach);
 
+// every table of the nominal pump scaled, with leakage and shared charge kept
+Parameters scaled_pump(const Parameters& parameters, double factor);
+
 // band frequency at the pump's upper and lower limits of vctrl
 double band_top_hz(const Parameters& parameters, int band);
 double band_bottom_hz(const Parameters& parameters, int band);
+
+// longest run of consecutive divided cycles that the phase window passed
+long longest_clean_run(const std::vector<bool>& outside);
+
+// largest change between consecutive words of the spread register, in units of 2^-24
+std::uint32_t largest_step(const std::vector<std::uint32_t>& words);
 
 }  // namespace logic_bench

@@ -673,13 +673,21 @@ Verdict word_spacing(const Parameters& p) {
     return verdict;
 }
 
+// the triangle's step in units of 2^-24 of the ratio, as the spread register's word moves by it
+std::uint32_t word_step(std::uint32_t step) { return (step + 4095) >> 12; }
+
 // Locked at an integer word with 5000 ppm of spread, the spread stopped by a commit, at two points of the
-// triangle, once with the spread bit cleared and once with a depth of 0. The phase step is the sum of N less the
-// word the spread register asked for four tc edges earlier, from lock to 2 us after the stop, in VCO cycles.
+// triangle, once with the spread bit cleared and once with a depth of 0. The stop waits for the next top crossing,
+// so each run goes on until the spread register holds the word again and 2 us beyond. The phase step is the sum of
+// N less the word the spread register asked for four tc edges earlier, from lock to the end of the run, in VCO
+// cycles.
 Verdict spread_stop(const Parameters& p, const Word& word) {
     Verdict verdict;
     const int depth = 5000, rate = 4000;
-    double worst = 0, before_ps = 0, after_ps = 0;
+    const double stop_limit_s = 40e-6;
+    const std::uint32_t whole = word.value();
+    double worst = 0, before_ps = 0, after_ps = 0, earliest = stop_limit_s, latest = 0;
+    std::uint32_t steepest = 0, slope = 0;
     for (int stop = 0; stop < 4; ++stop) {
         Bench bench(p);
         const Outputs& out = bench.out;
@@ -702,6 +710,7 @@ Verdict spread_stop(const Parameters& p, const Word& word) {
         verdict.judge(locked, "no lock");
         if (!locked)
             return verdict;
+        slope = word_step(bench.logic.word().step);
         counting = true;
         bench.run_for(stop < 2 ? 3e-6 : 9.5e-6);
         running = phase;
@@ -713,26 +722,63 @@ Verdict spread_stop(const Parameters& p, const Word& word) {
             bench.commit(word, spread_bit, 0, rate);
         else
             bench.commit(word, 0, depth, rate);
-        detector_ps = 0;
         bench.run_until(
             [&] {
                 held = held && out.lock;
                 return bench.port_idle();
             },
             1e-6);
-        bench.run_for(2e-6);
-        held = held && out.lock;
+
+        // the word must climb back to the top by the triangle's own steps and stay there
+        double committed = bench.loop.time(), end = committed + stop_limit_s, stopped = -1;
+        std::vector<std::uint32_t> words;
+        bool arrived = false, top = false, still = true;
+        while (bench.loop.time() < end && stopped < 0) {
+            if (bench.step().clock != Clock::divided_rise)
+                continue;
+            held = held && out.lock;
+            words.push_back(bench.logic.spread_word());
+            Snapshot settings = bench.logic.word();
+            arrived = arrived || !settings.spread || settings.step == 0;
+            if (arrived && words.back() == whole) {
+                stopped = bench.loop.time() - committed;
+                std::size_t n = words.size();
+                top = n >= 3 && words[n - 2] < whole && words[n - 3] < words[n - 2];
+            }
+        }
+        detector_ps = 0;
+        double after = bench.loop.time() + 2e-6;
+        while (stopped >= 0 && bench.loop.time() < after) {
+            if (bench.step().clock != Clock::divided_rise)
+                continue;
+            held = held && out.lock;
+            words.push_back(bench.logic.spread_word());
+            still = still && words.back() == whole && bench.logic.spread_offset() == 0;
+        }
         after_ps = std::max(after_ps, detector_ps);
+        std::uint32_t largest = largest_step(words);
+        steepest = std::max(steepest, largest);
+        if (stopped >= 0) {
+            earliest = std::min(earliest, stopped);
+            latest = std::max(latest, stopped);
+        }
         if (std::abs(phase) > std::abs(worst))
             worst = phase;
+        verdict.judge(stopped >= 0, format("the spread word did not return to the word within %.0f us of stop %d",
+                                           microseconds(stop_limit_s), stop));
+        verdict.judge(top && largest <= slope, format("stop %d did not end at a top crossing of the triangle", stop));
+        verdict.judge(still, format("the spread word or its offset moved after stop %d", stop));
         verdict.judge(std::abs(phase) < phase_step_limit,
                       format("phase step %+.3f VCO cycles at stop %d (running error %+.3f before it)", phase, stop,
                              running));
         verdict.judge(held, format("lock fell at stop %d", stop));
         verdict.judge(bench.out.ratio == word.nint, "N not back at the word after the stop");
     }
-    verdict.figure(format("worst phase step %+.3f VCO cycles over 4 stops (limit %g), detector error at most %.1f ps "
-                          "in the 2 us before a stop and %.1f ps in the 2 us after it",
+    verdict.figure(format("stops %.2f to %.2f us after their commits (limit %.0f), each at a top crossing, largest word "
+                          "change %u LSB a tc cycle (one step %u), worst phase step %+.3f VCO cycles over 4 stops "
+                          "(limit %g), detector error at most %.1f ps in the 2 us before a commit and %.1f ps in the "
+                          "2 us after the stop",
+                          microseconds(earliest), microseconds(latest), microseconds(stop_limit_s), steepest, slope,
                           worst, phase_step_limit, before_ps, after_ps));
     return verdict;
 }
@@ -840,7 +886,13 @@ int main(int argc, char** argv) {
         std::fprintf(stderr, "logic_bench: %s\n", error.what());
         return 2;
     }
-    std::printf("# parameters: %s, corner %s\n", parameters.generator.c_str(), parameters.corner.c_str());
+    if (!parameters.window_given) {
+        std::fprintf(stderr, "logic_bench: %s has no phase window (window.up_s, window.down_s)\n", argv[1]);
+        return 2;
+    }
+    std::printf("# parameters: %s, corner %s, phase window %+.0f ps early and %+.0f ps late\n",
+                parameters.generator.c_str(), parameters.corner.c_str(), parameters.window.up_s * 1e12,
+                parameters.window.down_s * 1e12);
     if (stimulus) {
         try {
             return write_stimulus(parameters, argv[3]);
