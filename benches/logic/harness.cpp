@@ -372,6 +372,16 @@ bool Bench::run_until(const std::function<bool()>& done, double seconds) {
     return true;
 }
 
+bool Bench::watch_until(const std::function<bool()>& seen, double seconds) {
+    double end = loop.time() + seconds;
+    while (loop.time() < end) {
+        step();
+        if (seen())
+            return true;
+    }
+    return false;
+}
+
 void Bench::run_for(double seconds) {
     double end = loop.time() + seconds;
     while (loop.time() < end)
@@ -494,6 +504,17 @@ std::uint32_t largest_step(const std::vector<std::uint32_t>& words) {
             largest = std::max(largest, words[i] > words[i - 1] ? words[i] - words[i - 1] : words[i - 1] - words[i]);
     }
     return largest;
+}
+
+long foreign_words(const std::vector<std::uint32_t>& words, const std::vector<std::uint32_t>& committed) {
+    if (words.empty() || committed.empty())
+        throw std::runtime_error("foreign words need the register's words and the committed ones");
+    std::vector<std::uint32_t> known = committed;
+    std::sort(known.begin(), known.end());
+    long foreign = 0;
+    for (std::uint32_t word : words)
+        foreign += !std::binary_search(known.begin(), known.end(), word);
+    return foreign;
 }
 
 }  // namespace logic_bench

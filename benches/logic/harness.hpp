@@ -165,6 +165,9 @@ public:
     bool port_idle() const { return accesses_.empty() && !driving_; }
 
     bool run_until(const std::function<bool()>& done, double seconds);
+
+    // steps and calls seen after every edge, until it returns true or the time is up
+    bool watch_until(const std::function<bool()>& seen, double seconds);
     void run_for(double seconds);
     void run_cycles(long cycles);
 
@@ -221,5 +224,8 @@ long longest_clean_run(const std::vector<bool>& outside);
 
 // largest change between consecutive words of the spread register, in units of 2^-24
 std::uint32_t largest_step(const std::vector<std::uint32_t>& words);
+
+// words of the spread register that no commit holds, such as the high bits of one word with the low bits of another
+long foreign_words(const std::vector<std::uint32_t>& words, const std::vector<std::uint32_t>& committed);
 
 }  // namespace logic_bench

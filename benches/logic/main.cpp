@@ -688,6 +688,7 @@ Verdict spread_stop(const Parameters& p, const Word& word) {
     const std::uint32_t whole = word.value();
     double worst = 0, before_ps = 0, after_ps = 0, earliest = stop_limit_s, latest = 0;
     std::uint32_t steepest = 0, slope = 0;
+    int tops = 0;
     for (int stop = 0; stop < 4; ++stop) {
         Bench bench(p);
         const Outputs& out = bench.out;
@@ -766,6 +767,7 @@ Verdict spread_stop(const Parameters& p, const Word& word) {
             worst = phase;
         verdict.judge(stopped >= 0, format("the spread word did not return to the word within %.0f us of stop %d",
                                            microseconds(stop_limit_s), stop));
+        tops += top && largest <= slope;
         verdict.judge(top && largest <= slope, format("stop %d did not end at a top crossing of the triangle", stop));
         verdict.judge(still, format("the spread word or its offset moved after stop %d", stop));
         verdict.judge(std::abs(phase) < phase_step_limit,
@@ -774,12 +776,12 @@ Verdict spread_stop(const Parameters& p, const Word& word) {
         verdict.judge(held, format("lock fell at stop %d", stop));
         verdict.judge(bench.out.ratio == word.nint, "N not back at the word after the stop");
     }
-    verdict.figure(format("stops %.2f to %.2f us after their commits (limit %.0f), each at a top crossing, largest word "
-                          "change %u LSB a tc cycle (one step %u), worst phase step %+.3f VCO cycles over 4 stops "
+    verdict.figure(format("stops %.2f to %.2f us after their commits (limit %.0f), %d of 4 at a top crossing, largest "
+                          "word change %u LSB a tc cycle (one step %u), worst phase step %+.3f VCO cycles over 4 stops "
                           "(limit %g), detector error at most %.1f ps in the 2 us before a commit and %.1f ps in the "
                           "2 us after the stop",
-                          microseconds(earliest), microseconds(latest), microseconds(stop_limit_s), steepest, slope,
-                          worst, phase_step_limit, before_ps, after_ps));
+                          microseconds(earliest), microseconds(latest), microseconds(stop_limit_s), tops, steepest,
+                          slope, worst, phase_step_limit, before_ps, after_ps));
     return verdict;
 }
 
@@ -824,6 +826,390 @@ Verdict override_near_reach(const Parameters& p) {
                           runs, raised, failed));
     verdict.judge(raised == 0, "lock rose at" + raised_at);
     verdict.judge(failed == runs, "an override did not end with cal_fail");
+    return verdict;
+}
+
+// Band overrides 0.1 to 2 % beyond the reach of their band, band 15 above and band 0 below, each at an integer and
+// a fractional word. The ring is scaled so that the band's frequency at the pump's limit of vctrl lies exactly that
+// share from the word. The count rule alone passes an error of 0.1 %, so the clean run must hold lock off, and the
+// longest run that the phase window allowed while the loop was closed is printed against the run of 512.
+Verdict override_beyond_reach(const Parameters& p) {
+    Verdict verdict;
+    const double shares[] = {0.001, 0.002, 0.003, 0.005, 0.01, 0.02};
+    struct Setting {
+        int band;
+        Word word;
+    };
+    const Setting settings[] = {{15, Word{25, 0}}, {15, Word::of(24.6)}, {0, Word{20, 0}}, {0, Word::of(20.3)}};
+    const long run = 512;
+    int raised = 0, failed = 0, runs = 0;
+    long longest = 0;
+    double least = 1e9, most = -1e9;
+    std::string raised_at;
+    for (const Setting& setting : settings) {
+        std::string runs_text;
+        for (double share : shares) {
+            double target = setting.word.ratio() * reference_hz;
+            double reach = setting.band == 15 ? target / (1 + share) : target / (1 - share);
+            double edge = setting.band == 15 ? band_top_hz(p, 15) : band_bottom_hz(p, 0);
+            Parameters scaled = scaled_ring(p, reach / edge);
+            Bench bench(scaled);
+            const Outputs& out = bench.out;
+            std::vector<bool> flags;
+            std::deque<double> counted;
+            bool rose = false;
+            bench.start(setting.word, override_bit, 0, 4000, setting.band);
+            auto watch = [&] {
+                rose = rose || out.lock;
+                if (bench.edge.clock == Clock::divided_rise && bench.closed_before)
+                    flags.push_back(bench.edge.outside);
+                if (bench.edge.clock == Clock::reference_rise && !out.cal_fail) {
+                    counted.push_back(bench.loop.cycles());
+                    if (counted.size() > 8 * window + 1)
+                        counted.pop_front();
+                }
+            };
+            bool ended = bench.watch_until(
+                [&] {
+                    watch();
+                    return out.cal_fail;
+                },
+                relock_limit_s);
+            bench.watch_until(
+                [&] {
+                    watch();
+                    return false;
+                },
+                5e-6);
+            ++runs;
+            failed += ended && out.cal_fail && out.band == setting.band;
+
+            // the error that the loop kept over the last 512 reference cycles before cal_fail
+            double error = (counted.back() - counted.front()) / (counted.size() - 1) / setting.word.ratio() - 1;
+            error *= setting.band == 15 ? -1 : 1;
+            least = std::min(least, error / share);
+            most = std::max(most, error / share);
+            long clean = longest_clean_run(flags);
+            longest = std::max(longest, clean);
+            runs_text += format("%s%ld", runs_text.empty() ? "" : " ", clean);
+            if (rose) {
+                ++raised;
+                raised_at += format("%s band %d N = %s %.1f %%", raised_at.empty() ? "" : ",", setting.band,
+                                    setting.word.text().c_str(), share * 100);
+            }
+        }
+        verdict.figure(format("band %d %s N = %s: %s", setting.band, setting.band == 15 ? "below" : "above",
+                              setting.word.text().c_str(), runs_text.c_str()));
+    }
+    verdict.figures = format("longest clean runs at 0.1, 0.2, 0.3, 0.5, 1 and 2 %% beyond the reach (lock needs %ld), ",
+                             run) +
+                      verdict.figures +
+                      format(", error kept over the last 512 reference cycles before cal_fail %.2f to %.2f times "
+                             "the distance, lock raised in %d of %d runs, cal_fail at the override band in %d",
+                             least, most, raised, runs, failed);
+    verdict.judge(raised == 0, "lock rose at" + raised_at);
+    verdict.judge(failed == runs, "an override did not end with cal_fail at its band");
+    verdict.judge(longest < run, "the phase window passed a run of 512 beyond the reach");
+    verdict.judge(least >= 0.9, "a loop came nearer its word than the set-up asks");
+    return verdict;
+}
+
+// Lock raised on the window end where the sequencer times out, the 16th after the close. The pump is weakened in
+// steps until lock comes within half a window of that window end, and from there the enable is also delayed one
+// reference cycle at a time, which moves the window ends against the loop by about one tc edge a step. Lock on the
+// window end or on the edge after it must be held with no cal_fail and no new search. A run that does not lock by
+// then must open the loop on the edge after the window end, with cal_fail under override and a new search without
+// it.
+Verdict timeout_window(const Parameters& p, bool override) {
+    Verdict verdict;
+    const Word word{22, 0};
+    const int band = 8, timeout_end = 16;
+    const double first_scale = 0.1, scale_step = 0.002, last_scale = 0.03;
+    const long hold_edges = 12 * window;
+    int runs = 0, late_runs = 0, late_wrong = 0, held_runs = 0;
+    long earliest = 0;
+    bool on_end = false, after_end = false;
+    std::string hits, misses;
+    bool sweeping = false;
+    for (int k = 0; !(on_end && after_end); ++k) {
+        double scale = first_scale - k * scale_step;
+        if (scale < last_scale - 1e-9)
+            break;
+        Parameters weak = scaled_pump(p, scale);
+        for (int delay = 0; delay < (sweeping ? window : 1) && !(on_end && after_end); ++delay) {
+            Bench bench(weak);
+            const Outputs& out = bench.out;
+            bench.logic.reset(true);
+            bench.run_cycles(4);
+            bench.logic.reset(false);
+            bench.out = bench.logic.outputs();
+            bench.run_cycles(2);
+            bench.pause(delay);
+            bench.commit(word, override ? override_bit : 0, 0, 4000, band);
+            ++runs;
+
+            long edges = 0, timeout_edge = -1, lock_edge = -1, opened_edge = -1, ends = 0, settled = 0;
+            int closes = 0;
+            bool held = true, failed = false;
+            double end = bench.loop.time() + relock_limit_s;
+            while (bench.loop.time() < end) {
+                if (bench.step().clock != Clock::divided_rise)
+                    continue;
+                ++edges;
+                bool closed = bench.logic.closed();
+                if (!bench.closed_before && closed)
+                    ++closes;
+                if (closes == 1 && bench.closed_before && bench.window_ended && ++ends == timeout_end)
+                    timeout_edge = edges;
+                if (out.lock && lock_edge < 0)
+                    lock_edge = edges;
+                if (lock_edge < 0 && closes >= 1 && !closed && opened_edge < 0)
+                    opened_edge = edges;
+                if (lock_edge >= 0) {
+                    held = held && out.lock && closed && !out.cal_fail && !out.preset;
+                    ++settled;
+                }
+                failed = failed || out.cal_fail;
+                bool early = lock_edge >= 0 && timeout_edge >= 0 && lock_edge < timeout_edge - 1;
+                if (opened_edge >= 0 || early || (timeout_edge >= 0 && settled > hold_edges))
+                    break;
+            }
+
+            // the enable is swept once lock comes within half a window of the timeout, or no longer before it
+            if (delay == 0 && (lock_edge < 0 || lock_edge >= timeout_edge - window / 2))
+                sweeping = true;
+
+            if (lock_edge < 0) {
+                // no lock in the first close: the timeout must have opened the loop on the edge after the window end
+                ++late_runs;
+                bool right = timeout_edge > 0 && opened_edge == timeout_edge + 1 && failed == override;
+                late_wrong += !right;
+                if (!right && misses.empty())
+                    misses = format("pump at %.3f, enable delayed %d cycles: the loop opened %ld edges after the "
+                                    "16th window end%s",
+                                    scale, delay, opened_edge - timeout_edge, failed ? " with cal_fail" : "");
+                continue;
+            }
+            if (timeout_edge < 0) {
+                verdict.judge(false, format("pump at %.3f, enable delayed %d cycles: lock without a 16th window end",
+                                            scale, delay));
+                continue;
+            }
+            long offset = lock_edge - timeout_edge;
+            earliest = std::min(earliest, offset);
+            if (offset >= -1) {
+                ++held_runs;
+                verdict.judge(held, format("pump at %.3f, enable delayed %d cycles: lock %+ld edges from the 16th "
+                                           "window end did not hold for 12 windows without cal_fail or a search",
+                                           scale, delay, offset));
+            }
+            if ((offset == 0 && !on_end) || (offset == 1 && !after_end)) {
+                hits += format("%spump at %.3f with the enable delayed %d reference cycles locks %+ld edges from "
+                               "the 16th window end after the close, on edge %ld of the divided clock",
+                               hits.empty() ? "" : "; ", scale, delay, offset, lock_edge);
+                on_end = on_end || offset == 0;
+                after_end = after_end || offset == 1;
+            }
+            verdict.judge(offset <= 1, format("pump at %.3f, enable delayed %d cycles: lock %+ld edges after the "
+                                              "timeout's window end",
+                                              scale, delay, offset));
+        }
+    }
+    verdict.figure(hits.empty() ? "no run locked on the timeout's window" : hits);
+    verdict.figure(format("%d runs from a pump at %.3f in steps of %.3f, lock from %ld edges before to 1 after the "
+                          "window end, %d runs from 1 edge before held lock 12 windows, %d runs without lock opened "
+                          "the loop on the edge after it%s",
+                          runs, first_scale, scale_step, -earliest, held_runs, late_runs - late_wrong,
+                          override ? " with cal_fail" : " for a new search"));
+    verdict.judge(on_end && after_end, "the sweep found no lock on the timeout's window end and on the edge after it");
+    verdict.judge(late_wrong == 0, misses);
+    return verdict;
+}
+
+// Locked at 20.0 with 5000 ppm at a half-period of 4000, a commit of 1000 ppm (or of a half-period of 3788) whose
+// snapshot lands at the bottom turn of the triangle. The old triangle must run on to its next top crossing, the new
+// one start there with the offset at zero and swing its own depth at its own rate, and no word may move by more than
+// one step of either triangle.
+Verdict bottom_turn(const Parameters& p, bool rate_change) {
+    Verdict verdict;
+    const Word word{20, 0};
+    const int depth = 5000, rate = 4000;
+    const int new_depth = rate_change ? depth : 1000, new_rate = rate_change ? 3788 : rate;
+    const std::uint32_t whole = word.value();
+    // from the write of CTRL to the snapshot in the divided domain, in tc cycles of a locked loop
+    const long latency = 40;
+    const long arrival_limit = 4;
+
+    Bench bench(p);
+    const Outputs& out = bench.out;
+    bench.start(word, spread_bit, depth, rate);
+    double taken = 0;
+    bool locked = wait_lock(bench, relock_limit_s, taken);
+    verdict.judge(locked, "no lock");
+    if (!locked)
+        return verdict;
+    bench.run_for(2e-6);
+    Registers next = bench.registers;
+    next.depth = new_depth;
+    next.rate = new_rate;
+    Snapshot before = bench.logic.word(), after = next.snapshot();
+
+    // the registers first, and CTRL timed from a top crossing so that the snapshot lands at the bottom
+    bench.write(depth_register, new_depth);
+    bench.write(rate_register, new_rate);
+    bool held = true;
+    bool topped = bench.run_until(
+        [&] { return bench.port_idle() && bench.edge.clock == Clock::divided_rise && bench.logic.spread_word() == whole; },
+        4 * rate * reference_period);
+    verdict.judge(topped, "no top crossing of the triangle");
+    if (!topped)
+        return verdict;
+    long top_cycle = bench.divided_cycles;
+    bench.run_until([&] { return bench.divided_cycles >= top_cycle + rate - latency; }, 2 * rate * reference_period);
+    bench.write(ctrl_register, enable_bit | spread_bit | commit_bit);
+
+    // every word and offset from here over the rest of the old triangle and two periods of the new one
+    std::vector<std::uint32_t> words;
+    std::vector<std::uint64_t> offsets;
+    long arrived = -1, start = -1;
+    long limit = 3L * rate + 4L * new_rate;
+    while (static_cast<long>(words.size()) < limit) {
+        if (bench.step().clock != Clock::divided_rise)
+            continue;
+        held = held && out.lock;
+        if (bench.logic.transferred())
+            arrived = static_cast<long>(words.size());
+        words.push_back(bench.logic.spread_word());
+        offsets.push_back(bench.logic.spread_offset());
+    }
+
+    // the old triangle's bottom, and the first top crossing after the snapshot
+    long bottom = std::min_element(words.begin(), words.begin() + rate) - words.begin();
+    for (long i = std::max(arrived, 1L); i < static_cast<long>(words.size()) && start < 0; ++i)
+        if (words[i] == whole && words[i - 1] != whole)
+            start = i;
+    verdict.judge(arrived >= 0, "the snapshot did not arrive");
+    verdict.judge(start >= 0, "no top crossing after the snapshot");
+    if (arrived < 0 || start < 0)
+        return verdict;
+
+    // the new triangle: its offset at zero where it starts, its swing and its period
+    long stop = std::min(static_cast<long>(words.size()), start + 2L * new_rate + 1);
+    std::uint32_t lowest = *std::min_element(words.begin() + start, words.begin() + stop);
+    long next_top = -1;
+    for (long i = start + 2; i < static_cast<long>(words.size()) && next_top < 0; ++i)
+        if (words[i] == whole && words[i - 1] != whole)
+            next_top = i;
+    // the word trails the offset by two registers
+    bool zero = start >= 2 && offsets[start - 2] == 0 && offsets[start - 1] == after.step;
+    double swing_ppm = (whole - lowest) * 1e6 / whole;
+    std::uint32_t old_slope = word_step(before.step), new_slope = word_step(after.step);
+    std::uint32_t slope = std::max(old_slope, new_slope);
+    std::uint32_t largest = largest_step(words);
+    double old_bottom_ppm = (whole - *std::min_element(words.begin() + arrived, words.begin() + start)) * 1e6 / whole;
+
+    verdict.figure(format("snapshot %+ld tc cycles from the bottom turn, new setting from the top crossing %ld cycles "
+                          "after it, %s, largest word change %u LSB a tc cycle (one step %u "
+                          "before and %u after)",
+                          arrived - bottom, start - arrived,
+                          zero ? "the offset at zero and then one new step" : "the offset not at zero", largest, old_slope, new_slope));
+    verdict.figure(format("the old triangle swung %.0f ppm to its top, the new one %.0f ppm (set %d) with tops %ld tc "
+                          "cycles apart (2 x %d)",
+                          old_bottom_ppm, swing_ppm, new_depth, next_top - start, new_rate));
+    verdict.judge(std::labs(arrived - bottom) <= arrival_limit, "the snapshot missed the bottom turn");
+    verdict.judge(largest <= slope, "the word moved by more than one step of the triangle");
+    verdict.judge(zero, "the new triangle did not start with the offset at zero");
+    verdict.judge(std::abs(old_bottom_ppm - depth) * whole * 1e-6 <= old_slope,
+                  "the old triangle did not run on at its own depth after the snapshot");
+    verdict.judge(std::abs(swing_ppm - new_depth) * whole * 1e-6 <= new_slope, "the new triangle's swing is off");
+    verdict.judge(std::labs(next_top - start - 2L * new_rate) <= 1, "the new triangle's period is off");
+    verdict.judge(held, "lock fell");
+    return verdict;
+}
+
+// New words committed at a sweep of phases against the tc cycle, one at a time. During band search each word runs
+// the ring at vpre in the band under test, well off the reference, so the commits fall at phases spread through
+// the tc cycle. Every word has its own high 17 and low 12 bits, so a word that takes the
+// high bits of one commit with the low bits of another is no commit's word. The last word then locks, and one more
+// commit is made from lock.
+Verdict commit_sweep(const Parameters& p) {
+    Verdict verdict;
+    Bench bench(p);
+    const Outputs& out = bench.out;
+    const int commits = 64, bins = 8;
+    std::vector<std::uint32_t> committed = {Word{24, 0}.value()}, words;
+    std::vector<double> commit_times, rises;
+
+    // every word of the spread register, taken before the edge that follows it
+    bench.on_divided = [&](int) {
+        rises.push_back(bench.loop.time());
+        words.push_back(bench.logic.spread_word());
+    };
+    auto sweep_word = [](int i) {
+        std::uint32_t high = static_cast<std::uint32_t>((11 * i + 3) & 0xfff), low = (37 * i + 5) & 0xfff;
+        return Word{20 + i % 5, high << 12 | low};
+    };
+    Word first = Word::of(22.0);
+    committed.push_back(first.value());
+    bench.start(first);
+    bench.run_until([&] { return bench.port_idle(); }, 1e-6);
+    bench.run_for(1e-6);
+
+    int transfers = 0;
+    bench.on_commit = [&](const Snapshot&) { commit_times.push_back(bench.loop.time()); };
+    bench.on_transfer = [&](const Snapshot&) { ++transfers; };
+    for (int i = 0; i < commits; ++i) {
+        Word next = sweep_word(i);
+        committed.push_back(next.value());
+        bench.write(nint_register, next.nint);
+        bench.write(frac_low_register, next.frac & 0xffff);
+        bench.write(frac_high_register, next.frac >> 16);
+        bench.write(ctrl_register, enable_bit | commit_bit);
+        bench.pause(80 + 7 * (i % 9));
+        bench.run_until([&] { return bench.port_idle(); }, 2e-6);
+    }
+    bench.run_for(0.5e-6);
+    bool searching = !out.lock;
+    bench.on_commit = nullptr;
+    bench.on_transfer = nullptr;
+
+    // the phase of every commit's reference edge within the tc cycle around it
+    std::vector<int> hit(bins, 0);
+    double shortest = 1, longest = 0;
+    for (double time : commit_times) {
+        auto after = std::upper_bound(rises.begin(), rises.end(), time);
+        if (after == rises.begin() || after == rises.end())
+            continue;
+        double period = *after - *(after - 1);
+        shortest = std::min(shortest, period);
+        longest = std::max(longest, period);
+        ++hit[std::min(bins - 1, static_cast<int>((time - *(after - 1)) / period * bins))];
+    }
+    int covered = static_cast<int>(std::count_if(hit.begin(), hit.end(), [](int n) { return n > 0; }));
+
+    // the last word locks, then one more word from lock
+    double taken = 0;
+    bool locked = wait_lock(bench, relock_limit_s, taken);
+    verdict.judge(locked, "no lock at the last word of the sweep");
+    long during_search = foreign_words(words, committed);
+    std::size_t from = words.size();
+    Word last = sweep_word(commits);
+    committed.push_back(last.value());
+    bench.commit(last);
+    bench.run_for(2e-6);
+    std::vector<std::uint32_t> tail(words.begin() + from, words.end());
+    long from_lock = foreign_words(tail, committed);
+    bool reached = tail.back() == last.value();
+
+    verdict.figure(format("%d commits during search with %d transfers, at phases in %d of %d eighths of tc cycles of "
+                          "%.2f to %.2f ns, %zu words in the spread register of which %ld no commit holds; one commit "
+                          "from lock, %ld such words",
+                          commits, transfers, covered, bins, shortest * 1e9, longest * 1e9, from, during_search,
+                          from_lock));
+    verdict.judge(searching, "lock rose during the sweep");
+    verdict.judge(covered == bins, "the commits did not sweep the tc cycle");
+    verdict.judge(during_search == 0 && from_lock == 0, "a word in the spread register mixes two commits");
+    verdict.judge(reached, "the spread register does not hold the last word");
     return verdict;
 }
 
@@ -925,6 +1311,12 @@ int main(int argc, char** argv) {
         {"spread_stop_24", [](const Parameters& p) { return spread_stop(p, Word{24, 0}); }},
         {"spread_stop_20", [](const Parameters& p) { return spread_stop(p, Word{20, 0}); }},
         {"override_near_reach", override_near_reach},
+        {"override_beyond_reach", override_beyond_reach},
+        {"timeout_window_search", [](const Parameters& p) { return timeout_window(p, false); }},
+        {"timeout_window_override", [](const Parameters& p) { return timeout_window(p, true); }},
+        {"depth_cut_at_bottom", [](const Parameters& p) { return bottom_turn(p, false); }},
+        {"rate_change_at_bottom", [](const Parameters& p) { return bottom_turn(p, true); }},
+        {"commit_sweep", commit_sweep},
     };
 
     std::clock_t begin = std::clock();

@@ -1,7 +1,10 @@
 #include <cmath>
+#include <cstdint>
 #include <cstdio>
+#include <cstdlib>
 #include <functional>
 #include <string>
+#include <vector>
 
 #include "harness.hpp"
 
@@ -172,6 +175,180 @@ int main(int argc, char** argv) {
         check(first == 1 && bench.reference_cycles - from == 5, "writes at cycles " + std::to_string(first) + " and " +
                                                                     std::to_string(bench.reference_cycles - from));
         check(bench.port_idle(), "port still busy");
+    });
+
+    run("clean run: the longest run of cycles without outside, in both orders", [] {
+        std::vector<bool> flags = {false, false, false, true};
+        flags.insert(flags.end(), 7, false);
+        flags.push_back(true);
+        flags.push_back(false);
+        check(longest_clean_run(flags) == 7, "7 clean cycles after 3");
+        std::vector<bool> reversed(flags.rbegin(), flags.rend());
+        check(longest_clean_run(reversed) == 7, "7 clean cycles before 3");
+        check(longest_clean_run(std::vector<bool>(600, false)) == 600, "600 clean cycles without a flag");
+        check(longest_clean_run({true}) == 0, "a flagged cycle alone");
+        bool threw = false;
+        try {
+            longest_clean_run({});
+        } catch (const std::exception&) {
+            threw = true;
+        }
+        check(threw, "no cycles must fail");
+    });
+
+    run("largest step: the steepest change of the spread word, rising or falling", [] {
+        std::vector<std::uint32_t> words = {335544320, 335543900, 335543060, 335542640};
+        check(largest_step(words) == 840, "a double step of 840 among steps of 420");
+        std::vector<std::uint32_t> reversed(words.rbegin(), words.rend());
+        check(largest_step(reversed) == 840, "the same words rising");
+        check(largest_step({5, 5}) == 0, "no change");
+        bool short_threw = false, wide_threw = false;
+        try {
+            largest_step({335544320});
+        } catch (const std::exception&) {
+            short_threw = true;
+        }
+        try {
+            largest_step({335544320, 1u << 29});
+        } catch (const std::exception&) {
+            wide_threw = true;
+        }
+        check(short_threw, "one word must fail");
+        check(wide_threw, "a word wider than 29 bits must fail");
+    });
+
+    run("foreign words: a word with the halves of two commits is caught, in both orders", [] {
+        std::uint32_t old_word = Word{22, 0x123456}.value(), new_word = Word{23, 0x789abc}.value();
+        std::uint32_t old_high = old_word & ~0xfffu, new_high = new_word & ~0xfffu;
+        std::vector<std::uint32_t> committed = {old_word, new_word};
+        check(foreign_words({old_word, old_word, new_word}, committed) == 0, "old then new");
+        check(foreign_words({old_word, new_high | (old_word & 0xfff), new_word}, committed) == 1,
+              "new high bits with the old low bits");
+        check(foreign_words({new_word, old_high | (new_word & 0xfff), old_word}, committed) == 1,
+              "old high bits with the new low bits");
+        bool empty_threw = false, none_threw = false;
+        try {
+            foreign_words({old_word}, {});
+        } catch (const std::exception&) {
+            none_threw = true;
+        }
+        try {
+            foreign_words({}, committed);
+        } catch (const std::exception&) {
+            empty_threw = true;
+        }
+        check(none_threw && empty_threw, "a missing list must fail");
+    });
+
+    run("pump: every nominal table scaled, leakage and shared charge kept", [] {
+        Parameters weak = scaled_pump(parameters, 0.25);
+        double vpre = parameters.filter.vpre_v;
+        check(std::abs(weak.pump.nominal.up(vpre) / parameters.pump.nominal.up(vpre) - 0.25) < 1e-12, "source");
+        check(std::abs(weak.pump.nominal.down(vpre) / parameters.pump.nominal.down(vpre) - 0.25) < 1e-12, "sink");
+        check(weak.pump.leak_a == parameters.pump.leak_a && weak.pump.share_c == parameters.pump.share_c,
+              "leakage and shared charge");
+        bool threw = false;
+        try {
+            scaled_pump(parameters, 0);
+        } catch (const std::exception&) {
+            threw = true;
+        }
+        check(threw, "a scale of 0 must fail");
+    });
+
+    run("stimulus: outside ahead of the tc edge that samples it, nine fields a line", [] {
+        Stimulus stimulus;
+        Pins pins;
+        stimulus.record(0, pins);
+        pins.ref_clk = true;
+        stimulus.record(10e-9, pins);
+        pins.outside = true;
+        stimulus.record(12e-9, pins);
+        pins.tc = true;
+        stimulus.record(12e-9, pins);
+        pins.outside = false;
+        stimulus.record(20e-9, pins);
+        pins.tc = false;
+        stimulus.record(20.0004e-9, pins);
+        pins.ref_clk = false;
+        stimulus.record(20.9995e-9, pins);
+        pins.outside = true;
+        stimulus.record(21e-9, pins);
+        pins.tc = true;
+        stimulus.record(21e-9, pins);
+        const char* folder = std::getenv("TMPDIR");
+        std::string path = std::string(folder ? folder : "/tmp") + "/logic_stimulus_test.txt";
+        stimulus.write(path, 0, 30e-9);
+        std::FILE* file = std::fopen(path.c_str(), "r");
+        check(file != nullptr, "no file written");
+        if (!file)
+            return;
+        long long start = 0, stop = 0;
+        check(std::fscanf(file, "%lld %lld", &start, &stop) == 2 && stop == 30000000, "span");
+        std::vector<long long> times;
+        std::vector<int> outside, tc;
+        long long time = 0;
+        int ref = 0, rst = 0, clock = 0, flag = 0, we = 0, address = 0;
+        unsigned data = 0;
+        unsigned long long outputs = 0;
+        int fields = 0;
+        while ((fields = std::fscanf(file, "%lld %d %d %d %d %d %d %x %llx", &time, &ref, &rst, &clock, &flag, &we,
+                                     &address, &data, &outputs)) == 9) {
+            times.push_back(time);
+            outside.push_back(flag);
+            tc.push_back(clock);
+        }
+        std::fclose(file);
+        std::remove(path.c_str());
+        check(fields == EOF && times.size() == 9, std::to_string(times.size()) + " lines of nine fields");
+        if (times.size() != 9)
+            return;
+        check(times[2] == 11999000 && outside[2] == 1 && tc[2] == 0, "outside 1 ps before the edge");
+        check(times[3] == 12000000 && tc[3] == 1, "the edge at its own time");
+        check(times[4] == 19999000 && outside[4] == 0, "outside falling 1 ps before the edge");
+        check(times[7] == 20999500 && outside[7] == 1 && times[8] == 21000000 && tc[8] == 1,
+              "never before the change ahead of it");
+        bool threw = false;
+        Stimulus same;
+        Pins quiet;
+        same.record(0, quiet);
+        quiet.tc = true;
+        try {
+            same.record(0, quiet);
+        } catch (const std::exception&) {
+            threw = true;
+        }
+        check(threw, "a tc edge in the femtosecond of the change before it must fail");
+    });
+
+    run("bench: the phase window's flag reaches the logic before every divided rise", [] {
+        // band 15 overridden 2 % short of the word, so the window flags the cycles of every slip
+        Parameters slow = scaled_ring(parameters, 25 * 250e6 / 1.02 / band_top_hz(parameters, 15));
+        Bench bench(slow);
+        long rises = 0, flagged = 0, mismatched = 0;
+        bench.start(Word{25, 0}, override_bit, 0, 4000, 15);
+        bench.run_until(
+            [&] {
+                if (bench.edge.clock == Clock::divided_rise) {
+                    ++rises;
+                    flagged += bench.edge.outside;
+                    mismatched += bench.logic.pins().outside != bench.edge.outside;
+                }
+                return bench.out.cal_fail;
+            },
+            40e-6);
+        check(bench.out.cal_fail && !bench.out.lock, "no cal_fail beyond the reach");
+        check(rises > 1000 && mismatched == 0, std::to_string(mismatched) + " rises where the logic saw another flag");
+        check(flagged > 10, "the window flagged " + std::to_string(flagged) + " cycles beyond the reach");
+        Parameters blind = parameters;
+        blind.window_given = false;
+        bool threw = false;
+        try {
+            Bench refused(blind);
+        } catch (const std::exception&) {
+            threw = true;
+        }
+        check(threw, "a parameter file without the window must be refused");
     });
 
     std::printf("%d passed, %d failed\n", passed, failed);

@@ -32,6 +32,15 @@ echo '{"generator": "garbled"' > "$scratch/garbled.json"
 sh benches/logic/run.sh "$bench" "$scratch/garbled.json" "$reset_test" > /dev/null 2>&1 && ok=no || ok=yes
 result $ok "a garbled parameter file fails"
 
+${PYTHON:-python3} -c 'import json, sys; p = json.load(open(sys.argv[1])); del p["window"]; json.dump(p, open(sys.argv[2], "w"))' \
+    "$parameters" "$scratch/blind.json" > /dev/null 2>&1
+if [ -s "$scratch/blind.json" ]; then
+    sh benches/logic/run.sh "$bench" "$scratch/blind.json" "$reset_test" > /dev/null 2>&1 && ok=no || ok=yes
+else
+    ok=no
+fi
+result $ok "a parameter file without the phase window fails"
+
 sh benches/logic/run.sh "$scratch/no_bench" "$parameters" "$reset_test" > /dev/null 2>&1 && ok=no || ok=yes
 result $ok "a missing bench fails"
 
