@@ -280,9 +280,11 @@ loss_of_lock is low after every edge that raises lock and that the internal rese
 clock's edge.
 
 The logic bench (`make logic-bench`, bench `logic` of the sign-off) closes the loop around the C++ model with the
-tt parameter file of `tests/cases/model_tt.json`, and prints `cases`, `failures` and `reset_unknowns`. Every case
-also checks that N before its clamp stays within 16 to 29 on every tc edge, that vctrl stays at vpre through every
-search, and that hold equals preset.
+tt parameter file of `tests/cases/model_tt.json`, and prints `cases`, `failures` and `reset_unknowns`. The model's
+phase window flags every divided cycle, and the bench drives that flag onto outside before the rising edge of tc
+that samples it. A parameter file without the window is refused, because outside tied low would leave the clean run
+untested. Every case also checks that N before its clamp stays within 16 to 29 on every tc edge, that vctrl stays at
+vpre through every search, and that hold equals preset.
 
 | Case | Judged on |
 |---|---|
@@ -299,17 +301,30 @@ search, and that hold equals preset.
 | ref_stall | the reference stopped for 10 µs while locked at 23.3, at 8 points 8 reference cycles apart in its window: loss_of_lock within 75 tc cycles of the last reference edge, lock low and loss_of_lock high until the reference returns, preset after it, relock |
 | commit_between_halves | locked with FRAC 0x123456, FRAC_LO of 0x78abcd, a commit, FRAC_HI and a commit: the first commit sends the old whole word and the second the new one |
 | word_spacing | four words at each of 36 spacings (0 to 30 idle cycles between the halves, 0 to 40 before the commit): every snapshot in tc is the word of a commit later than the last one sent and written before it arrives, and the last commit arrives |
-| spread_stop_24, spread_stop_20 | 5000 ppm stopped while locked, twice by clearing the spread bit and twice by a depth of 0, 3 µs and 9.5 µs after lock: the sum of N less the word asked four tc edges earlier, from lock to 2 µs after the stop's commit, under half a VCO cycle, N back at the word, lock held |
+| spread_stop_24, spread_stop_20 | 5000 ppm stopped while locked, twice by clearing the spread bit and twice by a depth of 0, 3 µs and 9.5 µs after lock, each run going on until the spread word is back at the word (at most 40 µs after the commit) and 2 µs beyond: the stop at a top crossing with no word change above one step of the triangle, word and offset still after it, the sum of N less the word asked four tc edges earlier, from lock to the end of the run, under half a VCO cycle, N back at the word, lock held |
 | override_near_reach | band 15 on a ring whose band 15 tops out at 6.2 GHz and band 0 on a ring whose band 0 bottoms out at 5.0 GHz, each overridden with a word 0.5, 0.8, 1.1 and 1.6 % beyond its reach: lock never rises, cal_fail at the override band |
+| override_beyond_reach | band 15 overridden for 25.0 and 24.6 and band 0 for 20.0 and 20.3, on rings scaled so that the band at the pump's limit of vctrl falls 0.1, 0.2, 0.3, 0.5, 1 and 2 % short of the word (24 runs): lock never rises, cal_fail at the override band, the error kept before cal_fail at least 0.9 of that share, the longest clean run while the loop is closed below 512 |
+| timeout_window_search, timeout_window_override | 22.0 after a search and under override of band 8, the pump's tables scaled from 0.1 down in steps of 0.002 until lock comes within half a window of the 16th window end after the close, and from there the enable also delayed 0 to 63 reference cycles: a lock on that window end and one on the edge after it are found, every lock from one edge before it holds for 12 windows with no cal_fail and no search, and every run without lock opens the loop on the edge after the window end, with cal_fail under override and for a search without it |
+| depth_cut_at_bottom, rate_change_at_bottom | locked at 20.0 with 5000 ppm and a half-period of 4000, a commit of 1000 ppm or of a half-period of 3788 whose snapshot lands within 4 tc cycles of the bottom turn: no word change above one step of either triangle, the old triangle on to its top at its own depth, the new one from that top crossing with the offset at zero and then one new step, with the swing and period set |
+| commit_sweep | 64 new words committed during band search, at phases in every eighth of the tc cycle, and one from lock, each with its own high 17 and low 12 bits: every word in the spread register is the word of a commit |
 
 In ref_stall the bench delays every reference edge of the model by 10 µs and records the model's phase over the stop,
 because the phase record's knots at a quarter reference period keep the model's steps short. Without them the model
 integrates the 10 µs in one step with the pump's current of its first instant, drives vctrl far below ground and
-counts no divided edge. Five cases (calibration_failure, band15_inside, band15_above, commit_beyond_band and
-override_near_reach) scale or narrow the model's bands to build a condition that the real ring, whose bands reach
-every legal word, can't give. A lock rule of seven windows in place of eight is not caught by any case, because
-seven windows still reject 0.5 %. A rule of six windows raises lock at 0.5 % above band 15 and fails
-override_near_reach.
+counts no divided edge. Six cases (calibration_failure, band15_inside, band15_above, commit_beyond_band,
+override_near_reach and override_beyond_reach) scale or narrow the model's bands to build a condition that the real
+ring, whose bands reach every legal word, can't give. The two timeout_window cases weaken the pump to about 0.06 of
+its current only to move lock onto the timeout's window end. The window ends move against the loop by about one tc
+edge for each reference cycle of delay in the enable, because the loop starts from the enable and the windows from
+reset.
+
+Beyond the reach the clean run holds lock off on its own. A count rule of six or seven windows in place of eight
+passes every case. A run of 256 in place of 512 passes override_beyond_reach, because no case gives a clean run
+longer than 248 cycles beyond the reach, and fails only the timeout_window cases, whose sweep then finds no lock on
+the window end. The loop reaches the end of its band only after it has slipped for a while, so no case
+gives the first pass across the whole window (452 cycles at 4.975 GHz) that the run of 512 is sized for. Delaying the
+enable by 0 to 63 reference cycles in the 0.1 % runs gave at most 255 cycles. These variants were built by hand
+from the RTL of the revision in the results below.
 
 ### Results
 
@@ -330,17 +345,32 @@ race on the window end itself raises lock and then cal_fail or a search.
 | spread settings at the bottom turn | largest word change 444 LSB a cycle (the slope at a half-period of 3788 is 443), each setting from the next top |
 | spread stop on the way down | at the top 5681 cycles after the commit, sum of N less the words asked −0.202 VCO cycles |
 
-The logic bench (`make -s logic-bench`, Verilated RTL around the loop model on the tt parameter file, outside tied
-low) on revision 70e261b passed 20 of its 22 cases. spread_stop_24 and spread_stop_20 fail: they judge N and the
-phase 2 µs after the stop's commit, and the stop now waits for the top of the triangle, so the spread is still
-running there. The cases stay in as misses until they wait for the top. A copy of those two cases that waits until the
-spread word is back at the word and then 2 µs more, built outside the repository against the same harness, gave a
-stop 20.51 to 27.01 µs after the commit and a worst phase step of −0.001 VCO cycles over the four stops of each
-word, where revision 322014e gave +0.253 and −0.165. Every other figure of the bench matched revision 322014e within
-its own tolerance: cold_start locked 5.67 µs after enable, tc_stall raised loss_of_lock at most 131 reference cycles
-after the ring stopped (limit 132), and ref_stall 16 to 72 tc cycles after the last reference edge (limit 75). With
-outside tied low the clean run ends before the count rule's eighth window, so the lock times are those of the count
-rule. The lock time with outside from the phase window has not been run on the model.
+The committed parameter file `tests/cases/model_tt.json` was written before the phase window and has no window, so
+`signoff sim signoff/ilona.toml logic --corner tt` on revision 90c968d stops with the bench refusing the file and
+measures no row. The figures below come from `make -s logic-bench` on revision 90c968d with a copy of that file to
+which `window.up_s` = 0.05 ns and `window.down_s` = 0.10 ns were added by hand, the estimate of the model bench's
+runs (Loop model, Figures). They are the model's, and all 28 cases passed in 3.8 CPU seconds with reset_unknowns 0.
+
+| Case | Revision 90c968d, window added by hand |
+|---|---|
+| cold_start | lock 5.70 µs after enable, where outside tied low gave 5.67 µs |
+| band15_inside | lock 6.49 µs after enable, where outside tied low gave 5.38 µs |
+| tc_stall | loss_of_lock at most 131 reference cycles after the ring stopped (limit 132) |
+| ref_stall | loss_of_lock 15 to 71 tc cycles after the last reference edge (limit 75), relock at most 5.76 µs after the reference returned |
+| spread_stop_24, spread_stop_20 | stops 20.48 to 26.98 µs after their commits, 8 of 8 at a top crossing, largest word change 504 and 420 LSB a cycle (one step each), worst phase step −0.001 VCO cycles at each word |
+| override_beyond_reach | no lock in 24 runs, cal_fail at the override band in 24, longest clean run 182 to 248 cycles at 0.1 % and 8 to 12 at 2 %, error kept 0.98 to 1.02 of the share |
+| timeout_window_search | lock on the 16th window end (pump at 0.060, enable delayed 54 cycles) and on the edge after it (0.058, 22 cycles), both held, and 63 runs without lock that searched again on the edge after the window end, out of 359 |
+| timeout_window_override | lock on the window end and on the edge after it (pump at 0.058, enable delayed 17 and 18 cycles), both held, and 51 runs without lock that raised cal_fail on the edge after it, out of 418 |
+| depth_cut_at_bottom | snapshot on the bottom turn, 1000 ppm from the top crossing 4000 cycles later, largest word change 420 LSB (one step 420) |
+| rate_change_at_bottom | snapshot on the bottom turn, tops 7576 cycles apart from the top crossing on, largest word change 443 LSB (one step 443 at 3788) |
+| commit_sweep | 64 commits during search at phases in all eight eighths of tc cycles of 3.17 to 5.03 ns, 8498 words in the spread register, none foreign, and none after the commit from lock |
+
+With the RTL of revision 09e1f0f in the bench of revision 90c968d seven cases fail. Both spread stops end 0.17 µs after their
+commits with a word change of 1,470,187 LSB at 24.0 and 1,225,574 at 20.0, both bottom-turn cases change the word
+by 1,676,462 LSB, both timeout_window cases open the loop on the window end itself, and commit_sweep finds 64 words
+during the search and one from lock that mix two commits. With outside tied low in `bench_top.sv` on revision
+90c968d, override_beyond_reach raises lock in 12 of its 24 runs, all of those at 0.1 to 0.3 %, and the
+timeout_window cases find no lock on the window end. These runs were made by hand.
 
 From `signoff sim signoff/ilona.toml logic` on revision 322014e (Verilated RTL around the loop model on the tt
 parameter file), and for the earlier figures the same bench with the RTL of revision 6fc7ebd.
@@ -375,10 +405,13 @@ file's first line holds the span's start and stop, and every further line one ch
 | Field | Contents |
 |---|---|
 | 1 | time in fs |
-| 2 to 5 | ref_clk, rst_n, tc, reg_we |
-| 6 | reg_addr |
-| 7 | reg_wdata, hexadecimal |
-| 8 | outputs, hexadecimal: en_bias, en_osc, en_cp, preset, preset_b, hold, lock, loss_of_lock, cal_fail, seg, a, b, band from bit 32 down |
+| 2 to 6 | ref_clk, rst_n, tc, outside, reg_we |
+| 7 | reg_addr |
+| 8 | reg_wdata, hexadecimal |
+| 9 | outputs, hexadecimal: en_bias, en_osc, en_cp, preset, preset_b, hold, lock, loss_of_lock, cal_fail, seg, a, b, band from bit 32 down |
+
+outside changes 1 ps ahead of the rising edge of tc that samples it, and never ahead of the change before it. A
+replay without gate delays would otherwise race the tc flops against it.
 
 `benches/logic/activity_tb.v`, built by `make` into `build/logic/activity_tb.vvp` with the synthesised netlist and
 the platform's RVT cell models, replays the stimulus in Icarus and dumps the netlist's nets and every cell's pins
@@ -395,4 +428,7 @@ the reset synchronisers, the spread's settings in use and the word's high bits, 
 on either revision. The netlist of revision 70e261b, with its hand-placed flop of loss_of_lock and the falling-edge
 flop of the reset synchroniser, replayed the stimulus of `logic_bench PARAMS --stimulus FILE` in activity_tb with no
 mismatch in 39,510 comparisons, from reset through lock and the whole triangle period. That replay was run by hand
-with the dump cut to the span's last 63 ns, and no power figure was taken from it.
+with the dump cut to the span's last 63 ns, and no power figure was taken from it. With outside in the stimulus, on
+revision 90c968d and the parameter file with the window added by hand, the same replay gave no mismatch in 39,632
+comparisons. The window flags one divided cycle before lock in that run, and with the flag cleared in the stimulus
+the replay gave 26,877 mismatches.
