@@ -1199,7 +1199,7 @@ Verdict commit_sweep(const Parameters& p) {
     bench.run_for(2e-6);
     std::vector<std::uint32_t> tail(words.begin() + from, words.end());
     long from_lock = foreign_words(tail, committed);
-    bool reached = tail.back() == last.value();
+    bool reached = !tail.empty() && tail.back() == last.value();
 
     verdict.figure(format("%d commits during search with %d transfers, at phases in %d of %d eighths of tc cycles of "
                           "%.2f to %.2f ns, %zu words in the spread register of which %ld no commit holds; one commit "
