@@ -6,8 +6,12 @@ worked concrete cases through it by hand. The table keeps each finding that held
 much it costs, what was changed, and the test or run that covers it. Findings R1 to R12 come from the first review.
 S1 to S3 come from a second reading of the plan and the specification, checked where possible by the shortest
 simulation that shows them. V1 to V7 come from the review of the first closed loop on its netlists, benches and
-waveforms, W1 to W4 from a review of the revised plan, and X1 to X14 from a review of the loop at every corner, its pump at the crossings of the specification's ranges, its controller on cases of its own and its model on words, targets and spread settings outside its fixed lists. A part that is not built yet names the test that it will get, and its case stands in
-``signoff/pending`` until that test runs.
+waveforms, W1 to W4 from a review of the revised plan, and X1 to X14 from a review of the loop at every corner, its pump at the crossings of the specification's ranges, its controller on cases of its own and its model on words, targets and spread settings outside its fixed lists. Y1 to Y13 come from a review of the signed-off release (revision ed4800f) on a
+clean-clone CI run alone, on its netlists and benches, and on runs outside CI: the pump over 80 seeds of its own and
+with its amplifier and idle buffer cut open, the controller on cases of its own, the model on words, targets,
+spread settings and pump scales outside its lists, and the project tried as a new user would. Z1 to Z6 come from a
+review of the plan's second release. A part that is not built yet names the test that it will get, and its case
+stands in ``signoff/pending`` until that test runs.
 
 .. list-table::
    :header-rows: 1
@@ -304,3 +308,138 @@ waveforms, W1 to W4 from a review of the revised plan, and X1 to X14 from a revi
        run stays above three CPU hours: 7.32 in the clean-clone CI run of 38a8d55 beside other runs, about 5.6 from
        the benches' figures alone, and it stands in ``signoff/pending`` as ci_cpu_hours.
      - CPU minutes of each bench per corner and of a whole CI run, in the README.
+   * - Y1
+     - Over 80 seeds of its own at tt the pump's random mismatch has an rms of 2.92 % and a 3σ of 8.95 %, one seed at
+       8.42 %, where the project's 20 seeds give 2.33 % and a worst of 4.29 %. The replica amplifier adds 0.87 % rms
+       (its offset has σ 21 mV), which no figure reported.
+     - Costs yield on pump_match_random
+     - Not built yet. σ at or below 2.5 % from more units or degeneration in the four groups and the amplifier's
+       pairs, and the amplifier's offset reported.
+     - ``pump_mismatch`` bench over 100 fixed seeds, row pump_match_3sigma (met on today's 20 seeds: 7.40 % in the
+       CI run of 38a8d55, against 8 %).
+   * - Y2
+     - The idle buffer that holds vidle at vcp has 1.4 dB of loop gain at ss and an offset σ of 30 mV, so each
+       switch-on shares 2.7 fF times that offset (−0.55 fC on seed 2011 at tt, about 12 ps of static offset).
+     - Costs static offset and spur on most seeds
+     - Not built yet. A buffer with real gain and an offset of a few mV, or an idle path that needs none.
+     - ``pump_mismatch`` bench, the worst difference of vidle from vcp over its seeds and the shared charge of that seed.
+   * - Y3
+     - Lock was a frequency count through a synchroniser, so an override 0.30 % beyond reach raised it for 4.6 µs,
+       and it rose on the controller's schedule whatever the loop did (at ss with the pump at 0.2 of its current the
+       phase settled 0.13 µs after lock rose).
+     - Costs the meaning of lock
+     - A phase window beside the detector (``phasewin``, 68 FinFETs) samples up and dn on the prescaler's edges and
+       flags a cycle whose reference leads by more than the prescaler's last cycle (4 VCO cycles) plus up_s or lags
+       by more than its first cycle (5 or 4 VCO cycles) less down_s, twice the modulator's swing of ±2 VCO cycles at
+       every corner and frequency. Lock needs 512 consecutive clean tc cycles beside the count rule, and may rise on
+       any tc edge. A persistent error of 0.1 % crosses the window in at most about 452 cycles at 4.975 GHz.
+     - ``logic`` bench case override_beyond_reach (0.1 to 2 % beyond band 0 and band 15, integer and fractional
+       words, 24 runs, longest clean run 248 cycles); the ``model`` bench's ``lock_phase_ps`` (phase at lock against
+       its settled value, worst over 34 targets, within 10 ps) and ``lock_time_weak_pump_us``; the model test of the
+       weak pump (``make test-model``); the ``loop`` bench's ``window_outside_cycles`` on transistors; ctrl_tb
+       (``make test-rtl``).
+   * - Y4
+     - The sequencer timed out on the registered lock, so a lock raised on the timeout's window opened the loop
+       3.9 ns later with cal_fail.
+     - Costs a false lock pulse
+     - The timeout acts one tc cycle after the 16th window end and gives way to a lock raised on that edge or the
+       next.
+     - ``logic`` bench cases timeout_window_search and timeout_window_override (a weak pump and a swept enable
+       phase put lock on that window end and on the edge after it); ctrl_tb's race at four offsets.
+   * - Y5
+     - loss_of_lock was a gate of flops of both domains and could glitch, rst_n was released unsynchronised, and the
+       snapshot bus was left to the asynchronous clock groups.
+     - Risks a glitch, a metastable release and an untimed bus
+     - loss_of_lock is one flop on tc with an asynchronous set from the reference domain's stall flop, released
+       only while the tc domain is held in reset. rst_n is released on the reference's falling edge and through two
+       flops on tc. The snapshot bus has a maximum delay of 6800 ps (a reference cycle and two tc periods) and
+       ``outside`` its input delays against tc.
+     - Icarus reset test (``reset_unknowns``); ``flow`` bench rows; ``logic`` bench cases tc_stall and ref_stall
+       within their limits.
+   * - Y6
+     - Every commit restarted the spread, so a depth or rate change at the bottom of a 5000 ppm swing stepped the
+       word up by 5000 ppm.
+     - Costs a frequency step that a receiver sees
+     - Spread settings of a commit (enable, step, rate) wait for the word's next top crossing and take effect there
+       with the accumulator at zero. A stop of the spread ends at the top too.
+     - ``logic`` bench cases depth_cut_at_bottom and rate_change_at_bottom (largest step of the word one step of
+       the triangle), spread_stop_24 and spread_stop_20; spread_tb.
+   * - Y7
+     - The low 12 bits of a new word entered the modulator one tc cycle apart from the high bits, so every word
+       change fed one mixed word.
+     - Low
+     - The high bits are registered beside the low ones.
+     - ``logic`` bench case commit_sweep (64 commits at every eighth of the tc cycle, no mixed word); spread_tb.
+   * - Y8
+     - No fixed spur word put its spur between 244 kHz and 3.9 MHz, and the line finder took the highest bin
+       without correcting a tone between bins (−0.83 dB at half a bin).
+     - Understates frac_spur by about 1 dB
+     - 131 words, with spurs at 0.6, 1.2, 1.8, 2.4 and 2.9 MHz on both sides of every integer part, and a line
+       reading corrected between bins.
+     - ``model`` bench ``frac_spur_dbc``; unit tests with tones at a quarter, a half and three quarters of a bin
+       (``make test-model``).
+   * - Y9
+     - The 20 % agreement row passes a model pump from 0.62 to 1.55 times the transistors'.
+     - Costs confidence in the model
+     - The locked stretch row model_agreement_tight holds the same figure at 5 %.
+     - ``loop`` bench ``model_error_pct`` at every corner.
+   * - Y10
+     - No command runs the PLL at a chosen frequency and spread, the README never names the model, ``make plots``
+       needs matplotlib that nothing installs, and the model's command line accepts a bad seed and writes into the
+       working folder.
+     - Costs every new user
+     - Not built yet. It comes with the second release's run command.
+     - Tests of the run command's bad inputs, a README that opens with a quick start.
+   * - Y11
+     - The datasheet has no supply pins, no ref_clk or rst_n, no field widths, no programming example or start-up
+       timing, and its doubled-wire table contradicts its own rows.
+     - Costs an integrator
+     - Not built yet. It comes with the second release's datasheet.
+     - Read at review.
+   * - Y12
+     - A clean-clone CI run alone took 87.5 minutes of wall time and 5.8 CPU hours, so a loaded or two-core machine
+       can't land a change.
+     - Costs every landing
+     - Not built yet. Each planted fault aimed at the shortest bench that shows its slip and every bench within the
+       plan's Sign-off time table.
+     - A clean-clone CI run alone and one on two cores; ci_cpu_hours in ``signoff/pending``.
+   * - Y13
+     - The pump bench's disabled operating point fails to converge at tt, 100 °C and 0.665 V.
+     - Low
+     - Not built yet. A disabled state that converges at every crossing.
+     - ``pump`` bench at the crossings (``make crossings``).
+   * - Z1
+     - At 1 MHz the sweep is faster than the resolution bandwidth squared, so the triangle loses little to its
+       turns and a cubic profile loses to it; the plan's limits took B as the noise bandwidth.
+     - A goal row was out of reach
+     - Corrected in the plan: c from 0.15 to 0.3 chosen at 100 kHz, goals of 14 and 13 dB at 1 MHz and 21 and
+       22.5 dB at 100 kHz. Not built yet.
+     - ``model`` spectrum task ``emi_reduction_db`` at both resolutions.
+   * - Z2
+     - The plan's CPU budgets summed to 184 CPU minutes before the build, and its faults line was below its own
+       bench budgets.
+     - The three-hour budget could not close
+     - Corrected in the plan: a table of every bench and fault summing to 172 CPU minutes. Not built yet.
+     - A clean-clone CI run with each bench's and fault's CPU.
+   * - Z3
+     - A change of the center bit steps the word by half the depth, and a commit restarted the spread.
+     - The word jumps or drifts
+     - Spread settings take effect at the next top crossing (built with Y6). The center bit and its band search
+       come with the spread modes, not built yet.
+     - ``logic`` bench depth_cut_at_bottom (built); a mode change at the bottom turn (with the spread modes).
+   * - Z4
+     - Band 15 at ss has 53 mV of supply to spare, where a regulator needs 100 to 130 mV.
+     - A regulator would cost the range at ss
+     - Corrected in the plan: the supply pushing is measured first. Not built yet.
+     - ``ring`` bench pushing figures.
+   * - Z5
+     - A 1.5 ps jitter goal can't come from the converter alone.
+     - Goal was not budgeted
+     - Corrected in the plan: a budget by source. Not built yet.
+     - ``model`` bench ``jitter_int_ps`` by source.
+   * - Z6
+     - The tracking error under the steepest slope is about 3.4 ps with c = 0.5, center spread at W = 25.6 must be
+       clipped, and the turn entry overflows the step register above W = 23.1 for c above 0.41.
+     - Low
+     - Corrected in the plan: c at most 0.3 and center-spread rows at W = 25.5, 22 and 20.1. Not built yet.
+     - ``model`` spread task with its tracking error.
