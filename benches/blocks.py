@@ -677,11 +677,10 @@ WINDOW_WORD = 4
 WINDOW_TC_DELAY = 45e-12
 SWITCH_GATES = ("up", "up_b", "dn", "dn_b")
 WINDOW_VECTORS = ["v(pre_out)", "v(tc)", "v(ref_in)", "v(up)", "v(dn)", "v(outside)"]
-# up_s is tc's delay and the detector's up delay plus the first flop's setup less the cell's clock delay, and down_s
-# is tc's delay and the delay from the reference to dn's fall less the flag path's setup and the clock delay; those
-# cell terms came to 0.15 and 0.7 of the up delay within 3 ps at tt, ss and ff, so the probe run's delays place five
-# trials a side within 10 ps of each edge
-WINDOW_CELL = {True: 0.15, False: 0.7}
+# up_s and down_s are each tc's delay and the detector's up delay plus the setup of the flop that reads up, less the
+# cell's clock delay; those cell terms came to 0.22 and 1.0 of the up delay within 1.5 ps at tt, ss and ff, so the
+# probe run's delays place five trials a side within 10 ps of each edge
+WINDOW_CELL = {True: 0.22, False: 1.0}
 WINDOW_POINTS = 5
 WINDOW_RESOLUTION = 2.5e-12
 WINDOW_RUNS = 4
@@ -760,21 +759,22 @@ wrdata {name}.txt {' '.join(WINDOW_VECTORS)}
 
 
 def window_points(bracket, predicted):
-    """Candidates of up_s or down_s for the next run: a grid about the prediction where it falls inside the bracket,
-    else evenly inside the bracket or beyond its one known end."""
+    """Candidates of up_s or down_s for the next run: a grid of WINDOW_POINTS about the prediction, moved inside the
+    bracket, or spread evenly over a bracket too narrow for the grid."""
     low, high = bracket
-    if low is not None and high is not None and high - low <= 2 * WINDOW_RESOLUTION * 1.001:
-        return []
     step = 2 * WINDOW_RESOLUTION
-    inside = [value for value in (predicted + step * (index - WINDOW_POINTS // 2) for index in range(WINDOW_POINTS))
-              if (low is None or value > low) and (high is None or value < high)]
-    if inside:
-        return inside
     if low is not None and high is not None:
-        return [low + (high - low) * index / (WINDOW_POINTS + 1) for index in range(1, WINDOW_POINTS + 1)]
+        if high - low <= step * 1.001:
+            return []
+        if high - low <= (WINDOW_POINTS + 1) * step:
+            return [low + (high - low) * index / (WINDOW_POINTS + 1) for index in range(1, WINDOW_POINTS + 1)]
+    half = (WINDOW_POINTS - 1) / 2 * step
+    centre = predicted
     if low is not None:
-        return [low + step * index for index in range(1, WINDOW_POINTS + 1)]
-    return [high - step * index for index in range(1, WINDOW_POINTS + 1)]
+        centre = max(centre, low + half + step)
+    if high is not None:
+        centre = min(centre, high - half - step)
+    return [centre + step * (index - (WINDOW_POINTS - 1) / 2) for index in range(WINDOW_POINTS)]
 
 
 def window_run(spice, level=None, log=print):
@@ -821,11 +821,10 @@ def window_run(spice, level=None, log=print):
         brackets = {early: measure.window_bracket(leads, flags, period, early) for early in (True, False)}
         if index == 0:
             delays = measure.window_delays(table["scale"], table["v(pre_out)"], table["v(tc)"], table["v(ref_in)"],
-                                           table["v(up)"], table["v(dn)"], half)
-            predicted = {True: delays["tc"] + (1 + WINDOW_CELL[True]) * delays["up"],
-                         False: delays["tc"] + delays["down"] + WINDOW_CELL[False] * delays["up"]}
-            log(f"{name}: tc {1e12 * delays['tc']:.1f} ps after its clock edge, up {1e12 * delays['up']:.1f} ps and "
-                f"dn's fall {1e12 * delays['down']:.1f} ps after the reference")
+                                           table["v(up)"], half)
+            predicted = {side: delays["tc"] + (1 + WINDOW_CELL[side]) * delays["up"] for side in (True, False)}
+            log(f"{name}: tc {1e12 * delays['tc']:.1f} ps after its clock edge, up {1e12 * delays['up']:.1f} ps after "
+                "the reference")
         log(f"{name}: " + ", ".join(f"{1e12 * lead:+.1f} ps {'outside' if flag else 'clean'}" for lead, flag in zip(found, flagged)))
     up, down, resolution = measure.window_figures(leads, flags, period)
     if resolution > WINDOW_RESOLUTION * 1.001:

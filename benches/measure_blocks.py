@@ -596,27 +596,22 @@ def window_figures(leads, flags, period):
     return found[0], found[1], max(halves)
 
 
-def window_delays(times, clock, tc, reference, up, dn, level):
-    """Medians of tc's delay after its clock edge, of up's rise after a reference edge that leads tc, and of dn's fall
-    after one that lags it, from a window run."""
+def window_delays(times, clock, tc, reference, up, level):
+    """Medians of tc's delay after its clock edge and of up's rise after a reference edge, from a window run."""
     times = np.asarray(times, float)
-    waves = [np.asarray(wave, float) for wave in (clock, tc, reference, up, dn)]
+    waves = [np.asarray(wave, float) for wave in (clock, tc, reference, up)]
     if any(wave.shape != times.shape for wave in waves):
         raise MeasureError("every waveform of a window run needs the same time axis")
-    clocks, rises, edges, ups = (crossings(times, wave, level) for wave in waves[:4])
-    falls = crossings(times, waves[4], level, rising=False)
-    found = {"tc": [], "up": [], "down": []}
+    clocks, rises, edges, ups = (crossings(times, wave, level) for wave in waves)
+    found = {"tc": [], "up": []}
     for rise in rises:
         before = clocks[clocks < rise]
         if before.size:
             found["tc"].append(rise - before[-1])
-        if not edges.size:
-            break
-        nearest = edges[np.argmin(np.abs(edges - rise))]
-        effects = ups if nearest < rise else falls
-        later = effects[effects > nearest]
+    for edge in edges:
+        later = ups[ups > edge]
         if later.size:
-            found["up" if nearest < rise else "down"].append(later[0] - nearest)
+            found["up"].append(later[0] - edge)
     missing = [name for name, values in found.items() if not values]
     if missing:
         raise MeasureError(f"the window run gives no {' or '.join(missing)} delay")

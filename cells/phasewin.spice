@@ -9,6 +9,8 @@ Nclock_n ck ckb vss vss nmos_lvt l=21n nfin=1 $ clocks three flops
 * up and dn each see one minimum inverter, so the detector's two outputs carry the same load
 Nup_inv_p upb up vdd vdd pmos_lvt l=21n nfin=1 $ minimum, the only load on up
 Nup_inv_n upb up vss vss nmos_lvt l=21n nfin=1 $ minimum, the only load on up
+Nup_buf_p upd upb vdd vdd pmos_lvt l=21n nfin=1 $ minimum, up again for the late side's gate
+Nup_buf_n upd upb vss vss nmos_lvt l=21n nfin=1 $ minimum, up again for the late side's gate
 Ndn_inv_p dnb dn vdd vdd pmos_lvt l=21n nfin=1 $ minimum, the only load on dn
 Ndn_inv_n dnb dn vss vss nmos_lvt l=21n nfin=1 $ minimum, the only load on dn
 Ntc_inv_p tcb tc vdd vdd pmos_lvt l=21n nfin=1 $ minimum, the only load on tc
@@ -52,11 +54,15 @@ Nsecond_keep_p2 second_slave ck second_keep_up vdd pmos_lvt l=21n nfin=1 $ keepe
 Nsecond_keep_n2 second_slave ckb second_keep_dn vss nmos_lvt l=21n nfin=1 $ keeper, only holds the slave
 Nsecond_keep_n1 second_keep_dn upb2 vss vss nmos_lvt l=21n nfin=1 $ keeper, only holds the slave
 
-* up two edges back or dn now
-Nfresh_pa fresh upb2 vdd vdd pmos_lvt l=21n nfin=1 $ minimum, nand of the inverted inputs
-Nfresh_pb fresh dnb vdd vdd pmos_lvt l=21n nfin=1 $ minimum, nand of the inverted inputs
-Nfresh_na fresh dnb fresh_dn vss nmos_lvt l=21n nfin=1 $ minimum, dn nearer the output, because its fall sets the late side
-Nfresh_nb fresh_dn upb2 vss vss nmos_lvt l=21n nfin=1 $ minimum, the held up settles a cycle before it is used
+* up two edges back, or dn now while the reference has not raised up
+* The late side reads up's rise and not dn's fall, so the reference is seen about a reset pulse sooner and the
+* late side of the window is that much wider.
+Nfresh_pa fresh upb2 vdd vdd pmos_lvt l=21n nfin=1 $ minimum, sets the flag for an early cycle
+Nfresh_pb fresh_up dnb vdd vdd pmos_lvt l=21n nfin=1 $ minimum, dn high and up low set the flag for a late cycle
+Nfresh_pc fresh upd fresh_up vdd pmos_lvt l=21n nfin=1 $ minimum, dn high and up low set the flag for a late cycle
+Nfresh_na fresh dnb fresh_dn vss nmos_lvt l=21n nfin=1 $ minimum, clears the flag once dn is low
+Nfresh_nb fresh upd fresh_dn vss nmos_lvt l=21n nfin=1 $ minimum, clears the flag once up has risen, nearer the output
+Nfresh_nc fresh_dn upb2 vss vss nmos_lvt l=21n nfin=1 $ minimum, the held up settles a cycle before it is used
 
 * select, new flag while tc is high and the held flag otherwise
 Nselect_new_n flag_d tcs fresh vss nmos_lvt l=21n nfin=1 $ minimum, passes the new flag
@@ -86,6 +92,7 @@ Nflag_keep_n1 flag_keep_dn outside vss vss nmos_lvt l=21n nfin=1 $ keeper, only 
 Cw_ckb ckb vss {0.15f*wire_div}
 Cw_ck ck vss {0.15f*wire_div}
 Cw_upb upb vss {0.15f*wire_div}
+Cw_upd upd vss {0.15f*wire_div}
 Cw_dnb dnb vss {0.15f*wire_div}
 Cw_tcb tcb vss {0.15f*wire_div}
 Cw_tcs tcs vss {0.15f*wire_div}
@@ -113,6 +120,7 @@ Cw_flag_slave flag_slave vss {0.15f*wire_div}
 Cw_flag_keep_up flag_keep_up vss {0.15f*wire_div}
 Cw_flag_keep_dn flag_keep_dn vss {0.15f*wire_div}
 Cw_fresh fresh vss {0.15f*wire_div}
+Cw_fresh_up fresh_up vss {0.15f*wire_div}
 Cw_fresh_dn fresh_dn vss {0.15f*wire_div}
 Cw_flag_d flag_d vss {0.15f*wire_div}
 .ends phasewin

@@ -158,17 +158,17 @@ class Delays(unittest.TestCase):
         leads = [-500e-12, 700e-12]
         times, clock, tc, reference, _ = record(leads, 60e-12, 100e-12)
         rises = (2 + WORD * np.arange(2)) * PERIOD + TC_DELAY
-        up = square(times, [rises[1] - 700e-12 + 34e-12], 700e-12 - 30e-12)
-        dn = square(times, [rises[0] + 5e-12, rises[1] + 5e-12], 1e-12) + square(times, [rises[0] + 5e-12], 500e-12 + 77e-12 - 5e-12)
-        found = m.window_delays(times, clock, tc, reference, up, np.minimum(dn, HIGH), LEVEL)
+        up = square(times, [rises[0] + 500e-12 + 34e-12, rises[1] - 700e-12 + 34e-12], 40e-12)
+        found = m.window_delays(times, clock, tc, reference, up, LEVEL)
         self.assertAlmostEqual(found["tc"], TC_DELAY, delta=0.1e-12)
         self.assertAlmostEqual(found["up"], 34e-12, delta=0.1e-12)
-        self.assertAlmostEqual(found["down"], 77e-12, delta=0.1e-12)
 
-    def test_no_late_trial_fails(self):
+    def test_up_never_rises_fails(self):
         times, clock, tc, reference, _ = record([700e-12, 680e-12], 60e-12, 100e-12)
         with self.assertRaises(m.MeasureError):
-            m.window_delays(times, clock, tc, reference, np.zeros(len(times)), np.zeros(len(times)), LEVEL)
+            m.window_delays(times, clock, tc, reference, np.zeros(len(times)), LEVEL)
+        with self.assertRaises(m.MeasureError):
+            m.window_delays(times, clock, tc[:-1], reference, np.zeros(len(times)), LEVEL)
 
 
 if __name__ == "__main__":
