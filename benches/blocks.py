@@ -762,9 +762,10 @@ def window_points(bracket, predicted):
     """Candidates of up_s or down_s for the next run: a grid of WINDOW_POINTS about the prediction, moved inside the
     bracket, or spread evenly over a bracket too narrow for the grid."""
     low, high = bracket
-    step = 2 * WINDOW_RESOLUTION
+    # a little under twice the resolution, because the measured leads land a few tenths of a ps from the planned ones
+    step = 1.9 * WINDOW_RESOLUTION
     if low is not None and high is not None:
-        if high - low <= step * 1.001:
+        if high - low <= 2 * WINDOW_RESOLUTION:
             return []
         if high - low <= (WINDOW_POINTS + 1) * step:
             return [low + (high - low) * index / (WINDOW_POINTS + 1) for index in range(1, WINDOW_POINTS + 1)]
@@ -827,6 +828,6 @@ def window_run(spice, level=None, log=print):
                 "the reference")
         log(f"{name}: " + ", ".join(f"{1e12 * lead:+.1f} ps {'outside' if flag else 'clean'}" for lead, flag in zip(found, flagged)))
     up, down, resolution = measure.window_figures(leads, flags, period)
-    if resolution > WINDOW_RESOLUTION * 1.001:
+    if resolution > WINDOW_RESOLUTION:
         raise BenchError(f"the window's edges are bracketed to {1e12 * resolution:.1f} ps after {WINDOW_RUNS} runs")
     return up, down, resolution
