@@ -826,7 +826,8 @@ def main():
     judged = fractional["judged"]
     locked = (settled["settled"] and judged["frac_miscounts"] == 0 and judged["frac_cycles"] >= FRACTIONAL_CYCLES
               and judged["judged_cycles"] > 0 and judged["lost_cycles"] == 0
-              and judged["wrong_sign"] == 0 and judged["wrong_charge"] == 0)
+              and judged["wrong_sign"] == 0 and judged["wrong_charge"] == 0
+              and judged["window_cycles"] >= FRACTIONAL_CYCLES and judged["window_outside_cycles"] == 0)
     print(f"locked = {int(locked)}")
 
 
