@@ -328,10 +328,10 @@ stands in ``signoff/pending`` until that test runs.
        and it rose on the controller's schedule whatever the loop did (at ss with the pump at 0.2 of its current the
        phase settled 0.13 µs after lock rose).
      - Costs the meaning of lock
-     - A phase window beside the detector (``phasewin``, 68 FinFETs) samples up and dn on the prescaler's edges and
+     - A phase window beside the detector (``phasewin``, 72 FinFETs) samples up and dn on the prescaler's edges and
        flags a cycle whose reference leads by more than the prescaler's last cycle (4 VCO cycles) plus up_s or lags
-       by more than its first cycle (5 or 4 VCO cycles) less down_s, twice the modulator's swing of ±2 VCO cycles at
-       every corner and frequency. Lock needs 512 consecutive clean tc cycles beside the count rule, and may rise on
+       by more than its first cycle (5 or 4 VCO cycles) less down_s. Its narrowest side (late, B = 0, ss, 6.4 GHz)
+       is 501 ps, 1.6 times the modulator's swing of 2 VCO cycles, and every other side at least 1.69 times. Lock needs 512 consecutive clean tc cycles beside the count rule, and may rise on
        any tc edge. A persistent error of 0.1 % crosses the window in at most about 452 cycles at 4.975 GHz.
      - ``logic`` bench case override_beyond_reach (0.1 to 2 % beyond band 0 and band 15, integer and fractional
        words, 24 runs, longest clean run 248 cycles); the ``model`` bench's ``lock_phase_ps`` (phase at lock against
