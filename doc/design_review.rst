@@ -334,7 +334,7 @@ stands in ``signoff/pending`` until that test runs.
        is 501 ps, 1.6 times the modulator's swing of 2 VCO cycles, and every other side at least 1.69 times. Lock needs 512 consecutive clean tc cycles beside the count rule, and may rise on
        any tc edge. A persistent error of 0.1 % crosses the window in at most about 452 cycles at 4.975 GHz.
      - ``logic`` bench case override_beyond_reach (0.1 to 2 % beyond band 0 and band 15, integer and fractional
-       words, 24 runs, longest clean run 248 cycles); the ``model`` bench's ``lock_phase_ps`` (phase at lock against
+       words, 24 runs, longest clean run 255 cycles); the ``model`` bench's ``lock_phase_ps`` (phase at lock against
        its settled value, worst over 34 targets, within 10 ps) and ``lock_time_weak_pump_us``; the model test of the
        weak pump (``make test-model``); the ``loop`` bench's ``window_outside_cycles`` on transistors; ctrl_tb
        (``make test-rtl``).

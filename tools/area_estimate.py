@@ -10,7 +10,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import measure_loop  # noqa: E402
 
-CELLS = ["pfd", "cp", "lpf", "v2i", "ring", "outbuf", "bias", "prescaler", "acounter", "bcounter", "mcretime"]
+CELLS = ["pfd", "cp", "lpf", "v2i", "ring", "outbuf", "bias", "prescaler", "acounter", "bcounter", "mcretime", "phasewin"]
 
 # asap7 fin pitch and contacted gate pitch
 FIN_PITCH_UM = 0.027

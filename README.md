@@ -8,6 +8,9 @@ graded capacitor segments a stage set one of 16 bands. A pulse-swallow divider w
 exactly N = 4A + B edges, B = 0 included, because modulus control is one flop on the prescaler output that is set
 at the start of a cycle and cleared by the B counter alone. The controller logic (`ilona_ctrl`) holds the register
 block, start-up, band search by frequency count, lock detection, the MASH 1-1-1 modulator and the triangular spread.
+Lock sees the phase: a phase window beside the detector (`phasewin`), clocked by the prescaler, flags every divided
+cycle that arrives more than about four VCO cycles from its reference edge, and lock needs 512 clean cycles in a row
+beside the frequency count, so a persistent frequency error of 0.1 % or more never raises it.
 Every analog block is a hand-written SPICE subcircuit in `cells/`, and the logic is SystemVerilog in `rtl/`.
 
 ```
@@ -27,8 +30,9 @@ cold start with band search, fractional spur, jitter, spread and phase margin.
 
 ## Results
 
-Every row of the specification was run in the clean-clone CI run of revision 38a8d55 on 2026-12-23 (`.ci/run`,
-which runs `signoff run signoff/ilona.toml`), and the tables give its figures unless they name another run. Figures
+Every row of the specification was run in the clean-clone CI run of revision 2cbfcdc on 2026-12-24 (`.ci/run`,
+which runs `signoff run signoff/ilona.toml`), alone on eight cores with an empty HOME, and the tables give its
+figures unless they name another run. Figures
 that no row reads come from the logs of that run's benches or from the `signoff sim` runs named beside them.
 Transistor figures are from the schematic (netlists with
 estimated wire loads; nothing is drawn). Model figures are from the C++ model on parameters from schematic block
@@ -56,8 +60,11 @@ BSIM-CMG's default, because the ASAP7 cards set no noise parameters.
 | Idle leakage into vcp at vpre, both switches off | reported | −0.40 nA | −0.37 nA | −0.44 nA | pump |
 | Systematic pump mismatch at the crossings: ss at −40 °C, ss with passives × 0.8 | at most 3 % | | 0.017 %, 0.212 % | | pump |
 | Systematic pump mismatch at the crossings: ff at 100 °C and 0.665 V, ff with passives × 1.2 | at most 3 % | | | 0.391 %, 0.046 % | pump |
+| Modulus-control margin at 7.0 GHz, single and doubled wire loads | at least 0 ps (stretch) | | 194.3, 161.4 ps | | divider |
+| Phase window: up_s, down_s (reference early beyond 4 VCO cycles plus up_s, late beyond the first prescaler cycle less down_s) | reported | 69.7, 96.3 ps | 94.8, 123.6 ps | 54.9, 76.5 ps | model (window run) |
 | vctrl held at vpre, detector held, divided clock 5 % fast | at most 5 mV | 0.0005 mV | 0.0006 mV | 0.0004 mV | hold |
-| Random pump mismatch, worst of 20 seeds (rms, 3σ) | at most 8 % | 4.29 % (2.33 %, 7.40 %) | | | pump_mismatch |
+| Random pump mismatch, worst of 20 seeds (rms) | at most 8 % | 4.29 % (2.33 %) | | | pump_mismatch |
+| Random pump mismatch, mean and 3σ over 20 seeds (pump_match_3sigma) | at most 8 % | 7.40 % | | | pump_mismatch |
 | Pump current at vpre, largest departure over 20 seeds (rms, 3σ) | at most 30 % | 18.3 % (7.45 %, 23.6 %) | | | pump_mismatch |
 
 The pump keeps its 96-unit groups and separate replica, and gained an idle path and a new replica amplifier
@@ -79,70 +86,79 @@ sparse solver, because KLU held its step near 40 fs at ss with the new pump (fai
 
 The loop bench takes the two-run form of the specification, because the whole deck costs about 10 CPU seconds per
 simulated nanosecond and a transistor settling run of 1.6 µs would take over four hours a corner. Its figures are
-from the CI run of 38a8d55, which ran beside other sign-off runs, so its CPU and wall times are those of a machine
-with about 20 processes on eight cores. Alone, `signoff sim signoff/ilona.toml loop --corner C` on revision 4a9e527
-took 29.6 CPU minutes (17.1 wall) at tt and 25.5 (14.7 wall) at ss, with every figure the same.
+from the CI run of 2cbfcdc. The transistor run reads the phase window's flag at every closed cycle, and `locked`
+also needs none of them flagged.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | locked (settled, every count right, every judged charge right) | 1 | 1 | 1 | 1 |
-| Settling run: settled within 1 ps from | reported | 133 ns | 349 ns | 153 ns |
+| Settling run: settled within 1 ps from | reported | 145 ns | 349 ns | 153 ns |
 | Settling run: static phase offset, divided edge early | reported | −3.20 ps | −1.19 ps | −5.75 ps |
 | Settling run: vctrl ripple at 250 MHz | reported | 2.6 µV | 2.3 µV | 3.9 µV |
 | Reference spur, ripple and fitted gain | at most −35 dBc | −90.4 | −92.0 | −86.7 |
-| Model against the settling run on a 20 ps step | at most 20 % | 1.38 % | 1.60 % | 4.40 % |
+| Model against the settling run on a 20 ps step | at most 20 %, stretch 5 % | 1.58 % | 1.60 % | 4.35 % |
 | Transistor run at N = 25.6: cycles that counted the modulator's word | every cycle | 11 | 11 | 11 |
 | Transistor run: miscounted cycles | 0 | 0 | 0 | 0 |
 | Transistor run: cycles judged on charge | reported | 8 | 9 | 8 |
-| Transistor run: worst charge against pump current times error | within 10 % and 15 ps of current | 0.93 | 1.17 | 0.92 |
-| Transistor run: frequency error at its start | reported | −0.15 % | −0.26 % | −0.09 % |
+| Transistor run: worst charge against pump current times error | within 10 % and 15 ps of current | 0.93 | 0.90 | 0.92 |
+| Transistor run: closed cycles read from the phase window, flagged outside | none flagged | 10, 0 | 10, 0 | 10, 0 |
+| Transistor run: largest detector error against the window at 6.4 GHz | reported | −253 of 685 ps | −295 of 658 ps | −261 of 705 ps |
+| Transistor run: frequency error at its start | reported | −0.15 % | −0.25 % | −0.09 % |
 | Transistors' supply power at 6.4 GHz | reported | 2.09 mW | 1.35 mW | 3.29 mW |
-| Synthesised logic's power at 6.4 GHz, typical library | reported | 0.337 mW | 0.337 mW | 0.337 mW |
-| Power, transistors plus logic | at most 12 mW at tt | 2.43 mW | 1.69 mW | 3.62 mW |
+| Synthesised logic's power at 6.4 GHz, typical library | reported | 0.350 mW | 0.350 mW | 0.350 mW |
+| Power, transistors plus logic | at most 12 mW at tt | 2.44 mW | 1.70 mW | 3.64 mW |
 | Logic pins annotated from the replay | reported | 100 % | 100 % | 100 % |
-| FinFET instances | reported | 1058 | 1058 | 1058 |
-| CPU seconds per simulated ns, transistor run | reported | 13.1 | 11.5 | 15.9 |
-| CPU seconds: ring runs | reported | 288 | 233 | 441 |
-| CPU seconds: settling run | reported | 1245 | 1078 | 1441 |
-| CPU seconds: transistor run | reported | 701 | 614 | 852 |
-| CPU seconds: logic's power | reported | 119 | 124 | 151 |
-| Whole bench: CPU minutes | reported | 43.4 | 38.3 | 51.9 |
-| Whole bench: wall minutes | reported | 43.0 | 37.7 | 46.6 |
+| FinFET instances | reported | 1132 | 1132 | 1132 |
+| CPU seconds per simulated ns, transistor run | reported | 10.1 | 8.8 | 12.0 |
+| CPU seconds: ring runs | reported | 229 | 178 | 320 |
+| CPU seconds: settling run | reported | 849 | 711 | 940 |
+| CPU seconds: transistor run | reported | 542 | 445 | 642 |
+| CPU seconds: window run | reported | 31 | 30 | 32 |
+| CPU seconds: logic's power | reported | 71 | 73 | 64 |
+| Whole bench: CPU minutes | reported | 31.3 | 26.6 | 36.0 |
+| Whole bench: wall minutes | reported | 22.9 | 19.5 | 24.9 |
 
 The pump's idle path moves the settling run's static offset at ss from −6.70 to −1.19 ps and its reference spur from
 −65.6 to −92.0 dBc (CI run of 3a2f745 against this one), because the off switches no longer leak into vcp at 100 °C.
 The logic's share comes from the synthesised netlist (not placed) with the typical library and the model's tt
-parameters, so it is the same at every corner. The transistors' power at tt rose from 1.94 to 2.09 mW, because the
-idle sources now run between pulses and the preset divider has 0.5 kΩ of source resistance.
+parameters, so it is the same at every corner. The phase window adds 72 FinFETs to the deck and 2 more stand in for
+the logic's pin on its flag. The logic's power rose from 0.337 to 0.350 mW with the controller's new flops.
 
 ### Model
 
-The rows and the figures beside them are from the model bench of the CI run of 38a8d55 (the bench's logs in the run
+The rows and the figures beside them are from the model bench of the CI run of 2cbfcdc (the bench's logs in the run
 folder). The model reference page gives the tasks, their settings and records.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | Phase margin, least over the window and the bands in use | at least 50° | 67.2° | 66.7° | 57.2° |
 | Crossover, closed-loop bandwidth at mid-window | plan 5 MHz at tt | 5.03, 7.24 MHz | 6.00, 9.32 MHz | 4.27, 6.15 MHz |
-| Phase margin with the lowest-current and highest-current seed | reported | 66.2, 67.9° | 67.7, 65.3° | 54.5, 60.1° |
-| Worst fractional spur, 64 words, worst pump seed, records to 2.1 ms | at most −30 dBc | −47.9 | −49.7 | −46.1 |
+| Phase margin with the lowest-current and highest-current seed | reported | 66.2, 67.9° | 67.7, 65.3° | 54.6, 60.2° |
+| Worst fractional spur, 131 words, worst pump seed, records to 2.1 ms | at most −30 dBc | −47.2 | −47.6 | −43.6 |
+| Offset and word of that spur | reported | 1.20 MHz, 25.0048 | 1.20 MHz, 24.0048 | 1.80 MHz, 19.9928 |
 | Integer-mode jitter, 10 kHz to 100 MHz (estimate) | at most 5 ps | 2.09 ps | 2.24 ps | 1.87 ps |
-| of which ring, converter, pump, reference, filter (share of the variance) | reported | 18.3, 60.4, 0.5, 0.4, 20.3 % | 22.4, 56.0, 0.6, 0.7, 20.3 % | 14.4, 64.8, 0.5, 0.3, 20.0 % |
-| Fractional-mode jitter (estimate, stretch) | at most 20 ps | 3.80 ps | 3.54 ps | 3.81 ps |
-| Cold start to lock from an empty filter, worst of 34 targets | at most 10 µs | 5.868 µs | 5.612 µs | 5.868 µs |
-| Target of that worst lock | reported | 6.124 GHz | 5.113 GHz | 5.756 GHz |
-| Spread profile against its triangle, worst of 36 settings (stretch) | at most 5 % | 1.18 % | 0.96 % | 1.26 % |
-| Whole bench: CPU minutes | reported | 13.1 | 11.8 | 11.4 |
+| of which ring, converter, pump, reference, filter (share of the variance) | reported | 18.4, 60.5, 0.5, 0.4, 20.2 % | 22.5, 56.0, 0.6, 0.7, 20.2 % | 14.4, 65.1, 0.5, 0.3, 19.7 % |
+| Fractional-mode jitter (estimate, stretch) | at most 20 ps | 3.81 ps | 3.54 ps | 3.79 ps |
+| Cold start to lock from an empty filter, worst of 34 targets | at most 10 µs | 5.868 µs | 5.868 µs | 5.868 µs |
+| Target of that worst lock | reported | 6.124 GHz | 5.343 GHz | 5.756 GHz |
+| Phase at lock against its settled value, 192-cycle means, worst of 34 targets | within 10 ps | 1.93 ps | 1.89 ps | 2.35 ps |
+| Cold start to lock with the pump at 0.2 of its current, worst of 34 targets | reported, later than the above | 6.600 µs | 6.260 µs | 6.584 µs |
+| Phase at lock with the pump at 0.2 | reported | 5.58 ps | 2.02 ps | 6.44 ps |
+| Spread profile against its triangle, worst of 36 settings (stretch) | at most 5 % | 1.22 % | 1.23 % | 1.20 % |
+| Whole bench: CPU minutes | reported | 10.6 | 9.7 | 9.7 |
 
 The jitter carries five sources since the review of the loop at every corner: the filter's R1 and R3, from a
 `.noise` run of the filter at the corner, add about 0.9 ps, a fifth of the variance, and the pump's on-time is now
 the overlap of up and down. The fractional spur is the worst over records of 524 µs at 1.9 kHz for every word and
-pump sign, and the eight worst runs carry on to 2.1 ms after lock. The spread profile is the worst over 1000, 2500
+pump sign, and the eight worst runs carry on to 2.1 ms after lock. The 131 words put spurs at 0.6 to 2.9 MHz on both
+sides of every integer part, where the earlier 64 words had none (design review Y8), and a tone between bins is read
+within 0.2 dB; the worst spur is 0.7 to 2.5 dB higher than the earlier list gave. The spread profile is the worst over 1000, 2500
 and 5000 ppm at 30, 31.5 and 33 kHz on four words. Its earlier floor of about 80 ppm was the measurement's, whose
 64-cycle windows carried the modulator's phase at their ends, and windows of 512 cycles removed it (failure note
 model-spread-window). The lock time is the worst over 32 targets from 4.975 to 6.4 GHz and two more, each a cold start
-with every filter node at 0 V, and it follows the controller's sequence (three windows of preset settling, five
-search decisions of two windows, eight lock windows). The lowest-current seed's phase margin is 54.5° at ff.
+with every filter node at 0 V. Lock rises 512 cycles after the last cycle the phase window flagged, or on the
+count rule where that comes later, so the lock time follows the loop: with the pump at 0.2 of its current the worst
+lock comes 0.4 to 0.7 µs later. The lowest-current seed's phase margin is 54.6° at ff.
 
 ### Loop dynamics before and after
 
@@ -157,62 +173,62 @@ The loop filter's reference page (Loop filter) has the tables at each window end
 
 | Figure | Limit | Value |
 |---|---|---|
-| Logic bench cases around the model | at least 7 | 22 |
+| Logic bench cases around the model | at least 7 | 28 |
 | Cases failed | 0 | 0 |
 | Outputs unknown after reset in Icarus, tc held still | 0 | 0 |
-| Cell area of ilona_ctrl, Yosys on ASAP7 RVT cells at tt (not placed) | reported | 599 µm² |
+| Cell area of ilona_ctrl, Yosys on ASAP7 RVT cells at tt (not placed) | reported | 622 µm² |
 
 The logic bench closes the loop around the model with the tt parameter file in `tests/cases/model_tt.json`, which
-`make model-case` wrote from a model bench run at tt on revision b5dd1e7, the design of the final revision. The six
-cases added for the review of the loop at every corner are ref_stall (a stopped reference drops lock within 75 tc
-cycles), commit_between_halves and word_spacing (only committed whole words reach the divided domain, over 36 write
-spacings), spread_stop_24 and spread_stop_20 (the worst phase step at a spread stop is 0.25 VCO cycles), and
-override_near_reach (band overrides 0.5 to 1.6 % outside reach never raise lock). The rules are in the controller's
-reference page.
+`make model-case` wrote from a model bench run at tt on revision 21716ea, the design of the final revision, with the
+phase window measured on transistors. The model passes the window's flag to the controller. The six cases added
+with the phase window are override_beyond_reach (overrides 0.1 to 2 % beyond band 0 and band 15, integer and
+fractional words, never raise lock; the longest clean run was 255 cycles against 512), timeout_window_search and
+timeout_window_override (a lock on the sequencer's timeout window holds, with no cal_fail and no search),
+depth_cut_at_bottom and rate_change_at_bottom (a commit at the triangle's bottom takes effect at the next top, and
+the word never steps by more than one step of the triangle), and commit_sweep (no word that mixes the halves of two
+commits reaches the modulator). The spread_stop cases now wait for the stop at the top crossing, and their worst
+phase step is −0.001 VCO cycles. The rules are in the controller's reference page.
 
 ### Layout flow of the logic
 
-From the CI run of 38a8d55, which repeated the flow bench run on revision 8cb6918: the stock OpenROAD flow of the asap7 platform, timed
+From the CI run of 2cbfcdc: the stock OpenROAD flow of the asap7 platform, timed
 on the routed database with its extracted parasitics at the kit's slow and fast libraries with a 5 % derate. The
 constraints and the counters' timing behind them are in the flow's reference page (Layout flow of the controller
 logic).
 
 | Figure | Limit | Value |
 |---|---|---|
-| Worst setup slack, slow and fast | at least 0 | 0.0855 ns (slow) |
-| Worst hold slack, slow and fast | at least 0 | 0.0226 ns (fast) |
+| Worst setup slack, slow and fast | at least 0 | 0.1051 ns (slow) |
+| Worst hold slack, slow and fast | at least 0 | 0.0201 ns (fast) |
 | Detailed-route violations | 0 | 0 |
-| Cells (taps and fill left out), core area, utilisation | reported | 5744, 1412.5 µm², 54.5 % |
+| Cells (taps and fill left out), core area, utilisation | reported | 5860, 1439.0 µm², 54.8 % |
 
 ### CPU time
 
-CPU minutes a corner against the plan. The loop, model, pump_mismatch and flow benches print their own CPU time, and
-for the deck benches the figure alone is from `/usr/bin/time` over `signoff sim signoff/ilona.toml BENCH --corner tt`
-(both wire-load points of a corner together) on this machine with a few other runs beside it. The CI column is from
-the clean-clone CI run of 38a8d55, which ran beside a release run and the crossing runs (about 20 processes on eight
-cores for most of its time): there the deck benches' figure is the wall time of each run from its run folder's file
-times, and every figure is inflated by the load.
+CPU minutes a corner against the plan, from the clean-clone CI run of 2cbfcdc alone on eight cores. The loop,
+model and pump_mismatch benches print their own CPU time. For the deck benches the figure is the wall time of each
+run from its run folder's file times; every ngspice run has one thread and the machine held at most nine processes,
+so it bounds the CPU time. The flow bench runs on two cores, so its figure is wall time.
 
-| Bench | Plan | Alone | CI run, tt | CI run, ss | CI run, ff | Time-out |
-|---|---|---|---|---|---|---|
-| ring, single and doubled wire loads | 8 | 14.4 at tt, both points (revision 0dfa883) | 20.7, 8.2 (wall) | 21.8, 9.8 (wall) | 22.4, 7.5 (wall) | 90 |
-| prescaler, single and doubled wire loads | 10 | 6.3 at tt, both points (0dfa883) | 5.9, 5.3 (wall) | 5.6, 5.2 (wall) | 5.4, 4.7 (wall) | 24 |
-| divider, single and doubled wire loads | 10 | 8.6 at tt, both points (6fc7ebd) | 7.0, 9.4 (wall) | 6.8, 9.4 (wall) | 7.4, 10.1 (wall) | 45 |
-| pump, each point | 1 | about 1.5 at tt (ae0d0da) | 2.0 (wall) | 1.7 to 2.0 (wall) | 1.6 to 2.0 (wall) | 10 |
-| hold | | 3.9, 3.7, 4.0 at tt, ss, ff (4a9e527) | 9.6 (wall) | 9.4 (wall) | 10.1 (wall) | 45 |
-| pump_mismatch | 3 | 1.7 (ae0d0da) | 2.3 | | | 10 |
-| model | 10 | 9.8, 9.2, 9.1 at tt, ss, ff (6b0685b) | 13.1 | 11.8 | 11.4 | 60 |
-| loop | 25 | 29.6, 25.5 at tt, ss (4a9e527) | 43.4 | 38.3 | 51.9 | 220 |
-| logic | 2 | under 0.1 | under 0.1 | | | 5 |
-| flow, one run on two cores | 6 | 26.3 (8cb6918) | | | | 120 |
+| Bench | Plan | CI run, tt | CI run, ss | CI run, ff | Time-out |
+|---|---|---|---|---|---|
+| ring, single and doubled wire loads | 8 | 11.3, 5.0 (wall) | 11.9, 5.6 (wall) | 12.4, 4.7 (wall) | 90 |
+| prescaler, single and doubled wire loads | 10 | 3.6, 3.2 (wall) | 3.3, 3.0 (wall) | 3.3, 2.8 (wall) | 24 |
+| divider, single and doubled wire loads | 10 | 5.3, 5.9 (wall) | 5.0, 5.6 (wall) | 5.7, 6.3 (wall) | 45 |
+| pump, each point | 1 | 1.6 (wall) | 0.9 to 1.5 (wall) | 1.0 to 1.1 (wall) | 10 |
+| hold | | 4.5 (wall) | 4.3 (wall) | 5.2 (wall) | 45 |
+| pump_mismatch | 3 | 1.9 | | | 10 |
+| model | 10 | 10.6 | 9.7 | 9.7 | 60 |
+| loop | 25 | 31.3 | 26.6 | 36.0 | 220 |
+| logic | 2 | under 0.1 | | | 5 |
+| flow, one run on two cores | 6 | 16.0 (wall) | | | 120 |
 
-Every time-out is at least four times the bench's CPU minutes at its slowest corner in the loaded CI run where the
-bench prints them, and four times a deck bench's wall time there, which bounds its CPU time. The whole clean-clone CI run of 38a8d55 with an empty HOME (`.ci/run`) was green, SIGNOFF PASS
-with 29 of 29 spec items and 5 of 5 planted faults caught, in 1 h 45 min 53 s of wall time and 7.32 CPU hours
-(26,349 s of user and system time), beside a release run and the crossing runs. Both figures are inflated by that
-load: the loop bench took 1.4 to 1.5 times its CPU minutes alone, and the benches' figures alone add up to about
-5.6 CPU hours with the faults and the build. The run is over the three CPU hours within which it is to stay, and its wall time was not measured alone on this revision. The planted faults took 41 minutes of it,
-the model bench at three corners one after the other for the C1 fault the longest.
+Every time-out is at least four times the bench's CPU minutes at its slowest corner. The whole clean-clone CI run of
+2cbfcdc with an empty HOME (`.ci/run`) was green, SIGNOFF PASS with 30 of 30 spec items and 5 of 5 planted faults
+caught, in 64 min 56 s of wall time and 5.37 CPU hours (19,315 s of user and system time), alone on eight cores.
+The rows took 34.2 minutes and the planted faults 28.6, the model bench at three corners one after the other for
+the C1 fault the longest. The run is over the three CPU hours within which it is to stay (signoff/pending,
+ci_cpu_hours).
 
 ## Sign-off
 
@@ -228,10 +244,10 @@ designer's slip: the replica of the pump's down sink degenerated with the wrong 
 gate on c1 instead of c0b, which makes every word with B = 3 count 5A (divider_count), and the divider word's max
 output delay in the flow's SDC written as the time by which the counters need the word (flow_setup).
 
-`signoff run signoff/ilona.toml --release` was started once on a clean clone of revision 38a8d55 on 2026-12-23,
-beside the CI run, at a lower priority. It was stopped unfinished after 1 h 47 min, with its loop bench at tt and ff
-and three of its planted faults still running, so no release verdict is recorded for this revision. The CI run of the same revision ended SIGNOFF PASS with nothing open in
-`signoff/pending` but the project's CPU row, which is not a row of the specification.
+`signoff run signoff/ilona.toml --release` has not been run on revision 2cbfcdc, so no release verdict is
+recorded for it. The CI run of that revision ended SIGNOFF PASS with nothing open in `signoff/pending` but the
+project's own rows (the CPU row and the parts of the design review not built yet), none of them a row of the
+specification.
 
 ## Set-up
 
@@ -273,7 +289,8 @@ netlist.
    the hold is released 0.5 ns before the first judged reference edge. Every divider cycle must count 4A + B of the
    word loaded at its start, and every cycle with more than 20 ps of phase error must pump a charge of its sign
    within 10 % of the pump current times the error, plus 15 ps of that current for the detector's reset pulse and
-   the switches' charge. The pump current comes from a DC run of the pump at the corner. `power_transistors_mw` is
+   the switches' charge. Every closed cycle's flag of the phase window is read at the next tc edge, and none may
+be set. The pump current comes from a DC run of the pump at the corner. `power_transistors_mw` is
    the supply power of `ilona_top` over the judged cycles.
 5. The logic's power. The logic bench writes a stimulus (`logic_bench PARAMS --stimulus FILE`): every change of the
    controller's inputs, with its outputs after the change, in a run around the model on the tt parameter file at
@@ -286,7 +303,7 @@ netlist.
    `logic_annotated_pct` is the share of the netlist's pins that the dump annotates.
 
 `locked` is 1 only when the settling run has settled, every cycle counted its word, no cycle lost its divided edge,
-and every judged cycle passed on sign and charge.
+every judged cycle passed on sign and charge, and the phase window flagged no closed cycle.
 
 The logic's share uses the typical library and the tt parameter file at every corner. The netlist is not placed, so
 it has no clock tree and no wire capacitance, and the replay has no gate delays, so glitches are not counted. The
@@ -315,15 +332,19 @@ the bench uses at most three cores and mostly two. CPU seconds are counted for e
 ## Open items
 
 `signoff/pending` holds no row of the specification: every row, part, bench and planted fault is built, and every
-row was met in the CI run of 38a8d55. It holds the project's row ci_cpu_hours, and what else is not met stands here.
+row was met in the CI run of 2cbfcdc. It holds the project's row ci_cpu_hours and the parts of the design review
+not built yet (Y1, Y2, Y10, Y11, Y13 and the second release's Z1 and Z3 to Z6), and what else is not met stands here.
 
-- A whole CI run takes more than the three CPU hours within which it is to stay (section CPU time). The loop bench
-  (about 85 CPU minutes over the three corners when run alone), the ring and divider benches with their
+- A whole CI run takes more than the three CPU hours within which it is to stay (section CPU time): 5.37 CPU hours
+  alone. The loop bench (94 CPU minutes over the three corners), the ring and divider benches with their
   doubled-wire points, the model bench twice (its rows and the planted C1 fault) and the flow bench twice carry most
-  of it. The pump kept its 96-unit groups, so the loop bench did not get cheaper.
+  of it.
 - The pump's shared up charge fell sixfold (−0.30 fC), not tenfold (design review X2).
 - `make crossings` and `make wire2` were started on the final design beside the CI run and stopped unfinished
   (the Crossings and Doubled wire loads pages say which runs ended). The crossing and doubled-load rows of the
   specification are judged in every sign-off run, but the loop and model were not run with doubled wire loads on
-  the final pump.
+  the final pump, nor the divider at the crossings with the phase window's load on the prescaler output.
+- The pump, hold and the model's detector runs don't carry the phase window's two minimum inverters on up and dn.
+- The lock rule's clean run of 512 cycles is not pinned by any case: a run of 256 still rejects every override of
+  the logic bench, because no case produces the whole-window first pass of about 452 cycles that 512 is sized for.
 - The flow runs no LVS, because the flow's `make lvs` fails as installed.

@@ -345,25 +345,24 @@ race on the window end itself raises lock and then cal_fail or a search.
 | spread settings at the bottom turn | largest word change 444 LSB a cycle (the slope at a half-period of 3788 is 443), each setting from the next top |
 | spread stop on the way down | at the top 5681 cycles after the commit, sum of N less the words asked −0.202 VCO cycles |
 
-The committed parameter file `tests/cases/model_tt.json` was written before the phase window and has no window, so
-`signoff sim signoff/ilona.toml logic --corner tt` on revision 90c968d stops with the bench refusing the file and
-measures no row. The figures below come from `make -s logic-bench` on revision 90c968d with a copy of that file to
-which `window.up_s` = 0.05 ns and `window.down_s` = 0.10 ns were added by hand, the estimate of the model bench's
-runs (Loop model, Figures). They are the model's, and all 28 cases passed in 3.8 CPU seconds with reset_unknowns 0.
+The figures below come from the logic bench of the clean-clone CI run of revision 2cbfcdc, on
+`tests/cases/model_tt.json` as `make model-case` wrote it from the model bench at tt on revision 21716ea, with the
+phase window measured on transistors (up_s 69.7 ps, down_s 96.3 ps). They are the model's, and all 28 cases passed
+in 4.0 CPU seconds with reset_unknowns 0.
 
-| Case | Revision 90c968d, window added by hand |
+| Case | CI run of 2cbfcdc |
 |---|---|
 | cold_start | lock 5.70 µs after enable, where outside tied low gave 5.67 µs |
-| band15_inside | lock 6.49 µs after enable, where outside tied low gave 5.38 µs |
+| band15_inside | lock 6.43 µs after enable, where outside tied low gave 5.38 µs |
 | tc_stall | loss_of_lock at most 131 reference cycles after the ring stopped (limit 132) |
-| ref_stall | loss_of_lock 15 to 71 tc cycles after the last reference edge (limit 75), relock at most 5.76 µs after the reference returned |
+| ref_stall | loss_of_lock 15 to 71 tc cycles after the last reference edge (limit 75), relock at most 5.78 µs after the reference returned |
 | spread_stop_24, spread_stop_20 | stops 20.48 to 26.98 µs after their commits, 8 of 8 at a top crossing, largest word change 504 and 420 LSB a cycle (one step each), worst phase step −0.001 VCO cycles at each word |
-| override_beyond_reach | no lock in 24 runs, cal_fail at the override band in 24, longest clean run 182 to 248 cycles at 0.1 % and 8 to 12 at 2 %, error kept 0.98 to 1.02 of the share |
-| timeout_window_search | lock on the 16th window end (pump at 0.060, enable delayed 54 cycles) and on the edge after it (0.058, 22 cycles), both held, and 63 runs without lock that searched again on the edge after the window end, out of 359 |
-| timeout_window_override | lock on the window end and on the edge after it (pump at 0.058, enable delayed 17 and 18 cycles), both held, and 51 runs without lock that raised cal_fail on the edge after it, out of 418 |
+| override_beyond_reach | no lock in 24 runs, cal_fail at the override band in 24, longest clean run 185 to 255 cycles at 0.1 % and 8 to 12 at 2 %, error kept 0.98 to 1.02 of the share |
+| timeout_window_search | lock on the 16th window end (pump at 0.058, enable delayed 20 cycles) and on the edge after it (0.058, 21 cycles), both held, over 421 runs |
+| timeout_window_override | lock on the window end (pump at 0.060, 27 cycles) and on the edge after it (0.058, 18 cycles), both held, over 418 runs |
 | depth_cut_at_bottom | snapshot on the bottom turn, 1000 ppm from the top crossing 4000 cycles later, largest word change 420 LSB (one step 420) |
 | rate_change_at_bottom | snapshot on the bottom turn, tops 7576 cycles apart from the top crossing on, largest word change 443 LSB (one step 443 at 3788) |
-| commit_sweep | 64 commits during search at phases in all eight eighths of tc cycles of 3.17 to 5.03 ns, 8498 words in the spread register, none foreign, and none after the commit from lock |
+| commit_sweep | 64 commits during search at every eighth of tc cycles of 3.17 to 5.03 ns and one from lock, no word in the spread register that no commit holds among 8514 |
 
 With the RTL of revision 09e1f0f in the bench of revision 90c968d seven cases fail. Both spread stops end 0.17 µs after their
 commits with a word change of 1,470,187 LSB at 24.0 and 1,225,574 at 20.0, both bottom-turn cases change the word

@@ -18,6 +18,7 @@ registers, reset values and the defined result of every bad value are in the con
 | ref_in | in | 250 MHz reference through 50 ohm, 25 ps edges |
 | clk_out | out | output clock into a fan-out-of-four load |
 | tc | out | divided clock, the clock of the controller's divided domain |
+| outside | out | phase window flag into ilona_ctrl: the last divided cycle came more than about 4 VCO cycles from its reference edge, steady at every rising tc edge |
 | a0 a1 a2, b0 b1 | in | divider word, N = 4A + B from 16 to 29, registered on tc |
 | seg0 to seg14 | in | band code, thermometer, segment i on when i is at least the band |
 | en, en_osc, en_cp | in | bias, oscillator and pump enables, active high |
@@ -64,14 +65,17 @@ which only the next commit changes, and sends that word once to the divided doma
 After enable the bias, converter, ring and pump start at once from the reference domain with the preset and hold
 asserted, band 8 and N = 24. Once tc runs, the last committed word is sent to the divided domain and band search
 counts tc against the reference over two windows of 64 reference cycles a decision, with vctrl held at vpre. The
-loop then closes, and lock rises after eight consecutive windows of 64 ± 1 cycles that together count 512 ± 1 (±0.2 %). A commit that changes the word opens the loop
-and searches again. Spread runs while locked. If the loop at band 0 or 15 can't lock, cal_fail rises and the preset
+loop then closes. Lock rises once the phase window beside the detector has passed 512 consecutive divided cycles
+and the last eight windows counted 64 ± 1 cycles each and 512 ± 1 together (±0.2 %), so a frequency error of 0.1 %
+or more, which slips the phase through the window in fewer than 512 cycles, never raises lock. A commit that
+changes the word opens the loop and searches again. Spread runs while locked, and a commit that changes only the
+spread settings takes effect at the word's next top crossing, so the word never steps. If the loop at band 0 or 15 can't lock, cal_fail rises and the preset
 holds vctrl. A stopped tc drops lock and raises loss_of_lock within two windows, and a stopped reference drops lock and raises
 loss_of_lock within 75 tc cycles.
 
 ## Rows of the specification
 
-Every figure below is from the clean-clone CI run of revision 38a8d55 (`.ci/run`, which runs `signoff run
+Every figure below is from the clean-clone CI run of revision 2cbfcdc (`.ci/run`, which runs `signoff run
 signoff/ilona.toml`), the worst over tt, ss and ff unless the row names its own corner. Margin is to the limit, in
 the row's unit. Source is the schematic (transistor benches with estimated wire loads), the model on schematic block
 runs, or the routed logic. The doubled-wire rows are stretch rows of the same run.
@@ -90,26 +94,28 @@ runs, or the routed logic. The doubled-wire rows are stretch rows of the same ru
 | pump_match_fast_passives | at most 3 % | 0.212 % | ss, passives × 0.8 | 2.788 % | pump bench, schematic |
 | pump_match_slow_passives | at most 3 % | 0.046 % | ff, passives × 1.2 | 2.954 % | pump bench, schematic |
 | pump_match_random | at most 8 % | 4.29 % | tt, 20 seeds | 3.71 % | pump_mismatch bench, schematic |
+| pump_match_3sigma | at most 8 % | 7.40 % | tt, 20 seeds | 0.60 % | pump_mismatch bench, schematic, mean and 3σ |
 | pump_current_random | at most 30 % | 18.28 % | tt, 20 seeds | 11.72 % | pump_mismatch bench, schematic |
 | preset_hold | at most 5 mV | 0.0006 mV | ss | 4.999 mV | hold bench, schematic |
 | lock_tt, lock_corners | 1 | 1 | every corner | met | loop bench, schematic |
-| model_agreement | at most 20 % | 4.40 % | ff | 15.60 % | loop bench, schematic settling run against the model |
+| model_agreement | at most 20 % | 4.35 % | ff | 15.65 % | loop bench, schematic settling run against the model |
+| model_agreement_tight (stretch) | at most 5 % | 4.35 % | ff | 0.65 % | loop bench, schematic settling run against the model |
 | ref_spur | at most −35 dBc | −86.7 dBc | ff | 51.7 dB | loop bench settling run, schematic |
-| power | at most 12 mW | 2.429 mW | tt | 9.571 mW | loop bench: transistors 2.092 mW (schematic), logic 0.337 mW (synthesised netlist) |
-| frac_spur | at most −30 dBc | −46.1 dBc | ff | 16.1 dB | model, records to 2.1 ms |
+| power | at most 12 mW | 2.443 mW | tt | 9.557 mW | loop bench: transistors 2.093 mW (schematic), logic 0.350 mW (synthesised netlist) |
+| frac_spur | at most −30 dBc | −43.6 dBc | ff | 13.6 dB | model, 131 words, records to 2.1 ms |
 | jitter_int | at most 5 ps | 2.24 ps (estimate) | ss | 2.76 ps | model, five sources |
-| lock_time | at most 10 µs | 5.868 µs | tt, ff | 4.132 µs | model, worst of 34 targets from an empty filter |
+| lock_time | at most 10 µs | 5.868 µs | every corner | 4.132 µs | model, worst of 34 targets from an empty filter, lock on the phase window and the count |
 | phase_margin | at least 50° | 57.2° | ff | 7.2° | model |
-| logic_cases, logic_bench, logic_reset | at least 7, 0, 0 | 22, 0, 0 | | met | logic bench |
-| flow_setup | at least 0 ns | 0.0855 ns | slow | 0.0855 ns | flow bench, routed logic with extracted parasitics |
-| flow_hold | at least 0 ns | 0.0226 ns | fast | 0.0226 ns | flow bench, routed logic with extracted parasitics |
+| logic_cases, logic_bench, logic_reset | at least 7, 0, 0 | 28, 0, 0 | | met | logic bench |
+| flow_setup | at least 0 ns | 0.1051 ns | slow | 0.1051 ns | flow bench, routed logic with extracted parasitics |
+| flow_hold | at least 0 ns | 0.0201 ns | fast | 0.0201 ns | flow bench, routed logic with extracted parasitics |
 | flow_route | 0 violations | 0 | | met | flow bench |
-| jitter_frac (stretch) | at most 20 ps | 3.81 ps (estimate) | ff | 16.19 ps | model |
-| spread_profile (stretch) | at most 5 % | 1.26 % | ff | 3.74 % | model, worst of 36 settings |
+| jitter_frac (stretch) | at most 20 ps | 3.81 ps (estimate) | tt | 16.19 ps | model |
+| spread_profile (stretch) | at most 5 % | 1.23 % | ss | 3.77 % | model, worst of 36 settings |
 | prescaler_fmax (stretch) | at least 7.0 GHz | 20.69 GHz | ss | 13.69 GHz | prescaler bench, schematic |
-| mc_margin (stretch) | at least 0 ps | 195.0 ps | ss | 195.0 ps | divider bench, schematic |
+| mc_margin (stretch) | at least 0 ps | 194.3 ps | ss | 194.3 ps | divider bench, schematic |
 | band_low_wire2, band_high_wire2, band_overlap_wire2 (stretch) | as above | 4.547 GHz, 6.672 GHz, 195.3 % | ff, ss, ss | 0.423 GHz, 0.272 GHz, 165.3 % | ring bench, doubled wires |
-| divider_count_wire2, prescaler_fmax_wire2, mc_margin_wire2 (stretch) | as above | 0, 16.91 GHz, 162.1 ps | ss | met, 9.91 GHz, 162.1 ps | divider and prescaler benches, doubled wires |
+| divider_count_wire2, prescaler_fmax_wire2, mc_margin_wire2 (stretch) | as above | 0, 16.91 GHz, 161.4 ps | ss | met, 9.91 GHz, 161.4 ps | divider and prescaler benches, doubled wires |
 
 Every binding row is met. The jitter figures are estimates from the ring's impulse
 sensitivity and `.noise` of ring, converter, pump, reference path and loop filter, with BSIM-CMG's default flicker noise because
@@ -118,25 +124,25 @@ jitter figure.
 
 The logic's share of the power is OpenSTA's `report_power` on the synthesised netlist, not placed, with the typical
 library and the switching activity of a gate-level replay of the 6.4 GHz word (N = 25.6) under the full 5000 ppm
-spread, which annotates every one of its 13,557 pins. It leaves out the clock tree, the wires and glitches.
+spread, which annotates every one of its 15,386 pins. It leaves out the clock tree, the wires and glitches.
 
 ## Controller layout
 
 The flow bench routes `ilona_ctrl` with the stock OpenROAD flow of the asap7 platform and times it at the slow and
-fast corners with a 5 % derate. The figures are from the clean-clone CI run of revision 38a8d55, which repeated
-those of the bench's run on revision 8cb6918. The layout flow's reference page has the constraints, the
+fast corners with a 5 % derate. The figures are from the clean-clone CI run of revision 2cbfcdc, whose
+constraints bound the snapshot bus between the clock domains at 6800 ps and time the phase window's flag against tc. The layout flow's reference page has the constraints, the
 counters' measured setup and hold behind the divider word's output delays, and the worst paths. The flow stops
 short of LVS, because the flow's `make lvs` fails as installed.
 
 | Figure | Value |
 |---|---|
-| Cells, taps and fill left out | 5744 |
-| Core area | 1412.5 µm² |
-| Utilisation | 54.5 % |
+| Cells, taps and fill left out | 5860 |
+| Core area | 1439.0 µm² |
+| Utilisation | 54.8 % |
 | tc period timed, from band 15 at ff over N = 16, less 5 % | 1400 ps |
 | Reference period | 4000 ps |
-| Worst setup slack, slow and fast | 85.5 ps, 454.5 ps |
-| Worst hold slack, slow and fast | 50.0 ps, 22.6 ps |
+| Worst setup slack, slow and fast | 105.1 ps, 341.0 ps |
+| Worst hold slack, slow and fast | 44.7 ps, 20.1 ps |
 | Divider word after tc at the logic's port, earliest (fast) to latest (slow) | 126 to 296 ps |
 
 ## Doubled wire loads
@@ -173,12 +179,12 @@ corners, because the loop settles a few tens of millivolts higher on the same ba
 
 ## Size
 
-The logic routes into a core of 1412.5 µm² (Controller layout) and synthesises with Yosys to 599 µm² of ASAP7 RVT
+The logic routes into a core of 1439.0 µm² (Controller layout) and synthesises with Yosys to 622 µm² of ASAP7 RVT
 cells at tt before placement. No analog block is drawn, so the analog area below is an estimate and binds nothing.
 `python3 tools/area_estimate.py` writes the table from the cells: each FinFET takes its fins at a 27 nm pitch by its
 length plus one 54 nm gate pitch, times four for wells, contacts and routing, and each designed capacitor takes an
 assumed density, 30 fF/µm² for the 50 pF integrating capacitor as a thin-oxide MOS capacitor and 4 fF/µm² for the
-others as metal fingers. Wire loads are left out. The loop's transistor deck holds 1,058 FinFET instances, 984 of
+others as metal fingers. Wire loads are left out. The loop's transistor deck holds 1,132 FinFET instances, 1,056 of
 them in `ilona_top` and the rest in the bench's load and drivers.
 
 | Cell | FinFET instances | Fins | Designed capacitance | Estimated area (um2) |
@@ -194,7 +200,8 @@ them in `ilona_top` and the rest in the bench's load and drivers.
 | acounter | 106 | 119 | none | 1.0 |
 | bcounter | 68 | 76 | none | 0.6 |
 | mcretime | 32 | 37 | none | 0.3 |
-| total | 984 | | | 2799 |
+| phasewin | 72 | 74 | none | 0.6 |
+| total | 1056 | | | 2800 |
 
 The integrating capacitor sets the analog area, so the estimate moves almost in proportion to the density assumed
 for it.

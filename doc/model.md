@@ -155,7 +155,11 @@ for n = 192). Every target must lie within 10 ps of its settled phase, and the t
 task runs, with leakage and shared charge unchanged. S must be a positive number, and the other tasks refuse it.
 The `model` bench runs the lock task again with S = 0.2 on the same 34 targets and prints its `lock_time_us` and
 `lock_phase_ps` as `lock_time_weak_pump_us` and `lock_phase_weak_pump_ps`. A weaker pump settles the phase later,
-and lock follows it. The unit tests check that every named target of the hand-written case locks later at 0.2.
+and lock follows it. The unit test checks that the task's worst lock on the hand-written case comes later at 0.2.
+A single target's lock also depends on the phase at which the loop closes: at the lowest target of that case the
+loop closes with the divided edge 3.97 ns early, the weak pump's fourth cycle loses a divided edge in the detector's
+reset and drops that error, and the full pump pulls it in the long way, so that target alone locks 0.22 µs earlier
+at 0.2.
 
 The spur words are 23 plus 1/2, 1/4, 3/4, 1/8, 1/16, 5/16, 15/32, 17/32, 1/64, 3/64, 1/3, 1/10 and 1/5, offsets of
 2^−14, 2^−12, 3 · 2^−12 and 2^−10 above 0 and on both sides of 1/2, 22 plus 1 less those offsets, words whose
@@ -301,7 +305,24 @@ the weak pump 0.2 s. The goal of 300 s a corner is not met.
 
 ## Figures
 
-The figures of the model's tasks from the same runs, with the spur figures at tt and ss from the spur task of
+The clean-clone CI run of revision 2cbfcdc, with the window measured on transistors by the bench's own window run
+(up_s 69.7, 94.8 and 54.9 ps and down_s 96.3, 123.6 and 76.5 ps at tt, ss and ff), gave these figures.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Worst fractional spur | −47.2 dBc at 1.20 MHz | −47.6 dBc at 1.20 MHz | −43.6 dBc at 1.80 MHz |
+| Cold start to lock, worst of 34 targets | 5.868 µs at 6.124 GHz | 5.868 µs at 5.343 GHz | 5.868 µs at 5.756 GHz |
+| the same with the pump at 0.2 | 6.600 µs | 6.260 µs | 6.584 µs |
+| Phase at lock, farthest of 34 targets from its settled value | 1.93 ps | 1.89 ps | 2.35 ps |
+| the same with the pump at 0.2 | 5.58 ps | 2.02 ps | 6.44 ps |
+| Spread profile, worst of 36 settings | 1.22 % | 1.23 % | 1.20 % |
+| Phase margin | 67.2° | 66.7° | 57.2° |
+| Integer-mode jitter (estimate) | 2.09 ps | 2.24 ps | 1.88 ps |
+| Fractional-mode jitter (estimate) | 3.81 ps | 3.54 ps | 3.79 ps |
+| Whole bench, CPU seconds | 638 | 581 | 584 |
+
+The table below is from the runs of 97bf2f1 and 871fd38 made
+while the window's block run was not yet in the bench. The figures of the model's tasks from the same runs, with the spur figures at tt and ss from the spur task of
 871fd38 run by hand. The phase window's block run is not yet in the `model` bench, so every run wrote
 `window.up_s` = 0.05 ns and `window.down_s` = 0.10 ns, an estimate, into its parameter file through a change that
 was not committed. With both offsets anywhere from 0 to 0.3 ns the lock task on the same files gives 5.83 to
