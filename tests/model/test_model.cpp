@@ -45,6 +45,19 @@ void close(double value, double expected, double tolerance, const std::string& w
     }
 }
 
+// every call must throw
+void check_each_fails(const std::vector<std::pair<std::string, std::function<void()>>>& cases) {
+    for (const auto& [name, call] : cases) {
+        bool threw = false;
+        try {
+            call();
+        } catch (const std::exception&) {
+            threw = true;
+        }
+        check(threw, name + " fails");
+    }
+}
+
 void run(const std::string& name, const std::function<void()>& test) {
     current = name;
     int before = failed;
@@ -1003,15 +1016,7 @@ int main(int argc, char** argv) {
                  lock_phase(gapped, 998, 1400, 192);
              }},
         };
-        for (auto& [name, call] : cases) {
-            bool threw = false;
-            try {
-                call();
-            } catch (const std::exception&) {
-                threw = true;
-            }
-            check(threw, name + " fails");
-        }
+        check_each_fails(cases);
     });
 
     run("lock: the worst phase at lock is the largest distance of either sign, in both orders", [&] {
@@ -1171,15 +1176,7 @@ int main(int argc, char** argv) {
             {"parts narrower than a bin", [&] { peak_hold(carrier_spectrum(good, rate, carrier), -1e6, 1e6, 10); }},
             {"a span beyond the spectrum", [&] { peak_hold(carrier_spectrum(good, rate, carrier), -6e8, 1e8, 10); }},
         };
-        for (auto& [name, call] : cases) {
-            bool threw = false;
-            try {
-                call();
-            } catch (const std::exception&) {
-                threw = true;
-            }
-            check(threw, name + " fails");
-        }
+        check_each_fails(cases);
     });
 
     run("spread: the triangle fit finds a known departure", [&] {
