@@ -187,12 +187,12 @@ void Loop::end_divided_cycle() {
     int ratio = divider_.load(controls_.a, controls_.b);
     if (ratio < 8)
         throw std::runtime_error("divider word N = " + std::to_string(ratio) + " is below 8");
-    double rise = time_ + divider_.delay_s, hz = oscillator_.frequency(filter_.vctrl()) + extra_hz();
+    double rise = time_ + divider_.delay_s, running = oscillator_.frequency(filter_.vctrl()), hz = running + extra_hz();
 
     // the prescaler's last cycle of a count divides by 4, and its first by 5 when B is not zero
     double first = controls_.b != 0 ? 5 : 4;
     divided_rises_.push_back({rise, 4 / hz + parameters_.window.up_s, first / hz - parameters_.window.down_s});
-    divided_falls_.push_back(rise + 0.5 * ratio / oscillator_.frequency(filter_.vctrl()));
+    divided_falls_.push_back(rise + 0.5 * ratio / running);
 }
 
 // integrates to end, or stops at an oscillator edge that ends a divided cycle and returns true
