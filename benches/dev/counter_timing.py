@@ -17,7 +17,7 @@ import measure_counts as mc  # noqa: E402
 DECK = os.path.join(HERE, "counter_timing.sp")
 CELLS = ["acounter", "bcounter", "mcretime"]
 NAMES = ["out", "load", "tc", "a0", "c0", "c1", "c2", "b0_state", "b1_state", "mc"]
-OPTIONS = "method=trap chgtol=1e-16 rshunt=1e10"
+OPTIONS = "method=trap chgtol=1e-16 rshunt=1e10 abstol=1e-11"
 
 # process, supply, temperature
 CORNERS = {

@@ -10,7 +10,7 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 HERE = os.path.dirname(os.path.abspath(__file__))
 CORNERS = {"tt": ("TT", 0.70, 25, 1.0, 1.0), "ss": ("SS", 0.665, 100, 1.2, 1.2), "ff": ("FF", 0.735, -40, 0.8, 0.8)}
-OPTIONS = "method=trap chgtol=1e-16 rshunt=1e10"
+OPTIONS = "method=trap chgtol=1e-16 rshunt=1e10 abstol=1e-11"
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
 
 
