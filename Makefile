@@ -257,6 +257,10 @@ CROSSINGS := ss_cold ff_hot ss_passives ff_passives
 CROSSING_BENCHES := ring divider pump
 CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(CROSSINGS:%=$(BUILD)/crossings/$(bench)-%.txt))
 
+# The pump also runs at tt with the hot, low-supply end, where its disabled state once failed to converge.
+CROSSING_RUNS += $(BUILD)/crossings/pump-tt_hot.txt
+crossing_tt_hot := --corner tt --at temp=100 --at vdd=0.665
+
 crossing_ss_cold := --corner ss --at temp=-40
 crossing_ff_hot := --corner ff --at temp=100 --at vdd=0.665
 crossing_ss_passives := --corner ss --at rscale=0.8 --at cscale=0.8
@@ -279,13 +283,14 @@ crossing_args = $(strip $(or $(crossing_$(crossing_bench)_$(crossing_name)),$(cr
 $(CROSSINGS:%=$(BUILD)/crossings/ring-%.txt): benches/ring.sp benches/ring_post.py benches/measure_bands.py
 $(CROSSINGS:%=$(BUILD)/crossings/divider-%.txt): benches/divider.sp benches/divider_post.py \
 	benches/divider_seq.sv benches/measure_counts.py
-$(CROSSINGS:%=$(BUILD)/crossings/pump-%.txt): benches/pump.sp
+$(CROSSINGS:%=$(BUILD)/crossings/pump-%.txt) $(BUILD)/crossings/pump-tt_hot.txt: benches/pump.sp
 
 # Runs of one bench share signoff's run folder, which every run empties first,
 # so they are chained and only different benches run side by side.
 $(foreach bench,$(CROSSING_BENCHES),$(eval $(BUILD)/crossings/$(bench)-ff_hot.txt: | $(BUILD)/crossings/$(bench)-ss_cold.txt))
 $(foreach bench,$(CROSSING_BENCHES),$(eval $(BUILD)/crossings/$(bench)-ss_passives.txt: | $(BUILD)/crossings/$(bench)-ff_hot.txt))
 $(foreach bench,$(CROSSING_BENCHES),$(eval $(BUILD)/crossings/$(bench)-ff_passives.txt: | $(BUILD)/crossings/$(bench)-ss_passives.txt))
+$(BUILD)/crossings/pump-tt_hot.txt: | $(BUILD)/crossings/pump-ff_passives.txt
 
 # Every run keeps its output with signoff's exit status on the last line, so that a run whose
 # rows could not all be judged stands out and is not run again by the next make.

@@ -17,9 +17,11 @@ import measure_blocks as measure
 
 WINDOW = (0.25, 0.45)
 SIGMA = 0.015
-SEEDS = range(1, 21)
+SEEDS = range(1, 101)
 MISMATCH_CELLS = ("cp", "bias")
 SWEEP_STEP = 0.01
+# switch states of the window sweep, in the order of its outer sweep
+STATES = ("up", "down", "idle")
 ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|"
                     r"unable to open|too (few|many) parameters|unknown (subckt|model)|could not find|"
                     r"iteration limit reached", re.I | re.M)
@@ -222,6 +224,94 @@ wrdata {label}_off.txt current v(vpre)
     return {"grid": grid, "up": tables[0]["current"], "down": tables[1]["current"], "off": tables[2]["current"], "vpre": vpre}
 
 
+def window_sweep(spice, label, netlist=None, group="mismatch"):
+    """Up, down and idle currents over the control window, and the replica and idle nodes against vcp.
+
+    One source steps the switch drives through up on, down on and both off as the outer sweep, so the pump's
+    operating point is found once for all three states."""
+    corner = spice.corner
+    low, high = WINDOW
+    half = corner.vdd / 2
+    body = f"""
+vdd vdd 0 {{vdd}}
+ven en_s 0 {{vdd}}
+{buffer("en", "en_s", "en")}
+vstate state 0 0
+bup up_n 0 v = v(state) < {half:g} ? 0 : {corner.vdd:g}
+bdn dn_n 0 v = (v(state) > {half:g} && v(state) < {3 * half:g}) ? 0 : {corner.vdd:g}
+{switch_driver("u", "up_n", "up", "up_b")}
+{switch_driver("d", "dn_n", "dn", "dn_b")}
+{instance("xbias", "bias", dict(en="en", ibias="ibias", vpre="vpre", vdd="vdd", vss="0"), corner)}
+{instance("xcp", "cp", dict(up="up", up_b="up_b", dn="dn", dn_b="dn_b", en="en", ibias="ibias", vcp="vcp", vdd="vdd", vss="0"), corner)}
+vhold vcp 0 0.35
+{wires(["ibias", "vpre", "vcp", "up", "up_b", "dn", "dn_b"])}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+dc vhold {low:g} {high:g} {SWEEP_STEP} vstate 0 {2 * corner.vdd:g} {corner.vdd:g}
+let current = i(vhold)
+let replica = v(xcp.vrep) - v(vcp)
+let idle = v(xcp.vidle) - v(vcp)
+wrdata {label}_window.txt current v(vpre) replica idle
+.endc
+"""
+    spice.run(label, body, group, netlist)
+    table = spice.table(f"{label}_window.txt", ["current", "v(vpre)", "replica", "idle"])
+    try:
+        grid, states = measure.split_sweep(table["scale"], table, len(STATES))
+    except measure.MeasureError as error:
+        raise BenchError(f"the window sweep of {label}: {error}") from None
+    if grid[0] > low + 1e-9 or grid[-1] < high - 1e-9:
+        raise BenchError(f"the window sweep of {label} stopped short of {low:g} to {high:g} V")
+    up, down, idle = (states[STATES.index(name)] for name in STATES)
+    return {"grid": grid, "up": up["current"], "down": -down["current"], "off": idle["current"],
+            "vpre": float(np.mean(up["v(vpre)"])), "replica": idle["replica"], "idle": idle["idle"]}
+
+
+def share_pulses(spice, label, netlist, curves, width=200e-12):
+    """Charge that one up pulse and one down pulse share with vcp, held at vpre, beyond the pump current over
+    the pulse's width and the idle current over the rest of its 1.2 ns window."""
+    corner = spice.corner
+    span, edge = 1.2e-9, 20e-12
+    starts = {"up": 0.4e-9, "down": 0.4e-9 + span}
+    levels = {"up": [(0.0, corner.vdd)], "down": [(0.0, corner.vdd)]}
+    for name, start in starts.items():
+        levels[name] += [(start, corner.vdd), (start + edge, 0.0), (start + edge + width, 0.0), (start + 2 * edge + width, corner.vdd)]
+    stop = 0.4e-9 + 2 * span
+    body = f"""
+vdd vdd 0 {{vdd}}
+{pwl("vup", "up_n", levels["up"])}
+{pwl("vdn", "dn_n", levels["down"])}
+{switch_driver("u", "up_n", "up", "up_b")}
+{switch_driver("d", "dn_n", "dn", "dn_b")}
+{instance("xbias", "bias", dict(en="vdd", ibias="ibias", vpre="vpre", vdd="vdd", vss="0"), corner)}
+{instance("xcp", "cp", dict(up="up", up_b="up_b", dn="dn", dn_b="dn_b", en="vdd", ibias="ibias", vcp="vcp", vdd="vdd", vss="0"), corner)}
+vhold vcp 0 {curves["vpre"]:.5f}
+{wires(["ibias", "vpre", "vcp", "up", "up_b", "dn", "dn_b"])}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 1p {stop * 1e9:.4f}n 0 3p
+let current = i(vhold)
+wrdata {label}.txt current v(up) v(dn)
+.endc
+"""
+    spice.run(label, body, group="share", netlist=netlist)
+    table = spice.table(f"{label}.txt", ["current", "v(up)", "v(dn)"])
+    times, half = table["scale"], corner.vdd / 2
+    up, down = at_vpre(curves)
+    idle = measure.at(curves["grid"], curves["off"], curves["vpre"])
+    shares = {}
+    for name, current, wave in (("up", up, "v(up)"), ("down", -down, "v(dn)")):
+        start = starts[name] - 0.2e-9
+        total = measure.charge(times, table["current"], start, start + span)
+        pulse = measure.pulse_width(times, table[wave], half, after=start)
+        shares[name] = total - current * pulse - idle * (span - pulse)
+    return shares
+
+
 def at_vpre(curves):
     return (measure.at(curves["grid"], curves["up"], curves["vpre"]), measure.at(curves["grid"], curves["down"], curves["vpre"]))
 
@@ -237,12 +327,12 @@ def mismatch_runs(spice, log=print):
     """The pump and bias over the fixed seeds, with the nominal run and a probe that delvtrand reaches the devices."""
     corner = spice.corner
     names = measure.finfet_names(corner.netlist.read_text(), MISMATCH_CELLS)
-    nominal = pump_sweep(spice, "nominal", mismatch_netlist(corner, "nominal", [0.0] * len(names))[0], "mismatch")
+    nominal = window_sweep(spice, "nominal", mismatch_netlist(corner, "nominal", [0.0] * len(names))[0])
 
     # a large offset on the pump's diode group must move its current, or delvtrand is not reaching the FinFETs
     probe_devices = reference_devices(corner)
     probe_path, _ = mismatch_netlist(corner, "probe", [0.1 if name in probe_devices else 0.0 for name in names])
-    probe = pump_sweep(spice, "probe", probe_path, "mismatch")
+    probe = window_sweep(spice, "probe", probe_path)
     moved = abs(at_vpre(probe)[0] / at_vpre(nominal)[0] - 1)
     log(f"probe: 100 mV on the {len(probe_devices)} diode FinFETs on ibias moves the up current at vpre by {100 * moved:.1f} %")
     if moved < 0.05:
@@ -250,8 +340,8 @@ def mismatch_runs(spice, log=print):
 
     seeds = {}
     for seed in SEEDS:
-        path, _ = mismatch_netlist(corner, f"seed{seed:02d}", lambda index, name, seed=seed: measure.instance_offset(seed, name, SIGMA))
-        seeds[seed] = pump_sweep(spice, f"seed{seed:02d}", path, "mismatch")
+        path, _ = mismatch_netlist(corner, f"seed{seed:03d}", lambda index, name, seed=seed: measure.instance_offset(seed, name, SIGMA))
+        seeds[seed] = window_sweep(spice, f"seed{seed:03d}", path)
     return nominal, seeds, len(names)
 
 
@@ -273,9 +363,12 @@ def mismatch_figures(nominal, seeds):
     signed = [signed_mismatch(seeds[seed], where) for seed, (_, where) in errors.items()]
     reference = sum(at_vpre(nominal)) / 2
     departures = [100 * (current / reference - 1) for pair in currents.values() for current in pair]
+    offsets = {name: {seed: measure.at(curves["grid"], curves[name], curves["vpre"]) for seed, curves in seeds.items()}
+               for name in ("replica", "idle")}
     return {"errors": errors, "currents": currents, "spread": spread, "worst": worst, "low": low, "high": high,
             "systematic": measure.mismatch(nominal["grid"], nominal["up"], nominal["down"], *WINDOW),
-            "mismatch_spread": measure.spread_statistics(signed), "current_spread": measure.spread_statistics(departures)}
+            "mismatch_spread": measure.spread_statistics(signed), "current_spread": measure.spread_statistics(departures),
+            "offsets": offsets, "replica": measure.offset_spread(offsets["replica"]), "idle": measure.offset_spread(offsets["idle"])}
 
 
 def signed_mismatch(curves, where):
@@ -287,11 +380,12 @@ def print_mismatch(nominal, seeds, found, log=print):
     up, down = at_vpre(nominal)
     log(f"nominal: up {1e6 * up:.3f} uA, down {1e6 * down:.3f} uA at vpre {nominal['vpre']:.4f} V, "
         f"systematic mismatch {found['systematic'][0]:.3f} % at {found['systematic'][1]:.3f} V")
-    log("seed  mismatch %  at V   up uA at vpre  down uA at vpre  vpre V")
+    log("seed  mismatch %  at V   up uA at vpre  down uA at vpre  vpre V  vrep-vcp mV  vidle-vcp mV")
     for seed in seeds:
         error, where = found["errors"][seed]
         up, down = found["currents"][seed]
-        log(f"{seed:4d}  {error:10.3f}  {where:5.3f}  {1e6 * up:13.3f}  {1e6 * down:15.3f}  {seeds[seed]['vpre']:6.4f}")
+        log(f"{seed:4d}  {error:10.3f}  {where:5.3f}  {1e6 * up:13.3f}  {1e6 * down:15.3f}  {seeds[seed]['vpre']:6.4f}"
+            f"  {1e3 * found['offsets']['replica'][seed]:11.2f}  {1e3 * found['offsets']['idle'][seed]:12.2f}")
 
 
 # oscillator

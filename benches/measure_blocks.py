@@ -77,6 +77,43 @@ def crossings(times, values, level, rising=True):
     return times[hits] + (level - low) / (high - low) * (times[hits + 1] - times[hits])
 
 
+def split_sweep(scale, columns, count):
+    """A nested dc sweep cut into its outer steps: (inner grid, [columns of each step]).
+
+    Every step must repeat the same strictly rising inner grid, so a sweep that stopped early or skipped a point
+    fails."""
+    scale = np.asarray(scale, float)
+    if count < 1 or scale.ndim != 1 or len(scale) % count:
+        raise MeasureError(f"a sweep of {scale.size} points can't hold {count} equal steps")
+    size = len(scale) // count
+    grid = scale[:size]
+    _grid(grid)
+    steps = []
+    for index in range(count):
+        part = slice(index * size, (index + 1) * size)
+        if not np.allclose(scale[part], grid, rtol=0, atol=1e-9):
+            raise MeasureError(f"step {index + 1} of the sweep does not repeat the first one's grid")
+        step = {}
+        for name, values in columns.items():
+            values = np.asarray(values, float)
+            if values.shape != scale.shape:
+                raise MeasureError(f"column {name} does not match the sweep's length")
+            step[name] = values[part]
+            _finite(step[name])
+        steps.append(step)
+    return grid, steps
+
+
+def offset_spread(offsets):
+    """(sigma, seed of the largest magnitude, that offset) of signed offsets over the seeds; on a tie, the lower seed."""
+    if len(offsets) < 2:
+        raise MeasureError("at least two seeds are needed for a spread")
+    values = np.asarray(list(offsets.values()), float)
+    _finite(values)
+    worst = max(sorted(offsets), key=lambda seed: abs(offsets[seed]))
+    return float(np.std(values, ddof=1)), worst, float(offsets[worst])
+
+
 def at(grid, table, point):
     """Linear interpolation inside the grid; a point outside it fails."""
     grid, (table,) = _grid(grid, table)

@@ -31,7 +31,6 @@ VARIANTS = {"lock_weak_pump": ("lock", ["--pump-scale", str(WEAK_PUMP)], "weak_p
 # records that the tasks write into the run folder, for the datasheet plots
 RECORDS = {"lock": "model_lock.csv", "jitter": "model_phase_noise.csv", "spread": "model_spectrum.csv"}
 MODEL_SEED = 1
-COARSE_SWEEP_STEP = 0.05
 # the pump settles within 0.2 us of its enable at tt
 ENABLE_STOP = 0.5e-6
 INTEGER_RATIO = 25
@@ -187,20 +186,15 @@ def positive(currents):
 def mismatch_seeds(spice, log):
     """The nominal pump and the worst, lowest and highest seeds, each swept on the full grid.
 
-    The seeds are ranked on a coarse grid that holds the window's ends, and only the three that the model reads
-    are swept again on the full grid from the netlists that the coarse runs left in the run folder."""
-    step = blocks.SWEEP_STEP
-    blocks.SWEEP_STEP = COARSE_SWEEP_STEP
-    try:
-        coarse, seeds, _ = blocks.mismatch_runs(spice, log)
-    finally:
-        blocks.SWEEP_STEP = step
-    ranked = blocks.mismatch_figures(coarse, seeds)
-    log(f"seeds ranked on a {1e3 * COARSE_SWEEP_STEP:g} mV grid:")
-    blocks.print_mismatch(coarse, seeds, ranked, log)
+    The seeds are ranked on the window sweep of the mismatch runs, and only the three that the model reads are swept
+    again on the full grid from the netlists that those runs left in the run folder."""
+    window, seeds, _ = blocks.mismatch_runs(spice, log)
+    ranked = blocks.mismatch_figures(window, seeds)
+    log("seeds ranked on the window sweep:")
+    blocks.print_mismatch(window, seeds, ranked, log)
 
     full = {}
-    for name in ["nominal"] + [f"seed{seed:02d}" for seed in sorted({ranked[key] for key in ("worst", "low", "high")})]:
+    for name in ["nominal"] + [f"seed{seed:03d}" for seed in sorted({ranked[key] for key in ("worst", "low", "high")})]:
         netlist = spice.corner.run / f"{name}.spice"
         if not netlist.is_file():
             raise blocks.BenchError(f"the mismatch runs left no {netlist.name} to sweep again")

@@ -401,6 +401,43 @@ class Offsets(unittest.TestCase):
             m.spread_statistics([1.0, float("nan")])
 
 
+    def test_offset_spread(self):
+        sigma, seed, worst = m.offset_spread({1: 0.002, 2: -0.006, 3: 0.004})
+        self.assertAlmostEqual(sigma, np.std([0.002, -0.006, 0.004], ddof=1))
+        self.assertEqual((seed, worst), (2, -0.006))
+        self.assertEqual(m.offset_spread({3: 0.004, 2: -0.006, 1: 0.002})[1:], (2, -0.006))
+        self.assertEqual(m.offset_spread({7: -0.005, 4: 0.005})[1:], (4, 0.005))
+        with self.assertRaises(m.MeasureError):
+            m.offset_spread({1: 0.001})
+        with self.assertRaises(m.MeasureError):
+            m.offset_spread({1: 0.001, 2: float("nan")})
+
+
+class Sweep(unittest.TestCase):
+    WINDOW = np.round(np.arange(0.25, 0.4501, 0.01), 6)
+
+    def test_states_in_order(self):
+        scale = np.tile(self.WINDOW, 3)
+        current = np.r_[np.full(21, 40e-6), np.full(21, -39e-6), np.full(21, 1e-9)]
+        grid, steps = m.split_sweep(scale, {"current": current}, 3)
+        self.assertTrue(np.allclose(grid, self.WINDOW))
+        self.assertEqual([step["current"][0] for step in steps], [40e-6, -39e-6, 1e-9])
+
+    def test_short_or_reordered_sweep_fails(self):
+        with self.assertRaises(m.MeasureError):
+            m.split_sweep(np.tile(self.WINDOW, 3)[:-1], {"current": np.zeros(62)}, 3)
+        broken = np.tile(self.WINDOW, 3)
+        broken[[25, 26]] = broken[[26, 25]]
+        with self.assertRaises(m.MeasureError):
+            m.split_sweep(broken, {"current": np.zeros(63)}, 3)
+        with self.assertRaises(m.MeasureError):
+            m.split_sweep(np.tile(self.WINDOW, 3), {"current": np.zeros(62)}, 3)
+        garbled = np.zeros(63)
+        garbled[40] = float("nan")
+        with self.assertRaises(m.MeasureError):
+            m.split_sweep(np.tile(self.WINDOW, 3), {"current": garbled}, 3)
+
+
 class Output(unittest.TestCase):
     def test_figures(self):
         found = m.figures("phase_margin_deg = 57.5\nlock_time_us = 4.1\n", ["phase_margin_deg", "lock_time_us"])
