@@ -87,20 +87,25 @@ def pump_curves(grid, up, down):
             "vpre": 0.35}
 
 
+def window_curves(grid, up, down):
+    curves = pump_curves(grid, up, down)
+    curves.update(replica=np.full(curves["grid"].shape, 1e-3), idle=np.full(curves["grid"].shape, -2e-3))
+    return curves
+
+
 class MismatchSeeds(unittest.TestCase):
-    COARSE = np.round(np.arange(0, 0.7 + 1e-9, 0.05), 6)
+    WINDOW = np.round(np.arange(0.25, 0.45 + 1e-9, 0.01), 6)
     FULL = np.round(np.arange(0, 0.7 + 1e-9, 0.01), 6)
 
     def run_seeds(self, currents, files=True):
-        swept, steps = [], []
+        swept = []
 
         def runs(spice, log):
-            steps.append(blocks.SWEEP_STEP)
-            return pump_curves(self.COARSE, 40e-6, 40e-6), {seed: pump_curves(self.COARSE, *pair) for seed, pair in currents.items()}, 10
+            return window_curves(self.WINDOW, 40e-6, 40e-6), {seed: window_curves(self.WINDOW, *pair) for seed, pair in currents.items()}, 10
 
         def sweep(spice, label, netlist, group):
             swept.append(label)
-            seed = 0 if label.startswith("nominal") else int(label[4:6])
+            seed = 0 if label.startswith("nominal") else int(label[4:7])
             up, down = currents.get(seed, (40e-6, 40e-6))
             # the full sweep doubles the seed's mismatch, so the figure must come from it
             return pump_curves(self.FULL, up + (up - down), down)
@@ -108,13 +113,10 @@ class MismatchSeeds(unittest.TestCase):
         with tempfile.TemporaryDirectory() as folder:
             spice = types.SimpleNamespace(corner=types.SimpleNamespace(run=pathlib.Path(folder)))
             if files:
-                for name in ["nominal"] + [f"seed{seed:02d}" for seed in currents]:
+                for name in ["nominal"] + [f"seed{seed:03d}" for seed in currents]:
                     pathlib.Path(folder, f"{name}.spice").write_text("")
             with mock.patch.object(blocks, "mismatch_runs", runs), mock.patch.object(blocks, "pump_sweep", sweep):
-                step = blocks.SWEEP_STEP
                 found = model.mismatch_seeds(spice, lambda text: None)
-                self.assertEqual(blocks.SWEEP_STEP, step)
-        self.assertEqual(steps, [model.COARSE_SWEEP_STEP])
         return found, swept
 
     def test_only_the_chosen_seeds_run_again(self):
@@ -124,7 +126,7 @@ class MismatchSeeds(unittest.TestCase):
             (nominal, seeds, found), swept = self.run_seeds(currents)
             self.assertEqual(found["worst"], worst)
             self.assertEqual((found["low"], found["high"]), (3, 4))
-            self.assertEqual(sorted(swept), sorted(["nominal_full", f"seed{worst:02d}_full", "seed03_full", "seed04_full"]))
+            self.assertEqual(sorted(swept), sorted(["nominal_full", f"seed{worst:03d}_full", "seed003_full", "seed004_full"]))
             self.assertEqual(set(seeds), {worst, 3, 4})
             self.assertEqual(len(nominal["grid"]), len(self.FULL))
             self.assertAlmostEqual(found["errors"][worst][0], 100 * 4e-6 / 41e-6, places=6)
