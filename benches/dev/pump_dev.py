@@ -14,22 +14,28 @@ OPTIONS = "method=trap chgtol=1e-16 rshunt=1e10 abstol=1e-11"
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
 
 
-def open_pump(text):
-    """The pump with its replica loop cut at the amplifier's vrep input, which becomes the port vamp."""
+def open_pump(text, name, prefix, node):
+    """The pump with one feedback loop cut: the inputs of the devices named prefix* that sit on node move to the
+    port vamp, and the port vrep returns node."""
     start = text.index(".subckt cp ")
     end = text.index(".ends cp", start)
     body = text[start:end].splitlines()
-    body[0] = body[0].replace(".subckt cp ", ".subckt cp_open ", 1).replace(" rscale=", " vamp vrep vbp rscale=", 1)
+    body[0] = body[0].replace(".subckt cp ", f".subckt {name} ", 1).replace(" rscale=", " vamp vrep vbp rscale=", 1)
     cut = 0
     for index, line in enumerate(body):
         words = line.split()
-        if words and words[0].lower().startswith("nap") and words[2] == "vrep":
+        if words and words[0].lower().startswith(prefix) and words[2] == node:
             words[2] = "vamp"
             body[index] = " ".join(words)
             cut += 1
     if not cut:
-        raise RuntimeError("no amplifier input on vrep to cut")
-    return "\n".join(body) + "\n.ends cp_open\n"
+        raise RuntimeError(f"no input of {prefix} on {node} to cut")
+    if node != "vrep":
+        # the port vrep carries the loop's return, so the replica's own node keeps a name of its own
+        body = [" ".join("vrep_own" if word == "vrep" else word for word in line.split()) if not line.startswith(".subckt") else line
+                for line in body]
+        body.insert(1, f"vret vrep {node} 0")
+    return "\n".join(body) + f"\n.ends {name}\n"
 
 
 def main():
@@ -55,7 +61,8 @@ def main():
     with open(os.path.join(ROOT, "cells", "cp.spice")) as cells:
         pump = cells.read()
     with open(os.path.join(folder, "cp_open.spice"), "w") as opened:
-        opened.write(open_pump(pump))
+        opened.write(open_pump(pump, "cp_open", "nap", "vrep"))
+        opened.write(open_pump(pump, "cp_idle_open", "nbm", "vidle"))
     header = [f".include {os.path.join(pdk, 'asap7', 'models', 'ngspice', f'7nm_{process}.pm')}",
               f".option {OPTIONS}", f".temp {settings['temp']:g}",
               f".param vdd={settings['vdd']:g} rscale={settings['rscale']:g} cscale={settings['cscale']:g}"]
@@ -63,7 +70,7 @@ def main():
     header.append(f".include {os.path.join(folder, 'cp_open.spice')}")
 
     print(f"corner = {arguments.corner}, " + ", ".join(f"{key} {value:g}" for key, value in settings.items()))
-    for deck in ("replica_amp", "replica_start", "preset_settle"):
+    for deck in ("replica_amp", "idle_buffer", "replica_start", "preset_settle"):
         with open(os.path.join(HERE, f"{deck}.sp")) as source:
             lines = source.read().splitlines()
         path = os.path.join(folder, f"{deck}.sp")
