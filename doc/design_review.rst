@@ -313,16 +313,22 @@ stands in ``signoff/pending`` until that test runs.
        8.42 %, where the project's 20 seeds give 2.33 % and a worst of 4.29 %. The replica amplifier adds 0.87 % rms
        (its offset has σ 21 mV), which no figure reported.
      - Costs yield on pump_match_random
-     - Not built yet. σ at or below 2.5 % from more units or degeneration in the four groups and the amplifier's
-       pairs, and the amplifier's offset reported.
-     - ``pump_mismatch`` bench over 100 fixed seeds, row pump_match_3sigma (met on today's 20 seeds: 7.40 % in the
-       CI run of 38a8d55, against 8 %).
+     - Groups of 128 units with 112 mV of degeneration on the sinks and 75 mV on the sources (the most that the
+       source's headroom at 0.45 V, 100 °C and 0.665 V allows), and a replica amplifier of eight-unit pairs with
+       degenerated mirrors. Over 100 seeds the mismatch has an rms of 2.38 % and a 3σ of 7.44 %, the worst seed
+       5.34 %, and the amplifier's offset a σ of 9.2 mV (largest 32.6 mV), against 21 mV.
+     - ``pump_mismatch`` bench over seeds 1 to 100, rows pump_match_random and pump_match_3sigma, with the
+       amplifier's offset printed (pump reference page, section Random mismatch).
    * - Y2
      - The idle buffer that holds vidle at vcp has 1.4 dB of loop gain at ss and an offset σ of 30 mV, so each
        switch-on shares 2.7 fF times that offset (−0.55 fC on seed 2011 at tt, about 12 ps of static offset).
      - Costs static offset and spur on most seeds
-     - Not built yet. A buffer with real gain and an offset of a few mV, or an idle path that needs none.
-     - ``pump_mismatch`` bench, the worst difference of vidle from vcp over its seeds and the shared charge of that seed.
+     - A two-stage buffer: a pair of sixteen units a side into degenerated loads, and an 80 µA output stage that
+       carries a whole source's current. Its loop gain is 35.4 dB or more over the window at every corner and
+       crossing, its offset has a σ of 5.5 mV over 100 seeds (largest 16.3 mV), and that seed shares 0.18 fC up and
+       0.16 fC down at switch-on, 0.06 fC more than the nominal pump.
+     - ``pump_mismatch`` bench (worst vidle − vcp and that seed's shared charge), ``benches/dev/pump_dev.py`` at every
+       corner and crossing for the loop gain (pump reference page, section Idle buffer).
    * - Y3
      - Lock was a frequency count through a synchroniser, so an override 0.30 % beyond reach raised it for 4.6 µs,
        and it rose on the controller's schedule whatever the loop did (at ss with the pump at 0.2 of its current the
@@ -406,8 +412,11 @@ stands in ``signoff/pending`` until that test runs.
    * - Y13
      - The pump bench's disabled operating point fails to converge at tt, 100 °C and 0.665 V.
      - Low
-     - Not built yet. A disabled state that converges at every crossing.
-     - ``pump`` bench at the crossings (``make crossings``).
+     - The amplifier's nmos mirror and the buffer's first-stage output are held while disabled, and every run sets
+       abstol to 10 pA (failure notes on the Newton stalls and the idle node). The pump bench converges at
+       every point of the three corners, tt at 100 °C and 0.665 V among them.
+     - ``pump`` bench at tt, ss and ff with the rows' crossings, and ``make crossings``, which runs the pump at
+       tt, 100 °C and 0.665 V as pump-tt_hot (crossings reference page).
    * - Z1
      - At 1 MHz the sweep is faster than the resolution bandwidth squared, so the triangle loses little to its
        turns and a cubic profile loses to it; the plan's limits took B as the noise bandwidth.

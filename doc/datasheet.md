@@ -184,13 +184,13 @@ cells at tt before placement. No analog block is drawn, so the analog area below
 `python3 tools/area_estimate.py` writes the table from the cells: each FinFET takes its fins at a 27 nm pitch by its
 length plus one 54 nm gate pitch, times four for wells, contacts and routing, and each designed capacitor takes an
 assumed density, 30 fF/µm² for the 50 pF integrating capacitor as a thin-oxide MOS capacitor and 4 fF/µm² for the
-others as metal fingers. Wire loads are left out. The loop's transistor deck holds 1,132 FinFET instances, 1,056 of
+others as metal fingers. Wire loads are left out. The loop's transistor deck holds 1,342 FinFET instances, 1,266 of
 them in `ilona_top` and the rest in the bench's load and drivers.
 
 | Cell | FinFET instances | Fins | Designed capacitance | Estimated area (um2) |
 |---|---|---|---|---|
 | pfd | 64 | 176 | none | 1.5 |
-| cp | 466 | 601 | 2.50 pF | 631.2 |
+| cp | 676 | 1568 | 3.20 pF | 818.8 |
 | lpf | 4 | 40 | 51.02 pF | 1922.0 |
 | v2i | 10 | 316 | none | 3.1 |
 | ring | 58 | 4202 | 0.42 pF | 155.4 |
@@ -201,7 +201,7 @@ them in `ilona_top` and the rest in the bench's load and drivers.
 | bcounter | 68 | 76 | none | 0.6 |
 | mcretime | 32 | 37 | none | 0.3 |
 | phasewin | 72 | 74 | none | 0.6 |
-| total | 1056 | | | 2800 |
+| total | 1266 | | | 2987 |
 
 The integrating capacitor sets the analog area, so the estimate moves almost in proportion to the density assumed
 for it.

@@ -1,92 +1,140 @@
 # Charge pump
 
-The pump (`cells/cp.spice`) sources and sinks about 40 µA into vcp from two groups of 96 degenerated units, each
-unit a one-fin FinFET over 180 kΩ. The sinks copy the bias's 10 µA through 24 diode units on ibias. The up source
+The pump (`cells/cp.spice`) sources and sinks about 40 µA into vcp from two groups of 128 degenerated units, each
+unit a one-fin FinFET carrying 312 nA. The sinks copy the bias's 10 µA through 32 diode units on ibias. The up source
 is set by vbp, which the replica amplifier drives until the replica node vrep sits at vcp, so that a replica up
 group and a replica down group of the same units carry equal currents at the voltage of the filter. The output
 switches are transmission gates of ten fins a side.
 
-Between pulses each source runs into vidle through an idle gate of the same size as its output gate, and a unity-gain
-buffer holds vidle at vcp. A source therefore keeps its operating point whether it is on or off, and an off switch
-sees only the buffer's offset across it. This is the pump of unit groups with an idle path added, and not
-the steering pump of the third attempt at the random match (revision e88a27a). The steering pump would save about
-60 % of the FinFETs, but its trim can't be held in the benches' DC runs and a long pulse of one source upsets it, and
-both blockers needed new runs in seven block benches. The idle path changes no DC state that a bench reads, so every
-bench of the pump could be rerun at every corner without change.
+Between pulses each source runs into vidle through an idle gate of the same size as its output gate, and a
+two-stage buffer holds vidle at vcp. A source therefore keeps its operating point whether it is on or off, and an
+off switch sees only the buffer's offset across it.
 
-Pump and bias hold 594 FinFETs (466 in the pump, 128 in the bias), against 565 before the idle path and the new
-amplifier.
+Pump and bias hold 804 FinFETs (676 in the pump, 128 in the bias), against 594 before the redesign for the
+population's random mismatch (design review Y1 and Y2).
+
+## Unit groups
+
+With 15 mV on every FinFET, a unit's current moves by about 15 mV over the sum of its gate's subthreshold swing
+term (about 34 mV at tt) and the drop across its resistor. The sinks and their replica drop 112 mV (360 kΩ), so a
+unit has a sigma near 10 %. The up source and its replica keep 75 mV (240 kΩ), because at 0.45 V, 100 °C and
+0.665 V, where the drop grows with temperature, more would leave the source under 0.1 V and raise its output
+conductance, which is the idle buffer's load and turns the amplifier's offset into mismatch. The sinks' drop does
+not depend on the supply, and the loops keep their gain at 0.25 V at every crossing (tables below). Four groups of 128 units give the up/down difference a
+sigma near 2.2 %, against 2.8 % for the 96-unit groups of 75 mV each.
+
+Scratch runs at tt over seeds 1 to 40, with the offsets put only on the four groups, gave these sigmas of the
+signed mismatch, which chose the sizes:
+
+| Groups | Sink drop | Source drop | Sigma | FinFETs of the groups and diodes |
+|---|---|---|---|---|
+| 96 units | 75 mV | 75 mV | 2.75 % | 408 |
+| 96 units | 100 mV | 75 mV | 2.53 % | 408 |
+| 128 units | 75 mV | 75 mV | 2.47 % | 544 |
+| 128 units | 94 mV | 75 mV | 2.27 % | 544 |
+| 128 units | 112 mV | 75 mV | 2.13 % | 544 |
+| 144 units | 94 mV | 75 mV | 2.10 % | 612 |
+
+The sigma is flat over the window (2.23 to 2.27 % over 56 seeds of the whole pump), so the error of a seed is
+nearly a constant offset and not the compression of one source at a window end. Each further 16 units a group
+costs the loop bench about 5 % of its transistor time, so the groups stop at 128.
 
 ## Replica amplifier
 
-The n-input pair (four slvt units a side, 84 nm long) works into slvt pmos diodes that sit about 0.2 V below the
+The n-input pair (eight slvt units a side, 84 nm long) works into slvt pmos diodes that sit about 0.25 V below the
 supply. The vrep side is mirrored straight into vbp, and the vcp side reaches vbp through a second pmos mirror and an
-nmos mirror. vbp can then sit below the inputs without pushing the pair into triode. The earlier amplifier drove vbp
-from the pair's own drain, which left the pair with 57 mV at ss with the passives at 0.8. The tail is 2.3 µA from
-the sink bias, and Cc (1 pF on vbp) sets the dominant pole as before. The pmos diodes are slvt because the lvt
-diodes of the first amplifier sat too low for a 0.45 V input at 0.665 V and 100 °C.
+nmos mirror, so vbp can sit below the inputs. Every mirror unit is degenerated (47 mV on the pmos units, 94 mV on
+the nmos units), so its share of the offset falls to about a third of the pair's. The tail is eight sink units
+(2.5 µA), and Cc (1.5 pF on vbp) sets the dominant pole.
+
+The pair, the two pmos mirrors and the nmos mirror each add about 10 mV of offset with four undegenerated units, so
+the earlier amplifier's offset had a sigma near 21 mV, and one of its seeds (26) reached 81 mV through the
+exponential of its weak-inversion mirrors. Over 40 scratch seeds with offsets on the amplifier alone, eight-unit
+pairs alone gave 17.5 mV, and with the degenerated mirrors 10.1 mV and 0.40 % of mismatch, against 1.39 % before.
+Its offset reaches the mismatch through the sources' output conductance, about 0.02 to 0.04 % a millivolt at tt.
 
 The figures come from `benches/dev/pump_dev.py CORNER FOLDER [--at NAME=VALUE]` on the schematic of revision
-ae0d0da. Its deck `replica_amp.sp` cuts the loop at the amplifier's vrep input with 1 GH and drives the cut with 1 V
+4e9e1a7. Its deck `replica_amp.sp` cuts the loop at the amplifier's vrep input with 1 GH and drives the cut with 1 V
 of ac through 1 F, at vcp of 0.25 to 0.45 V in 50 mV steps. The gain is vbp over the input, and the margin is read
-from vrep at its unity crossing. `replica_start.sp` enables bias and pump together with the up switch on and vcp at
-0.35 V, and gives the time from enable after which vrep stays within 1 mV of its final value and the up current
-within 1 %.
+from vrep at its unity crossing. `idle_buffer.sp` cuts the buffer's feedback input in the same way, with both
+switches off, and reads the loop gain at vidle. `replica_start.sp` enables bias and pump together with the up
+switch on and vcp at 0.35 V, and gives the time from enable after which vrep stays within 1 mV of its final value
+and the up current within 1 %.
 
-| Corner | Least gain over the window | Least phase margin | vrep settled | Up current settled | vrep − vcp |
-|---|---|---|---|---|---|
-| tt | 36.1 dB | 60.7° | 180 ns | 176 ns | 1.75 mV |
-| ss | 33.0 dB | 82.4° | 217 ns | 210 ns | 1.94 mV |
-| ff | 38.2 dB | 42.7° | 151 ns | 142 ns | 1.59 mV |
-| ss, rscale and cscale 0.8 | 31.7 dB | 85.1° | 125 ns | 119 ns | 1.21 mV |
-| ss at −40 °C | 37.5 dB | 57.8° | 356 ns | 349 ns | 0.59 mV |
-| ff at 100 °C and 0.665 V | 33.1 dB | 75.1° | 92 ns | 89 ns | 2.27 mV |
-| ff, rscale and cscale 1.2 | 38.5 dB | 45.3° | 279 ns | 271 ns | 1.83 mV |
+| Corner | Amplifier's least gain | Its least margin | Idle buffer's least loop gain | Its least margin | vrep settled | Up current settled | vrep − vcp |
+|---|---|---|---|---|---|---|---|
+| tt | 43.5 dB | 60.4° | 62.2 dB | 72.6° | 249 ns | 243 ns | 0.18 mV |
+| ss | 37.8 dB | 83.7° | 42.1 dB | 73.6° | 311 ns | 302 ns | −0.16 mV |
+| ff | 46.2 dB | 42.4° | 71.5 dB | 72.6° | 206 ns | 198 ns | 0.28 mV |
+| ss, passives 0.8 | 35.2 dB | 85.5° | 35.4 dB | 73.6° | 164 ns | 157 ns | −0.68 mV |
+| ss at −40 °C | 45.1 dB | 57.2° | 66.4 dB | 74.6° | 470 ns | 460 ns | −0.08 mV |
+| ff at 100 °C and 0.665 V | 37.9 dB | 76.1° | 41.9 dB | 72.2° | 133 ns | 130 ns | −0.05 mV |
+| ff, passives 1.2 | 46.7 dB | 50.6° | 72.3 dB | 76.2° | 435 ns | 421 ns | 0.36 mV |
+| tt at 100 °C and 0.665 V | 37.9 dB | 80.2° | 42.2 dB | 73.0° | 210 ns | 204 ns | −0.06 mV |
 
-The least gain lies at 0.45 V at every corner. The margin is least at the cold corners, where the replica node's
-pole approaches the crossover. vrep − vcp is the amplifier's systematic offset at 0.35 V, which the replica groups
-turn into less than 0.4 % of mismatch.
+The least gains lie at 0.45 V, where the up source is shortest of headroom. The amplifier's margin is least at the
+cold corners, and its start is slowest at ss and −40 °C, where the larger Cc and the slow bias give 470 ns against
+356 ns before. The pump is idle during band search, and the loop closes only after it, over 3 µs after enable.
 
 ## Idle buffer
 
-The buffer has the same input stage and mirrors as the replica amplifier in single devices (four-fin pair, 4.6 µA
-tail), with output mirrors four times the diodes, so it can sink or source about 18 µA. Its output carries the
-difference of the two idle currents, and during a pulse of one source it carries the other source's whole current,
-which 0.5 pF on vidle absorbs for short pulses. In a DC run with one switch on, the buffer can't carry the idle
-source's 40 µA and vidle goes to a rail. That run reads only the current of the source on vcp, so every DC run of the
-pump (pump bench, model bench, loop bench, ring bench's upper limit) means what it meant before. Because the idle
-source now draws its current all the time, the pump's supply current with one switch on rises from 42 µA to 75 µA
-at tt.
+The buffer is two stages. The first is an n-input pair of sixteen slvt units a side into a pmos mirror of
+degenerated units (62 mV), with vidle on the diode side. The second is a pmos stage of four 128-fin devices, each
+the copy of 128 load units, so it sits at the load's bias and carries 80 µA against an nmos sink of the same
+current from ibias. A Miller capacitor of 0.2 pF from the first stage's output to vidle sets a crossover of 26 to 90
+MHz, and the output stage's 2.4 mS or so at tt puts the capacitor's right-half-plane zero above 1 GHz, so no nulling
+resistor is needed (a 2 kΩ one left a node whose only capacitance to ground was its 0.15 fF wire, where
+trapezoidal integration rang). vidle keeps 0.5 pF.
+
+The buffer's output carries the difference of the two idle currents, and while one source pulses it carries the
+other source's whole current, up to 62 µA at ss with the passives at 0.8, which the 80 µA stage can sink or source.
+The DC runs of the pump therefore keep vidle within 1 mV of vcp with either switch on (1.2 mV at most over the
+window at tt), where the earlier buffer's output went to a rail. During a single 0.22 ns pulse at vpre the 0.5 pF
+still takes most of the other source's current, so vidle moves about 15 mV and returns with the loop's time
+constant of a few nanoseconds; the shared charge below includes that.
+
+Its loop gain is 35.4 dB or more over the window at every corner and crossing (table above), against 1.4 dB at ss
+for the earlier buffer. Its offset, from the pump_mismatch bench over 100 seeds, has a sigma of 5.5 mV, against
+about 30 mV before. The pair's sixteen units a side alone give 5.3 mV, so a sigma of 3 mV would need about fifty
+units a side. The shared charge of the seed with the largest idle offset stays within 0.2 fC (section Random
+mismatch).
+
+With the pump disabled, bout is pulled to the supply and the sinks lose their bias, and vidle is left to the
+leakage of the output stage. The pump bench's disabled current into vcp (`i_off_na`) is 5 to 15 nA at 25 °C and
+−40 °C and 0.31 to 0.45 µA at 100 °C, against 7.5 nA at tt before: the slvt output stage's leakage reaches vcp
+through the idle and output gates. The preset holds vctrl through 0.5 kΩ while the pump is disabled, so this moves
+vctrl by under 0.25 mV. A device tying vidle to ground while disabled let 0.19 µA through the off idle gate at tt,
+100 °C and 0.665 V, and one tying vidle to vcp let the output stage's 1.5 µA into vcp at ss, so neither is kept.
 
 ## Figures of the pump bench
 
-`signoff sim signoff/ilona.toml pump --corner C -j 2 --out FOLDER` on the schematic of revision ae0d0da, which runs
+`signoff sim signoff/ilona.toml pump --corner C -j 3 --out FOLDER` on the schematic of revision 4e9e1a7, which runs
 the rows' crossings at the chosen corner too. The shared charge is the charge into vcp over 1.2 ns around a 0.2 ns
 pulse of one source at 0.25 V, less the pump current over the pulse's width and the idle current over the rest. The
 idle leakage is the current into vcp at vpre with the pump enabled and both switches off.
 
-| Run | Mismatch, worst | Up current at 0.35 V | share_up_fc | share_down_fc | idle_leak_na |
-|---|---|---|---|---|---|
-| tt | 0.059 % at 0.45 V | 39.84 µA | −0.302 | −0.037 | −0.400 |
-| ss | 0.384 % at 0.45 V | 41.17 µA | −0.266 | 0.013 | −0.365 |
-| ff | 0.042 % at 0.25 V | 39.42 µA | −0.295 | −0.074 | −0.437 |
-| ss at −40 °C | 0.017 % at 0.25 V | 25.77 µA | −0.253 | −0.011 | −0.373 |
-| ss, passives 0.8 | 0.212 % at 0.25 V | 62.99 µA | −0.290 | 0.120 | −0.362 |
-| ff at 100 °C and 0.665 V | 0.391 % at 0.45 V | 62.05 µA | −0.298 | −0.050 | −0.384 |
-| ff, passives 1.2 | 0.046 % at 0.25 V | 25.73 µA | −0.259 | −0.116 | −0.434 |
+| Run | Mismatch, worst | Up current at 0.35 V | share_up_fc | share_down_fc | idle_leak_na | Pump supply, down on |
+|---|---|---|---|---|---|---|
+| tt | 0.013 % | 39.62 µA | −0.309 | 0.019 | −0.399 | 129 µA |
+| ss | 0.073 % | 40.78 µA | −0.280 | 0.049 | −0.364 | 132 µA |
+| ff | 0.010 % | 39.23 µA | −0.295 | −0.036 | −0.437 | 127 µA |
+| ss at −40 °C | 0.009 % | 25.67 µA | −0.255 | 0.013 | −0.373 | 83 µA |
+| ss, passives 0.8 | 0.517 % | 62.17 µA | −0.314 | 0.207 | −0.364 | 202 µA |
+| ff at 100 °C and 0.665 V | 0.041 % | 61.48 µA | −0.330 | 0.029 | −0.381 | 200 µA |
+| ff, passives 1.2 | 0.011 % | 25.60 µA | −0.257 | −0.097 | −0.435 | 83 µA |
+| tt at 100 °C and 0.665 V | 0.047 % | 49.05 µA | −0.296 | 0.030 | −0.371 | 159 µA |
 
-The detector's reset pulse was 41.9, 53.9 and 33.2 ps at tt, ss and ff. Each pump point took 90, 77 and 62 s of
-wall time at tt, ss and ff with two runs side by side, against about 36 s before, because the deck now runs a 4.4 ns
-transient for the shared charge.
+The detector's reset pulse was 41.9, 53.9 and 33.1 ps at tt, ss and ff. The pump's supply current with one switch
+on rises from 75 to 129 µA at tt, of which 80 µA is the buffer's output stage, about 38 µW more. The disabled
+operating point converges at every point, tt at 100 °C and 0.665 V among them (design review Y13), and `make
+crossings` runs that point as pump-tt_hot.
 
-The same bench on the pump of revision 6fc7ebd, whose idle up node rests at the supply and idle down node at
-ground, gave +1.75 fC and −1.57 fC at tt with 0.5 ns pulses, and 70 nA of idle leakage at 100 °C and 0.665 V. The
-leakage has fallen by over a hundred times and the down share by over ten times. The up share has fallen by about six
-times only. In scratch decks at tt the remaining −0.3 fC stayed the same when the buffer was replaced by an ideal source and
-fell by a fifth when the gates were halved, so it comes neither from vidle nor mainly from the gates' channel charge. It equals about 7 ps of the up current, the
-order of the difference between the gate's half-swing crossing and the instant at which the gate conducts, and the
-measurement can't tell the two apart at this size. The idle leakage left is nearly the same at −40 and 100 °C, so
-it is the gate current of the two input pairs on vcp.
+Every run of the project sets abstol to 10 pA. With the default 1 pA, the pump bench's transient at tt and −40 °C
+and at ff at 100 °C and 0.665 V took 17 to 23 Newton iterations a time point for nanoseconds on end and ran past
+its time-out, and small changes anywhere in the amplifier or buffer moved the stall to another point; with 10 pA the
+same deck ran 2.5 iterations a point and finished in 1.7 minutes. The pump's units carry 156 nA and more, its
+figures are microamperes and fractions of a femtocoulomb over a nanosecond, and a 10 pA tolerance on a device's
+current bounds a charge error over a 1.2 ns window at 0.012 fC.
 
 ## Preset source
 
@@ -99,15 +147,16 @@ preset switches were not changed.
 
 | Corner | Settled to 1 % | vpre − vctrl at 512 ns | vpre at 1.5 µs | Bias supply current |
 |---|---|---|---|---|
-| tt | 258 ns | 0.06 mV | 0.3493 V | 263 µA |
-| ss | 467 ns | −2.11 mV | 0.3247 V | 202 µA |
-| ff | 159 ns | 0.00 mV | 0.3721 V | 348 µA |
-| ss, passives 0.8 | 293 ns | −0.10 mV | 0.3226 V | 257 µA |
-| ss at −40 °C | 412 ns | 1.23 mV | 0.3315 V | 207 µA |
-| ff at 100 °C and 0.665 V | 185 ns | −0.02 mV | 0.3322 V | 307 µA |
-| ff, passives 1.2 | 288 ns | 0.13 mV | 0.3704 V | 257 µA |
+| tt | 288 ns | −0.11 mV | 0.3493 V | 263 µA |
+| ss | 481 ns | −2.42 mV | 0.3247 V | 202 µA |
+| ff | 155 ns | 0.00 mV | 0.3721 V | 348 µA |
+| ss, passives 0.8 | 303 ns | −0.13 mV | 0.3226 V | 257 µA |
+| ss at −40 °C | 406 ns | 1.16 mV | 0.3315 V | 207 µA |
+| ff at 100 °C and 0.665 V | 200 ns | 0.00 mV | 0.3322 V | 307 µA |
+| ff, passives 1.2 | 281 ns | 0.12 mV | 0.3704 V | 257 µA |
+| tt at 100 °C and 0.665 V | 317 ns | −0.20 mV | 0.3283 V | 246 µA |
 
-With 4.4 kΩ halves vctrl took 0.67 µs at tt and 1.0 µs at ss (design review, Review of the loop at every corner,
+These are from the same runs of revision 4e9e1a7. With 4.4 kΩ halves vctrl took 0.67 µs at tt and 1.0 µs at ss (design review, Review of the loop at every corner,
 finding X3). The divider now draws about 160 µA more at tt than
 before (the pump bench's i_bias_ua was 102 µA at tt on revision 6fc7ebd), about 0.11 mW.
 
@@ -115,39 +164,50 @@ before (the pump bench's i_bias_ua was 102 µA at tt on revision 6fc7ebd), about
 
 The pump_mismatch bench draws each FinFET's threshold offset from numpy's PCG64 seeded by the seed number and a
 SHA-256 digest of the instance name, so a device added to either cell leaves the other devices' offsets unchanged.
-It prints the rms and 3σ of the signed mismatch and of the current's departure beside the worst seed.
+It runs seeds 1 to 100. Each seed is one window sweep: the outer sweep steps the switch drives through up on, down
+on and both off, so the operating point is found once, and the inner sweep takes vcp over 0.25 to 0.45 V in 10 mV
+steps. The bench prints the rms and 3σ of the signed mismatch and of the current's departure beside the worst seed,
+the sigma and largest value of vrep − vcp and of vidle − vcp at vpre with both switches off, and the charge that the
+seed with the largest idle offset shares at switch-on, beside the nominal pump's. That charge is read at vpre,
+over 1.2 ns around a 0.2 ns pulse of each source, less the seed's own current over the pulse and its idle current
+over the rest.
 
 | Figure | tt |
 |---|---|
-| Worst mismatch of 20 seeds (limit 8 %) | 4.29 % (seed 20, at 0.45 V) |
-| rms, 3σ of the mismatch | 2.33 %, 7.40 % |
-| Largest current departure (limit 30 %) | 18.3 % (seed 2 at 34.77 µA, seed 10 at 47.11 µA, nominal 39.83 µA) |
-| rms, 3σ of the current's departure | 7.45 %, 23.6 % |
-| CPU seconds of the 22 runs | 100.9 |
+| Worst mismatch of 100 seeds (limit 8 %) | 5.34 % (seed 40, at 0.25 V) |
+| rms, 3σ of the mismatch (limit 8 %) | 2.38 %, 7.44 % |
+| Largest current departure (limit 30 %) | 22.3 % (seed 95 at 34.02 µA, seed 79 at 48.44 µA, nominal 39.62 µA) |
+| rms, 3σ of the current's departure | 7.18 %, 22.7 % |
+| vrep − vcp, sigma and largest | 9.17 mV, 32.6 mV (seed 26) |
+| vidle − vcp, sigma and largest | 5.49 mV, 16.3 mV (seed 22) |
+| Shared charge at switch-on, seed 22, up and down | 0.183 fC, 0.165 fC |
+| Shared charge at switch-on, nominal, up and down | 0.121 fC, 0.112 fC |
+| CPU seconds of the 104 runs | 724.6 |
 
-These are from `signoff sim signoff/ilona.toml pump_mismatch --corner tt` on the schematic of revision ae0d0da. The
-3σ of the mismatch lies within 0.6 points of its limit, so the worst of 20 seeds is not a sure bound on the
-population.
+These are from `signoff sim signoff/ilona.toml pump_mismatch --corner tt` on the schematic of revision 1c47e14. The
+seed with the largest idle offset shares 0.06 fC more than the nominal pump, about 2.7 fF times its 16 mV, so the
+buffer's offset no longer moves the static phase offset by more than a picosecond and a half. The shared charge
+here is read at vpre with both sources idle around the pulse, and the pump bench's at 0.25 V, so the two differ by
+design. The 3σ of 7.44 % leaves 0.56 points to the limit. The same seeds on the 96-unit pump gave 3.45 % rms over
+their first 40 in scratch runs, with one seed at 13.8 %, so the earlier 20 seeds were a lucky draw.
+
+The mismatch bench takes about 12 CPU minutes, because every seed's operating point needs gmin stepping (about
+2 s a state at tt), and its time-out is 60 minutes. The model bench ranks the same 100 seeds at its corner.
 
 ## Hold bench
 
-The hold bench runs on the sparse solver. With KLU and this pump the transient at ss held its step near 40 fs from
-the first picoseconds at about 36 Newton iterations a point, and stopped on its 20-minute time-out. The same deck
-with the sparse solver, gear integration or a larger gmin ran at the usual step, and the sparse solver changes
-nothing in the circuit. `signoff sim signoff/ilona.toml hold --corner C` on revision 4a9e527 (schematic) gave:
-
-| Corner | held_shift_mv (at most 5) | vpre | Free drop in 40 ns after release | CPU |
-|---|---|---|---|---|
-| tt | 0.0005 | 349.4 mV | 11.2 mV | 3.9 min |
-| ss | 0.0006 | 324.7 mV | 10.9 mV | 3.7 min |
-| ff | 0.0004 | 372.1 mV | 12.6 mV | 4.0 min |
+The hold bench runs on the sparse solver. With KLU and the 96-unit pump the transient at ss held its step near 40 fs
+from the first picoseconds at about 36 Newton iterations a point, and stopped on its 20-minute time-out. The same
+deck with the sparse solver, gear integration or a larger gmin ran at the usual step, and the sparse solver changes
+nothing in the circuit. Its figures with the present pump are in the README, from the sign-off run.
 
 ## Planted fault
 
-The planted pump fault degenerates the replica of the down sink with 150 kΩ a unit instead of the 180 kΩ of the sink
+The planted pump fault degenerates the replica of the down sink with 300 kΩ a unit instead of the 360 kΩ of the sink
 it copies (`tests/faults/pump_replica_degeneration.patch`). The replica then carries more current than the down
-sink, and the amplifier trims the up source to it. The pump bench at tt on a patched copy of revision 516e517 gave
-12.54 % of mismatch, and 12.40 to 12.86 % at the tt points of the crossings, against the row's 3 %.
+sink, and the amplifier trims the up source to it. A scratch DC run of the patched netlist of revision 4e9e1a7 at tt
+gave 14.1 % of mismatch at 0.45 V, against the row's 3 %; the sign-off run's faults check gives the bench's own
+figure.
 
 A first fault swapped the amplifier's inputs, as for the earlier pump. With this amplifier the swapped loop latches,
 and the pump bench at tt took its 8-minute time-out at two points and failed its operating point at a third, so the
