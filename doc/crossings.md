@@ -75,24 +75,28 @@ Every judged cycle counted the 4A + B of its word, over all 14 ratios and 16 cha
 
 ## Pump
 
-The pump of 96-unit groups with its idle buffer and the replica amplifier of revision ae0d0da is judged at the four
-crossings by the locked rows pump_match_cold, pump_match_hot_low, pump_match_fast_passives and
-pump_match_slow_passives, so the pump bench runs these points in every sign-off run. The figures below are from the
-clean-clone CI run of revision 38a8d55 (`signoff run signoff/ilona.toml`), whose pump bench ran each crossing with
-the same arguments as `make crossings`.
+The pump of 128-unit groups with its two-stage idle buffer and the replica amplifier of eight-unit pairs is judged
+at the four crossings by the locked rows pump_match_cold, pump_match_hot_low, pump_match_fast_passives and
+pump_match_slow_passives, so the pump bench runs these points in every sign-off run. `make crossings` also runs the
+pump at tt with 100 °C and 0.665 V (pump-tt_hot), where the earlier pump's disabled operating point did not
+converge. The figures below are from `make build/crossings/pump-ss_cold.txt build/crossings/pump-ff_hot.txt
+build/crossings/pump-ss_passives.txt build/crossings/pump-ff_passives.txt build/crossings/pump-tt_hot.txt` on revision
+687ae53 on 2026-12-24, one run after the other from 14:36 to 14:46 UTC, each ending with exit status 0.
 
-| Figure | Limit | ss_cold | ff_hot | ss_passives | ff_passives |
-|---|---|---|---|---|---|
-| mismatch_pct, over 0.25 to 0.45 V | at most 3 | 0.017 | 0.391 | 0.212 | 0.046 |
-| Error at 0.25 V and 0.45 V | | 0.017, 0.015 % | 0.051, 0.391 % | 0.091, 0.082 % | 0.046, 0.036 % |
-| reset_ps | design range 30 to 60 ps | 47.9 | 40.6 | 54.0 | 33.2 |
-| i_up_ua at 0.35 V | | 25.77 | 62.05 | 62.99 | 25.73 |
-| Charge shared at switch-on, up and down | | −0.25, −0.01 fC | −0.30, −0.05 fC | −0.29, +0.12 fC | −0.26, −0.12 fC |
-| idle_leak_na, both switches off at vpre | | −0.37 | −0.38 | −0.36 | −0.43 |
-| i_off_na, pump disabled | | 4.0 | 83.0 | 71.3 | 4.1 |
+| Figure | Limit | ss_cold | ff_hot | ss_passives | ff_passives | tt_hot |
+|---|---|---|---|---|---|---|
+| mismatch_pct, over 0.25 to 0.45 V | at most 3 | 0.009 | 0.041 | 0.517 | 0.011 | 0.047 |
+| Error at 0.25 V and 0.45 V | | 0.000, −0.009 % | 0.026, −0.041 % | 0.015, −0.517 % | 0.011, 0.002 % | 0.024, −0.047 % |
+| reset_ps | design range 30 to 60 ps | 47.9 | 40.6 | 54.0 | 33.2 | 46.3 |
+| i_up_ua at 0.35 V | | 25.67 | 61.48 | 62.17 | 25.60 | 49.05 |
+| Charge shared at switch-on, up and down | | −0.26, +0.01 fC | −0.33, +0.03 fC | −0.31, +0.21 fC | −0.26, −0.10 fC | −0.30, +0.03 fC |
+| idle_leak_na, both switches off at vpre | | −0.37 | −0.38 | −0.36 | −0.43 | −0.37 |
+| i_off_na, pump disabled | | 5.1 | 451.8 | 308.9 | 5.2 | 377.2 |
 
-Every crossing row is met. ss_passives was 5.14 % on the earlier amplifier, whose n-input pair lost its headroom
-there (design review X1).
+Every crossing row is met, and every operating point of the bench converges, the disabled state at tt, 100 °C and
+0.665 V among them. The disabled current at 100 °C is the leakage of the idle buffer's slvt output stage (pump
+reference page, section Idle buffer). The idle buffer's loop gain and the amplifier's margin at these points are
+on the pump reference page.
 
 ## Not run
 
