@@ -1,5 +1,6 @@
 """Block runs for the pump_mismatch and model benches, each an ngspice deck on the corner's header and netlist."""
 
+import concurrent.futures
 import dataclasses
 import os
 import pathlib
@@ -20,6 +21,10 @@ SIGMA = 0.015
 SEEDS = range(1, 101)
 MISMATCH_CELLS = ("cp", "bias")
 SWEEP_STEP = 0.01
+# seeds swept at once, each an ngspice process on one thread: the model bench ranks all 100 seeds at every corner,
+# and a planted fault reruns it at its three corners one after another, so four cut its wall time on eight cores,
+# and on two cores they share the machine at no cost in CPU time
+MISMATCH_WORKERS = 4
 # switch states of the window sweep, in the order of its outer sweep
 STATES = ("up", "down", "idle")
 ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|"
@@ -120,6 +125,7 @@ class Spice:
     def __init__(self, corner):
         self.corner = corner
         self.cpu = {}
+        self.cpu_lock = threading.Lock()
 
     def run(self, name, body, group, netlist=None):
         corner = self.corner
@@ -130,7 +136,8 @@ class Spice:
         done = run_child(["ngspice", "-b", deck.name], cwd=corner.run)
         log = done.stdout + done.stderr
         (corner.run / f"{name}.log").write_text(log)
-        self.cpu[group] = self.cpu.get(group, 0.0) + done.cpu
+        with self.cpu_lock:
+            self.cpu[group] = self.cpu.get(group, 0.0) + done.cpu
         found = ERRORS.search(log)
         if done.returncode or found:
             raise BenchError(f"ngspice failed in {name}: {found[0].strip() if found else f'exit code {done.returncode}'}; see {name}.log")
@@ -264,7 +271,7 @@ wrdata {label}_window.txt current v(vpre) replica idle
         raise BenchError(f"the window sweep of {label}: {error}") from None
     if grid[0] > low + 1e-9 or grid[-1] < high - 1e-9:
         raise BenchError(f"the window sweep of {label} stopped short of {low:g} to {high:g} V")
-    up, down, idle = (states[STATES.index(name)] for name in STATES)
+    up, down, idle = states
     return {"grid": grid, "up": up["current"], "down": -down["current"], "off": idle["current"],
             "vpre": float(np.mean(up["v(vpre)"])), "replica": idle["replica"], "idle": idle["idle"]}
 
@@ -338,10 +345,18 @@ def mismatch_runs(spice, log=print):
     if moved < 0.05:
         raise BenchError(f"100 mV of delvtrand on the pump's diode FinFETs moved its current by {100 * moved:.2f} %, so it does not reach the devices")
 
-    seeds = {}
-    for seed in SEEDS:
-        path, _ = mismatch_netlist(corner, f"seed{seed:03d}", lambda index, name, seed=seed: measure.instance_offset(seed, name, SIGMA))
-        seeds[seed] = window_sweep(spice, f"seed{seed:03d}", path)
+    def sweep(seed):
+        path, _ = mismatch_netlist(corner, f"seed{seed:03d}", lambda index, name: measure.instance_offset(seed, name, SIGMA))
+        return window_sweep(spice, f"seed{seed:03d}", path)
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=MISMATCH_WORKERS) as pool:
+        runs = {seed: pool.submit(sweep, seed) for seed in SEEDS}
+        try:
+            seeds = {seed: run.result() for seed, run in runs.items()}
+        except BaseException:
+            for run in runs.values():
+                run.cancel()
+            raise
     return nominal, seeds, len(names)
 
 

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Model bench: every block run that the loop model needs, written to one parameter file, then the model's tasks."""
 
+import concurrent.futures
 import json
 import pathlib
 import resource
@@ -183,49 +184,65 @@ def positive(currents):
     return [max(float(value), 0.0) for value in currents]
 
 
-def mismatch_seeds(spice, log):
-    """The nominal pump and the worst, lowest and highest seeds, each swept on the full grid.
+def nominal_sweep(spice):
+    """The pump with no offsets on the full grid, from a netlist of its own, which no mismatch run writes."""
+    corner = spice.corner
+    count = len(measure.finfet_names(corner.netlist.read_text(), blocks.MISMATCH_CELLS))
+    netlist, _ = blocks.mismatch_netlist(corner, "nominal_full", [0.0] * count)
+    return blocks.pump_sweep(spice, "nominal_full", netlist, "mismatch")
 
-    The seeds are ranked on the window sweep of the mismatch runs, and only the three that the model reads are swept
-    again on the full grid from the netlists that those runs left in the run folder."""
-    window, seeds, _ = blocks.mismatch_runs(spice, log)
+
+def mismatch_seeds(spice, log, ranking):
+    """The worst, lowest and highest seeds of the mismatch runs, each swept again on the full grid.
+
+    ranking is what blocks.mismatch_runs returns. The seeds are ranked on its window sweeps, and only the three that
+    the model reads are swept again, from the netlists that those runs left in the run folder."""
+    window, seeds, _ = ranking
     ranked = blocks.mismatch_figures(window, seeds)
     log("seeds ranked on the window sweep:")
     blocks.print_mismatch(window, seeds, ranked, log)
 
-    full = {}
-    for name in ["nominal"] + [f"seed{seed:03d}" for seed in sorted({ranked[key] for key in ("worst", "low", "high")})]:
-        netlist = spice.corner.run / f"{name}.spice"
+    chosen = {}
+    for seed in sorted({ranked[key] for key in ("worst", "low", "high")}):
+        netlist = spice.corner.run / f"seed{seed:03d}.spice"
         if not netlist.is_file():
             raise blocks.BenchError(f"the mismatch runs left no {netlist.name} to sweep again")
-        full[name] = blocks.pump_sweep(spice, f"{name}_full", netlist, "mismatch")
-    nominal = full.pop("nominal")
-    chosen = {int(name[4:]): curves for name, curves in full.items()}
+        chosen[seed] = blocks.pump_sweep(spice, f"seed{seed:03d}_full", netlist, "mismatch")
     errors = {seed: measure.mismatch(curves["grid"], curves["up"], curves["down"], *blocks.WINDOW)
               for seed, curves in chosen.items()}
-    found = dict(ranked, errors=errors)
-    return nominal, chosen, found
+    return chosen, dict(ranked, errors=errors)
 
 
-def block_parameters(corner, spice, log):
-    nominal, seeds, found = mismatch_seeds(spice, log)
-    vpre = nominal["vpre"]
-
-    reset = blocks.detector_run(spice, vpre)
-    share, total, widths = blocks.share_run(spice, vpre, reset, nominal)
+def enable_runs(spice, vpre, nominal, log):
+    """The pump's enable, stopped at ENABLE_STOP and run again to 1 us where it has not settled by then."""
     try:
-        enable_grid, enable_share, settles = blocks.enable_run(spice, vpre, nominal, ENABLE_STOP)
+        return blocks.enable_run(spice, vpre, nominal, ENABLE_STOP)
     except measure.MeasureError as error:
         if "not settled" not in str(error):
             raise
         log(f"enable: not settled within {1e9 * ENABLE_STOP:g} ns, run again to 1 us")
-        enable_grid, enable_share, settles = blocks.enable_run(spice, vpre, nominal)
-    delay, delay_spread = blocks.divider_run(spice)
-    window_up, window_down, window_resolution = blocks.window_run(spice, vpre, log)
-    passives, middle = measure.filter_values(corner.netlist.read_text(), corner.params)
-    preset, preset_level, preset_source, preset_through = blocks.preset_run(spice, middle)
-    start, reset_band_hz = blocks.start_run(spice, vpre)
-    bands = blocks.band_table(spice, vpre, reset_band_hz, log)
+        return blocks.enable_run(spice, vpre, nominal)
+
+
+def block_parameters(corner, spice, log):
+    nominal = nominal_sweep(spice)
+    vpre = nominal["vpre"]
+
+    # the 100 seeds' ranking and the enable runs take most of the block runs' time and need nothing from the runs
+    # below, so they run beside them; every ngspice run still has one thread
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as side:
+        ranking = side.submit(blocks.mismatch_runs, spice, log)
+        enabling = side.submit(enable_runs, spice, vpre, nominal, log)
+        reset = blocks.detector_run(spice, vpre)
+        share, total, widths = blocks.share_run(spice, vpre, reset, nominal)
+        delay, delay_spread = blocks.divider_run(spice)
+        window_up, window_down, window_resolution = blocks.window_run(spice, vpre, log)
+        passives, middle = measure.filter_values(corner.netlist.read_text(), corner.params)
+        preset, preset_level, preset_source, preset_through = blocks.preset_run(spice, middle)
+        start, reset_band_hz = blocks.start_run(spice, vpre)
+        bands = blocks.band_table(spice, vpre, reset_band_hz, log)
+        seeds, found = mismatch_seeds(spice, log, ranking.result())
+        enable_grid, enable_share, settles = enabling.result()
     leak = measure.at(nominal["grid"], nominal["off"], vpre)
 
     up, down = blocks.at_vpre(nominal)

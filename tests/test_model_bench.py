@@ -105,30 +105,29 @@ class MismatchSeeds(unittest.TestCase):
 
         def sweep(spice, label, netlist, group):
             swept.append(label)
-            seed = 0 if label.startswith("nominal") else int(label[4:7])
-            up, down = currents.get(seed, (40e-6, 40e-6))
+            up, down = currents[int(label[4:7])]
             # the full sweep doubles the seed's mismatch, so the figure must come from it
             return pump_curves(self.FULL, up + (up - down), down)
 
         with tempfile.TemporaryDirectory() as folder:
             spice = types.SimpleNamespace(corner=types.SimpleNamespace(run=pathlib.Path(folder)))
             if files:
-                for name in ["nominal"] + [f"seed{seed:03d}" for seed in currents]:
-                    pathlib.Path(folder, f"{name}.spice").write_text("")
-            with mock.patch.object(blocks, "mismatch_runs", runs), mock.patch.object(blocks, "pump_sweep", sweep):
-                found = model.mismatch_seeds(spice, lambda text: None)
+                for seed in currents:
+                    pathlib.Path(folder, f"seed{seed:03d}.spice").write_text("")
+            with mock.patch.object(blocks, "pump_sweep", sweep):
+                found = model.mismatch_seeds(spice, lambda text: None, runs(spice, None))
         return found, swept
 
     def test_only_the_chosen_seeds_run_again(self):
         for worst in (1, 2):
             other = 3 - worst
             currents = {worst: (41e-6, 39e-6), other: (40.2e-6, 39.8e-6), 3: (36e-6, 36.5e-6), 4: (44e-6, 43.8e-6)}
-            (nominal, seeds, found), swept = self.run_seeds(currents)
+            (seeds, found), swept = self.run_seeds(currents)
             self.assertEqual(found["worst"], worst)
             self.assertEqual((found["low"], found["high"]), (3, 4))
-            self.assertEqual(sorted(swept), sorted(["nominal_full", f"seed{worst:03d}_full", "seed003_full", "seed004_full"]))
+            self.assertEqual(sorted(swept), sorted([f"seed{worst:03d}_full", "seed003_full", "seed004_full"]))
             self.assertEqual(set(seeds), {worst, 3, 4})
-            self.assertEqual(len(nominal["grid"]), len(self.FULL))
+            self.assertEqual(len(seeds[worst]["grid"]), len(self.FULL))
             self.assertAlmostEqual(found["errors"][worst][0], 100 * 4e-6 / 41e-6, places=6)
 
     def test_missing_netlist_fails(self):

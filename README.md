@@ -63,24 +63,28 @@ BSIM-CMG's default, because the ASAP7 cards set no noise parameters.
 | Modulus-control margin at 7.0 GHz, single and doubled wire loads | at least 0 ps (stretch) | | 194.3, 161.4 ps | | divider |
 | Phase window: up_s, down_s (reference early beyond 4 VCO cycles plus up_s, late beyond the first prescaler cycle less down_s) | reported | 69.7, 96.3 ps | 94.8, 123.6 ps | 54.9, 76.5 ps | model (window run) |
 | vctrl held at vpre, detector held, divided clock 5 % fast | at most 5 mV | 0.0005 mV | 0.0006 mV | 0.0004 mV | hold |
-| Random pump mismatch, worst of 20 seeds (rms) | at most 8 % | 4.29 % (2.33 %) | | | pump_mismatch |
-| Random pump mismatch, mean and 3σ over 20 seeds (pump_match_3sigma) | at most 8 % | 7.40 % | | | pump_mismatch |
-| Pump current at vpre, largest departure over 20 seeds (rms, 3σ) | at most 30 % | 18.3 % (7.45 %, 23.6 %) | | | pump_mismatch |
+| Random pump mismatch, worst of 100 seeds (rms) | at most 8 % | 5.34 % (2.38 %) | | | pump_mismatch |
+| Random pump mismatch, mean and 3σ over 100 seeds (pump_match_3sigma) | at most 8 % | 7.44 % | | | pump_mismatch |
+| Pump current at vpre, largest departure over 100 seeds (rms, 3σ) | at most 30 % | 22.3 % (7.18 %, 22.7 %) | | | pump_mismatch |
+| Replica amplifier's vrep − vcp over 100 seeds: sigma, largest | reported | 9.17, 32.6 mV | | | pump_mismatch |
+| Idle buffer's vidle − vcp over 100 seeds: sigma, largest | reported | 5.49, 16.3 mV | | | pump_mismatch |
+| Charge shared at switch-on by the seed of the largest vidle − vcp, up and down | within 0.5 fC | 0.183, 0.165 fC | | | pump_mismatch |
 
-The pump keeps its 96-unit groups and separate replica, and gained an idle path and a new replica amplifier
-(design review X1 and X2; the pump's reference page has its design and the runs behind it). The amplifier's n-pair
-now works into slvt pmos diodes, and mirrors carry both sides to vbp, so vbp can sit below the inputs. Its least
-gain over the window is 31.7 dB, at ss with the passives at 0.8, where the earlier amplifier fell to 8.7 dB. Between
-pulses each source runs into vidle through an idle gate the size of its output gate, and a unity-gain buffer holds
-vidle at vcp. The pump bench's shared charge at each switch-on is about −0.30 fC up and at most 0.12 fC down,
-against +1.86 and −1.33 fC on the earlier pump, and the idle leakage into vcp at vpre is about 0.4 nA, against 69 nA
-at 100 °C. The up charge falls sixfold, not the tenfold that was asked: an ideal buffer in a scratch deck left it
-unchanged, and it equals about 7 ps of up current. The preset divider's halves are 1 kΩ (0.5 kΩ of source), so vctrl
-reaches 1 % of vpre within 467 ns of a cold enable at ss, before the first search window at 512 ns. Pump and bias
-hold 594 FinFETs. The mismatch seeds are drawn per instance name (X13), so these seeds are not those of earlier
-runs. The hold bench releases the detector's hold after 60 ns with the preset still on, and vctrl then falls by
-10.9 to 12.6 mV in 40 ns, so the held figures rest on the hold and not on an idle pump. The hold bench runs on the
-sparse solver, because KLU held its step near 40 fs at ss with the new pump (failure note hold-klu-step).
+The pump's four groups grew from 96 to 128 units, its replica amplifier's pairs to eight units a side over
+degenerated mirrors, and the node that the idle sources run into is held at vcp by a two-stage buffer (design review
+Y1, Y2 and Y13; the pump's reference page has the design and the runs behind it). Over seeds 1 to 100 at tt the
+mismatch has rms 2.38 % and 3σ 7.44 %, its worst 5.34 % (seed 40), where the 96-unit pump gave 3.45 % rms over the
+first 40 of these seeds in scratch runs, one of them at 13.8 %. The replica amplifier's vrep − vcp has a sigma of
+9.17 mV (largest 32.6 mV), and the idle buffer's vidle − vcp 5.49 mV (largest 16.3 mV, seed 22, whose shared charge
+at switch-on is 0.183 fC up and 0.165 fC down against the nominal pump's 0.121 and 0.112 fC); these are from
+`signoff sim signoff/ilona.toml pump_mismatch --corner tt` on the schematic of revision 1c47e14. With its feedback
+input cut, the idle buffer has at least 35.4 dB of loop gain over the window at every corner and crossing, with at
+least 72° of margin, and the amplifier at least 35.2 dB with at least 42.4° (`benches/dev/pump_dev.py` on revision
+4e9e1a7). Pump and bias hold 804 FinFETs. Disabled, the pump draws 0.31 to 0.45 µA at 100 °C, the leakage of the
+buffer's slvt output stage, and 5 to 15 nA at 25 °C and below. The hold bench releases the detector's hold after
+60 ns with the preset still on, and vctrl then falls by 10.9 to 12.6 mV in 40 ns, so the held figures rest on the
+hold and not on an idle pump. The hold bench runs on the sparse solver, because KLU held its step near 40 fs at ss
+(failure note hold-klu-step).
 
 ### Closed loop on transistors
 

@@ -270,13 +270,25 @@ than compared. In the unit tests, a halved pump current in the tt case gives 30 
 
 ## Block runs
 
-The `model` bench makes the block runs, writes the parameter file and runs the five tasks. The pump's 20 mismatch
-seeds are ranked on a 50 mV grid of vcp, which holds both ends of the window, and only the nominal pump and the
-worst, lowest-current and highest-current seeds are swept again on the 10 mV grid that the model reads. The pump's
-enable run stops at 0.5 µs and runs again to 1 µs only when the pump has not settled by then. Each band run steps
-the control voltage over the grid, and each step lasts the settling time and seven cycles at a lower bound of the
-band's frequency at that point, taken as 0.97 of the band below. The bench prints the CPU seconds of every group of
-block runs, of the noise runs and of every task.
+The `model` bench makes the block runs, writes the parameter file and runs the five tasks. It sweeps the nominal
+pump first on the 10 mV grid that the model reads, from a netlist of its own. The pump's 100 mismatch seeds are then
+ranked on their window sweeps (vcp over 0.25 to 0.45 V in 10 mV steps, with up, down and idle from one operating
+point), four seeds at a time, and the pump's enable runs go beside them; both run in a second thread while the
+detector, share, divider, window, preset, start and band runs, which need neither, go on in the first. Only the
+worst, lowest-current and highest-current seeds are swept again on the full grid. Every ngspice run has one thread.
+The pump's enable run stops at 0.5 µs and runs again to 1 µs only when the pump has not settled by then. Each band
+run steps the control voltage over the grid, and each step lasts the settling time and seven cycles at a lower
+bound of the band's frequency at that point, taken as 0.97 of the band below. The bench prints the CPU seconds of
+every group of block runs, of the noise runs and of every task.
+
+With the 128-unit pump the ranking dominates: each seed's window sweep takes about 7.5 CPU seconds, most of it
+in gmin stepping at the three switch states. `signoff sim signoff/ilona.toml model --corner tt` on the schematic,
+alone on the machine, took 9.5 minutes of wall time and 1754.7 CPU seconds, of which 1142.9 in the mismatch runs,
+235.5 in the band runs, 123.9 in the pump's full sweeps, share and enable, 86.0 in the noise runs and 89.2 in the
+tasks (working tree of revision 1f9b225 with these threads). Its figures and parameter file equal those of the
+same bench with one thread, which took 1213 CPU seconds, 742 of them in the ranking, and about 20 minutes. The CPU
+seconds of a seed grow by about half when four run at once beside the other runs; the cause was not looked into.
+The table below is from the 96-unit pump and 20 seeds.
 
 Most of a block run's CPU time is fixed cost per ngspice run (about 5 s for a pump sweep whatever its grid), so the
 ranking on the coarse grid saved little. The table holds the CPU seconds of the model bench on the schematic

@@ -191,8 +191,12 @@ here is read at vpre with both sources idle around the pulse, and the pump bench
 design. The 3σ of 7.44 % leaves 0.56 points to the limit. The same seeds on the 96-unit pump gave 3.45 % rms over
 their first 40 in scratch runs, with one seed at 13.8 %, so the earlier 20 seeds were a lucky draw.
 
-The mismatch bench takes about 12 CPU minutes, because every seed's operating point needs gmin stepping (about
-2 s a state at tt), and its time-out is 60 minutes. The model bench ranks the same 100 seeds at its corner.
+The mismatch bench takes about 12 CPU minutes, because every seed's operating point needs gmin stepping (about 2 s a
+state at tt). The seeds are swept four at a time, each ngspice run on one thread. Run two at a time beside two model
+benches, it took 8.9 minutes of wall time and 1004.7 CPU seconds, the same figures to the last digit (`signoff sim`
+on the schematic at tt, working tree of revision 1f9b225 with the seeds swept two at a time); its CPU time grows when
+the machine is shared. Its time-out is 80 minutes. The model bench ranks the same 100 seeds at its corner. The sparse
+solver stays: KLU failed the operating point of these sweeps (failure note pump-window-klu).
 
 ## Hold bench
 
