@@ -22,8 +22,8 @@ SEEDS = range(1, 101)
 MISMATCH_CELLS = ("cp", "bias")
 SWEEP_STEP = 0.01
 # seeds swept at once, each an ngspice process on one thread: the model bench ranks all 100 seeds at every corner,
-# and a planted fault reruns it at its three corners one after another, so four cut its wall time on eight cores,
-# and on two cores they share the machine at no cost in CPU time
+# and a planted fault reruns it at its three corners one after another, so four cut its wall time on eight cores;
+# on two cores they take turns with the other runs. Each seed's CPU seconds grow by about half when four run at once
 MISMATCH_WORKERS = 4
 # switch states of the window sweep, in the order of its outer sweep
 STATES = ("up", "down", "idle")

@@ -32,7 +32,8 @@ cold start with band search, fractional spur, jitter, spread and phase margin.
 
 Every row of the specification was run in the clean-clone CI run of revision 2cbfcdc on 2026-12-24 (`.ci/run`,
 which runs `signoff run signoff/ilona.toml`), alone on eight cores with an empty HOME, and the tables give its
-figures unless they name another run. Figures
+figures unless they name another run. The pump, pump_mismatch, hold, loop and model figures, which the 128-unit pump
+changed, are from the clean-clone CI run of revision 2dc819c on the same day. Figures
 that no row reads come from the logs of that run's benches or from the `signoff sim` runs named beside them.
 Transistor figures are from the schematic (netlists with
 estimated wire loads; nothing is drawn). Model figures are from the C++ model on parameters from schematic block
@@ -54,12 +55,12 @@ BSIM-CMG's default, because the ASAP7 cards set no noise parameters.
 | vctrl of that run, where the up current falls to 1 % of its value at vpre | reported | 0.6988 V | 0.6627 V | 0.7341 V | ring |
 | Ring frequency in that run, divided cycles judged | reported | 8.991 GHz, 17 | 7.294 GHz, 17 | 10.729 GHz, 18 | ring |
 | Divider miscounts, N stepped over 16 to 29 at 7.0 GHz | 0 | 0 | 0 | 0 | divider |
-| Systematic pump mismatch over 0.25 to 0.45 V | at most 3 % | 0.059 % | 0.384 % | 0.042 % | pump |
-| Detector reset pulse | plan 30 to 60 ps | 41.9 ps | 53.9 ps | 33.2 ps | pump |
-| Charge shared with vcp at switch-on, up and down | reported | −0.30, −0.04 fC | −0.27, +0.01 fC | −0.30, −0.07 fC | pump |
-| Idle leakage into vcp at vpre, both switches off | reported | −0.40 nA | −0.37 nA | −0.44 nA | pump |
-| Systematic pump mismatch at the crossings: ss at −40 °C, ss with passives × 0.8 | at most 3 % | | 0.017 %, 0.212 % | | pump |
-| Systematic pump mismatch at the crossings: ff at 100 °C and 0.665 V, ff with passives × 1.2 | at most 3 % | | | 0.391 %, 0.046 % | pump |
+| Systematic pump mismatch over 0.25 to 0.45 V | at most 3 % | 0.013 % | 0.073 % | 0.010 % | pump |
+| Detector reset pulse | plan 30 to 60 ps | 41.9 ps | 53.9 ps | 33.1 ps | pump |
+| Charge shared with vcp at switch-on, up and down | reported | −0.31, +0.02 fC | −0.28, +0.05 fC | −0.30, −0.04 fC | pump |
+| Idle leakage into vcp at vpre, both switches off | reported | −0.40 nA | −0.36 nA | −0.44 nA | pump |
+| Systematic pump mismatch at the crossings: ss at −40 °C, ss with passives × 0.8 | at most 3 % | | 0.009 %, 0.517 % | | pump |
+| Systematic pump mismatch at the crossings: ff at 100 °C and 0.665 V, ff with passives × 1.2 | at most 3 % | | | 0.041 %, 0.011 % | pump |
 | Modulus-control margin at 7.0 GHz, single and doubled wire loads | at least 0 ps (stretch) | | 194.3, 161.4 ps | | divider |
 | Phase window: up_s, down_s (reference early beyond 4 VCO cycles plus up_s, late beyond the first prescaler cycle less down_s) | reported | 69.7, 96.3 ps | 94.8, 123.6 ps | 54.9, 76.5 ps | model (window run) |
 | vctrl held at vpre, detector held, divided clock 5 % fast | at most 5 mV | 0.0005 mV | 0.0006 mV | 0.0004 mV | hold |
@@ -90,66 +91,73 @@ hold and not on an idle pump. The hold bench runs on the sparse solver, because 
 
 The loop bench takes the two-run form of the specification, because the whole deck costs about 10 CPU seconds per
 simulated nanosecond and a transistor settling run of 1.6 µs would take over four hours a corner. Its figures are
-from the CI run of 2cbfcdc. The transistor run reads the phase window's flag at every closed cycle, and `locked`
+from the clean-clone CI run of revision 2dc819c. The transistor run reads the phase window's flag at every closed cycle, and `locked`
 also needs none of them flagged.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | locked (settled, every count right, every judged charge right) | 1 | 1 | 1 | 1 |
-| Settling run: settled within 1 ps from | reported | 145 ns | 349 ns | 153 ns |
-| Settling run: static phase offset, divided edge early | reported | −3.20 ps | −1.19 ps | −5.75 ps |
-| Settling run: vctrl ripple at 250 MHz | reported | 2.6 µV | 2.3 µV | 3.9 µV |
-| Reference spur, ripple and fitted gain | at most −35 dBc | −90.4 | −92.0 | −86.7 |
-| Model against the settling run on a 20 ps step | at most 20 %, stretch 5 % | 1.58 % | 1.60 % | 4.35 % |
-| Transistor run at N = 25.6: cycles that counted the modulator's word | every cycle | 11 | 11 | 11 |
+| Settling run: settled within 1 ps from | reported | 145 ns | 349 ns | 157 ns |
+| Settling run: static phase offset, divided edge early | reported | −3.05 ps | −1.18 ps | −5.51 ps |
+| Settling run: vctrl ripple at 250 MHz | reported | 2.5 µV | 2.2 µV | 3.8 µV |
+| Reference spur, ripple and fitted gain | at most −35 dBc | −90.6 | −92.3 | −86.9 |
+| Model against the settling run on a 20 ps step | at most 20 %, stretch 5 % | 1.27 % | 1.67 % | 4.32 % |
+| Transistor run at N = 25.6: cycles that counted the modulator's word | every cycle | 11 | 10 | 11 |
 | Transistor run: miscounted cycles | 0 | 0 | 0 | 0 |
 | Transistor run: cycles judged on charge | reported | 8 | 9 | 8 |
-| Transistor run: worst charge against pump current times error | within 10 % and 15 ps of current | 0.93 | 0.90 | 0.92 |
+| Transistor run: worst charge against pump current times error | within 10 % and 15 ps of current | 0.94 | 0.94 | 0.92 |
 | Transistor run: closed cycles read from the phase window, flagged outside | none flagged | 10, 0 | 10, 0 | 10, 0 |
-| Transistor run: largest detector error against the window at 6.4 GHz | reported | −253 of 685 ps | −295 of 658 ps | −261 of 705 ps |
+| Transistor run: largest detector error against the window at 6.4 GHz | reported | −253 of 685 ps | −296 of 658 ps | −261 of 705 ps |
 | Transistor run: frequency error at its start | reported | −0.15 % | −0.25 % | −0.09 % |
-| Transistors' supply power at 6.4 GHz | reported | 2.09 mW | 1.35 mW | 3.29 mW |
+| Transistors' supply power at 6.4 GHz | reported | 2.14 mW | 1.40 mW | 3.34 mW |
 | Synthesised logic's power at 6.4 GHz, typical library | reported | 0.350 mW | 0.350 mW | 0.350 mW |
-| Power, transistors plus logic | at most 12 mW at tt | 2.44 mW | 1.70 mW | 3.64 mW |
+| Power, transistors plus logic | at most 12 mW at tt | 2.49 mW | 1.75 mW | 3.69 mW |
 | Logic pins annotated from the replay | reported | 100 % | 100 % | 100 % |
-| FinFET instances | reported | 1132 | 1132 | 1132 |
-| CPU seconds per simulated ns, transistor run | reported | 10.1 | 8.8 | 12.0 |
-| CPU seconds: ring runs | reported | 229 | 178 | 320 |
-| CPU seconds: settling run | reported | 849 | 711 | 940 |
-| CPU seconds: transistor run | reported | 542 | 445 | 642 |
-| CPU seconds: window run | reported | 31 | 30 | 32 |
-| CPU seconds: logic's power | reported | 71 | 73 | 64 |
-| Whole bench: CPU minutes | reported | 31.3 | 26.6 | 36.0 |
-| Whole bench: wall minutes | reported | 22.9 | 19.5 | 24.9 |
+| FinFET instances | reported | 1342 | 1342 | 1342 |
+| CPU seconds per simulated ns, transistor run | reported | 16.7 | 14.8 | 21.4 |
+| CPU seconds: ring runs | reported | 246 | 186 | 436 |
+| CPU seconds: settling run | reported | 1646 | 1334 | 1879 |
+| CPU seconds: transistor run | reported | 898 | 745 | 1146 |
+| CPU seconds: window run | reported | 38 | 37 | 45 |
+| CPU seconds: logic's power | reported | 83 | 78 | 90 |
+| Whole bench: CPU minutes | reported | 53.0 | 44.3 | 64.9 |
+| Whole bench: wall minutes | reported | 47.0 | 40.5 | 52.1 |
 
-The pump's idle path moves the settling run's static offset at ss from −6.70 to −1.19 ps and its reference spur from
-−65.6 to −92.0 dBc (CI run of 3a2f745 against this one), because the off switches no longer leak into vcp at 100 °C.
+The pump's idle path moved the settling run's static offset at ss from −6.70 to −1.19 ps and its reference spur from
+−65.6 to −92.0 dBc (CI runs of 3a2f745 and 2cbfcdc), because the off switches no longer leak into vcp at 100 °C.
+The 128-unit pump and its two-stage idle buffer raise the deck from 1132 to 1342 FinFETs. Alone on the machine at
+tt, the bench took 31.3 CPU minutes before (CI run of 2cbfcdc) and 36.6 after, 1071 s of it in the settling run
+against 849 and 619 s in the transistor run against 542 (`signoff sim signoff/ilona.toml loop --corner tt` on
+revision 1c47e14). The CPU figures of the table are from the CI run, beside every other bench, where each run's CPU
+seconds grow by about half. Every judged cycle's charge has the sign of its phase error and is within 10 % of the
+pump current times the error (at ff, −9.92 fC for −261 ps at 39 µA).
 The logic's share comes from the synthesised netlist (not placed) with the typical library and the model's tt
 parameters, so it is the same at every corner. The phase window adds 72 FinFETs to the deck and 2 more stand in for
 the logic's pin on its flag. The logic's power rose from 0.337 to 0.350 mW with the controller's new flops.
 
 ### Model
 
-The rows and the figures beside them are from the model bench of the CI run of 2cbfcdc (the bench's logs in the run
-folder). The model reference page gives the tasks, their settings and records.
+The rows and the figures beside them are from the model bench of the clean-clone CI run of revision 2dc819c (the
+bench's logs in the run folder). The model reference page gives the tasks, their settings and records.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Phase margin, least over the window and the bands in use | at least 50° | 67.2° | 66.7° | 57.2° |
-| Crossover, closed-loop bandwidth at mid-window | plan 5 MHz at tt | 5.03, 7.24 MHz | 6.00, 9.32 MHz | 4.27, 6.15 MHz |
-| Phase margin with the lowest-current and highest-current seed | reported | 66.2, 67.9° | 67.7, 65.3° | 54.6, 60.2° |
-| Worst fractional spur, 131 words, worst pump seed, records to 2.1 ms | at most −30 dBc | −47.2 | −47.6 | −43.6 |
-| Offset and word of that spur | reported | 1.20 MHz, 25.0048 | 1.20 MHz, 24.0048 | 1.80 MHz, 19.9928 |
-| Integer-mode jitter, 10 kHz to 100 MHz (estimate) | at most 5 ps | 2.09 ps | 2.24 ps | 1.87 ps |
-| of which ring, converter, pump, reference, filter (share of the variance) | reported | 18.4, 60.5, 0.5, 0.4, 20.2 % | 22.5, 56.0, 0.6, 0.7, 20.2 % | 14.4, 65.1, 0.5, 0.3, 19.7 % |
-| Fractional-mode jitter (estimate, stretch) | at most 20 ps | 3.81 ps | 3.54 ps | 3.79 ps |
+| Phase margin, least over the window and the bands in use | at least 50° | 67.2° | 66.8° | 57.1° |
+| Crossover, closed-loop bandwidth at mid-window | plan 5 MHz at tt | 5.01, 7.21 MHz | 5.94, 9.21 MHz | 4.28, 6.15 MHz |
+| Phase margin with the lowest-current and highest-current seed | reported | 66.1, 67.9° | 67.7, 65.3° | 53.9, 60.6° |
+| Worst fractional spur, 131 words, worst pump seed, records to 2.1 ms | at most −30 dBc | −44.8 | −46.4 | −40.6 |
+| Offset and word of that spur | reported | 1.20 MHz, 25.0048 | 1.20 MHz, 24.0048 | 2.40 MHz, 19.9904 |
+| Integer-mode jitter, 10 kHz to 100 MHz (estimate) | at most 5 ps | 2.09 ps | 2.25 ps | 1.88 ps |
+| of which ring, converter, pump, reference, filter (share of the variance) | reported | 18.4, 60.5, 0.4, 0.4, 20.3 % | 22.5, 55.9, 0.5, 0.7, 20.4 % | 14.4, 65.1, 0.4, 0.3, 19.8 % |
+| Fractional-mode jitter (estimate, stretch) | at most 20 ps | 3.79 ps | 3.52 ps | 3.78 ps |
 | Cold start to lock from an empty filter, worst of 34 targets | at most 10 µs | 5.868 µs | 5.868 µs | 5.868 µs |
-| Target of that worst lock | reported | 6.124 GHz | 5.343 GHz | 5.756 GHz |
-| Phase at lock against its settled value, 192-cycle means, worst of 34 targets | within 10 ps | 1.93 ps | 1.89 ps | 2.35 ps |
+| Target of that worst lock | reported | 6.124 GHz | 5.343 GHz | 5.665 GHz |
+| Phase at lock against its settled value, 192-cycle means, worst of 34 targets | within 10 ps | 1.93 ps | 1.89 ps | 1.69 ps |
 | Cold start to lock with the pump at 0.2 of its current, worst of 34 targets | reported, later than the above | 6.600 µs | 6.260 µs | 6.584 µs |
-| Phase at lock with the pump at 0.2 | reported | 5.58 ps | 2.02 ps | 6.44 ps |
-| Spread profile against its triangle, worst of 36 settings (stretch) | at most 5 % | 1.22 % | 1.23 % | 1.20 % |
-| Whole bench: CPU minutes | reported | 10.6 | 9.7 | 9.7 |
+| Phase at lock with the pump at 0.2 | reported | 5.85 ps | 2.11 ps | 4.36 ps |
+| Spread profile against its triangle, worst of 36 settings (stretch) | at most 5 % | 1.22 % | 1.22 % | 1.21 % |
+| Worst of 100 pump seeds at the corner, its mismatch over the window | reported | 40, 5.34 % | 26, 11.9 % | 40, 6.56 % |
+| Whole bench: CPU minutes, wall minutes | reported | 27.9, 20.7 | 28.7, 20.8 | 27.2, 22.1 |
 
 The jitter carries five sources since the review of the loop at every corner: the filter's R1 and R3, from a
 `.noise` run of the filter at the corner, add about 0.9 ps, a fifth of the variance, and the pump's on-time is now
@@ -162,7 +170,9 @@ and 5000 ppm at 30, 31.5 and 33 kHz on four words. Its earlier floor of about 80
 model-spread-window). The lock time is the worst over 32 targets from 4.975 to 6.4 GHz and two more, each a cold start
 with every filter node at 0 V. Lock rises 512 cycles after the last cycle the phase window flagged, or on the
 count rule where that comes later, so the lock time follows the loop: with the pump at 0.2 of its current the worst
-lock comes 0.4 to 0.7 µs later. The lowest-current seed's phase margin is 54.6° at ff.
+lock comes 0.4 to 0.7 µs later. The lowest-current seed's phase margin is 53.9° at ff. The model takes the worst of the 100 seeds at each
+corner from its own ranking: at ss that is seed 26, whose replica amplifier has the largest offset at tt (32.6 mV),
+with 11.9 % of mismatch on the full grid, above the 8 % that binds at tt alone; the spur and lock rows hold with it.
 
 ### Loop dynamics before and after
 
@@ -209,7 +219,8 @@ logic).
 
 ### CPU time
 
-CPU minutes a corner against the plan, from the clean-clone CI run of 2cbfcdc alone on eight cores. The loop,
+CPU minutes a corner against the plan, from the clean-clone CI run of 2cbfcdc alone on eight cores, and for the
+pump_mismatch, model and loop benches, which the 128-unit pump changed, from that of 2dc819c. The loop,
 model and pump_mismatch benches print their own CPU time. For the deck benches the figure is the wall time of each
 run from its run folder's file times; every ngspice run has one thread and the machine held at most nine processes,
 so it bounds the CPU time. The flow bench runs on two cores, so its figure is wall time.
@@ -221,9 +232,9 @@ so it bounds the CPU time. The flow bench runs on two cores, so its figure is wa
 | divider, single and doubled wire loads | 10 | 5.3, 5.9 (wall) | 5.0, 5.6 (wall) | 5.7, 6.3 (wall) | 45 |
 | pump, each point | 1 | 1.6 (wall) | 0.9 to 1.5 (wall) | 1.0 to 1.1 (wall) | 10 |
 | hold | | 4.5 (wall) | 4.3 (wall) | 5.2 (wall) | 45 |
-| pump_mismatch | 3 | 1.9 | | | 10 |
-| model | 10 | 10.6 | 9.7 | 9.7 | 60 |
-| loop | 25 | 31.3 | 26.6 | 36.0 | 220 |
+| pump_mismatch (2dc819c) | 3 | 16.0 | | | 80 |
+| model (2dc819c) | 10 | 27.9 | 28.7 | 27.2 | 130 |
+| loop (2dc819c) | 25 | 53.0 | 44.3 | 64.9 | 280 |
 | logic | 2 | under 0.1 | | | 5 |
 | flow, one run on two cores | 6 | 16.0 (wall) | | | 120 |
 
@@ -233,6 +244,15 @@ caught, in 64 min 56 s of wall time and 5.37 CPU hours (19,315 s of user and sys
 The rows took 34.2 minutes and the planted faults 28.6, the model bench at three corners one after the other for
 the C1 fault the longest. The run is over the three CPU hours within which it is to stay (signoff/pending,
 ci_cpu_hours).
+
+The clean-clone CI run of 2dc819c (`.ci/run` with an empty HOME, alone on eight cores) ended SIGNOFF OPEN with
+exit status 0: 30 of 33 spec items passed, and the three that failed are the second release's rows in
+`signoff/pending` (emi_triangle_1mhz, emi_triangle_100khz, center_mean), which nothing prints yet; 5 of 5 planted
+faults were caught. It took 99 min 37 s of wall time and 9.45 CPU hours (34,019 s of user and system time). The
+rows took 66.5 minutes and the planted faults 30.3, the C1 fault's model bench at three corners one after the
+other about 10 minutes each. The rows' share grew from 34.2 minutes because the loop bench at ff, the last to
+finish, started 14 minutes into the run and took 52 minutes beside the other benches, and because every run's CPU
+seconds grow when the machine is crowded: the loop bench at tt took 53.0 CPU minutes here and 36.6 alone.
 
 ## Sign-off
 

@@ -76,7 +76,9 @@ loss_of_lock within 75 tc cycles.
 ## Rows of the specification
 
 Every figure below is from the clean-clone CI run of revision 2cbfcdc (`.ci/run`, which runs `signoff run
-signoff/ilona.toml`), the worst over tt, ss and ff unless the row names its own corner. Margin is to the limit, in
+signoff/ilona.toml`), the worst over tt, ss and ff unless the row names its own corner; the rows of the pump,
+pump_mismatch, hold, loop and model benches, which the 128-unit pump changed, are from the clean-clone CI run of
+revision 2dc819c. Margin is to the limit, in
 the row's unit. Source is the schematic (transistor benches with estimated wire loads), the model on schematic block
 runs, or the routed logic. The doubled-wire rows are stretch rows of the same run.
 
@@ -88,24 +90,24 @@ runs, or the routed logic. The doubled-wire rows are stretch rows of the same ru
 | band_top_count | 0 cycles | 0 | every corner | met | ring bench, schematic |
 | divider_top_count | 0 cycles | 0 | every corner | met | ring bench, schematic |
 | divider_count | 0 cycles | 0 | every corner | met | divider bench, schematic |
-| pump_match | at most 3 % | 0.384 % | ss | 2.616 % | pump bench, schematic |
-| pump_match_cold | at most 3 % | 0.017 % | ss at −40 °C | 2.983 % | pump bench, schematic |
-| pump_match_hot_low | at most 3 % | 0.391 % | ff at 100 °C, 0.665 V | 2.609 % | pump bench, schematic |
-| pump_match_fast_passives | at most 3 % | 0.212 % | ss, passives × 0.8 | 2.788 % | pump bench, schematic |
-| pump_match_slow_passives | at most 3 % | 0.046 % | ff, passives × 1.2 | 2.954 % | pump bench, schematic |
-| pump_match_random | at most 8 % | 4.29 % | tt, 20 seeds | 3.71 % | pump_mismatch bench, schematic |
-| pump_match_3sigma | at most 8 % | 7.40 % | tt, 20 seeds | 0.60 % | pump_mismatch bench, schematic, mean and 3σ |
-| pump_current_random | at most 30 % | 18.28 % | tt, 20 seeds | 11.72 % | pump_mismatch bench, schematic |
+| pump_match | at most 3 % | 0.073 % | ss | 2.927 % | pump bench, schematic |
+| pump_match_cold | at most 3 % | 0.009 % | ss at −40 °C | 2.991 % | pump bench, schematic |
+| pump_match_hot_low | at most 3 % | 0.041 % | ff at 100 °C, 0.665 V | 2.959 % | pump bench, schematic |
+| pump_match_fast_passives | at most 3 % | 0.517 % | ss, passives × 0.8 | 2.483 % | pump bench, schematic |
+| pump_match_slow_passives | at most 3 % | 0.011 % | ff, passives × 1.2 | 2.989 % | pump bench, schematic |
+| pump_match_random | at most 8 % | 5.34 % | tt, 100 seeds | 2.66 % | pump_mismatch bench, schematic |
+| pump_match_3sigma | at most 8 % | 7.44 % | tt, 100 seeds | 0.56 % | pump_mismatch bench, schematic, mean and 3σ |
+| pump_current_random | at most 30 % | 22.27 % | tt, 100 seeds | 7.73 % | pump_mismatch bench, schematic |
 | preset_hold | at most 5 mV | 0.0006 mV | ss | 4.999 mV | hold bench, schematic |
 | lock_tt, lock_corners | 1 | 1 | every corner | met | loop bench, schematic |
-| model_agreement | at most 20 % | 4.35 % | ff | 15.65 % | loop bench, schematic settling run against the model |
-| model_agreement_tight (stretch) | at most 5 % | 4.35 % | ff | 0.65 % | loop bench, schematic settling run against the model |
-| ref_spur | at most −35 dBc | −86.7 dBc | ff | 51.7 dB | loop bench settling run, schematic |
-| power | at most 12 mW | 2.443 mW | tt | 9.557 mW | loop bench: transistors 2.093 mW (schematic), logic 0.350 mW (synthesised netlist) |
-| frac_spur | at most −30 dBc | −43.6 dBc | ff | 13.6 dB | model, 131 words, records to 2.1 ms |
-| jitter_int | at most 5 ps | 2.24 ps (estimate) | ss | 2.76 ps | model, five sources |
+| model_agreement | at most 20 % | 4.32 % | ff | 15.68 % | loop bench, schematic settling run against the model |
+| model_agreement_tight (stretch) | at most 5 % | 4.32 % | ff | 0.68 % | loop bench, schematic settling run against the model |
+| ref_spur | at most −35 dBc | −86.9 dBc | ff | 51.9 dB | loop bench settling run, schematic |
+| power | at most 12 mW | 2.490 mW | tt | 9.510 mW | loop bench: transistors 2.140 mW (schematic), logic 0.350 mW (synthesised netlist) |
+| frac_spur | at most −30 dBc | −40.6 dBc | ff | 10.6 dB | model, 131 words, records to 2.1 ms |
+| jitter_int | at most 5 ps | 2.25 ps (estimate) | ss | 2.75 ps | model, five sources |
 | lock_time | at most 10 µs | 5.868 µs | every corner | 4.132 µs | model, worst of 34 targets from an empty filter, lock on the phase window and the count |
-| phase_margin | at least 50° | 57.2° | ff | 7.2° | model |
+| phase_margin | at least 50° | 57.1° | ff | 7.1° | model |
 | logic_cases, logic_bench, logic_reset | at least 7, 0, 0 | 28, 0, 0 | | met | logic bench |
 | flow_setup | at least 0 ns | 0.1051 ns | slow | 0.1051 ns | flow bench, routed logic with extracted parasitics |
 | flow_hold | at least 0 ns | 0.0201 ns | fast | 0.0201 ns | flow bench, routed logic with extracted parasitics |

@@ -191,6 +191,15 @@ here is read at vpre with both sources idle around the pulse, and the pump bench
 design. The 3σ of 7.44 % leaves 0.56 points to the limit. The same seeds on the 96-unit pump gave 3.45 % rms over
 their first 40 in scratch runs, with one seed at 13.8 %, so the earlier 20 seeds were a lucky draw.
 
+The model bench ranks the same seeds at every corner (clean-clone CI run of revision 2dc819c). At ss its worst seed
+is seed 26, the one with the largest replica offset at tt (32.6 mV at tt, 32.56 mV at ss): 11.9 % at 0.45 V on the
+full grid, with up 41.63 µA and down 39.96 µA at vpre, where the top of the window leaves the amplifier's input
+pair the least headroom. At tt and ff the worst seed is seed 40 (5.34 % and 6.56 %). Read from the ranking tables
+that the model bench prints, the rms of the 100 seeds' mismatch is 2.38 % at tt, 2.79 % at ss and 2.94 % at ff, so
+three times it is 8.4 % at ss and 8.8 % at ff, and 1 seed of 100 is over 8 % at ss, none at ff. The mismatch rows
+are specified at tt alone, and there the population holds; at the slow and fast corners it does not, and the
+replica amplifier's offset (sigma 9.2 mV at tt) is the next thing to shrink.
+
 The mismatch bench takes about 12 CPU minutes, because every seed's operating point needs gmin stepping (about 2 s a
 state at tt). The seeds are swept four at a time, each ngspice run on one thread. Run two at a time beside two model
 benches, it took 8.9 minutes of wall time and 1004.7 CPU seconds, the same figures to the last digit (`signoff sim`
