@@ -83,7 +83,7 @@ input cut, the idle buffer has at least 35.4 dB of loop gain over the window at 
 least 72° of margin, and the amplifier at least 35.2 dB with at least 42.4° (`benches/dev/pump_dev.py` on revision
 4e9e1a7). Pump and bias hold 804 FinFETs. Disabled, the pump draws 0.31 to 0.45 µA at 100 °C, the leakage of the
 buffer's slvt output stage, and 5 to 15 nA at 25 °C and below. The hold bench releases the detector's hold after
-60 ns with the preset still on, and vctrl then falls by 10.9 to 12.6 mV in 40 ns, so the held figures rest on the
+60 ns with the preset still on, and vctrl then falls by 10.8 to 12.5 mV in 40 ns, so the held figures rest on the
 hold and not on an idle pump. The hold bench runs on the sparse solver, because KLU held its step near 40 fs at ss
 (failure note hold-klu-step).
 
