@@ -135,6 +135,42 @@ class MismatchSeeds(unittest.TestCase):
             self.run_seeds({1: (41e-6, 39e-6), 2: (40e-6, 40e-6)}, files=False)
 
 
+class NominalSweep(unittest.TestCase):
+    NETLIST = """.subckt bias en ibias vdd vss
+Nb1 ibias ibias vss vss nmos_lvt l=21n nfin=4
+.ends bias
+.subckt cp vcp vdd vss
+Nc1 vcp a vss vss nmos_lvt l=21n nfin=2
+Nc2 vcp b vdd vdd pmos_lvt l=21n nfin=3
+.ends cp
+.subckt lpf vcp vss
+Nl1 vcp vcp vss vss nmos_lvt l=21n nfin=1
+.ends lpf
+"""
+
+    def test_every_pump_and_bias_finfet_without_offset_from_a_netlist_of_its_own(self):
+        swept = []
+
+        def sweep(spice, label, netlist, group):
+            swept.append((label, netlist.name, group, netlist.read_text()))
+            return pump_curves(MismatchSeeds.FULL, 40e-6, 40e-6)
+
+        with tempfile.TemporaryDirectory() as folder:
+            netlist = pathlib.Path(folder, "corner.spice")
+            netlist.write_text(self.NETLIST)
+            spice = types.SimpleNamespace(corner=types.SimpleNamespace(run=pathlib.Path(folder), netlist=netlist))
+            with mock.patch.object(blocks, "pump_sweep", sweep):
+                curves = model.nominal_sweep(spice)
+        self.assertEqual(len(curves["grid"]), len(MismatchSeeds.FULL))
+        [(label, name, group, text)] = swept
+        # the mismatch runs write nominal.spice beside it, so the nominal sweep must not read that file
+        self.assertEqual((label, name, group), ("nominal_full", "nominal_full.spice", "mismatch"))
+        lines = {line.split()[0]: line for line in text.splitlines() if line.startswith("N")}
+        for device in ("Nb1", "Nc1", "Nc2"):
+            self.assertTrue(lines[device].endswith(" delvtrand=0"), lines[device])
+        self.assertNotIn("delvtrand", lines["Nl1"])
+
+
 FIGURES = """# notes are not figures
 phase_margin_deg = 57.5
 crossover_mhz = 5.1
