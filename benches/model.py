@@ -19,11 +19,12 @@ MODEL = pathlib.Path("build") / "model" / "ilona_model"
 SOURCES = ("ring", "converter", "pump", "reference", "filter")
 TASKS = {
     "margin": ["phase_margin_deg", "crossover_mhz"],
-    "lock": ["lock_time_us", "lock_target_ghz", "lock_phase_ps"],
+    "lock": ["lock_time_us", "lock_target_ghz", "lock_phase_ps", "lock_time_mismatch_us", "lock_window_b0_pct",
+             "lock_window_b_pct"],
     "lock_weak_pump": ["lock_time_us", "lock_phase_ps"],
     "spur": ["frac_spur_dbc", "frac_spur_offset_mhz", "frac_spur_ratio", "frac_spur_record_us"],
     "jitter": ["jitter_int_ps", "jitter_frac_ps"] + [f"jitter_int_{source}_share_pct" for source in SOURCES],
-    "spread": ["spread_error_pct"],
+    "spread": ["spread_error_pct", "spread_window_b0_pct", "spread_window_b_pct"],
 }
 # runs that repeat a task with arguments of their own: the task, its arguments, and the word that their figures take
 # before the unit, so that lock_time_us of the weak pump prints as lock_time_weak_pump_us

@@ -9,6 +9,24 @@
 
 namespace ilona {
 
+void WindowUse::add(const Comparison& comparison) {
+    if (!(comparison.side > 0))
+        throw std::runtime_error("a comparison without its window side");
+    Worst& item = worst[comparison.b_zero];
+    ++item.cycles;
+    if (comparison.window_share() > item.share)
+        item = {comparison.window_share(), comparison.error(), comparison.side, item.cycles};
+}
+
+void WindowUse::add(const WindowUse& other) {
+    for (int b_zero = 0; b_zero < 2; ++b_zero) {
+        long cycles = worst[b_zero].cycles + other.worst[b_zero].cycles;
+        if (other.worst[b_zero].share > worst[b_zero].share)
+            worst[b_zero] = other.worst[b_zero];
+        worst[b_zero].cycles = cycles;
+    }
+}
+
 Loop::Loop(const Parameters& p, const PumpSeed& pump)
     : parameters_(p),
       reference_hz_(p.reference_hz),
@@ -191,7 +209,8 @@ void Loop::end_divided_cycle() {
 
     // the prescaler's last cycle of a count divides by 4, and its first by 5 when B is not zero
     double first = controls_.b != 0 ? 5 : 4;
-    divided_rises_.push_back({rise, 4 / hz + parameters_.window.up_s, first / hz - parameters_.window.down_s});
+    divided_rises_.push_back({rise, 4 / hz + parameters_.window.up_s, first / hz - parameters_.window.down_s,
+                              controls_.b == 0});
     divided_falls_.push_back(rise + 0.5 * ratio / running);
 }
 
@@ -271,6 +290,7 @@ ClockEdge Loop::advance(const Controls& controls) {
             DividedRise rise = divided_rises_.front();
             double edge = rise.time;
             divided_rises_.pop_front();
+            last_rise_ = rise;
 
             // the flag of the cycle that ends here, where a down pulse still open had no reference edge in time
             bool outside = window_ && (flag_ || std::isfinite(late_by_));
@@ -290,6 +310,8 @@ ClockEdge Loop::advance(const Controls& controls) {
         }
         case Event::reset: {
             Comparison comparison{detector_.up_since, detector_.down_since};
+            comparison.side = comparison.error() > 0 ? last_rise_.early_s : last_rise_.late_s;
+            comparison.b_zero = last_rise_.b_zero;
             long slot = comparisons_ - pump_noise_from_;
             if (slot >= 0 && slot < static_cast<long>(pump_noise_.size()) && controls_.en_bias) {
                 // white noise gated for t_on gives a charge of variance S t_on / 2, with t_on the overlap of up

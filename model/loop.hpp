@@ -1,5 +1,6 @@
 #pragma once
 
+#include <cmath>
 #include <cstdint>
 #include <deque>
 #include <functional>
@@ -29,6 +30,26 @@ struct ClockEdge {
 struct Comparison {
     double reference, divided;
     double error() const { return divided - reference; }
+
+    // the phase window's side that the error faces, and whether its count began with B at zero
+    double side = 0;
+    bool b_zero = false;
+
+    // the error as a share of its side, positive on both sides
+    double window_share() const { return std::abs(error()) / side; }
+};
+
+// the largest phase error of the cycles added as a share of the window's side that each faces, for counts that
+// begin with B at zero and with B not zero
+struct WindowUse {
+    struct Worst {
+        double share = 0, error = 0, side = 0;
+        long cycles = 0;
+    };
+    Worst worst[2];  // by B at zero
+
+    void add(const Comparison& comparison);
+    void add(const WindowUse& other);
 };
 
 struct NoiseSources {
@@ -109,8 +130,10 @@ private:
     struct DividedRise {
         double time;
         double early_s, late_s;  // the window's edges from this rise
+        bool b_zero;
     };
     std::deque<DividedRise> divided_rises_;
+    DividedRise last_rise_{never, 0, 0, false};
     std::deque<double> divided_falls_;
 
     // phase window: the flag of the cycle under way, and the time by which a reference edge must end its down pulse

@@ -6,6 +6,7 @@
 #include <cstdio>
 #include <ctime>
 #include <fstream>
+#include <functional>
 #include <random>
 #include <stdexcept>
 #include <vector>
@@ -105,10 +106,34 @@ struct StartSample {
     bool preset, lock;
 };
 
+// a run's window use, printed as NAME_b0_pct and NAME_b_pct, and a run without a locked cycle of either kind fails
+void print_window(const WindowUse& use, const std::string& name) {
+    for (int b_zero = 1; b_zero >= 0; --b_zero) {
+        const WindowUse::Worst& item = use.worst[b_zero];
+        if (item.cycles == 0)
+            throw std::runtime_error(name + ": no locked cycle with B " + (b_zero ? "at zero" : "above zero"));
+        char text[200];
+        std::snprintf(text, sizeof text, "%s, B %s: %ld locked cycles, the largest error %+.1f ps against a side of "
+                      "%.1f ps", name.c_str(), b_zero ? "at zero" : "above zero", item.cycles, item.error * 1e12,
+                      item.side * 1e12);
+        note(text);
+        figure(name + (b_zero ? "_b0_pct" : "_b_pct"), 100 * item.share);
+    }
+}
+
 // the loop and the Verilated logic clocked by it
 class Bench {
 public:
-    Bench(const Parameters& p, const PumpSeed& seed) : loop(p, seed) {}
+    Bench(const Parameters& p, const PumpSeed& seed) : loop(p, seed) {
+        loop.on_comparison = [this](const Comparison& comparison) {
+            if (logic.lock())
+                window.add(comparison);
+            if (on_comparison)
+                on_comparison(comparison);
+        };
+    }
+    Bench(const Bench&) = delete;
+    Bench& operator=(const Bench&) = delete;
 
     Loop loop;
     Controller logic;
@@ -117,6 +142,9 @@ public:
     double charge_at_enable = 0;  // largest filter node voltage at enable
     double last_outside = never;  // the last divided rise that flagged its cycle outside the phase window
     long outside_cycles = 0;
+    double lock_fell_at = never;  // the first fall of lock after it rose
+    WindowUse window;
+    std::function<void(const Comparison&)> on_comparison;
 
     // every fourth reference edge from enable on, when set
     std::vector<StartSample>* trace = nullptr;
@@ -137,6 +165,8 @@ public:
         }
         if (!std::isfinite(locked_at) && logic.lock())
             locked_at = edge.time;
+        if (std::isfinite(locked_at) && !std::isfinite(lock_fell_at) && !logic.lock())
+            lock_fell_at = edge.time;
         if (trace && edge.clock == Clock::reference_rise && std::isfinite(enabled_at) && cycles % 4 == 0) {
             const Oscillator& oscillator = loop.oscillator();
             double hz = oscillator.running(edge.time) ? oscillator.frequency(loop.vctrl()) : 0.0;
@@ -231,6 +261,42 @@ constexpr int lock_sweep_targets = 32;
 constexpr std::size_t lock_phase_comparisons = 192;
 constexpr double settled_from_s = 3e-6, settled_to_s = 4e-6, lock_phase_limit_s = 10e-12;
 
+// Cold starts with the pump's up and down currents 8 % apart either way, at both ends of the range, each held for
+// 20 us after lock, which must not fall.
+constexpr double mismatch_share = 0.08, mismatch_hold_s = 20e-6;
+
+void mismatch_starts(const Parameters& p, WindowUse& window, Speed& speed) {
+    const double ratios[] = {19.9, 20.0, 25.0, 25.6};
+    double latest = 0;
+    for (double sign : {1.0, -1.0}) {
+        PumpSeed seed = p.pump.nominal;
+        for (double& value : seed.up.y)
+            value *= 1 + sign * mismatch_share / 2;
+        for (double& value : seed.down.y)
+            value *= 1 - sign * mismatch_share / 2;
+        for (double ratio : ratios) {
+            Word word = Word::of(ratio);
+            Bench bench(p, seed);
+            char name[80];
+            std::snprintf(name, sizeof name, "lock at N = %.1f with up %s down by 8 %%", ratio,
+                          sign > 0 ? "above" : "below");
+            bench.start(word);
+            bench.lock(name);
+            bench.run_until(bench.locked_at + mismatch_hold_s);
+            if (std::isfinite(bench.lock_fell_at))
+                throw std::runtime_error(std::string(name) + ": lock fell after rising");
+            speed.add(bench.cycles);
+            window.add(bench.window);
+            latest = std::max(latest, bench.locked_at - bench.enabled_at);
+            char text[200];
+            std::snprintf(text, sizeof text, "%s: lock %.4f us in band %d, held 20 us", name,
+                          (bench.locked_at - bench.enabled_at) * 1e6, bench.logic.band());
+            note(text);
+        }
+    }
+    figure("lock_time_mismatch_us", latest * 1e6);
+}
+
 int lock(const Parameters& p, const std::string& out, double pump_scale) {
     Speed speed;
     double reference = p.reference_hz, vpre = p.filter.vpre_v;
@@ -253,6 +319,7 @@ int lock(const Parameters& p, const std::string& out, double pump_scale) {
 
     double worst = 0;
     bool inside = true;
+    WindowUse window;
     std::vector<StartSample> trace, worst_trace;
     std::vector<LockPhase> phases;
     std::string worst_case;
@@ -264,7 +331,7 @@ int lock(const Parameters& p, const std::string& out, double pump_scale) {
         if (!out.empty())
             bench.trace = &trace;
         std::vector<double> errors, references;
-        bench.loop.on_comparison = [&](const Comparison& comparison) {
+        bench.on_comparison = [&](const Comparison& comparison) {
             errors.push_back(comparison.error());
             references.push_back(comparison.reference);
         };
@@ -282,8 +349,9 @@ int lock(const Parameters& p, const std::string& out, double pump_scale) {
                 sum += bench.loop.vctrl();
                 ++count;
             }
-        if (!bench.logic.lock())
+        if (std::isfinite(bench.lock_fell_at))
             throw std::runtime_error("lock " + item.name + ": lock fell within 4 us of rising");
+        window.add(bench.window);
         double vctrl = sum / count, time = locked - bench.enabled_at;
         speed.add(bench.cycles);
 
@@ -319,6 +387,10 @@ int lock(const Parameters& p, const std::string& out, double pump_scale) {
         if (vctrl < window_low_v || vctrl > window_high_v)
             inside = false;
     }
+    if (pump_scale == 1)
+        mismatch_starts(p, window, speed);
+    print_window(window, "lock_window");
+
     std::size_t farthest = worst_lock_phase(phases);
     double phase_at_lock = std::abs(phases[farthest].distance());
     if (pump_scale != 1)
@@ -610,7 +682,10 @@ int jitter(const Parameters& p, std::uint64_t seed, const std::string& out) {
 // 80 ppm whatever the depth
 constexpr int spread_window = 512;
 
-Profile spread_profile(const Parameters& p, const Word& word, const Spread& spread, Speed& speed) {
+// every spread run goes on to 100 us after lock, which must not fall
+constexpr double spread_hold_s = 100e-6;
+
+Profile spread_profile(const Parameters& p, const Word& word, const Spread& spread, WindowUse& use, Speed& speed) {
     Bench bench(p, p.pump.nominal);
     bench.start(word, spread);
     bench.lock("spread at N = " + ratio_text(word));
@@ -632,6 +707,10 @@ Profile spread_profile(const Parameters& p, const Word& word, const Spread& spre
         last = bench.loop.cycles();
         last_time = bench.loop.time();
     }
+    bench.run_until(bench.locked_at + spread_hold_s);
+    if (std::isfinite(bench.lock_fell_at))
+        throw std::runtime_error("spread at N = " + ratio_text(word) + ": lock fell after rising");
+    use.add(bench.window);
     speed.add(bench.cycles);
 
     // judge the last two periods
@@ -692,11 +771,12 @@ int spread(const Parameters& p, const std::string& out) {
     const double rates_hz[] = {30e3, 31.5e3, 33e3};
     double worst = 0;
     std::string worst_setting;
+    WindowUse window;
     for (const Case& item : cases)
         for (int depth : depths)
             for (double rate_hz : rates_hz) {
                 Spread spread{true, depth, static_cast<int>(std::lround(p.reference_hz / (2 * rate_hz)))};
-                Profile profile = spread_profile(p, item.word, spread, speed);
+                Profile profile = spread_profile(p, item.word, spread, window, speed);
                 char setting[160];
                 std::snprintf(setting, sizeof setting, "%s, N = %s, %d ppm, half-period %d divided cycles (%.1f kHz)",
                               item.name.c_str(), ratio_text(item.word).c_str(), depth, spread.rate, rate_hz / 1e3);
@@ -714,6 +794,8 @@ int spread(const Parameters& p, const std::string& out) {
             }
     note("worst: " + worst_setting);
     figure("spread_error_pct", worst);
+    note("every spread setting held lock for 100 us after it rose");
+    print_window(window, "spread_window");
     if (!out.empty())
         write_spectrum(p, Word{20, 0}, Spread{true, 5000, 3968}, out, speed);
     speed.print();

@@ -21,12 +21,13 @@ module ilona_lockdet (
     localparam logic [3:0] SPAN_LAST = 4'(SPAN - 1);
 
     // A persistent frequency error e moves the detector's phase by e x 4 ns a
-    // cycle. After the slips that follow, the phase comes back near zero and
-    // leaves on the same side, so a clean run lasts at most 5 x 201 ps / 4 ps =
-    // 251 cycles at 0.1 % and 4.975 GHz. Only the first pass after hold falls
-    // can cross the whole window, from one edge to the other, in 9 x 201 / 4 =
-    // 452 cycles, plus the few cycles of hold in which outside reads 0. A run
-    // of 512 keeps 56 cycles (224 ps of window) over that pass.
+    // cycle. The first pass after hold falls starts while the loop still
+    // slews, and the count rule outlasts it. What a run must hold off is the
+    // pass that repeats after each slip, on which the phase comes back near
+    // zero and leaves on the same side, so that a clean run lasts about
+    // 5 x 201 ps / (e x 4 ns) cycles at 4.975 GHz. A run of 512 stops that
+    // pass from 0.05 % up, where 256 would let it through to 0.1 %. Below
+    // that a lock can rise, and the first flagged cycle drops it.
     localparam logic [9:0] RUN = 10'd512;
 
     logic signed [8:0] error;
@@ -35,6 +36,7 @@ module ilona_lockdet (
     logic              good;
     logic              distant;
     logic              tripped;
+    logic              flagged;
 
     logic [3:0]        good_run;
     logic [2*SPAN-1:0] recent;
@@ -71,10 +73,11 @@ module ilona_lockdet (
     assign rising = due && (done ? good && settled : counted);
 
     // A window off by more than 4 that also trips the sum counts as loss of
-    // lock, and so does a window that does not end. Only a sum that creeps
-    // past 3 in small steps counts as drift.
+    // lock, and so does a window that does not end. A sum that creeps past 3
+    // in small steps, or a single cycle outside the phase window, counts as
+    // drift, which gives up at band 0 and 15. Either is a loop off frequency.
     assign loss  = enable && lock && (missing || (done && distant && (distant_before || tripped)));
-    assign drift = enable && done && lock && !loss && tripped;
+    assign drift = enable && lock && !loss && ((done && tripped) || flagged);
 
     always_ff @(posedge tc or negedge reset_n) begin
         if (!reset_n) begin
@@ -86,6 +89,7 @@ module ilona_lockdet (
             sum            <= '0;
             clean          <= '0;
             counted        <= 1'b0;
+            flagged        <= 1'b0;
         end else if (!enable || loss || drift || missing) begin
             lock           <= 1'b0;
             good_run       <= '0;
@@ -95,8 +99,10 @@ module ilona_lockdet (
             sum            <= '0;
             clean          <= '0;
             counted        <= 1'b0;
+            flagged        <= 1'b0;
         end else begin
             // cycles outside the detector's window
+            flagged <= outside && lock;
             if (outside)
                 clean <= '0;
             else if (clean != RUN)

@@ -177,6 +177,9 @@ crossover_mhz = 5.1
 lock_time_us = 4.6
 lock_target_ghz = 6.12
 lock_phase_ps = 1.9
+lock_time_mismatch_us = 5.7
+lock_window_b0_pct = 57
+lock_window_b_pct = 46
 frac_spur_dbc = -38
 frac_spur_offset_mhz = 0.061
 frac_spur_ratio = 22.9998
@@ -189,6 +192,8 @@ jitter_int_pump_share_pct = 10
 jitter_int_reference_share_pct = 10
 jitter_int_filter_share_pct = 20
 spread_error_pct = 1.8
+spread_window_b0_pct = 61
+spread_window_b_pct = 47
 model_cycles_per_cpu_s = 4e5
 """
 
@@ -223,6 +228,7 @@ class ModelRun(unittest.TestCase):
         self.assertEqual(results["frac_spur_dbc"], -38)
         self.assertEqual((results["lock_time_us"], results["lock_phase_ps"]), (4.6, 1.9))
         self.assertEqual((results["lock_time_weak_pump_us"], results["lock_phase_weak_pump_ps"]), (7.25, 6.5))
+        self.assertEqual((results["lock_window_b0_pct"], results["spread_window_b_pct"]), (57, 47))
         self.assertEqual(set(speeds), set(model.TASKS))
         self.assertEqual(set(cpu), set(model.TASKS))
         written = {path.name: path.read_text().strip() for path in self.root.glob("model_*.csv")}

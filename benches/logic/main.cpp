@@ -23,6 +23,9 @@ constexpr double output_limit_ppm = 20;
 constexpr long output_cycles = 2048;
 constexpr double profile_limit_pct = 5;
 constexpr double preset_limit_v = 0.005;
+// The reference side calls a stall 128 cycles after the last heartbeat change that it saw, which came 2 or 3
+// cycles late through its synchroniser and up to 8 tc cycles before the stop, so loss_of_lock follows a stop by 123
+// to 131 reference cycles. The limit keeps one cycle over that.
 constexpr long stall_limit_cycles = 2 * window + 4;
 constexpr long reference_stop_limit_cycles = 75;
 constexpr double reference_stop_s = 10e-6;
@@ -30,7 +33,7 @@ constexpr double phase_step_limit = 0.5;
 
 template <typename... Values>
 std::string format(const char* pattern, Values... values) {
-    char text[320];
+    char text[640];
     std::snprintf(text, sizeof text, pattern, values...);
     return text;
 }
@@ -151,44 +154,56 @@ Verdict disable_enable(const Parameters& p) {
     return verdict;
 }
 
-// the ring stopped at each of the 8 tc cycles of the heartbeat's period in turn
+// The ring stopped at each of the 8 tc cycles of the heartbeat's period, and from 0 to 3.5 ns after that cycle's
+// divided rise in steps of 0.5 ns, at an integer and a fractional word. The stop lands on the first edge of the
+// bench at or after its time.
 Verdict tc_stall(const Parameters& p) {
     Verdict verdict;
-    Bench bench(p);
-    Word word = Word::of(21.0);
-    const Outputs& out = bench.out;
     double taken = 0, slowest = 0;
-    long latest = 0;
+    long earliest = 1000000L, latest = 0;
     bool restored = true;
-    bench.start(word);
-    verdict.judge(wait_lock(bench, relock_limit_s, taken), "no first lock");
+    int stops = 0;
+    for (double ratio : {21.0, 23.37}) {
+        Bench bench(p);
+        Word word = Word::of(ratio);
+        const Outputs& out = bench.out;
+        bench.start(word);
+        verdict.judge(wait_lock(bench, relock_limit_s, taken), "no first lock at N = " + word.text());
 
-    for (int phase = 0; phase < 8; ++phase) {
-        bench.run_for(1e-6);
-        while (bench.step().clock != Clock::divided_rise || bench.divided_cycles % 8 != phase)
-            ;
-        bench.silence = true;
-        long from = bench.reference_cycles;
-        bool lost = bench.run_until([&] { return out.loss_of_lock; }, 4e-6);
-        long cycles = bench.reference_cycles - from;
-        latest = std::max(latest, lost ? cycles : 1000000L);
-        verdict.judge(!out.lock, "lock still high with loss_of_lock");
-        bench.run_cycles(4);
-        restored = restored && start_state(out) && out.loss_of_lock;
+        for (int phase = 0; phase < 8; ++phase)
+            for (int step = 0; step < 8; ++step) {
+                bench.run_for(1e-6);
+                while (bench.step().clock != Clock::divided_rise || bench.divided_cycles % 8 != phase)
+                    ;
+                bench.run_for(step * 0.5e-9);
+                bench.silence = true;
+                long from = bench.reference_cycles;
+                bool lost = bench.run_until([&] { return out.loss_of_lock; }, 4e-6);
+                long cycles = bench.reference_cycles - from;
+                earliest = std::min(earliest, lost ? cycles : 1000000L);
+                latest = std::max(latest, lost ? cycles : 1000000L);
+                ++stops;
+                verdict.judge(!out.lock, "lock still high with loss_of_lock");
+                bench.run_cycles(4);
+                restored = restored && start_state(out) && out.loss_of_lock;
 
-        bench.run_for(2e-6);
-        bench.silence = false;
-        bool locked = wait_lock(bench, relock_limit_s, taken);
-        slowest = std::max(slowest, locked ? taken : relock_limit_s);
-        verdict.judge(locked && !out.loss_of_lock, format("no relock, or loss_of_lock still high, after stop %d", phase));
+                bench.run_for(2e-6);
+                bench.silence = false;
+                bool locked = wait_lock(bench, relock_limit_s, taken);
+                slowest = std::max(slowest, locked ? taken : relock_limit_s);
+                verdict.judge(locked && !out.loss_of_lock,
+                              format("no relock, or loss_of_lock still high, after stop %d at N = %s",
+                                     8 * phase + step, word.text().c_str()));
+            }
+        if (out.lock && ratio == 21.0)
+            judge_output(bench, word, verdict);
     }
-    verdict.figure(format("loss_of_lock at most %ld reference cycles after the ring stopped (limit %ld), relock at "
-                          "most %.2f us after it restarted, over 8 stops",
-                          latest, stall_limit_cycles, microseconds(slowest)));
+    verdict.figures = format("loss_of_lock %ld to %ld reference cycles after the ring stopped (limit %ld), relock at "
+                             "most %.2f us after it restarted, over %d stops at N = 21 and 23.37",
+                             earliest, latest, stall_limit_cycles, microseconds(slowest), stops) +
+                      (verdict.figures.empty() ? "" : ", " + verdict.figures);
     verdict.judge(latest <= stall_limit_cycles, "loss_of_lock late");
     verdict.judge(restored, "a stall did not restore the start state");
-    if (out.lock)
-        judge_output(bench, word, verdict);
     return verdict;
 }
 
@@ -829,23 +844,29 @@ Verdict override_near_reach(const Parameters& p) {
     return verdict;
 }
 
-// Band overrides 0.1 to 2 % beyond the reach of their band, band 15 above and band 0 below, each at an integer and
+// Band overrides 0.02 to 2 % beyond the reach of their band, band 15 above and band 0 below, each at an integer and
 // a fractional word. The ring is scaled so that the band's frequency at the pump's limit of vctrl lies exactly that
-// share from the word. The count rule alone passes an error of 0.1 %, so the clean run must hold lock off, and the
-// longest run that the phase window allowed while the loop was closed is printed against the run of 512.
+// share from the word. The count rule alone passes an error of 0.1 %, so the clean run must hold lock off. From the
+// window's resolution up lock must never rise, and the longest run that the phase window allowed while the loop was
+// closed is printed against the run of 512. Below it a lock can rise, and it must fall with loss_of_lock within one
+// pass of the phase across the window. The shares from 0.02 to 0.08 % start at 16 phases of the reference against
+// the divided domain's reset, one reference cycle apart.
 Verdict override_beyond_reach(const Parameters& p) {
     Verdict verdict;
-    const double shares[] = {0.001, 0.002, 0.003, 0.005, 0.01, 0.02};
+    const double shares[] = {0.0002, 0.0003, 0.0005, 0.0006, 0.0008, 0.001, 0.002, 0.003, 0.005, 0.01, 0.02};
+    const double resolution = 0.0005;
+    const double phased_below = 0.001;
+    const int phases = 16;
     struct Setting {
         int band;
         Word word;
     };
     const Setting settings[] = {{15, Word{25, 0}}, {15, Word::of(24.6)}, {0, Word{20, 0}}, {0, Word::of(20.3)}};
     const long run = 512;
-    int raised = 0, failed = 0, runs = 0;
+    int raised = 0, failed = 0, runs = 0, false_locks = 0, unflagged = 0, overlong = 0;
     long longest = 0;
-    double least = 1e9, most = -1e9;
-    std::string raised_at;
+    double least = 1e9, most = -1e9, longest_lock = 0, longest_share = 0, lowest_clean = 1;
+    std::string raised_at, overlong_at;
     for (const Setting& setting : settings) {
         std::string runs_text;
         for (double share : shares) {
@@ -853,63 +874,115 @@ Verdict override_beyond_reach(const Parameters& p) {
             double reach = setting.band == 15 ? target / (1 + share) : target / (1 - share);
             double edge = setting.band == 15 ? band_top_hz(p, 15) : band_bottom_hz(p, 0);
             Parameters scaled = scaled_ring(p, reach / edge);
-            Bench bench(scaled);
-            const Outputs& out = bench.out;
-            std::vector<bool> flags;
-            std::deque<double> counted;
-            bool rose = false;
-            bench.start(setting.word, override_bit, 0, 4000, setting.band);
-            auto watch = [&] {
-                rose = rose || out.lock;
-                if (bench.edge.clock == Clock::divided_rise && bench.closed_before)
-                    flags.push_back(bench.edge.outside);
-                if (bench.edge.clock == Clock::reference_rise && !out.cal_fail) {
-                    counted.push_back(bench.loop.cycles());
-                    if (counted.size() > 8 * window + 1)
-                        counted.pop_front();
-                }
-            };
-            bool ended = bench.watch_until(
-                [&] {
-                    watch();
-                    return out.cal_fail;
-                },
-                relock_limit_s);
-            bench.watch_until(
-                [&] {
-                    watch();
-                    return false;
-                },
-                5e-6);
-            ++runs;
-            failed += ended && out.cal_fail && out.band == setting.band;
 
-            // the error that the loop kept over the last 512 reference cycles before cal_fail
-            double error = (counted.back() - counted.front()) / (counted.size() - 1) / setting.word.ratio() - 1;
-            error *= setting.band == 15 ? -1 : 1;
-            least = std::min(least, error / share);
-            most = std::max(most, error / share);
-            long clean = longest_clean_run(flags);
-            longest = std::max(longest, clean);
-            runs_text += format("%s%ld", runs_text.empty() ? "" : " ", clean);
-            if (rose) {
-                ++raised;
-                raised_at += format("%s band %d N = %s %.1f %%", raised_at.empty() ? "" : ",", setting.band,
-                                    setting.word.text().c_str(), share * 100);
+            // the whole window at the word, with the wider late side of B other than zero
+            double width = 9 / target + p.window.up_s - p.window.down_s;
+            long share_clean = 0;
+            int share_raised = 0;
+            for (int phase = 0; phase < (share < phased_below ? phases : 1); ++phase) {
+                Bench bench(scaled);
+                const Outputs& out = bench.out;
+                std::vector<bool> flags;
+                std::deque<double> counted;
+                bool rose = false, locked = false;
+                double rose_at = 0, lasted = 0;
+                bench.logic.reset(true);
+                bench.run_cycles(4);
+                bench.logic.reset(false);
+                bench.out = bench.logic.outputs();
+                bench.run_cycles(2);
+                bench.pause(phase);
+                bench.commit(setting.word, override_bit, 0, 4000, setting.band);
+                auto watch = [&] {
+                    if (out.lock && !locked) {
+                        rose = true;
+                        rose_at = bench.loop.time();
+                    } else if (!out.lock && locked) {
+                        lasted = std::max(lasted, bench.loop.time() - rose_at);
+                        unflagged += !out.loss_of_lock;
+                    }
+                    locked = out.lock;
+                    if (bench.edge.clock == Clock::divided_rise && bench.closed_before)
+                        flags.push_back(bench.edge.outside);
+                    if (bench.edge.clock == Clock::reference_rise && !out.cal_fail) {
+                        counted.push_back(bench.loop.cycles());
+                        if (counted.size() > 8 * window + 1)
+                            counted.pop_front();
+                    }
+                };
+                bool ended = bench.watch_until(
+                    [&] {
+                        watch();
+                        return out.cal_fail;
+                    },
+                    relock_limit_s);
+                bench.watch_until(
+                    [&] {
+                        watch();
+                        return false;
+                    },
+                    5e-6);
+                ++runs;
+                failed += ended && out.cal_fail && out.band == setting.band;
+
+                // the error that the loop kept over the last 512 reference cycles before cal_fail
+                double error = (counted.back() - counted.front()) / (counted.size() - 1) / setting.word.ratio() - 1;
+                error *= setting.band == 15 ? -1 : 1;
+                least = std::min(least, error / share);
+                most = std::max(most, error / share);
+                long clean = longest_clean_run(flags);
+                share_clean = std::max(share_clean, clean);
+                if (share >= resolution)
+                    longest = std::max(longest, clean);
+                if (!rose)
+                    continue;
+
+                // a lock still high at the end lasted to the end
+                if (locked)
+                    lasted = bench.loop.time() - rose_at;
+                ++share_raised;
+                double pass = width / std::abs(error);
+                if (share >= resolution) {
+                    ++raised;
+                    raised_at += format("%s band %d N = %s %.2f %% phase %d", raised_at.empty() ? "" : ",",
+                                        setting.band, setting.word.text().c_str(), share * 100, phase);
+                } else {
+                    ++false_locks;
+                    if (lasted > longest_lock) {
+                        longest_lock = lasted;
+                        longest_share = lasted / pass;
+                    }
+                }
+                if (locked || lasted > pass) {
+                    ++overlong;
+                    overlong_at += format("%s band %d N = %s %.2f %% phase %d (%.2f us, pass %.2f us)",
+                                          overlong_at.empty() ? "" : ",", setting.band, setting.word.text().c_str(),
+                                          share * 100, phase, microseconds(lasted), microseconds(pass));
+                }
             }
+            if (share_raised == 0)
+                lowest_clean = std::min(lowest_clean, share);
+            runs_text += format("%s%ld%s", runs_text.empty() ? "" : " ", share_clean,
+                                share_raised ? format(" (lock in %d)", share_raised).c_str() : "");
         }
         verdict.figure(format("band %d %s N = %s: %s", setting.band, setting.band == 15 ? "below" : "above",
                               setting.word.text().c_str(), runs_text.c_str()));
     }
-    verdict.figures = format("longest clean runs at 0.1, 0.2, 0.3, 0.5, 1 and 2 %% beyond the reach (lock needs %ld), ",
+    verdict.figures = format("longest clean runs at 0.02, 0.03, 0.05, 0.06, 0.08 (each of 16 reference phases), 0.1, "
+                             "0.2, 0.3, 0.5, 1 and 2 %% beyond the reach (lock needs %ld), ",
                              run) +
                       verdict.figures +
                       format(", error kept over the last 512 reference cycles before cal_fail %.2f to %.2f times "
-                             "the distance, lock raised in %d of %d runs, cal_fail at the override band in %d",
-                             least, most, raised, runs, failed);
+                             "the distance, lock raised in %d of %d runs at or above the resolution of %.2f %%, "
+                             "%d false locks below it, the longest %.2f us (%.2f of its pass), %d without "
+                             "loss_of_lock, cal_fail at the override band in %d",
+                             least, most, raised, runs, resolution * 100, false_locks, microseconds(longest_lock),
+                             longest_share, unflagged, failed);
     verdict.judge(raised == 0, "lock rose at" + raised_at);
+    verdict.judge(overlong == 0, "a lock outlasted its pass at" + overlong_at);
+    verdict.judge(unflagged == 0, "lock fell without loss_of_lock");
     verdict.judge(failed == runs, "an override did not end with cal_fail at its band");
-    verdict.judge(longest < run, "the phase window passed a run of 512 beyond the reach");
+    verdict.judge(longest < run, "the phase window passed a run of 512 at or above the resolution");
     verdict.judge(least >= 0.9, "a loop came nearer its word than the set-up asks");
     return verdict;
 }

@@ -536,6 +536,69 @@ int main(int argc, char** argv) {
         check(window_flags(25, 4 / f25 - down + 3e-12, false) == 0, "B = 1: a lag just beyond 4 cycles is clean");
     });
 
+    // the comparison of the last settled cycle with the reference moved to lag the divided edge by lag
+    auto window_comparison = [&](int ratio, double lag) {
+        Loop loop(p, p.pump.nominal);
+        Controls open = closed(ratio, 8);
+        open.en_cp = false;
+        loop.charge_filter(control_for(p, 8, ratio * p.reference_hz));
+        Comparison last{0, 0};
+        loop.on_comparison = [&](const Comparison& comparison) { last = comparison; };
+        while (loop.time() < 100e-9)
+            loop.advance(open);
+        while (loop.advance(open).clock != Clock::reference_rise)
+            ;
+        loop.delay_reference(lag + last.error());
+        double end = loop.time() + 60e-9;
+        while (loop.time() < end)
+            loop.advance(open);
+        return last;
+    };
+
+    run("window: a comparison faces the early side when the divided edge lags and the late side when it leads", [&] {
+        double f24 = 24 * p.reference_hz, f25 = 25 * p.reference_hz;
+        Comparison late24 = window_comparison(24, 200e-12), late25 = window_comparison(25, 200e-12);
+        Comparison early25 = window_comparison(25, -300e-12);
+        close(late24.side, 4 / f24 - p.window.down_s, 1e-15, "B = 0 leading by 200 ps: the late side of T1 = 4");
+        check(late24.b_zero, "N = 24 counts with B at zero");
+        close(late24.window_share(), 200e-12 / (4 / f24 - p.window.down_s), 1e-6, "share of a lead");
+        close(late25.side, 5 / f25 - p.window.down_s, 1e-15, "B = 1 leading by 200 ps: the late side of T1 = 5");
+        check(!late25.b_zero, "N = 25 counts with B above zero");
+        close(early25.side, 4 / f25 + p.window.up_s, 1e-15, "lagging by 300 ps: the early side");
+        close(early25.window_share(), 300e-12 / (4 / f25 + p.window.up_s), 1e-6, "share of a lag");
+    });
+
+    run("window use: the largest share in either order, kept apart by B, with the cycles counted", [&] {
+        Comparison small{0, 150e-12}, large{0, -300e-12}, zero{0, 100e-12};
+        small.side = 500e-12;
+        large.side = 500e-12;
+        zero.side = 400e-12;
+        zero.b_zero = true;
+        WindowUse forward, backward;
+        for (const Comparison& comparison : {small, large, zero})
+            forward.add(comparison);
+        for (const Comparison& comparison : {zero, large, small})
+            backward.add(comparison);
+        for (const WindowUse* use : {&forward, &backward}) {
+            close(use->worst[0].share, 0.6, 1e-12, "B above zero: 300 of 500 ps");
+            close(use->worst[0].error, -300e-12, 1e-18, "the error kept with its sign");
+            close(use->worst[1].share, 0.25, 1e-12, "B at zero: 100 of 400 ps");
+            check(use->worst[0].cycles == 2 && use->worst[1].cycles == 1, "cycles by B");
+        }
+        WindowUse merged;
+        merged.add(forward);
+        merged.add(backward);
+        close(merged.worst[0].share, 0.6, 1e-12, "merged: the larger share");
+        check(merged.worst[0].cycles == 4 && merged.worst[1].cycles == 2, "merged: cycles summed");
+        bool refused = false;
+        try {
+            forward.add(Comparison{0, 1e-12});
+        } catch (const std::exception&) {
+            refused = true;
+        }
+        check(refused, "a comparison without its side is refused");
+    });
+
     run("window: a settled phase and a held detector are never outside", [&] {
         for (double lag : {0.0, 0.3e-9, -0.3e-9})
             check(window_flags(24, lag, false) == 0, "lag of " + std::to_string(lag * 1e12) + " ps");

@@ -521,7 +521,46 @@ module ctrl_tb (
         commit_word(21.0 + 1.0 / 64.0, 0, 1'b0, 1'b0, 0);
         wait_change(6000, met, LOCK, 1'b1);
         check(met, "0.025 % slow locks through the window");
+
+        // the same slip drops that lock at the end of its pass, 1714 cycles
+        // from its start and 512 or more of them before lock rose
+        begin
+            int cycles;
+            cycles = 0;
+            while (lock && cycles < 2000) begin
+                @(posedge ref_clk);
+                #1;
+                cycles++;
+            end
+            check(!lock && loss_of_lock && !cal_fail && !dut.closed && cycles <= 1714 - RUN + 4,
+                  $sformatf("0.025 %% slow: lock falls %0d cycles after rising (at most %0d), loss_of_lock, search",
+                            cycles, 1714 - RUN + 4));
+        end
         slip_ps = 0;
+
+        // One flagged cycle while locked drops lock on the tc edge after the
+        // one that samples it, and at an override band it raises cal_fail
+        // beside loss_of_lock.
+        forced = 1'b1;
+        outside = 1'b0;
+        commit_word(20.0, 0, 1'b0, 1'b1, 11);
+        wait_change(6000, met, LOCK, 1'b1);
+        repeat (100) @(negedge tc);
+        outside = 1'b1;
+        @(negedge tc);
+        outside = 1'b0;
+        begin
+            int edges;
+            edges = 0;
+            while (lock && edges < 8) begin
+                @(posedge tc);
+                #1;
+                edges++;
+            end
+            check(met && edges == 1 && loss_of_lock && cal_fail,
+                  $sformatf("one flagged cycle at an override band: lock falls on edge %0d (1), loss %b, cal_fail %b",
+                            edges, loss_of_lock, cal_fail));
+        end
 
         // The run counts exactly 512 samples: the flag held high from the
         // close, released, pulsed once after 300 clean samples and released
