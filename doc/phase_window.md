@@ -56,19 +56,41 @@ oscillator runs and the loop bench's oscillator runs) load it with the window's 
 
 ## Window at each corner
 
-From the window run alone (`blocks.window_run` through a short script with `blocks.Corner` at each corner) on
-revision aa503e8, schematic with wire loads. The resolution is half the final bracket of each edge.
+From the window run alone (`blocks.window_run` through a short script that builds a `blocks.Corner` at each corner
+and leaves the pump's switches at the run's default of half the supply) on revision 59fd87d, schematic. The
+resolution is half the final bracket of each edge. With single wire loads (wire_ring = wire_div = 1):
 
 | Corner | up_s | down_s | Resolution | 4.975 GHz: early, late with B ≠ 0, late with B = 0 | 6.4 GHz: early, late with B ≠ 0, late with B = 0 | CPU |
 |---|---|---|---|---|---|---|
-| tt | 69.7 ps | 96.4 ps | 2.4 ps | 873.7, 908.7, 707.7 ps | 694.7, 684.9, 528.7 ps | 30.3 s |
-| ss | 94.8 ps | 123.7 ps | 2.4 ps | 898.8, 881.4, 680.3 ps | 719.8, 657.6, 501.3 ps | 29.8 s |
-| ff | 54.8 ps | 76.5 ps | 2.4 ps | 858.9, 928.6, 727.5 ps | 679.8, 704.8, 548.5 ps | 32.9 s |
+| tt | 69.7 ps | 96.3 ps | 2.4 ps | 873.7, 908.7, 707.7 ps | 694.7, 684.9, 528.7 ps | 41.1 s |
+| ss | 94.8 ps | 123.7 ps | 2.4 ps | 898.8, 881.4, 680.3 ps | 719.8, 657.6, 501.3 ps | 40.3 s |
+| ff | 54.8 ps | 76.5 ps | 2.4 ps | 858.9, 928.6, 727.5 ps | 679.8, 704.8, 548.5 ps | 42.1 s |
 
-The modulator's swing of two VCO cycles is 402 ps at 4.975 GHz and 312.5 ps at 6.4 GHz. The narrowest side, late
-with B = 0 at 6.4 GHz and ss, is 1.60 times that swing, and every other side at least 1.69 times. The widest
-side, 928.6 ps, stays below the five VCO cycles at 4.975 GHz (1005 ps) on which the controller's run of 512 clean
-cycles is sized.
+With doubled wire loads (the same script with wire_ring = wire_div = 2, the case of the Doubled wire loads page):
+
+| Corner | up_s | down_s | Resolution | 4.975 GHz: early, late with B ≠ 0, late with B = 0 | 6.4 GHz: early, late with B ≠ 0, late with B = 0 | CPU |
+|---|---|---|---|---|---|---|
+| tt | 83.9 ps | 124.8 ps | 2.4 ps | 887.9, 880.3, 679.3 ps | 708.9, 656.5, 500.2 ps | 55.5 s |
+| ss | 113.4 ps | 166.0 ps | 2.4 ps | 917.4, 839.0, 638.0 ps | 738.4, 615.3, 459.0 ps | 59.9 s |
+| ff | 66.0 ps | 97.0 ps | 2.4 ps | 870.0, 908.0, 707.0 ps | 691.0, 684.2, 528.0 ps | 52.3 s |
+
+Only wire_div reaches this run, because its clock comes from a copy of the prescaler's output stage and not from
+the ring. The doubled loads add 20 % to up_s and 27 to 34 % to down_s. Revision aa503e8 gave the same single-load
+sides, with down_s at tt of 96.4 ps. Its CPU seconds were 29.8 to 32.9 s, and the higher figures above come from
+running the single and doubled cases side by side on a shared machine.
+
+The modulator's swing of two VCO cycles is 402 ps at 4.975 GHz and 312.5 ps at 6.4 GHz. The narrowest side is late
+with B = 0 at 6.4 GHz and ss under both loads.
+
+| Wire loads | Narrowest side | Ratio to the swing | Next narrowest |
+|---|---|---|---|
+| single | 501.3 ps | 1.60 | 1.69 (late with B = 0, 6.4 GHz at tt and 4.975 GHz at ss) |
+| doubled | 459.0 ps | 1.47 | 1.59 (late with B = 0, 4.975 GHz at ss), then 1.60 (6.4 GHz at tt) |
+
+Every early side and every late side with B ≠ 0 is at least 1.97 times the swing with doubled loads and 2.10 times
+with single loads. The widest side, 928.6 ps (single loads, ff), stays below the five VCO cycles at 4.975 GHz
+(1005 ps) on which the controller's run of 512 clean cycles is sized, and the widest with doubled loads is
+917.4 ps.
 
 ## Window run
 
@@ -97,8 +119,7 @@ the window from its own window run by more than twice the resolution (`window_di
 error of a cycle as a share of the window at 6.4 GHz on its side (`window_worst_share`, with `window_worst_error_ps`
 and `window_worst_limit_ps`). `locked` requires at least ten cycles read and none flagged.
 
-The figures below come from `signoff sim signoff/ilona.toml loop --corner C` on revision 9d30a01 (schematic). Every
-judged run had B other than zero in each word (N of 25, 26 and 27), so each late side is the one with T1 = 5.
+The figures below come from `signoff sim signoff/ilona.toml loop --corner C` on revision 9d30a01 (schematic).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -114,6 +135,14 @@ judged run had B other than zero in each word (N of 25, 26 and 27), so each late
 | CPU seconds: window run | 29.6 | 29.2 | 30.6 |
 | CPU seconds: transistor run, per simulated ns | 515.8, 9.6 | 402.8, 8.0 | 604.6, 11.3 |
 | Whole bench: CPU minutes | 29.0 | 24.4 | 34.4 |
+
+Every cycle that the bench judged had B other than zero (N of 25, 26 and 27 at N = 25.6), so each late side it
+read is the one with T1 = 5. The late side with B = 0, the window's narrowest, was never read in the transistor
+loop. A transistor run can't hold such a cycle cheaply, because the modulator gives the B = 0 words (24 and 28)
+only rarely at 25.6 and each extra divided cycle costs about 40 CPU seconds (9.6 CPU s a simulated ns at tt). The
+model's lock and spread tasks stand in for it. At every corner they print the largest phase error of any locked
+cycle as a share of its own side, for cycles with B = 0 (`window_error_b0_pct`) and with B ≠ 0
+(`window_error_b_pct`), with the error and the side in ps in a note.
 
 The flag stayed low through every run once the detector was released, as it must in lock, and it changed only once,
 from its operating point to 0 at the first E1 while the detector was held. A repeat of the tt transistor run of
@@ -143,12 +172,14 @@ are of revision 9d30a01 and the prescaler run of 11b752d, whose stand-in load on
 
 ## What was run
 
-- The window run alone at tt, ss and ff (above), and its trials at 1 ps and 3 ps steps at tt.
+- The window run alone at tt, ss and ff on revision 59fd87d, with single and with doubled wire loads (above).
+- The window run alone at tt, ss and ff on revision aa503e8, and its trials at 1 ps and 3 ps steps at tt.
 - The loop bench at tt, ss and ff with the cell, and at tt on the revision before it.
 - The divider bench at ss, the ring bench at tt and the prescaler bench at ss (above).
 - The model bench at tt on revision 9d30a01, which wrote `window.up_s` of 69.7 ps and `window.down_s` of 96.3 ps
   into the parameter file and gave its rows the figures of the README.
 
-The loop model's own use of the window was not run here, the crossings and the doubled wire loads were not run for the cell, and
-the ff corner of the divider bench and the pump and hold benches (whose detector has no window on up and dn) were
-not run again.
+The loop model's own use of the window was not run here, so the page gives no figure for its window errors. The
+crossings were not run for the cell. The doubled wire loads reached it only in the window run alone and in the
+divider and prescaler rows above, and the loop and model benches were not run with them. The ff corner of the
+divider bench and the pump and hold benches (whose detector has no window on up and dn) were not run again.
