@@ -27,7 +27,8 @@ module ilona_lockdet (
     // zero and leaves on the same side, so that a clean run lasts about
     // 5 x 201 ps / (e x 4 ns) cycles at 4.975 GHz. A run of 512 stops that
     // pass from 0.05 % up, where 256 would let it through to 0.1 %. Below
-    // that a lock can rise, and the first flagged cycle drops it.
+    // that a lock can rise, and the window end after its first flagged cycle
+    // drops it.
     localparam logic [9:0] RUN = 10'd512;
 
     logic signed [8:0] error;
@@ -36,7 +37,7 @@ module ilona_lockdet (
     logic              good;
     logic              distant;
     logic              tripped;
-    logic              flagged;
+    logic              slipped;
 
     logic [3:0]        good_run;
     logic [2*SPAN-1:0] recent;
@@ -74,10 +75,12 @@ module ilona_lockdet (
 
     // A window off by more than 4 that also trips the sum counts as loss of
     // lock, and so does a window that does not end. A sum that creeps past 3
-    // in small steps, or a single cycle outside the phase window, counts as
-    // drift, which gives up at band 0 and 15. Either is a loop off frequency.
+    // in small steps, or a cycle outside the phase window since the last
+    // window end, counts as drift, which gives up at band 0 and 15. The flag
+    // waits for the window end because a stopped reference flags its cycles
+    // at once, and it must still be taken as a missing reference.
     assign loss  = enable && lock && (missing || (done && distant && (distant_before || tripped)));
-    assign drift = enable && lock && !loss && ((done && tripped) || flagged);
+    assign drift = enable && done && lock && !loss && (tripped || slipped);
 
     always_ff @(posedge tc or negedge reset_n) begin
         if (!reset_n) begin
@@ -89,7 +92,7 @@ module ilona_lockdet (
             sum            <= '0;
             clean          <= '0;
             counted        <= 1'b0;
-            flagged        <= 1'b0;
+            slipped        <= 1'b0;
         end else if (!enable || loss || drift || missing) begin
             lock           <= 1'b0;
             good_run       <= '0;
@@ -99,10 +102,14 @@ module ilona_lockdet (
             sum            <= '0;
             clean          <= '0;
             counted        <= 1'b0;
-            flagged        <= 1'b0;
+            slipped        <= 1'b0;
         end else begin
             // cycles outside the detector's window
-            flagged <= outside && lock;
+            if (done)
+                slipped <= outside && lock;
+            else if (outside && lock)
+                slipped <= 1'b1;
+
             if (outside)
                 clean <= '0;
             else if (clean != RUN)

@@ -522,8 +522,9 @@ module ctrl_tb (
         wait_change(6000, met, LOCK, 1'b1);
         check(met, "0.025 % slow locks through the window");
 
-        // the same slip drops that lock at the end of its pass, 1714 cycles
-        // from its start and 512 or more of them before lock rose
+        // the same slip drops that lock at the first window end after its
+        // pass, 1714 cycles from its start and 512 or more of them before
+        // lock rose
         begin
             int cycles;
             cycles = 0;
@@ -532,15 +533,14 @@ module ctrl_tb (
                 #1;
                 cycles++;
             end
-            check(!lock && loss_of_lock && !cal_fail && !dut.closed && cycles <= 1714 - RUN + 4,
+            check(!lock && loss_of_lock && !cal_fail && !dut.closed && cycles <= 1714 - RUN + WINDOW + 4,
                   $sformatf("0.025 %% slow: lock falls %0d cycles after rising (at most %0d), loss_of_lock, search",
-                            cycles, 1714 - RUN + 4));
+                            cycles, 1714 - RUN + WINDOW + 4));
         end
         slip_ps = 0;
 
-        // One flagged cycle while locked drops lock on the tc edge after the
-        // one that samples it, and at an override band it raises cal_fail
-        // beside loss_of_lock.
+        // One flagged cycle while locked drops lock on the next window end,
+        // and at an override band it raises cal_fail beside loss_of_lock.
         forced = 1'b1;
         outside = 1'b0;
         commit_word(20.0, 0, 1'b0, 1'b1, 11);
@@ -551,15 +551,18 @@ module ctrl_tb (
         outside = 1'b0;
         begin
             int edges;
+            bit on_end;
             edges = 0;
-            while (lock && edges < 8) begin
+            on_end = 1'b0;
+            while (lock && edges < 200) begin
+                on_end = dut.done;
                 @(posedge tc);
                 #1;
                 edges++;
             end
-            check(met && edges == 1 && loss_of_lock && cal_fail,
-                  $sformatf("one flagged cycle at an override band: lock falls on edge %0d (1), loss %b, cal_fail %b",
-                            edges, loss_of_lock, cal_fail));
+            check(met && on_end && edges <= WINDOW + 1 && loss_of_lock && cal_fail,
+                  $sformatf("one flagged cycle at an override band: lock falls %0d edges later (at most %0d) on a window end %b, loss %b, cal_fail %b",
+                            edges, WINDOW + 1, on_end, loss_of_lock, cal_fail));
         end
 
         // The run counts exactly 512 samples: the flag held high from the
