@@ -10,7 +10,10 @@ waveforms, W1 to W4 from a review of the revised plan, and X1 to X14 from a revi
 clean-clone CI run alone, on its netlists and benches, and on runs outside CI: the pump over 80 seeds of its own and
 with its amplifier and idle buffer cut open, the controller on cases of its own, the model on words, targets,
 spread settings and pump scales outside its lists, and the project tried as a new user would. Z1 to Z6 come from a
-review of the plan's second release. A part that is not built yet names the test that it will get, and its case
+review of the plan's second release. U1 to U5 come from a review of the phase-true lock (revision 1d03e59) on a
+clean-clone CI run alone, on the window cell's netlist and on runs outside CI: the window with doubled wires and at
+the crossings, its hold races over mismatch seeds, the logic bench's band overrides at 16 reference phases, shorter
+lock runs, the model with a mismatched pump and long spread runs, and ring stops. A part that is not built yet names the test that it will get, and its case
 stands in ``signoff/pending`` until that test runs.
 
 .. list-table::
@@ -452,3 +455,47 @@ stands in ``signoff/pending`` until that test runs.
      - Low
      - Corrected in the plan: c at most 0.3 and center-spread rows at W = 25.5, 22 and 20.1. Not built yet.
      - ``model`` spread task with its tracking error.
+   * - U1
+     - A band override 0.01 to 0.045 % beyond reach raises lock, and lock stays high for 34 to 118 µs while the
+       phase slips through the window again and again, because a flagged cycle is ignored once locked. Only the
+       drift rule ends it.
+     - Costs the meaning of lock on a slipping loop
+     - A cycle flagged outside the window while locked counts as drift on the next window end: lock falls,
+       loss_of_lock rises, and the loop searches again or raises cal_fail at band 0, 15 or under override. The
+       flag waits for the window end so that a stopped reference is still caught as missing. A false lock below
+       the window's resolution now ends within its pass. In the logic bench 88 of the 128 runs at 0.02 and 0.03 %
+       locked, the longest for 2.54 µs (0.29 of its pass), each ending with loss_of_lock and cal_fail. The RTL that ignores the
+       flag fails the same case with a lock of 41.6 µs (7.15 passes).
+     - ``logic`` bench override_beyond_reach, RTL testbench ctrl_tb (0.025 % slip and one flagged cycle), and the
+       model's lock and spread tasks, in which lock never falls at any corner.
+   * - U2
+     - The run of 512 clean cycles is not pinned: with 256 only the two timeout_window cases fail, and the run's
+       comment sizes it on the first pass across the window, which the count rule already outlasts.
+     - A gate that no case holds
+     - override_beyond_reach adds 0.02, 0.03, 0.05, 0.06 and 0.08 % at both ends of the range with 16 reference
+       phases each. No lock rises at 0.05 % or above with the run of 512, where a run of 256 raised it in 50 of
+       those runs. The comment in ilona_lockdet sizes the run on the pass that repeats after each slip.
+     - ``logic`` bench override_beyond_reach.
+   * - U3
+     - 128 ring stops raise loss_of_lock 123 to 131 reference cycles later, so the datasheet's "within two windows"
+       does not hold and the case's limit of 132 holds by one cycle.
+     - Low
+     - tc_stall stops the ring 128 times (N = 21 and 23.37, every heartbeat phase, 0 to 3.5 ns after the divided
+       rise) and gives 123 to 131 cycles. The datasheet gives that bound, and the limit's comment gives its reason.
+     - ``logic`` bench tc_stall.
+   * - U4
+     - With doubled wires at ss, down_s grows from 124 to 166 ps, so the narrowest side (late, B = 0, 6.4 GHz) is
+       459 ps, 1.47 times the modulator's swing, against 501 ps and 1.60 on the window's page. The loop bench read
+       no B = 0 cycle.
+     - Low
+     - The Phase window page gives the doubled-wire sides at every corner. The model prints the largest phase
+       error of a locked cycle over its side for B = 0 and B ≠ 0 in its lock and spread tasks at every corner
+       (at most 63.6 % of the side, spread_window_b0_pct at ss, on the block parameters of the CI run of 2dc819c), and the loop page says why the model's
+       margin stands in for the transistor loop's.
+     - ``blocks.window_run`` with wire_ring and wire_div at 2; ``model`` lock and spread tasks.
+   * - U5
+     - The pump, hold and model detector runs leave out the window's input inverters on up and dn, which the loop
+       deck carries.
+     - Low
+     - Every run of the detector carries the same loads.
+     - ``pump``, ``hold`` and ``model`` benches.

@@ -80,8 +80,10 @@ acknowledged, so a restart never runs at the reset ratio while the registers hol
 
 If the heartbeat does not change for 128 reference cycles (two windows) while the tc domain runs, the reference
 domain asserts the tc-domain reset again and sets loss_of_lock asynchronously. Lock falls at once, preset and hold
-are asserted, and band 8 and N = 24 return. The domain is released again after two heartbeat changes, and
-loss_of_lock holds through the search until lock rises. Clearing CTRL.enable returns to the reset state and clears
+are asserted, and band 8 and N = 24 return. The heartbeat's top bit changes every 8 tc cycles and reaches the
+count through a synchroniser, so loss_of_lock follows a stopped ring by 123 to 131 reference cycles, as the logic
+bench's 128 stops give. The domain is released again after two heartbeat changes, and loss_of_lock holds through
+the search until lock rises. Clearing CTRL.enable returns to the reset state and clears
 loss_of_lock within three reference cycles, with tc stopped or running.
 
 ## Missing reference
@@ -138,21 +140,26 @@ loop more than two counts in 512 (0.39 %) off its word can't meet it.
 The run sees the phase. outside comes from the phase window beside the detector, which flags a comparison where the
 reference leads the divided edge by more than 4 VCO cycles or lags it by more than 4 or 5. The modulator's phase
 swing stays within ±2 VCO cycles, so a locked loop never leaves the window. A persistent frequency error e moves the
-phase by e × 4 ns a cycle, and after every slip the phase starts again near zero on the same side. At 0.1 % and
-4.975 GHz (201 ps a VCO cycle) a clean run then lasts at most 5 × 201 / 4 = 251 cycles. Only the first pass after
-hold falls can cross the whole window, from one edge to the other, in 9 × 201 / 4 = 452 cycles, with a few cycles of
-hold before it in which outside reads 0. The run of 512 keeps 56 cycles, 224 ps of window, over that pass, so no
-persistent error of 0.1 % or more raises lock. The run is counted in registered samples, and lock rises on the edge
-after the 512th clean sample.
+phase by e × 4 ns a cycle. The first pass after hold falls starts while the loop still slews towards its rail, and
+the count rule outlasts it. The run must hold off the pass that repeats after each slip, on which the phase starts
+again near zero and leaves on the same side, so that a clean run lasts about 5 × 201 ps / (e × 4 ns) cycles at
+4.975 GHz (201 ps a VCO cycle). The run of 512 stops that pass from about 0.05 %, where a run of 256 would let it
+through up to 0.1 %. The run is counted in registered samples, and lock rises on the edge after the 512th clean
+sample.
+
+Below that resolution a lock can rise, and the phase then crosses the window once before it slips. A cycle flagged
+outside while locked therefore counts as drift on the next window end, so that a false lock lasts at most one pass
+of the phase across the window and one window. The flag waits for the window end because a stopped reference flags
+its cycles at once, and it must still be caught as a missing reference, which searches again at any band.
 
 While locked, ilona_lockdet also keeps the signed sum of the count errors (count − 64, clipped to ±8) from the window
-after lock rose. A phase-locked loop keeps that sum within the synchroniser's ±1. outside is not judged while locked.
+after lock rose. A phase-locked loop keeps that sum within the synchroniser's ±1.
 
 | Event while locked | Condition | Result |
 |---|---|---|
 | loss | a window off by more than 4 that follows another such window or takes the sum past ±3 | lock falls, loss_of_lock rises, search again |
 | missing reference | a window still open after 72 tc cycles | lock falls, loss_of_lock rises, search again |
-| drift | the sum passes ±3 in smaller steps | lock falls, loss_of_lock rises, search again or cal_fail |
+| drift | the sum passes ±3 in smaller steps, or a cycle was flagged outside the phase window since the last window end | lock falls on the window end, loss_of_lock rises, search again or cal_fail |
 | timeout | 16 window ends after closing without lock | search again or cal_fail |
 
 The timeout acts on the tc edge after the 16th window end. A lock raised on that window end or on the edge after it
@@ -290,7 +297,7 @@ vpre through every search, and that hold equals preset.
 |---|---|
 | cold_start | oscillator silent until enable, lock, output frequency |
 | disable_enable | start state without loss_of_lock, relock at the committed word |
-| tc_stall | loss_of_lock within two windows and the synchroniser, start state, relock |
+| tc_stall | the ring stopped 128 times, at N = 21 and 23.37, at each of the heartbeat's 8 tc cycles and 0 to 3.5 ns after that cycle's divided rise in steps of 0.5 ns: loss_of_lock within 132 reference cycles, start state, relock |
 | calibration_failure | cal_fail at band 0 with the ring scaled out of reach, loop open, vctrl at vpre |
 | band15_inside, band15_above | lock just inside the reach of band 15, cal_fail 1 % above it |
 | burst_search, burst_locked | the divided domain's word equal to the registers after bursts of writes with random spacing |
@@ -303,7 +310,7 @@ vpre through every search, and that hold equals preset.
 | word_spacing | four words at each of 36 spacings (0 to 30 idle cycles between the halves, 0 to 40 before the commit): every snapshot in tc is the word of a commit later than the last one sent and written before it arrives, and the last commit arrives |
 | spread_stop_24, spread_stop_20 | 5000 ppm stopped while locked, twice by clearing the spread bit and twice by a depth of 0, 3 µs and 9.5 µs after lock, each run going on until the spread word is back at the word (at most 40 µs after the commit) and 2 µs beyond: the stop at a top crossing with no word change above one step of the triangle, word and offset still after it, the sum of N less the word asked four tc edges earlier, from lock to the end of the run, under half a VCO cycle, N back at the word, lock held |
 | override_near_reach | band 15 on a ring whose band 15 tops out at 6.2 GHz and band 0 on a ring whose band 0 bottoms out at 5.0 GHz, each overridden with a word 0.5, 0.8, 1.1 and 1.6 % beyond its reach: lock never rises, cal_fail at the override band |
-| override_beyond_reach | band 15 overridden for 25.0 and 24.6 and band 0 for 20.0 and 20.3, on rings scaled so that the band at the pump's limit of vctrl falls 0.1, 0.2, 0.3, 0.5, 1 and 2 % short of the word (24 runs): lock never rises, cal_fail at the override band, the error kept before cal_fail at least 0.9 of that share, the longest clean run while the loop is closed below 512 |
+| override_beyond_reach | band 15 overridden for 25.0 and 24.6 and band 0 for 20.0 and 20.3, on rings scaled so that the band at the pump's limit of vctrl falls 0.02, 0.03, 0.05, 0.06 and 0.08 % short of the word at 16 reference phases each (the enable delayed 0 to 15 reference cycles), and 0.1, 0.2, 0.3, 0.5, 1 and 2 % short at one (344 runs): from the resolution of 0.05 % up lock never rises and the longest clean run while the loop is closed stays below 512; below it every lock falls with loss_of_lock within one pass of the phase across the window (its whole width with the late side of T1 = 5, over the error kept); cal_fail at the override band in every run, and the error kept before cal_fail at least 0.9 of the share |
 | timeout_window_search, timeout_window_override | 22.0 after a search and under override of band 8, the pump's tables scaled from 0.1 down in steps of 0.002 until lock comes within half a window of the 16th window end after the close, and from there the enable also delayed 0 to 63 reference cycles: a lock on that window end and one on the edge after it are found, every lock from one edge before it holds for 12 windows with no cal_fail and no search, and every run without lock opens the loop on the edge after the window end, with cal_fail under override and for a search without it |
 | depth_cut_at_bottom, rate_change_at_bottom | locked at 20.0 with 5000 ppm and a half-period of 4000, a commit of 1000 ppm or of a half-period of 3788 whose snapshot lands within 4 tc cycles of the bottom turn: no word change above one step of either triangle, the old triangle on to its top at its own depth, the new one from that top crossing with the offset at zero and then one new step, with the swing and period set |
 | commit_sweep | 64 new words committed during band search, at phases in every eighth of the tc cycle, and one from lock, each with its own high 17 and low 12 bits: every word in the spread register is the word of a commit |
@@ -319,12 +326,12 @@ edge for each reference cycle of delay in the enable, because the loop starts fr
 reset.
 
 Beyond the reach the clean run holds lock off on its own. A count rule of six or seven windows in place of eight
-passes every case. A run of 256 in place of 512 passes override_beyond_reach, because no case gives a clean run
-longer than 248 cycles beyond the reach, and fails only the timeout_window cases, whose sweep then finds no lock on
-the window end. The loop reaches the end of its band only after it has slipped for a while, so no case
-gives the first pass across the whole window (452 cycles at 4.975 GHz) that the run of 512 is sized for. Delaying the
-enable by 0 to 63 reference cycles in the 0.1 % runs gave at most 255 cycles. These variants were built by hand
-from the RTL of the revision in the results below.
+passes every case. A run of 256 in place of 512 fails override_beyond_reach, where lock rose in 50 of the 256 runs
+at 0.05 to 0.08 % (14 of 16 phases at 0.05 % beyond band 15 at N = 25.0), and the two timeout_window cases, whose
+sweep then finds no lock on the window end. The RTL that ignores outside once locked fails override_beyond_reach
+too: its false locks below the resolution last up to 41.6 µs (7.15 passes), and 88 runs end without cal_fail
+within 40 µs of the commit. These variants were built by hand from the RTL of revision d88d8dd and run on
+`tests/cases/model_tt.json` of revision 1c47e14.
 
 ### Results
 

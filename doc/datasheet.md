@@ -66,12 +66,33 @@ After enable the bias, converter, ring and pump start at once from the reference
 asserted, band 8 and N = 24. Once tc runs, the last committed word is sent to the divided domain and band search
 counts tc against the reference over two windows of 64 reference cycles a decision, with vctrl held at vpre. The
 loop then closes. Lock rises once the phase window beside the detector has passed 512 consecutive divided cycles
-and the last eight windows counted 64 ± 1 cycles each and 512 ± 1 together (±0.2 %), so a frequency error of 0.1 %
-or more, which slips the phase through the window in fewer than 512 cycles, never raises lock. A commit that
+and the last eight windows counted 64 ± 1 cycles each and 512 ± 1 together (±0.2 %). A divided cycle
+outside the window while locked drops lock on the next window end and raises loss_of_lock, with a new search or, at
+band 0, 15 or under override, cal_fail. A commit that
 changes the word opens the loop and searches again. Spread runs while locked, and a commit that changes only the
 spread settings takes effect at the word's next top crossing, so the word never steps. If the loop at band 0 or 15 can't lock, cal_fail rises and the preset
-holds vctrl. A stopped tc drops lock and raises loss_of_lock within two windows, and a stopped reference drops lock and raises
+holds vctrl. A stopped tc drops lock and raises loss_of_lock within 132 reference cycles, and a stopped reference drops lock and raises
 loss_of_lock within 75 tc cycles.
+
+### Lock figures
+
+From the logic bench (the Verilated controller around the model on `tests/cases/model_tt.json`) on revision
+e6f5355. These are the model's figures at tt.
+
+| Figure | Measured | Run |
+|---|---|---|
+| Resolution: the smallest persistent frequency error that never raised lock | 0.05 % (none of 64 runs at 0.05 %, nor at 0.06 or 0.08 %) | override_beyond_reach, 4 words at both ends of the range, 16 reference phases a share |
+| Below it: runs that raised a false lock | 88 of 128 at 0.02 and 0.03 % | override_beyond_reach |
+| Longest false lock | 2.54 µs, 0.29 of one pass of the phase across the window | override_beyond_reach |
+| Ring stopped to loss_of_lock | 123 to 131 reference cycles (limit 132) | tc_stall, 128 stops at N = 21 and 23.37 |
+| Reference stopped to loss_of_lock | 15 to 71 tc cycles (limit 75) | ref_stall, 8 stops at N = 23.3 |
+
+Every false lock ended with loss_of_lock and cal_fail at the override band. The model's lock and spread tasks held
+lock from its rise to the end of every run at tt, ss and ff: 34 cold starts for 4 µs, the pump at 8 % mismatch
+either way at 19.9, 20.0, 25.0 and 25.6 for 20 µs, and 36 spread settings for 100 µs. The largest phase error of a
+locked cycle was at most 63.6 % of its side of the window (B = 0, spread at ss), and at most 47.9 % where B is not
+zero. These model runs are of revision e6f5355 on the block parameters of the clean-clone CI run of revision
+2dc819c.
 
 ## Rows of the specification
 

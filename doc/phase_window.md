@@ -7,7 +7,8 @@ edge at which tc is high, which is the first prescaler edge after the load edge,
 is set when up was high two edges earlier (the reference came early) or when dn is high and up still low (the
 reference has not come yet), and it holds otherwise through a select on the flop's D input. The controller raises
 lock only after 512 consecutive tc cycles with outside low, beside its count rule, so a band override just beyond
-the ring's reach, which counts well enough, no longer raises lock.
+the ring's reach, which counts well enough, no longer raises lock, and it drops lock on the window end after any
+cycle flagged while locked.
 
 The window is a whole number of VCO cycles plus a few gate delays at every corner and frequency, like the
 modulator's phase swing at the detector, which a MASH 1-1-1 keeps within two VCO cycles. It therefore needs no
@@ -141,8 +142,23 @@ read is the one with T1 = 5. The late side with B = 0, the window's narrowest, w
 loop. A transistor run can't hold such a cycle cheaply, because the modulator gives the B = 0 words (24 and 28)
 only rarely at 25.6 and each extra divided cycle costs about 40 CPU seconds (9.6 CPU s a simulated ns at tt). The
 model's lock and spread tasks stand in for it. At every corner they print the largest phase error of any locked
-cycle as a share of its own side, for cycles with B = 0 (`window_error_b0_pct`) and with B ≠ 0
-(`window_error_b_pct`), with the error and the side in ps in a note.
+cycle as a share of its own side, for cycles with B = 0 (`lock_window_b0_pct`, `spread_window_b0_pct`) and with
+B ≠ 0 (`lock_window_b_pct`, `spread_window_b_pct`), with the error and the side in ps in a note. Lock falls on the
+window end after any flagged cycle, so these shares are the lock's margin in the model.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| lock_window_b0_pct | 57.3 | 57.9 | 55.2 |
+| lock_window_b_pct | 45.9 | 46.3 | 46.5 |
+| spread_window_b0_pct | 61.3 | 63.6 | 59.9 |
+| spread_window_b_pct | 46.7 | 47.9 | 47.1 |
+
+These come from the model of revision e6f5355 on the block parameters of the clean-clone CI run of revision
+2dc819c (single wire loads). The lock task holds 34 cold starts for 4 µs after lock and the pump at 8 % mismatch
+either way at four words for 20 µs, and the spread task 36 settings for 100 µs. The largest share, 63.6 % at ss
+(−327.6 ps against a side of 515.0 ps), leaves the cycle 1.57 times inside its side. The model was not run with
+doubled wires. The same error against that side with the doubled down_s of 166.0 ps (472.7 ps) would be 69 %, a
+figure worked from the two runs and not simulated.
 
 The flag stayed low through every run once the detector was released, as it must in lock, and it changed only once,
 from its operating point to 0 at the first E1 while the detector was held. A repeat of the tt transistor run of
