@@ -182,6 +182,15 @@ def wires(nets, value="1f"):
     return "\n".join(f"cw_{net} {net} 0 {value}" for net in nets)
 
 
+def window_inputs(up, dn):
+    """The phase window's input inverters on the detector's outputs, with the wire load inside the cell."""
+    lines = []
+    for name, source, target in (("up_inv", up, "win_upb"), ("up_buf", "win_upb", "win_upd"), ("dn_inv", dn, "win_dnb")):
+        lines += [f"Nwin_{name}_p {target} {source} vdd vdd pmos_lvt l=21n nfin=1",
+                  f"Nwin_{name}_n {target} {source} 0 0 nmos_lvt l=21n nfin=1"]
+    return "\n".join(lines + [wires(["win_upb", "win_upd", "win_dnb"], "{0.15f*wire_div}")])
+
+
 def sweep_grid(vdd):
     return np.round(np.arange(0.0, vdd + 1e-9, SWEEP_STEP), 6)
 
@@ -566,7 +575,8 @@ def band_table(spice, vpre, reset_band_hz, log=print):
 # detector
 
 def detector_run(spice, vpre):
-    """Reset pulse of the detector, loaded by the pump, on a reference and a divided edge that arrive together.
+    """Reset pulse of the detector, loaded by the pump and the phase window's input inverters, on a reference and a
+    divided edge that arrive together.
 
     The detector's supply ramps up at the start so that its dynamic nodes start from a defined state; the first
     edge pair sets its flops and the second is measured."""
@@ -583,6 +593,7 @@ vdiv div_s 0 pwl(0 0 280p 0 305p {{vdd}} 780p {{vdd}} 805p 0 1280p 0 1305p {{vdd
 {instance("xbias", "bias", dict(en="vdd", ibias="ibias", vpre="vpre", vdd="vdd", vss="0"), corner)}
 {instance("xcp", "cp", dict(up="up", up_b="up_b", dn="dn", dn_b="dn_b", en="vdd", ibias="ibias", vcp="vcp", vdd="vdd", vss="0"), corner)}
 vhold vcp 0 {vpre:.5f}
+{window_inputs("up", "dn")}
 {wires(["ref_in", "div", "up", "up_b", "dn", "dn_b", "ibias", "vpre", "vcp"])}
 .control
 set num_threads=1

@@ -30,6 +30,17 @@ xcp up up_b dn dn_b en ibias vcp vdd 0 cp
 xlpf vcp vctrl preset preset_b vpre vdd 0 lpf
 xbias en ibias vpre vdd 0 bias
 
+* phase window's input inverters
+Nwin_up_inv_p win_upb up vdd vdd pmos_lvt l=21n nfin=1
+Nwin_up_inv_n win_upb up 0 0 nmos_lvt l=21n nfin=1
+Nwin_up_buf_p win_upd win_upb vdd vdd pmos_lvt l=21n nfin=1
+Nwin_up_buf_n win_upd win_upb 0 0 nmos_lvt l=21n nfin=1
+Nwin_dn_inv_p win_dnb dn vdd vdd pmos_lvt l=21n nfin=1
+Nwin_dn_inv_n win_dnb dn 0 0 nmos_lvt l=21n nfin=1
+cw_win_upb win_upb 0 {0.15f*wire_div}
+cw_win_upd win_upd 0 {0.15f*wire_div}
+cw_win_dnb win_dnb 0 {0.15f*wire_div}
+
 * wire load between blocks
 cw_en en 0 1f
 cw_preset preset 0 1f

@@ -49,6 +49,17 @@ xbias2 en ibias2 vpre2 vdd 0 bias
 xcp2 up2 up2_b dn2 dn2_b en ibias2 vcp2 vdd 0 cp
 vhold2 vcp2 0 {vdd/2}
 
+* phase window's input inverters
+Nwin_up_inv_p win_upb up2 vdd vdd pmos_lvt l=21n nfin=1
+Nwin_up_inv_n win_upb up2 0 0 nmos_lvt l=21n nfin=1
+Nwin_up_buf_p win_upd win_upb vdd vdd pmos_lvt l=21n nfin=1
+Nwin_up_buf_n win_upd win_upb 0 0 nmos_lvt l=21n nfin=1
+Nwin_dn_inv_p win_dnb dn2 vdd vdd pmos_lvt l=21n nfin=1
+Nwin_dn_inv_n win_dnb dn2 0 0 nmos_lvt l=21n nfin=1
+cw_win_upb win_upb 0 {0.15f*wire_div}
+cw_win_upd win_upd 0 {0.15f*wire_div}
+cw_win_dnb win_dnb 0 {0.15f*wire_div}
+
 * wire load between blocks
 cw_en en 0 1f
 cw_preset preset 0 1f
