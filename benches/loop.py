@@ -324,6 +324,15 @@ xbias high ibias vpre vdd 0 bias
 {wires(["ref_in", "up", "up_b", "dn", "dn_b", "ibias", "vcp", "vctrl", "vpre"], "1f")}
 {wires(["tc"], "{1f*wire_div}")}
 
+* phase window's input inverters
+Nwin_up_inv_p win_upb up vdd vdd pmos_lvt l=21n nfin=1
+Nwin_up_inv_n win_upb up 0 0 nmos_lvt l=21n nfin=1
+Nwin_up_buf_p win_upd win_upb vdd vdd pmos_lvt l=21n nfin=1
+Nwin_up_buf_n win_upd win_upb 0 0 nmos_lvt l=21n nfin=1
+Nwin_dn_inv_p win_dnb dn vdd vdd pmos_lvt l=21n nfin=1
+Nwin_dn_inv_n win_dnb dn 0 0 nmos_lvt l=21n nfin=1
+{wires(["win_upb", "win_upd", "win_dnb"], "{0.15f*wire_div}")}
+
 * oscillator and divider fitted to this corner's ring runs: a controlled oscillator at the divided rate,
 * rising a quarter period after the start so that the detector starts from a defined state
 .model vco d_osc cntl_array=[{controls}] freq_array=[{rates}] duty_cycle=0.5 init_phase=90 rise_delay=1e-12 fall_delay=1e-12

@@ -201,7 +201,10 @@ timeout_window_override (a lock on the sequencer's timeout window holds, with no
 depth_cut_at_bottom and rate_change_at_bottom (a commit at the triangle's bottom takes effect at the next top, and
 the word never steps by more than one step of the triangle), and commit_sweep (no word that mixes the halves of two
 commits reaches the modulator). The spread_stop cases now wait for the stop at the top crossing, and their worst
-phase step is −0.001 VCO cycles. The rules are in the controller's reference page.
+phase step is −0.001 VCO cycles. Lock falls on the window end after any cycle that the phase window flags while
+locked, so override_beyond_reach also overrides 0.02 to 0.08 % beyond reach at 16 reference phases each: no lock
+rises from 0.05 % up, and below it every false lock falls within its pass with loss_of_lock (the datasheet's lock
+figures). tc_stall stops the ring 128 times. The rules are in the controller's reference page.
 
 ### Layout flow of the logic
 
@@ -369,6 +372,4 @@ not built yet (Y1, Y2, Y10, Y11, Y13 and the second release's Z1 and Z3 to Z6), 
   specification are judged in every sign-off run, but the loop and model were not run with doubled wire loads on
   the final pump, nor the divider at the crossings with the phase window's load on the prescaler output.
 - The pump, hold and the model's detector runs don't carry the phase window's two minimum inverters on up and dn.
-- The lock rule's clean run of 512 cycles is not pinned by any case: a run of 256 still rejects every override of
-  the logic bench, because no case produces the whole-window first pass of about 452 cycles that 512 is sized for.
 - The flow runs no LVS, because the flow's `make lvs` fails as installed.
