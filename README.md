@@ -371,5 +371,4 @@ not built yet (Y1, Y2, Y10, Y11, Y13 and the second release's Z1 and Z3 to Z6), 
   (the Crossings and Doubled wire loads pages say which runs ended). The crossing and doubled-load rows of the
   specification are judged in every sign-off run, but the loop and model were not run with doubled wire loads on
   the final pump, nor the divider at the crossings with the phase window's load on the prescaler output.
-- The pump, hold and the model's detector runs don't carry the phase window's two minimum inverters on up and dn.
 - The flow runs no LVS, because the flow's `make lvs` fails as installed.

@@ -195,7 +195,9 @@ are of revision 9d30a01 and the prescaler run of 11b752d, whose stand-in load on
 - The model bench at tt on revision 9d30a01, which wrote `window.up_s` of 69.7 ps and `window.down_s` of 96.3 ps
   into the parameter file and gave its rows the figures of the README.
 
-The loop model's own use of the window was not run here, so the page gives no figure for its window errors. The
-crossings were not run for the cell. The doubled wire loads reached it only in the window run alone and in the
-divider and prescaler rows above, and the loop and model benches were not run with them. The ff corner of the
-divider bench and the pump and hold benches (whose detector has no window on up and dn) were not run again.
+The model's window shares above are from its lock and spread tasks on the block parameters of an earlier CI run,
+as stated there. The crossings were not run for the cell. The doubled wire loads reached it only in the window run
+alone and in the divider and prescaler rows above, and the loop and model benches were not run with them. The ff
+corner of the divider bench was not run again. The pump and hold benches, the model's detector run and the loop
+bench's settling run carry the window's input inverters on up and dn from revision d45cabd on (the pump's reference
+page gives their effect at tt).

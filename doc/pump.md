@@ -124,7 +124,11 @@ idle leakage is the current into vcp at vpre with the pump enabled and both swit
 | ff, passives 1.2 | 0.011 % | 25.60 µA | −0.257 | −0.097 | −0.435 | 83 µA |
 | tt at 100 °C and 0.665 V | 0.047 % | 49.05 µA | −0.296 | 0.030 | −0.371 | 159 µA |
 
-The detector's reset pulse was 41.9, 53.9 and 33.1 ps at tt, ss and ff. The pump's supply current with one switch
+The detector's reset pulse was 41.9, 53.9 and 33.1 ps at tt, ss and ff. The detector of the pump and hold benches
+carries the phase window's input inverters on up and dn, as in the top level. At tt (`signoff sim` of the pump and
+hold benches on revision 59fd87d without them and on the benches of revision cd4aa8d with them) they moved
+pump_match from 0.0133 to 0.0159 %, the reset pulse from 41.86 to 41.94 ps, share_down_fc from 0.019 to 0.013 and
+held_shift_mv not at all (0.0005 mV), and the model bench's detector run from 41.54 to 41.55 ps. The pump's supply current with one switch
 on rises from 75 to 129 µA at tt, of which 80 µA is the buffer's output stage, about 38 µW more. The disabled
 operating point converges at every point, tt at 100 °C and 0.665 V among them (design review Y13), and `make
 crossings` runs that point as pump-tt_hot.
