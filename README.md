@@ -193,8 +193,8 @@ The loop filter's reference page (Loop filter) has the tables at each window end
 | Cell area of ilona_ctrl, Yosys on ASAP7 RVT cells at tt (not placed) | reported | 622 µm² |
 
 The logic bench closes the loop around the model with the tt parameter file in `tests/cases/model_tt.json`, which
-`make model-case` wrote from a model bench run at tt on revision 21716ea, the design of the final revision, with the
-phase window measured on transistors. The model passes the window's flag to the controller. The six cases added
+`make model-case` wrote from a model bench run at tt on revision 92d2995, with the phase window measured on
+transistors. The model passes the window's flag to the controller. The six cases added
 with the phase window are override_beyond_reach (overrides 0.1 to 2 % beyond band 0 and band 15, integer and
 fractional words, never raise lock; the longest clean run was 255 cycles against 512), timeout_window_search and
 timeout_window_override (a lock on the sequencer's timeout window holds, with no cal_fail and no search),

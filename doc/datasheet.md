@@ -65,19 +65,20 @@ which only the next commit changes, and sends that word once to the divided doma
 After enable the bias, converter, ring and pump start at once from the reference domain with the preset and hold
 asserted, band 8 and N = 24. Once tc runs, the last committed word is sent to the divided domain and band search
 counts tc against the reference over two windows of 64 reference cycles a decision, with vctrl held at vpre. The
-loop then closes. Lock rises once the phase window beside the detector has passed 512 consecutive divided cycles
-and the last eight windows counted 64 ± 1 cycles each and 512 ± 1 together (±0.2 %). A divided cycle
-outside the window while locked drops lock on the next window end and raises loss_of_lock, with a new search or, at
-band 0, 15 or under override, cal_fail. A commit that
-changes the word opens the loop and searches again. Spread runs while locked, and a commit that changes only the
-spread settings takes effect at the word's next top crossing, so the word never steps. If the loop at band 0 or 15 can't lock, cal_fail rises and the preset
-holds vctrl. A stopped tc drops lock and raises loss_of_lock within 132 reference cycles, and a stopped reference drops lock and raises
-loss_of_lock within 75 tc cycles.
+loop then closes. Lock rises once the phase window beside the detector has passed 512 consecutive divided cycles and
+the last eight windows counted 64 ± 1 cycles each and 512 ± 1 together (±0.2 %). A divided cycle outside the window
+while locked drops lock on the next window end and raises loss_of_lock, with a new search or, at band 0, 15 or under
+override, cal_fail. A commit that changes the word opens the loop and searches again. Spread runs while locked, and
+a commit that changes only the spread settings takes effect at the word's next top crossing, so the word never
+steps. If the loop at band 0 or 15 can't lock, cal_fail rises and the preset holds vctrl. A stopped tc drops lock
+and raises loss_of_lock within 132 reference cycles, and a stopped reference drops lock and raises loss_of_lock
+within 75 tc cycles.
 
 ### Lock figures
 
 From the logic bench (the Verilated controller around the model on `tests/cases/model_tt.json`) on revision
-e6f5355. These are the model's figures at tt.
+e6f5355, and the same figures on the case file that `make model-case` remade on revision 92d2995. These are the
+model's figures at tt.
 
 | Figure | Measured | Run |
 |---|---|---|
