@@ -394,12 +394,13 @@ void Bench::run_cycles(long cycles) {
         step();
 }
 
-void Bench::start(const Word& word, int control, int depth, int rate, int band) {
+void Bench::start(const Word& word, int control, int depth, int rate, int band, int delay) {
     logic.reset(true);
     run_cycles(4);
     logic.reset(false);
     out = logic.outputs();
     run_cycles(2);
+    pause(delay);
     commit(word, control, depth, rate, band);
 }
 

@@ -171,7 +171,8 @@ public:
     void run_for(double seconds);
     void run_cycles(long cycles);
 
-    void start(const Word& word, int control = 0, int depth = 0, int rate = 4000, int band = 8);
+    // reset, then the commit after delay idle cycles of the register port
+    void start(const Word& word, int control = 0, int depth = 0, int rate = 4000, int band = 8, int delay = 0);
     void commit(const Word& word, int control = 0, int depth = 0, int rate = 4000, int band = 8);
 
     // mean ratio of the oscillator over whole reference cycles, and whether lock held over them

@@ -886,13 +886,7 @@ Verdict override_beyond_reach(const Parameters& p) {
                 std::deque<double> counted;
                 bool rose = false, locked = false;
                 double rose_at = 0, lasted = 0;
-                bench.logic.reset(true);
-                bench.run_cycles(4);
-                bench.logic.reset(false);
-                bench.out = bench.logic.outputs();
-                bench.run_cycles(2);
-                bench.pause(phase);
-                bench.commit(setting.word, override_bit, 0, 4000, setting.band);
+                bench.start(setting.word, override_bit, 0, 4000, setting.band, phase);
                 auto watch = [&] {
                     if (out.lock && !locked) {
                         rose = true;
@@ -1012,13 +1006,7 @@ Verdict timeout_window(const Parameters& p, bool override) {
         for (int delay = 0; delay < (sweeping ? window : 1) && !(on_end && after_end); ++delay) {
             Bench bench(weak);
             const Outputs& out = bench.out;
-            bench.logic.reset(true);
-            bench.run_cycles(4);
-            bench.logic.reset(false);
-            bench.out = bench.logic.outputs();
-            bench.run_cycles(2);
-            bench.pause(delay);
-            bench.commit(word, override ? override_bit : 0, 0, 4000, band);
+            bench.start(word, override ? override_bit : 0, 0, 4000, band, delay);
             ++runs;
 
             long edges = 0, timeout_edge = -1, lock_edge = -1, opened_edge = -1, ends = 0, settled = 0;
