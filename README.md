@@ -257,6 +257,16 @@ other about 10 minutes each. The rows' share grew from 34.2 minutes because the 
 finish, started 14 minutes into the run and took 52 minutes beside the other benches, and because every run's CPU
 seconds grow when the machine is crowded: the loop bench at tt took 53.0 CPU minutes here and 36.6 alone.
 
+The clean-clone CI run of 69dc2db (`.ci/run` with an empty HOME, alone on eight cores), with the lock that falls on
+a flagged cycle and the detector runs that carry the window's input inverters, ended SIGNOFF OPEN with exit status
+0: the same 30 of 33 spec items passed and 5 of 5 planted faults were caught. It took 101 min 41 s of wall time and
+9.77 CPU hours (35,171 s of user and system time), the rows 67.2 minutes and the planted faults 31.8. The loop bench
+took 54.3, 47.8 and 63.3 CPU minutes at tt, ss and ff, the model bench 29.9, 30.3 and 28.7, pump_mismatch 16.4 and
+the logic bench 7.2 CPU seconds. Beside the figures above, that run gave pump_match 0.016, 0.073 and 0.011 % at tt,
+ss and ff, a detector reset of 41.55, 53.57 and 33.01 ps in the model bench, model_error 1.20, 1.59 and 4.41 %, and
+the same model rows to the last printed digit. The model's window shares are on the Phase window page and the lock
+figures in the datasheet; both match this run.
+
 ## Sign-off
 
 The project needs `signoff`, the sign-off tool of this workplace, on the PATH. `signoff run signoff/ilona.toml`

@@ -154,7 +154,7 @@ window end after any flagged cycle, so these shares are the lock's margin in the
 | spread_window_b_pct | 46.7 | 47.9 | 47.1 |
 
 These come from the model of revision e6f5355 on the block parameters of the clean-clone CI run of revision
-2dc819c (single wire loads). The lock task holds 34 cold starts for 4 µs after lock and the pump at 8 % mismatch
+2dc819c (single wire loads), and the model bench of the clean-clone CI run of 69dc2db printed the same figures. The lock task holds 34 cold starts for 4 µs after lock and the pump at 8 % mismatch
 either way at four words for 20 µs, and the spread task 36 settings for 100 µs. The largest share, 63.6 % at ss
 (−327.6 ps against a side of 515.0 ps), leaves the cycle 1.57 times inside its side. The model was not run with
 doubled wires. The same error against that side with the doubled down_s of 166.0 ps (472.7 ps) would be 69 %, a
