@@ -76,9 +76,10 @@ module ilona_lockdet (
     // A window off by more than 4 that also trips the sum counts as loss of
     // lock, and so does a window that does not end. A sum that creeps past 3
     // in small steps, or a cycle outside the phase window since the last
-    // window end, counts as drift, which gives up at band 0 and 15. The flag
-    // waits for the window end because a stopped reference flags its cycles
-    // at once, and it must still be taken as a missing reference.
+    // window end, counts as drift, which gives up at band 0, 15 or under
+    // override. The flag waits for the window end because a stopped
+    // reference flags its cycles at once, and it must still be taken as a
+    // missing reference.
     assign loss  = enable && lock && (missing || (done && distant && (distant_before || tripped)));
     assign drift = enable && done && lock && !loss && (tripped || slipped);
 
