@@ -325,13 +325,7 @@ xbias high ibias vpre vdd 0 bias
 {wires(["tc"], "{1f*wire_div}")}
 
 * phase window's input inverters
-Nwin_up_inv_p win_upb up vdd vdd pmos_lvt l=21n nfin=1
-Nwin_up_inv_n win_upb up 0 0 nmos_lvt l=21n nfin=1
-Nwin_up_buf_p win_upd win_upb vdd vdd pmos_lvt l=21n nfin=1
-Nwin_up_buf_n win_upd win_upb 0 0 nmos_lvt l=21n nfin=1
-Nwin_dn_inv_p win_dnb dn vdd vdd pmos_lvt l=21n nfin=1
-Nwin_dn_inv_n win_dnb dn 0 0 nmos_lvt l=21n nfin=1
-{wires(["win_upb", "win_upd", "win_dnb"], "{0.15f*wire_div}")}
+{blocks.window_inputs("up", "dn")}
 
 * oscillator and divider fitted to this corner's ring runs: a controlled oscillator at the divided rate,
 * rising a quarter period after the start so that the detector starts from a defined state
