@@ -507,6 +507,19 @@ std::uint32_t largest_step(const std::vector<std::uint32_t>& words) {
     return largest;
 }
 
+std::vector<long> top_crossings(const std::vector<std::uint32_t>& words, std::uint32_t whole) {
+    if (words.size() < 2)
+        throw std::runtime_error("a top crossing needs two words of the spread register");
+    std::vector<long> crossings;
+    for (std::size_t i = 0; i < words.size(); ++i) {
+        if (words[i] > whole)
+            throw std::runtime_error("word " + std::to_string(words[i]) + " is above the whole word of a down-spread");
+        if (i > 0 && words[i] == whole && words[i - 1] != whole)
+            crossings.push_back(static_cast<long>(i));
+    }
+    return crossings;
+}
+
 long foreign_words(const std::vector<std::uint32_t>& words, const std::vector<std::uint32_t>& committed) {
     if (words.empty() || committed.empty())
         throw std::runtime_error("foreign words need the register's words and the committed ones");

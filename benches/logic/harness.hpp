@@ -226,6 +226,9 @@ long longest_clean_run(const std::vector<bool>& outside);
 // largest change between consecutive words of the spread register, in units of 2^-24
 std::uint32_t largest_step(const std::vector<std::uint32_t>& words);
 
+// indices of the words where the spread register comes back to the whole word from below, one a triangle period
+std::vector<long> top_crossings(const std::vector<std::uint32_t>& words, std::uint32_t whole);
+
 // words of the spread register that no commit holds, such as the high bits of one word with the low bits of another
 long foreign_words(const std::vector<std::uint32_t>& words, const std::vector<std::uint32_t>& committed);
 

@@ -1146,9 +1146,10 @@ Verdict bottom_turn(const Parameters& p, bool rate_change) {
 
     // the old triangle's bottom, and the first top crossing after the snapshot
     long bottom = std::min_element(words.begin(), words.begin() + rate) - words.begin();
-    for (long i = std::max(arrived, 1L); i < static_cast<long>(words.size()) && start < 0; ++i)
-        if (words[i] == whole && words[i - 1] != whole)
-            start = i;
+    std::vector<long> tops = top_crossings(words, whole);
+    auto first_top = std::find_if(tops.begin(), tops.end(), [&](long top) { return top >= arrived; });
+    if (first_top != tops.end())
+        start = *first_top;
     verdict.judge(arrived >= 0, "the snapshot did not arrive");
     verdict.judge(start >= 0, "no top crossing after the snapshot");
     if (arrived < 0 || start < 0)
@@ -1157,10 +1158,7 @@ Verdict bottom_turn(const Parameters& p, bool rate_change) {
     // the new triangle: its offset at zero where it starts, its swing and its period
     long stop = std::min(static_cast<long>(words.size()), start + 2L * new_rate + 1);
     std::uint32_t lowest = *std::min_element(words.begin() + start, words.begin() + stop);
-    long next_top = -1;
-    for (long i = start + 2; i < static_cast<long>(words.size()) && next_top < 0; ++i)
-        if (words[i] == whole && words[i - 1] != whole)
-            next_top = i;
+    long next_top = first_top + 1 != tops.end() ? first_top[1] : -1;
     // the word trails the offset by two registers
     bool zero = start >= 2 && offsets[start - 2] == 0 && offsets[start - 1] == after.step;
     double swing_ppm = (whole - lowest) * 1e6 / whole;
@@ -1185,6 +1183,72 @@ Verdict bottom_turn(const Parameters& p, bool rate_change) {
     verdict.judge(std::abs(swing_ppm - new_depth) * whole * 1e-6 <= new_slope, "the new triangle's swing is off");
     verdict.judge(std::labs(next_top - start - 2L * new_rate) <= 1, "the new triangle's period is off");
     verdict.judge(held, "lock fell");
+    return verdict;
+}
+
+// SPREAD_RATE written below, at and above both ends of its range, at 23.5 with 1000 ppm. Each triangle period is
+// counted in divided cycles from one top crossing to the next, over three periods of the slowest legal rate, and in
+// lock the reference over that count is the modulation rate.
+Verdict spread_rate_range(const Parameters& p) {
+    Verdict verdict;
+    const Word word = Word::of(23.5);
+    const std::uint32_t whole = word.value();
+    const int depth = 1000;
+    const int values[] = {0, 3787, 3788, 4166, 4167, 9999, 0xffff};
+    const double lowest_hz = 30e3, highest_hz = 33e3;
+    std::string written, counts, rates;
+    double slowest = reference_hz, fastest = 0, slowest_timed = reference_hz, fastest_timed = 0;
+    for (int value : values) {
+        written += format("%s%d", written.empty() ? "" : ", ", value);
+        Bench bench(p);
+        const Outputs& out = bench.out;
+        bench.start(word, spread_bit, depth, value);
+        double taken = 0;
+        bool locked = wait_lock(bench, relock_limit_s, taken);
+        verdict.judge(locked, format("no lock with SPREAD_RATE %d", value));
+        if (!locked)
+            continue;
+        bench.run_for(2e-6);
+
+        std::vector<std::uint32_t> words;
+        std::vector<double> times;
+        bool held = true;
+        double end = bench.loop.time() + 3 / lowest_hz;
+        while (bench.loop.time() < end) {
+            if (bench.step().clock != Clock::divided_rise)
+                continue;
+            held = held && out.lock;
+            words.push_back(bench.logic.spread_word());
+            times.push_back(bench.loop.time());
+        }
+        std::vector<long> tops = top_crossings(words, whole);
+        verdict.judge(tops.size() >= 2, format("SPREAD_RATE %d: no whole triangle period in %.0f us", value,
+                                               microseconds(3 / lowest_hz)));
+        verdict.judge(held, format("lock fell with SPREAD_RATE %d", value));
+        bool inside = true, twice = true;
+        for (std::size_t i = 1; i < tops.size(); ++i) {
+            long cycles = tops[i] - tops[i - 1];
+            double hz = reference_hz / cycles, timed_hz = 1 / (times[tops[i]] - times[tops[i - 1]]);
+            slowest = std::min(slowest, hz);
+            fastest = std::max(fastest, hz);
+            slowest_timed = std::min(slowest_timed, timed_hz);
+            fastest_timed = std::max(fastest_timed, timed_hz);
+            inside = inside && hz >= lowest_hz && hz <= highest_hz;
+            twice = twice && cycles == 2L * bench.registers.rate;
+            if (i == 1) {
+                counts += format("%s%ld", counts.empty() ? "" : ", ", cycles);
+                rates += format("%s%.3f", rates.empty() ? "" : ", ", hz / 1e3);
+            }
+        }
+        verdict.judge(inside, format("SPREAD_RATE %d: a triangle period outside %g to %g kHz", value, lowest_hz / 1e3,
+                                     highest_hz / 1e3));
+        verdict.judge(twice, format("SPREAD_RATE %d: a triangle period other than twice the %d held", value,
+                                    bench.registers.rate));
+    }
+    verdict.figure(format("SPREAD_RATE %s: %s divided cycles a period, %s kHz at 250 MHz (limit %g to %g), %.3f to "
+                          "%.3f kHz over every period, %.3f to %.3f kHz timed",
+                          written.c_str(), counts.c_str(), rates.c_str(), lowest_hz / 1e3, highest_hz / 1e3, slowest / 1e3,
+                          fastest / 1e3, slowest_timed / 1e3, fastest_timed / 1e3));
     return verdict;
 }
 
@@ -1377,6 +1441,7 @@ int main(int argc, char** argv) {
         {"timeout_window_override", [](const Parameters& p) { return timeout_window(p, true); }},
         {"depth_cut_at_bottom", [](const Parameters& p) { return bottom_turn(p, false); }},
         {"rate_change_at_bottom", [](const Parameters& p) { return bottom_turn(p, true); }},
+        {"spread_rate_range", spread_rate_range},
         {"commit_sweep", commit_sweep},
     };
 

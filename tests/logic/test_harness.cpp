@@ -217,6 +217,34 @@ int main(int argc, char** argv) {
         check(wide_threw, "a word wider than 29 bits must fail");
     });
 
+    run("top crossings: the word back at the top once a triangle period, from below", [] {
+        const std::uint32_t whole = Word{20, 0}.value(), step = 420;
+        std::vector<std::uint32_t> words;
+        for (int period = 0; period < 3; ++period) {
+            for (int i = 0; i < 5; ++i)
+                words.push_back(whole - i * step);
+            for (int i = 5; i > 0; --i)
+                words.push_back(whole - i * step);
+        }
+        words.push_back(whole);
+        check(top_crossings(words, whole) == std::vector<long>({10, 20, 30}), "tops 10 words apart on a half-period of 5");
+        std::vector<std::uint32_t> held(8, whole);
+        check(top_crossings(held, whole).empty(), "a word held at the top crosses nothing");
+        bool short_threw = false, above_threw = false;
+        try {
+            top_crossings({whole}, whole);
+        } catch (const std::exception&) {
+            short_threw = true;
+        }
+        try {
+            top_crossings({whole - step, whole + step, whole}, whole);
+        } catch (const std::exception&) {
+            above_threw = true;
+        }
+        check(short_threw, "one word must fail");
+        check(above_threw, "a word above the top must fail");
+    });
+
     run("foreign words: a word with the halves of two commits is caught, in both orders", [] {
         std::uint32_t old_word = Word{22, 0x123456}.value(), new_word = Word{23, 0x789abc}.value();
         std::uint32_t old_high = old_word & ~0xfffu, new_high = new_word & ~0xfffu;
