@@ -13,7 +13,8 @@ spread settings and pump scales outside its lists, and the project tried as a ne
 review of the plan's second release. U1 to U5 come from a review of the phase-true lock (revision 1d03e59) on a
 clean-clone CI run alone, on the window cell's netlist and on runs outside CI: the window with doubled wires and at
 the crossings, its hold races over mismatch seeds, the logic bench's band overrides at 16 reference phases, shorter
-lock runs, the model with a mismatched pump and long spread runs, and ring stops. A part that is not built yet names the test that it will get, and its case
+lock runs, the model with a mismatched pump and long spread runs, and ring stops. T1 comes from a closed-loop run of
+the controller at both ends of SPREAD_RATE's range. A part that is not built yet names the test that it will get, and its case
 stands in ``signoff/pending`` until that test runs.
 
 .. list-table::
@@ -500,3 +501,8 @@ stands in ``signoff/pending`` until that test runs.
      - Low
      - Every run of the detector carries the same loads.
      - ``pump``, ``hold`` and ``model`` benches.
+   * - T1
+     - SPREAD_RATE's top clamp of 4167 gives 8334 divided cycles a period, 29.998 kHz.
+     - Low (80 ppm)
+     - The clamp is 4166 (8332 cycles, 30.005 kHz).
+     - ``logic`` bench spread_rate_range.

@@ -768,22 +768,24 @@ int spread(const Parameters& p, const std::string& out) {
     };
     std::vector<Case> cases = {{"w2", Word::of(24.05)}, {"r6", Word{20, 0}}, {"r6_lsb", Word{25, 1}}, {"mid", Word::of(22.37)}};
     const int depths[] = {1000, 2500, 5000};
-    const double rates_hz[] = {30e3, 31.5e3, 33e3};
+    // SPREAD_RATE at the top of its range, in the middle and at the bottom: 30.0, 31.5 and 33.0 kHz in lock
+    const int half_periods[] = {4166, 3968, 3788};
     double worst = 0;
     std::string worst_setting;
     WindowUse window;
     for (const Case& item : cases)
         for (int depth : depths)
-            for (double rate_hz : rates_hz) {
-                Spread spread{true, depth, static_cast<int>(std::lround(p.reference_hz / (2 * rate_hz)))};
+            for (int half_period : half_periods) {
+                Spread spread{true, depth, half_period};
                 Profile profile = spread_profile(p, item.word, spread, window, speed);
                 char setting[160];
                 std::snprintf(setting, sizeof setting, "%s, N = %s, %d ppm, half-period %d divided cycles (%.1f kHz)",
-                              item.name.c_str(), ratio_text(item.word).c_str(), depth, spread.rate, rate_hz / 1e3);
+                              item.name.c_str(), ratio_text(item.word).c_str(), depth, spread.rate,
+                              p.reference_hz / (2 * half_period) / 1e3);
                 char result[96];
                 std::snprintf(result, sizeof result, ": error %.3f %%, span %.1f ppm", profile.error_pct, profile.depth_ppm);
                 note(std::string(setting) + result);
-                if (depth == 5000 && rate_hz == 31.5e3) {
+                if (depth == 5000 && half_period == 3968) {
                     figure("spread_" + item.name + "_error_pct", profile.error_pct);
                     figure("spread_" + item.name + "_depth_ppm", profile.depth_ppm);
                 }

@@ -33,7 +33,7 @@ module ilona_regs (
     localparam logic [4:0]  NINT_RESET = 5'd24;
     localparam logic [12:0] DEPTH_MAX  = 13'd5000;
     localparam logic [12:0] RATE_MIN   = 13'd3788;
-    localparam logic [12:0] RATE_MAX   = 13'd4167;
+    localparam logic [12:0] RATE_MAX   = 13'd4166;
     localparam logic [12:0] RATE_RESET = 13'd4000;
     localparam logic [3:0]  BAND_RESET = 4'd8;
 

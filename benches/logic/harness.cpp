@@ -66,7 +66,7 @@ void Registers::write(int address, int value) {
         depth = value > 5000 ? 5000 : value;
         break;
     case rate_register:
-        rate = value < 3788 ? 3788 : value > 4167 ? 4167 : value;
+        rate = value < 3788 ? 3788 : value > 4166 ? 4166 : value;
         break;
     case band_register:
         band = value & 0xf;

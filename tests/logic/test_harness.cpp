@@ -67,7 +67,7 @@ int main(int argc, char** argv) {
         registers.write(rate_register, 100);
         check(registers.rate == 3788, "rate held at 3788");
         registers.write(rate_register, 9999);
-        check(registers.rate == 4167, "rate held at 4167");
+        check(registers.rate == 4166, "rate held at 4166");
         registers.write(frac_low_register, 0x1234);
         check(registers.frac == 0, "FRAC_LO alone leaves the word");
         registers.write(frac_high_register, 0xab56);

@@ -156,7 +156,7 @@ module regs_tb (
             3'd2: model_frac_low = data;
             3'd3: model_frac = {data[7:0], model_frac_low};
             3'd4: model_depth = 13'(clamp(data, 16'd0, 16'd5000));
-            3'd5: model_rate = 13'(clamp(data, 16'd3788, 16'd4167));
+            3'd5: model_rate = 13'(clamp(data, 16'd3788, 16'd4166));
             3'd6: model_band = data[3:0];
             default: ;
         endcase
@@ -234,8 +234,8 @@ module regs_tb (
             automatic logic [15:0] nint_values [7] = '{16'd0, 16'd18, 16'd19, 16'd25, 16'd26,
                                                        16'hffff, 16'h0118};
             automatic logic [15:0] depth_values [4] = '{16'd5000, 16'd5001, 16'hffff, 16'h2000};
-            automatic logic [15:0] rate_values [6] = '{16'd0, 16'd3787, 16'd3788, 16'd4168,
-                                                       16'hffff, 16'h8fa0};
+            automatic logic [15:0] rate_values [8] = '{16'd0, 16'd3787, 16'd3788, 16'd4166,
+                                                       16'd4167, 16'd4168, 16'hffff, 16'h8fa0};
             foreach (nint_values[i]) begin
                 write(3'd1, nint_values[i]);
                 write(3'd0, 16'b1001);
@@ -254,7 +254,7 @@ module regs_tb (
                 write(3'd5, rate_values[i]);
                 write(3'd0, 16'b1011);
                 settle();
-                check(rate == model_rate && rate >= 13'd3788 && rate <= 13'd4167,
+                check(rate == model_rate && rate >= 13'd3788 && rate <= 13'd4166,
                       $sformatf("SPREAD_RATE %0d held at %0d", rate_values[i], rate));
             end
             write(3'd6, 16'hfff5);

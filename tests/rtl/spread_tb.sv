@@ -450,7 +450,7 @@ module spread_tb (
         run_case(20, 0, 5000, 4000, 1'b0, "20.0 at 5000 ppm");
         run_case(25, 1, 5000, 4000, 1'b0, "25 + 1 LSB at 5000 ppm");
         run_case(24, 838861, 5000, 3788, 1'b0, "24.05 at 5000 ppm");
-        run_case(25, 16777215, 5000, 4167, 1'b0, "25.99 at 5000 ppm");
+        run_case(25, 16777215, 5000, 4166, 1'b0, "25.99 at 5000 ppm");
         run_case(19, 838861, 5000, 4000, 1'b1, "19.05 at 5000 ppm");
         settings_case(1'b0, "spread bit cleared:");
         settings_case(1'b1, "depth 0:");

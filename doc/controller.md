@@ -41,7 +41,7 @@ FRAC_HI and commits after both.
 | 2 | FRAC_LO | fraction, bits 15 to 0, staged until FRAC_HI is written | 0 |
 | 3 | FRAC_HI | fraction, bits 23 to 16, in bits 7 to 0 | 0 |
 | 4 | SPREAD_DEPTH | depth in ppm of the whole word, 0 to 5000 | 0 |
-| 5 | SPREAD_RATE | triangle half-period in divided cycles, 3788 to 4167 (33.0 to 30.0 kHz in lock) | 4000 |
+| 5 | SPREAD_RATE | triangle half-period in divided cycles, 3788 to 4166 (33.0 to 30.0 kHz in lock) | 4000 |
 | 6 | BAND | band used under band override | 8 |
 
 Values outside these ranges have the defined results below, so no register value can ask for a ratio outside
@@ -51,7 +51,7 @@ Values outside these ranges have the defined results below, so no register value
 |---|---|
 | NINT below 19 or above 25, compared as 16 bits | held at 19 or 25 |
 | SPREAD_DEPTH above 5000, compared as 16 bits | held at 5000 |
-| SPREAD_RATE below 3788 or above 4167, compared as 16 bits | held at 3788 or 4167 |
+| SPREAD_RATE below 3788 or above 4166, compared as 16 bits | held at 3788 or 4166 |
 | CTRL bits 15 to 4, FRAC_HI bits 15 to 8, BAND bits 15 to 4 | ignored |
 | address 7 | ignored |
 | FRAC_LO without a later write of FRAC_HI | no effect on the word |
@@ -313,6 +313,7 @@ vpre through every search, and that hold equals preset.
 | override_beyond_reach | band 15 overridden for 25.0 and 24.6 and band 0 for 20.0 and 20.3, on rings scaled so that the band at the pump's limit of vctrl falls 0.02, 0.03, 0.05, 0.06 and 0.08 % short of the word at 16 reference phases each (the enable delayed 0 to 15 reference cycles), and 0.1, 0.2, 0.3, 0.5, 1 and 2 % short at one (344 runs): from the resolution of 0.05 % up lock never rises and the longest clean run while the loop is closed stays below 512; below it every lock falls with loss_of_lock within one pass of the phase across the window (its whole width with the late side of T1 = 5, over the error kept); cal_fail at the override band in every run, and the error kept before cal_fail at least 0.9 of the share |
 | timeout_window_search, timeout_window_override | 22.0 after a search and under override of band 8, the pump's tables scaled from 0.1 down in steps of 0.002 until lock comes within half a window of the 16th window end after the close, and from there the enable also delayed 0 to 63 reference cycles: a lock on that window end and one on the edge after it are found, every lock from one edge before it holds for 12 windows with no cal_fail and no search, and every run without lock opens the loop on the edge after the window end, with cal_fail under override and for a search without it |
 | depth_cut_at_bottom, rate_change_at_bottom | locked at 20.0 with 5000 ppm and a half-period of 4000, a commit of 1000 ppm or of a half-period of 3788 whose snapshot lands within 4 tc cycles of the bottom turn: no word change above one step of either triangle, the old triangle on to its top at its own depth, the new one from that top crossing with the offset at zero and then one new step, with the swing and period set |
+| spread_rate_range | SPREAD_RATE written 0, 3787, 3788, 4166, 4167, 9999 and 65535 at 23.5 with 1000 ppm: every triangle period over 100 µs of lock, counted in divided cycles from one top crossing to the next, within 30 to 33 kHz at 250 MHz and twice the rate held |
 | commit_sweep | 64 new words committed during band search, at phases in every eighth of the tc cycle, and one from lock, each with its own high 17 and low 12 bits: every word in the spread register is the word of a commit |
 
 In ref_stall the bench delays every reference edge of the model by 10 µs and records the model's phase over the stop,

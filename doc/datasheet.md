@@ -41,7 +41,7 @@ the controller's reference page (Controller logic, section Registers).
 | 2 | FRAC_LO | fraction, bits 15 to 0 | 0 |
 | 3 | FRAC_HI | fraction, bits 23 to 16, in bits 7 to 0 | 0 |
 | 4 | SPREAD_DEPTH | down-spread of the whole word in ppm, 0 to 5000 | 0 |
-| 5 | SPREAD_RATE | triangle half-period in divided cycles, 3788 to 4167 (33.0 to 30.0 kHz in lock) | 4000 |
+| 5 | SPREAD_RATE | triangle half-period in divided cycles, 3788 to 4166 (33.0 to 30.0 kHz in lock) | 4000 |
 | 6 | BAND | band used under band override | 8 |
 
 The output frequency is 250 MHz × (NINT + FRAC / 2^24), from 19.9 to 25.6 in use. FRAC_LO is staged and enters the

@@ -191,7 +191,7 @@ Each source also runs alone. In fractional mode the modulator runs alone too, an
 excess over the modulator alone.
 
 The spread cases are 24.05 (design review W2), 20 with FRAC 0 and 25 with FRAC of one LSB (design review R6), and
-22.37, each at depths of 1000, 2500 and 5000 ppm and at 30, 31.5 and 33 kHz (half-periods of 4167, 3968 and 3788
+22.37, each at depths of 1000, 2500 and 5000 ppm and at 30, 31.5 and 33 kHz (half-periods of 4166, 3968 and 3788
 divided cycles), 36 settings in all. The output is counted in windows of 512 reference cycles (2.05 µs) over the
 last two triangle periods of a record that starts 2 µs after lock. The triangle runs from the word down to the word
 less its depth, and only its phase is fitted. The error is the largest difference between a window's mean ratio
