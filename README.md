@@ -110,8 +110,8 @@ also needs none of them flagged.
 | Transistor run: largest detector error against the window at 6.4 GHz | reported | −253 of 685 ps | −296 of 658 ps | −261 of 705 ps |
 | Transistor run: frequency error at its start | reported | −0.15 % | −0.25 % | −0.09 % |
 | Transistors' supply power at 6.4 GHz | reported | 2.14 mW | 1.40 mW | 3.34 mW |
-| Synthesised logic's power at 6.4 GHz, typical library | reported | 0.349 mW | 0.349 mW | 0.349 mW |
-| Power, transistors plus logic | at most 12 mW at tt | 2.49 mW | 1.75 mW | 3.69 mW |
+| Synthesised logic's power at 6.4 GHz, typical library (CI run of dc6d0d7) | reported | 0.348 mW | 0.348 mW | 0.348 mW |
+| Power, transistors plus logic (CI run of dc6d0d7) | at most 12 mW at tt | 2.49 mW | 1.75 mW | 3.68 mW |
 | Logic pins annotated from the replay | reported | 100 % | 100 % | 100 % |
 | FinFET instances | reported | 1342 | 1342 | 1342 |
 | CPU seconds per simulated ns, transistor run | reported | 12.3 | 11.0 | 14.1 |
@@ -136,7 +136,8 @@ seconds grow by about half. Every judged cycle's charge has the sign of its phas
 pump current times the error (at ff, −9.92 fC for −261 ps at 39 µA).
 The logic's share comes from the synthesised netlist (not placed) with the typical library and the model's tt
 parameters, so it is the same at every corner. The phase window adds 72 FinFETs to the deck and 2 more stand in for
-the logic's pin on its flag. The logic's power rose from 0.337 to 0.350 mW with the controller's new flops.
+the logic's pin on its flag. The logic's power rose from 0.337 to 0.350 mW with the controller's new flops. The CI
+run of dc6d0d7 gives 0.348 mW, and every other figure of the table.
 
 ### Model
 
@@ -158,7 +159,7 @@ bench's logs in the run folder). The model reference page gives the tasks, their
 | Phase at lock against its settled value, 192-cycle means, worst of 34 targets | within 10 ps | 1.93 ps | 1.89 ps | 1.69 ps |
 | Cold start to lock with the pump at 0.2 of its current, worst of 34 targets | reported, later than the above | 6.600 µs | 6.260 µs | 6.584 µs |
 | Phase at lock with the pump at 0.2 | reported | 5.85 ps | 2.11 ps | 4.36 ps |
-| Spread profile against its triangle, worst of 36 settings (stretch) | at most 5 % | 1.22 % | 1.22 % | 1.21 % |
+| Spread profile against its triangle, worst of 36 settings (stretch; CI run of dc6d0d7) | at most 5 % | 0.98 % | 0.94 % | 1.18 % |
 | Worst of 100 pump seeds at the corner, its mismatch over the window | reported | 40, 5.34 % | 26, 11.9 % | 40, 6.56 % |
 | Whole bench: CPU minutes, wall minutes (CI run of 4066629, wall from the run folder's file times) | reported | 11.8, 12.8 | 12.8, 12.3 | 10.8, 12.1 |
 
@@ -188,12 +189,14 @@ The loop filter's reference page (Loop filter) has the tables at each window end
 
 ### Logic
 
+From the CI run of dc6d0d7.
+
 | Figure | Limit | Value |
 |---|---|---|
-| Logic bench cases around the model | at least 7 | 28 |
+| Logic bench cases around the model | at least 7 | 29 |
 | Cases failed | 0 | 0 |
 | Outputs unknown after reset in Icarus, tc held still | 0 | 0 |
-| Cell area of ilona_ctrl, Yosys on ASAP7 RVT cells at tt (not placed) | reported | 624 µm² (CI run of 4066629) |
+| Cell area of ilona_ctrl, Yosys on ASAP7 RVT cells at tt (not placed) | reported | 622 µm² |
 
 The logic bench closes the loop around the model with the tt parameter file in `tests/cases/model_tt.json`, which
 `make model-case` wrote from a model bench run at tt on revision 92d2995, with the phase window measured on
@@ -207,21 +210,23 @@ commits reaches the modulator). The spread_stop cases now wait for the stop at t
 phase step is −0.001 VCO cycles. Lock falls on the window end after any cycle that the phase window flags while
 locked, so override_beyond_reach also overrides 0.02 to 0.08 % beyond reach at 16 reference phases each: no lock
 rises from 0.05 % up, and below it every false lock falls within its pass with loss_of_lock (the datasheet's lock
-figures). tc_stall stops the ring 128 times. The rules are in the controller's reference page.
+figures). tc_stall stops the ring 128 times. spread_rate_range writes SPREAD_RATE below, at and above both ends of
+its range, and every triangle period runs 7576 to 8332 divided cycles, 32.999 to 30.005 kHz in lock. The rules are
+in the controller's reference page.
 
 ### Layout flow of the logic
 
-From the CI run of 2cbfcdc: the stock OpenROAD flow of the asap7 platform, timed
+From the CI run of dc6d0d7: the stock OpenROAD flow of the asap7 platform, timed
 on the routed database with its extracted parasitics at the kit's slow and fast libraries with a 5 % derate. The
 constraints and the counters' timing behind them are in the flow's reference page (Layout flow of the controller
 logic).
 
 | Figure | Limit | Value |
 |---|---|---|
-| Worst setup slack, slow and fast | at least 0 | 0.1051 ns (slow) |
-| Worst hold slack, slow and fast | at least 0 | 0.0201 ns (fast) |
+| Worst setup slack, slow and fast | at least 0 | 0.0963 ns (slow) |
+| Worst hold slack, slow and fast | at least 0 | 0.0218 ns (fast) |
 | Detailed-route violations | 0 | 0 |
-| Cells (taps and fill left out), core area, utilisation | reported | 5860, 1439.0 µm², 54.8 % |
+| Cells (taps and fill left out), core area, utilisation | reported | 5859, 1439.0 µm², 54.9 % |
 
 ### CPU time
 
@@ -256,6 +261,12 @@ time), the rows 36.2 minutes and the faults 21.8, against 101 min 41 s and 9.77 
 The rows sum to 263 CPU minutes and the faults to 66, so the run is still over its three CPU hours and its 30
 minutes (signoff/pending, ci_cpu_hours). What each bench's cut gave, what was tried and where the time goes are in
 the attempt record for ci_cpu_hours.
+
+The clean-clone CI run of revision dc6d0d7, alone on the same eight cores, was also green and ended SIGNOFF OPEN with
+the same three rows failed and 5 of 5 faults caught, but took 1 h 46 min 31 s and 9.79 CPU hours (35,251 s). Its
+benches are those of 4066629 but for one case of the logic bench, and each took longer on that day's host: the
+pump's tt deck 148.5 CPU s against 114, the model bench at tt 17.9 CPU minutes against 11.8 and the loop bench at
+tt 65.6 against 34.0. The table keeps the figures of 4066629.
 
 ## Sign-off
 

@@ -336,7 +336,7 @@ within 40 µs of the commit. These variants were built by hand from the RTL of r
 
 ### Results
 
-RTL testbenches (`make test-rtl`, Verilator) on revision 70e261b: 222 checks, none failed. The RTL of revision
+RTL testbenches (`make test-rtl`, Verilator) on revision dc6d0d7: 226 checks, none failed. The RTL of revision
 09e1f0f fails the new spread cases (a word change of 1,676,042 LSB, 5000 ppm of 20.0, at the bottom turn, against
 444 here, and one word 0x15abc456 that took the new high 17 bits with the old low 12), and with its timeout rule the
 race on the window end itself raises lock and then cal_fail or a search.
@@ -353,24 +353,25 @@ race on the window end itself raises lock and then cal_fail or a search.
 | spread settings at the bottom turn | largest word change 444 LSB a cycle (the slope at a half-period of 3788 is 443), each setting from the next top |
 | spread stop on the way down | at the top 5681 cycles after the commit, sum of N less the words asked −0.202 VCO cycles |
 
-The figures below come from the logic bench of the clean-clone CI run of revision 2cbfcdc, on
+The figures below come from the logic bench of the clean-clone CI run of revision dc6d0d7, on
 `tests/cases/model_tt.json` as `make model-case` wrote it from the model bench at tt on revision 21716ea, with the
-phase window measured on transistors (up_s 69.7 ps, down_s 96.3 ps). They are the model's, and all 28 cases passed
-in 4.0 CPU seconds with reset_unknowns 0.
+phase window measured on transistors (up_s 69.7 ps, down_s 96.3 ps). They are the model's, and all 29 cases passed
+in 8.1 CPU seconds with reset_unknowns 0.
 
-| Case | CI run of 2cbfcdc |
+| Case | CI run of dc6d0d7 |
 |---|---|
 | cold_start | lock 5.70 µs after enable, where outside tied low gave 5.67 µs |
 | band15_inside | lock 6.43 µs after enable, where outside tied low gave 5.38 µs |
 | tc_stall | loss_of_lock at most 131 reference cycles after the ring stopped (limit 132) |
-| ref_stall | loss_of_lock 15 to 71 tc cycles after the last reference edge (limit 75), relock at most 5.78 µs after the reference returned |
+| ref_stall | loss_of_lock 15 to 71 tc cycles after the last reference edge (limit 75), relock at most 5.76 µs after the reference returned |
 | spread_stop_24, spread_stop_20 | stops 20.48 to 26.98 µs after their commits, 8 of 8 at a top crossing, largest word change 504 and 420 LSB a cycle (one step each), worst phase step −0.001 VCO cycles at each word |
-| override_beyond_reach | no lock in 24 runs, cal_fail at the override band in 24, longest clean run 185 to 255 cycles at 0.1 % and 8 to 12 at 2 %, error kept 0.98 to 1.02 of the share |
-| timeout_window_search | lock on the 16th window end (pump at 0.058, enable delayed 20 cycles) and on the edge after it (0.058, 21 cycles), both held, over 421 runs |
-| timeout_window_override | lock on the window end (pump at 0.060, 27 cycles) and on the edge after it (0.058, 18 cycles), both held, over 418 runs |
+| override_beyond_reach | no lock in 344 runs from the resolution of 0.05 % up, 88 false locks below it (the longest 2.54 µs), each ended with loss_of_lock, cal_fail at the override band in 344, longest clean run 187 to 232 cycles at 0.1 % and 9 to 12 at 2 %, error kept 0.98 to 1.02 of the share |
+| timeout_window_search | lock on the 16th window end (pump at 0.060, enable delayed 51 cycles) and on the edge after it (0.058, 19 cycles), both held, over 419 runs |
+| timeout_window_override | lock on the window end (pump at 0.060, 25 cycles) and on the edge after it (0.058, 16 cycles), both held, over 416 runs |
 | depth_cut_at_bottom | snapshot on the bottom turn, 1000 ppm from the top crossing 4000 cycles later, largest word change 420 LSB (one step 420) |
 | rate_change_at_bottom | snapshot on the bottom turn, tops 7576 cycles apart from the top crossing on, largest word change 443 LSB (one step 443 at 3788) |
-| commit_sweep | 64 commits during search at every eighth of tc cycles of 3.17 to 5.03 ns and one from lock, no word in the spread register that no commit holds among 8514 |
+| spread_rate_range | 7576 cycles a period (32.999 kHz) for 0, 3787 and 3788, and 8332 (30.005 kHz) for 4166, 4167, 9999 and 65535, the same timed |
+| commit_sweep | 64 commits during search at every eighth of tc cycles of 3.35 to 5.03 ns and one from lock, no word in the spread register that no commit holds among 8515 |
 
 With the RTL of revision 09e1f0f in the bench of revision 90c968d seven cases fail. Both spread stops end 0.17 µs after their
 commits with a word change of 1,470,187 LSB at 24.0 and 1,225,574 at 20.0, both bottom-turn cases change the word

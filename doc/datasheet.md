@@ -100,7 +100,8 @@ zero. These model runs are of revision e6f5355 on the block parameters of the cl
 Every figure below is from the clean-clone CI run of revision 2cbfcdc (`.ci/run`, which runs `signoff run
 signoff/ilona.toml`), the worst over tt, ss and ff unless the row names its own corner; the rows of the pump,
 pump_mismatch, hold, loop and model benches, which the 128-unit pump changed, are from the clean-clone CI run of
-revision 2dc819c. Margin is to the limit, in
+revision 2dc819c. The power, logic, flow and spread_profile rows are from the clean-clone CI run
+of revision dc6d0d7. Margin is to the limit, in
 the row's unit. Source is the schematic (transistor benches with estimated wire loads), the model on schematic block
 runs, or the routed logic. The doubled-wire rows are stretch rows of the same run.
 
@@ -125,17 +126,17 @@ runs, or the routed logic. The doubled-wire rows are stretch rows of the same ru
 | model_agreement | at most 20 % | 4.32 % | ff | 15.68 % | loop bench, schematic settling run against the model |
 | model_agreement_tight (stretch) | at most 5 % | 4.32 % | ff | 0.68 % | loop bench, schematic settling run against the model |
 | ref_spur | at most −35 dBc | −86.9 dBc | ff | 51.9 dB | loop bench settling run, schematic |
-| power | at most 12 mW | 2.490 mW | tt | 9.510 mW | loop bench: transistors 2.140 mW (schematic), logic 0.350 mW (synthesised netlist) |
+| power | at most 12 mW | 2.488 mW | tt | 9.512 mW | loop bench: transistors 2.140 mW (schematic), logic 0.348 mW (synthesised netlist) |
 | frac_spur | at most −30 dBc | −40.6 dBc | ff | 10.6 dB | model, 131 words, records to 2.1 ms |
 | jitter_int | at most 5 ps | 2.25 ps (estimate) | ss | 2.75 ps | model, five sources |
 | lock_time | at most 10 µs | 5.868 µs | every corner | 4.132 µs | model, worst of 34 targets from an empty filter, lock on the phase window and the count |
 | phase_margin | at least 50° | 57.1° | ff | 7.1° | model |
-| logic_cases, logic_bench, logic_reset | at least 7, 0, 0 | 28, 0, 0 | | met | logic bench |
-| flow_setup | at least 0 ns | 0.1051 ns | slow | 0.1051 ns | flow bench, routed logic with extracted parasitics |
-| flow_hold | at least 0 ns | 0.0201 ns | fast | 0.0201 ns | flow bench, routed logic with extracted parasitics |
+| logic_cases, logic_bench, logic_reset | at least 7, 0, 0 | 29, 0, 0 | | met | logic bench |
+| flow_setup | at least 0 ns | 0.0963 ns | slow | 0.0963 ns | flow bench, routed logic with extracted parasitics |
+| flow_hold | at least 0 ns | 0.0218 ns | fast | 0.0218 ns | flow bench, routed logic with extracted parasitics |
 | flow_route | 0 violations | 0 | | met | flow bench |
 | jitter_frac (stretch) | at most 20 ps | 3.81 ps (estimate) | tt | 16.19 ps | model |
-| spread_profile (stretch) | at most 5 % | 1.23 % | ss | 3.77 % | model, worst of 36 settings |
+| spread_profile (stretch) | at most 5 % | 1.18 % | ff | 3.82 % | model, worst of 36 settings |
 | prescaler_fmax (stretch) | at least 7.0 GHz | 20.69 GHz | ss | 13.69 GHz | prescaler bench, schematic |
 | mc_margin (stretch) | at least 0 ps | 194.3 ps | ss | 194.3 ps | divider bench, schematic |
 | band_low_wire2, band_high_wire2, band_overlap_wire2 (stretch) | as above | 4.547 GHz, 6.672 GHz, 195.3 % | ff, ss, ss | 0.423 GHz, 0.272 GHz, 165.3 % | ring bench, doubled wires |
@@ -148,26 +149,26 @@ jitter figure.
 
 The logic's share of the power is OpenSTA's `report_power` on the synthesised netlist, not placed, with the typical
 library and the switching activity of a gate-level replay of the 6.4 GHz word (N = 25.6) under the full 5000 ppm
-spread, which annotates every one of its 15,386 pins. It leaves out the clock tree, the wires and glitches.
+spread, which annotates every one of its 15,385 pins. It leaves out the clock tree, the wires and glitches.
 
 ## Controller layout
 
 The flow bench routes `ilona_ctrl` with the stock OpenROAD flow of the asap7 platform and times it at the slow and
-fast corners with a 5 % derate. The figures are from the clean-clone CI run of revision 2cbfcdc, whose
+fast corners with a 5 % derate. The figures are from the clean-clone CI run of revision dc6d0d7, whose
 constraints bound the snapshot bus between the clock domains at 6800 ps and time the phase window's flag against tc. The layout flow's reference page has the constraints, the
 counters' measured setup and hold behind the divider word's output delays, and the worst paths. The flow stops
 short of LVS, because the flow's `make lvs` fails as installed.
 
 | Figure | Value |
 |---|---|
-| Cells, taps and fill left out | 5860 |
+| Cells, taps and fill left out | 5859 |
 | Core area | 1439.0 µm² |
-| Utilisation | 54.8 % |
+| Utilisation | 54.9 % |
 | tc period timed, from band 15 at ff over N = 16, less 5 % | 1400 ps |
 | Reference period | 4000 ps |
-| Worst setup slack, slow and fast | 105.1 ps, 341.0 ps |
-| Worst hold slack, slow and fast | 44.7 ps, 20.1 ps |
-| Divider word after tc at the logic's port, earliest (fast) to latest (slow) | 126 to 296 ps |
+| Worst setup slack, slow and fast | 96.3 ps, 315.2 ps |
+| Worst hold slack, slow and fast | 50.6 ps, 21.8 ps |
+| Divider word after tc at the logic's port, earliest (fast) to latest (slow) | 126 to 300 ps |
 
 ## Doubled wire loads
 
@@ -201,8 +202,8 @@ within 7 % of its single-load value.
 
 ## Size
 
-The logic routes into a core of 1439.0 µm² (Controller layout) and synthesises with Yosys to 624 µm² of ASAP7 RVT
-cells at tt before placement (CI run of 4066629). No analog block is drawn, so the analog area below is an estimate and binds nothing.
+The logic routes into a core of 1439.0 µm² (Controller layout) and synthesises with Yosys to 622 µm² of ASAP7 RVT
+cells at tt before placement (CI run of dc6d0d7). No analog block is drawn, so the analog area below is an estimate and binds nothing.
 `python3 tools/area_estimate.py` writes the table from the cells: each FinFET takes its fins at a 27 nm pitch by its
 length plus one 54 nm gate pitch, times four for wells, contacts and routing, and each designed capacitor takes an
 assumed density, 30 fF/µm² for the 50 pF integrating capacitor as a thin-oxide MOS capacitor and 4 fF/µm² for the

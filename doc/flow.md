@@ -144,7 +144,7 @@ on revision af7e10e (schematic, estimated wire loads; 0.665 V at 100 °C for ss,
 
 The divider bench's `tc_delay_ps` is larger (79.6 ps at tt), because it counts from the clock ahead of the
 prescaler. That bench proves the counters right with the word arriving 50 ps and 900 ps after tc at 7.0 GHz. The
-routed logic drives a and b 128 ps (fast, earliest) to 304 ps (slow, latest) after tc reaches its port, inside the
+routed logic drives a and b 126 ps (fast, earliest) to 300 ps (slow, latest) after tc reaches its port, inside the
 window of 1315 ps to −20 ps that the output delays leave.
 
 ## Final timing
@@ -160,38 +160,38 @@ the bench exit non-zero.
 
 ## Results
 
-From `signoff sim signoff/ilona.toml flow --corner tt` on revision 3597443, whose RTL is that of 70e261b, on two
-cores. The flow has no corner of its own, so signoff names the run tt.
+From the flow bench of the clean-clone CI run of revision dc6d0d7, on two cores. The flow has no corner of its
+own, so signoff names the run tt.
 
 | Figure | Slow | Fast | Bench figure |
 |---|---|---|---|
-| Worst setup slack | 105.0 ps | 341.0 ps | setup_slack_ns = 0.1051 |
-| Worst hold slack | 44.7 ps | 20.1 ps | hold_slack_ns = 0.0201 |
+| Worst setup slack | 96.3 ps | 315.2 ps | setup_slack_ns = 0.0963 |
+| Worst hold slack | 50.6 ps | 21.8 ps | hold_slack_ns = 0.0218 |
 | Detailed-route violations | | | route_violations = 0 |
-| Cells, taps and fill left out | | | cells = 5860 |
+| Cells, taps and fill left out | | | cells = 5859 |
 | Core area | | | core_area_um2 = 1439.0 |
-| Utilisation | | | utilisation_pct = 54.8 |
+| Utilisation | | | utilisation_pct = 54.9 |
 
 | Path | Slow | Fast |
 |---|---|---|
-| Worst setup | `spread.step_used[0]` to `spread.offset[31]`, the triangle's accumulator, +105.0 ps | input `outside` to `lockdet.clean[8]`, +341.0 ps |
-| Worst hold | `spread.whole[14]` to `spread.whole[9]`, +44.7 ps | the same, +20.1 ps |
-| Worst recovery | tc-domain reset to `lockdet.recent[5]`, +775.5 ps | the same, +1081.9 ps |
-| Worst on the reference clock | `reg_wdata[15]` to `regs.shadow_nint[2]`, +1378.7 ps setup; `start.beat_sync[1]`, +62.6 ps hold | `reg_addr[1]` to `regs.commit_depth[0]`, +1714.8 ps setup; `reg_wdata[2]` to `regs.frac_low[2]`, +25.6 ps hold |
-| a and b, setup | `b[0]`, arrival 304 ps, +1011.3 ps | `b[0]`, arrival 152 ps, +1162.8 ps |
-| a and b, hold | `a[0]`, arrival 246 ps, +266.3 ps | `a[0]`, arrival 128 ps, +147.7 ps |
+| Worst setup | `window.count[3]` to `bandcal.first_count[4]`, the band search's count, +96.4 ps | input `outside` to `lockdet.clean[2]`, +315.2 ps |
+| Worst hold | `regs.request_sync[0]` to `regs.request_sync[1]`, +50.6 ps | the same, +21.7 ps |
+| Worst recovery | tc-domain reset to `regs.rate[5]`, +902.0 ps | the same to `regs.rate[8]`, +1146.7 ps |
+| Worst on the reference clock | `reg_addr[0]` to `regs.commit_depth[2]`, +1404.7 ps setup; `start.beat_sync[1]`, +53.5 ps hold | `reg_we` to `regs.commit_depth[2]`, +1713.5 ps setup; `start.beat_sync[1]`, +23.9 ps hold |
+| a and b, setup | `b[0]`, arrival 300 ps, +1014.9 ps | `b[0]`, arrival 150 ps, +1164.7 ps |
+| a and b, hold | `a[0]`, arrival 244 ps, +263.5 ps | `a[0]`, arrival 126 ps, +145.8 ps |
 
-An OpenSTA session on the routed netlist and its parasitics with the same SDC and libraries, run outside the bench
-(it gave the same worst slacks), timed the new constraints. The snapshot bus's worst path, `regs.snap_frac[19]`
+An OpenSTA session on the routed netlist of revision 3597443 and its parasitics with the same SDC and libraries,
+run outside the bench (it gave the same worst slacks as that revision's flow bench), timed the new constraints. The snapshot bus's worst path, `regs.snap_frac[19]`
 through the comparator to `regs.mode_change`, arrives 652 ps after its reference edge at slow and 315 ps at fast,
 +6270 and +6553 ps inside its 6800 ps. `outside` has +305 and +341 ps of setup and +278 and +316 ps of hold, and
 the output loss_of_lock +333 and +520 ps of setup and +297 and +151 ps of hold at slow and fast. The reference
 domain's reset, released on the falling edge, has +1439 ps of recovery at slow.
 
-The clock trees give 31 to 48 ps of setup skew on the slow corner and 17 to 22 ps on the fast one. The reference
+The clock trees give 27 to 50 ps of setup skew on the slow corner and 15 to 23 ps on the fast one. The reference
 tree's larger figure comes from the inverter ahead of the falling-edge flop of the reset synchroniser. The OpenROAD
-steps took 19.7 CPU minutes (user and system, of which 15.4 in detailed routing) and the whole bench 11.5 minutes of
-wall time on two cores beside other work on the machine. The run of revision 8cb6918, before the reset
+steps took 19.5 CPU minutes (user and system, of which 14.4 in detailed routing) and the whole bench 12.0 minutes of
+wall time on two cores in `signoff sim signoff/ilona.toml flow` on the same RTL, beside the model bench. The run of revision 8cb6918, before the reset
 synchronisers, the flop of loss_of_lock, the clean run and the spread's settings at the top, gave +85.5 ps setup
 and +22.6 ps hold with 5744 cells in 1412.5 µm², and took 26.3 CPU minutes.
 

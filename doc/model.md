@@ -336,7 +336,7 @@ The clean-clone CI run of revision 2cbfcdc, with the window measured on transist
 | the same with the pump at 0.2 | 6.600 µs | 6.260 µs | 6.584 µs |
 | Phase at lock, farthest of 34 targets from its settled value | 1.93 ps | 1.89 ps | 2.35 ps |
 | the same with the pump at 0.2 | 5.58 ps | 2.02 ps | 6.44 ps |
-| Spread profile, worst of 36 settings | 1.22 % | 1.23 % | 1.20 % |
+| Spread profile, worst of 36 settings (CI run of dc6d0d7) | 0.98 % | 0.94 % | 1.18 % |
 | Phase margin | 67.2° | 66.7° | 57.2° |
 | Integer-mode jitter (estimate) | 2.09 ps | 2.24 ps | 1.88 ps |
 | Fractional-mode jitter (estimate) | 3.81 ps | 3.54 ps | 3.79 ps |
